@@ -1,0 +1,315 @@
+# ---------------------------------------------------------------------------
+# characterise.py: decks, refinement and tables for one cell
+# ---------------------------------------------------------------------------
+import itertools
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from gapin import logic, measure, netlists, spice, table
+
+REFINE_DECKS    = 2
+MIDPOINT_PCT    = 2.5
+MIDPOINT_SEC    = 1e-12
+SIGNOFF_PCT     = 5.0
+SIGNOFF_SEC     = 2e-12
+HOLDOUT_COUNT   = 4
+SWEEP_HOLDOUTS  = 3
+
+TIMING_TABLES = {
+    # Liberty table: (figure for an input rise, figure for an input fall), chosen by output edge
+    "cell_rise":       "delay",
+    "cell_fall":       "delay",
+    "rise_transition": "slew",
+    "fall_transition": "slew",
+}
+RECEIVER_TABLES = {
+    "receiver_capacitance1_rise": "rise_1",
+    "receiver_capacitance2_rise": "rise_2",
+    "receiver_capacitance1_fall": "fall_1",
+    "receiver_capacitance2_fall": "fall_2",
+}
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass
+class Arc:
+    state:       object
+    index_1:     np.ndarray
+    index_2:     np.ndarray
+    points:      dict = field(default_factory=dict)       # (slew, load) -> Figures
+    midpoints:   dict = field(default_factory=dict)
+    holdouts:    dict = field(default_factory=dict)
+    tables:      dict = field(default_factory=dict)
+    misses:      dict = field(default_factory=dict)        # table -> worst midpoint error (pct, sec)
+    inserted:    int = 0
+
+    def figure(self, table_name, figures):
+        after_rise, _ = measure.output_edges(self.state.sense)
+        if table_name in RECEIVER_TABLES:
+            return getattr(figures, RECEIVER_TABLES[table_name])
+        edge = "rise" if table_name in ("cell_rise", "rise_transition") else "fall"
+        when_input = "rise" if edge == after_rise else "fall"
+        return getattr(figures, f"{TIMING_TABLES[table_name]}_in_{when_input}")
+
+    def energy(self, edge, figures):
+        """Switching energy less the load's share, for the output edge."""
+        after_rise, _ = measure.output_edges(self.state.sense)
+        when_input = "rise" if edge == after_rise else "fall"
+        return getattr(figures, f"energy_{when_input}")
+
+
+@dataclass
+class Sweep:
+    state:    object
+    index_1:  np.ndarray
+    load:     float
+    points:   dict = field(default_factory=dict)            # slew -> Figures
+    midpoints: dict = field(default_factory=dict)
+    holdouts: dict = field(default_factory=dict)
+    tables:   dict = field(default_factory=dict)
+
+
+@dataclass
+class CellResult:
+    cell:       object
+    corner:     object
+    variant:    str
+    probe:      object
+    arcs:       dict = field(default_factory=dict)           # state name -> Arc
+    sweeps:     dict = field(default_factory=dict)           # state name -> Sweep
+    reference:  dict = field(default_factory=dict)           # state name -> Figures
+    leakage:    dict = field(default_factory=dict)           # when -> W
+    static:     dict = field(default_factory=dict)           # when -> output operating point, V
+    retries:    list = field(default_factory=list)
+    refines:    int = 0
+    decks:      int = 0
+    transients: int = 0
+
+
+# ---------------------------------------------------------------------------
+# Deck assembly
+# ---------------------------------------------------------------------------
+
+class DeckBuilder:
+    def __init__(self, result, header, netlist, ports):
+        self.result = result
+        self.header = header
+        self.netlist = netlist
+        self.ports = ports
+        self.points = []
+        self.leakage = []
+        self.owners = {}
+        self.requests = {}
+
+    def fits_for(self, state):
+        cell_probe = self.result.probe.cells[self.result.cell.short]
+        if state.kind == "switching":
+            return cell_probe.fits[state.name]
+        if state.kind == "held":
+            return [cell_probe.fits[s.name] for s in self.result.cell.states[state.pin]
+                    if s.kind == "switching" and s.levels == state.levels]
+        return [cell_probe.fits[s.name] for s in self.result.cell.states[state.pin] if s.kind == "switching"]
+
+    def add(self, state, slew, load, group, owner, stretch=0):
+        ident = f"{group[0]}{len(self.points)}"
+        point = measure.transient(self.result.cell, state, self.fits_for(state), slew, load, group, ident,
+                                  self.result.corner, self.header, stretch)
+        self.points.append(point)
+        self.owners[ident] = owner
+        self.requests[ident] = (state, slew, load, group, owner, stretch)
+        return point
+
+    def add_leakage(self, levels):
+        ident = f"l{len(self.leakage)}"
+        vdd = self.result.corner.vdd
+        self.leakage.append(dict(id=ident, levels={pin: vdd * level for pin, level in levels.items()}))
+        self.owners[ident] = ("leakage", levels)
+
+    def deck(self, part):
+        cell, corner = self.result.cell, self.result.corner
+        nodes = []
+        for port in self.ports:
+            if port in cell.inputs:
+                nodes.append(f"n{port.lower()}")
+            elif port == cell.output:
+                nodes.append("nout")
+            elif port in ("VGND", "VNB"):
+                nodes.append("vgnd")
+            elif port in ("VPB", "VPWR"):
+                nodes.append("vpwr")
+            else:
+                raise CharacteriseError(f"{cell.full}: port {port} has no connection")
+        title = (f"gapin cell={cell.full} kit={cell.kit.name} corner={corner.name} "
+                 f"variant={self.result.variant} part={part}")
+        text = spice.render("decks/cell.sp.j2", title=title, models=cell.kit.models, netlists=[self.netlist],
+                            temp=corner.temp, vdd=corner.vdd, inputs=cell.inputs, ports=nodes,
+                            cell=cell.full, transients=self.points, leakage=self.leakage,
+                            open_ohms=measure.OPEN_OHMS)
+        expect, applied = {}, {}
+        for point in self.points:
+            expect[point.id] = point.expected_keys()
+            applied.update(measure.applied(point, corner, self.header))
+        for item in self.leakage:
+            expect[item["id"]] = ["i_vpwr", "v_out", "a_temp"]
+            applied[(item["id"], "a_temp")] = (corner.temp, 0.01)
+        return spice.Deck(title=title, text=text, includes=[cell.kit.models.parent, self.netlist],
+                          expect=expect, applied=applied, spinit=cell.kit.spinit)
+
+
+def netlist_for(cell, variant, root):
+    if variant == "extracted":
+        return netlists.extracted_netlist(cell.kit, cell.short, root)
+    return netlists.plain_netlist(cell.kit, cell.short, spice.build_dir() / "netlists" / cell.kit.name / "plain")
+
+
+# ---------------------------------------------------------------------------
+# First deck
+# ---------------------------------------------------------------------------
+
+def first_deck(result, header, root, timing=True):
+    """Every group of the cell in one deck; timing=False keeps pin charge only."""
+    cell, corner_probe = result.cell, result.probe
+    cell_probe = corner_probe.cells[cell.short]
+    netlist = netlist_for(cell, result.variant, root)
+    builder = DeckBuilder(result, header, netlist, netlists.subckt_ports(netlist, cell.full))
+    slews = corner_probe.slew_axis
+    loads = cell_probe.load_axis
+
+    for pin in cell.inputs:
+        reference_load = cell_probe.reference_load(pin)
+        for state in cell.states[pin]:
+            builder.add(state, corner_probe.reference_slew, reference_load, "reference", ("reference", state.name))
+            if not timing:
+                continue
+            if state.kind == "switching":
+                arc = Arc(state, slews.copy(), loads.copy())
+                result.arcs[state.name] = arc
+                for x, y in itertools.product(slews, loads):
+                    builder.add(state, x, y, "grid", ("grid", state.name, x, y))
+                for x, y in itertools.product(table.midpoints(slews), table.midpoints(loads)):
+                    builder.add(state, x, y, "midpoint", ("midpoint", state.name, x, y))
+                for x, y in table.holdout_points(slews, loads, HOLDOUT_COUNT):
+                    builder.add(state, x, y, "holdout", ("holdout", state.name, x, y))
+            else:
+                sweep = Sweep(state, slews.copy(), reference_load)
+                result.sweeps[state.name] = sweep
+                for x in slews:
+                    builder.add(state, x, reference_load, "sweep", ("sweep", state.name, x))
+                for x in table.midpoints(slews):
+                    builder.add(state, x, reference_load, "sweepmid", ("sweepmid", state.name, x))
+                for x, _ in table.holdout_points(slews, None, SWEEP_HOLDOUTS):
+                    builder.add(state, x, reference_load, "sweephold", ("sweephold", state.name, x))
+
+    for levels in itertools.product((0, 1), repeat=len(cell.inputs)):
+        builder.add_leakage(dict(zip(cell.inputs, levels)))
+    return builder
+
+
+def absorb(result, builder, values, header):
+    corner = result.corner
+    points = {point.id: point for point in builder.points}
+    for ident, owner in builder.owners.items():
+        if owner[0] == "leakage":
+            result.leakage[logic.when(owner[1])] = -values[ident]["i_vpwr"] * corner.vdd
+            result.static[logic.when(owner[1])] = values[ident]["v_out"]
+    for ident, owner in builder.owners.items():
+        if owner[0] == "leakage":
+            continue
+        raw = values[ident]
+        try:
+            found = measure.figures(points[ident], raw, corner, header, result.static)
+        except measure.MeasureError:
+            state, slew, load, group, owner, stretch = builder.requests[ident]
+            if stretch >= measure.STRETCH_LIMIT:
+                raise
+            result.retries.append((state, slew, load, group, owner, stretch + 1))
+            continue
+        kind = owner[0]
+        if kind == "reference":
+            result.reference[owner[1]] = found
+        elif kind in ("grid", "midpoint", "holdout"):
+            arc = result.arcs[owner[1]]
+            {"grid": arc.points, "midpoint": arc.midpoints, "holdout": arc.holdouts}[kind][owner[2:]] = found
+        else:
+            sweep = result.sweeps[owner[1]]
+            {"sweep": sweep.points, "sweepmid": sweep.midpoints, "sweephold": sweep.holdouts}[kind][owner[2]] = found
+    result.decks += 1
+    result.transients += len(builder.points)
+
+
+# ---------------------------------------------------------------------------
+# Tables and refinement
+# ---------------------------------------------------------------------------
+
+def fill(arc):
+    for name in list(TIMING_TABLES) + list(RECEIVER_TABLES):
+        values = np.array([[arc.figure(name, arc.points[(x, y)]) for y in arc.index_2] for x in arc.index_1])
+        arc.tables[name] = table.Table(arc.index_1, arc.index_2, values)
+    for edge in ("rise", "fall"):
+        values = np.array([[arc.energy(edge, arc.points[(x, y)]) for y in arc.index_2] for x in arc.index_1])
+        arc.tables[f"energy_{edge}"] = table.Table(arc.index_1, arc.index_2, values)
+
+
+def midpoint_misses(arc, percent=MIDPOINT_PCT, seconds=MIDPOINT_SEC):
+    """Missed midpoints over the four timing tables, and the worst error of each."""
+    mids_1, mids_2 = table.midpoints(arc.index_1), table.midpoints(arc.index_2)
+    missed = np.zeros((len(mids_1), len(mids_2)), dtype=bool)
+    worst = {}
+    for name in TIMING_TABLES:
+        simulated = np.array([[arc.figure(name, arc.midpoints[(x, y)]) for y in mids_2] for x in mids_1])
+        errors, miss = table.midpoint_errors(arc.tables[name], simulated, percent, seconds)
+        looked = np.array([[arc.tables[name].lookup(x, y) for y in mids_2] for x in mids_1])
+        absolute = np.abs(looked - simulated)
+        worst[name] = (float(np.max(np.abs(errors))), float(np.max(absolute)))
+        missed |= miss
+    return missed, worst
+
+
+def next_deck(result, header, root):
+    """Points that did not settle, else new grid rows and columns where a midpoint missed."""
+    netlist = netlist_for(result.cell, result.variant, root)
+    builder = DeckBuilder(result, header, netlist, netlists.subckt_ports(netlist, result.cell.full))
+    if result.retries:
+        for request in result.retries:
+            builder.add(*request)
+        result.retries = []
+        return builder
+    if result.refines >= REFINE_DECKS:
+        return None
+    finish(result)
+    for arc in result.arcs.values():
+        missed, _ = midpoint_misses(arc)
+        if not missed.any():
+            continue
+        index_1, index_2, added_1, added_2 = table.refine(arc.index_1, arc.index_2, missed, table.AXIS_LIMIT)
+        if not len(added_1) and not len(added_2):
+            continue
+        arc.index_1, arc.index_2 = index_1, index_2
+        arc.inserted += len(added_1) + len(added_2)
+        for x, y in itertools.product(index_1, index_2):
+            if (x, y) not in arc.points:
+                builder.add(arc.state, x, y, "grid", ("grid", arc.state.name, x, y))
+        for x, y in itertools.product(table.midpoints(index_1), table.midpoints(index_2)):
+            if (x, y) not in arc.midpoints:
+                builder.add(arc.state, x, y, "midpoint", ("midpoint", arc.state.name, x, y))
+    if not builder.points:
+        return None
+    result.refines += 1
+    return builder
+
+
+def finish(result):
+    for arc in result.arcs.values():
+        fill(arc)
+    for sweep in result.sweeps.values():
+        fill_sweep(sweep)
+
+
+def fill_sweep(sweep):
+    for name, attribute in RECEIVER_TABLES.items():
+        values = np.array([getattr(sweep.points[x], attribute) for x in sweep.index_1])
+        sweep.tables[name] = table.Table(sweep.index_1, None, values)

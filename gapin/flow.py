@@ -1,0 +1,115 @@
+# ---------------------------------------------------------------------------
+# flow.py: probes, cell decks and refinement over kits and corners
+# ---------------------------------------------------------------------------
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+
+from gapin import cells, characterise, kits, measure, probe, spice
+from gapin.corners import corner as corner_named
+
+# one deck per stretch of unsettled points, and the refinement decks
+ROUNDS = measure.STRETCH_LIMIT + characterise.REFINE_DECKS
+
+
+@dataclass
+class Outcome:
+    kit:     str
+    corner:  str
+    probe:   object = None
+    results: dict = field(default_factory=dict)     # cell short -> CellResult
+    failed:  dict = field(default_factory=dict)     # cell short -> reason
+
+
+def _probe_job(arguments):
+    kit_name, corner_name, shorts, root = arguments
+    kit = kits.kit(kit_name)
+    loaded = [cells.load(kit, short) for short in shorts]
+    try:
+        return probe.probe(kit, corner_named(corner_name), loaded, kits.read_header(kit), root), None
+    except (probe.ProbeError, spice.RunError) as error:
+        return None, str(error)
+
+
+def probes(pairs, shorts, root, jobs):
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(pairs)))) as pool:
+        return list(pool.map(_probe_job, [(k, c, tuple(shorts), root) for k, c in pairs]))
+
+
+def _absorb(outcome, result, builder, values, error, header):
+    """Take one deck's values; a failed run or point leaves the cell out with its reason."""
+    short = result.cell.short
+    if error:
+        outcome.failed[short] = error
+        outcome.results.pop(short, None)
+        return False
+    try:
+        characterise.absorb(result, builder, values, header)
+    except (measure.MeasureError, KeyError, ValueError) as failure:
+        outcome.failed[short] = f"{type(failure).__name__}: {failure}"
+        outcome.results.pop(short, None)
+        return False
+    return True
+
+
+def run(kit_names, corner_names, shorts, root, variant="extracted", timing=True, jobs=None):
+    jobs = jobs or spice.default_jobs()
+    pairs = [(k, c) for k in kit_names for c in corner_names]
+    outcomes = {pair: Outcome(*pair) for pair in pairs}
+
+    # corner probes
+    for pair, (found, error) in zip(pairs, probes(pairs, shorts, root, jobs)):
+        outcomes[pair].probe = found
+        if error:
+            for short in shorts:
+                outcomes[pair].failed[short] = f"corner probe failed: {error}"
+
+    # first decks, longest first
+    work = []
+    for (kit_name, corner_name), outcome in outcomes.items():
+        if outcome.probe is None:
+            continue
+        kit = kits.kit(kit_name)
+        header = kits.read_header(kit)
+        for short in shorts:
+            cell = cells.load(kit, short)
+            result = characterise.CellResult(cell, corner_named(corner_name), variant, outcome.probe)
+            builder = characterise.first_deck(result, header, root, timing=timing)
+            work.append((outcome, result, builder, header))
+    work.sort(key=lambda item: -len(item[2].points))
+    live = []
+    for (outcome, result, builder, header), (values, error) in zip(
+            work, spice.run_all([item[2].deck("first") for item in work], jobs)):
+        outcome.results[result.cell.short] = result
+        if _absorb(outcome, result, builder, values, error, header):
+            live.append((outcome, result, header))
+
+    # retries and refinement
+    for part in range(1, ROUNDS + 1):
+        work = []
+        for outcome, result, header in live:
+            if result.cell.short in outcome.failed:
+                continue
+            try:
+                builder = characterise.next_deck(result, header, root)
+            except (KeyError, ValueError) as failure:
+                outcome.failed[result.cell.short] = f"{type(failure).__name__}: {failure}"
+                outcome.results.pop(result.cell.short, None)
+                continue
+            if builder:
+                work.append((outcome, result, builder, header))
+        if not work:
+            break
+        found = spice.run_all([item[2].deck(f"round{part}") for item in work], jobs)
+        for (outcome, result, builder, header), (values, error) in zip(work, found):
+            _absorb(outcome, result, builder, values, error, header)
+
+    for outcome, result, header in live:
+        short = result.cell.short
+        if short in outcome.failed:
+            continue
+        if result.retries:
+            outcome.failed[short] = f"{len(result.retries)} points still unsettled after the last round"
+            outcome.results.pop(short, None)
+            continue
+        characterise.finish(result)
+    return outcomes

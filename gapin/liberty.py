@@ -1,0 +1,214 @@
+# ---------------------------------------------------------------------------
+# liberty.py: Liberty writer for one kit and corner
+# ---------------------------------------------------------------------------
+from pathlib import Path
+
+import numpy as np
+
+from gapin import characterise, kits, logic, pincap, spice
+
+NS = 1e9
+PF = 1e12
+PJ = 1e12
+NW = 1e9
+
+
+class LibertyError(Exception):
+    pass
+
+
+def number(value):
+    if not np.isfinite(value):
+        raise LibertyError(f"non-finite value {value} in a written table")
+    return f"{float(value):.7g}"
+
+
+def _axis(values, scale):
+    return [number(v * scale) for v in values]
+
+
+def _table2(item, values, scale_1=NS, scale_2=PF, scale=1.0):
+    return dict(index_1=_axis(item.index_1, scale_1), index_2=_axis(item.index_2, scale_2),
+                rows=[[number(v * scale) for v in row] for row in values])
+
+
+class Templates:
+    def __init__(self):
+        self.known = {}
+
+    def name(self, kind, prefix, variables, sizes):
+        key = (kind, prefix, sizes)
+        if key not in self.known:
+            label = "x".join(str(size) for size in sizes)
+            self.known[key] = dict(
+                kind=kind, name=f"{prefix}_{label}", variable_1=variables[0],
+                index_1=[str(k + 1) for k in range(sizes[0])],
+                variable_2=variables[1] if len(sizes) > 1 else None,
+                index_2=[str(k + 1) for k in range(sizes[1])] if len(sizes) > 1 else None)
+        return self.known[key]["name"]
+
+    def listed(self):
+        return list(self.known.values())
+
+
+SLEW_LOAD = ("input_net_transition", "total_output_net_capacitance")
+POWER     = ("input_transition_time", "total_output_net_capacitance")
+
+
+# ---------------------------------------------------------------------------
+# Arcs
+# ---------------------------------------------------------------------------
+
+def slowest(result, pin, table_name):
+    """Switching state of pin with the largest table value at the reference point."""
+    cell_probe = result.probe.cells[result.cell.short]
+    x, y = result.probe.reference_slew, cell_probe.reference_load(pin)
+    best = None
+    for state in result.cell.states[pin]:
+        if state.kind != "switching":
+            continue
+        value = result.arcs[state.name].tables[table_name].lookup(x, y)
+        if best is None or value > best[1]:
+            best = (state.name, value)
+    return best[0]
+
+
+def internal_energy(result, arc, edge):
+    """Energy table for an output edge: supply energy less the load's C*V^2 and leakage."""
+    vdd = result.corner.vdd
+    after_rise, _ = characterise.measure.output_edges(arc.state.sense)
+    input_edge = "rise" if edge == after_rise else "fall"
+    levels = {**arc.state.levels, arc.state.pin: 1 if input_edge == "rise" else 0}
+    leakage = result.leakage[logic.when({name: levels[name] for name in result.cell.inputs})]
+    rows = []
+    for x in arc.index_1:
+        row = []
+        for y in arc.index_2:
+            found = arc.points[(x, y)]
+            energy = getattr(found, f"energy_{input_edge}")
+            energy -= leakage * getattr(found, f"window_{input_edge}")
+            if edge == "rise":
+                energy -= y * vdd * vdd
+            row.append(energy)
+        rows.append(row)
+    return np.array(rows)
+
+
+def arc_context(result, templates, arc, when):
+    size = (len(arc.index_1), len(arc.index_2))
+    tables = {name: _table2(arc, arc.tables[name].values, scale=NS)
+              for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+    receiver = {name: _table2(arc, arc.tables[name].values, scale=PF)
+                for name in characterise.RECEIVER_TABLES}
+    return dict(
+        pin=arc.state.pin, sense=arc.state.sense, when=when, sdf_cond=when,
+        template=templates.name("lu_table_template", "delay", SLEW_LOAD, size),
+        receiver_template=templates.name("lu_table_template", "receiver", SLEW_LOAD, size),
+        tables=tables, receiver=receiver)
+
+
+def merged_default(result, pin):
+    """The arc without when, each output edge from its slowest state."""
+    rise_state = slowest(result, pin, "cell_rise")
+    fall_state = slowest(result, pin, "cell_fall")
+    return rise_state, fall_state
+
+
+# ---------------------------------------------------------------------------
+# Cells
+# ---------------------------------------------------------------------------
+
+def cell_context(result, templates):
+    cell, kit = result.cell, result.cell.kit
+    cell_probe = result.probe.cells[cell.short]
+
+    inputs = []
+    figures = {}
+    for pin in cell.inputs:
+        found = pincap.pin_figures(result, pin)
+        figures[pin] = found
+        rise_sweep, fall_sweep = pincap.receiver_sweeps(result, pin)
+        receiver = {}
+        for name, sweep in (("receiver_capacitance1_rise", rise_sweep), ("receiver_capacitance2_rise", rise_sweep),
+                            ("receiver_capacitance1_fall", fall_sweep), ("receiver_capacitance2_fall", fall_sweep)):
+            item = sweep.tables[name]
+            receiver[name] = dict(index_1=_axis(item.index_1, NS), entries=[number(v * PF) for v in item.values])
+        inputs.append(dict(
+            name=pin,
+            capacitance=number(found.capacitance * PF),
+            rise_capacitance=number(found.rise_capacitance * PF),
+            fall_capacitance=number(found.fall_capacitance * PF),
+            rise_range=[number(v * PF) for v in found.rise_range],
+            fall_range=[number(v * PF) for v in found.fall_range],
+            receiver=receiver,
+            receiver_template=templates.name("lu_table_template", "receiver_slew", SLEW_LOAD[:1],
+                                             (len(rise_sweep.index_1),))))
+
+    arcs, power, recorded = [], [], {}
+    for pin in cell.inputs:
+        switching = [state for state in cell.states[pin] if state.kind == "switching"]
+        rise_state, fall_state = merged_default(result, pin)
+        recorded[pin] = (rise_state, fall_state)
+        if rise_state != fall_state:
+            raise LibertyError(f"{cell.full} {pin}: slowest state differs by edge ({rise_state}, {fall_state})")
+        default = result.arcs[rise_state]
+        arcs.append(arc_context(result, templates, default, None))
+        if len(switching) > 1:
+            for state in switching:
+                arcs.append(arc_context(result, templates, result.arcs[state.name], logic.when(state.levels)))
+        size = (len(default.index_1), len(default.index_2))
+        power.append(dict(
+            pin=pin,
+            template=templates.name("power_lut_template", "energy", POWER, size),
+            tables={f"{edge}_power": _table2(default, internal_energy(result, default, edge), scale=PJ)
+                    for edge in ("rise", "fall")}))
+
+    pg_pins = []
+    for name, pg_type, voltage in kits.read_pg_pins(kit, cell.short):
+        bias = {"VGND": "VNB", "VPWR": "VPB"}.get(name)
+        pg_pins.append(dict(name=name, type=pg_type, voltage=voltage, bias=bias))
+
+    leakage = [dict(when=when, value=number(value * NW)) for when, value in sorted(result.leakage.items())]
+    return dict(
+        name=cell.full, area=number(kits.cell_area(kit, cell.short)),
+        footprint=cell.full.rsplit("_", 1)[0],
+        leakage=leakage, leakage_mean=number(np.mean(list(result.leakage.values())) * NW),
+        pg_pins=pg_pins, inputs=inputs,
+        output=dict(name=cell.output, function=cell.function,
+                    max_capacitance=number(cell_probe.max_capacitance * PF), arcs=arcs, power=power),
+        figures=figures, recorded=recorded)
+
+
+# ---------------------------------------------------------------------------
+# Library
+# ---------------------------------------------------------------------------
+
+def voltage_map(header, vdd):
+    mapped = []
+    for name, value in header.voltage_map.items():
+        mapped.append((name, number(vdd if value > 0 else 0.0)))
+    return mapped
+
+
+def waveform_context(header):
+    wave = header.driver_waveform
+    if wave is None:
+        return None
+    return dict(name=wave["name"], index_1=[number(v) for v in wave["index_1"]],
+                index_2=[number(v) for v in wave["index_2"]],
+                rows=[[number(v) for v in row] for row in wave["values"]])
+
+
+def write(kit, corner, results, probe, path, banner):
+    header = kits.read_header(kit)
+    templates = Templates()
+    cells = [cell_context(result, templates) for result in results]
+    text = spice.render(
+        "liberty/library.lib.j2", banner=banner, library=f"{kit.library}__{corner.name}",
+        header=header, corner=corner, max_transition=number(probe.max_transition * NS),
+        voltage_map=voltage_map(header, corner.vdd), templates=templates.listed(),
+        waveform=waveform_context(header), cells=cells)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return cells

@@ -1,0 +1,244 @@
+# ---------------------------------------------------------------------------
+# spice.py: batch decks, ngspice runs, cache and job pool
+# ---------------------------------------------------------------------------
+import fcntl
+import hashlib
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+import jinja2
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATES = ROOT / "templates"
+
+
+class RunError(Exception):
+    def __init__(self, message, values=None):
+        super().__init__(message)
+        self.values = values or {}
+
+
+# ---------------------------------------------------------------------------
+# Templates
+# ---------------------------------------------------------------------------
+
+def _spice_number(value):
+    return f"{float(value):.6e}"
+
+
+@lru_cache(maxsize=None)
+def environment():
+    env = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+        undefined=jinja2.StrictUndefined,
+        trim_blocks=True,
+        lstrip_blocks=True,
+        keep_trailing_newline=True,
+    )
+    env.filters["n"] = _spice_number
+    return env
+
+
+def render(template, **context):
+    return environment().get_template(template).render(**context)
+
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Deck:
+    title:    str
+    text:     str
+    includes: list
+    # point -> keys that must be echoed
+    expect:   dict = field(default_factory=dict)
+    # (point, key) -> (requested value, absolute tolerance)
+    applied:  dict = field(default_factory=dict)
+    spinit:   Path = None
+
+
+@lru_cache(maxsize=None)
+def ngspice_version():
+    result = subprocess.run(["ngspice", "--version"], capture_output=True, text=True, check=True)
+    match = re.search(r"ngspice-(\S+)", result.stdout)
+    if not match:
+        raise RunError(f"cannot read the ngspice version from {result.stdout[:200]!r}")
+    return match.group(1)
+
+
+@lru_cache(maxsize=None)
+def _file_digest(path, size, mtime):
+    digest = hashlib.sha256()
+    path = Path(path)
+    files = sorted(p for p in path.rglob("*") if p.is_file()) if path.is_dir() else [path]
+    for item in files:
+        digest.update(str(item.relative_to(path) if path.is_dir() else item.name).encode())
+        digest.update(item.read_bytes())
+    return digest.hexdigest()
+
+
+def file_digest(path):
+    path = Path(path)
+    if not path.exists():
+        raise RunError(f"missing include {path}")
+    stat = path.stat()
+    return _file_digest(str(path), stat.st_size, stat.st_mtime_ns)
+
+
+def deck_hash(deck):
+    digest = hashlib.sha256()
+    digest.update(deck.text.encode())
+    for include in deck.includes:
+        digest.update(file_digest(include).encode())
+    digest.update(ngspice_version().encode())
+    return digest.hexdigest()
+
+
+# ---------------------------------------------------------------------------
+# Log scan
+# ---------------------------------------------------------------------------
+# Each allowed line carries its reason. Anything else that says error, warning
+# or skipped fails the run, because ngspice skips a misspelt alterparam with
+# exit code 0.
+
+ALLOWED = [
+    (re.compile(r"^\s*warning: can't find the initialization file spinit", re.I),
+     "ngspice looks for its system spinit first; the kit's .spiceinit beside the deck is read"),
+    (re.compile(r"^Note: Simulation executed from \.control section", re.I),
+     "ngspice's normal closing note"),
+]
+
+SUSPECT = re.compile(r"error|warning|skipped", re.I)
+
+
+def scan_log(text):
+    problems = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith("@@ "):
+            continue
+        if SUSPECT.search(line) and not any(pattern.search(line) for pattern, _ in ALLOWED):
+            problems.append(f"line {number}: {line.strip()[:200]}")
+    return problems
+
+
+# ---------------------------------------------------------------------------
+# Echo lines
+# ---------------------------------------------------------------------------
+
+ECHO = re.compile(r"^@@ (\S+) (\S+) (\S+) (\S+)\s*$")
+
+
+def parse_echo(text, deck):
+    values = {}
+    problems = []
+    for line in text.splitlines():
+        if not line.startswith("@@"):
+            continue
+        match = ECHO.match(line)
+        if not match:
+            problems.append(f"unparsed echo line {line.strip()[:200]!r}")
+            continue
+        group, point, key, raw = match.groups()
+        try:
+            value = float(raw)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            problems.append(f"value of {group} {point} {key} is {raw!r}")
+            continue
+        values.setdefault(point, {})[key] = value
+
+    for point, keys in deck.expect.items():
+        for key in keys:
+            if key not in values.get(point, {}):
+                problems.append(f"point {point} has no {key}")
+    for (point, key), (requested, tolerance) in deck.applied.items():
+        got = values.get(point, {}).get(key)
+        if got is None:
+            problems.append(f"point {point} has no applied {key}")
+        elif abs(got - requested) > tolerance:
+            problems.append(f"point {point} applied {key} = {got:.6g}, requested {requested:.6g}")
+    return values, problems
+
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+
+def build_dir():
+    return Path(os.environ.get("GAPIN_BUILD", ROOT / "build"))
+
+
+def _write_atomic(path, text):
+    temporary = path.with_name(path.name + f".tmp{os.getpid()}")
+    temporary.write_text(text)
+    os.replace(temporary, path)
+
+
+def run(deck):
+    key = deck_hash(deck)
+    cache = build_dir() / "cache" / f"{key}.json"
+    if cache.exists():
+        return json.loads(cache.read_text())["values"]
+
+    folder = build_dir() / "runs" / key
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if cache.exists():
+            return json.loads(cache.read_text())["values"]
+        (folder / "deck.sp").write_text(deck.text)
+        if deck.spinit:
+            shutil.copyfile(deck.spinit, folder / ".spiceinit")
+        with open(folder / "deck.log", "w") as log:
+            code = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
+        text = (folder / "deck.log").read_text(errors="replace")
+        problems = [] if code == 0 else [f"ngspice exit code {code}"]
+        problems += scan_log(text)
+        values, parse_problems = parse_echo(text, deck)
+        problems += parse_problems
+        if problems:
+            shown = "\n  ".join(problems[:20])
+            raise RunError(f"{deck.title}: run {key[:12]} failed ({len(problems)} problems)\n  {shown}",
+                           values)
+        cache.parent.mkdir(parents=True, exist_ok=True)
+        _write_atomic(cache, json.dumps({"title": deck.title, "values": values}))
+        return values
+
+
+def _run_safely(deck):
+    try:
+        return run(deck), None
+    except RunError as error:
+        return None, str(error)
+
+
+def default_jobs():
+    if os.environ.get("GAPIN_JOBS"):
+        return max(1, int(os.environ["GAPIN_JOBS"]))
+    free = 0
+    with open("/proc/meminfo") as meminfo:
+        for line in meminfo:
+            if line.startswith("MemAvailable:"):
+                free = int(line.split()[1]) * 1024
+    return max(1, min(os.cpu_count() or 1, free // (2 << 30)))
+
+
+def run_all(decks, jobs=None):
+    """Results in deck order: (values, None) or (None, error text)."""
+    jobs = jobs or default_jobs()
+    if jobs == 1 or len(decks) <= 1:
+        return [_run_safely(deck) for deck in decks]
+    with ProcessPoolExecutor(max_workers=min(jobs, len(decks))) as pool:
+        return list(pool.map(_run_safely, decks))

@@ -1,0 +1,82 @@
+# ---------------------------------------------------------------------------
+# test_cells.py: cell table, side-state classes and kit cells
+# ---------------------------------------------------------------------------
+import pytest
+
+from gapin import cells, kits
+from gapin.cells import CellError, PinRule
+from gapin.kits import KitError
+
+A21OI  = "(!A1&!B1) | (!A2&!B1)"
+INPUTS = ["A1", "A2", "B1"]
+
+
+# ---------------------------------------------------------------------------
+# Classes
+# ---------------------------------------------------------------------------
+
+def test_declared_class_empty():
+    with pytest.raises(CellError, match="holding is empty"):
+        cells.classify("(!A)", ["A"], "A", PinRule(("switching", "holding")))
+
+
+def test_found_class_not_declared():
+    with pytest.raises(CellError, match="holding is not declared"):
+        cells.classify(A21OI, INPUTS, "A1", PinRule(("switching",)))
+
+
+def test_held_rule_with_holding_state():
+    with pytest.raises(CellError, match="held"):
+        cells.classify(A21OI, INPUTS, "A1", PinRule(("switching", "holding"), held=True))
+
+
+def test_held_rule_inv():
+    states = cells.classify("(!A)", ["A"], "A", PinRule(("switching",), held=True))
+    assert [(state.kind, state.levels) for state in states] == [("switching", {}), ("held", {})]
+
+
+# ---------------------------------------------------------------------------
+# Kit cells
+# ---------------------------------------------------------------------------
+
+def kinds(states):
+    return [(state.kind, state.levels, state.sense) for state in states]
+
+
+@pytest.mark.parametrize("name", ["hd", "hdll"])
+def test_load_inv_8(name):
+    cell = cells.load(kits.kit(name), "inv_8")
+    assert cell.full == f"sky130_fd_sc_{name}__inv_8"
+    assert (cell.inputs, cell.output) == (["A"], "Y")
+    assert kinds(cell.states["A"]) == [("switching", {}, "negative_unate"), ("held", {}, None)]
+
+
+@pytest.mark.parametrize("name", ["hd", "hdll"])
+def test_load_a21oi_1(name):
+    cell = cells.load(kits.kit(name), "a21oi_1")
+    assert sorted(cell.inputs) == INPUTS
+    assert cell.output == "Y"
+    assert kinds(cell.states["A1"]) == [
+        ("switching", {"A2": 1, "B1": 0}, "negative_unate"),
+        ("holding",   {"A2": 0, "B1": 0}, None),
+        ("holding",   {"A2": 0, "B1": 1}, None),
+        ("holding",   {"A2": 1, "B1": 1}, None),
+    ]
+    assert kinds(cell.states["B1"]) == [
+        ("switching", {"A1": 0, "A2": 0}, "negative_unate"),
+        ("switching", {"A1": 0, "A2": 1}, "negative_unate"),
+        ("switching", {"A1": 1, "A2": 0}, "negative_unate"),
+        ("holding",   {"A1": 1, "A2": 1}, None),
+    ]
+    assert [state.when for state in cell.arcs() if state.pin == "A2"] == ["A1&!B1"]
+    assert len(cell.arcs()) == 5
+
+
+def test_cell_not_in_table():
+    with pytest.raises(CellError, match="nand2_1"):
+        cells.load(kits.kit("hd"), "nand2_1")
+
+
+def test_unknown_kit():
+    with pytest.raises(KitError, match="nokit"):
+        kits.kit("nokit")

@@ -1,0 +1,169 @@
+# ---------------------------------------------------------------------------
+# test_spice.py: log scan, echo parsing, cache and run folders
+# ---------------------------------------------------------------------------
+import json
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from gapin import spice
+from gapin.spice import Deck, RunError
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture
+def build(monkeypatch, tmp_path):
+    monkeypatch.setenv("GAPIN_BUILD", str(tmp_path))
+    return tmp_path
+
+
+def divider(bottom):
+    text = f"""* divider with {bottom} ohm below
+vsupply nin 0 1
+rtop nin nout 1k
+rbottom nout 0 {bottom}
+.control
+set num_threads=1
+op
+let v_out = v(nout)
+echo "@@ probe p0 v_out $&v_out"
+.endc
+.end
+"""
+    return Deck(f"divider {bottom}", text, [], expect={"p0": ["v_out"]})
+
+
+def case(name, **fields):
+    return Deck(name, (CASES / name).read_text(), [], **fields)
+
+
+# ---------------------------------------------------------------------------
+# Log scan
+# ---------------------------------------------------------------------------
+
+def test_scan_log_allowed():
+    log = "\n".join([
+        "Note: No compatibility mode selected!",
+        "warning: can't find the initialization file spinit.",
+        "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000",
+        "@@ probe p0 error_count 0",
+        "Note: Simulation executed from .control section ",
+    ])
+    assert spice.scan_log(log) == []
+
+
+@pytest.mark.parametrize("line", [
+    "Error: parameter 'rtpo' not found,",
+    "   command 'alterparam' skipped",
+    "Warning: singular matrix:  check node nout",
+    "warning, can't find model 'sky130_fd_pr__nfet_01v8'",
+])
+def test_scan_log_fails(line):
+    assert len(spice.scan_log(f"No. of Data Rows : 1\n{line}\n")) == 1
+
+
+# ---------------------------------------------------------------------------
+# Echo lines
+# ---------------------------------------------------------------------------
+
+ECHO = "@@ probe p0 v_out 0.5\n@@ probe p0 a_temp 125.009\n"
+
+
+def test_parse_echo_passes():
+    deck = Deck("echo", "", [], expect={"p0": ["v_out", "a_temp"]},
+                applied={("p0", "a_temp"): (125.0, 0.01)})
+    values, problems = spice.parse_echo(ECHO, deck)
+    assert problems == []
+    assert values == {"p0": {"v_out": 0.5, "a_temp": 125.009}}
+
+
+@pytest.mark.parametrize("text, deck", [
+    ("@@ probe p0 v_out \n",  Deck("unparsed", "", [])),
+    (ECHO,                    Deck("point", "", [], expect={"p1": ["v_out"]})),
+    (ECHO,                    Deck("key", "", [], expect={"p0": ["v_out", "a_slew"]})),
+    ("@@ probe p0 v_out 0.5.1\n", Deck("number", "", [])),
+    ("@@ probe p0 v_out $&v_out\n", Deck("literal", "", [])),
+    ("@@ probe p0 a_temp 124.989\n", Deck("applied", "", [], applied={("p0", "a_temp"): (125.0, 0.01)})),
+    ("@@ probe p0 a_temp 125.011\n", Deck("applied", "", [], applied={("p0", "a_temp"): (125.0, 0.01)})),
+    (ECHO,                    Deck("absent", "", [], applied={("p0", "a_load"): (1e-15, 1e-19)})),
+])
+def test_parse_echo_fails(text, deck):
+    assert spice.parse_echo(text, deck)[1]
+
+
+def test_parse_echo_applied_nan():
+    deck = Deck("nan", "", [], applied={("p0", "a_temp"): (125.0, 0.01)})
+    assert spice.parse_echo("@@ probe p0 a_temp nan\n", deck)[1]
+
+
+# ---------------------------------------------------------------------------
+# Cache
+# ---------------------------------------------------------------------------
+
+@pytest.fixture
+def batch_runs(monkeypatch):
+    calls = []
+    original = subprocess.run
+
+    def counting(command, *args, **kwargs):
+        if command[:2] == ["ngspice", "-b"]:
+            calls.append(kwargs.get("cwd"))
+        return original(command, *args, **kwargs)
+    monkeypatch.setattr(subprocess, "run", counting)
+    return calls
+
+
+def test_cache_hit(build, batch_runs):
+    deck = divider(3000)
+    assert spice.run(deck) == {"p0": {"v_out": 0.75}}
+    entry = build / "cache" / f"{spice.deck_hash(deck)}.json"
+    assert json.loads(entry.read_text())["values"] == {"p0": {"v_out": 0.75}}
+
+    # second call reads the entry and leaves no run folder
+    shutil.rmtree(build / "runs")
+    assert spice.run(deck) == {"p0": {"v_out": 0.75}}
+    assert len(batch_runs) == 1
+    assert not (build / "runs").exists()
+
+
+def test_failed_run_not_cached(build, batch_runs):
+    deck = divider(3000)
+    deck.applied = {("p0", "v_out"): (0.5, 1e-3)}
+    for _ in range(2):
+        with pytest.raises(RunError, match="applied v_out"):
+            spice.run(deck)
+    assert len(batch_runs) == 2
+    assert not list((build / "cache").glob("*.json"))
+
+
+# R8: two decks run at once keep their own folders and values
+def test_run_all_own_values(build):
+    results = spice.run_all([divider(1000), divider(3000)], jobs=2)
+    assert results == [({"p0": {"v_out": 0.5}}, None), ({"p0": {"v_out": 0.75}}, None)]
+    assert len(list((build / "runs").iterdir())) == 2
+
+
+# ---------------------------------------------------------------------------
+# R7 probe decks
+# ---------------------------------------------------------------------------
+
+# ngspice 45 exits 0 and echoes v_out 0.5, and stderr holds "Error: parameter 'rtpo' not found," and "command 'alterparam' skipped".
+def test_r7_misspelt_alterparam(build):
+    deck = case("r7_misspelt_alterparam.sp", expect={"p0": ["v_out"]})
+    with pytest.raises(RunError, match="alterparam") as raised:
+        spice.run(deck)
+    assert "exit code" not in str(raised.value)
+    assert raised.value.values == {"p0": {"v_out": 0.5}}
+
+
+# ngspice 45 exits 0 with no complaint, reports TEMP = 25 and echoes a_temp 25, as if option temp=125 were never given.
+def test_r7_temp_before_reset(build):
+    deck = case("r7_temp_before_reset.sp", applied={("p0", "a_temp"): (125.0, 0.01)})
+    with pytest.raises(RunError, match="applied a_temp") as raised:
+        spice.run(deck)
+    assert "exit code" not in str(raised.value)
+    assert not math.isclose(raised.value.values["p0"]["a_temp"], 125.0)
