@@ -63,9 +63,21 @@ def build(arguments):
             print(f"{kit_name} {corner_name} {result.cell.short}: {result.decks} decks, "
                   f"{result.transients} transients")
 
+    # rows of other kits and corners stay from earlier builds
     tag = f"{arguments.variant}"
     reports = spice.build_dir() / "reports"
-    datasheet.write_csv(reports / f"pincap_{tag}.csv", listed)
+    sheet = reports / f"pincap_{tag}.csv"
+    if sheet.exists():
+        rebuilt = {(row["kit"], row["corner"]) for row in listed} | set(outcomes)
+        kept = [row for row in datasheet.read_csv(sheet) if (row["kit"], row["corner"]) not in rebuilt]
+        for row in kept:
+            for column in datasheet.COLUMNS:
+                try:
+                    row[column] = float(row[column])
+                except ValueError:
+                    pass
+        listed = kept + listed
+    datasheet.write_csv(sheet, listed)
     datasheet.write_rst(reports / f"datasheet_{tag}.rst", listed, run_name())
     (reports / f"left_out_{tag}.json").write_text(json.dumps(left_out, indent=1))
     for item in left_out:
@@ -73,6 +85,49 @@ def build(arguments):
         print(f"left out: {item['kit']} {item['corner']} {item['cell']}: {item['reason']}", file=sys.stderr)
     print(f"build took {time.time() - started:.0f} s")
     return status if arguments.strict else 0
+
+
+# ---------------------------------------------------------------------------
+# check
+# ---------------------------------------------------------------------------
+
+def check(arguments):
+    from gapin import checks
+    kinds = {"holdout": lambda k, c: checks.holdout(k, c),
+             "second": lambda k, c: checks.second_deck(k, c, ROOT)}
+    failed = 0
+    report = {}
+    for kind in arguments.kind:
+        for kit_name in arguments.kit:
+            for corner_name in arguments.corner:
+                label = f"{kind} {kit_name} {corner_name}"
+                try:
+                    rows = kinds[kind](kit_name, corner_name)
+                except (checks.CheckError, spice.RunError, FileNotFoundError, ValueError) as error:
+                    print(f"FAIL  {label}: cannot run: {error}")
+                    failed += 1
+                    report[label] = {"ran": False, "reason": str(error)}
+                    continue
+                if not rows:
+                    print(f"FAIL  {label}: no item was judged")
+                    failed += 1
+                    report[label] = {"ran": False, "reason": "no item"}
+                    continue
+                misses = [row for row in rows if not row.passed]
+                worst = max(rows, key=lambda row: abs(row.error) / row.bound)
+                for row in (rows if arguments.verbose else misses):
+                    print(row.line())
+                print(f"{'FAIL' if misses else 'PASS'}  {label}: {len(rows) - len(misses)} of {len(rows)} "
+                      f"within 5 % or 0.05 fF; worst {worst.item} on {worst.cell} {worst.pin}, "
+                      f"error {worst.error:+.4f} fF against a bound of {worst.bound:.4f} fF")
+                failed += bool(misses)
+                report[label] = {"ran": True, "items": len(rows), "missed": len(misses),
+                                 "worst_error_ff": worst.error, "worst_bound_ff": worst.bound,
+                                 "worst_item": f"{worst.cell} {worst.pin} {worst.item}"}
+    reports = spice.build_dir() / "reports"
+    reports.mkdir(parents=True, exist_ok=True)
+    (reports / f"check_{'_'.join(arguments.kind)}.json").write_text(json.dumps(report, indent=1))
+    return 1 if failed else 0
 
 
 # ---------------------------------------------------------------------------
@@ -92,7 +147,17 @@ def main(argv=None):
     command.add_argument("--strict", action="store_true", help="exit non-zero when a cell is left out")
     command.set_defaults(handler=build)
 
+    command = commands.add_parser("check", help="the project's own checks of written figures")
+    command.add_argument("kind", nargs="+", choices=["holdout", "second"])
+    command.add_argument("--kit", action="append", choices=["hd", "hdll"])
+    command.add_argument("--corner", action="append")
+    command.add_argument("--verbose", action="store_true")
+    command.set_defaults(handler=check)
+
     arguments = parser.parse_args(argv)
+    if arguments.command == "check":
+        arguments.kit = arguments.kit or ["hd", "hdll"]
+        arguments.corner = arguments.corner or ["tt_025C_1v80"]
     if arguments.command == "build":
         arguments.kit = arguments.kit or ["hd", "hdll"]
         arguments.corner = arguments.corner or ["tt_025C_1v80"]

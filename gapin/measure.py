@@ -123,7 +123,7 @@ def transient(cell, state, fits, slew, load, group, ident, corner, header, stret
     point.peaks = [("i_rise", t1, t2), ("i_fall", t2, tend)]
     point.finals = [("end_rise", t2), ("end_fall", tend)]
     point.supply = [("q_supply_rise", t1, t2), ("q_supply_fall", t2, tend)]
-    if state.kind == "switching":
+    if state.kind == "switching" and group != "reference":
         after_rise, after_fall = output_edges(state.sense)
         point.delays = [("delay_in_rise", "rise", after_rise), ("delay_in_fall", "fall", after_fall)]
         point.slews = [("slew_in_rise", after_rise), ("slew_in_fall", after_fall)]

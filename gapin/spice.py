@@ -9,6 +9,7 @@ import os
 import re
 import shutil
 import subprocess
+import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from functools import lru_cache
@@ -200,9 +201,14 @@ def run(deck):
         (folder / "deck.sp").write_text(deck.text)
         if deck.spinit:
             shutil.copyfile(deck.spinit, folder / ".spiceinit")
+        started = time.monotonic()
         with open(folder / "deck.log", "w") as log:
-            code = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
-                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
+            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+                                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = code = os.waitstatus_to_exitcode(status)
+        cost = {"wall_s": time.monotonic() - started, "peak_mb": usage.ru_maxrss / 1024,
+                "transients": len(re.findall(r"^tran ", deck.text, re.M))}
         text = (folder / "deck.log").read_text(errors="replace")
         problems = [] if code == 0 else [f"ngspice exit code {code}"]
         problems += scan_log(text)
@@ -213,7 +219,7 @@ def run(deck):
             raise RunError(f"{deck.title}: run {key[:12]} failed ({len(problems)} problems)\n  {shown}",
                            values)
         cache.parent.mkdir(parents=True, exist_ok=True)
-        _write_atomic(cache, json.dumps({"title": deck.title, "values": values}))
+        _write_atomic(cache, json.dumps({"title": deck.title, "cost": cost, "values": values}))
         return values
 
 

@@ -107,13 +107,13 @@ def test_parse_echo_applied_nan():
 @pytest.fixture
 def batch_runs(monkeypatch):
     calls = []
-    original = subprocess.run
+    original = subprocess.Popen
 
     def counting(command, *args, **kwargs):
         if command[:2] == ["ngspice", "-b"]:
             calls.append(kwargs.get("cwd"))
         return original(command, *args, **kwargs)
-    monkeypatch.setattr(subprocess, "run", counting)
+    monkeypatch.setattr(subprocess, "Popen", counting)
     return calls
 
 

@@ -1,0 +1,84 @@
+# ---------------------------------------------------------------------------
+# Makefile: Gapin builds, checks and sign-off
+# ---------------------------------------------------------------------------
+
+PYTHON   ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+GAPIN     = $(PYTHON) -m gapin.cli
+export PYTHONPATH := $(CURDIR)
+
+include ci/sample.mk
+
+KITS     ?= hd hdll
+CORNERS  ?= tt_025C_1v80
+CELLS    ?= inv_8 a21oi_1
+
+kit_flags    = $(foreach k,$(KITS),--kit $(k))
+corner_flags = $(foreach c,$(CORNERS),--corner $(c))
+cell_flags   = $(foreach c,$(CELLS),--cell $(c))
+
+.PHONY: all lib plain checks test unit sample signoff pending probes bench flight check-second
+
+# ---------------------------------------------------------------------------
+# Main job
+# ---------------------------------------------------------------------------
+
+all: lib
+
+lib:
+	$(GAPIN) build $(kit_flags) $(corner_flags) $(cell_flags)
+
+plain:
+	$(GAPIN) build --variant plain $(kit_flags) --corner tt_025C_1v80 $(cell_flags)
+
+# ---------------------------------------------------------------------------
+# Tests, the command that CI calls
+# ---------------------------------------------------------------------------
+
+test: unit sample checks signoff pending
+
+unit:
+	$(PYTHON) -m pytest -q
+
+sample:
+	$(GAPIN) build $(kit_flags) $(foreach c,$(CI_CORNERS),--corner $(c)) $(foreach c,$(CI_CELLS),--cell $(c))
+	$(GAPIN) build --variant plain $(kit_flags) --corner tt_025C_1v80 $(foreach c,$(CI_CELLS),--cell $(c))
+
+checks:
+	$(GAPIN) check holdout second $(kit_flags) $(foreach c,$(CI_CORNERS),--corner $(c))
+	$(PYTHON) -m gapin.median --variant extracted
+	$(PYTHON) -m gapin.median --variant plain
+	$(PYTHON) -m gapin.crosscheck
+
+signoff:
+	@status=0; for name in $(SIGNOFF_CONFIGS); do \
+	  signoff run signoff/$$name.toml > build/signoff_$$name.txt 2>&1; code=$$?; \
+	  cat build/signoff_$$name.txt; \
+	  last=$$(tail -n 1 build/signoff_$$name.txt); \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
+	  [ $$code -eq 0 ] || status=1; \
+	done; exit $$status
+
+pending:
+	$(PYTHON) -m gapin.pending signoff/pending
+
+# ---------------------------------------------------------------------------
+# Studies and releases
+# ---------------------------------------------------------------------------
+
+probes:
+	$(PYTHON) -m gapin.probes --report reports/probe.md --table reports/probe.csv
+
+bench:
+	$(PYTHON) -m gapin.bench --jobs 2 --report reports/bench.md
+
+flight:
+	$(GAPIN) build --strict $(kit_flags) $(foreach c,$(FLIGHT_CORNERS),--corner $(c)) $(cell_flags)
+	signoff run signoff/hd_flight.toml
+	signoff run signoff/hdll_flight.toml
+
+# ---------------------------------------------------------------------------
+# Single checks, as the fault entries call them
+# ---------------------------------------------------------------------------
+
+check-second:
+	$(GAPIN) check second $(kit_flags) $(corner_flags)

@@ -1,0 +1,238 @@
+# ---------------------------------------------------------------------------
+# checks.py: receiver hold-out and per-pin second-deck checks
+# ---------------------------------------------------------------------------
+import pickle
+from dataclasses import dataclass
+from pathlib import Path
+
+from gapin import characterise, corners, datasheet, kits, liberty, logic, netlists, pincap, readback, spice
+
+BOUND_PCT = 5.0
+BOUND_FF  = 0.05
+SETTLE    = 10.0
+OPEN_OHMS = 1e15
+HOLD_OHMS = 1.0
+FF        = 1e15
+
+
+class CheckError(Exception):
+    pass
+
+
+@dataclass
+class Row:
+    kit:      str
+    corner:   str
+    cell:     str
+    pin:      str
+    item:     str
+    expected: float          # fF, from simulation
+    written:  float          # fF, as written
+    bound:    float          # fF
+
+    @property
+    def error(self):
+        return self.written - self.expected
+
+    @property
+    def passed(self):
+        return abs(self.error) <= self.bound
+
+    def line(self):
+        verdict = "pass" if self.passed else "FAIL"
+        return (f"{verdict:4}  {self.kit:4} {self.corner:12} {self.cell:8} {self.pin:3} {self.item:40} "
+                f"simulated {self.expected:8.4f} fF  written {self.written:8.4f} fF  "
+                f"error {self.error:+8.4f} fF  bound {self.bound:.4f} fF")
+
+
+def bound(value_ff):
+    """5 % or 0.05 fF, whichever is larger."""
+    return max(BOUND_FF, BOUND_PCT / 100 * abs(value_ff))
+
+
+def load_results(kit_name, corner_name, variant="extracted"):
+    folder = spice.build_dir() / "results" / variant / kit_name / corner_name
+    found = {}
+    for path in sorted(folder.glob("*.pkl")):
+        if path.stem == "probe":
+            continue
+        with open(path, "rb") as handle:
+            found[path.stem] = pickle.load(handle)
+    if not found:
+        raise CheckError(f"no results in {folder}")
+    return found
+
+
+def library_path(kit_name, corner_name):
+    return spice.build_dir() / "lib" / kit_name / f"{corner_name}.lib"
+
+
+# ---------------------------------------------------------------------------
+# Receiver tables at hold-out points
+# ---------------------------------------------------------------------------
+
+def _arc_state(result, arc):
+    if arc.when:
+        for state in result.cell.states[arc.pin]:
+            if state.kind == "switching" and logic.when(state.levels) == arc.when:
+                return state.name
+        raise CheckError(f"{result.cell.full}: no state of {arc.pin} for when {arc.when!r}")
+    rise_state, _ = liberty.merged_default(result, arc.pin)
+    return rise_state
+
+
+def holdout(kit_name, corner_name):
+    rows = []
+    written = readback.read(library_path(kit_name, corner_name))
+    for short, result in load_results(kit_name, corner_name).items():
+        cell = written.get(result.cell.full)
+        if cell is None:
+            raise CheckError(f"{result.cell.full} has results but is not in the written library")
+        for arc in cell.arcs:
+            state = _arc_state(result, arc)
+            points = result.arcs[state].holdouts
+            if not points:
+                raise CheckError(f"{result.cell.full} {state} has no hold-out points")
+            label = f"{arc.pin} when {arc.when}" if arc.when else f"{arc.pin} default"
+            for (x, y), found in points.items():
+                for name in readback.RECEIVER:
+                    simulated = getattr(found, characterise.RECEIVER_TABLES[name]) * FF
+                    value = arc.receiver[name].lookup(x, y) * 1e3
+                    rows.append(Row(kit_name, corner_name, short, arc.pin,
+                                    f"{name} {label} at {x * 1e12:.4g} ps {y * FF:.4g} fF",
+                                    simulated, value, bound(simulated)))
+        for pin_name, pin in cell.inputs.items():
+            rise_sweep, fall_sweep = pincap.receiver_sweeps(result, pin_name)
+            for name in readback.RECEIVER:
+                sweep = rise_sweep if name.endswith("rise") else fall_sweep
+                if not sweep.holdouts:
+                    raise CheckError(f"{result.cell.full} {sweep.state.name} has no hold-out slews")
+                for x, found in sweep.holdouts.items():
+                    simulated = getattr(found, characterise.RECEIVER_TABLES[name]) * FF
+                    value = pin.receiver[name].lookup(x) * 1e3
+                    rows.append(Row(kit_name, corner_name, short, pin_name,
+                                    f"{name} pin at {x * 1e12:.4g} ps", simulated, value, bound(simulated)))
+    return rows
+
+
+# ---------------------------------------------------------------------------
+# Second deck
+# ---------------------------------------------------------------------------
+
+def second_states(function, inputs, pin):
+    """Side states derived afresh from the written function: (kind, levels) pairs."""
+    switching, holding = logic.side_states(function, inputs, pin)
+    states = [("switching", levels) for levels in switching] + [("holding", levels) for levels in holding]
+    if not holding:
+        states += [("held", levels) for levels in switching]
+    return states
+
+
+def _settle_window(cell, pin, slew, load):
+    longest = 0.0
+    for arc in cell.arcs:
+        if arc.pin != pin:
+            continue
+        for edge in ("rise", "fall"):
+            delay = arc.timing[f"cell_{edge}"].lookup(slew, load) * 1e-9
+            transition = arc.timing[f"{edge}_transition"].lookup(slew, load) * 1e-9
+            longest = max(longest, delay + transition)
+    if longest <= 0:
+        raise CheckError(f"{cell.name}: no arc of pin {pin} to size the settling window")
+    return SETTLE * longest
+
+
+def second_deck(kit_name, corner_name, root):
+    kit = kits.kit(kit_name)
+    corner = corners.corner(corner_name)
+    header = kits.read_header(kit)
+    written = readback.read(library_path(kit_name, corner_name))
+    sheet = {(row["cell"], row["pin"]): row
+             for row in datasheet.read_csv(spice.build_dir() / "reports" / "pincap_extracted.csv")
+             if row["kit"] == kit_name and row["corner"] == corner_name}
+    low = header.slew_lower_threshold_pct_rise / 100
+    high = header.slew_upper_threshold_pct_rise / 100
+    vdd = corner.vdd
+    decks = []
+    for full, cell in written.items():
+        short = full.split("__", 1)[1]
+        netlist = netlists.extracted_netlist(kit, short, root)
+        ports = []
+        for port in netlists.subckt_ports(netlist, full):
+            if port in cell.inputs:
+                ports.append(f"pin_{port.lower()}")
+            elif port == cell.output:
+                ports.append("output")
+            elif port in ("VPWR", "VPB"):
+                ports.append("supply")
+            elif port in ("VGND", "VNB"):
+                ports.append("ground")
+            else:
+                raise CheckError(f"{full}: port {port} has no connection")
+        inputs = list(cell.inputs)
+        expression = logic.Expression(cell.function)
+        points = []
+        for pin in inputs:
+            row = sheet.get((short, pin))
+            if row is None:
+                raise CheckError(f"the datasheet has no row for {short} {pin} at {kit_name} {corner_name}")
+            slew = float(row["reference_slew_ps"]) * 1e-12
+            load = float(row["reference_load_ff"]) * 1e-15
+            tedge = header.ramp_full_scale(slew * 1e9) * 1e-9
+            wait = tedge + _settle_window(cell, pin, slew, load)
+            for kind, levels in second_states(cell.function, inputs, pin):
+                ton = 0.1 * wait
+                toff = ton + wait
+                tend = toff + wait
+                start = {name: vdd * levels.get(name, 0) for name in inputs}
+                swing = {name: 0.0 for name in inputs}
+                swing[pin] = vdd
+                held = kind == "held"
+                points.append(dict(
+                    id=f"p{len(points)}", pin=pin, kind=kind, label=logic.when(levels) or "none",
+                    start=start, swing=swing, ton=ton, toff=toff, tedge=tedge, tend=tend,
+                    stop=tend + 0.01 * wait, step=(tend + 0.01 * wait) / 5000, load=load,
+                    rholder=HOLD_OHMS if held else OPEN_OHMS,
+                    vholder=vdd * int(expression({**levels, pin: 0})) if held else 0.0,
+                    rise_from=ton + low * tedge, rise_to=ton + high * tedge,
+                    fall_from=toff + (1 - high) * tedge, fall_to=toff + (1 - low) * tedge))
+        title = f"gapin second deck cell={full} kit={kit_name} corner={corner_name}"
+        text = spice.render("decks/second.sp.j2", title=title, models=kit.models, netlist=netlist,
+                            temp=corner.temp, vdd=vdd, inputs=inputs, ports=ports, cell=full,
+                            points=points, open_ohms=OPEN_OHMS)
+        expect = {point["id"]: ["applied_temp", "edge_rise", "edge_fall", "full_rise", "full_fall"]
+                  for point in points}
+        applied = {(point["id"], "applied_temp"): (corner.temp, 0.01) for point in points}
+        decks.append((short, cell, points, spice.Deck(
+            title=title, text=text, includes=[kit.models.parent, netlist], expect=expect, applied=applied,
+            spinit=kit.spinit)))
+
+    outcomes = spice.run_all([item[3] for item in decks])
+    rows = []
+    for (short, cell, points, deck), (values, error) in zip(decks, outcomes):
+        if error:
+            raise CheckError(error)
+        span = (high - low) * vdd
+        for pin, written_pin in cell.inputs.items():
+            mine = [point for point in points if point["pin"] == pin]
+            rise = {point["id"]: values[point["id"]]["edge_rise"] / span * FF for point in mine}
+            fall = {point["id"]: -values[point["id"]]["edge_fall"] / span * FF for point in mine}
+            full = {point["id"]: 0.5 * (values[point["id"]]["full_rise"] - values[point["id"]]["full_fall"])
+                    / vdd * FF for point in mine}
+            best_rise = max(rise.values())
+            best_fall = max(fall.values())
+            switching = max(full[point["id"]] for point in mine if point["kind"] == "switching")
+            holding = max(full[point["id"]] for point in mine if point["kind"] != "switching")
+            miller = switching - holding
+            row = sheet[(short, pin)]
+            rows += [
+                Row(kit_name, corner_name, short, pin, "rise_capacitance", best_rise,
+                    written_pin.rise_capacitance * 1e3, bound(best_rise)),
+                Row(kit_name, corner_name, short, pin, "fall_capacitance", best_fall,
+                    written_pin.fall_capacitance * 1e3, bound(best_fall)),
+                Row(kit_name, corner_name, short, pin, "capacitance", 0.5 * (best_rise + best_fall),
+                    written_pin.capacitance * 1e3, bound(0.5 * (best_rise + best_fall))),
+                Row(kit_name, corner_name, short, pin, "datasheet Miller part", miller,
+                    float(row["miller_ff"]), bound(miller)),
+            ]
+    return rows

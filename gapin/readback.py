@@ -1,0 +1,116 @@
+# ---------------------------------------------------------------------------
+# readback.py: figures read back from a written Liberty file
+# ---------------------------------------------------------------------------
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import parse_liberty
+
+from gapin import table
+
+RECEIVER = ["receiver_capacitance1_rise", "receiver_capacitance2_rise",
+            "receiver_capacitance1_fall", "receiver_capacitance2_fall"]
+TIMING = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
+
+
+class ReadbackError(Exception):
+    pass
+
+
+def _text(value):
+    if value is None:
+        return None
+    return str(value).strip().strip('"')
+
+
+def _number(group, key):
+    value = group.get(key)
+    if value is None:
+        raise ReadbackError(f"{key} is missing")
+    return float(value)
+
+
+def _table(group):
+    index_1 = np.asarray(group.get_array("index_1"), dtype=float).ravel() * 1e-9
+    values = np.asarray(group.get_array("values"), dtype=float)
+    if group.get("index_2") is None:
+        return table.Table(index_1, None, values.ravel() * 1.0)
+    index_2 = np.asarray(group.get_array("index_2"), dtype=float).ravel() * 1e-12
+    return table.Table(index_1, index_2, values)
+
+
+@dataclass
+class InputPin:
+    name:             str
+    capacitance:      float
+    rise_capacitance: float
+    fall_capacitance: float
+    rise_range:       tuple
+    fall_range:       tuple
+    receiver:         dict = field(default_factory=dict)      # table name -> Table over slew (s), values in pF
+
+
+@dataclass
+class Arc:
+    pin:      str
+    when:     str
+    sense:    str
+    receiver: dict = field(default_factory=dict)               # slew (s) x load (F), values in pF
+    timing:   dict = field(default_factory=dict)               # values in ns
+
+
+@dataclass
+class Cell:
+    name:     str
+    output:   str
+    function: str
+    inputs:   dict = field(default_factory=dict)
+    arcs:     list = field(default_factory=list)
+
+
+def read(path):
+    path = Path(path)
+    if not path.exists():
+        raise ReadbackError(f"no Liberty file at {path}")
+    try:
+        library = parse_liberty(path.read_text())
+    except Exception as error:            # liberty-parser raises lark errors of several kinds
+        raise ReadbackError(f"{path}: cannot parse: {error}") from error
+    cells = {}
+    for group in library.get_groups("cell"):
+        name = _text(group.args[0])
+        cell = Cell(name=name, output=None, function=None)
+        for pin in group.get_groups("pin"):
+            pin_name = _text(pin.args[0])
+            direction = _text(pin.get("direction"))
+            if direction == "input":
+                item = InputPin(
+                    name=pin_name, capacitance=_number(pin, "capacitance"),
+                    rise_capacitance=_number(pin, "rise_capacitance"),
+                    fall_capacitance=_number(pin, "fall_capacitance"),
+                    rise_range=tuple(float(v) for v in pin.get("rise_capacitance_range")),
+                    fall_range=tuple(float(v) for v in pin.get("fall_capacitance_range")))
+                for receiver in pin.get_groups("receiver_capacitance"):
+                    for name_ in RECEIVER:
+                        item.receiver[name_] = _table(receiver.get_group(name_))
+                cell.inputs[pin_name] = item
+            elif direction == "output":
+                cell.output = pin_name
+                cell.function = _text(pin.get("function"))
+                for timing in pin.get_groups("timing"):
+                    arc = Arc(pin=_text(timing.get("related_pin")), when=_text(timing.get("when")),
+                              sense=_text(timing.get("timing_sense")))
+                    for name_ in RECEIVER:
+                        group_ = timing.get_group(name_)
+                        if group_ is not None:
+                            arc.receiver[name_] = _table(group_)
+                    for name_ in TIMING:
+                        arc.timing[name_] = _table(timing.get_group(name_))
+                    cell.arcs.append(arc)
+        if cell.output is None or not cell.inputs:
+            raise ReadbackError(f"{path}: cell {name} lacks inputs or an output")
+        cells[name] = cell
+    if not cells:
+        raise ReadbackError(f"{path}: no cell")
+    return cells

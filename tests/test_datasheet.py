@@ -1,0 +1,48 @@
+# ---------------------------------------------------------------------------
+# test_datasheet.py: datasheet CSV round trip and refusals
+# ---------------------------------------------------------------------------
+import csv
+
+import pytest
+
+from gapin import datasheet
+
+ROW = {"kit": "hd", "corner": "tt_025C_1v80", "variant": "extracted", "cell": "a21oi_1", "pin": "A1",
+       "rise_ff": 2.26, "fall_ff": 2.35, "capacitance_ff": 2.305,
+       "rise_min_ff": 2.01, "rise_max_ff": 2.62, "fall_min_ff": 2.13, "fall_max_ff": 2.71,
+       "settled_switching_ff": 2.60, "settled_holding_ff": 2.29, "miller_ff": 0.31, "holding_kind": "holding",
+       "rise_state": "A1_holding_A20B11", "fall_state": "A1_switching_A21B10",
+       "reference_slew_ps": 120.0, "reference_load_ff": 9.123456}
+
+
+def test_round_trip(tmp_path):
+    path = tmp_path / "reports" / "pincap.csv"
+    datasheet.write_csv(path, [ROW])
+    (found,) = datasheet.read_csv(path)
+    assert list(found) == datasheet.COLUMNS
+    for column, value in ROW.items():
+        if isinstance(value, float):
+            assert float(found[column]) == pytest.approx(value, rel=1e-4)
+        else:
+            assert found[column] == value
+
+
+def write(path, columns, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=columns)
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+@pytest.mark.parametrize("case", ["missing column", "empty value", "no rows"])
+def test_refused(tmp_path, case):
+    path = tmp_path / "pincap.csv"
+    if case == "missing column":
+        columns = [column for column in datasheet.COLUMNS if column != "miller_ff"]
+        write(path, columns, [{column: ROW[column] for column in columns}])
+    elif case == "empty value":
+        write(path, datasheet.COLUMNS, [{**ROW, "reference_load_ff": ""}])
+    else:
+        write(path, datasheet.COLUMNS, [])
+    with pytest.raises(ValueError):
+        datasheet.read_csv(path)
