@@ -16,7 +16,7 @@ kit_flags    = $(foreach k,$(KITS),--kit $(k))
 corner_flags = $(foreach c,$(CORNERS),--corner $(c))
 cell_flags   = $(foreach c,$(CELLS),--cell $(c))
 
-.PHONY: all lib plain checks test unit sample signoff pending probes bench flight check-second
+.PHONY: all lib plain checks test unit sample signoff pending probes bench flight check-second samples
 
 # ---------------------------------------------------------------------------
 # Main job
@@ -82,3 +82,10 @@ flight:
 
 check-second:
 	$(GAPIN) check second $(kit_flags) $(corner_flags)
+
+# ---------------------------------------------------------------------------
+# Committed samples, compared with each build by signoff's rebuilt check
+# ---------------------------------------------------------------------------
+
+samples:
+	for kit in hd hdll; do cp build/lib/$$kit/tt_025C_1v80.lib lib/samples/sky130_fd_sc_$${kit}__tt_025C_1v80.lib; done

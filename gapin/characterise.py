@@ -269,6 +269,27 @@ def midpoint_misses(arc, percent=MIDPOINT_PCT, seconds=MIDPOINT_SEC):
     return missed, worst
 
 
+def midpoint_report(arc):
+    """Per timing table: midpoints past the refinement target and past the signoff bound, worst miss."""
+    mids_1, mids_2 = table.midpoints(arc.index_1), table.midpoints(arc.index_2)
+    report = {}
+    for name in TIMING_TABLES:
+        simulated = np.array([[arc.figure(name, arc.midpoints[(x, y)]) for y in mids_2] for x in mids_1])
+        looked = np.array([[arc.tables[name].lookup(x, y) for y in mids_2] for x in mids_1])
+        absolute = np.abs(looked - simulated)
+        relative = absolute / np.maximum(np.abs(simulated), 1e-30) * 100
+        _, target = table.midpoint_errors(arc.tables[name], simulated, MIDPOINT_PCT, MIDPOINT_SEC)
+        _, bound = table.midpoint_errors(arc.tables[name], simulated, SIGNOFF_PCT, SIGNOFF_SEC)
+        # the worst point is the one furthest past the signoff bound
+        excess = np.minimum(relative / SIGNOFF_PCT, absolute / SIGNOFF_SEC)
+        worst = np.unravel_index(np.argmax(excess), excess.shape)
+        report[name] = dict(target_misses=int(target.sum()), signoff_misses=int(bound.sum()),
+                            midpoints=int(target.size), worst_pct=float(relative[worst]),
+                            worst_ps=float(absolute[worst] * 1e12), size=(len(arc.index_1), len(arc.index_2)))
+    arc.misses = report
+    return report
+
+
 def next_deck(result, header, root):
     """Points that did not settle, else new grid rows and columns where a midpoint missed."""
     netlist = netlist_for(result.cell, result.variant, root)
@@ -288,8 +309,15 @@ def next_deck(result, header, root):
         index_1, index_2, added_1, added_2 = table.refine(arc.index_1, arc.index_2, missed, table.AXIS_LIMIT)
         if not len(added_1) and not len(added_2):
             continue
+        last_changed = ((len(added_1) and max(added_1) > arc.index_1[-2]) or
+                        (len(added_2) and max(added_2) > arc.index_2[-2]))
         arc.index_1, arc.index_2 = index_1, index_2
         arc.inserted += len(added_1) + len(added_2)
+
+        # a new last interval gets a hold-out point of its own
+        if last_changed:
+            for x, y in table.holdout_points(index_1, index_2, 1):
+                builder.add(arc.state, x, y, "holdout", ("holdout", arc.state.name, x, y))
         for x, y in itertools.product(index_1, index_2):
             if (x, y) not in arc.points:
                 builder.add(arc.state, x, y, "grid", ("grid", arc.state.name, x, y))

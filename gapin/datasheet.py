@@ -9,6 +9,7 @@ PS = 1e12
 
 COLUMNS = ["kit", "corner", "variant", "cell", "pin", "rise_ff", "fall_ff", "capacitance_ff",
            "rise_min_ff", "rise_max_ff", "fall_min_ff", "fall_max_ff",
+           "switching_rise_ff", "switching_fall_ff", "holding_rise_ff", "holding_fall_ff",
            "settled_switching_ff", "settled_holding_ff", "miller_ff", "holding_kind",
            "rise_state", "fall_state", "reference_slew_ps", "reference_load_ff"]
 
@@ -23,6 +24,8 @@ def rows(result, figures):
             "capacitance_ff": found.capacitance * FF,
             "rise_min_ff": found.rise_range[0] * FF, "rise_max_ff": found.rise_range[1] * FF,
             "fall_min_ff": found.fall_range[0] * FF, "fall_max_ff": found.fall_range[1] * FF,
+            "switching_rise_ff": found.edge_switching[0] * FF, "switching_fall_ff": found.edge_switching[1] * FF,
+            "holding_rise_ff": found.edge_holding[0] * FF, "holding_fall_ff": found.edge_holding[1] * FF,
             "settled_switching_ff": found.settled_switching * FF,
             "settled_holding_ff": found.settled_holding * FF, "miller_ff": found.miller * FF,
             "holding_kind": found.holding_kind, "rise_state": found.rise_state,
@@ -66,12 +69,15 @@ def write_rst(path, listed, run):
         lines += [title, "-" * len(title), "",
                   "Each row gives the edge values written to Liberty, the settled values and the Miller part.", "",
                   ".. csv-table::",
-                  "   :header: cell, pin, rise, fall, capacitance, settled switching, settled holding, "
+                  "   :header: cell, pin, rise, fall, capacitance, switching edge rise, switching edge fall, "
+                  "holding edge rise, holding edge fall, settled switching, settled holding, "
                   "Miller, holding figure, reference slew, reference load", ""]
         for row in group:
             lines.append("   " + ", ".join([
                 row["cell"], row["pin"], f"{row['rise_ff']:.3f}", f"{row['fall_ff']:.3f}",
-                f"{row['capacitance_ff']:.3f}", f"{row['settled_switching_ff']:.3f}",
+                f"{row['capacitance_ff']:.3f}", f"{row['switching_rise_ff']:.3f}",
+                f"{row['switching_fall_ff']:.3f}", f"{row['holding_rise_ff']:.3f}",
+                f"{row['holding_fall_ff']:.3f}", f"{row['settled_switching_ff']:.3f}",
                 f"{row['settled_holding_ff']:.3f}", f"{row['miller_ff']:.3f}", row["holding_kind"],
                 f"{row['reference_slew_ps']:.4g}", f"{row['reference_load_ff']:.3f}"]))
         lines.append("")

@@ -112,4 +112,15 @@ def run(kit_names, corner_names, shorts, root, variant="extracted", timing=True,
             outcome.results.pop(short, None)
             continue
         characterise.finish(result)
+
+        # a table that misses the signoff bound between grid points leaves the cell out
+        missed = []
+        for arc in result.arcs.values():
+            for name, found in characterise.midpoint_report(arc).items():
+                if found["signoff_misses"]:
+                    missed.append(f"{arc.state.name} {name} off by {found['worst_pct']:.2f} % and "
+                                  f"{found['worst_ps']:.2f} ps at a midpoint")
+        if missed:
+            outcome.failed[short] = "; ".join(missed)
+            outcome.results.pop(short, None)
     return outcomes

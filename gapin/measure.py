@@ -38,10 +38,12 @@ class Point:
     rh:      float
     vh:      float
     v_low:   float
-    v_mid:   float
     v_high:  float
+    v_in:    float
+    v_out:   float
     rails:   tuple
     after:   tuple
+    held:    bool
     windows: list = field(default_factory=list)
     peaks:   list = field(default_factory=list)
     finals:  list = field(default_factory=list)
@@ -53,7 +55,7 @@ class Point:
         keys = ["a_slew", "a_temp", "a_vdd", "a_load"] + [f"a_{side}" for side in self.sides]
         keys += [name for name, *_ in self.windows]
         keys += [f"{name}_{end}" for name, *_ in self.peaks for end in ("max", "min")]
-        keys += [f"{name}_{end}" for name, _ in self.finals for end in ("i", "v")]
+        keys += [f"{name}_{end}" for name, *_ in self.finals for end in ("i", "v")]
         keys += [name for name, *_ in self.supply]
         keys += [name for name, *_ in self.delays]
         keys += [name for name, _ in self.slews]
@@ -106,8 +108,9 @@ def transient(cell, state, fits, slew, load, group, ident, corner, header, stret
         group=group, id=ident, state=state.name, pin=state.pin, kind=state.kind, sense=state.sense,
         slew=slew, load=load, tr=tr, t1=t1, t2=t2, tend=tend, stop=stop, step=stop / 5000,
         levels=levels, sides=list(state.levels), rh=HOLD_OHMS if held else OPEN_OHMS,
-        vh=rail_low if held else 0.0, v_low=low * vdd, v_mid=0.5 * vdd, v_high=high * vdd,
-        rails=(rail_low, rail_low) if held else (rail_high, rail_low),
+        vh=rail_low if held else 0.0, v_low=low * vdd, v_high=high * vdd,
+        v_in=header.input_threshold_pct_rise / 100 * vdd, v_out=header.output_threshold_pct_rise / 100 * vdd,
+        rails=(rail_low, rail_low) if held else (rail_high, rail_low), held=held,
         after=tuple({name: {**state.levels, state.pin: level}[name] for name in cell.inputs}
                     for level in (1, 0)))
 
@@ -121,7 +124,9 @@ def transient(cell, state, fits, slew, load, group, ident, corner, header, stret
         ("q_fall_settled", t2, tend),
     ]
     point.peaks = [("i_rise", t1, t2), ("i_fall", t2, tend)]
-    point.finals = [("end_rise", t2), ("end_fall", tend)]
+    # Current at the end of each window is averaged over its last tenth, because the
+    # trapezoidal integrator leaves a ringing current on a driven capacitive node.
+    point.finals = [("end_rise", t2, 0.1 * window_rise), ("end_fall", tend, 0.1 * window_fall)]
     point.supply = [("q_supply_rise", t1, t2), ("q_supply_fall", t2, tend)]
     if state.kind == "switching" and group != "reference":
         after_rise, after_fall = output_edges(state.sense)
@@ -183,7 +188,7 @@ def figures(point, raw, corner, header, static=None):
 
     # settling
     rails = point.rails
-    if static is not None and point.kind != "held":
+    if static is not None and not point.held:
         rails = tuple(static[logic.when(levels)] for levels in point.after)
     for end, rail in zip(("rise", "fall"), rails):
         peak = max(abs(raw[f"i_{end}_max"]), abs(raw[f"i_{end}_min"]))

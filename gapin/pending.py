@@ -10,7 +10,7 @@ from pathlib import Path
 from gapin import spice
 
 # An accuracy gate never stands on the list.
-ACCURACY = {"reference", "arcs", "holdout", "median", "paths", "ring"}
+ACCURACY = {"reference", "arcs", "holdout", "second", "median", "paths", "ring"}
 
 ROW = re.compile(r"^(?P<key>[A-Za-z0-9_*.\-]+:[A-Za-z0-9_]+(?::\S+)?)\s+(?P<reason>\S.*)$")
 
@@ -42,7 +42,7 @@ def unlisted(rows, left_out):
     """Cells left out of a written library that have no row naming them."""
     missing = []
     for item in left_out:
-        needle = f"{item['cell']}/{item['corner']}"
+        needle = f"sky130_fd_sc_{item['kit']}__{item['cell']}/{item['corner']}"
         if not any(needle in key for key, _ in rows):
             missing.append(item)
     return missing

@@ -24,6 +24,8 @@ class PinFigures:
     fall_state:       str
     settled_switching: float
     settled_holding:  float
+    edge_switching:   tuple         # largest rise and fall edge values of the switching class
+    edge_holding:     tuple         # the same for the holding or held class
     miller:           float
     holding_kind:     str
     reference_slew:   float
@@ -79,6 +81,8 @@ def pin_figures(result, pin):
         rise_state=rise_state, fall_state=fall_state,
         settled_switching=settled_switching, settled_holding=settled_holding,
         miller=settled_switching - settled_holding, holding_kind="/".join(sorted(kinds)),
+        edge_switching=(max(found.rise for found in switching), max(found.fall for found in switching)),
+        edge_holding=(max(found.rise for _, found in holding), max(found.fall for _, found in holding)),
         reference_slew=result.probe.reference_slew, reference_load=cell_probe.reference_load(pin),
         states=dict(reference))
 

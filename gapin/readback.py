@@ -31,6 +31,13 @@ def _number(group, key):
     return float(value)
 
 
+def _range(group, key):
+    value = group.get(key)
+    if value is None or len(value) != 2:
+        raise ReadbackError(f"{key} is missing or not a pair")
+    return tuple(float(v) for v in value)
+
+
 def _table(group):
     index_1 = np.asarray(group.get_array("index_1"), dtype=float).ravel() * 1e-9
     values = np.asarray(group.get_array("values"), dtype=float)
@@ -89,11 +96,14 @@ def read(path):
                     name=pin_name, capacitance=_number(pin, "capacitance"),
                     rise_capacitance=_number(pin, "rise_capacitance"),
                     fall_capacitance=_number(pin, "fall_capacitance"),
-                    rise_range=tuple(float(v) for v in pin.get("rise_capacitance_range")),
-                    fall_range=tuple(float(v) for v in pin.get("fall_capacitance_range")))
+                    rise_range=_range(pin, "rise_capacitance_range"),
+                    fall_range=_range(pin, "fall_capacitance_range"))
                 for receiver in pin.get_groups("receiver_capacitance"):
                     for name_ in RECEIVER:
-                        item.receiver[name_] = _table(receiver.get_group(name_))
+                        found = receiver.get_groups(name_)
+                        if len(found) != 1:
+                            raise ReadbackError(f"{path}: {name} pin {pin_name} lacks {name_}")
+                        item.receiver[name_] = _table(found[0])
                 cell.inputs[pin_name] = item
             elif direction == "output":
                 cell.output = pin_name
@@ -102,11 +112,14 @@ def read(path):
                     arc = Arc(pin=_text(timing.get("related_pin")), when=_text(timing.get("when")),
                               sense=_text(timing.get("timing_sense")))
                     for name_ in RECEIVER:
-                        group_ = timing.get_group(name_)
-                        if group_ is not None:
-                            arc.receiver[name_] = _table(group_)
+                        found = timing.get_groups(name_)
+                        if found:
+                            arc.receiver[name_] = _table(found[0])
                     for name_ in TIMING:
-                        arc.timing[name_] = _table(timing.get_group(name_))
+                        found = timing.get_groups(name_)
+                        if len(found) != 1:
+                            raise ReadbackError(f"{path}: {name} arc from {arc.pin} has {len(found)} {name_}")
+                        arc.timing[name_] = _table(found[0])
                     cell.arcs.append(arc)
         if cell.output is None or not cell.inputs:
             raise ReadbackError(f"{path}: cell {name} lacks inputs or an output")

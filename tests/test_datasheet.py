@@ -10,6 +10,7 @@ from gapin import datasheet
 ROW = {"kit": "hd", "corner": "tt_025C_1v80", "variant": "extracted", "cell": "a21oi_1", "pin": "A1",
        "rise_ff": 2.26, "fall_ff": 2.35, "capacitance_ff": 2.305,
        "rise_min_ff": 2.01, "rise_max_ff": 2.62, "fall_min_ff": 2.13, "fall_max_ff": 2.71,
+       "switching_rise_ff": 2.26, "switching_fall_ff": 2.20, "holding_rise_ff": 2.35, "holding_fall_ff": 2.28,
        "settled_switching_ff": 2.60, "settled_holding_ff": 2.29, "miller_ff": 0.31, "holding_kind": "holding",
        "rise_state": "A1_holding_A20B11", "fall_state": "A1_switching_A21B10",
        "reference_slew_ps": 120.0, "reference_load_ff": 9.123456}

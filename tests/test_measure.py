@@ -18,6 +18,8 @@ HEADER = SimpleNamespace(
     slew_lower_threshold_pct_rise=30,
     slew_upper_threshold_pct_rise=80,
     slew_derate_from_library=0.75,
+    input_threshold_pct_rise=50,
+    output_threshold_pct_rise=50,
     ramp_full_scale=lambda slew: slew / 0.5,
 )
 

@@ -22,6 +22,10 @@ cload nout 0 {cl}
 rhold nout nhold {rh}
 vhold nhold 0 {vh}
 
+* only the measured vectors are kept
+.save v(nout) v(ntemp) v(vpwr) i(vvpwr){% for pin in inputs %} v(n{{ pin | lower }}) i(v{{ pin | lower }}){% endfor %}
+
+
 .control
 set num_threads=1
 {% for point in transients %}

@@ -38,8 +38,8 @@ meas tran i_min min i({{ source }}) from={{ start | n }} to={{ end | n }}
 echo "@@ {{ point.group }} {{ point.id }} {{ name }}_max $&i_max"
 echo "@@ {{ point.group }} {{ point.id }} {{ name }}_min $&i_min"
 {% endfor %}
-{% for name, time in point.finals %}
-meas tran i_at find i({{ source }}) at={{ time | n }}
+{% for name, time, span in point.finals %}
+meas tran i_at avg i({{ source }}) from={{ (time - span) | n }} to={{ time | n }}
 meas tran v_at find v(nout) at={{ time | n }}
 echo "@@ {{ point.group }} {{ point.id }} {{ name }}_i $&i_at"
 echo "@@ {{ point.group }} {{ point.id }} {{ name }}_v $&v_at"
@@ -49,7 +49,7 @@ meas tran q integ i(vvpwr) from={{ start | n }} to={{ end | n }}
 echo "@@ {{ point.group }} {{ point.id }} {{ name }} $&q"
 {% endfor %}
 {% for name, in_edge, out_edge in point.delays %}
-meas tran d trig v({{ pin }}) val={{ point.v_mid | n }} {{ in_edge }}=1 targ v(nout) val={{ point.v_mid | n }} {{ out_edge }}=1
+meas tran d trig v({{ pin }}) val={{ point.v_in | n }} {{ in_edge }}=1 targ v(nout) val={{ point.v_out | n }} {{ out_edge }}=1
 echo "@@ {{ point.group }} {{ point.id }} {{ name }} $&d"
 {% endfor %}
 {% for name, out_edge in point.slews %}

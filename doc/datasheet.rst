@@ -1,0 +1,201 @@
+Reading the pin-capacitance datasheet
+=====================================
+
+1. Scope
+--------
+
+Every build writes a pin-capacitance datasheet beside its Liberty. This document explains how to
+read it. The figures themselves are in the generated files of each build, not in this document.
+How each figure is measured is described in doc/method.rst.
+
+2. Files
+--------
+
+A build writes the files below into build/reports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - File
+     - Contents
+   * - datasheet_extracted.rst
+     - One table for each kit and corner, from the extracted netlists. Its first paragraph names
+       the generator and the run.
+   * - pincap_extracted.csv
+     - The same rows with the columns of sections 4 and 5, to 5 significant digits.
+   * - datasheet_plain.rst, pincap_plain.csv
+     - The same for the plain netlists, which the Makefile builds at tt_025C_1v80 only.
+
+A build remakes the rows of the kits and corners it was asked for. Rows of other kits and
+corners are kept from the build that made them, so the run named at the top of the datasheet is
+that of the latest build.
+
+3. Conditions
+-------------
+
+Every figure is taken at process tt with section tt of the kit's combined models, the corner's
+temperature and the corner's vdd on VPWR and VPB, with VGND and VNB at 0 V. The pin is driven by
+an ideal source with a straight ramp. Its slew is the Liberty input_net_transition value, which
+is the measured 20 % to 80 % time in hd and 1/0.75 of it in hdll. The side inputs sit at the
+rails of their state, and the output carries only the load capacitor, except in the held state
+of section 7.
+
+Each row is taken at the reference point of its pin, which the last two columns give. The
+reference slew is the fifth of the eight points of the corner's slew axis. The reference load is
+four times the pin's mean settled capacitance. Both come from the corner probe, so they differ
+between kits and corners.
+
+The corners of the plan are listed below with the run that builds each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 10 56
+
+   * - Corner
+     - vdd (V)
+     - temp (C)
+     - Built by
+   * - tt_025C_1v80
+     - 1.80
+     - 25
+     - ``make`` (extracted), ``make plain`` and CI (both variants)
+   * - tt_000C_0v50
+     - 0.50
+     - 0
+     - CI, extracted netlists, inv_8 and a21oi_1
+   * - tt_n40C_1v80
+     - 1.80
+     - -40
+     - ``make flight``, not run yet
+   * - tt_000C_1v80
+     - 1.80
+     - 0
+     - ``make flight``, not run yet
+   * - tt_100C_1v80
+     - 1.80
+     - 100
+     - ``make flight``, not run yet
+   * - tt_125C_1v80
+     - 1.80
+     - 125
+     - ``make flight``, not run yet
+   * - tt_n40C_0v50
+     - 0.50
+     - -40
+     - ``make flight``, not run yet
+   * - tt_025C_0v50
+     - 0.50
+     - 25
+     - ``make flight``, not run yet
+   * - tt_100C_0v50
+     - 0.50
+     - 100
+     - ``make flight``, not run yet
+   * - tt_125C_0v50
+     - 0.50
+     - 125
+     - ``make flight``, not run yet
+   * - tt_025C_0v40
+     - 0.40
+     - 25
+     - next release
+
+At 0.5 V the cells run below threshold, and the reference slew and load are far larger than at
+1.8 V. Figures of different corners are comparable pin by pin, not at one fixed slew.
+
+4. Columns of the datasheet
+---------------------------
+
+The datasheet gives capacitances in fF and slews in ps, with the columns below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Column
+     - Meaning
+   * - cell, pin
+     - The cell's short name and the input pin.
+   * - rise, fall
+     - The edge values written to Liberty as rise_capacitance and fall_capacitance. Each is the
+       largest edge value over all the pin's states for a rising or falling input.
+   * - capacitance
+     - The mean of rise and fall, written to Liberty as capacitance.
+   * - settled switching
+     - The settled value of the switching state, the largest if the pin has several.
+   * - settled holding
+     - The settled value of the holding state, the largest if the pin has several, or of the held
+       state where the pin has none.
+   * - Miller
+     - settled switching less settled holding.
+   * - holding figure
+     - ``holding`` where the pin has a holding state, ``held`` where the held-output rule gives the
+       figure.
+   * - reference slew, reference load
+     - The point at which every figure of the row is taken.
+
+An edge value is the charge into the pin between 20 % and 80 % of the input swing, over that
+swing. It is the capacitance a driving cell sees while its own delay is decided, and it can
+differ between rise and fall. A settled value is the charge from the start of the ramp to the next
+edge, by which time the pin current and the output have settled, over vdd and averaged over both
+edges.
+
+5. Further columns of the CSV
+-----------------------------
+
+The CSV adds the columns below to those of section 4, with the same units.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Column
+     - Meaning
+   * - kit, corner, variant
+     - The kit (hd or hdll), the corner and the netlist variant (extracted or plain).
+   * - rise_min_ff, rise_max_ff
+     - rise_capacitance_range as written to Liberty.
+   * - fall_min_ff, fall_max_ff
+     - fall_capacitance_range as written to Liberty.
+   * - holding_kind
+     - The holding figure column of section 4.
+   * - rise_state, fall_state
+     - The state that gave the rise and fall value.
+
+A state is named by pin, class and side levels. A1_holding_A20B11 is pin A1 in a holding state
+with A2 = 0 and B1 = 1. A_switching_none is pin A with no side input.
+
+The plan, section 6.1, asks for the edge values of both classes beside the Miller part. The
+datasheet prints only the largest edge value and the state that gave it, so the edge values of
+each class are not yet in a generated file.
+
+6. The Miller column
+--------------------
+
+The Miller column is the capacitance that the output swing adds to the pin, as settled charge
+over vdd. It comes from the settled charge, not from the edge, because at a fast edge and a heavy
+load the output has barely moved within the input edge. There the edge value of a switching state
+can lie below that of a holding state, while the settled difference stays positive. The rise and
+fall columns give the edge values that a timing tool uses, and the Miller column gives the part
+of the pin's whole charge that the output transition adds.
+
+In an inverting cell the output swings opposite to the pin and adds to its charge, so the Miller
+value is positive. It is checked against a second deck for every pin (doc/method.rst, section 11).
+
+7. The held-output rule for inv_8 A
+-----------------------------------
+
+inv_8 A has no holding state, because inv_8 has no side input and its output switches with every
+edge of A. Its settled holding figure is therefore measured with the output held at its starting
+level by an ideal source through 1 ohm, and the row reads ``held`` in the holding figure column.
+The Miller value of inv_8 A is the settled switching value less this held value. The held state
+also enters the largest edge value and the ranges.
+
+8. Rows from plain netlists
+---------------------------
+
+Rows of the plain variant come from the reference points only. Their ranges therefore span the
+states at the reference point, not the slew and load grid. Their reference point is that of the
+extracted rows, because the corner probe runs on the extracted netlists. No Liberty is written
+from them, and they serve the kit median of doc/method.rst, section 11.

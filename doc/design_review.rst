@@ -1,0 +1,204 @@
+Design review findings
+======================
+
+1. Scope
+--------
+
+This table follows each finding of the design review of the plan (R1 to R13) and each case of
+issue 4, "Cases from a second review of the plan" (C1 to C3), to the code that answers it. The
+architecture plan is called the plan below. A finding whose part is not built names its key on
+signoff/pending. The method itself is described in doc/method.rst.
+
+Severities of R1 to R13 are those of the design review. Issue 4 gives no severity, so the
+severities of C1 to C3 are the project's own rating.
+
+2. Findings of the design review
+--------------------------------
+
+The table below gives, for each finding, the failing case, its severity, the fix in the code or
+the reason there is none, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 37 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix in the code
+     - Covered by
+   * - R1
+     - The hd a21oi_1 B1 arc has no ``when`` and holds the slowest side state, while the plan tied
+       the ring to the fastest state. The STA period then runs long and the 10 % loop gate fails.
+     - high
+     - Not built. The ring study comes later. The Liberty writer already picks the default arc's
+       state by the slowest-state rule (``gapin/liberty.py``, ``merged_default``), and the ring is
+       to tie its side inputs to that state.
+     - Pending key ``gapin:unbuilt:ring_study``.
+   * - R2
+     - On a21oi_1 A1 at a fast edge and a heavy load, the edge integral of the switching state is
+       below that of the holding state. A Miller part taken from the edge comes out negative.
+     - high
+     - Every transient point measures the edge integral, split at 50 %, and the settled integral
+       (``gapin/measure.py``, ``transient`` and ``figures``). Liberty scalars and receiver tables
+       take the edge figures. The datasheet Miller column takes the settled charge
+       (``gapin/pincap.py``, ``pin_figures``). On hd a21oi_1 A1 at tt_025C_1v80 the datasheet
+       Miller part is +0.32 fF, and the per-pin second deck gives 0.324 fF.
+     - ``tests/test_measure.py``, ``test_signs`` (sign and span of each integral). The per-pin
+       second-deck run, ``gapin check second``, row "datasheet Miller part".
+   * - R3
+     - A rise and fall swap, or ebufn_2 Z measured with the driver on, passes the table hold-out,
+       the kit median and ``signoff``.
+     - high
+     - A per-pin second deck (``gapin/checks.py``, ``second_deck``) has its own template,
+       ``templates/decks/second.sp.j2``, with a 0 V ammeter in series with each input. Its side
+       states are derived from the function in the written Liberty. It judges every written
+       rise_capacitance, fall_capacitance, capacitance and datasheet Miller value within 5 % or
+       0.05 fF. The driver-off fault comes with ebufn_2.
+     - Faults ``swap_rise_fall``, ``drop_miller`` and ``pf_ff_slip`` in signoff/hd.toml, with
+       patches in tests/faults. ``tests/test_checks.py``, ``test_bound``, ``test_row_passed``,
+       ``test_second_states_a21oi`` and ``test_second_states_inverter``. Pending key
+       ``gapin:faults:ebufn_driver_on``.
+   * - R4
+     - Icarus rejects OpenSTA's default min::max SDF and keeps the specify delays.
+     - high
+     - Not built. Verilog models, SDF and the Icarus check come later.
+     - Pending key ``gapin:unbuilt:specify_sdf``.
+   * - R5
+     - Ten of 36 pins a kit have one side-state class. A maximum or a difference over the empty
+       class gives NaN with no error.
+     - medium
+     - ``gapin/cells.py`` declares the classes of every pin before any run. ``classify`` raises
+       when a declared class comes out empty or a class is found that is not declared.
+       ``pincap.pin_figures`` refuses a pin without a switching or a holding figure. inv_8 A
+       takes the held-output rule. xor2_1, ebufn_2 and dfrtp_1, with their rules, are not built
+       yet.
+     - ``tests/test_cells.py``, ``test_declared_class_empty``, ``test_found_class_not_declared``,
+       ``test_held_rule_with_holding_state``, ``test_held_rule_inv``, ``test_load_inv_8`` and
+       ``test_load_a21oi_1``. ``tests/test_pincap.py``, ``test_largest_empty``. Pending keys
+       ``gapin:cells:xor2_1``, ``gapin:cells:ebufn_2`` and ``gapin:cells:dfrtp_1``.
+   * - R6
+     - No load meets the kit's max_transition of 1.5 ns at 0.5 V, so the load axis is empty and the
+       slew axis reversed at every 0.5 V corner.
+     - high
+     - A corner probe of the kit's inv_1 (``gapin/probe.py``, ``templates/decks/probe.sp.j2``)
+       sets max_transition to ten times the fanout-of-four slew s4 and gives both axes. At hd
+       tt_025C_1v80 the probe measured s4 = 108 ps and max_transition = 1.08 ns. At hd
+       tt_000C_0v50 it measured s4 = 10.5 us and max_transition = 105 us. The probe deck has its
+       own doubling limit (doc/method.rst, section 3).
+     - ``make probes``, whose report reports/probe.md gives the probe at every corner.
+       ``tests/test_probe.py``, ``test_ranges`` (both axes non-empty and increasing, inputs in both
+       orders) and ``test_slew_not_growing``. ``tests/test_table.py``,
+       ``test_geometric_axis_refuses`` (an empty or reversed axis raises).
+   * - R7
+     - ngspice exits 0 after ignoring a misspelt ``alterparam``, or an ``option temp`` given before
+       ``reset``, and every point still parses.
+     - high
+     - ``spice.scan_log`` fails on any log line that reports an error, a warning or a command
+       that was not carried out, outside an allow-list whose lines each carry a reason.
+       ``spice.parse_echo`` fails on an unparsed echo line, a missing point or key, and an applied
+       value away from its request. Every point echoes the applied slew, load, temperature, vdd
+       and side levels. Each deck fixes its temperature with ``.temp``.
+     - ``tests/test_spice.py``, ``test_r7_misspelt_alterparam`` and ``test_r7_temp_before_reset``,
+       which run tests/cases/r7_misspelt_alterparam.sp and tests/cases/r7_temp_before_reset.sp and
+       must fail. ``test_scan_log_fails`` and ``test_parse_echo_fails``.
+   * - R8
+     - Two decks shared a run folder. The later writer won, both parsed its file and a cross-check
+       compared a deck with itself.
+     - medium
+     - ``spice.run`` gives each deck its own folder, build/runs/HASH, holds a lock on it while
+       ngspice runs, and reads only its own log. Cache entries are written under a temporary name
+       and renamed. A failed run is not cached.
+     - ``tests/test_spice.py``, ``test_run_all_own_values``, ``test_cache_hit`` and
+       ``test_failed_run_not_cached``.
+   * - R9
+     - A ring or path whose cell was left out at a CI corner cannot link, and neither gate may
+       stand on the pending list.
+     - medium
+     - The ring and path checks are not built, so their lists from the written libraries and the
+       "not run" line come with them. ``gapin/pending.py`` fails CI when a cell left out of a
+       written library has no pending row. A table whose midpoints still miss after the last
+       refinement deck is kept, but its remaining error is not reported yet.
+     - Pending keys ``gapin:unbuilt:ring_study`` and ``gapin:unbuilt:timed_paths``.
+       ``tests/test_pending.py``, ``test_unlisted``, ``test_unlisted_other_kit`` and
+       ``test_main_left_out_without_row``.
+   * - R10
+     - A slew-by-load grid for every pin-state and edge at six kit-corners made 54,060 transients,
+       77 minutes on 2 cores, before delay and constraints.
+     - high
+     - Built differently. ``characterise.first_deck`` writes one batch deck per cell, corner and
+       netlist variant. Each switching state gets a slew-by-load grid, because the same points
+       fill its timing arc and its own receiver tables (C1). Each holding state gets a slew sweep
+       at the reference load. Every state gets one reference point, and each transient carries
+       both edges. The CI low-voltage sample is inv_8 and a21oi_1 (ci/sample.mk).
+     - ``make bench``, which records wall time, transient count and peak memory of each deck in
+       reports/bench.md.
+   * - R11
+     - The 63 constraint searches of dfrtp_1 take 19 minutes a corner on one thread.
+     - high
+     - Not built. dfrtp_1 and its constraint searches come later.
+     - Pending key ``gapin:cells:dfrtp_1``.
+   * - R12
+     - A model load for each group breaks the rule of one load per cell and corner, at 6 s to 9 s
+       a load.
+     - high
+     - The batch deck of each cell, corner and variant loads the models once and holds every
+       group, leakage included. A further deck runs only for unsettled points or missed
+       midpoints, within the limits of doc/method.rst, sections 5 and 6. Each kit and corner adds
+       one probe deck.
+     - ``make bench``, which lists every deck of a clean build of the CI sample in
+       reports/bench.md. The build prints the deck and transient count of every cell.
+   * - R13
+     - Worker memory grew with every transient kept, so a refined deck could need 8 GB.
+     - medium
+     - Every point ends with ``destroy all`` (``templates/decks/group_transient.sp.j2`` and
+       ``group_leakage.sp.j2``). ``spice.default_jobs`` sizes the pool by cores and by free
+       memory. The deck saves every node, so the plan's limit to measured nodes (the plan,
+       section 5.1) is not built.
+     - ``make bench``, which records the peak memory of each deck in reports/bench.md.
+
+3. Cases from a second review of the plan
+-----------------------------------------
+
+The table below gives the three cases of issue 4 in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 37 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix in the code
+     - Covered by
+   * - C1
+     - A pin's receiver tables could come from a holding state. With a slow input and a light
+       load they then lack the Miller charge, and the hold-out check re-ran only the tabulated
+       state.
+     - high
+     - Fixed. Each timing arc carries receiver_capacitance1_rise, receiver_capacitance2_rise,
+       receiver_capacitance1_fall and receiver_capacitance2_fall tables from its own switching
+       state over slew and load. The pin-level receiver_capacitance group is the slew-only table
+       of the holding state. ``checks.holdout`` judges the tables of every written arc and of
+       every pin.
+     - The hold-out run, ``gapin check holdout``. ``tests/test_table.py``,
+       ``test_holdout_points``. ``tests/test_readback.py``, ``test_input_pin`` and
+       ``test_arc_units`` (both kinds of receiver table read back).
+   * - C2
+     - At tt_000C_0v50 only inv_8 and a21oi_1 are built and signed off. o21ai_1, xor2_1, mux2_1,
+       ebufn_2 and dfrtp_1 are judged there by no run, in either kit.
+     - medium
+     - Not built yet. ``make flight`` is to build all seven cells at that corner and run both
+       low-voltage configurations with all seven listed.
+     - Pending key ``gapin:lowv:all_cells``.
+   * - C3
+     - An arc without ``when`` holds only the slowest side state. An early path through a21oi_1
+       B1 with A1 = A2 = 0 then takes the slow table, and hold slack is overstated.
+     - high
+     - Fixed for a21oi_1 B1. Beside the default arc, which holds the slowest state at the
+       reference point, the writer adds one arc per switching side state with ``when`` and
+       ``sdf_cond`` (``liberty.cell_context``). xor2_1 and mux2_1 come later.
+     - ``tests/test_cells.py``, ``test_load_a21oi_1`` (three switching states of B1, five arcs).
+       ``tests/test_liberty.py``, ``test_slowest_either_order`` and
+       ``test_slowest_passes_over_holding``. The hold-out run, which maps each written ``when``
+       back to its state. Pending keys ``gapin:cells:xor2_1`` and ``gapin:cells:mux2_1``.
