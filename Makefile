@@ -48,6 +48,7 @@ checks:
 	$(PYTHON) -m gapin.median --variant extracted
 	$(PYTHON) -m gapin.median --variant plain
 	$(PYTHON) -m gapin.crosscheck
+	$(PYTHON) -m gapin.casecheck
 
 signoff:
 	@status=0; for name in $(SIGNOFF_CONFIGS); do \

@@ -1,0 +1,42 @@
+# ---------------------------------------------------------------------------
+# test_probe_report.py: index axes at every corner, from reports/probe.csv
+# ---------------------------------------------------------------------------
+import csv
+from pathlib import Path
+
+import pytest
+
+from gapin import cells, corners, probe, table
+
+ROOT = Path(__file__).resolve().parent.parent
+REPORT = ROOT / "reports" / "probe.csv"
+PENDING = ROOT / "signoff" / "pending"
+
+
+def rows():
+    with open(REPORT, newline="") as handle:
+        return {(row["kit"], row["corner"]): row for row in csv.DictReader(handle)}
+
+
+def pending_keys():
+    return {line.split()[0] for line in PENDING.read_text().splitlines()
+            if line.strip() and not line.startswith("#")}
+
+
+@pytest.mark.parametrize("kit", ["hd", "hdll"])
+@pytest.mark.parametrize("corner", [corner.name for corner in corners.CORNERS])
+def test_axes_at_every_corner(kit, corner):
+    row = rows()[(kit, corner)]
+
+    # a probe that did not finish stands on the pending list by name
+    if row["status"] != "ok":
+        assert f"gapin:probe:{kit}/{corner}" in pending_keys(), row["reason"]
+        return
+
+    slews = table.geometric_axis(float(row["slew_first_ns"]), float(row["slew_last_ns"]), probe.GRID_POINTS)
+    assert len(slews) == probe.GRID_POINTS and all(slews[1:] > slews[:-1])
+    assert float(row["max_transition_ns"]) == pytest.approx(10 * float(row["s4_ns"]), rel=1e-5)
+    for cell in cells.CELLS:
+        loads = table.geometric_axis(probe.LOAD_FIRST * 1e12, float(row[f"{cell}_max_capacitance_pf"]),
+                                     probe.GRID_POINTS)
+        assert len(loads) == probe.GRID_POINTS and all(loads[1:] > loads[:-1])
