@@ -71,14 +71,14 @@ def library_path(kit_name, corner_name):
 # Receiver tables at hold-out points
 # ---------------------------------------------------------------------------
 
-def _arc_state(result, arc):
+def _arc_state(result, arc, name):
+    """The side state behind one table of a written arc."""
     if arc.when:
         for state in result.cell.states[arc.pin]:
             if state.kind == "switching" and logic.when(state.levels) == arc.when:
                 return state.name
         raise CheckError(f"{result.cell.full}: no state of {arc.pin} for when {arc.when!r}")
-    rise_state, _ = liberty.merged_default(result, arc.pin)
-    return rise_state
+    return liberty.default_states(result, arc.pin)[name]
 
 
 def holdout(kit_name, corner_name):
@@ -89,13 +89,13 @@ def holdout(kit_name, corner_name):
         if cell is None:
             raise CheckError(f"{result.cell.full} has results but is not in the written library")
         for arc in cell.arcs:
-            state = _arc_state(result, arc)
-            points = result.arcs[state].holdouts
-            if not points:
-                raise CheckError(f"{result.cell.full} {state} has no hold-out points")
             label = f"{arc.pin} when {arc.when}" if arc.when else f"{arc.pin} default"
-            for (x, y), found in points.items():
-                for name in readback.RECEIVER:
+            for name in readback.RECEIVER:
+                state = _arc_state(result, arc, name)
+                points = result.arcs[state].holdouts
+                if not points:
+                    raise CheckError(f"{result.cell.full} {state} has no hold-out points")
+                for (x, y), found in points.items():
                     simulated = getattr(found, characterise.RECEIVER_TABLES[name]) * FF
                     value = arc.receiver[name].lookup(x, y) * 1e3
                     rows.append(Row(kit_name, corner_name, short, arc.pin,

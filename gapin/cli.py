@@ -89,9 +89,14 @@ def build(arguments):
     tag = f"{arguments.variant}"
     reports = spice.build_dir() / "reports"
     sheet = reports / f"pincap_{tag}.csv"
-    if sheet.exists():
+    try:
+        earlier = datasheet.read_csv(sheet) if sheet.exists() else []
+    except ValueError as error:
+        print(f"earlier datasheet rows dropped: {error}")
+        earlier = []
+    if earlier:
         rebuilt = {(row["kit"], row["corner"]) for row in listed} | set(outcomes)
-        kept = [row for row in datasheet.read_csv(sheet) if (row["kit"], row["corner"]) not in rebuilt]
+        kept = [row for row in earlier if (row["kit"], row["corner"]) not in rebuilt]
         for row in kept:
             for column in datasheet.COLUMNS:
                 try:

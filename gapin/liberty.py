@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gapin import characterise, kits, logic, pincap, spice
+from gapin import characterise, kits, logic, measure, pincap, spice
 
 NS = 1e9
 PF = 1e12
@@ -76,7 +76,7 @@ def slowest(result, pin, table_name):
 def internal_energy(result, arc, edge):
     """Energy table for an output edge: supply energy less the load's C*V^2 and leakage."""
     vdd = result.corner.vdd
-    after_rise, _ = characterise.measure.output_edges(arc.state.sense)
+    after_rise, _ = measure.output_edges(arc.state.sense)
     input_edge = "rise" if edge == after_rise else "fall"
     levels = {**arc.state.levels, arc.state.pin: 1 if input_edge == "rise" else 0}
     leakage = result.leakage[logic.when({name: levels[name] for name in result.cell.inputs})]
@@ -94,24 +94,42 @@ def internal_energy(result, arc, edge):
     return np.array(rows)
 
 
-def arc_context(result, templates, arc, when):
-    size = (len(arc.index_1), len(arc.index_2))
-    tables = {name: _table2(arc, arc.tables[name].values, scale=NS)
-              for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
-    receiver = {name: _table2(arc, arc.tables[name].values, scale=PF)
-                for name in characterise.RECEIVER_TABLES}
-    return dict(
-        pin=arc.state.pin, sense=arc.state.sense, when=when, sdf_cond=when,
-        template=templates.name("lu_table_template", "delay", SLEW_LOAD, size),
-        receiver_template=templates.name("lu_table_template", "receiver", SLEW_LOAD, size),
-        tables=tables, receiver=receiver)
+TIMING_EDGE = {"cell_rise": "rise", "rise_transition": "rise", "cell_fall": "fall", "fall_transition": "fall"}
 
 
-def merged_default(result, pin):
-    """The arc without when, each output edge from its slowest state."""
+def arc_context(result, templates, states, when):
+    """One timing group; states maps each table to the side state it is taken in."""
+    tables, receiver = {}, {}
+    for name in TIMING_EDGE:
+        arc = result.arcs[states[name]]
+        size = (len(arc.index_1), len(arc.index_2))
+        tables[name] = dict(_table2(arc, arc.tables[name].values, scale=NS),
+                            template=templates.name("lu_table_template", "delay", SLEW_LOAD, size))
+    for name in characterise.RECEIVER_TABLES:
+        arc = result.arcs[states[name]]
+        size = (len(arc.index_1), len(arc.index_2))
+        receiver[name] = dict(_table2(arc, arc.tables[name].values, scale=PF),
+                              template=templates.name("lu_table_template", "receiver", SLEW_LOAD, size))
+    first = result.arcs[states["cell_rise"]].state
+    return dict(pin=first.pin, sense=first.sense, when=when, sdf_cond=when, tables=tables, receiver=receiver)
+
+
+def default_states(result, pin):
+    """Tables of the arc without when: each output edge from its slowest state, and each
+    receiver table from the state that sets the output edge its input edge causes."""
     rise_state = slowest(result, pin, "cell_rise")
     fall_state = slowest(result, pin, "cell_fall")
-    return rise_state, fall_state
+    senses = {state.sense for state in result.cell.states[pin] if state.kind == "switching"}
+    if len(senses) != 1:
+        raise LibertyError(f"{result.cell.full} {pin}: side states differ in sense, so no default arc is written")
+    by_output = {"rise": rise_state, "fall": fall_state}
+    after_rise, after_fall = measure.output_edges(senses.pop())
+    states = {name: by_output[edge] for name, edge in TIMING_EDGE.items()}
+    for name in characterise.RECEIVER_TABLES:
+        states[name] = by_output[after_rise if name.endswith("rise") else after_fall]
+    states["rise_power"] = rise_state
+    states["fall_power"] = fall_state
+    return states
 
 
 # ---------------------------------------------------------------------------
@@ -147,21 +165,20 @@ def cell_context(result, templates):
     arcs, power, recorded = [], [], {}
     for pin in cell.inputs:
         switching = [state for state in cell.states[pin] if state.kind == "switching"]
-        rise_state, fall_state = merged_default(result, pin)
-        recorded[pin] = (rise_state, fall_state)
-        if rise_state != fall_state:
-            raise LibertyError(f"{cell.full} {pin}: slowest state differs by edge ({rise_state}, {fall_state})")
-        default = result.arcs[rise_state]
-        arcs.append(arc_context(result, templates, default, None))
+        states = default_states(result, pin)
+        recorded[pin] = states
+        arcs.append(arc_context(result, templates, states, None))
         if len(switching) > 1:
             for state in switching:
-                arcs.append(arc_context(result, templates, result.arcs[state.name], logic.when(state.levels)))
-        size = (len(default.index_1), len(default.index_2))
-        power.append(dict(
-            pin=pin,
-            template=templates.name("power_lut_template", "energy", POWER, size),
-            tables={f"{edge}_power": _table2(default, internal_energy(result, default, edge), scale=PJ)
-                    for edge in ("rise", "fall")}))
+                own = {name: state.name for name in states}
+                arcs.append(arc_context(result, templates, own, logic.when(state.levels)))
+        tables = {}
+        for edge in ("rise", "fall"):
+            arc = result.arcs[states[f"{edge}_power"]]
+            size = (len(arc.index_1), len(arc.index_2))
+            tables[f"{edge}_power"] = dict(_table2(arc, internal_energy(result, arc, edge), scale=PJ),
+                                           template=templates.name("power_lut_template", "energy", POWER, size))
+        power.append(dict(pin=pin, tables=tables))
 
     pg_pins = []
     for name, pg_type, voltage in kits.read_pg_pins(kit, cell.short):

@@ -138,10 +138,10 @@ library ("{{ library }}") {
                 sdf_cond : "{{ arc.sdf_cond }}";
 {% endif %}
 {% for name, item in arc.tables.items() %}
-                {{ table2(name, arc.template, item) | indent(16) }}
+                {{ table2(name, item.template, item) | indent(16) }}
 {% endfor %}
 {% for name, item in arc.receiver.items() %}
-                {{ table2(name, arc.receiver_template, item) | indent(16) }}
+                {{ table2(name, item.template, item) | indent(16) }}
 {% endfor %}
             }
 {% endfor %}
@@ -149,7 +149,7 @@ library ("{{ library }}") {
             internal_power () {
                 related_pin : "{{ power.pin }}";
 {% for name, item in power.tables.items() %}
-                {{ table2(name, power.template, item) | indent(16) }}
+                {{ table2(name, item.template, item) | indent(16) }}
 {% endfor %}
             }
 {% endfor %}
