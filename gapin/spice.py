@@ -97,8 +97,15 @@ def file_digest(path):
 
 
 def deck_hash(deck):
+    """Key of a deck: its text with each included file named by its base name, the bytes of
+    every include and the ngspice version. A copy of the project at another path, as signoff
+    makes for a fault, then finds the same entries."""
+    text = deck.text
+    for include in deck.includes:
+        if Path(include).is_file():
+            text = text.replace(str(include), Path(include).name)
     digest = hashlib.sha256()
-    digest.update(deck.text.encode())
+    digest.update(text.encode())
     for include in deck.includes:
         digest.update(file_digest(include).encode())
     digest.update(ngspice_version().encode())
