@@ -34,7 +34,10 @@ plain:
 # Tests, the command that CI calls
 # ---------------------------------------------------------------------------
 
-test: unit sample checks signoff pending
+# the pending list is printed even when a step before it fails
+test:
+	@status=0; $(MAKE) --no-print-directory -k unit sample checks signoff || status=1; \
+	$(MAKE) --no-print-directory pending || status=1; exit $$status
 
 unit:
 	$(PYTHON) -m pytest -q

@@ -111,7 +111,13 @@ def arc_context(result, templates, states, when):
         receiver[name] = dict(_table2(arc, arc.tables[name].values, scale=PF),
                               template=templates.name("lu_table_template", "receiver", SLEW_LOAD, size))
     first = result.arcs[states["cell_rise"]].state
-    return dict(pin=first.pin, sense=first.sense, when=when, sdf_cond=when, tables=tables, receiver=receiver)
+    note = None
+    if when is None:
+        side = {edge: logic.when(result.arcs[states[f"cell_{edge}"]].state.levels) or "no side input"
+                for edge in ("rise", "fall")}
+        note = f"side state taken: cell_rise {side['rise']}, cell_fall {side['fall']}"
+    return dict(pin=first.pin, sense=first.sense, when=when, sdf_cond=when, tables=tables, receiver=receiver,
+                note=note)
 
 
 def default_states(result, pin):

@@ -211,7 +211,8 @@ def probe(kit, corner, cells, header, root):
         if unsettled:
             listed = ", ".join(f"{node} at {found['mid']:.4g} V and {found['end']:.4g} V"
                                for node, found in unsettled.items())
-            raise ProbeError(f"{kit.name} {corner.name}: not settled within 1 % of a rail after "
-                             f"{PROBE_DOUBLINGS} doublings: {listed}") from error
+            raise ProbeError(f"{kit.name} {corner.name}: after {PROBE_DOUBLINGS} doublings an output had "
+                             f"not crossed or still moved by over 1 % of vdd on the last doubling; last "
+                             f"levels at mid-run and at the end: {listed}") from error
         raise
     return analyse(kit, corner, cells, header, values, arcs, charges)

@@ -130,6 +130,9 @@ library ("{{ library }}") {
             related_ground_pin : "VGND";
 {% for arc in cell.output.arcs %}
             timing () {
+{% if arc.note %}
+                /* {{ arc.note }} */
+{% endif %}
                 related_pin : "{{ arc.pin }}";
                 timing_sense : "{{ arc.sense }}";
                 timing_type : "combinational";
