@@ -245,7 +245,8 @@ def default_jobs():
         for line in meminfo:
             if line.startswith("MemAvailable:"):
                 free = int(line.split()[1]) * 1024
-    return max(1, min(os.cpu_count() or 1, free // (2 << 30)))
+    cores = len(os.sched_getaffinity(0))
+    return max(1, min(cores, free // (2 << 30)))
 
 
 def run_all(decks, jobs=None):
