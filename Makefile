@@ -75,10 +75,12 @@ probes:
 bench:
 	$(PYTHON) -m gapin.bench --jobs 2 --report reports/bench.md
 
+# Every cell of the library is built at tt_000C_0v50 too, and both lowv
+# configurations are run with all of them listed, so that no cell goes unjudged
+# at the CI sample corner.
 flight:
-	$(GAPIN) build --strict $(kit_flags) $(foreach c,$(FLIGHT_CORNERS),--corner $(c)) $(cell_flags)
-	signoff run signoff/hd_flight.toml
-	signoff run signoff/hdll_flight.toml
+	$(GAPIN) build --strict $(kit_flags) $(foreach c,$(FLIGHT_CORNERS) tt_000C_0v50,--corner $(c)) $(cell_flags)
+	for name in hd_flight hdll_flight hd_lowv hdll_lowv; do signoff run signoff/$$name.toml || exit 1; done
 
 # ---------------------------------------------------------------------------
 # Single checks, as the fault entries call them

@@ -6,7 +6,7 @@ Reading the pin-capacitance datasheet
 
 Every build writes a pin-capacitance datasheet beside its Liberty. This document explains how to
 read it. The figures themselves are in the generated files of each build, not in this document.
-How each figure is measured is described in doc/method.rst.
+How each figure is measured is described in the method description.
 
 2. Files
 --------
@@ -36,15 +36,15 @@ that of the latest build.
 
 Every figure is taken at process tt with section tt of the kit's combined models, the corner's
 temperature and the corner's vdd on VPWR and VPB, with VGND and VNB at 0 V. The pin is driven by
-an ideal source with a straight ramp. Its slew is the Liberty input_net_transition value, which
-is the measured 20 % to 80 % time in hd and 1/0.75 of it in hdll. The side inputs sit at the
+an ideal source with a straight ramp. Its slew is the Liberty input_net_transition value, the
+measured 20 % to 80 % time divided by the kit's slew_derate_from_library. The side inputs sit at the
 rails of their state, and the output carries only the load capacitor, except in the held state
 of section 7.
 
 Each row is taken at the reference point of its pin, which the last two columns give. The
-reference slew is the fifth of the eight points of the corner's slew axis. The reference load is
-four times the pin's mean settled capacitance. Both come from the corner probe, so they differ
-between kits and corners.
+reference slew is a point of the corner's slew axis, and the reference load grows with the pin's
+mean settled capacitance, by the rules of the method description, section 3. Both come from the
+corner probe, so they differ between kits and corners.
 
 The corners of the plan are listed below with the run that builds each.
 
@@ -83,7 +83,7 @@ The corners of the plan are listed below with the run that builds each.
    * - tt_n40C_0v50
      - 0.50
      - -40
-     - ``make flight``, not run yet
+     - ``make flight``, not run yet, and its corner probe fails in both kits
    * - tt_025C_0v50
      - 0.50
      - 25
@@ -102,7 +102,8 @@ The corners of the plan are listed below with the run that builds each.
      - next release
 
 At 0.5 V the cells run below threshold, and the reference slew and load are far larger than at
-1.8 V. Figures of different corners are comparable pin by pin, not at one fixed slew.
+1.8 V. Figures of different corners are comparable pin by pin, not at one fixed slew. The corner
+probe's figures at every corner, and the reason of each failed probe, are in reports/probe.md.
 
 4. Columns of the datasheet
 ---------------------------
@@ -122,6 +123,11 @@ The datasheet gives capacitances in fF and slews in ps, with the columns below.
        largest edge value over all the pin's states for a rising or falling input.
    * - capacitance
      - The mean of rise and fall, written to Liberty as capacitance.
+   * - switching edge rise, switching edge fall
+     - The largest rising and falling edge values over the pin's switching states.
+   * - holding edge rise, holding edge fall
+     - The largest rising and falling edge values over the pin's holding states, or of the held
+       state where the pin has none.
    * - settled switching
      - The settled value of the switching state, the largest if the pin has several.
    * - settled holding
@@ -163,12 +169,10 @@ The CSV adds the columns below to those of section 4, with the same units.
    * - rise_state, fall_state
      - The state that gave the rise and fall value.
 
-A state is named by pin, class and side levels. A1_holding_A20B11 is pin A1 in a holding state
-with A2 = 0 and B1 = 1. A_switching_none is pin A with no side input.
-
-The plan, section 6.1, asks for the edge values of both classes beside the Miller part. The
-datasheet prints only the largest edge value and the state that gave it, so the edge values of
-each class are not yet in a generated file.
+The class columns of section 4 are named switching_rise_ff, switching_fall_ff, holding_rise_ff
+and holding_fall_ff in the CSV. A state is named by pin, class and side levels.
+A1_holding_A20B11 is pin A1 in a holding state with A2 = 0 and B1 = 1. A_switching_none is pin A
+with no side input.
 
 6. The Miller column
 --------------------
@@ -176,21 +180,24 @@ each class are not yet in a generated file.
 The Miller column is the capacitance that the output swing adds to the pin, as settled charge
 over vdd. It comes from the settled charge, not from the edge, because at a fast edge and a heavy
 load the output has barely moved within the input edge. There the edge value of a switching state
-can lie below that of a holding state, while the settled difference stays positive. The rise and
-fall columns give the edge values that a timing tool uses, and the Miller column gives the part
-of the pin's whole charge that the output transition adds.
+can lie below that of a holding state, while the settled difference stays positive. The class
+columns beside it show where that happens at the reference point. The rise and fall columns give
+the edge values that a timing tool uses, and the Miller column gives the part of the pin's whole
+charge that the output transition adds.
 
 In an inverting cell the output swings opposite to the pin and adds to its charge, so the Miller
-value is positive. It is checked against a second deck for every pin (doc/method.rst, section 11).
+value is positive. It is checked against a second deck for every pin (the method description,
+section 11).
 
 7. The held-output rule for inv_8 A
 -----------------------------------
 
 inv_8 A has no holding state, because inv_8 has no side input and its output switches with every
 edge of A. Its settled holding figure is therefore measured with the output held at its starting
-level by an ideal source through 1 ohm, and the row reads ``held`` in the holding figure column.
+level by an ideal source (the method description, section 1), and the row reads ``held`` in the
+holding figure column.
 The Miller value of inv_8 A is the settled switching value less this held value. The held state
-also enters the largest edge value and the ranges.
+also gives the holding edge columns and enters the largest edge value and the ranges.
 
 8. Rows from plain netlists
 ---------------------------
@@ -198,4 +205,4 @@ also enters the largest edge value and the ranges.
 Rows of the plain variant come from the reference points only. Their ranges therefore span the
 states at the reference point, not the slew and load grid. Their reference point is that of the
 extracted rows, because the corner probe runs on the extracted netlists. No Liberty is written
-from them, and they serve the kit median of doc/method.rst, section 11.
+from them, and they serve the kit median of the method description, section 11.

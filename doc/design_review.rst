@@ -7,7 +7,8 @@ Design review findings
 This table follows each finding of the design review of the plan (R1 to R13) and each case of
 issue 4, "Cases from a second review of the plan" (C1 to C3), to the code that answers it. The
 architecture plan is called the plan below. A finding whose part is not built names its key on
-signoff/pending. The method itself is described in doc/method.rst.
+signoff/pending. The method itself is described in the method description, and the results of
+the last full run are given there in sections 11 and 12.
 
 Severities of R1 to R13 are those of the design review. Issue 4 gives no severity, so the
 severities of C1 to C3 are the project's own rating.
@@ -31,9 +32,12 @@ the reason there is none, and the test or run that covers it.
      - The hd a21oi_1 B1 arc has no ``when`` and holds the slowest side state, while the plan tied
        the ring to the fastest state. The STA period then runs long and the 10 % loop gate fails.
      - high
-     - Not built. The ring study comes later. The Liberty writer already picks the default arc's
-       state by the slowest-state rule (``gapin/liberty.py``, ``merged_default``), and the ring is
-       to tie its side inputs to that state.
+     - Not built. The ring study comes later. The Liberty writer takes each output edge of the
+       default arc from the state slowest on that edge (``gapin/liberty.py``,
+       ``default_states``) and names both states in a comment of the timing group, and the ring
+       is to tie its side inputs to them. At tt_000C_0v50 the two edges of B1 come from
+       different states (the method description, section 7), so no single tie matches the
+       default arc there, and the ring study has to settle how its loop gate treats that case.
      - Pending key ``gapin:unbuilt:ring_study``.
    * - R2
      - On a21oi_1 A1 at a fast edge and a heavy load, the edge integral of the switching state is
@@ -42,10 +46,12 @@ the reason there is none, and the test or run that covers it.
      - Every transient point measures the edge integral, split at 50 %, and the settled integral
        (``gapin/measure.py``, ``transient`` and ``figures``). Liberty scalars and receiver tables
        take the edge figures. The datasheet Miller column takes the settled charge
-       (``gapin/pincap.py``, ``pin_figures``). On hd a21oi_1 A1 at tt_025C_1v80 the datasheet
-       Miller part is +0.32 fF, and the per-pin second deck gives 0.324 fF.
-     - ``tests/test_measure.py``, ``test_signs`` (sign and span of each integral). The per-pin
-       second-deck run, ``gapin check second``, row "datasheet Miller part".
+       (``gapin/pincap.py``, ``pin_figures``), and the edge values of both classes stand beside
+       it. ``gapin/casecheck.py`` runs the case itself on hd a21oi_1 A1 and checks its two signs.
+     - ``python -m gapin.casecheck`` in ``make checks``, whose point and figures are in the method
+       description, section 11. ``tests/test_measure.py``, ``test_signs`` (sign and span of each
+       integral). The per-pin second-deck run, ``gapin check second``, row "datasheet Miller
+       part".
    * - R3
      - A rise and fall swap, or ebufn_2 Z measured with the driver on, passes the table hold-out,
        the kit median and ``signoff``.
@@ -53,10 +59,11 @@ the reason there is none, and the test or run that covers it.
      - A per-pin second deck (``gapin/checks.py``, ``second_deck``) has its own template,
        ``templates/decks/second.sp.j2``, with a 0 V ammeter in series with each input. Its side
        states are derived from the function in the written Liberty. It judges every written
-       rise_capacitance, fall_capacitance, capacitance and datasheet Miller value within 5 % or
-       0.05 fF. The driver-off fault comes with ebufn_2.
+       rise_capacitance, fall_capacitance, capacitance and datasheet Miller value within the
+       bound of the method description, section 11. The driver-off fault comes with ebufn_2.
      - Faults ``swap_rise_fall``, ``drop_miller`` and ``pf_ff_slip`` in signoff/hd.toml, with
-       patches in tests/faults. ``tests/test_checks.py``, ``test_bound``, ``test_row_passed``,
+       patches in tests/faults, all three caught by ``signoff run signoff/hd.toml --only
+       faults``. ``tests/test_checks.py``, ``test_bound``, ``test_row_passed``,
        ``test_second_states_a21oi`` and ``test_second_states_inverter``. Pending key
        ``gapin:faults:ebufn_driver_on``.
    * - R4
@@ -85,8 +92,12 @@ the reason there is none, and the test or run that covers it.
        sets max_transition to ten times the fanout-of-four slew s4 and gives both axes. At hd
        tt_025C_1v80 the probe measured s4 = 108 ps and max_transition = 1.08 ns. At hd
        tt_000C_0v50 it measured s4 = 10.5 us and max_transition = 105 us. The probe deck has its
-       own doubling limit (doc/method.rst, section 3).
+       own doubling limit (the method description, section 3). At tt_n40C_0v50 the probe reaches
+       that limit in both kits, so the flight corner has no ranges yet.
      - ``make probes``, whose report reports/probe.md gives the probe at every corner.
+       ``tests/test_probe_report.py``, ``test_axes_at_every_corner``, which reads that report and
+       accepts a failed probe only with its pending row. Pending keys
+       ``gapin:probe:hd/tt_n40C_0v50`` and ``gapin:probe:hdll/tt_n40C_0v50``.
        ``tests/test_probe.py``, ``test_ranges`` (both axes non-empty and increasing, inputs in both
        orders) and ``test_slew_not_growing``. ``tests/test_table.py``,
        ``test_geometric_axis_refuses`` (an empty or reversed axis raises).
@@ -117,8 +128,11 @@ the reason there is none, and the test or run that covers it.
      - medium
      - The ring and path checks are not built, so their lists from the written libraries and the
        "not run" line come with them. ``gapin/pending.py`` fails CI when a cell left out of a
-       written library has no pending row. A table whose midpoints still miss after the last
-       refinement deck is kept, but its remaining error is not reported yet.
+       written library has no pending row. After the last refinement deck every midpoint is
+       judged against the ``signoff`` arc bound, and a miss leaves the cell out with its error.
+       Midpoints that meet that bound but miss the refinement target are kept, and their errors
+       are written to build/reports/refinement_extracted.json and summed up in the build log
+       (the method description, section 6).
      - Pending keys ``gapin:unbuilt:ring_study`` and ``gapin:unbuilt:timed_paths``.
        ``tests/test_pending.py``, ``test_unlisted``, ``test_unlisted_other_kit`` and
        ``test_main_left_out_without_row``.
@@ -144,17 +158,17 @@ the reason there is none, and the test or run that covers it.
      - high
      - The batch deck of each cell, corner and variant loads the models once and holds every
        group, leakage included. A further deck runs only for unsettled points or missed
-       midpoints, within the limits of doc/method.rst, sections 5 and 6. Each kit and corner adds
-       one probe deck.
+       midpoints, within the limits of the method description, sections 5 and 6. Each kit and
+       corner adds one probe deck.
      - ``make bench``, which lists every deck of a clean build of the CI sample in
        reports/bench.md. The build prints the deck and transient count of every cell.
    * - R13
      - Worker memory grew with every transient kept, so a refined deck could need 8 GB.
      - medium
      - Every point ends with ``destroy all`` (``templates/decks/group_transient.sp.j2`` and
-       ``group_leakage.sp.j2``). ``spice.default_jobs`` sizes the pool by cores and by free
-       memory. The deck saves every node, so the plan's limit to measured nodes (the plan,
-       section 5.1) is not built.
+       ``group_leakage.sp.j2``). The cell deck saves only the measured vectors (``.save`` in
+       ``templates/decks/cell.sp.j2``), as the plan, section 5.1, asks. ``spice.default_jobs``
+       sizes the pool by the cores available and by free memory.
      - ``make bench``, which records the peak memory of each deck in reports/bench.md.
 
 3. Cases from a second review of the plan
@@ -177,10 +191,13 @@ The table below gives the three cases of issue 4 in the same form.
        state.
      - high
      - Fixed. Each timing arc carries receiver_capacitance1_rise, receiver_capacitance2_rise,
-       receiver_capacitance1_fall and receiver_capacitance2_fall tables from its own switching
-       state over slew and load. The pin-level receiver_capacitance group is the slew-only table
-       of the holding state. ``checks.holdout`` judges the tables of every written arc and of
-       every pin.
+       receiver_capacitance1_fall and receiver_capacitance2_fall tables over slew and load from a
+       switching state. An arc with ``when`` takes them from its own state, and the default arc
+       from the state that sets the output edge each input edge causes. The pin-level
+       receiver_capacitance group is the slew-only table of the holding state with the largest
+       edge value. ``checks.holdout`` judges the tables of every written arc and of every pin, and
+       a refinement that changes the last interval of an axis adds a hold-out point in the new
+       one.
      - The hold-out run, ``gapin check holdout``. ``tests/test_table.py``,
        ``test_holdout_points``. ``tests/test_readback.py``, ``test_input_pin`` and
        ``test_arc_units`` (both kinds of receiver table read back).
@@ -188,16 +205,17 @@ The table below gives the three cases of issue 4 in the same form.
      - At tt_000C_0v50 only inv_8 and a21oi_1 are built and signed off. o21ai_1, xor2_1, mux2_1,
        ebufn_2 and dfrtp_1 are judged there by no run, in either kit.
      - medium
-     - Not built yet. ``make flight`` is to build all seven cells at that corner and run both
-       low-voltage configurations with all seven listed.
+     - The rule is in ``make flight``, which builds every cell of the library at tt_000C_0v50 beside
+       the flight corners and runs both low-voltage configurations. The five other cells are not
+       built yet, so the rule holds only the two built ones today.
      - Pending key ``gapin:lowv:all_cells``.
    * - C3
      - An arc without ``when`` holds only the slowest side state. An early path through a21oi_1
        B1 with A1 = A2 = 0 then takes the slow table, and hold slack is overstated.
      - high
-     - Fixed for a21oi_1 B1. Beside the default arc, which holds the slowest state at the
-       reference point, the writer adds one arc per switching side state with ``when`` and
-       ``sdf_cond`` (``liberty.cell_context``). xor2_1 and mux2_1 come later.
+     - Fixed for a21oi_1 B1. Beside the default arc, which takes each output edge from its
+       slowest state at the reference point, the writer adds one arc per switching side state
+       with ``when`` and ``sdf_cond`` (``liberty.cell_context``). xor2_1 and mux2_1 come later.
      - ``tests/test_cells.py``, ``test_load_a21oi_1`` (three switching states of B1, five arcs).
        ``tests/test_liberty.py``, ``test_slowest_either_order`` and
        ``test_slowest_passes_over_holding``. The hold-out run, which maps each written ``when``

@@ -47,20 +47,21 @@ def main(argv=None):
         return 1
     switching = {name: item for name, item in found.items() if "_switching_" in name}
     holding = {name: item for name, item in found.items() if "_holding_" in name}
-    worst_holding = max(holding.values(), key=lambda item: item.rise)
+    # each class's largest figure, as the datasheet takes them
     edge_switching = max(item.rise for item in switching.values())
+    edge_holding = max(item.rise for item in holding.values())
     settled_switching = max(0.5 * (item.rise_settled + item.fall_settled) for item in switching.values())
-    settled_holding = 0.5 * (worst_holding.rise_settled + worst_holding.fall_settled)
+    settled_holding = max(0.5 * (item.rise_settled + item.fall_settled) for item in holding.values())
     for name, item in found.items():
         print(f"      {KIT} {CELL} {name:28} at 120 ps and 9 fF: edge rise {item.rise * FF:.3f} fF, "
               f"settled {0.5 * (item.rise_settled + item.fall_settled) * FF:.3f} fF")
 
     # the plan's signs: the edge favours the holding state, the settled charge the switching one
-    signs = {"edge switching below edge holding": edge_switching < worst_holding.rise,
+    signs = {"edge switching below edge holding": edge_switching < edge_holding,
              "settled switching above settled holding": settled_switching > settled_holding}
     for name, held in signs.items():
         print(f"{'pass' if held else 'FAIL'}  R2 {name}")
-    report = dict(edge_switching_ff=edge_switching * FF, edge_holding_ff=worst_holding.rise * FF,
+    report = dict(edge_switching_ff=edge_switching * FF, edge_holding_ff=edge_holding * FF,
                   settled_switching_ff=settled_switching * FF, settled_holding_ff=settled_holding * FF,
                   signs=signs)
     path = spice.build_dir() / "reports" / "r2_case.json"

@@ -131,18 +131,7 @@ class DeckBuilder:
 
     def deck(self, part):
         cell, corner = self.result.cell, self.result.corner
-        nodes = []
-        for port in self.ports:
-            if port in cell.inputs:
-                nodes.append(f"n{port.lower()}")
-            elif port == cell.output:
-                nodes.append("nout")
-            elif port in ("VGND", "VNB"):
-                nodes.append("vgnd")
-            elif port in ("VPB", "VPWR"):
-                nodes.append("vpwr")
-            else:
-                raise CharacteriseError(f"{cell.full}: port {port} has no connection")
+        nodes = port_nodes(cell, self.ports)
         title = (f"gapin cell={cell.full} kit={cell.kit.name} corner={corner.name} "
                  f"variant={self.result.variant} part={part}")
         text = spice.render("decks/cell.sp.j2", title=title, models=cell.kit.models, netlists=[self.netlist],
@@ -158,6 +147,23 @@ class DeckBuilder:
             applied[(item["id"], "a_temp")] = (corner.temp, 0.01)
         return spice.Deck(title=title, text=text, includes=[cell.kit.models.parent, self.netlist],
                           expect=expect, applied=applied, spinit=cell.kit.spinit)
+
+
+def port_nodes(cell, ports):
+    """Testbench nodes of the cell's subcircuit ports, in their order."""
+    nodes = []
+    for port in ports:
+        if port in cell.inputs:
+            nodes.append(f"n{port.lower()}")
+        elif port == cell.output:
+            nodes.append("nout")
+        elif port in ("VGND", "VNB"):
+            nodes.append("vgnd")
+        elif port in ("VPB", "VPWR"):
+            nodes.append("vpwr")
+        else:
+            raise CharacteriseError(f"{cell.full}: port {port} has no connection")
+    return nodes
 
 
 def netlist_for(cell, variant, root):

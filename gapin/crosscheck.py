@@ -71,22 +71,6 @@ def holding_state(cell, pin, levels):
     raise CrossCheckError(f"{cell.short} pin {pin} has no holding state with {levels}")
 
 
-def port_nodes(cell, ports):
-    nodes = []
-    for port in ports:
-        if port in cell.inputs:
-            nodes.append(f"n{port.lower()}")
-        elif port == cell.output:
-            nodes.append("nout")
-        elif port in ("VGND", "VNB"):
-            nodes.append("vgnd")
-        elif port in ("VPB", "VPWR"):
-            nodes.append("vpwr")
-        else:
-            raise CrossCheckError(f"{cell.full}: port {port} has no connection")
-    return nodes
-
-
 # ---------------------------------------------------------------------------
 # AC small-signal capacitance
 # ---------------------------------------------------------------------------
@@ -117,7 +101,7 @@ def ac_passed(error):
 
 
 def ac_deck(kit, corner, cell, netlist, pin, levels, load):
-    ports = port_nodes(cell, netlists.subckt_ports(netlist, cell.full))
+    ports = characterise.port_nodes(cell, netlists.subckt_ports(netlist, cell.full))
     vdd = corner.vdd
     biases = np.linspace(0.0, vdd, AC_POINTS)
     points = [dict(id=f"p{index:02d}", bias=float(bias)) for index, bias in enumerate(biases)]
@@ -275,7 +259,7 @@ def miller_check(kit_name, corner_name, cell_short, pin):
 # ---------------------------------------------------------------------------
 
 FAILURES = (CrossCheckError, spice.RunError, netlists.NetlistError, kits.KitError,
-            corners.CornerError, pincap.PinCapError)
+            corners.CornerError, pincap.PinCapError, characterise.CharacteriseError)
 
 
 def _verdict(passed):

@@ -7,8 +7,9 @@ from dataclasses import dataclass, field
 from gapin import cells, characterise, kits, measure, probe, spice
 from gapin.corners import corner as corner_named
 
-# one deck per stretch of unsettled points, and the refinement decks
-ROUNDS = measure.STRETCH_LIMIT + characterise.REFINE_DECKS
+# Each point has its own stretch limit and each cell its refinement limit; this
+# bound only ends the loop, and is large enough for both to run out.
+ROUNDS = (measure.STRETCH_LIMIT + 1) * (characterise.REFINE_DECKS + 1)
 
 
 @dataclass

@@ -67,7 +67,7 @@ def main(argv=None):
     if failed:
         lines += ["", "## 2. Failed probes", "",
                   "The probes below did not finish, and each stands on the pending list.", ""]
-        lines += [f"- {item['kit']} {item['corner']}: {item['reason']}" for item in failed]
+        lines += [f"- {item['reason']}" for item in failed]
     lines.append("")
     Path(arguments.report).write_text("\n".join(lines))
     print("\n".join(lines))

@@ -108,6 +108,8 @@ def deck_hash(deck):
     digest.update(text.encode())
     for include in deck.includes:
         digest.update(file_digest(include).encode())
+    if deck.spinit:
+        digest.update(file_digest(deck.spinit).encode())
     digest.update(ngspice_version().encode())
     return digest.hexdigest()
 

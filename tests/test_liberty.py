@@ -68,3 +68,36 @@ def test_slowest_passes_over_holding():
 def test_voltage_map():
     header = SimpleNamespace(voltage_map={"VPWR": 1.8, "VGND": 0.0, "VPB": 1.8, "VNB": 0.0})
     assert liberty.voltage_map(header, 0.5) == [("VPWR", "0.5"), ("VGND", "0"), ("VPB", "0.5"), ("VNB", "0")]
+
+
+# ---------------------------------------------------------------------------
+# Default arc states
+# ---------------------------------------------------------------------------
+
+def two_state_result(sense_second="negative_unate"):
+    """B1 of an a21oi-like cell: state X slower on the rising output, Y on the falling one."""
+    values = {"X": {"cell_rise": 3.0, "cell_fall": 1.0}, "Y": {"cell_rise": 2.0, "cell_fall": 4.0}}
+    states = [SimpleNamespace(kind="switching", name="X", sense="negative_unate"),
+              SimpleNamespace(kind="switching", name="Y", sense=sense_second),
+              SimpleNamespace(kind="holding", name="Z", sense=None)]
+    arcs = {name: SimpleNamespace(tables={key: table(value) for key, value in found.items()})
+            for name, found in values.items()}
+    cell_probe = SimpleNamespace(reference_load=lambda pin: LOAD)
+    return SimpleNamespace(
+        cell=SimpleNamespace(short="a21oi_1", full="sky130_fd_sc_hd__a21oi_1", states={"B1": states}),
+        arcs=arcs, probe=SimpleNamespace(reference_slew=SLEW, cells={"a21oi_1": cell_probe}))
+
+
+def test_default_states_by_edge():
+    states = liberty.default_states(two_state_result(), "B1")
+    assert states["cell_rise"] == states["rise_transition"] == states["rise_power"] == "X"
+    assert states["cell_fall"] == states["fall_transition"] == states["fall_power"] == "Y"
+
+    # negative unate: an input rise makes the falling output, so its receiver tables follow Y
+    assert states["receiver_capacitance1_rise"] == states["receiver_capacitance2_rise"] == "Y"
+    assert states["receiver_capacitance1_fall"] == states["receiver_capacitance2_fall"] == "X"
+
+
+def test_default_states_refuse_mixed_sense():
+    with pytest.raises(liberty.LibertyError):
+        liberty.default_states(two_state_result("positive_unate"), "B1")

@@ -29,6 +29,10 @@ cout output 0 {cload}
 rholder output holder {rholder}
 vholder holder 0 {vholder}
 
+* only the measured vectors are kept
+.save v(tmonitor){% for pin in inputs %} i(vamm_{{ pin | lower }}){% endfor %}
+
+
 .control
 set num_threads=1
 {% for point in points %}

@@ -1,9 +1,12 @@
 # Gapin
 
-Gapin characterises the input and three-state pin capacitance of sky130_fd_sc_hd cells and their
-sky130_fd_sc_hdll twins, from ngspice runs on the kits' transistor netlists, and writes Liberty and a
-pin-capacitance datasheet. NLDM delay, slew, leakage and internal-energy tables are written beside the
-capacitance so that timing checks close. Every number in a written file comes from Gapin's own runs.
+Gapin characterises the input pin capacitance of sky130_fd_sc_hd cells and their sky130_fd_sc_hdll
+twins, from ngspice runs on the kits' transistor netlists, and writes Liberty and a pin-capacitance
+datasheet. NLDM delay, slew, leakage and internal-energy tables are written beside the capacitance so
+that timing checks close. Every capacitance, delay, slew, leakage and energy value written comes from
+Gapin's own runs. The header facts (units, thresholds, slew derate and the hd driver waveform) are
+copied from the kit's Liberty, and cell areas from its LEF. The cells built now are inv_8 and
+a21oi_1. The parts of the plan still to come, three-state pins among them, stand on signoff/pending.
 
 ## 1. Setting up and running
 
@@ -19,7 +22,10 @@ build/reports/datasheet_extracted.rst. The test command is
     make test
 
 It runs the unit tests, builds the CI sample of ci/sample.mk, runs the project's own checks, runs
-`signoff run` on the four CI configurations and prints the pending list.
+`signoff run` on the four CI configurations and prints the pending list, which it prints even when an
+earlier step failed. The results of the last full run are given in the method description, sections 11
+and 12. .ci/run prints the CI time at the end of the CI log, and `make bench` writes the build benchmark
+to reports/bench.md.
 
 ## 2. Tools
 
@@ -31,7 +37,8 @@ missing.
 | ngspice 45 | every simulation |
 | signoff | the project's sign-off, and `signoff extract` for the extracted netlists |
 | sta, yosys | read the written Liberty inside `signoff run` |
-| iverilog, magic | specify-block checks and layout extraction |
+| magic | layout extraction inside `signoff extract` |
+| iverilog | the specify-block check, which is not built yet |
 | python3 3.11 | the characteriser, with the packages of requirements.txt |
 
 `signoff` is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
@@ -52,11 +59,20 @@ The table below shows where things live.
 | templates/decks, templates/liberty | jinja2 templates for SPICE decks and Liberty |
 | signoff/ | signoff configurations, the locked limits and the pending list |
 | tests/ | pytest files, cases/ written here, faults/ for fault patches |
-| doc/ | method, datasheet notes and the design-review table |
+| doc/ | the method description, the datasheet notes and the design review findings |
 | reports/ | short committed reports, each naming its run |
 | lib/samples/ | committed Liberty samples, compared with each build by `signoff run` |
 
+Beside the datasheet, the build and the checks write the reports below into build/reports.
+
+| file | contents |
+|------|----------|
+| left_out_extracted.json | each cell left out of a written library, with its reason |
+| refinement_extracted.json | for each timing table, the count of midpoints still past the refinement target and its worst error |
+| check_*.json, median_*.json, crosscheck.json, r2_case.json | the results of the project's own checks |
+
 ## 5. Environment
 
-GAPIN_JOBS sets the number of ngspice processes (default: the smaller of the core count and free memory
-over 2 GiB). GAPIN_BUILD moves the build folder. Each ngspice run is single-threaded.
+GAPIN_JOBS sets the number of ngspice processes. By default it is the smaller of the cores available to
+the process and free memory over 2 GiB. GAPIN_BUILD moves the build folder. Each ngspice run is
+single-threaded.
