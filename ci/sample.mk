@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 # Set from reports/bench.md: this sample builds in 1671 s at GAPIN_JOBS=2 on
 # 2 cores, which leaves room in CI's 60 minutes for the checks and signoff.
-# A third cell or corner would add roughly half as much again.
 
 CI_CELLS        = inv_8 a21oi_1
 CI_CORNERS      = tt_025C_1v80 tt_000C_0v50

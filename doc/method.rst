@@ -404,9 +404,9 @@ the last column gives the result of each check at the last full run.
      - ratio 0.6 to 1.4, gated on A1
      - A1 ratio 1.33. A2 ratio 158 and B1 ratio 2.48, both listed misses.
    * - R2 case (``gapin.casecheck``)
-     - Every state of hd a21oi_1 A1 at tt_025C_1v80, 120 ps and 9 fF. The rising edge value of
-       the switching state must lie below that of the holding state with the largest one, and
-       its settled value above that holding state's settled value.
+     - Every state of hd a21oi_1 A1 at tt_025C_1v80, 120 ps and 9 fF. The largest rising edge
+       value of the switching class must lie below the largest of the holding class, and the
+       largest settled value of the switching class above the largest of the holding class.
      - the two signs
      - Edge 2.257 fF switching against 2.351 fF holding. Settled 2.601 fF against 2.279 fF.
 
@@ -430,10 +430,9 @@ the median of delays and slews with the kit's tables at tt_025C_1v80 within 10 %
 netlists. The kit ships none of its cells at tt_000C_0v50, so the two low-voltage configurations
 have no reference check.
 
-At the last full run hdll, hd_lowv and hdll_lowv ended in SIGNOFF PASS. In hd every check passed
-except faults, where the drop_miller entry matched a line that the check prints without the fault
-too. The entry now matches only the failed Miller row, and ``signoff run signoff/hd.toml --only
-faults`` then caught 3 of 3. The reference check gave a median of 5.1 % for hd.
+In the CI run on a clean clone of commit aa4e8a0, on two cores, all four configurations ended in
+SIGNOFF PASS, and the faults check of hd caught 3 of 3. The reference check gave a median of
+5.1 % for hd.
 
 13. Faults
 ----------

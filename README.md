@@ -10,10 +10,10 @@ a21oi_1. The parts of the plan still to come, three-state pins among them, stand
 
 ## 1. Setting up and running
 
-On a fresh machine of this project's kind, two commands suffice. The first runs the main job, the second
-runs the tests, as CI does.
+On a fresh machine of this project's kind, two commands suffice. The first installs what the project
+uses and runs the tests as CI does. The second runs the main job.
 
-    bash .ci/run       # venv, tools and the test command below
+    bash .ci/run       # venv, tool check and the test command below
     make               # inv_8 and a21oi_1 in both kits at tt_025C_1v80
 
 `make` writes build/lib/hd/tt_025C_1v80.lib, build/lib/hdll/tt_025C_1v80.lib and the datasheet in
