@@ -4,7 +4,7 @@
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 
-from gapin import cells, characterise, kits, measure, probe, spice
+from gapin import cells, characterise, kits, measure, netlists, probe, spice
 from gapin.corners import corner as corner_named
 
 # Each point has its own stretch limit and each cell its refinement limit; this
@@ -31,7 +31,18 @@ def _probe_job(arguments):
         return None, str(error)
 
 
+def prepare_netlists(kit_names, shorts, root):
+    """Extract and convert every netlist once, before any parallel job needs it."""
+    for kit_name in sorted(set(kit_names)):
+        kit = kits.kit(kit_name)
+        netlists.plain_netlist(kit, "inv_1", spice.build_dir() / "netlists" / kit.name / "plain")
+        for short in shorts:
+            netlists.extracted_netlist(kit, short, root)
+            netlists.plain_netlist(kit, short, spice.build_dir() / "netlists" / kit.name / "plain")
+
+
 def probes(pairs, shorts, root, jobs):
+    prepare_netlists([kit_name for kit_name, _ in pairs], shorts, root)
     with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(pairs)))) as pool:
         return list(pool.map(_probe_job, [(k, c, tuple(shorts), root) for k, c in pairs]))
 

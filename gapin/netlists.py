@@ -2,6 +2,8 @@
 # netlists.py: plain and extracted cell netlists
 # ---------------------------------------------------------------------------
 
+import fcntl
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -189,7 +191,12 @@ def plain_netlist(kit: Kit, cell_short: str, dest_dir: Path) -> Path:
     dest_dir = Path(dest_dir)
     dest_dir.mkdir(parents=True, exist_ok=True)
     path = dest_dir / f"{full}.spice"
-    path.write_text(text, encoding="utf-8")
+
+    # written under another name and renamed, so that a parallel job never reads half a file
+    if not path.is_file() or path.read_text(encoding="utf-8") != text:
+        temporary = path.with_name(f"{path.name}.{os.getpid()}")
+        temporary.write_text(text, encoding="utf-8")
+        os.replace(temporary, path)
     return path
 
 
@@ -197,8 +204,13 @@ def extracted_netlist(kit: Kit, cell_short: str, root: Path) -> Path:
     full = kit.cell_name(cell_short)
     root = Path(root)
     path = root / "build" / "extracted" / f"{full}.spice"
-    if not path.is_file():
-        subprocess.run(["signoff", "extract", f"signoff/{kit.name}.toml", full], cwd=root, check=True)
+
+    # signoff refuses a second extraction into the same folder, so parallel jobs take turns
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path.parent / ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not path.is_file():
+            subprocess.run(["signoff", "extract", f"signoff/{kit.name}.toml", full], cwd=root, check=True)
     if not path.is_file():
         raise NetlistError(f"signoff extract wrote no {path}")
     return path
