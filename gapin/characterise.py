@@ -44,7 +44,7 @@ class Arc:
     midpoints:   dict = field(default_factory=dict)
     holdouts:    dict = field(default_factory=dict)
     tables:      dict = field(default_factory=dict)
-    misses:      dict = field(default_factory=dict)        # table -> worst midpoint error (pct, sec)
+    misses:      dict = field(default_factory=dict)        # table -> midpoint_report entry
     inserted:    int = 0
 
     def figure(self, table_name, figures):
@@ -260,19 +260,22 @@ def fill(arc):
         arc.tables[f"energy_{edge}"] = table.Table(arc.index_1, arc.index_2, values)
 
 
+def _midpoint_figures(arc, name, mids_1, mids_2):
+    """Simulated and interpolated values of one timing table at every midpoint."""
+    simulated = np.array([[arc.figure(name, arc.midpoints[(x, y)]) for y in mids_2] for x in mids_1])
+    looked = np.array([[arc.tables[name].lookup(x, y) for y in mids_2] for x in mids_1])
+    return simulated, looked
+
+
 def midpoint_misses(arc, percent=MIDPOINT_PCT, seconds=MIDPOINT_SEC):
-    """Missed midpoints over the four timing tables, and the worst error of each."""
+    """Midpoints missed in any of the four timing tables."""
     mids_1, mids_2 = table.midpoints(arc.index_1), table.midpoints(arc.index_2)
     missed = np.zeros((len(mids_1), len(mids_2)), dtype=bool)
-    worst = {}
     for name in TIMING_TABLES:
-        simulated = np.array([[arc.figure(name, arc.midpoints[(x, y)]) for y in mids_2] for x in mids_1])
-        errors, miss = table.midpoint_errors(arc.tables[name], simulated, percent, seconds)
-        looked = np.array([[arc.tables[name].lookup(x, y) for y in mids_2] for x in mids_1])
-        absolute = np.abs(looked - simulated)
-        worst[name] = (float(np.max(np.abs(errors))), float(np.max(absolute)))
+        simulated, _ = _midpoint_figures(arc, name, mids_1, mids_2)
+        _, miss = table.midpoint_errors(arc.tables[name], simulated, percent, seconds)
         missed |= miss
-    return missed, worst
+    return missed
 
 
 def midpoint_report(arc):
@@ -280,8 +283,7 @@ def midpoint_report(arc):
     mids_1, mids_2 = table.midpoints(arc.index_1), table.midpoints(arc.index_2)
     report = {}
     for name in TIMING_TABLES:
-        simulated = np.array([[arc.figure(name, arc.midpoints[(x, y)]) for y in mids_2] for x in mids_1])
-        looked = np.array([[arc.tables[name].lookup(x, y) for y in mids_2] for x in mids_1])
+        simulated, looked = _midpoint_figures(arc, name, mids_1, mids_2)
         absolute = np.abs(looked - simulated)
         relative = absolute / np.maximum(np.abs(simulated), 1e-30) * 100
         _, target = table.midpoint_errors(arc.tables[name], simulated, MIDPOINT_PCT, MIDPOINT_SEC)
@@ -309,7 +311,7 @@ def next_deck(result, header, root):
         return None
     finish(result)
     for arc in result.arcs.values():
-        missed, _ = midpoint_misses(arc)
+        missed = midpoint_misses(arc)
         if not missed.any():
             continue
         index_1, index_2, added_1, added_2 = table.refine(arc.index_1, arc.index_2, missed, table.AXIS_LIMIT)
