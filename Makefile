@@ -16,7 +16,8 @@ kit_flags    = $(foreach k,$(KITS),--kit $(k))
 corner_flags = $(foreach c,$(CORNERS),--corner $(c))
 cell_flags   = $(foreach c,$(CELLS),--cell $(c))
 
-.PHONY: all lib plain checks test unit sample signoff pending probes bench flight check-second samples
+.PHONY: all lib plain checks test unit sample signoff pending probes bench flight check-second samples \
+        ranges predriver stepcheck check-cells check-paths check-limits check-order check-median check-cross check-predriver
 
 # ---------------------------------------------------------------------------
 # Main job
@@ -46,12 +47,33 @@ sample:
 	$(GAPIN) build $(kit_flags) $(foreach c,$(CI_CORNERS),--corner $(c)) $(foreach c,$(CI_CELLS),--cell $(c))
 	$(GAPIN) build --variant plain $(kit_flags) --corner tt_025C_1v80 $(foreach c,$(CI_CELLS),--cell $(c))
 
-checks:
+# each check is its own target, so that make -k runs every one after a failure
+checks: check-cells check-paths check-limits check-order check-median check-cross check-predriver
+
+check-cells:
 	$(GAPIN) check holdout second $(kit_flags) $(foreach c,$(CI_CORNERS),--corner $(c))
+
+# At 0.5 V the paths miss, and they run as listed misses under their pending row.
+check-paths:
+	$(PYTHON) -m gapin.paths $(kit_flags) --corner tt_025C_1v80
+	$(PYTHON) -m gapin.paths $(kit_flags) --corner tt_000C_0v50 --listed gapin:blocked:timed_paths_lowv
+
+check-limits:
+	$(PYTHON) -m gapin.limits $(kit_flags) $(foreach c,$(CI_CORNERS),--corner $(c))
+
+check-order:
+	$(PYTHON) -m gapin.ordercheck $(foreach c,$(CI_CELLS),--cell $(c))
+
+check-median:
 	$(PYTHON) -m gapin.median --variant extracted
 	$(PYTHON) -m gapin.median --variant plain
+
+check-cross:
 	$(PYTHON) -m gapin.crosscheck
 	$(PYTHON) -m gapin.casecheck
+
+check-predriver:
+	$(PYTHON) -m gapin.predriver --report build/reports/predriver.md
 
 signoff:
 	@status=0; for name in $(SIGNOFF_CONFIGS); do \
@@ -72,8 +94,20 @@ pending:
 probes:
 	$(PYTHON) -m gapin.probes --report reports/probe.md --table reports/probe.csv
 
+# e10477f is the last commit whose cell decks ran at a fixed step
 bench:
-	$(PYTHON) -m gapin.bench --jobs 2 --report reports/bench.md
+	$(PYTHON) -m gapin.bench --jobs 2 --baseline e10477f --report reports/bench.md
+
+# the measurement that chose the capacitance range definition, on a built CI sample
+ranges:
+	$(PYTHON) -m gapin.ranges $(kit_flags) $(foreach c,$(CI_CORNERS),--corner $(c)) --report reports/ranges.md
+
+predriver:
+	$(PYTHON) -m gapin.predriver --report reports/predriver.md
+
+# cell-deck figures against a finer step and the first library's deck, on a built CI sample
+stepcheck:
+	$(PYTHON) -m gapin.stepcheck --report reports/stepcheck.md
 
 # Every cell of the library is built at tt_000C_0v50 too, and both lowv
 # configurations are run with all of them listed, so that no cell goes unjudged

@@ -4,13 +4,13 @@ Design review findings
 1. Scope
 --------
 
-This table follows each finding of the design review of the plan (R1 to R13) and each case of
-issue 4, "Cases from a second review of the plan" (C1 to C3), to the code that answers it. The
-architecture plan is called the plan below. A finding whose part is not built names its key on
-signoff/pending. The method itself is described in the method description, and the results of
-the last full run are given there in sections 11 and 12.
+These tables follow each finding of the design review of Gapin's architecture (R1 to R13), each
+case of issue 4 (C1 to C3) and each case of the review of the amendments after the first library
+(A1 to A9) to the code that answers it. A finding whose part is not built names its key on
+signoff/pending. The method itself is described in the method description, which also gives the
+results of the last full run.
 
-Severities of R1 to R13 are those of the design review. Issue 4 gives no severity, so the
+Severities of R1 to R13 and of A1 to A9 are those of the reviews. Issue 4 gives no severity, so the
 severities of C1 to C3 are the project's own rating.
 
 2. Findings of the design review
@@ -29,8 +29,8 @@ the reason there is none, and the test or run that covers it.
      - Fix in the code
      - Covered by
    * - R1
-     - The hd a21oi_1 B1 arc has no ``when`` and holds the slowest side state, while the plan tied
-       the ring to the fastest state. The STA period then runs long and the 10 % loop gate fails.
+     - The hd a21oi_1 B1 arc has no ``when`` and holds the slowest side state, while the ring was
+       to be tied in the fastest state. The STA period then runs long and the 10 % loop gate fails.
      - high
      - Not built. The ring study comes later. The Liberty writer takes each output edge of the
        default arc from the state slowest on that edge (``gapin/liberty.py``,
@@ -126,14 +126,16 @@ the reason there is none, and the test or run that covers it.
      - A ring or path whose cell was left out at a CI corner cannot link, and neither gate may
        stand on the pending list.
      - medium
-     - The ring and path checks are not built, so their lists from the written libraries and the
-       "not run" line come with them. ``gapin/pending.py`` fails CI when a cell left out of a
+     - The path check (``gapin/paths.py``, ``runnable``) times only paths whose cells are all in the
+       written library. A path with a left-out cell prints "not run" with that cell's pending row,
+       and fails when no row names it. The ring check is not built, so its list and its "not run"
+       line come with it. ``gapin/pending.py`` fails CI when a cell left out of a
        written library has no pending row. After the last refinement deck every midpoint is
        judged against the ``signoff`` arc bound, and a miss leaves the cell out with its error.
        Midpoints that meet that bound but miss the refinement target are kept, and their errors
        are written to build/reports/refinement_extracted.json and summed up in the build log
        (the method description, section 6).
-     - Pending keys ``gapin:unbuilt:ring_study`` and ``gapin:unbuilt:timed_paths``.
+     - ``tests/test_paths.py``, ``test_runnable``. Pending key ``gapin:unbuilt:ring_study``.
        ``tests/test_pending.py``, ``test_unlisted``, ``test_unlisted_other_kit`` and
        ``test_main_left_out_without_row``.
    * - R10
@@ -167,12 +169,12 @@ the reason there is none, and the test or run that covers it.
      - medium
      - Every point ends with ``destroy all`` (``templates/decks/group_transient.sp.j2`` and
        ``group_leakage.sp.j2``). The cell deck saves only the measured vectors (``.save`` in
-       ``templates/decks/cell.sp.j2``), as the plan, section 5.1, asks. ``spice.default_jobs``
+       ``templates/decks/cell.sp.j2``). ``spice.default_jobs``
        sizes the pool by the cores available and by free memory.
      - ``make bench``, which records the peak memory of each deck in reports/bench.md.
 
-3. Cases from a second review of the plan
------------------------------------------
+3. Cases of issue 4
+-------------------
 
 The table below gives the three cases of issue 4 in the same form.
 
@@ -220,3 +222,98 @@ The table below gives the three cases of issue 4 in the same form.
        ``tests/test_liberty.py``, ``test_slowest_either_order`` and
        ``test_slowest_passes_over_holding``. The hold-out run, which maps each written ``when``
        back to its state. Pending keys ``gapin:cells:xor2_1`` and ``gapin:cells:mux2_1``.
+
+4. Cases of the review of the amendments after the first library
+-----------------------------------------------------------------
+
+The table below gives the nine cases of that review in the same form. A1, A2 and A5 to A8 came
+with issue 6, A3 and A9 with issue 7 and A4 with issue 8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 37 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix in the code
+     - Covered by
+   * - A1
+     - OpenSTA times max paths with the upper bound of rise_capacitance_range and
+       fall_capacitance_range and min paths with the lower bound, and ignores the scalars. On the
+       first library, whose ranges spanned every state and grid point, the five-stage review path
+       of hd at tt_025C_1v80 (50 ps input, 10 fF load) timed at 0.7751 ns max and 0.3242 ns min
+       in OpenSTA against 0.7211 ns and 0.3656 ns in ngspice, +7.5 % and -11.3 % (run here).
+     - high
+     - @@A1FIX@@
+     - ``gapin.paths`` in ``make checks`` (CI, never pending), three paths at both CI corners in
+       both kits. ``make ranges``, whose report reports/ranges.md holds the measurement that chose
+       the definition. ``tests/test_paths.py``, among them ``test_bound`` and
+       ``test_sta_arrival_against_hand_lookup``.
+   * - A2
+     - The slew axis started at 18.6 ps while inv_8 drives 6 ps, so OpenSTA extrapolated below the
+       table in ordinary use.
+     - medium
+     - The corner deck (``gapin/probe.py``, ``corner_deck``) measures the kit's inv_8 at the least
+       load, driven by an edge equal to its own output edge, and the axis starts at the smaller of
+       that slew and half of s1 (``corner_figures``). The reference slew stays the middle of the
+       eight-point axis from half of s1, so that the lower start does not move the point that the
+       scalars are taken at.
+     - ``gapin.limits`` in ``make checks`` (no written output slew below the first index).
+       ``tests/test_limits.py``, ``test_floor_just_past``. ``tests/test_probe.py``,
+       ``test_axis_start`` and ``test_reference_slew_ignores_floor``.
+   * - A3
+     - A cell's index ranges moved with the cells built beside it, because the probe ran every
+       requested cell in the deck that measured the inverter chains, with a step of a 5,000th of
+       the stop time.
+     - medium
+     - The corner's figures come from a deck of the kit's inv_1 and inv_8 alone, whose step is
+       taken down from the least slew until every figure holds within 0.5 % a halving
+       (``templates/decks/corner.sp.j2``). Each cell's fits come from a probe deck of its own.
+     - ``gapin.ordercheck`` in ``make checks``: each CI cell built alone and in the other order
+       gives the same library group, with every deck taken from the cache.
+       ``tests/test_probe.py``, ``test_corner_deck_holds_no_cell``.
+   * - A4
+     - The transient step set the cost. With a step of a 5,000th of the stop time a point took
+       0.44 s on hdll a21oi_1, and at twenty times that step some window integrals came out as
+       zero.
+     - high
+     - @@A4FIX@@
+     - ``make stepcheck``, whose report reports/stepcheck.md compares every figure kind with a
+       deck at a fortieth of the step and with the first library's deck. ``make bench``.
+       ``tests/test_measure.py``, ``test_edge_windows``, ``test_ramp_corners`` and
+       ``test_end_current_after_ramp``.
+   * - A5
+     - A floor taken from the cells written would move with the cell list (a21oi_1 alone would
+       start at 10 ps, beside inv_8 at 6 ps).
+     - high
+     - The floor is a figure of the kit and corner alone, from the corner deck's inv_8.
+     - ``tests/test_probe.py``, ``test_corner_deck_holds_no_cell``. ``gapin.ordercheck``.
+   * - A6
+     - The wider slew axis needs more points to hold the refinement target at the old spacing.
+     - medium
+     - The refinement limit is 16 points an axis (``gapin/table.py``, ``AXIS_LIMIT``).
+     - ``tests/test_table.py``, ``test_refine_full_axis``. ``make bench`` for the cost.
+   * - A7
+     - At the kit's max_capacitance Gapin's a21oi_1 drives past the kit's max_transition.
+     - medium
+     - Each output's max_transition is the greater of the corner's and the greatest output slew
+       written at max_capacitance (``gapin/liberty.py``, ``slew_at_max_capacitance``).
+     - ``gapin.limits`` in ``make checks``. ``tests/test_limits.py``,
+       ``test_kit_supply_just_past``. ``tests/test_liberty.py``, ``test_slew_at_max_capacitance``.
+   * - A8
+     - Ten times s4 at the 1.8 V flight corners would undo A7 at 0 C, -40 C and 125 C.
+     - medium
+     - One rule a supply (``gapin/probe.py``, ``kit_limits``). At the kit's own supply
+       max_transition is the greater of ten times s4 and the kit's tt_025C_1v80
+       default_max_transition, and max_capacitance at least the kit's tt_025C_1v80 value. At 0.5 V
+       max_transition is ten times s4.
+     - ``tests/test_probe.py``, ``test_kit_supply_rule``, ``test_low_voltage_rule``,
+       ``test_kit_capacitance`` and ``test_kit_capacitance_only_at_kit_supply``.
+       ``tests/test_probe_report.py`` at every corner. ``gapin.limits``.
+   * - A9
+     - Stacked pull-ups never come within 1 % of the rail at -40 C and 0.5 V, so a settle test
+       against the rail fails every doubling.
+     - high
+     - @@A9FIX@@
+     - @@A9COVER@@

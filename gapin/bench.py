@@ -21,69 +21,137 @@ def _flags(name, values):
     return [item for value in values for item in (f"--{name}", value)]
 
 
-def commit():
-    found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=spice.ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=spice.ROOT,
-                           capture_output=True, text=True).stdout.strip()
+def _git(*arguments, cwd=spice.ROOT):
+    found = subprocess.run(["git", *arguments], cwd=cwd, capture_output=True, text=True)
     if found.returncode:
-        raise RuntimeError("git cannot name the commit")
-    return found.stdout.strip() + (" with uncommitted changes" if dirty else "")
+        raise RuntimeError(f"git {' '.join(arguments)} failed: {found.stderr.strip()[:200]}")
+    return found.stdout.strip()
 
+
+def commit():
+    dirty = _git("status", "--porcelain", "--untracked-files=no")
+    return _git("rev-parse", "--short", "HEAD") + (" with uncommitted changes" if dirty else "")
+
+
+# ---------------------------------------------------------------------------
+# One timed build
+# ---------------------------------------------------------------------------
+
+def build(source, folder, jobs):
+    """Wall time of each step of the CI sample, built by the tree at source into an empty folder."""
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    environment = dict(os.environ, GAPIN_BUILD=str(folder), GAPIN_JOBS=str(jobs), PYTHONPATH=str(source))
+    steps = [
+        ("extracted", ["build", *_flags("kit", KITS), *_flags("corner", CORNERS), *_flags("cell", CELLS)]),
+        ("plain", ["build", "--variant", "plain", *_flags("kit", KITS), "--corner", "tt_025C_1v80",
+                   *_flags("cell", CELLS)]),
+    ]
+    timings = {}
+    for label, command in steps:
+        started = time.monotonic()
+        done = subprocess.run([sys.executable, "-m", "gapin.cli", *command], env=environment, cwd=source)
+        if done.returncode:
+            raise RuntimeError(f"step {label} failed in {source}")
+        timings[label] = time.monotonic() - started
+    return timings
+
+
+def decks(folder):
+    """Title, cost and transient point count of every deck in a build's cache."""
+    found = []
+    for entry in sorted((folder / "cache").glob("*.json")):
+        record = json.loads(entry.read_text())
+        points = sum(1 for values in record["values"].values() if "a_slew" in values)
+        found.append((record["title"], record["cost"], points))
+    found.sort(key=lambda item: -item[1]["wall_s"])
+    return found
+
+
+def per_point(found):
+    """Cell-deck wall time over the transient points those decks measured."""
+    cells = [(cost["wall_s"], points) for title, cost, points in found if title.startswith("gapin cell=")]
+    seconds = sum(wall for wall, _ in cells)
+    points = sum(count for _, count in cells)
+    if not points:
+        raise RuntimeError("no cell deck with transient points in the cache")
+    return seconds, points, seconds / points
+
+
+# ---------------------------------------------------------------------------
+# Report
+# ---------------------------------------------------------------------------
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gapin.bench")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--report", required=True)
     parser.add_argument("--folder", default=str(spice.ROOT / "build" / "bench"))
+    parser.add_argument("--baseline", help="a commit built the same way beside the working tree")
     arguments = parser.parse_args(argv)
 
-    # the run is named by the commit it starts from
-    run = (f"make bench at commit {commit()}, GAPIN_JOBS={arguments.jobs}, "
-           f"{len(os.sched_getaffinity(0))} cores available")
-
-    # a clean build folder, so that nothing comes from the cache
     folder = Path(arguments.folder)
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    environment = dict(os.environ, GAPIN_BUILD=str(folder), GAPIN_JOBS=str(arguments.jobs),
-                       PYTHONPATH=str(spice.ROOT))
+    cores = len(os.sched_getaffinity(0))
+    runs = [("current", f"commit {commit()}", spice.ROOT, folder / "current")]
+    if arguments.baseline:
+        source = folder / "baseline_source"
+        shutil.rmtree(source, ignore_errors=True)
+        _git("worktree", "prune")
+        _git("worktree", "add", "--detach", str(source), arguments.baseline)
+        runs.insert(0, ("baseline", f"commit {_git('rev-parse', '--short', arguments.baseline)}",
+                        source, folder / "baseline"))
 
-    steps = [
-        ("extracted", ["build", *_flags("kit", KITS), *_flags("corner", CORNERS), *_flags("cell", CELLS)]),
-        ("plain", ["build", "--variant", "plain", *_flags("kit", KITS), "--corner", "tt_025C_1v80",
-                   *_flags("cell", CELLS)]),
-    ]
-    timings = []
-    for label, command in steps:
-        started = time.monotonic()
-        done = subprocess.run([sys.executable, "-m", "gapin.cli", *command], env=environment, cwd=spice.ROOT)
-        if done.returncode:
-            print(f"bench: step {label} failed")
-            return 1
-        timings.append((label, time.monotonic() - started))
+    results = {}
+    try:
+        for label, name, source, build_folder in runs:
+            print(f"bench: building the CI sample with the {label} tree, {name}")
+            timings = build(source, build_folder, arguments.jobs)
+            found = decks(build_folder)
+            results[label] = (name, timings, found, per_point(found))
+    except RuntimeError as error:
+        print(f"bench: {error}")
+        return 1
+    finally:
+        if arguments.baseline:
+            _git("worktree", "remove", "--force", str(folder / "baseline_source"))
 
-    decks = []
-    for entry in sorted((folder / "cache").glob("*.json")):
-        found = json.loads(entry.read_text())
-        decks.append((found["title"], found["cost"]))
-    decks.sort(key=lambda item: -item[1]["wall_s"])
-
+    labels = [label for label, *_ in runs]
     lines = ["# Build benchmark", "",
-             f"Generated by gapin.bench from the run '{run}'. The build folder was empty at the start,",
-             "so every deck ran.", "",
+             f"Generated by gapin.bench from the run 'make bench' with GAPIN_JOBS={arguments.jobs} and "
+             f"{cores} cores available,",
+             "one after the other on the same machine for "
+             + " and ".join(f"the {label} tree ({results[label][0]})" for label in labels) + ".",
+             "Each build folder was empty at the start, so every deck ran.", "",
              "## 1. Steps", "",
              "The table below gives the wall time of each step of the CI sample.", "",
-             "| step | wall time (s) |", "|------|---------------|"]
-    lines += [f"| {label} | {seconds:.0f} |" for label, seconds in timings]
-    lines += [f"| total | {sum(seconds for _, seconds in timings):.0f} |", "",
-              "## 2. Decks", "",
+             "| step | " + " | ".join(f"{label} (s)" for label in labels) + " |",
+             "|------|" + "|".join("-" * (len(label) + 6) for label in labels) + "|"]
+    steps = list(results[labels[0]][1])
+    for step in steps:
+        lines.append(f"| {step} | " + " | ".join(f"{results[label][1][step]:.0f}" for label in labels) + " |")
+    lines.append("| total | " + " | ".join(f"{sum(results[label][1].values()):.0f}" for label in labels) + " |")
+    lines += ["", "## 2. Time a point", "",
+              "The table below divides the wall time of the cell decks by the transient points they measured,",
+              "model loads included. A point is one state, slew and load with both pin edges.", "",
+              "| tree | cell-deck wall time (s) | points | seconds a point |",
+              "|------|-------------------------|--------|-----------------|"]
+    for label in labels:
+        seconds, points, each = results[label][3]
+        lines.append(f"| {label} | {seconds:.0f} | {points} | {each:.3f} |")
+    if arguments.baseline:
+        ratio = results["baseline"][3][2] / results["current"][3][2]
+        lines += ["", f"The current tree takes {1 / ratio:.2f} of the baseline's time a point ({ratio:.1f} times faster)."]
+
+    _, _, found, _ = results["current"]
+    lines += ["", "## 3. Decks of the current tree", "",
               "The table below gives each deck's wall time, transient count and peak memory of its ngspice process.",
-              "", "| deck | wall time (s) | transients | peak memory (MB) |",
-              "|------|---------------|------------|------------------|"]
-    for title, cost in decks:
-        # a probe deck runs its transients in a counted loop, so no count is known beforehand
+              "", "| deck | wall time (s) | transients | points | peak memory (MB) |",
+              "|------|---------------|------------|--------|------------------|"]
+    for title, cost, points in found:
+        # a corner deck runs its transients in a counted loop, so no count is known beforehand
         count = cost["transients"] or "loop"
-        lines.append(f"| {title.replace('gapin ', '')} | {cost['wall_s']:.1f} | {count} | {cost['peak_mb']:.0f} |")
+        lines.append(f"| {title.replace('gapin ', '')} | {cost['wall_s']:.1f} | {count} | {points} "
+                     f"| {cost['peak_mb']:.0f} |")
     lines.append("")
     Path(arguments.report).write_text("\n".join(lines))
     print("\n".join(lines))

@@ -56,7 +56,7 @@ def main(argv=None):
         print(f"      {KIT} {CELL} {name:28} at 120 ps and 9 fF: edge rise {item.rise * FF:.3f} fF, "
               f"settled {0.5 * (item.rise_settled + item.fall_settled) * FF:.3f} fF")
 
-    # the plan's signs: the edge favours the holding state, the settled charge the switching one
+    # expected signs: the edge favours the holding state, the settled charge the switching one
     signs = {"edge switching below edge holding": edge_switching < edge_holding,
              "settled switching above settled holding": settled_switching > settled_holding}
     for name, held in signs.items():

@@ -48,7 +48,7 @@ CELLS = {
     ),
 }
 
-# cells of the plan that are not characterised yet
+# cells of the library that are not characterised yet
 PLANNED = ["o21ai_1", "xor2_1", "mux2_1", "ebufn_2", "dfrtp_1"]
 
 

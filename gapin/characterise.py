@@ -16,12 +16,12 @@ SIGNOFF_SEC     = 2e-12
 HOLDOUT_COUNT   = 4
 SWEEP_HOLDOUTS  = 3
 
+# Liberty timing table: (measured figure, output edge)
 TIMING_TABLES = {
-    # Liberty table: (figure for an input rise, figure for an input fall), chosen by output edge
-    "cell_rise":       "delay",
-    "cell_fall":       "delay",
-    "rise_transition": "slew",
-    "fall_transition": "slew",
+    "cell_rise":       ("delay", "rise"),
+    "cell_fall":       ("delay", "fall"),
+    "rise_transition": ("slew",  "rise"),
+    "fall_transition": ("slew",  "fall"),
 }
 RECEIVER_TABLES = {
     "receiver_capacitance1_rise": "rise_1",
@@ -48,18 +48,16 @@ class Arc:
     inserted:    int = 0
 
     def figure(self, table_name, figures):
-        after_rise, _ = measure.output_edges(self.state.sense)
         if table_name in RECEIVER_TABLES:
             return getattr(figures, RECEIVER_TABLES[table_name])
-        edge = "rise" if table_name in ("cell_rise", "rise_transition") else "fall"
-        when_input = "rise" if edge == after_rise else "fall"
-        return getattr(figures, f"{TIMING_TABLES[table_name]}_in_{when_input}")
+        kind, edge = TIMING_TABLES[table_name]
+        return getattr(figures, f"{kind}_in_{input_edge(self.state.sense, edge)}")
 
-    def energy(self, edge, figures):
-        """Switching energy less the load's share, for the output edge."""
-        after_rise, _ = measure.output_edges(self.state.sense)
-        when_input = "rise" if edge == after_rise else "fall"
-        return getattr(figures, f"energy_{when_input}")
+
+def input_edge(sense, output_edge):
+    """The input edge that gives an output edge in a unate arc."""
+    after_rise, _ = measure.output_edges(sense)
+    return "rise" if output_edge == after_rise else "fall"
 
 
 @dataclass
@@ -106,13 +104,15 @@ class DeckBuilder:
         self.requests = {}
 
     def fits_for(self, state):
-        cell_probe = self.result.probe.cells[self.result.cell.short]
+        """Fits that size a point's windows: those of its own switching state, or of the pin's
+        switching states for a holding or held one."""
+        fits = self.result.probe.cells[self.result.cell.short].fits
         if state.kind == "switching":
-            return cell_probe.fits[state.name]
+            return fits[state.name]
         if state.kind == "held":
-            return [cell_probe.fits[s.name] for s in self.result.cell.states[state.pin]
+            return [fits[s.name] for s in self.result.cell.states[state.pin]
                     if s.kind == "switching" and s.levels == state.levels]
-        return [cell_probe.fits[s.name] for s in self.result.cell.states[state.pin] if s.kind == "switching"]
+        return [fits[s.name] for s in self.result.cell.states[state.pin] if s.kind == "switching"]
 
     def add(self, state, slew, load, group, owner, stretch=0):
         ident = f"{group[0]}{len(self.points)}"
@@ -137,7 +137,9 @@ class DeckBuilder:
         text = spice.render("decks/cell.sp.j2", title=title, models=cell.kit.models, netlists=[self.netlist],
                             temp=corner.temp, vdd=corner.vdd, inputs=cell.inputs, ports=nodes,
                             cell=cell.full, transients=self.points, leakage=self.leakage,
-                            open_ohms=measure.OPEN_OHMS)
+                            open_ohms=measure.OPEN_OHMS, integrator_farads=measure.INTEGRATOR_FARADS,
+                            integrator_ohms=measure.INTEGRATOR_OHMS, steps=measure.STEPS, trtol=measure.TRTOL,
+                            chgtol=measure.CHGTOL)
         expect, applied = {}, {}
         for point in self.points:
             expect[point.id] = point.expected_keys()
@@ -255,9 +257,6 @@ def fill(arc):
     for name in list(TIMING_TABLES) + list(RECEIVER_TABLES):
         values = np.array([[arc.figure(name, arc.points[(x, y)]) for y in arc.index_2] for x in arc.index_1])
         arc.tables[name] = table.Table(arc.index_1, arc.index_2, values)
-    for edge in ("rise", "fall"):
-        values = np.array([[arc.energy(edge, arc.points[(x, y)]) for y in arc.index_2] for x in arc.index_1])
-        arc.tables[f"energy_{edge}"] = table.Table(arc.index_1, arc.index_2, values)
 
 
 def _midpoint_figures(arc, name, mids_1, mids_2):

@@ -313,7 +313,7 @@ def main(argv=None):
             print(f"miller {label} {pin}: {error} FAIL")
 
     # Report
-    # The plan's one point is MILLER_PIN. The other pins are judged too; a miss there
+    # The gated point is MILLER_PIN. The other pins are judged too; a miss there
     # stands as a listed miss when signoff/pending names it, and fails CI otherwise.
     listed = pending_keys()
     gated = [report["ac"], report["miller"].get(MILLER_PIN)]

@@ -1,7 +1,6 @@
 # ---------------------------------------------------------------------------
 # flow.py: probes, cell decks and refinement over kits and corners
 # ---------------------------------------------------------------------------
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 
 from gapin import cells, characterise, kits, measure, netlists, probe, spice
@@ -21,30 +20,60 @@ class Outcome:
     failed:  dict = field(default_factory=dict)     # cell short -> reason
 
 
-def _probe_job(arguments):
-    kit_name, corner_name, shorts, root = arguments
-    kit = kits.kit(kit_name)
-    loaded = [cells.load(kit, short) for short in shorts]
-    try:
-        return probe.probe(kit, corner_named(corner_name), loaded, kits.read_header(kit), root), None
-    except (probe.ProbeError, spice.RunError) as error:
-        return None, str(error)
-
-
 def prepare_netlists(kit_names, shorts, root):
     """Extract and convert every netlist once, before any parallel job needs it."""
     for kit_name in sorted(set(kit_names)):
         kit = kits.kit(kit_name)
-        netlists.plain_netlist(kit, "inv_1", spice.build_dir() / "netlists" / kit.name / "plain")
+        for short in ("inv_1", "inv_8"):
+            netlists.plain_netlist(kit, short, spice.build_dir() / "netlists" / kit.name / "plain")
         for short in shorts:
             netlists.extracted_netlist(kit, short, root)
             netlists.plain_netlist(kit, short, spice.build_dir() / "netlists" / kit.name / "plain")
 
 
 def probes(pairs, shorts, root, jobs):
+    """Corner figures of each kit and corner, then each cell's ranges from a deck of its own.
+
+    Returns (CornerProbe, None) or (None, reason) for each pair. A cell whose own deck
+    fails stands in the probe's failed map with its reason.
+    """
     prepare_netlists([kit_name for kit_name, _ in pairs], shorts, root)
-    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(pairs)))) as pool:
-        return list(pool.map(_probe_job, [(k, c, tuple(shorts), root) for k, c in pairs]))
+    settings = [(kits.kit(k), corner_named(c)) for k, c in pairs]
+    headers = [kits.read_header(kit) for kit, _ in settings]
+
+    # corner decks
+    found = []
+    decks = [probe.corner_deck(kit, corner, header) for (kit, corner), header in zip(settings, headers)]
+    for (kit, corner), header, (values, error) in zip(settings, headers, spice.run_all(decks, jobs)):
+        if error:
+            found.append((None, f"corner deck failed: {error}"))
+            continue
+        try:
+            found.append((probe.corner_figures(kit, corner, header, values), None))
+        except (probe.ProbeError, ValueError) as failure:
+            found.append((None, f"corner deck failed: {failure}"))
+
+    # cell decks
+    work = []
+    for (kit, corner), header, (corner_probe, _) in zip(settings, headers, found):
+        if corner_probe is None:
+            continue
+        for short in shorts:
+            cell = cells.load(kit, short)
+            deck, arcs, charges = probe.cell_deck(kit, corner, cell, header, root, corner_probe.stop,
+                                                  corner_probe.floor)
+            work.append((corner_probe, kit, corner, cell, header, deck, arcs, charges))
+    outcomes = spice.run_all([item[5] for item in work], jobs)
+    for (corner_probe, kit, corner, cell, header, _, arcs, charges), (values, error) in zip(work, outcomes):
+        if error:
+            corner_probe.failed[cell.short] = f"cell probe failed: {error}"
+            continue
+        try:
+            corner_probe.cells[cell.short] = probe.cell_figures(kit, corner, cell, header, values, arcs, charges,
+                                                                corner_probe)
+        except (probe.ProbeError, ValueError) as failure:
+            corner_probe.failed[cell.short] = f"cell probe failed: {failure}"
+    return found
 
 
 def _absorb(outcome, result, builder, values, error, header):
@@ -68,12 +97,14 @@ def run(kit_names, corner_names, shorts, root, variant="extracted", timing=True,
     pairs = [(k, c) for k in kit_names for c in corner_names]
     outcomes = {pair: Outcome(*pair) for pair in pairs}
 
-    # corner probes
+    # corner and cell probes
     for pair, (found, error) in zip(pairs, probes(pairs, shorts, root, jobs)):
         outcomes[pair].probe = found
-        if error:
-            for short in shorts:
-                outcomes[pair].failed[short] = f"corner probe failed: {error}"
+        for short in shorts:
+            if error:
+                outcomes[pair].failed[short] = error
+            elif short in found.failed:
+                outcomes[pair].failed[short] = found.failed[short]
 
     # first decks, longest first
     work = []
@@ -83,6 +114,8 @@ def run(kit_names, corner_names, shorts, root, variant="extracted", timing=True,
         kit = kits.kit(kit_name)
         header = kits.read_header(kit)
         for short in shorts:
+            if short in outcome.failed:
+                continue
             cell = cells.load(kit, short)
             result = characterise.CellResult(cell, corner_named(corner_name), variant, outcome.probe)
             builder = characterise.first_deck(result, header, root, timing=timing)

@@ -284,6 +284,21 @@ class Header:
             return slew * self.slew_derate_from_library / self.slew_span()
         return _waveform_full_scale(self.driver_waveform, slew)
 
+    def time_scale(self) -> float:
+        """Seconds in one library time unit."""
+        match = re.fullmatch(r"\s*(\d+(?:\.\d*)?)\s*(ps|ns|us)\s*", self.time_unit)
+        if not match:
+            raise KitError(f"time_unit {self.time_unit!r} is not a number of ps, ns or us")
+        return float(match.group(1)) * {"ps": 1e-12, "ns": 1e-9, "us": 1e-6}[match.group(2)]
+
+    def load_scale(self) -> float:
+        """Farads in one library load unit."""
+        value, unit = self.capacitive_load_unit
+        scale = {"pf": 1e-12, "ff": 1e-15}.get(unit.lower())
+        if scale is None:
+            raise KitError(f"capacitive_load_unit {unit!r} is neither pf nor ff")
+        return value * scale
+
     def slew_span(self) -> float:
         lower = self.slew_lower_threshold_pct_rise
         upper = self.slew_upper_threshold_pct_rise
@@ -458,6 +473,18 @@ def read_kit_capacitance(kit: Kit, cell_short: str,
             for key in CAPACITANCE_KEYS
         }
     return figures
+
+
+def max_capacitance(kit: Kit, cell_short: str, corner: str = REFERENCE_CORNER) -> float:
+    """The output pin's max_capacitance in the kit's load unit, a design limit and no table."""
+    found = [group for group in _cell_group(kit, cell_short, corner).get_groups("pin")
+             if group.get_attributes("direction") and _text_value(group, "direction") == "output"]
+    if len(found) != 1:
+        raise KitError(f"cell {kit.cell_name(cell_short)} has {len(found)} output pins")
+    value = _number(found[0], "max_capacitance")
+    if not value > 0:
+        raise KitError(f"cell {kit.cell_name(cell_short)} has max_capacitance {value}")
+    return value
 
 
 # ---------------------------------------------------------------------------

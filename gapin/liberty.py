@@ -76,8 +76,7 @@ def slowest(result, pin, table_name):
 def internal_energy(result, arc, edge):
     """Energy table for an output edge: supply energy less the load's C*V^2 and leakage."""
     vdd = result.corner.vdd
-    after_rise, _ = measure.output_edges(arc.state.sense)
-    input_edge = "rise" if edge == after_rise else "fall"
+    input_edge = characterise.input_edge(arc.state.sense, edge)
     levels = {**arc.state.levels, arc.state.pin: 1 if input_edge == "rise" else 0}
     leakage = result.leakage[logic.when({name: levels[name] for name in result.cell.inputs})]
     rows = []
@@ -94,13 +93,10 @@ def internal_energy(result, arc, edge):
     return np.array(rows)
 
 
-TIMING_EDGE = {"cell_rise": "rise", "rise_transition": "rise", "cell_fall": "fall", "fall_transition": "fall"}
-
-
 def arc_context(result, templates, states, when):
     """One timing group; states maps each table to the side state it is taken in."""
     tables, receiver = {}, {}
-    for name in TIMING_EDGE:
+    for name in characterise.TIMING_TABLES:
         arc = result.arcs[states[name]]
         size = (len(arc.index_1), len(arc.index_2))
         tables[name] = dict(_table2(arc, arc.tables[name].values, scale=NS),
@@ -130,12 +126,25 @@ def default_states(result, pin):
         raise LibertyError(f"{result.cell.full} {pin}: side states differ in sense, so no default arc is written")
     by_output = {"rise": rise_state, "fall": fall_state}
     after_rise, after_fall = measure.output_edges(senses.pop())
-    states = {name: by_output[edge] for name, edge in TIMING_EDGE.items()}
+    states = {name: by_output[edge] for name, (_, edge) in characterise.TIMING_TABLES.items()}
     for name in characterise.RECEIVER_TABLES:
         states[name] = by_output[after_rise if name.endswith("rise") else after_fall]
     states["rise_power"] = rise_state
     states["fall_power"] = fall_state
     return states
+
+
+def slew_at_max_capacitance(result):
+    """The greatest output slew of any arc at the last load index, which is max_capacitance."""
+    limit = result.probe.cells[result.cell.short].max_capacitance
+    greatest = 0.0
+    for arc in result.arcs.values():
+        if not np.isclose(arc.index_2[-1], limit, rtol=1e-9, atol=0.0):
+            raise LibertyError(f"{result.cell.full} {arc.state.name}: last load {arc.index_2[-1]:.6g} F is not "
+                               f"max_capacitance {limit:.6g} F")
+        for name in ("rise_transition", "fall_transition"):
+            greatest = max(greatest, float(np.max(arc.tables[name].values[:, -1])))
+    return greatest
 
 
 # ---------------------------------------------------------------------------
@@ -162,8 +171,6 @@ def cell_context(result, templates):
             capacitance=number(found.capacitance * PF),
             rise_capacitance=number(found.rise_capacitance * PF),
             fall_capacitance=number(found.fall_capacitance * PF),
-            rise_range=[number(v * PF) for v in found.rise_range],
-            fall_range=[number(v * PF) for v in found.fall_range],
             receiver=receiver,
             receiver_template=templates.name("lu_table_template", "receiver_slew", SLEW_LOAD[:1],
                                              (len(rise_sweep.index_1),))))
@@ -192,13 +199,15 @@ def cell_context(result, templates):
         pg_pins.append(dict(name=name, type=pg_type, voltage=voltage, bias=bias))
 
     leakage = [dict(when=when, value=number(value * NW)) for when, value in sorted(result.leakage.items())]
+    max_transition = max(result.probe.max_transition, slew_at_max_capacitance(result))
     return dict(
         name=cell.full, area=number(kits.cell_area(kit, cell.short)),
         footprint=cell.full.rsplit("_", 1)[0],
         leakage=leakage, leakage_mean=number(np.mean(list(result.leakage.values())) * NW),
         pg_pins=pg_pins, inputs=inputs,
         output=dict(name=cell.output, function=cell.function,
-                    max_capacitance=number(cell_probe.max_capacitance * PF), arcs=arcs, power=power),
+                    max_capacitance=number(cell_probe.max_capacitance * PF),
+                    max_transition=number(max_transition * NS), arcs=arcs, power=power),
         figures=figures, recorded=recorded)
 
 

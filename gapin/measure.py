@@ -5,16 +5,42 @@ from dataclasses import dataclass, field
 
 from gapin import logic
 
-OPEN_OHMS     = 1e15
-HOLD_OHMS     = 1.0
-SETTLE_WINDOW = 10.0
-STRETCH_LIMIT = 3
-SETTLED_CURRENT = 1e-3
-SETTLED_RAIL    = 1e-2
+OPEN_OHMS         = 1e15
+HOLD_OHMS         = 1.0
+SETTLE_WINDOW     = 10.0
+STRETCH_LIMIT     = 6
+SETTLED_CURRENT   = 1e-3
+SETTLED_RAIL      = 1e-2
+STEPS             = 500
+TRTOL             = 0.2
+CHGTOL            = 1e-18
+EDGE_START        = 0.05
+INTEGRATOR_FARADS = 1e-15
+INTEGRATOR_OHMS   = 1e15
 
 
 class MeasureError(Exception):
     pass
+
+
+@dataclass
+class Edge:
+    """One transient: the pin makes one edge and the output settles."""
+    name:    str                   # rise or fall, the pin's edge
+    low:     float                 # pin level before the edge
+    high:    float                 # pin level after it
+    t1:      float
+    tend:    float
+    stop:    float
+    step:    float
+    window:  float
+    windows: list                  # (key, start, end) of pin charge
+    peak:    tuple                 # (key, start, end) of pin current
+    final:   tuple                 # (key, time, span) of current and output level at the end
+    supply:  tuple                 # (key, start, end) of supply charge
+    delay:   tuple = None          # (key, input edge, output edge)
+    slew:    tuple = None          # (key, output edge)
+    sources: dict = field(default_factory=dict)     # input -> PWL times and levels, flattened
 
 
 @dataclass
@@ -28,11 +54,6 @@ class Point:
     slew:    float
     load:    float
     tr:      float
-    t1:      float
-    t2:      float
-    tend:    float
-    stop:    float
-    step:    float
     levels:  dict
     sides:   list
     rh:      float
@@ -44,21 +65,20 @@ class Point:
     rails:   tuple
     after:   tuple
     held:    bool
-    windows: list = field(default_factory=list)
-    peaks:   list = field(default_factory=list)
-    finals:  list = field(default_factory=list)
-    supply:  list = field(default_factory=list)
-    delays:  list = field(default_factory=list)
-    slews:   list = field(default_factory=list)
+    edges:   list = field(default_factory=list)
+
+    def edge(self, name):
+        return next(edge for edge in self.edges if edge.name == name)
 
     def expected_keys(self):
         keys = ["a_slew", "a_temp", "a_vdd", "a_load"] + [f"a_{side}" for side in self.sides]
-        keys += [name for name, *_ in self.windows]
-        keys += [f"{name}_{end}" for name, *_ in self.peaks for end in ("max", "min")]
-        keys += [f"{name}_{end}" for name, *_ in self.finals for end in ("i", "v")]
-        keys += [name for name, *_ in self.supply]
-        keys += [name for name, *_ in self.delays]
-        keys += [name for name, _ in self.slews]
+        for edge in self.edges:
+            keys += [name for name, *_ in edge.windows]
+            keys += [f"{edge.peak[0]}_{end}" for end in ("max", "min")]
+            keys += [f"{edge.final[0]}_{end}" for end in ("i", "v")]
+            keys.append(edge.supply[0])
+            if edge.delay:
+                keys += [edge.delay[0], edge.slew[0]]
         return keys
 
 
@@ -71,13 +91,32 @@ def output_edges(sense):
     return ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
 
 
-def settle_time(fits, edge, load):
-    """Time from the end of the input ramp to a settled output, from the probe's fits."""
-    return SETTLE_WINDOW * max(fits[f"d_{edge}"](load) + fits[f"s_{edge}"](load), 0.0)
+def crossings(header):
+    """Fractions of a ramp's time at which it crosses the slew and delay thresholds,
+    rising or falling, in time order."""
+    levels = [header.slew_lower_threshold_pct_rise, header.input_threshold_pct_rise,
+              header.slew_upper_threshold_pct_rise]
+    return sorted({round(level / 100, 9) for level in levels} | {round(1 - level / 100, 9) for level in levels})
+
+
+def ramp(t1, tr, tend, start, end, fractions, holds=()):
+    """A straight ramp with a corner at each fraction, so that ngspice steps on each
+    threshold crossing, and a flat corner at each hold time after it, as flattened PWL pairs."""
+    corners = [(0.0, start), (t1, start)]
+    corners += [(t1 + fraction * tr, start + fraction * (end - start)) for fraction in fractions]
+    corners += [(t1 + tr, end)] + [(time, end) for time in sorted(holds) if t1 + tr < time < tend] + [(tend, end)]
+    return [value for pair in corners for value in pair]
+
+
+def settle_time(fits, input_edge, output_edge, load):
+    """Time from the end of the input ramp to a settled output, from the probe's fits: the
+    delay after the input edge and the slew of the output edge it causes."""
+    return SETTLE_WINDOW * max(fits[f"d_{input_edge}"](load) + fits[f"s_{output_edge}"](load), 0.0)
 
 
 def transient(cell, state, fits, slew, load, group, ident, corner, header, stretch=0):
-    """One point: the pin rises at t1 and falls at t2, side inputs held.
+    """One point: a transient for the pin's rising edge and one for its falling edge,
+    side inputs held. Each runs over its own window, sized by its own output edge.
 
     Each stretch doubles the settling windows, for a point that did not settle.
     """
@@ -87,17 +126,12 @@ def transient(cell, state, fits, slew, load, group, ident, corner, header, stret
     # the header works in the library's time unit of 1 ns
     tr = header.ramp_full_scale(slew * 1e9) * 1e-9
     if state.kind == "switching":
-        after_rise, after_fall = output_edges(state.sense)
-        wait_rise = settle_time(fits, after_rise, load)
-        wait_fall = settle_time(fits, after_fall, load)
+        after = dict(zip(("rise", "fall"), output_edges(state.sense)))
+        waits = {edge: settle_time(fits, edge, after[edge], load) for edge in after}
     else:
-        wait_rise = wait_fall = max(settle_time(fit, edge, load) for fit in fits for edge in ("rise", "fall"))
-    window_rise = tr + wait_rise * 2 ** stretch
-    window_fall = tr + wait_fall * 2 ** stretch
-    t1 = 0.1 * window_rise
-    t2 = t1 + window_rise
-    tend = t2 + window_fall
-    stop = tend + 0.01 * window_fall
+        longest = max(settle_time(fit, first, second, load) for fit in fits
+                      for first in ("rise", "fall") for second in ("rise", "fall"))
+        waits = {"rise": longest, "fall": longest}
 
     levels = {name: (vdd * level, vdd * level) for name, level in state.levels.items()}
     levels[state.pin] = (0.0, vdd)
@@ -106,32 +140,46 @@ def transient(cell, state, fits, slew, load, group, ident, corner, header, stret
     held = state.kind == "held"
     point = Point(
         group=group, id=ident, state=state.name, pin=state.pin, kind=state.kind, sense=state.sense,
-        slew=slew, load=load, tr=tr, t1=t1, t2=t2, tend=tend, stop=stop, step=stop / 5000,
-        levels=levels, sides=list(state.levels), rh=HOLD_OHMS if held else OPEN_OHMS,
-        vh=rail_low if held else 0.0, v_low=low * vdd, v_high=high * vdd,
+        slew=slew, load=load, tr=tr, levels=levels, sides=list(state.levels),
+        rh=HOLD_OHMS if held else OPEN_OHMS, vh=rail_low if held else 0.0, v_low=low * vdd, v_high=high * vdd,
         v_in=header.input_threshold_pct_rise / 100 * vdd, v_out=header.output_threshold_pct_rise / 100 * vdd,
         rails=(rail_low, rail_low) if held else (rail_high, rail_low), held=held,
         after=tuple({name: {**state.levels, state.pin: level}[name] for name in cell.inputs}
                     for level in (1, 0)))
 
-    # pin charge, edge parts in time order, then settled
-    point.windows = [
-        ("q_rise_1", t1 + low * tr,        t1 + 0.5 * tr),
-        ("q_rise_2", t1 + 0.5 * tr,        t1 + high * tr),
-        ("q_fall_1", t2 + (1 - high) * tr, t2 + 0.5 * tr),
-        ("q_fall_2", t2 + 0.5 * tr,        t2 + (1 - low) * tr),
-        ("q_rise_settled", t1, t2),
-        ("q_fall_settled", t2, tend),
-    ]
-    point.peaks = [("i_rise", t1, t2), ("i_fall", t2, tend)]
-    # Current at the end of each window is averaged over its last tenth, because the
-    # trapezoidal integrator leaves a ringing current on a driven capacitive node.
-    point.finals = [("end_rise", t2, 0.1 * window_rise), ("end_fall", tend, 0.1 * window_fall)]
-    point.supply = [("q_supply_rise", t1, t2), ("q_supply_fall", t2, tend)]
-    if state.kind == "switching" and group != "reference":
-        after_rise, after_fall = output_edges(state.sense)
-        point.delays = [("delay_in_rise", "rise", after_rise), ("delay_in_fall", "fall", after_fall)]
-        point.slews = [("slew_in_rise", after_rise), ("slew_in_fall", after_fall)]
+    for name, start, end in (("rise", 0.0, vdd), ("fall", vdd, 0.0)):
+        window = tr + waits[name] * 2 ** stretch
+        t1 = EDGE_START * window
+        tend = t1 + window
+        stop = tend + 0.01 * window
+        # A stretched window keeps the step of the first, so that the edges stay resolved
+        # while the tail grows.
+        step = (1 + EDGE_START + 0.01) * (tr + waits[name]) / STEPS
+        # pin charge, the edge's two parts in time order, then settled
+        first, second = (low, high) if name == "rise" else (1 - high, 1 - low)
+        edge = Edge(
+            name=name, low=start, high=end, t1=t1, tend=tend, stop=stop, window=window, step=step,
+            windows=[(f"q_{name}_1", t1 + first * tr, t1 + 0.5 * tr),
+                     (f"q_{name}_2", t1 + 0.5 * tr, t1 + second * tr),
+                     (f"q_{name}_settled", t1, tend)],
+            peak=(f"i_{name}", t1, tend),
+            # Current at the end of the window is averaged over the last tenth of the time after
+            # the ramp, because the trapezoidal integrator leaves a ringing current on a driven
+            # capacitive node, and a slow ramp can take most of the window.
+            final=(f"end_{name}", tend, 0.1 * (window - tr)),
+            supply=(f"q_supply_{name}", t1, tend))
+        if state.kind == "switching" and group != "reference":
+            edge.delay = (f"delay_in_{name}", name, output_edges(state.sense)[0 if name == "rise" else 1])
+            edge.slew = (f"slew_in_{name}", edge.delay[2])
+        for pin in cell.inputs:
+            if pin == state.pin:
+                # a time point where the end current's average starts
+                edge.sources[pin] = ramp(t1, tr, tend, start, end, crossings(header),
+                                         holds=[tend - edge.final[2]])
+            else:
+                level = levels[pin][0]
+                edge.sources[pin] = [0.0, level, tend, level]
+        point.edges.append(edge)
     return point
 
 
@@ -195,10 +243,10 @@ def figures(point, raw, corner, header, static=None):
         current = abs(raw[f"end_{end}_i"])
         if current > SETTLED_CURRENT * peak:
             raise MeasureError(f"{point.id}: pin current after the {end} edge is {current:.3g} A, "
-                               f"over 0.1 % of its peak {peak:.3g} A")
+                               f"over {SETTLED_CURRENT:.1%} of its peak {peak:.3g} A")
         if abs(raw[f"end_{end}_v"] - rail) > SETTLED_RAIL * vdd:
             raise MeasureError(f"{point.id}: output at {raw[f'end_{end}_v']:.4g} V after the {end} edge, "
-                               f"not within 1 % of {rail:.4g} V")
+                               f"not within {SETTLED_RAIL:.0%} of vdd of {rail:.4g} V")
 
     # The source current is positive into the source, so charge delivered to the pin is -q.
     rise_1 = -raw["q_rise_1"] / ((0.5 - low) * vdd)
@@ -213,10 +261,10 @@ def figures(point, raw, corner, header, static=None):
         fall_settled=raw["q_fall_settled"] / vdd,
         energy_rise=-raw["q_supply_rise"] * vdd,
         energy_fall=-raw["q_supply_fall"] * vdd,
-        window_rise=point.t2 - point.t1,
-        window_fall=point.tend - point.t2,
+        window_rise=point.edge("rise").window,
+        window_fall=point.edge("fall").window,
     )
-    if point.delays:
+    if point.edge("rise").delay:
         result.delay_in_rise = raw["delay_in_rise"]
         result.delay_in_fall = raw["delay_in_fall"]
         result.slew_in_rise = raw["slew_in_rise"] / derate

@@ -9,6 +9,7 @@ import subprocess
 from pathlib import Path
 
 from gapin.kits import Kit
+from gapin.spice import build_dir
 
 
 class NetlistError(Exception):
@@ -201,16 +202,25 @@ def plain_netlist(kit: Kit, cell_short: str, dest_dir: Path) -> Path:
 
 
 def extracted_netlist(kit: Kit, cell_short: str, root: Path) -> Path:
+    """The netlist that signoff extract writes, in the build folder. signoff works in a folder of
+    its own there, beside a link to the project's configurations, so that a build writes nothing
+    outside the build folder."""
     full = kit.cell_name(cell_short)
-    root = Path(root)
-    path = root / "build" / "extracted" / f"{full}.spice"
+    path = build_dir() / "extracted" / f"{full}.spice"
+    work = build_dir() / "extract"
 
     # signoff refuses a second extraction into the same folder, so parallel jobs take turns
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path.parent / ".lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         if not path.is_file():
-            subprocess.run(["signoff", "extract", f"signoff/{kit.name}.toml", full], cwd=root, check=True)
+            work.mkdir(parents=True, exist_ok=True)
+            if not (work / "signoff").exists():
+                (work / "signoff").symlink_to(Path(root).resolve() / "signoff")
+            result = subprocess.run(["signoff", "extract", f"signoff/{kit.name}.toml", full, "--to", str(path.parent)],
+                                    cwd=work, capture_output=True, text=True)
+            if result.returncode != 0:
+                raise NetlistError(f"signoff extract of {full} failed: {(result.stdout + result.stderr).strip()[-300:]}")
     if not path.is_file():
         raise NetlistError(f"signoff extract wrote no {path}")
     return path

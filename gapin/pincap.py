@@ -18,7 +18,7 @@ class PinFigures:
     rise_capacitance: float
     fall_capacitance: float
     capacitance:      float
-    rise_range:       tuple
+    rise_range:       tuple         # least and greatest edge value over the states, for the datasheet
     fall_range:       tuple
     rise_state:       str
     fall_state:       str
@@ -47,6 +47,14 @@ def _largest(items, attribute):
     return best
 
 
+def range_edges(result, pin):
+    """Rise and fall edge values of every switching and holding state at the reference point,
+    whose spread the datasheet gives. A held state is left out, because no circuit holds the
+    output of a one-class pin."""
+    found = [result.reference[state.name] for state in result.cell.states[pin] if state.kind != "held"]
+    return [item.rise for item in found], [item.fall for item in found]
+
+
 def settled(found):
     return 0.5 * (found.rise_settled + found.fall_settled)
 
@@ -57,13 +65,7 @@ def pin_figures(result, pin):
     rise_state, rise = _largest(reference, "rise")
     fall_state, fall = _largest(reference, "fall")
 
-    everything = [found for _, found in reference]
-    for state in states:
-        if state.name in result.arcs:
-            everything += list(result.arcs[state.name].points.values())
-        if state.name in result.sweeps:
-            everything += list(result.sweeps[state.name].points.values())
-
+    spread_rise, spread_fall = range_edges(result, pin)
     switching = [found for state in states if state.kind == "switching"
                  for found in [result.reference[state.name]]]
     holding = [(state.kind, result.reference[state.name]) for state in states if state.kind != "switching"]
@@ -76,8 +78,8 @@ def pin_figures(result, pin):
     cell_probe = result.probe.cells[result.cell.short]
     return PinFigures(
         pin=pin, rise_capacitance=rise, fall_capacitance=fall, capacitance=0.5 * (rise + fall),
-        rise_range=table.range_of([found.rise for found in everything]),
-        fall_range=table.range_of([found.fall for found in everything]),
+        rise_range=table.range_of(spread_rise),
+        fall_range=table.range_of(spread_fall),
         rise_state=rise_state, fall_state=fall_state,
         settled_switching=settled_switching, settled_holding=settled_holding,
         miller=settled_switching - settled_holding, holding_kind="/".join(sorted(kinds)),

@@ -32,9 +32,12 @@ def _number(group, key):
 
 
 def _range(group, key):
+    """A capacitance range, or None where the library writes none."""
     value = group.get(key)
-    if value is None or len(value) != 2:
-        raise ReadbackError(f"{key} is missing or not a pair")
+    if value is None:
+        return None
+    if len(value) != 2:
+        raise ReadbackError(f"{key} is not a pair")
     return tuple(float(v) for v in value)
 
 
@@ -69,11 +72,22 @@ class Arc:
 
 @dataclass
 class Cell:
-    name:     str
-    output:   str
-    function: str
-    inputs:   dict = field(default_factory=dict)
-    arcs:     list = field(default_factory=list)
+    name:            str
+    output:          str
+    function:        str
+    inputs:          dict = field(default_factory=dict)
+    arcs:            list = field(default_factory=list)
+    max_capacitance: float = None          # pF
+    max_transition:  float = None          # ns
+
+
+def default_max_transition(path):
+    """The library's default_max_transition in ns."""
+    try:
+        library = parse_liberty(Path(path).read_text())
+    except Exception as error:            # liberty-parser raises lark errors of several kinds
+        raise ReadbackError(f"{path}: cannot parse: {error}") from error
+    return _number(library, "default_max_transition")
 
 
 def read(path):
@@ -108,6 +122,8 @@ def read(path):
             elif direction == "output":
                 cell.output = pin_name
                 cell.function = _text(pin.get("function"))
+                cell.max_capacitance = _number(pin, "max_capacitance")
+                cell.max_transition = _number(pin, "max_transition")
                 for timing in pin.get_groups("timing"):
                     arc = Arc(pin=_text(timing.get("related_pin")), when=_text(timing.get("when")),
                               sense=_text(timing.get("timing_sense")))

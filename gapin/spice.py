@@ -8,9 +8,10 @@ import math
 import os
 import re
 import shutil
+import signal
 import subprocess
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
@@ -168,17 +169,27 @@ def parse_echo(text, deck):
             continue
         values.setdefault(point, {})[key] = value
 
+    return values, problems + check_values(values, deck)
+
+
+def check_values(values, deck):
+    """Problems of a deck's values: a missing or non-finite key, or an applied value away from
+    its request. Fresh runs and cache entries are judged alike."""
+    problems = []
     for point, keys in deck.expect.items():
         for key in keys:
-            if key not in values.get(point, {}):
+            got = values.get(point, {}).get(key)
+            if got is None:
                 problems.append(f"point {point} has no {key}")
+            elif not isinstance(got, (int, float)) or isinstance(got, bool) or not math.isfinite(got):
+                problems.append(f"point {point} {key} is {got!r}")
     for (point, key), (requested, tolerance) in deck.applied.items():
         got = values.get(point, {}).get(key)
         if got is None:
             problems.append(f"point {point} has no applied {key}")
-        elif abs(got - requested) > tolerance:
-            problems.append(f"point {point} applied {key} = {got:.6g}, requested {requested:.6g}")
-    return values, problems
+        elif not isinstance(got, (int, float)) or not math.isfinite(got) or abs(got - requested) > tolerance:
+            problems.append(f"point {point} applied {key} = {got!r}, requested {requested:.6g}")
+    return problems
 
 
 # ---------------------------------------------------------------------------
@@ -195,33 +206,83 @@ def _write_atomic(path, text):
     os.replace(temporary, path)
 
 
+def cached(deck, cache):
+    """Values of a cache entry that passes the checks of a fresh run, else None. A bad entry is
+    reported and removed, so that its deck runs again."""
+    if not cache.exists():
+        return None
+    try:
+        values = json.loads(cache.read_text())["values"]
+        problems = check_values(values, deck)
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+        problems = [f"unreadable: {error}"]
+    if not problems:
+        return values
+    print(f"cache entry {cache.name[:12]} of {deck.title} is bad ({problems[0]}); it is removed and the "
+          f"deck runs again", flush=True)
+    cache.unlink(missing_ok=True)
+    return None
+
+
+# the ngspice process of this worker, ended by stop_child on an interrupt
+_child = None
+
+
+def stop_child(*_):
+    """End this process's ngspice run and exit; a worker's SIGTERM handler."""
+    if _child is not None:
+        try:
+            os.killpg(_child.pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+    os._exit(1)
+
+
 def run(deck):
+    global _child
     key = deck_hash(deck)
     cache = build_dir() / "cache" / f"{key}.json"
-    if cache.exists():
-        return json.loads(cache.read_text())["values"]
+    values = cached(deck, cache)
+    if values is not None:
+        return values
 
     folder = build_dir() / "runs" / key
     folder.mkdir(parents=True, exist_ok=True)
     with open(folder / "lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
-        if cache.exists():
-            return json.loads(cache.read_text())["values"]
+        values = cached(deck, cache)
+        if values is not None:
+            return values
         (folder / "deck.sp").write_text(deck.text)
         if deck.spinit:
             shutil.copyfile(deck.spinit, folder / ".spiceinit")
         started = time.monotonic()
         with open(folder / "deck.log", "w") as log:
+            # ngspice gets a session of its own, so that a terminal's interrupt reaches only
+            # Gapin, which then ends it
             process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
-                                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-            _, status, usage = os.wait4(process.pid, 0)
+                                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                       start_new_session=True)
+            _child = process
+            finished = False
+            try:
+                _, status, usage = os.wait4(process.pid, 0)
+                finished = True
+            finally:
+                _child = None
+                if not finished:
+                    os.killpg(process.pid, signal.SIGKILL)
+                    os.waitpid(process.pid, 0)
             process.returncode = code = os.waitstatus_to_exitcode(status)
         cost = {"wall_s": time.monotonic() - started, "peak_mb": usage.ru_maxrss / 1024,
                 "transients": len(re.findall(r"^tran ", deck.text, re.M))}
         text = (folder / "deck.log").read_text(errors="replace")
-        problems = [] if code == 0 else [f"ngspice exit code {code}"]
-        problems += scan_log(text)
         values, parse_problems = parse_echo(text, deck)
+        problems = [f"{node} not settled within the doubling limit; its last levels were {found['mid']:.4g} V "
+                    f"mid-run and {found['end']:.4g} V at the end" for node, found in values.items()
+                    if set(found) == {"mid", "end"}]
+        problems += [] if code == 0 else [f"ngspice exit code {code}"]
+        problems += scan_log(text)
         problems += parse_problems
         if problems:
             shown = "\n  ".join(problems[:20])
@@ -233,10 +294,17 @@ def run(deck):
 
 
 def _run_safely(deck):
+    started = time.monotonic()
     try:
-        return run(deck), None
+        return run(deck), None, time.monotonic() - started
     except RunError as error:
-        return None, str(error)
+        return None, str(error), time.monotonic() - started
+
+
+def _worker_signals():
+    # A worker leaves SIGINT to the main process, and on SIGTERM ends its ngspice run.
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    signal.signal(signal.SIGTERM, stop_child)
 
 
 def default_jobs():
@@ -251,10 +319,52 @@ def default_jobs():
     return max(1, min(cores, free // (2 << 30)))
 
 
+class Interrupted(Exception):
+    pass
+
+
+def _interrupt(signum, _):
+    raise Interrupted(signal.Signals(signum).name)
+
+
+def progress(deck, seconds, error, left):
+    verdict = "failed" if error else f"{seconds:.0f} s"
+    print(f"  {deck.title}: {verdict}, {left} decks left", flush=True)
+
+
 def run_all(decks, jobs=None):
-    """Results in deck order: (values, None) or (None, error text)."""
+    """Results in deck order: (values, None) or (None, error text). A line is printed as each
+    deck finishes. SIGINT or SIGTERM ends every ngspice run of this call and raises Interrupted;
+    finished decks stay in the cache, so that a rerun resumes from them."""
     jobs = jobs or default_jobs()
-    if jobs == 1 or len(decks) <= 1:
-        return [_run_safely(deck) for deck in decks]
-    with ProcessPoolExecutor(max_workers=min(jobs, len(decks))) as pool:
-        return list(pool.map(_run_safely, decks))
+    results = [None] * len(decks)
+    previous = signal.signal(signal.SIGTERM, _interrupt)
+    try:
+        if jobs == 1 or len(decks) <= 1:
+            for index, deck in enumerate(decks):
+                try:
+                    values, error, seconds = _run_safely(deck)
+                except KeyboardInterrupt:
+                    raise Interrupted("SIGINT") from None
+                results[index] = (values, error)
+                progress(deck, seconds, error, len(decks) - index - 1)
+            return results
+        pool = ProcessPoolExecutor(max_workers=min(jobs, len(decks)), initializer=_worker_signals)
+        try:
+            futures = {pool.submit(_run_safely, deck): index for index, deck in enumerate(decks)}
+            left = len(decks)
+            for future in as_completed(futures):
+                index = futures[future]
+                values, error, seconds = future.result()
+                results[index] = (values, error)
+                left -= 1
+                progress(decks[index], seconds, error, left)
+        except (KeyboardInterrupt, Interrupted) as error:
+            for process in list(pool._processes.values()):
+                process.terminate()
+            pool.shutdown(wait=True, cancel_futures=True)
+            raise Interrupted(str(error) or "SIGINT") from None
+        pool.shutdown(wait=True)
+        return results
+    finally:
+        signal.signal(signal.SIGTERM, previous)

@@ -8,7 +8,7 @@ import numpy
 
 
 HOLDOUT_SEED     = 20261219
-AXIS_LIMIT       = 12
+AXIS_LIMIT       = 16
 HOLDOUT_LOW      = 0.2
 HOLDOUT_HIGH     = 0.8
 

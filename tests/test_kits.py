@@ -281,3 +281,32 @@ def test_cell_area(name, cell, width, height):
 def test_cell_area_unknown_macro(hdll):
     with pytest.raises(KitError, match="no macro"):
         kits.cell_area(hdll, "inv_7")
+
+
+# ---------------------------------------------------------------------------
+# Design limits and units
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, cell, expected", [
+    ("hd",   "a21oi_1", 0.074168),
+    ("hdll", "a21oi_1", 0.048762),
+    ("hd",   "inv_8",   1.035471),
+])
+def test_max_capacitance(name, cell, expected):
+    assert kits.max_capacitance(kits.kit(name), cell) == pytest.approx(expected, rel=1e-9)
+
+
+def test_max_capacitance_unknown_cell(hd):
+    with pytest.raises(KitError):
+        kits.max_capacitance(hd, "inv_7")
+
+
+def test_units(hd):
+    header = kits.read_header(hd)
+    assert header.time_scale() == pytest.approx(1e-9) and header.load_scale() == pytest.approx(1e-12)
+    assert dataclasses.replace(header, time_unit="10ps").time_scale() == pytest.approx(1e-11)
+    assert dataclasses.replace(header, capacitive_load_unit=(1.0, "ff")).load_scale() == pytest.approx(1e-15)
+    with pytest.raises(KitError, match="time_unit"):
+        dataclasses.replace(header, time_unit="1 fortnight").time_scale()
+    with pytest.raises(KitError, match="neither"):
+        dataclasses.replace(header, capacitive_load_unit=(1.0, "nf")).load_scale()

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 from gapin import liberty
@@ -101,3 +102,34 @@ def test_default_states_by_edge():
 def test_default_states_refuse_mixed_sense():
     with pytest.raises(liberty.LibertyError):
         liberty.default_states(two_state_result("positive_unate"), "B1")
+
+
+# ---------------------------------------------------------------------------
+# Output slew at max_capacitance
+# ---------------------------------------------------------------------------
+
+def slew_result(last_loads, rise_last, fall_last, limit=40e-15):
+    arcs = {}
+    for index, (last, rise, fall) in enumerate(zip(last_loads, rise_last, fall_last)):
+        tables = {"rise_transition": SimpleNamespace(values=np.array([[0.01, rise - 0.1], [0.02, rise]])),
+                  "fall_transition": SimpleNamespace(values=np.array([[0.01, fall], [0.02, fall - 0.1]]))}
+        arcs[f"s{index}"] = SimpleNamespace(index_2=np.array([1e-15, last]), tables=tables,
+                                            state=SimpleNamespace(name=f"s{index}"))
+    cell_probe = SimpleNamespace(max_capacitance=limit)
+    return SimpleNamespace(arcs=arcs, cell=SimpleNamespace(short="a21oi_1", full="a21oi_1"),
+                           probe=SimpleNamespace(cells={"a21oi_1": cell_probe}))
+
+
+@pytest.mark.parametrize("rises, falls, expected", [
+    ((1.2, 1.4), (0.5, 0.6), 1.4),
+    ((1.4, 1.2), (0.5, 0.6), 1.4),
+    ((1.2, 1.3), (1.5, 0.6), 1.5),
+])
+def test_slew_at_max_capacitance(rises, falls, expected):
+    found = liberty.slew_at_max_capacitance(slew_result((40e-15, 40e-15), rises, falls))
+    assert found == pytest.approx(expected)
+
+
+def test_slew_at_max_capacitance_needs_last_load():
+    with pytest.raises(LibertyError, match="not max_capacitance"):
+        liberty.slew_at_max_capacitance(slew_result((40e-15, 39e-15), (1.2, 1.3), (0.5, 0.6)))

@@ -64,9 +64,26 @@ def raw_point(**changes):
 
 def test_windows_in_time_order(point):
     assert point.rails == (0.0, VDD)
-    starts = [start for _, start, _ in point.windows[:4]]
-    assert starts == sorted(starts)
-    assert point.t1 < point.t2 < point.tend < point.stop
+    for edge in point.edges:
+        starts = [start for _, start, _ in edge.windows[:2]]
+        assert starts == sorted(starts)
+        assert 0 < edge.t1 < edge.tend < edge.stop and edge.step == pytest.approx(edge.stop / measure.STEPS)
+        assert edge.windows[-1][1:] == (edge.t1, edge.tend)
+
+
+def test_edge_windows(point):
+    # thresholds of 30 % and 80 %: the rising edge's parts start at 0.3 tr, the falling one's at 0.2 tr
+    rise, fall = point.edge("rise"), point.edge("fall")
+    assert (rise.low, rise.high, fall.low, fall.high) == (0.0, VDD, VDD, 0.0)
+    assert rise.windows[0][1] - rise.t1 == pytest.approx(0.3 * point.tr)
+    assert rise.windows[1][2] - rise.t1 == pytest.approx(0.8 * point.tr)
+    assert fall.windows[0][1] - fall.t1 == pytest.approx(0.2 * point.tr)
+    assert fall.windows[1][2] - fall.t1 == pytest.approx(0.7 * point.tr)
+    assert rise.delay == ("delay_in_rise", "rise", "fall") and fall.slew == ("slew_in_fall", "rise")
+
+
+def test_crossings():
+    assert measure.crossings(HEADER) == pytest.approx([0.2, 0.3, 0.5, 0.7, 0.8])
 
 
 # ---------------------------------------------------------------------------
@@ -101,7 +118,7 @@ def test_pin_current_limit(point, key, sign):
 @pytest.mark.parametrize("key, rail, sign", [("end_rise_v", 0.0, 1), ("end_fall_v", VDD, -1)])
 def test_output_rail_limit(point, key, rail, sign):
     measure.figures(point, raw_point(**{key: rail + sign * 0.0099 * VDD}), CORNER, HEADER)
-    with pytest.raises(MeasureError, match="within 1 %"):
+    with pytest.raises(MeasureError, match="not within 1% of vdd"):
         measure.figures(point, raw_point(**{key: rail + sign * 0.0101 * VDD}), CORNER, HEADER)
 
 
@@ -116,7 +133,33 @@ def test_missing_measurement(point):
 def test_static_level(point):
     static = {"A": 0.0, "!A": 0.97 * VDD}
     measure.figures(point, raw_point(end_fall_v=0.97 * VDD), CORNER, HEADER, static)
-    with pytest.raises(MeasureError, match="within 1 %"):
+    with pytest.raises(MeasureError, match="not within 1% of vdd"):
         measure.figures(point, raw_point(end_fall_v=0.97 * VDD), CORNER, HEADER)
-    with pytest.raises(MeasureError, match="within 1 %"):
+    with pytest.raises(MeasureError, match="not within 1% of vdd"):
         measure.figures(point, raw_point(end_fall_v=0.9599 * VDD), CORNER, HEADER, static)
+
+
+def test_end_current_after_ramp():
+    # a ramp far longer than the settling time: the end current is averaged after the ramp only
+    state = State("A", "switching", {}, "negative_unate")
+    found = measure.transient(INVERTER, state, FITS, 100e-9, 5e-15, "pincap", "p0", CORNER, HEADER)
+    for edge in found.edges:
+        _, time, span = edge.final
+        assert time - span >= edge.t1 + found.tr
+
+
+def test_ramp_corners():
+    values = measure.ramp(1.0, 10.0, 30.0, 0.0, 1.8, [0.2, 0.5, 0.8], holds=[25.0, 40.0])
+    times, levels = values[0::2], values[1::2]
+    assert times == [0.0, 1.0, 3.0, 6.0, 9.0, 11.0, 25.0, 30.0]
+    assert levels == pytest.approx([0.0, 0.0, 0.36, 0.9, 1.44, 1.8, 1.8, 1.8])
+    falling = measure.ramp(1.0, 10.0, 30.0, 1.8, 0.0, [0.2, 0.5, 0.8])
+    assert falling[1::2] == pytest.approx([1.8, 1.8, 1.44, 0.9, 0.36, 0.0, 0.0])
+
+
+def test_stretch_keeps_step():
+    state = State("A", "switching", {}, "negative_unate")
+    first = measure.transient(INVERTER, state, FITS, 100e-12, 5e-15, "pincap", "p0", CORNER, HEADER)
+    stretched = measure.transient(INVERTER, state, FITS, 100e-12, 5e-15, "pincap", "p0", CORNER, HEADER, stretch=3)
+    for one, other in zip(first.edges, stretched.edges):
+        assert other.step == pytest.approx(one.step) and other.window > 4 * one.window

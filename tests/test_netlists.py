@@ -241,10 +241,11 @@ def test_plain_netlist_hdll(hdll, tmp_path):
     assert netlists.subckt_ports(path, "sky130_fd_sc_hdll__inv_8") == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
 
 
-def test_extracted_netlist_present(hd, monkeypatch):
-    expected = ROOT / "build" / "extracted" / "sky130_fd_sc_hd__inv_8.spice"
-    if not expected.is_file():
-        netlists.extracted_netlist(hd, "inv_8", ROOT)
+def test_extracted_netlist_present(hd, monkeypatch, tmp_path):
+    monkeypatch.setenv("GAPIN_BUILD", str(tmp_path))
+    expected = tmp_path / "extracted" / "sky130_fd_sc_hd__inv_8.spice"
+    expected.parent.mkdir()
+    expected.write_text("* present\n")
 
     def refuse(*args, **kwargs):
         raise AssertionError("extraction ran for a netlist that is present")
@@ -253,15 +254,21 @@ def test_extracted_netlist_present(hd, monkeypatch):
     assert netlists.extracted_netlist(hd, "inv_8", ROOT) == expected
 
 
-def test_extracted_netlist_runs_signoff(hd, tmp_path):
-    (tmp_path / "signoff").mkdir()
+def test_extracted_netlist_runs_signoff(hd, monkeypatch, tmp_path):
+    # everything the extraction writes lands in the build folder, none of it in the project
+    project, build = tmp_path / "project", tmp_path / "elsewhere"
+    monkeypatch.setenv("GAPIN_BUILD", str(build))
+    (project / "signoff").mkdir(parents=True)
     for name in ("hd.toml", "hd.limits.toml"):
-        shutil.copy(ROOT / "signoff" / name, tmp_path / "signoff" / name)
-    path = netlists.extracted_netlist(hd, "inv_8", tmp_path)
-    assert path == tmp_path / "build" / "extracted" / "sky130_fd_sc_hd__inv_8.spice"
+        shutil.copy(ROOT / "signoff" / name, project / "signoff" / name)
+    path = netlists.extracted_netlist(hd, "inv_8", project)
+    assert path == build / "extracted" / "sky130_fd_sc_hd__inv_8.spice"
     assert sum(device["m"] for device in netlists.devices(path.read_text())) == 16
+    assert sorted(item.name for item in project.iterdir()) == ["signoff"]
 
 
-def test_extracted_netlist_without_configuration(hdll, tmp_path):
-    with pytest.raises(subprocess.CalledProcessError):
-        netlists.extracted_netlist(hdll, "inv_8", tmp_path)
+def test_extracted_netlist_without_configuration(hdll, monkeypatch, tmp_path):
+    monkeypatch.setenv("GAPIN_BUILD", str(tmp_path / "build"))
+    (tmp_path / "project").mkdir()
+    with pytest.raises(netlists.NetlistError, match="signoff extract"):
+        netlists.extracted_netlist(hdll, "inv_8", tmp_path / "project")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from gapin import cells, corners, probe, table
+from gapin import cells, corners, kits, probe, table
 
 ROOT = Path(__file__).resolve().parent.parent
 REPORT = ROOT / "reports" / "probe.csv"
@@ -35,8 +35,20 @@ def test_axes_at_every_corner(kit, corner):
 
     slews = table.geometric_axis(float(row["slew_first_ns"]), float(row["slew_last_ns"]), probe.GRID_POINTS)
     assert len(slews) == probe.GRID_POINTS and all(slews[1:] > slews[:-1])
-    assert float(row["max_transition_ns"]) == pytest.approx(10 * float(row["s4_ns"]), rel=1e-5)
+    s1, s4, floor = float(row["s1_ns"]), float(row["s4_ns"]), float(row["floor_ns"])
+    assert float(row["slew_first_ns"]) == pytest.approx(min(s1 / 2, floor), rel=1e-5)
+    assert float(row["slew_last_ns"]) == pytest.approx(float(row["max_transition_ns"]), rel=1e-5)
+
+    # one rule a supply: the kit's limits at its own supply, ten times s4 elsewhere
+    header = kits.read_header(kits.kit(kit))
+    nominal = float(row["vdd"]) == header.nom_voltage
+    expected = max(10 * s4, header.default_max_transition) if nominal else 10 * s4
+    assert float(row["max_transition_ns"]) == pytest.approx(expected, rel=1e-5)
     for cell in cells.CELLS:
-        loads = table.geometric_axis(probe.LOAD_FIRST * 1e12, float(row[f"{cell}_max_capacitance_pf"]),
-                                     probe.GRID_POINTS)
+        limit = float(row[f"{cell}_max_capacitance_pf"])
+        if nominal:
+            assert limit >= kits.max_capacitance(kits.kit(kit), cell) * (1 - 1e-6)
+        else:
+            assert limit == pytest.approx(float(row[f"{cell}_fitted_capacitance_pf"]), rel=1e-5)
+        loads = table.geometric_axis(probe.LOAD_FIRST * 1e12, limit, probe.GRID_POINTS)
         assert len(loads) == probe.GRID_POINTS and all(loads[1:] > loads[:-1])

@@ -79,3 +79,10 @@ def test_lookup_last_interval(cell):
     found = cell.arcs[0].timing["cell_rise"].lookup(0.12e-9, 5e-15)
     assert found == pytest.approx(expected, rel=1e-9)
     assert found == pytest.approx(0.07793333, rel=1e-6)
+
+
+def test_ranges_optional(tmp_path):
+    path = tmp_path / "bare.lib"
+    path.write_text("\n".join(line for line in SMALL.read_text().splitlines() if "capacitance_range" not in line))
+    pin = readback.read(path)["small__inv_1"].inputs["A"]
+    assert pin.rise_range is None and pin.fall_range is None and pin.rise_capacitance == 0.00226

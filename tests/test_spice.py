@@ -167,3 +167,46 @@ def test_r7_temp_before_reset(build):
         spice.run(deck)
     assert "exit code" not in str(raised.value)
     assert not math.isclose(raised.value.values["p0"]["a_temp"], 125.0)
+
+
+def test_unsettled_named(build):
+    text = """* a node that never settles
+vsupply nin 0 1
+rload nin 0 1k
+.control
+set num_threads=1
+op
+echo "@@ unsettled fo4b mid 0.25"
+echo "@@ unsettled fo4b end 0.5"
+quit 1
+.endc
+.end
+"""
+    deck = Deck("unsettled", text, [], expect={"corner": ["stop"]})
+    with pytest.raises(RunError, match=r"fo4b not settled within the doubling limit; its last levels were 0\.25 V mid-run"):
+        spice.run(deck)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda entry: entry["values"]["p0"].update(v_out="nan"),
+    lambda entry: entry["values"]["p0"].pop("v_out"),
+    lambda entry: entry.pop("values"),
+])
+def test_garbled_cache_entry_runs_again(build, batch_runs, capsys, garble):
+    deck = divider(3000)
+    assert spice.run(deck) == {"p0": {"v_out": 0.75}}
+    path = build / "cache" / f"{spice.deck_hash(deck)}.json"
+    entry = json.loads(path.read_text())
+    garble(entry)
+    path.write_text(json.dumps(entry))
+
+    assert spice.run(deck) == {"p0": {"v_out": 0.75}}
+    assert len(batch_runs) == 2 and "is bad" in capsys.readouterr().out
+    assert json.loads(path.read_text())["values"] == {"p0": {"v_out": 0.75}}
+
+
+def test_unreadable_cache_entry_runs_again(build, batch_runs):
+    deck = divider(3000)
+    spice.run(deck)
+    (build / "cache" / f"{spice.deck_hash(deck)}.json").write_text('{"values": ')
+    assert spice.run(deck) == {"p0": {"v_out": 0.75}} and len(batch_runs) == 2

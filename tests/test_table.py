@@ -116,7 +116,7 @@ def test_refine_limit():
     for row, column in [(0, 1), (2, 1), (2, 2), (2, 4), (3, 4), (5, 1), (5, 4), (6, 1)]:
         missed[row, column] = True
 
-    new_1, new_2, inserted_1, inserted_2 = refine(axis, axis, missed)
+    new_1, new_2, inserted_1, inserted_2 = refine(axis, axis, missed, limit=12)
 
     # rows 2 and 5 hold most misses, then the tie of rows 0, 3 and 6 goes to 0 and 3
     assert new_1.size == 12
@@ -127,11 +127,11 @@ def test_refine_limit():
 
 
 def test_refine_full_axis():
-    axis = 2.0 ** numpy.arange(12)
-    new_1, _, inserted_1, _ = refine(axis, axis[:8], numpy.ones((11, 7), dtype=bool))
+    axis = 2.0 ** numpy.arange(16)
+    new_1, _, inserted_1, _ = refine(axis, axis[:8], numpy.ones((15, 7), dtype=bool))
     assert inserted_1.size == 0 and numpy.array_equal(new_1, axis)
     with pytest.raises(ValueError):
-        refine(2.0 ** numpy.arange(13), axis[:8], numpy.ones((12, 7), dtype=bool))
+        refine(2.0 ** numpy.arange(17), axis[:8], numpy.ones((16, 7), dtype=bool))
     with pytest.raises(ValueError):
         refine(axis, axis[:8], numpy.ones((7, 7), dtype=bool))
 

@@ -19,6 +19,10 @@ v{{ input | lower }} n{{ input | lower }} 0 dc {{ levels[input] | n }}
 xdut {{ ports | join(" ") }} {{ cell }}
 cload nout 0 {{ load | n }}
 
+* only the measured vectors are kept
+.save v(ntemp) v(vpwr) v(nout){% for input in inputs %} v(n{{ input | lower }}){% endfor %} i(v{{ pin | lower }})
+
+
 .control
 set num_threads=1
 {% for point in points %}

@@ -3,27 +3,36 @@
 {# ------------------------------------------------------------------------- #}
 {% include "decks/header.sp.j2" %}
 
-* testbench parameters, set per point by alterparam
-.param t1=1n t2=2n tr=100p cl=1f rh={{ open_ohms | n }} vh=0
+* Input drivers, load and holder. Each transient sets their values with alter,
+* because alterparam needs a reset, which costs some 40 ms a transient.
 {% for pin in inputs %}
-.param lo_{{ pin | lower }}=0 hi_{{ pin | lower }}=0
+v{{ pin | lower }} n{{ pin | lower }} 0 pwl(0 0 1n 0)
 {% endfor %}
 
-* input drivers
+* Charge integrators: v(nq_x) is the charge through source v_x in units of
+* {{ integrator_farads }} C, so that a window's charge is the difference of two
+* readings. The resistor gives the node a DC path and a time constant of {{ (integrator_ohms * integrator_farads) | round(1) }} s.
 {% for pin in inputs %}
-v{{ pin | lower }} n{{ pin | lower }} 0 pwl(0 {lo_{{ pin | lower }}} {t1} {lo_{{ pin | lower }}} {t1+tr} {hi_{{ pin | lower }}} {t2} {hi_{{ pin | lower }}} {t2+tr} {lo_{{ pin | lower }}})
+fq{{ pin | lower }} 0 nq{{ pin | lower }} v{{ pin | lower }} 1
+cq{{ pin | lower }} nq{{ pin | lower }} 0 {{ integrator_farads | n }}
+rq{{ pin | lower }} nq{{ pin | lower }} 0 {{ integrator_ohms | n }}
 {% endfor %}
+
+* Truncation error control: ngspice takes its own steps, at most a {{ steps }}th of a
+* transient, and these tolerances make it resolve edges whose charge is far
+* below the default chgtol of 1e-14 C, as it is at 0.5 V.
+.option trtol={{ trtol }} chgtol={{ chgtol }}
 
 * cell under test
 xdut {{ ports | join(" ") }} {{ cell }}
 
 * output load and holder
-cload nout 0 {cl}
-rhold nout nhold {rh}
-vhold nhold 0 {vh}
+cload nout 0 1f
+rhold nout nhold {{ open_ohms | n }}
+vhold nhold 0 0
 
 * only the measured vectors are kept
-.save v(nout) v(ntemp) v(vpwr) i(vvpwr){% for pin in inputs %} v(n{{ pin | lower }}) i(v{{ pin | lower }}){% endfor %}
+.save v(nout) v(ntemp) v(vpwr) i(vvpwr){% for pin in inputs %} v(n{{ pin | lower }}) i(v{{ pin | lower }}) v(nq{{ pin | lower }}){% endfor %}
 
 
 .control

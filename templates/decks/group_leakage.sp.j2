@@ -3,11 +3,9 @@
 {# ------------------------------------------------------------------------- #}
 * leakage {{ point.id }}
 {% for pin, level in point.levels.items() %}
-alterparam lo_{{ pin | lower }}={{ level | n }}
-alterparam hi_{{ pin | lower }}={{ level | n }}
+alter @v{{ pin | lower }}[pwl] = [ 0 {{ level | n }} 1 {{ level | n }} ]
 {% endfor %}
-alterparam rh={{ open_ohms | n }}
-reset
+alter rhold = {{ open_ohms | n }}
 op
 let i_supply = vvpwr#branch
 let a_temp = v(ntemp)

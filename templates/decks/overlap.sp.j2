@@ -8,6 +8,9 @@
 x{{ device.id }} 0 0 0 0 {{ device.model }} w={{ device.w }} l={{ device.l }}
 {% endfor %}
 
+* only the temperature monitor is kept; the overlap comes from device parameters
+.save v(ntemp)
+
 .control
 set num_threads=1
 op

@@ -107,8 +107,6 @@ library ("{{ library }}") {
             capacitance : {{ pin.capacitance }};
             rise_capacitance : {{ pin.rise_capacitance }};
             fall_capacitance : {{ pin.fall_capacitance }};
-            rise_capacitance_range ({{ pin.rise_range | join(", ") }});
-            fall_capacitance_range ({{ pin.fall_range | join(", ") }});
             max_transition : {{ max_transition }};
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -125,7 +123,8 @@ library ("{{ library }}") {
             direction : "output";
             function : "{{ cell.output.function }}";
             max_capacitance : {{ cell.output.max_capacitance }};
-            max_transition : {{ max_transition }};
+            max_transition : {{ cell.output.max_transition }};
+            power_down_function : "(!VPWR + VGND)";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
 {% for arc in cell.output.arcs %}

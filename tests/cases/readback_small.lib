@@ -4,6 +4,7 @@ library ("readback_small") {
     time_unit : "1ns";
     voltage_unit : "1V";
     capacitive_load_unit (1.0, "pf");
+    default_max_transition : 0.2;
     lu_table_template ("delay_3x3") {
         variable_1 : "input_net_transition";
         index_1 ("1, 2, 3");
@@ -45,6 +46,8 @@ library ("readback_small") {
         pin ("Y") {
             direction : "output";
             function : "(!A)";
+            max_capacitance : 0.008;
+            max_transition : 0.151;
             timing () {
                 related_pin : "A";
                 timing_sense : "negative_unate";

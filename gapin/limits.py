@@ -1,0 +1,141 @@
+# ---------------------------------------------------------------------------
+# limits.py: slew floor and design limits of a written library
+# ---------------------------------------------------------------------------
+import argparse
+import json
+import math
+import pickle
+import sys
+from dataclasses import dataclass
+
+from gapin import corners, kits, probe, readback, spice
+
+NS = 1e9
+PF = 1e12
+# written figures carry 7 significant digits
+ROUNDING = 1e-6
+
+
+@dataclass
+class Finding:
+    kit:    str
+    corner: str
+    item:   str
+    passed: bool
+    text:   str
+
+    def line(self):
+        return f"{'pass' if self.passed else 'FAIL':4}  {self.kit:4} {self.corner:12} {self.item:40} {self.text}"
+
+
+def _at_least(value, bound):
+    return value >= bound * (1 - ROUNDING)
+
+
+def slew_floor(kit_name, corner_name, cells):
+    """No written output slew lies below the first slew index of its table."""
+    findings = []
+    for name, cell in cells.items():
+        for arc in cell.arcs:
+            label = f"{name.split('__')[-1]} {arc.pin}" + (f" when {arc.when}" if arc.when else "")
+            for table_name in ("rise_transition", "fall_transition"):
+                found = arc.timing[table_name]
+                least = float(found.values.min())
+                first = float(found.index_1[0]) * NS
+                findings.append(Finding(kit_name, corner_name, f"floor {label} {table_name}", _at_least(least, first),
+                                        f"least slew {least:.6g} ns, first index {first:.6g} ns"))
+    return findings
+
+
+def slew_at_max_capacitance(cell):
+    """Greatest written output slew at the last load index, and that index in pF."""
+    greatest, last = 0.0, None
+    for arc in cell.arcs:
+        for table_name in ("rise_transition", "fall_transition"):
+            found = arc.timing[table_name]
+            index = float(found.index_2[-1]) * PF
+            if last is not None and not math.isclose(index, last, rel_tol=ROUNDING):
+                raise readback.ReadbackError(f"{cell.name}: tables end at {last:.7g} pF and {index:.7g} pF")
+            last = index
+            greatest = max(greatest, float(found.values[:, -1].max()))
+    return greatest, last
+
+
+def design_limits(kit, corner, header, cells, default_max_transition, corner_probe):
+    """The kit's tt_025C_1v80 limits at the kit's supply, ten times s4 elsewhere, and every
+    output's max_transition at least its slew at max_capacitance."""
+    findings = []
+    kit_name, corner_name = kit.name, corner.name
+    if probe.kit_limits(corner, header):
+        bound = header.default_max_transition
+        findings.append(Finding(kit_name, corner_name, "default_max_transition at least the kit's",
+                                _at_least(default_max_transition, bound),
+                                f"{default_max_transition:.6g} ns against the kit's {bound:.6g} ns"))
+    else:
+        expected = probe.TRANSITION_FO4 * corner_probe.s4 * NS
+        findings.append(Finding(kit_name, corner_name, "default_max_transition ten times s4",
+                                math.isclose(default_max_transition, expected, rel_tol=ROUNDING),
+                                f"{default_max_transition:.6g} ns against {expected:.6g} ns"))
+    for name, cell in cells.items():
+        short = name.split("__")[-1]
+        greatest, last = slew_at_max_capacitance(cell)
+        findings.append(Finding(kit_name, corner_name, f"{short} last load is max_capacitance",
+                                math.isclose(last, cell.max_capacitance, rel_tol=ROUNDING),
+                                f"last load {last:.6g} pF, max_capacitance {cell.max_capacitance:.6g} pF"))
+        findings.append(Finding(kit_name, corner_name, f"{short} max_transition covers max_capacitance",
+                                _at_least(cell.max_transition, greatest),
+                                f"max_transition {cell.max_transition:.6g} ns, greatest slew there {greatest:.6g} ns"))
+        if probe.kit_limits(corner, header):
+            bound = kits.max_capacitance(kit, short)
+            findings.append(Finding(kit_name, corner_name, f"{short} max_capacitance at least the kit's",
+                                    _at_least(cell.max_capacitance, bound),
+                                    f"{cell.max_capacitance:.6g} pF against the kit's {bound:.6g} pF"))
+    return findings
+
+
+def judge(kit_name, corner_name):
+    kit = kits.kit(kit_name)
+    corner = corners.corner(corner_name)
+    header = kits.read_header(kit)
+    path = spice.build_dir() / "lib" / kit_name / f"{corner_name}.lib"
+    cells = readback.read(path)
+    probe_path = spice.build_dir() / "results" / "extracted" / kit_name / corner_name / "probe.pkl"
+    if not probe_path.exists():
+        raise readback.ReadbackError(f"no corner probe at {probe_path}")
+    with open(probe_path, "rb") as handle:
+        corner_probe = pickle.load(handle)
+    return (slew_floor(kit_name, corner_name, cells)
+            + design_limits(kit, corner, header, cells, readback.default_max_transition(path), corner_probe))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="gapin.limits")
+    parser.add_argument("--kit", action="append", choices=["hd", "hdll"])
+    parser.add_argument("--corner", action="append")
+    parser.add_argument("--verbose", action="store_true")
+    arguments = parser.parse_args(argv)
+    status, report = 0, {}
+    for kit_name in arguments.kit or ["hd", "hdll"]:
+        for corner_name in arguments.corner or [kits.REFERENCE_CORNER]:
+            label = f"limits {kit_name} {corner_name}"
+            try:
+                findings = judge(kit_name, corner_name)
+            except (readback.ReadbackError, kits.KitError, corners.CornerError, OSError) as error:
+                print(f"FAIL  {label}: cannot run: {error}")
+                report[label] = {"ran": False, "reason": str(error)}
+                status = 1
+                continue
+            misses = [item for item in findings if not item.passed]
+            for item in (findings if arguments.verbose else misses):
+                print(item.line())
+            print(f"{'FAIL' if misses else 'PASS'}  {label}: {len(findings) - len(misses)} of {len(findings)} held")
+            report[label] = {"ran": True, "items": len(findings), "missed": len(misses)}
+            status |= bool(misses)
+    reports = spice.build_dir() / "reports"
+    reports.mkdir(parents=True, exist_ok=True)
+    (reports / "limits.json").write_text(json.dumps(report, indent=1))
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,453 @@
+# ---------------------------------------------------------------------------
+# paths.py: whole timed paths, OpenSTA against ngspice
+# ---------------------------------------------------------------------------
+import argparse
+import json
+import math
+import os
+import pickle
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import pandas
+
+from gapin import corners, kits, netlists, pending, readback, spice
+
+BOUND_PCT  = 10.0
+SETTLE     = 10.0
+STEPS      = 10000
+TOP        = "gapin_paths"
+SCRIPT     = spice.ROOT / "tcl" / "paths.tcl"
+
+
+class PathError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Path table
+# ---------------------------------------------------------------------------
+# Each stage names a cell, its input on the path and the levels of its side
+# inputs, which OpenSTA gets by case analysis and ngspice as rails. Branches
+# hang extra receivers on a path net, in the state given. Input transitions
+# are multiples of the corner probe's fanout-of-one slew, so that each path
+# runs at every corner at an edge rate natural to that corner.
+
+@dataclass(frozen=True)
+class Stage:
+    cell:  str
+    pin:   str
+    sides: tuple = ()              # (pin, level) pairs
+
+
+@dataclass(frozen=True)
+class Branch:
+    net:   int                     # path net index, 0 the path input
+    stage: Stage
+
+
+@dataclass(frozen=True)
+class TimedPath:
+    name:       str
+    stages:     tuple
+    transition: float              # times the corner's s1
+    load:       float              # F
+    branches:   tuple = ()
+    purpose:    str = ""
+
+    def cells(self):
+        return sorted({stage.cell for stage in self.stages} | {branch.stage.cell for branch in self.branches})
+
+
+INV   = Stage("inv_8", "A")
+A1    = Stage("a21oi_1", "A1", (("A2", 1), ("B1", 0)))
+A2    = Stage("a21oi_1", "A2", (("A1", 1), ("B1", 0)))
+B1_00 = Stage("a21oi_1", "B1", (("A1", 0), ("A2", 0)))
+B1_10 = Stage("a21oi_1", "B1", (("A1", 1), ("A2", 0)))
+B1_01 = Stage("a21oi_1", "B1", (("A1", 0), ("A2", 1)))
+B1_11 = Stage("a21oi_1", "B1", (("A1", 1), ("A2", 1)))
+
+PATHS = [
+    TimedPath("p1", (INV, A1, INV, B1_00, INV), 1.0, 10e-15,
+              purpose="the review path; B1 with A1 = A2 = 0 is a when arc under case analysis"),
+    TimedPath("p2", (INV, A2, B1_10, INV, B1_01, INV), 4.0, 20e-15,
+              branches=(Branch(1, B1_11), Branch(3, INV)),
+              purpose="A2 and two more B1 states, a gate driving a gate, and a holding branch"),
+    TimedPath("p3", (INV, INV, A1, INV), 0.5, 2e-15,
+              branches=(Branch(1, INV), Branch(1, INV), Branch(1, INV)),
+              purpose="an inv_8 at a fanout of four and a fast input edge"),
+]
+
+
+# ---------------------------------------------------------------------------
+# Design
+# ---------------------------------------------------------------------------
+
+def _instances(kit, path):
+    """Instances of one path: (name, cell, {pin: net}, output net)."""
+    found = []
+    nets = [f"{path.name}_n{index}" for index in range(len(path.stages) + 1)]
+    for index, stage in enumerate(path.stages):
+        found.append((f"{path.name}_u{index + 1}", kit.cell_name(stage.cell),
+                      {stage.pin: nets[index], **dict(stage.sides)}, nets[index + 1]))
+    for index, branch in enumerate(path.branches):
+        stage = branch.stage
+        found.append((f"{path.name}_b{index + 1}", kit.cell_name(stage.cell),
+                      {stage.pin: nets[branch.net], **dict(stage.sides)}, f"{path.name}_b{index + 1}_out"))
+    return found, nets
+
+
+TIES = {
+    # side inputs as netlist constants, which OpenSTA propagates as logic values
+    "constant": {1: "1'b1", 0: "1'b0"},
+    # side inputs as two ports held by set_case_analysis
+    "case":     {1: "tie_hi", 0: "tie_lo"},
+}
+
+
+def verilog(kit, paths, outputs, ties="constant"):
+    """Gate-level netlist of the paths, one input and one output port each."""
+    tie = TIES[ties]
+    ports = ["tie_hi", "tie_lo"] if ties == "case" else []
+    ports += [f"{path.name}_{end}" for path in paths for end in ("in", "out")]
+    lines = [f"module {TOP} ({', '.join(ports)});"]
+    if ties == "case":
+        lines.append("  input tie_hi, tie_lo;")
+    for path in paths:
+        lines.append(f"  input {path.name}_in;")
+        lines.append(f"  output {path.name}_out;")
+    for path in paths:
+        instances, nets = _instances(kit, path)
+        ends = {nets[0]: f"{path.name}_in", nets[-1]: f"{path.name}_out"}
+        wires = nets[1:-1] + [output for *_, output in instances[len(path.stages):]]
+        if wires:
+            lines.append("  wire " + ", ".join(wires) + ";")
+        for name, cell, pins, output in instances:
+            connections = [f".{pin}({tie[value] if isinstance(value, int) else ends.get(value, value)})"
+                           for pin, value in pins.items()]
+            connections.append(f".{outputs[cell]}({ends.get(output, output)})")
+            lines.append(f"  {cell} {name} ({', '.join(connections)});")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+def sdc(paths, transitions, ties="constant"):
+    lines = []
+    if ties == "case":
+        lines += ["set_case_analysis 1 [get_ports tie_hi]", "set_case_analysis 0 [get_ports tie_lo]"]
+    for path in paths:
+        lines.append(f"set_input_transition {transitions[path.name] * 1e9:.6g} [get_ports {path.name}_in]")
+        lines.append(f"set_load {path.load * 1e12:.6g} [get_ports {path.name}_out]")
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# OpenSTA
+# ---------------------------------------------------------------------------
+
+STA_PROBLEM = re.compile(r"^(warning|error)\b", re.I)
+
+
+def sta_arrivals(liberty, netlist_text, sdc_text, paths, folder):
+    """Arrival at each path output: {(path, kind, edge): seconds}, edge of the path input."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "paths.v").write_text(netlist_text)
+    (folder / "paths.sdc").write_text(sdc_text)
+    for stale in folder.glob("*.json"):
+        stale.unlink()
+    listed = " ".join(f"{path.name} {path.name}_in {path.name}_out" for path in paths)
+    environment = dict(os.environ, GAPIN_LIBERTY=str(liberty), GAPIN_NETLIST=str(folder / "paths.v"),
+                       GAPIN_SDC=str(folder / "paths.sdc"), GAPIN_TOP=TOP, GAPIN_PATHS=listed,
+                       GAPIN_OUT=str(folder))
+    try:
+        result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(SCRIPT)], env=environment,
+                                capture_output=True, text=True)
+    except FileNotFoundError as error:
+        raise PathError("sta is not on the PATH") from error
+    log = result.stdout + result.stderr
+    (folder / "sta.log").write_text(log)
+    problems = [line for line in log.splitlines() if STA_PROBLEM.match(line.strip())]
+    if result.returncode != 0 or problems:
+        shown = "; ".join(problems[:5]) or f"exit code {result.returncode}"
+        raise PathError(f"OpenSTA on {liberty}: {shown}")
+
+    arrivals = {}
+    for path in paths:
+        for kind in ("max", "min"):
+            for edge in ("rise", "fall"):
+                report = folder / f"{path.name}_{kind}_{edge}.json"
+                arrivals[(path.name, kind, edge)] = read_arrival(report, f"{path.name}_out")
+    return arrivals
+
+
+def read_arrival(report, endpoint):
+    try:
+        checks = json.loads(Path(report).read_text())["checks"]
+    except (OSError, ValueError, KeyError) as error:
+        raise PathError(f"{report}: no readable OpenSTA report ({error})") from error
+    if len(checks) != 1:
+        raise PathError(f"{report}: {len(checks)} paths reported, one expected")
+    last = checks[0]["source_path"][-1]
+    if last.get("pin") != endpoint:
+        raise PathError(f"{report}: path ends at {last.get('pin')}, not {endpoint}")
+    arrival = float(last["arrival"])
+    if not math.isfinite(arrival) or arrival <= 0:
+        raise PathError(f"{report}: arrival {arrival} at {endpoint}")
+    return arrival
+
+
+# ---------------------------------------------------------------------------
+# ngspice
+# ---------------------------------------------------------------------------
+
+def _round_up(value):
+    """Up to two significant digits, so that small library changes keep the deck text."""
+    scale = 10 ** math.floor(math.log10(value))
+    return math.ceil(value / scale * 10) / 10 * scale
+
+
+def spice_deck(kit, corner, paths, transitions, arrivals, outputs, root):
+    header = kits.read_header(kit)
+    vdd = corner.vdd
+    low = header.slew_lower_threshold_pct_rise / 100
+    high = header.slew_upper_threshold_pct_rise / 100
+    middle = header.input_threshold_pct_rise / 100
+    longest = max(arrivals.values())
+    ramps = {path.name: header.ramp_full_scale(transitions[path.name] * 1e9) * 1e-9 for path in paths}
+    window = _round_up(SETTLE * longest + max(ramps.values()))
+    t1 = 0.1 * window
+    t2 = t1 + window
+    stop = t2 + window
+
+    cells = sorted({cell for path in paths for cell in path.cells()})
+    files = {cell: netlists.extracted_netlist(kit, cell, root) for cell in cells}
+    ports = {kit.cell_name(cell): netlists.subckt_ports(files[cell], kit.cell_name(cell)) for cell in cells}
+    rendered = []
+    for path in paths:
+        instances, nets = _instances(kit, path)
+        items = []
+        for name, cell, pins, output in instances:
+            nodes = []
+            for port in ports[cell]:
+                if port in pins:
+                    value = pins[port]
+                    nodes.append({1: "vpwr", 0: "vgnd"}.get(value, value) if isinstance(value, int) else value)
+                elif port in ("VPWR", "VPB"):
+                    nodes.append("vpwr")
+                elif port in ("VGND", "VNB"):
+                    nodes.append("vgnd")
+                elif port == outputs[cell]:
+                    nodes.append(output)
+                else:
+                    raise PathError(f"{cell}: port {port} has no connection")
+            items.append(dict(name=name, cell=cell, nodes=nodes))
+        rendered.append(dict(name=path.name, nets=nets, instances=items, load=path.load, ramp=ramps[path.name]))
+
+    title = f"gapin paths kit={kit.name} corner={corner.name}"
+    text = spice.render("decks/paths.sp.j2", title=title, models=kit.models, netlists=list(files.values()),
+                        temp=corner.temp, vdd=vdd, paths=rendered, t1=t1, t2=t2, stop=stop,
+                        step=stop / STEPS, middle=middle * vdd, low=low * vdd, high=high * vdd)
+    expect, applied = {"corner": ["a_temp", "a_vdd", "t2"]}, {}
+    applied[("corner", "a_temp")] = (corner.temp, 0.01)
+    applied[("corner", "a_vdd")] = (vdd, 1e-6)
+    for path in rendered:
+        keys = ["a_slew"] + [f"{net}_{edge}" for net in path["nets"] for edge in ("rise", "fall")]
+        expect[path["name"]] = keys
+        measured = transitions[path["name"]] * header.slew_derate_from_library
+        applied[(path["name"], "a_slew")] = (measured, 2e-3 * measured)
+    return spice.Deck(title=title, text=text, includes=[kit.models.parent, *files.values()],
+                      expect=expect, applied=applied, spinit=kit.spinit)
+
+
+def spice_arrivals(values, paths):
+    """Arrival at each path output after each input edge, and at every net for the report."""
+    arrivals, nets = {}, {}
+    second_edge = values["corner"]["t2"]
+    for path in paths:
+        found = values[path.name]
+        last = len(path.stages)
+        for edge in ("rise", "fall"):
+            crossings = [found[f"{path.name}_n{index}_{edge}"] for index in range(last + 1)]
+            if edge == "rise" and max(crossings) >= second_edge:
+                raise PathError(f"{path.name}: a net had not crossed before the falling input edge")
+            times = [crossing - crossings[0] for crossing in crossings]
+            if times[-1] <= 0:
+                raise PathError(f"{path.name}: output crossed {times[-1]:.4g} s after the {edge} input edge")
+            arrivals[(path.name, edge)] = times[-1]
+            nets[(path.name, edge)] = times
+    return arrivals, nets
+
+
+# ---------------------------------------------------------------------------
+# Judgement
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Row:
+    kit:    str
+    corner: str
+    path:   str
+    kind:   str                    # max or min
+    edge:   str                    # edge of the path input
+    sta:    float                  # s
+    spice:  float                  # s
+
+    @property
+    def error_pct(self):
+        return (self.sta - self.spice) / self.spice * 100
+
+    @property
+    def passed(self):
+        return abs(self.error_pct) <= BOUND_PCT
+
+    def line(self):
+        verdict = "pass" if self.passed else "FAIL"
+        return (f"{verdict:4}  {self.kit:4} {self.corner:12} {self.path:3} {self.kind} {self.edge:4}  "
+                f"OpenSTA {self.sta * 1e9:10.5g} ns  ngspice {self.spice * 1e9:10.5g} ns  "
+                f"error {self.error_pct:+7.2f} %")
+
+
+def judge(kit_name, corner_name, paths, sta, spice_found):
+    rows = []
+    for path in paths:
+        for kind in ("max", "min"):
+            for edge in ("rise", "fall"):
+                rows.append(Row(kit_name, corner_name, path.name, kind, edge,
+                                sta[(path.name, kind, edge)], spice_found[(path.name, edge)]))
+    return rows
+
+
+def runnable(paths, written, kit, corner, rows_pending):
+    """Paths whose cells are all written, and a line for each path that is not run."""
+    kept, notes, missing = [], [], []
+    for path in paths:
+        absent = [cell for cell in path.cells() if kit.cell_name(cell) not in written]
+        if not absent:
+            kept.append(path)
+            continue
+        for cell in absent:
+            needle = f"{kit.cell_name(cell)}/{corner}"
+            listed = [key for key, _ in rows_pending if needle in key]
+            if listed:
+                notes.append(f"not run  {kit.name} {corner} {path.name}: {cell} is left out, pending row {listed[0]}")
+            else:
+                missing.append(f"FAIL  {kit.name} {corner} {path.name}: {cell} is not in the written library "
+                               f"and no pending row names {needle}")
+    return kept, notes, missing
+
+
+# ---------------------------------------------------------------------------
+# One kit and corner
+# ---------------------------------------------------------------------------
+
+def load_probe(kit_name, corner_name):
+    path = spice.build_dir() / "results" / "extracted" / kit_name / corner_name / "probe.pkl"
+    if not path.exists():
+        raise PathError(f"no corner probe at {path}")
+    with open(path, "rb") as handle:
+        return pickle.load(handle)
+
+
+def outputs_of(liberty_path):
+    return {name: cell.output for name, cell in readback.read(liberty_path).items()}
+
+
+def transitions_for(paths, probe):
+    return {path.name: path.transition * probe.s1 for path in paths}
+
+
+def simulate(kit, corner, paths, transitions, sta, outputs, root):
+    """ngspice arrivals; the window comes from OpenSTA's arrivals of the library under test."""
+    values = spice.run(spice_deck(kit, corner, paths, transitions, sta, outputs, root))
+    return spice_arrivals(values, paths)
+
+
+def check(kit_name, corner_name, root, paths=PATHS, liberty=None, pending_path=None, folder=None):
+    """Rows of one kit and corner, lines for paths not run, and lines that fail outright."""
+    kit = kits.kit(kit_name)
+    corner = corners.corner(corner_name)
+    liberty = Path(liberty or spice.build_dir() / "lib" / kit_name / f"{corner_name}.lib")
+    written = outputs_of(liberty)
+    rows_pending = pending.read(pending_path or Path(root) / "signoff" / "pending")
+    kept, notes, failures = runnable(paths, written, kit, corner_name, rows_pending)
+    if not kept:
+        return [], notes, failures, None
+
+    transitions = transitions_for(kept, load_probe(kit_name, corner_name))
+    folder = Path(folder or spice.build_dir() / "paths" / kit_name / corner_name)
+    sta = sta_arrivals(liberty, verilog(kit, kept, written), sdc(kept, transitions), kept, folder)
+    found, nets = simulate(kit, corner, kept, transitions, sta, written, root)
+    return judge(kit_name, corner_name, kept, sta, found), notes, failures, nets
+
+
+# ---------------------------------------------------------------------------
+# Command
+# ---------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="gapin.paths")
+    parser.add_argument("--kit", action="append", choices=["hd", "hdll"])
+    parser.add_argument("--corner", action="append")
+    parser.add_argument("--listed", help="a pending row under which the misses of this run stand")
+    arguments = parser.parse_args(argv)
+    kit_names = arguments.kit or ["hd", "hdll"]
+    corner_names = arguments.corner or [kits.REFERENCE_CORNER]
+    listed = None
+    if arguments.listed:
+        keys = {key for key, _ in pending.read(spice.ROOT / "signoff" / "pending")}
+        if arguments.listed not in keys:
+            print(f"FAIL  paths: no pending row {arguments.listed} for the misses of this run")
+            return 1
+        listed = arguments.listed
+
+    status, rows, report = 0, [], {}
+    for kit_name in kit_names:
+        for corner_name in corner_names:
+            label = f"paths {kit_name} {corner_name}"
+            try:
+                found, notes, failures, _ = check(kit_name, corner_name, spice.ROOT)
+            except (PathError, spice.RunError, readback.ReadbackError, pending.PendingError,
+                    kits.KitError, corners.CornerError, netlists.NetlistError, OSError) as error:
+                print(f"FAIL  {label}: cannot run: {error}")
+                report[label] = {"ran": False, "reason": str(error)}
+                status = 1
+                continue
+            for line in notes + failures:
+                print(line)
+            if failures:
+                status = 1
+            if not found:
+                if not notes:
+                    print(f"FAIL  {label}: no path was timed")
+                    status = 1
+                report[label] = {"ran": False, "reason": "; ".join(notes + failures)}
+                continue
+            for row in found:
+                print(row.line() if row.passed or not listed else row.line().replace("FAIL", "miss", 1))
+            misses = [row for row in found if not row.passed]
+            worst = max(found, key=lambda row: abs(row.error_pct))
+            verdict = ("PASS" if not misses else f"listed miss under {listed}:" if listed else "FAIL")
+            print(f"{verdict}  {label}: {len(found) - len(misses)} of {len(found)} within {BOUND_PCT:g} %; "
+                  f"worst {worst.path} {worst.kind} {worst.edge} {worst.error_pct:+.2f} %")
+            status |= bool(misses) and not listed
+            report[label] = {"ran": True, "items": len(found), "missed": len(misses),
+                             "worst_pct": worst.error_pct, "worst": f"{worst.path} {worst.kind} {worst.edge}"}
+            rows += found
+
+    reports = spice.build_dir() / "reports"
+    reports.mkdir(parents=True, exist_ok=True)
+    (reports / "paths.json").write_text(json.dumps(report, indent=1))
+    if rows:
+        table = pandas.DataFrame([dict(kit=row.kit, corner=row.corner, path=row.path, kind=row.kind,
+                                       edge=row.edge, sta_ns=row.sta * 1e9, ngspice_ns=row.spice * 1e9,
+                                       error_pct=row.error_pct) for row in rows])
+        table.to_csv(reports / "paths.csv", index=False, float_format="%.6g")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

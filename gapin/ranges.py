@@ -1,0 +1,220 @@
+# ---------------------------------------------------------------------------
+# ranges.py: capacitance range definitions judged on whole paths
+# ---------------------------------------------------------------------------
+import argparse
+import re
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+from gapin import bench, checks, corners, kits, paths, pincap, spice, table
+
+# review path: p1 at the 50 ps input transition and 10 fF load of the review
+REVIEW_TRANSITION = 50e-12
+REFERENCE         = paths.PATHS[0]
+
+
+# ---------------------------------------------------------------------------
+# Definitions
+# ---------------------------------------------------------------------------
+
+def _edges(found):
+    return [item.rise for item in found], [item.fall for item in found]
+
+
+def over_grid(result, pin):
+    """Every state at its reference point and at every grid and sweep point."""
+    found = []
+    for state in result.cell.states[pin]:
+        found.append(result.reference[state.name])
+        if state.name in result.arcs:
+            found += list(result.arcs[state.name].points.values())
+        if state.name in result.sweeps:
+            found += list(result.sweeps[state.name].points.values())
+    return _edges(found)
+
+
+def over_every_state(result, pin):
+    """Every state at the reference point, the held state of a one-class pin included."""
+    return _edges([result.reference[state.name] for state in result.cell.states[pin]])
+
+
+def over_states(result, pin):
+    """The switching and holding states at the reference point; pincap's definition."""
+    return pincap.range_edges(result, pin)
+
+
+def _over_slews(result, pin, slews_from):
+    """Every real state at the reference load, at each slew index from the given one up."""
+    rises, falls = [], []
+    load = result.probe.cells[result.cell.short].reference_load(pin)
+    for state in result.cell.states[pin]:
+        if state.kind == "held":
+            continue
+        if state.name in result.arcs:
+            arc = result.arcs[state.name]
+            for edge, out in (("rise", rises), ("fall", falls)):
+                values = [[getattr(arc.points[(x, y)], edge) for y in arc.index_2] for x in arc.index_1]
+                lookup = table.Table(arc.index_1, arc.index_2, values)
+                out += [lookup.lookup(x, load) for x in arc.index_1 if x >= slews_from(result)]
+        else:
+            sweep = result.sweeps[state.name]
+            for x in sweep.index_1:
+                if x >= slews_from(result):
+                    rises.append(sweep.points[x].rise)
+                    falls.append(sweep.points[x].fall)
+    return rises, falls
+
+
+def slower_edges(result, pin):
+    """Least over the real states at the reference point, greatest over them at the reference
+    load and every slew from the reference one to max_transition."""
+    low_rises, low_falls = pincap.range_edges(result, pin)
+    rises, falls = _over_slews(result, pin, lambda found: found.probe.reference_slew * (1 - 1e-9))
+    return low_rises + [max(rises)], low_falls + [max(falls)]
+
+
+def settled_upper(result, pin):
+    """Least edge value over the real states at the reference point, greatest settled
+    value over them, which holds the whole Miller charge that a slow edge delivers."""
+    rises, falls = pincap.range_edges(result, pin)
+    states = [result.reference[state.name] for state in result.cell.states[pin] if state.kind != "held"]
+    upper = max(pincap.settled(found) for found in states)
+    return rises + [upper], falls + [upper]
+
+
+def every_slew(result, pin):
+    """Every real state at the reference load and every slew index."""
+    return _over_slews(result, pin, lambda found: 0.0)
+
+
+DEFINITIONS = {
+    "grid":        ("every state at every grid and sweep point (the first library)", over_grid),
+    "every_state": ("every state at the reference point, held states included", over_every_state),
+    "states":      ("switching and holding states at the reference point, as the datasheet spread", over_states),
+    "slower":      ("least at the reference point, greatest at slower edges, reference load", slower_edges),
+    "settled":     ("least edge value at the reference point, greatest settled value", settled_upper),
+    "every_slew":  ("switching and holding states at every slew index, reference load", every_slew),
+    "none":        ("no range attributes, so that OpenSTA uses rise and fall_capacitance; the written choice", None),
+}
+
+
+# ---------------------------------------------------------------------------
+# Liberty variants
+# ---------------------------------------------------------------------------
+
+CELL_LINE  = re.compile(r'^\s*cell \("([^"]+)"\)')
+PIN_LINE   = re.compile(r'^\s*pin \("([^"]+)"\)')
+RANGE_LINE = re.compile(r'^\s*(rise|fall)_capacitance_range \(')
+FALL_LINE  = re.compile(r'^(\s*)fall_capacitance : ')
+
+
+def variant(text, ranges):
+    """Liberty text whose inputs carry the given ranges after fall_capacitance, or none where
+    ranges is None. Ranges already in the text are dropped."""
+    lines, cell, pin = [], None, None
+    for line in text.splitlines():
+        if match := CELL_LINE.match(line):
+            cell = match.group(1)
+        elif match := PIN_LINE.match(line):
+            pin = match.group(1)
+        elif RANGE_LINE.match(line):
+            continue
+        lines.append(line)
+        if (match := FALL_LINE.match(line)) and ranges is not None:
+            for edge in ("rise", "fall"):
+                low, high = ranges[(cell, pin)][edge]
+                lines.append(f"{match.group(1)}{edge}_capacitance_range ({low * 1e12:.7g}, {high * 1e12:.7g});")
+    return "\n".join(lines) + "\n"
+
+
+def ranges_of(results, definition):
+    function = DEFINITIONS[definition][1]
+    if function is None:
+        return None
+    found = {}
+    for result in results.values():
+        for pin in result.cell.inputs:
+            rises, falls = function(result, pin)
+            found[(result.cell.full, pin)] = {"rise": (min(rises), max(rises)), "fall": (min(falls), max(falls))}
+    return found
+
+
+# ---------------------------------------------------------------------------
+# Study
+# ---------------------------------------------------------------------------
+
+def study(kit_name, corner_name, root):
+    """Rows of every definition and tie style against one set of ngspice arrivals."""
+    kit = kits.kit(kit_name)
+    corner = corners.corner(corner_name)
+    liberty = spice.build_dir() / "lib" / kit_name / f"{corner_name}.lib"
+    outputs = paths.outputs_of(liberty)
+    probe = paths.load_probe(kit_name, corner_name)
+    timed = list(paths.PATHS)
+    transitions = paths.transitions_for(timed, probe)
+    if kits.read_header(kit).nom_voltage == corner.vdd:
+        timed.append(replace(REFERENCE, name="review", transition=REVIEW_TRANSITION / probe.s1))
+        transitions["review"] = REVIEW_TRANSITION
+    folder = spice.build_dir() / "ranges" / kit_name / corner_name
+    written = paths.sta_arrivals(liberty, paths.verilog(kit, timed, outputs), paths.sdc(timed, transitions),
+                                 timed, folder / "written")
+    simulated, _ = paths.simulate(kit, corner, timed, transitions, written, outputs, root)
+
+    results = checks.load_results(kit_name, corner_name)
+    text = liberty.read_text()
+    rows = []
+    for definition in DEFINITIONS:
+        path = folder / f"{definition}.lib"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(variant(text, ranges_of(results, definition)))
+        for ties in paths.TIES:
+            sta = paths.sta_arrivals(path, paths.verilog(kit, timed, outputs, ties), paths.sdc(timed, transitions, ties),
+                                     timed, folder / f"{definition}_{ties}")
+            for row in paths.judge(kit_name, corner_name, timed, sta, simulated):
+                rows.append((definition, ties, row))
+    return rows
+
+
+def summary(rows):
+    """Worst max-path and min-path error of each definition and tie style."""
+    table = {}
+    for definition, ties, row in rows:
+        entry = table.setdefault((definition, ties), {"max": None, "min": None, "misses": 0})
+        current = entry[row.kind]
+        if current is None or abs(row.error_pct) > abs(current.error_pct):
+            entry[row.kind] = row
+        entry["misses"] += not row.passed
+    return table
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="gapin.ranges")
+    parser.add_argument("--kit", action="append", choices=["hd", "hdll"])
+    parser.add_argument("--corner", action="append")
+    parser.add_argument("--report")
+    arguments = parser.parse_args(argv)
+    kit_names = arguments.kit or ["hd", "hdll"]
+    corner_names = arguments.corner or [kits.REFERENCE_CORNER]
+
+    lines = []
+    for kit_name in kit_names:
+        for corner_name in corner_names:
+            rows = study(kit_name, corner_name, spice.ROOT)
+            for (definition, ties), entry in summary(rows).items():
+                worst_max, worst_min = entry["max"], entry["min"]
+                lines.append(f"| {kit_name} | {corner_name} | {definition} | {ties} | "
+                             f"{worst_max.error_pct:+.2f} ({worst_max.path} {worst_max.edge}) | "
+                             f"{worst_min.error_pct:+.2f} ({worst_min.path} {worst_min.edge}) | {entry['misses']} |")
+            for definition, ties, row in rows:
+                if row.path == "review" and ties == "case":
+                    lines.append(f"review path, {definition}: {row.kind} {row.edge} OpenSTA "
+                                 f"{row.sta * 1e9:.4f} ns, ngspice {row.spice * 1e9:.4f} ns")
+    print("\n".join(lines))
+    if arguments.report:
+        Path(arguments.report).write_text("\n".join(lines) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,37 @@
+# ---------------------------------------------------------------------------
+# test_flow.py: a clean build runs one first deck per cell, corner and variant
+# ---------------------------------------------------------------------------
+from types import SimpleNamespace
+
+from gapin import flow
+
+KITS    = ["hd", "hdll"]
+CORNERS = ["tt_025C_1v80", "tt_000C_0v50"]
+CELLS   = ["inv_8", "a21oi_1"]
+
+
+def test_first_decks(monkeypatch):
+    calls = []
+
+    def probes(pairs, shorts, root, jobs):
+        return [(SimpleNamespace(failed={}), None) for _ in pairs]
+
+    def first_deck(result, header, root, timing=True):
+        points = [object()] * (2 if result.cell.short == "inv_8" else 5)
+        title = f"{result.cell.full} {result.corner.name}"
+        return SimpleNamespace(points=points, deck=lambda part: SimpleNamespace(title=f"{title} {part}"))
+
+    def run_all(decks, jobs=None):
+        calls.append([deck.title for deck in decks])
+        return [(None, "not run in this test")] * len(decks)
+
+    monkeypatch.setattr(flow, "probes", probes)
+    monkeypatch.setattr(flow.characterise, "first_deck", first_deck)
+    monkeypatch.setattr(flow.spice, "run_all", run_all)
+    outcomes = flow.run(KITS, CORNERS, CELLS, root=None, jobs=2)
+
+    # one call: one first deck for each kit, corner and cell, longest first, and no further deck
+    assert len(calls) == 1 and len(calls[0]) == len(KITS) * len(CORNERS) * len(CELLS)
+    assert len(set(calls[0])) == len(calls[0]) == 8 and all(title.endswith(" first") for title in calls[0])
+    assert all("a21oi_1" in title for title in calls[0][:4])
+    assert all(len(outcome.failed) == len(CELLS) for outcome in outcomes.values())

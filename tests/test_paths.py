@@ -1,0 +1,140 @@
+# ---------------------------------------------------------------------------
+# test_paths.py: timed-path design, OpenSTA reports and judgement
+# ---------------------------------------------------------------------------
+import json
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from gapin import paths
+from gapin.paths import PathError, Row, Stage, TimedPath
+
+SMALL = Path(__file__).parent / "cases" / "readback_small.lib"
+KIT   = SimpleNamespace(name="small", cell_name=lambda short: f"small__{short}")
+INV   = Stage("inv_1", "A")
+NAND  = Stage("nand_1", "A", (("B", 1),))
+
+
+def report(tmp_path, checks):
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps({"checks": checks}))
+    return path
+
+
+def check(pin="p1_out", arrival=2.5e-10):
+    return {"source_path": [{"pin": "p1_in", "arrival": 0.0}, {"pin": pin, "arrival": arrival}]}
+
+
+# ---------------------------------------------------------------------------
+# Reports
+# ---------------------------------------------------------------------------
+
+def test_read_arrival(tmp_path):
+    assert paths.read_arrival(report(tmp_path, [check()]), "p1_out") == pytest.approx(2.5e-10)
+
+
+@pytest.mark.parametrize("checks, message", [
+    ([], "0 paths"),
+    ([check(), check()], "2 paths"),
+    ([check(pin="p2_out")], "ends at p2_out"),
+    ([check(arrival=0.0)], "arrival"),
+])
+def test_read_arrival_refuses(tmp_path, checks, message):
+    with pytest.raises(PathError, match=message):
+        paths.read_arrival(report(tmp_path, checks), "p1_out")
+
+
+def test_read_arrival_missing_or_garbled(tmp_path):
+    with pytest.raises(PathError, match="no readable"):
+        paths.read_arrival(tmp_path / "absent.json", "p1_out")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"checks": [')
+    with pytest.raises(PathError, match="no readable"):
+        paths.read_arrival(garbled, "p1_out")
+
+
+# ---------------------------------------------------------------------------
+# Judgement
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_bound(sign):
+    within = Row("hd", "tt_025C_1v80", "p1", "max", "rise", 1e-9 * (1 + sign * 0.0999), 1e-9)
+    past = Row("hd", "tt_025C_1v80", "p1", "max", "rise", 1e-9 * (1 + sign * 0.1001), 1e-9)
+    assert within.passed and not past.passed
+    assert past.line().startswith("FAIL") and within.line().startswith("pass")
+
+
+def test_judge_pairs_each_kind_with_its_edge():
+    path = TimedPath("p1", (INV,), 1.0, 1e-15)
+    sta = {("p1", "max", "rise"): 4.0, ("p1", "max", "fall"): 3.0,
+           ("p1", "min", "rise"): 2.0, ("p1", "min", "fall"): 1.0}
+    simulated = {("p1", "rise"): 10.0, ("p1", "fall"): 20.0}
+    rows = {(row.kind, row.edge): (row.sta, row.spice) for row in paths.judge("hd", "c", [path], sta, simulated)}
+    assert rows == {("max", "rise"): (4.0, 10.0), ("max", "fall"): (3.0, 20.0),
+                    ("min", "rise"): (2.0, 10.0), ("min", "fall"): (1.0, 20.0)}
+
+
+def test_spice_arrivals():
+    path = TimedPath("p1", (INV, INV), 1.0, 1e-15)
+    values = {"corner": {"t2": 10.0},
+              "p1": {"p1_n0_rise": 1.0, "p1_n1_rise": 1.5, "p1_n2_rise": 2.5,
+                     "p1_n0_fall": 11.0, "p1_n1_fall": 11.2, "p1_n2_fall": 11.9}}
+    arrivals, nets = paths.spice_arrivals(values, [path])
+    assert arrivals == {("p1", "rise"): pytest.approx(1.5), ("p1", "fall"): pytest.approx(0.9)}
+    assert nets[("p1", "rise")] == pytest.approx([0.0, 0.5, 1.5])
+
+
+@pytest.mark.parametrize("late, message", [(10.5, "had not crossed"), (0.5, "output crossed")])
+def test_spice_arrivals_refuses(late, message):
+    path = TimedPath("p1", (INV,), 1.0, 1e-15)
+    values = {"corner": {"t2": 10.0},
+              "p1": {"p1_n0_rise": 1.0, "p1_n1_rise": late, "p1_n0_fall": 11.0, "p1_n1_fall": 11.5}}
+    with pytest.raises(PathError, match=message):
+        paths.spice_arrivals(values, [path])
+
+
+def test_runnable():
+    path = TimedPath("p1", (INV, NAND), 1.0, 1e-15)
+    written = {"small__inv_1": "Y"}
+    listed = [("small:liberty:small__nand_1/tt_025C_1v80/present", "measured error 7 %")]
+    kept, notes, failures = paths.runnable([path], written, KIT, "tt_025C_1v80", listed)
+    assert not kept and not failures and "not run" in notes[0] and "nand_1/tt_025C_1v80" in notes[0]
+    kept, notes, failures = paths.runnable([path], written, KIT, "tt_025C_1v80", [])
+    assert not kept and not notes and failures[0].startswith("FAIL")
+
+
+def test_round_up():
+    assert paths._round_up(1.234e-9) == pytest.approx(1.3e-9)
+    assert paths._round_up(9.91e-6) == pytest.approx(1.0e-5)
+
+
+# ---------------------------------------------------------------------------
+# Design
+# ---------------------------------------------------------------------------
+
+def test_verilog_ties():
+    path = TimedPath("p1", (INV, NAND), 1.0, 1e-15, branches=(paths.Branch(1, INV),))
+    outputs = {"small__inv_1": "Y", "small__nand_1": "Y"}
+    constant = paths.verilog(KIT, [path], outputs)
+    assert ".B(1'b1)" in constant and "tie_hi" not in constant
+    assert "small__inv_1 p1_u1 (.A(p1_in), .Y(p1_n1));" in constant
+    assert "small__nand_1 p1_u2 (.A(p1_n1), .B(1'b1), .Y(p1_out));" in constant
+    assert "small__inv_1 p1_b1 (.A(p1_n1), .Y(p1_b1_out));" in constant
+    case = paths.verilog(KIT, [path], outputs, "case")
+    assert ".B(tie_hi)" in case and "input tie_hi, tie_lo;" in case
+    assert "set_case_analysis 1 [get_ports tie_hi]" in paths.sdc([path], {"p1": 5e-11}, "case")
+    assert "set_case_analysis" not in paths.sdc([path], {"p1": 5e-11})
+
+
+def test_sta_arrival_against_hand_lookup(tmp_path):
+    # One inv_1 at 0.03 ns and 2 fF: cell_rise by hand from the table's first two rows,
+    # (0.031 + 0.040) / 2 for a falling input, cell_fall (0.022 + 0.033) / 2 for a rising one.
+    path = TimedPath("p1", (INV,), 1.0, 2e-15)
+    outputs = {"small__inv_1": "Y"}
+    sta = paths.sta_arrivals(SMALL, paths.verilog(KIT, [path], outputs), paths.sdc([path], {"p1": 0.03e-9}),
+                             [path], tmp_path)
+    assert sta[("p1", "max", "fall")] == pytest.approx(0.0355e-9, rel=2e-3)
+    assert sta[("p1", "max", "rise")] == pytest.approx(0.0275e-9, rel=2e-3)
+    assert sta[("p1", "min", "rise")] == pytest.approx(0.0275e-9, rel=2e-3)

@@ -6,7 +6,8 @@ datasheet. NLDM delay, slew, leakage and internal-energy tables are written besi
 that timing checks close. Every capacitance, delay, slew, leakage and energy value written comes from
 Gapin's own runs. The header facts (units, thresholds, slew derate and the hd driver waveform) are
 copied from the kit's Liberty, and cell areas from its LEF. The cells built now are inv_8 and
-a21oi_1. The parts of the plan still to come, three-state pins among them, stand on signoff/pending.
+a21oi_1. The library is to hold seven cells in each kit, at eleven corners. Every cell, corner and
+check still to come, three-state pins among them, stands on signoff/pending.
 
 ## 1. Setting up and running
 
@@ -36,7 +37,8 @@ missing.
 |------|-----|
 | ngspice 45 | every simulation |
 | signoff | the project's sign-off, and `signoff extract` for the extracted netlists |
-| sta, yosys | read the written Liberty inside `signoff run` |
+| sta | the timed-path check, and reading the written Liberty inside `signoff run` |
+| yosys | reading the written Liberty inside `signoff run` |
 | magic | layout extraction inside `signoff extract` |
 | iverilog | the specify-block check, which is not built yet |
 | python3 3.11 | the characteriser, with the packages of requirements.txt |
@@ -47,7 +49,8 @@ that everything that failed stands on signoff/pending.
 ## 3. Packages
 
 requirements.txt pins numpy, scipy, pandas, matplotlib, liberty-parser, jinja2 and pytest with their
-dependencies. Every package named by the plan is served by PyPI, so no substitute is used.
+dependencies, all from PyPI. pandas holds the timed-path results (gapin/paths.py), and scipy the
+monotone interpolation that sizes the hdll predriver edge (gapin/predriver.py).
 
 ## 4. Layout
 
@@ -57,6 +60,7 @@ The table below shows where things live.
 |------|----------|
 | gapin/ | the Python package |
 | templates/decks, templates/liberty | jinja2 templates for SPICE decks and Liberty |
+| tcl/ | OpenSTA scripts |
 | signoff/ | signoff configurations, the locked limits and the pending list |
 | tests/ | pytest files, cases/ written here, faults/ for fault patches |
 | doc/ | the method description, the datasheet notes and the design review findings |
@@ -70,6 +74,9 @@ Beside the datasheet, the build and the checks write the reports below into buil
 | left_out_extracted.json | each cell left out of a written library, with its reason |
 | refinement_extracted.json | for each timing table, the count of midpoints still past the refinement target and its worst error |
 | check_*.json, median_*.json, crosscheck.json, r2_case.json | the results of the project's own checks |
+| paths.json, paths.csv | each timed path, OpenSTA against ngspice |
+| limits.json | the slew floor and the design limits of each written library |
+| predriver.md | the hdll arc driven by a kit inverter against the ramp |
 
 ## 5. Environment
 
