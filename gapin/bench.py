@@ -78,6 +78,12 @@ def per_point(found):
     return seconds, points, seconds / points
 
 
+def probe_time(found):
+    """Wall time and count of the corner and probe decks of a build."""
+    probes = [cost["wall_s"] for title, cost, _ in found if title.split()[0] in ("corner", "probe")]
+    return sum(probes), len(probes)
+
+
 # ---------------------------------------------------------------------------
 # Report
 # ---------------------------------------------------------------------------
@@ -142,8 +148,17 @@ def main(argv=None):
         ratio = results["baseline"][3][2] / results["current"][3][2]
         lines += ["", f"The current tree takes {1 / ratio:.2f} of the baseline's time a point ({ratio:.1f} times faster)."]
 
+    lines += ["", "## 3. Probe decks", "",
+              "The table below gives the wall time of the decks that set the index ranges. The baseline tree",
+              "runs one probe deck a kit and corner with every cell in it, and the current tree one corner deck",
+              "a kit and corner and one probe deck a cell.", "",
+              "| tree | decks | wall time (s) |", "|------|-------|---------------|"]
+    for label in labels:
+        seconds, count = probe_time(results[label][2])
+        lines.append(f"| {label} | {count} | {seconds:.0f} |")
+
     _, _, found, _ = results["current"]
-    lines += ["", "## 3. Decks of the current tree", "",
+    lines += ["", "## 4. Decks of the current tree", "",
               "The table below gives each deck's wall time, transient count and peak memory of its ngspice process.",
               "", "| deck | wall time (s) | transients | points | peak memory (MB) |",
               "|------|---------------|------------|--------|------------------|"]

@@ -32,3 +32,10 @@ def test_decks_count_transient_points(tmp_path):
 def test_per_point_without_cell_decks_fails():
     with pytest.raises(RuntimeError):
         bench.per_point([("probe hd tt_025C_1v80", {"wall_s": 5.0}, 0)])
+
+
+def test_probe_time_counts_corner_and_probe_decks():
+    found = [("corner hd tt_025C_1v80", {"wall_s": 20.0}, 0),
+             ("probe hd tt_025C_1v80 inv_8", {"wall_s": 5.0}, 0),
+             ("gapin cell=x", {"wall_s": 100.0}, 12)]
+    assert bench.probe_time(found) == (25.0, 2)
