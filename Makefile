@@ -17,7 +17,7 @@ corner_flags = $(foreach c,$(CORNERS),--corner $(c))
 cell_flags   = $(foreach c,$(CELLS),--cell $(c))
 
 .PHONY: all lib plain checks test unit sample signoff pending probes bench flight check-second samples \
-        ranges predriver stepcheck check-cells check-paths check-limits check-order check-median check-cross check-predriver
+        ranges predriver stepcheck check-cold check-cells check-paths check-limits check-order check-median check-cross check-predriver
 
 # ---------------------------------------------------------------------------
 # Main job
@@ -74,6 +74,10 @@ check-cross:
 
 check-predriver:
 	$(PYTHON) -m gapin.predriver --report build/reports/predriver.md
+
+# the settle rule of the cell decks, on hd a21oi_1 A1 at -40 C and 0.5 V
+check-cold:
+	$(PYTHON) -m gapin.coldcase
 
 signoff:
 	@status=0; for name in $(SIGNOFF_CONFIGS); do \

@@ -42,11 +42,12 @@ rails of their state, and the output carries only the load capacitor, except in 
 of section 7.
 
 Each row is taken at the reference point of its pin, which the last two columns give. The
-reference slew is a point of the corner's slew axis, and the reference load grows with the pin's
-mean settled capacitance, by the rules of the method description, section 3. Both come from the
-corner probe, so they differ between kits and corners.
+reference slew is the middle of an eight-point geometric axis from half the fanout-of-one slew of
+the kit's inv_1 to the corner's max_transition. The reference load is four times the pin's mean
+settled capacitance. Both come from the corner deck and the cell's probe (the method description,
+section 3), so they differ between kits and corners.
 
-The corners of the plan are listed below with the run that builds each.
+The library's corners are listed below with the run that builds each.
 
 .. list-table::
    :header-rows: 1
@@ -83,7 +84,7 @@ The corners of the plan are listed below with the run that builds each.
    * - tt_n40C_0v50
      - 0.50
      - -40
-     - ``make flight``, not run yet, and its corner probe fails in both kits
+     - ``make flight``, not run yet
    * - tt_025C_0v50
      - 0.50
      - 25
@@ -103,7 +104,7 @@ The corners of the plan are listed below with the run that builds each.
 
 At 0.5 V the cells run below threshold, and the reference slew and load are far larger than at
 1.8 V. Figures of different corners are comparable pin by pin, not at one fixed slew. The corner
-probe's figures at every corner, and the reason of each failed probe, are in reports/probe.md.
+corner deck's figures at every corner are in reports/probe.md.
 
 4. Columns of the datasheet
 ---------------------------
@@ -161,13 +162,16 @@ The CSV adds the columns below to those of section 4, with the same units.
    * - kit, corner, variant
      - The kit (hd or hdll), the corner and the netlist variant (extracted or plain).
    * - rise_min_ff, rise_max_ff
-     - rise_capacitance_range as written to Liberty.
+     - The least and greatest rising edge value over the pin's switching and holding states.
    * - fall_min_ff, fall_max_ff
-     - fall_capacitance_range as written to Liberty.
+     - The same for a falling edge.
    * - holding_kind
      - The holding figure column of section 4.
    * - rise_state, fall_state
      - The state that gave the rise and fall value.
+
+The written Liberty carries no capacitance range (the method description, section 9), so the least
+and greatest columns are given for information only.
 
 The class columns of section 4 are named switching_rise_ff, switching_fall_ff, holding_rise_ff
 and holding_fall_ff in the CSV. A state is named by pin, class and side levels.
@@ -197,12 +201,13 @@ edge of A. Its settled holding figure is therefore measured with the output held
 level by an ideal source (the method description, section 1), and the row reads ``held`` in the
 holding figure column.
 The Miller value of inv_8 A is the settled switching value less this held value. The held state
-also gives the holding edge columns and enters the largest edge value and the ranges.
+also gives the holding edge columns and enters the largest edge value. It is left out of the
+least and greatest columns of the CSV, because no circuit holds the output of inv_8.
 
 8. Rows from plain netlists
 ---------------------------
 
-Rows of the plain variant come from the reference points only. Their ranges therefore span the
-states at the reference point, not the slew and load grid. Their reference point is that of the
-extracted rows, because the corner probe runs on the extracted netlists. No Liberty is written
+Rows of the plain variant come from the reference points only, as every row's figures do. Their
+reference point is that of the extracted rows, because the cell probe runs on the extracted
+netlists. No Liberty is written
 from them, and they serve the kit median of the method description, section 11.

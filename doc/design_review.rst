@@ -36,7 +36,7 @@ the reason there is none, and the test or run that covers it.
        default arc from the state slowest on that edge (``gapin/liberty.py``,
        ``default_states``) and names both states in a comment of the timing group, and the ring
        is to tie its side inputs to them. At tt_000C_0v50 the two edges of B1 come from
-       different states (the method description, section 7), so no single tie matches the
+       different states (the method description, section 8), so no single tie matches the
        default arc there, and the ring study has to settle how its loop gate treats that case.
      - Pending key ``gapin:unbuilt:ring_study``.
    * - R2
@@ -49,7 +49,7 @@ the reason there is none, and the test or run that covers it.
        (``gapin/pincap.py``, ``pin_figures``), and the edge values of both classes stand beside
        it. ``gapin/casecheck.py`` runs the case itself on hd a21oi_1 A1 and checks its two signs.
      - ``python -m gapin.casecheck`` in ``make checks``, whose point and figures are in the method
-       description, section 11. ``tests/test_measure.py``, ``test_signs`` (sign and span of each
+       description, section 12. ``tests/test_measure.py``, ``test_signs`` (sign and span of each
        integral). The per-pin second-deck run, ``gapin check second``, row "datasheet Miller
        part".
    * - R3
@@ -60,7 +60,7 @@ the reason there is none, and the test or run that covers it.
        ``templates/decks/second.sp.j2``, with a 0 V ammeter in series with each input. Its side
        states are derived from the function in the written Liberty. It judges every written
        rise_capacitance, fall_capacitance, capacitance and datasheet Miller value within the
-       bound of the method description, section 11. The driver-off fault comes with ebufn_2.
+       bound of the method description, section 12. The driver-off fault comes with ebufn_2.
      - Faults ``swap_rise_fall``, ``drop_miller`` and ``pf_ff_slip`` in signoff/hd.toml, with
        patches in tests/faults, all three caught by ``signoff run signoff/hd.toml --only
        faults``. ``tests/test_checks.py``, ``test_bound``, ``test_row_passed``,
@@ -88,17 +88,14 @@ the reason there is none, and the test or run that covers it.
      - No load meets the kit's max_transition of 1.5 ns at 0.5 V, so the load axis is empty and the
        slew axis reversed at every 0.5 V corner.
      - high
-     - A corner probe of the kit's inv_1 (``gapin/probe.py``, ``templates/decks/probe.sp.j2``)
-       sets max_transition to ten times the fanout-of-four slew s4 and gives both axes. At hd
-       tt_025C_1v80 the probe measured s4 = 108 ps and max_transition = 1.08 ns. At hd
-       tt_000C_0v50 it measured s4 = 10.5 us and max_transition = 105 us. The probe deck has its
-       own doubling limit (the method description, section 3). At tt_n40C_0v50 the probe reaches
-       that limit in both kits, so the flight corner has no ranges yet.
-     - ``make probes``, whose report reports/probe.md gives the probe at every corner.
+     - A corner deck of the kit's inv_1 and inv_8 (``gapin/probe.py``,
+       ``templates/decks/corner.sp.j2``) measures the fanout-of-four slew s4. At 0.5 V
+       max_transition is ten times s4, and at 1.8 V at least the kit's own 1.5 ns (case A8). At hd
+       tt_000C_0v50 the corner deck measured s4 = «S4_HD05» and max_transition = «MT_HD05»
+       (the method description, section 3, names the run).
+     - ``make probes``, whose report reports/probe.md gives the figures at every corner.
        ``tests/test_probe_report.py``, ``test_axes_at_every_corner``, which reads that report and
-       accepts a failed probe only with its pending row. Pending keys
-       ``gapin:probe:hd/tt_n40C_0v50`` and ``gapin:probe:hdll/tt_n40C_0v50``.
-       ``tests/test_probe.py``, ``test_ranges`` (both axes non-empty and increasing, inputs in both
+       accepts a failed probe only with its pending row. ``tests/test_probe.py``, ``test_ranges`` (both axes non-empty and increasing, inputs in both
        orders) and ``test_slew_not_growing``. ``tests/test_table.py``,
        ``test_geometric_axis_refuses`` (an empty or reversed axis raises).
    * - R7
@@ -133,8 +130,8 @@ the reason there is none, and the test or run that covers it.
        written library has no pending row. After the last refinement deck every midpoint is
        judged against the ``signoff`` arc bound, and a miss leaves the cell out with its error.
        Midpoints that meet that bound but miss the refinement target are kept, and their errors
-       are written to build/reports/refinement_extracted.json and summed up in the build log
-       (the method description, section 6).
+       are written to reports/refinement_extracted.json under the build folder and summed up in
+       the build log (the method description, section 7).
      - ``tests/test_paths.py``, ``test_runnable``. Pending key ``gapin:unbuilt:ring_study``.
        ``tests/test_pending.py``, ``test_unlisted``, ``test_unlisted_other_kit`` and
        ``test_main_left_out_without_row``.
@@ -145,8 +142,9 @@ the reason there is none, and the test or run that covers it.
      - Built differently. ``characterise.first_deck`` writes one batch deck per cell, corner and
        netlist variant. Each switching state gets a slew-by-load grid, because the same points
        fill its timing arc and its own receiver tables (C1). Each holding state gets a slew sweep
-       at the reference load. Every state gets one reference point, and each transient carries
-       both edges. The CI low-voltage sample is inv_8 and a21oi_1 (ci/sample.mk).
+       at the reference load. Every state gets one reference point, and each point runs one
+       transient for each pin edge. The CI low-voltage sample is inv_8 and a21oi_1
+       (ci/sample.mk), which records the cost of one cell, kit and corner.
      - ``make bench``, which records wall time, transient count and peak memory of each deck in
        reports/bench.md.
    * - R11
@@ -160,10 +158,12 @@ the reason there is none, and the test or run that covers it.
      - high
      - The batch deck of each cell, corner and variant loads the models once and holds every
        group, leakage included. A further deck runs only for unsettled points or missed
-       midpoints, within the limits of the method description, sections 5 and 6. Each kit and
-       corner adds one probe deck.
-     - ``make bench``, which lists every deck of a clean build of the CI sample in
-       reports/bench.md. The build prints the deck and transient count of every cell.
+       midpoints, within the limits of the method description, sections 5 and 7. Each kit and
+       corner adds one corner deck, and each cell one probe deck.
+     - ``tests/test_flow.py``, ``test_first_decks``: a clean build's first cell decks number one
+       for each cell, corner and variant. ``make bench``, which lists every deck of a clean build
+       of the CI sample in reports/bench.md. The build prints the deck and transient count of
+       every cell.
    * - R13
      - Worker memory grew with every transient kept, so a refined deck could need 8 GB.
      - medium
@@ -245,9 +245,15 @@ with issue 6, A3 and A9 with issue 7 and A4 with issue 8.
        of hd at tt_025C_1v80 (50 ps input, 10 fF load) timed at 0.7751 ns max and 0.3242 ns min
        in OpenSTA against 0.7211 ns and 0.3656 ns in ngspice, +7.5 % and -11.3 % (run here).
      - high
-     - @@A1FIX@@
-     - ``gapin.paths`` in ``make checks`` (CI, never pending), three paths at both CI corners in
-       both kits. ``make ranges``, whose report reports/ranges.md holds the measurement that chose
+     - No capacitance range is written (``templates/liberty/library.lib.j2``), so that OpenSTA
+       times both path kinds with rise_capacitance and fall_capacitance. ``make ranges`` measured
+       seven definitions against ngspice, and only the library without ranges kept every path
+       at tt_025C_1v80 within 10 % in both kits and both tie styles. On the review path it gives
+       0.7014 ns max and 0.3393 ns min, -2.7 % and -7.2 % (the method description, section 9,
+       names the run). At 0.5 V no definition passes (section 13 there, pending key
+       ``gapin:blocked:timed_paths_lowv``).
+     - ``gapin.paths`` in ``make checks``, three paths in both kits, a CI gate at tt_025C_1v80 and
+       listed misses at tt_000C_0v50. ``make ranges``, whose report reports/ranges.md holds the measurement that chose
        the definition. ``tests/test_paths.py``, among them ``test_bound`` and
        ``test_sta_arrival_against_hand_lookup``.
    * - A2
@@ -315,5 +321,14 @@ with issue 6, A3 and A9 with issue 7 and A4 with issue 8.
      - Stacked pull-ups never come within 1 % of the rail at -40 C and 0.5 V, so a settle test
        against the rail fails every doubling.
      - high
-     - @@A9FIX@@
-     - @@A9COVER@@
+     - The cell decks judge the output against its operating point in the new input state, taken
+       from the deck's leakage group (``measure.figures``), and the corner and probe decks judge
+       each output against its own last level. ``gapin.coldcase`` runs every state of hd a21oi_1
+       A1 at tt_n40C_0v50 at the corner's reference point. In the switching state A2 = 1, B1 = 0
+       the high level after A1 falls sits 24.3 mV under 0.5 V, and in the holding state A2 = 0,
+       B1 = 0 it sits 44.8 mV under after A1 rises, against the rail test's 5 mV. Every state settles by the operating-point rule within its first window,
+       and the rail test would fail both.
+     - ``make check-cold`` (``gapin/coldcase.py``), run «COLD_WHERE». ``tests/test_coldcase.py``,
+       ``test_level_past_rail_limit`` and ``test_level_within_rail_limit``. ``tests/test_measure.py``,
+       ``test_static_level``. ``make probes``, whose report shows the corner deck finishing at
+       tt_n40C_0v50 in both kits.

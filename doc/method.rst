@@ -6,11 +6,9 @@ Method
 
 Gapin characterises the input pin capacitance of sky130_fd_sc_hd cells and their
 sky130_fd_sc_hdll twins from its own ngspice runs, and writes Liberty and a pin-capacitance
-datasheet. This document describes the method as the code builds it. Where the code differs from
-the architecture plan (called the plan below), the section says what the code does and where the
-plan's item stands. The figures of a build are in its generated datasheet,
-build/reports/datasheet_extracted.rst, which the notes "Reading the pin-capacitance datasheet"
-explain. The results of the checks at the last full run are given in sections 11 and 12.
+datasheet. This document describes the method as the code builds it. The figures of a build are
+in its generated datasheet, build/reports/datasheet_extracted.rst, which the notes "Reading the
+pin-capacitance datasheet" explain. Each figure given here names the run that made it.
 
 The cells built are inv_8 and a21oi_1 in both kits. Their side-state classes are declared in
 ``gapin/cells.py`` before any run, as the table below shows.
@@ -34,93 +32,194 @@ The cells built are inv_8 and a21oi_1 in both kits. Their side-state classes are
      - Both classes are measured. B1 has three switching states, A1 and A2 one each.
 
 A class that comes out empty where it is declared, or one that is found but not declared, stops
-the build. The other five cells of the plan are not built (section 14).
+the build. The library is to hold five more cells, o21ai_1, xor2_1, mux2_1, ebufn_2 and dfrtp_1,
+which are not built yet (section 16).
 
 2. Netlists
 -----------
 
 Two netlist variants are characterised. The extracted variant is the netlist that
-``signoff extract`` writes to build/extracted, with Magic's coupling capacitance. Every written
-Liberty comes from it. The plain variant is the kit's netlist without parasitics, the hd SPICE as
-shipped or the hdll CDL converted to X devices of the sky130_fd_pr models. It is run at
-tt_025C_1v80 for pin charge only, and no Liberty is written from it. Pin order comes from the
-kit's subcircuit line. Every deck loads section tt of the kit's combined model library once.
+``signoff extract`` writes to the build folder's extracted/ directory, with Magic's coupling
+capacitance. Every written Liberty comes from it. The plain variant is the kit's netlist without
+parasitics, the hd SPICE as shipped or the hdll CDL converted to X devices of the sky130_fd_pr
+models. It is run at tt_025C_1v80 for pin charge only, and no Liberty is written from it. Pin
+order comes from the kit's subcircuit line. Every deck loads section tt of the kit's combined
+model library once. Everything a build writes, extraction included, lies under GAPIN_BUILD.
 
-3. Corner probe and index ranges
---------------------------------
+3. Corner deck and index ranges
+-------------------------------
 
-Each kit and corner starts with one probe deck (``gapin/probe.py``,
-``templates/decks/probe.sp.j2``). It holds a fanout-of-four chain and a fanout-of-one chain of
-the kit's inv_1, each with shaping stages before the probed inverter. It also drives every
-switching state of every cell through an inv_1, at output loads of 2 fF and 50 fF, and every
-state of every pin from an ideal source at the 2 fF load.
+3.1 The corner deck
+~~~~~~~~~~~~~~~~~~~
 
-The probe's input edges are fast against any natural edge of the corner. The deck starts with a
-stop time of 100 ns and doubles it until every watched output has crossed to its new level and a
-doubling moves each output by less than 1 % of vdd. The inverter chains settle first and the
-cells second, and both stages share a limit of 16 doublings. A probe that does not settle within
-the limit fails every cell of its kit and corner, and its message gives the last levels of each
-unsettled output.
+Each kit and corner starts with one corner deck (``gapin/probe.py``,
+``templates/decks/corner.sp.j2``). It holds only the kit's own inverters, so that its figures
+depend on the kit and the corner alone. A fanout-of-four chain and a fanout-of-one chain of inv_1
+give s4 and s1, each with shaping stages before the probed inverter. An inv_8 with a load of
+0.5 fF, the first load index, gives the slew floor. Once settled it is driven by an edge as fast as
+its own output edge, so that the floor is the fixed point of inv_8 driving inv_8 at the least
+load, the fastest edge that any written cell of the specification's list can receive.
 
-The probe gives the ranges below. All slews are 20 % to 80 % times divided by the kit's
-slew_derate_from_library.
+The deck runs in two stages. It first doubles its stop time from 100 ns until every output has
+crossed to its new level and a doubling moves each by less than 1 % of vdd, at most 20 doublings.
+It then resolves the slews in a window of 20 times the slowest delay plus slew. Each pass takes its
+step from the least slew of the pass before, over a divisor that starts at 5, and the floor's input
+edge from the floor slew of the pass before. When every figure holds within 0.5 % of the pass
+before, the divisor is doubled once more and the figures must hold again, within 12 passes. A deck
+that does not settle or resolve within its limits fails the kit and corner, and its message gives
+the last levels of each unsettled output.
+
+3.2 The cell probe
+~~~~~~~~~~~~~~~~~~
+
+Each cell then gets a probe deck of its own (``templates/decks/probe.sp.j2``). An ideal edge at
+the floor slew drives every switching state of every pin, at output loads of 2 fF and 50 fF, and
+every state at 2 fF. Its stop time starts from the corner deck's settled one and doubles by the
+same rule, each output judged against its own last level. Straight lines through the two loads
+give each state's delay after each input edge and slew of each output edge, and the settled charge
+of each state gives the pin's reference load. Cells therefore never share a deck, and the cell
+list or its order moves nothing (``gapin.ordercheck``, section 12).
+
+3.3 Ranges
+~~~~~~~~~~
+
+The corner deck and the cell probe give the ranges below. All slews are 20 % to 80 % times divided
+by the kit's slew_derate_from_library.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 70
+   :widths: 28 72
 
    * - Figure
      - Rule
    * - s4, s1
      - The larger of the rising and falling output slews of the fanout-of-four and fanout-of-one
        inverters.
-   * - max_transition
-     - Ten times s4. It is written as the library's default_max_transition and on every pin.
+   * - floor
+     - The smaller of the rising and falling output slews of inv_8 at 0.5 fF.
+   * - max_transition at 1.8 V
+     - The greater of ten times s4 and the kit's tt_025C_1v80 default_max_transition, so that a
+       design meeting the kit's limits meets this library's at every temperature. It is written as
+       default_max_transition and on every input pin.
+   * - max_transition at 0.5 V
+     - Ten times s4. The kit ships no 0.5 V corner, and its 1.5 ns cannot be reached there.
    * - slew axis
-     - Eight points, spaced geometrically from s1/2 to max_transition.
-   * - delay and slew fits
-     - A straight line against load through the two probe loads, for each switching state and
-       output edge.
+     - Eight points spaced geometrically from the smaller of the floor and s1/2 to max_transition.
+   * - reference slew
+     - The fifth point of an eight-point geometric axis from s1/2 to max_transition. It does not
+       move with the floor, so that the point where the scalars are taken stays that of the
+       first library's rule.
    * - max_capacitance
      - The load at which the fitted output slew reaches max_transition, least over the cell's
-       switching states and both edges. The probe fails when it is not above 1 fF.
+       switching states and both edges. At 1.8 V it is at least the kit's tt_025C_1v80 value of the
+       cell. The probe fails when it is not above 1 fF.
+   * - output max_transition
+     - The greater of the corner's max_transition and the greatest output slew written at
+       max_capacitance (``liberty.slew_at_max_capacitance``).
    * - load axis
-     - Eight points, spaced geometrically from 0.5 fF to max_capacitance.
-   * - reference slew
-     - The fifth point of the slew axis. Eight points have no middle one, so the upper of the
-       two middle points stands for the plan's middle index.
+     - Eight points spaced geometrically from 0.5 fF to max_capacitance.
    * - reference load of a pin
      - Four times the pin's settled capacitance, the mean over its states and both edges.
 
-``tests/test_probe.py`` checks these rules on made-up probe figures. ``make probes`` runs the
-probe at every corner of the plan and writes reports/probe.md, with s4, s1, max_transition and
-each cell's max_capacitance, or the reason a probe failed. ``tests/test_probe_report.py`` checks
-from it that both axes are non-empty and increasing at every corner where the probe finished.
+The 1.8 V rule is applied where the corner's vdd equals the nom_voltage of the kit's Liberty
+(``probe.kit_limits``). ``make probes`` runs both decks at every corner and writes reports/probe.md
+and reports/probe.csv. ``tests/test_probe_report.py`` checks from the CSV that both axes are
+non-empty and increasing at every corner, and that at 1.8 V the limits reach the kit's. The table
+below gives the corner figures of the two CI corners and of the cold flight corner, from that
+report (run 'make probes at commit c1e37b5').
 
-The probe fails at tt_n40C_0v50 in both kits. It reaches its count limit while an output near
-0.4954 V still moves by more than 1 % of vdd on a doubling. The two failures stand on
-signoff/pending as ``gapin:probe:hd/tt_n40C_0v50`` and ``gapin:probe:hdll/tt_n40C_0v50``, and
-that flight corner has no index ranges yet.
+.. list-table::
+   :header-rows: 1
+   :widths: 10 20 14 14 14 14 14
 
-4. The batch deck
------------------
+   * - Kit
+     - Corner
+     - s4
+     - s1
+     - floor
+     - max_transition
+     - reference slew
+   * - hd
+     - tt_025C_1v80
+     - 104.2 ps
+     - 32.56 ps
+     - 2.633 ps
+     - 1500 ps
+     - 215.9 ps
+   * - hd
+     - tt_000C_0v50
+     - 10.52 us
+     - 2.992 us
+     - 0.04681 us
+     - 105.2 us
+     - 17 us
+   * - hd
+     - tt_n40C_0v50
+     - 481.6 us
+     - 158.3 us
+     - 0.2531 us
+     - 4816 us
+     - 827.9 us
+   * - hdll
+     - tt_025C_1v80
+     - 157.9 ps
+     - 49.17 ps
+     - 3.505 ps
+     - 1579 ps
+     - 265.3 ps
+   * - hdll
+     - tt_000C_0v50
+     - 24.49 us
+     - 7.514 us
+     - 0.06242 us
+     - 244.9 us
+     - 40.88 us
+   * - hdll
+     - tt_n40C_0v50
+     - 810.5 us
+     - 261.7 us
+     - 0.3375 us
+     - 8105 us
+     - 1383 us
 
-One batch deck is rendered for each cell, corner and netlist variant from
+At tt_n40C_0v50 the first library's probe stopped at its limit of 16 doublings (6.55 ms) in both
+kits. The cause was the cells in the probe deck and the count limit. The inverter chains alone
+settle in that time, while hdll needs 17 doublings there once cells are driven in the same deck.
+The corner deck holds no cell and has a limit of 20 doublings.
+
+4. The cell deck
+----------------
+
+One cell deck is rendered for each cell, corner, netlist variant and part from
 ``templates/decks/cell.sp.j2`` and its included parts. Its title line names cell, kit, corner,
 variant and part. It fixes the temperature with ``.temp``, loads the models and the one
 subcircuit, and runs every point in one ``.control`` block. Each input is driven by an ideal
-piecewise-linear source. The output carries a load capacitor and a holder, a resistor to a
+piecewise-linear source, and the output carries a load capacitor and a holder, a resistor to a
 voltage source that is open (1e15 ohm) except in the held-output state. A ``.save`` line keeps
-only the vectors that are measured, which are the output, the temperature monitor, the supply
-voltage and current, and the voltage and source current of each input, as the plan, section 5.1,
-asks.
+only the vectors that are measured.
 
-A transient point sets its parameters with ``alterparam``, runs ``reset`` and ``tran``, measures,
-echoes every figure as ``@@ group point key value``, and ends with ``destroy all``. The pin under
-test rises and later falls in the same transient, so every point gives both edges. The input ramp
-is straight, and its full-scale time comes from the kit's driver waveform (hd) or from the slew,
-the derate and the 20 % to 80 % span (hdll). Every point echoes its applied values, and the run
-fails when one is away from its request by more than the tolerance below.
+A point is one state, slew and load. It runs one transient for the pin's rising edge and one for
+its falling edge, each over its own window. Before each transient, ``alter`` sets the sources'
+PWL vectors, the load and the holder. ``alterparam`` is not used, because it needs a ``reset``,
+which costs some 40 ms a transient. Every figure is echoed as ``@@ group point key value``.
+
+The input ramp is straight, and its full-scale time comes from the kit's driver waveform (hd) or
+from the slew, the derate and the 20 % to 80 % span (hdll). The ramp has PWL corners at the slew
+thresholds and at 50 %, where the charge windows begin and end, and at the start of the end-current
+average, so that ngspice places time points exactly there.
+
+Each pin's charge is integrated inside the simulation. A current-controlled current source copies
+the pin source's current into a 1 fF capacitor with 1e15 ohm to ground, and a window's charge is
+the difference of two readings of that node with ``meas ... find ... at``. Supply energy is
+``meas integ`` of the supply current over the whole window.
+
+ngspice chooses its own steps, bounded above by a 500th of the window of the first stretch, with
+``.option trtol=0.2 chgtol=1e-18``. The tolerance settings make ngspice resolve edges whose
+charge lies far below the default chgtol of 1e-14 C, as it does at 0.5 V. Section 6 gives the
+measurement that set these values.
+
+Every point echoes its applied values, and the run fails when one is away from its request by
+more than the tolerance below.
 
 .. list-table::
    :header-rows: 1
@@ -141,14 +240,19 @@ fails when one is away from its request by more than the tolerance below.
 
 A run also fails on a non-zero exit, on any log line that reports an error, a warning or a
 command not carried out (outside an allow-list whose lines each carry a reason), on an echo line
-that does not parse, and on a missing point or key. Decks run in a pool of GAPIN_JOBS workers,
-by default the smaller of the cores available to the process and free memory over 2 GiB, and
-every ngspice run is single-threaded. Each deck runs in its own locked folder, build/runs/HASH.
+that does not parse, and on a missing or non-finite key. Decks run in a pool of GAPIN_JOBS
+workers, by default the smaller of the cores available to the process and free memory over
+2 GiB, and every ngspice run is single-threaded. Each deck runs in its own locked folder,
+runs/HASH, and each finished deck prints one progress line.
 
-Results are cached in build/cache under the SHA-256 of the deck text, the bytes of every included
-model and netlist file, and the ngspice version. In the deck text each included file is named by
-its base name for the key, so a copy of the project at another path, as ``signoff`` makes for a
-fault, finds the same entries. A failed run is not cached.
+Results are cached in the build folder's cache/ under the SHA-256 of the deck text, the bytes of
+every included model and netlist file, and the ngspice version. In the deck text each included
+file is named by its base name for the key, so a copy of the project at another path, as
+``signoff`` makes for a fault, finds the same entries. Every entry is checked as it is read by the
+rules of a fresh log, and a bad entry is named, removed and its deck run again. A failed run is
+not cached, and an entry is written by rename, so that an interrupt leaves none half-written. On
+SIGINT or SIGTERM Gapin ends its own ngspice processes, prints one line and exits with 130 or
+143.
 
 The first deck of a cell holds the groups below.
 
@@ -191,15 +295,15 @@ and leakage groups only.
 5. Pin charge
 -------------
 
-The charge delivered to the pin is the integral of its source current. Two integrals are taken
-on each edge of every point. They are listed below, with t\ :sub:`r` the full-scale ramp time.
+Two charge windows are read on each edge of every point. They are listed below, with t\ :sub:`r`
+the full-scale ramp time.
 
 .. list-table::
    :header-rows: 1
    :widths: 25 40 35
 
-   * - Integral
-     - Window
+   * - Window
+     - Span
      - Divided by
    * - edge, first part
      - input from 20 % to 50 % of vdd on a rising edge, 80 % to 50 % on a falling one
@@ -211,54 +315,95 @@ on each edge of every point. They are listed below, with t\ :sub:`r` the full-sc
      - the sum of both parts
      - 0.6 vdd
    * - settled
-     - from the start of the ramp to the start of the next edge
+     - from the start of the ramp to the end of the window
      - vdd
 
 The thresholds are the kits' slew thresholds. The settled values of both edges are averaged.
 
-Each edge window lasts t\ :sub:`r` plus ten times the sum of the fitted delay and slew at the
-point's load, so that it grows with the load. For a holding or held state the longest wait of
-the pin's switching states is used. The pin rises at a tenth of the rising window, the time step
-is the stop time over 5,000, and the plan's start of 20 times the probed delay (the plan, section
-5.3) is built in this form instead.
+Each window lasts t\ :sub:`r` plus ten times the delay after that input edge and the slew of the
+output edge it causes, both from the cell probe's fits at the point's load. For a holding or held
+state the longest wait of the pin's switching states is used. The edge starts at a twentieth of
+the window.
 
-At the end of each edge window the point must be settled. The pin current, averaged over the
-last tenth of the window, must be below 0.1 % of its peak in the window. The average is taken
-because the trapezoidal integrator leaves a ringing current on a driven capacitive node. The
-output must lie within 1 % of vdd of its operating point in the new input state, taken from the
-leakage group. The operating point is used instead of the rail, because at 0.5 V and -40 C a
-static high level can sit a few percent below the rail. The held flag of the point, not the kind
-of its state, decides the level. A held point is judged against its held level, and every other
-point against the operating point.
+At the end of each window the point must be settled. The pin current, averaged over the last
+tenth of the time after the ramp, must be below 0.1 % of its peak in the window. The average is
+taken because the trapezoidal integrator leaves a ringing current on a driven capacitive node,
+and it starts after the ramp, because a slow ramp can take most of the window. The output must lie
+within 1 % of vdd of its operating point in the new input state, taken from the leakage group.
+The operating point is used instead of the rail, because at 0.5 V and -40 C a static level can
+sit further from the rail than 1 % of vdd (section 12, cold case). A held point is judged against
+its held level, and every other point against the operating point.
 
-A point that is not settled is run again in a further deck with its windows doubled, at most
-three times. A point still unsettled after the third doubling leaves its cell out of the written
-library, with the reason in build/reports/left_out_extracted.json.
+A point that is not settled is run again in a further deck with its windows doubled, at most six
+times, keeping the step bound of its first window so that its edges stay resolved. A point still
+unsettled leaves its cell out of the written library, with the reason in
+reports/left_out_extracted.json under the build folder.
 
-6. Refinement
+6. Accuracy and cost of the measurement
+---------------------------------------
+
+The step bound of section 4 was chosen by comparing three decks on one fixed point set
+(``make stepcheck``, ``gapin/stepcheck.py``): the cell deck as built, the same deck with its step
+bound divided by 40 (the fine deck), and the deck that wrote the first library, at commit
+e10477f, which stepped at a 5,000th of its stop time and integrated with ``meas integ``. The point
+set is every state's reference point and a three by three grid of slew and load over each
+switching state's axes, in both kits at both CI corners. The table below gives the worst
+difference of each figure kind over all cells, kits and corners, from reports/stepcheck.md
+(«STEPCHECK_RUN»).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Figure
+     - Cell deck against the fine deck
+     - First library's deck against the fine deck
+     - Cell deck against the first library's deck
+«STEPCHECK_ROWS»
+
+The cell deck agrees with the fine deck within «STEPCHECK_WORST». Where it differs from the first
+library's deck, the fine deck sides with the cell deck. The first library's window integrals
+missed charge at heavy loads and slow slews, where its fixed step put few time points inside a
+window.
+
+The time a point fell as the table below shows, from reports/bench.md («BENCH_RUN»). Both trees
+built the CI sample from an empty build folder, one after the other, with GAPIN_JOBS=2 on two
+cores of the same machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - First library (e10477f)
+     - Current
+«BENCH_ROWS»
+
+7. Refinement
 -------------
 
 Each of the four timing tables of a switching state is judged at the midpoints of its grid,
 where linear interpolation is compared with the simulated value. A midpoint misses the
 refinement target when its error exceeds both 2.5 % and 1 ps. Where midpoints miss, the geometric
 midpoint of the interval is inserted into the axis, intervals with the most misses first, up to
-12 points an axis. The new grid points and midpoints run in one further deck. At most two such
-decks run for a cell and corner, and a deck of unsettled points always runs before the next
-refinement deck. Each table carries its own index_1 and index_2.
+16 points an axis. The wider slew axis of section 3 needs the extra points to keep the old
+spacing. The new grid points and midpoints run in one further deck. At most two such decks run for
+a cell and corner, and a deck of unsettled points always runs before the next refinement deck.
+Each table carries its own index_1 and index_2.
 
 A refinement that changes the last interval of an axis adds one hold-out point in the new last
-interval of both axes, drawn as in section 4, so that the check of section 11 also reaches the
-new corner of the grid.
+interval of both axes, drawn as in section 4, so that the hold-out check also reaches the new
+corner of the grid.
 
 After the last refinement deck, every midpoint of every arc is judged against the ``signoff``
 arc bound, which a midpoint misses when its error exceeds both 5 % and 2 ps. A miss leaves the
 cell out of the written library, with the state, table and worst error in
-build/reports/left_out_extracted.json. Midpoints that meet this bound but still miss the
-refinement target are kept. Their count and worst error for each table are written to
-build/reports/refinement_extracted.json, and the build log prints the total count and the worst
-table against the ``signoff`` bound.
+reports/left_out_extracted.json. Midpoints that meet this bound but still miss the refinement
+target are kept. Their count and worst error for each table are written to
+reports/refinement_extracted.json, and the last line of the build says whether every midpoint
+passes the ``signoff`` bound.
 
-7. Delay, slew and the slowest-state rule
+8. Delay, slew and the slowest-state rule
 -----------------------------------------
 
 Delay runs from 50 % of the input to 50 % of the output. Output slew is measured as in section 3,
@@ -283,16 +428,23 @@ comes from.
    * - receiver tables of an input edge
      - The state taken for the output edge that this input edge causes.
 
-The two edges can come from different states. At tt_000C_0v50, in both kits, a21oi_1 B1 takes its
-rising output from A1&!A2 and its falling output from !A1&!A2. A Liberty comment in each default
-timing group names the side states taken for cell_rise and cell_fall. The writer stops when the
-switching states of a pin differ in timing sense, because no one default arc then fits. Where a
-pin has more than one switching state (a21oi_1 B1), one arc per state follows the default arc,
-with ``when`` and ``sdf_cond`` and all tables from that state, so that OpenSTA can take the least
-delay for early paths.
+The two edges can come from different states. At tt_000C_0v50, in both kits, a21oi_1 B1 takes
+its rising output from A1&!A2 and its falling output from !A1&A2 (run «CHECKS_RUN»). A Liberty comment in each default timing group
+names the side states taken for cell_rise and cell_fall. The writer stops when the switching
+states of a pin differ in timing sense, because no one default arc then fits. Where a pin has
+more than one switching state (a21oi_1 B1), one arc per state follows the default arc, with
+``when`` and ``sdf_cond`` and all tables from that state.
 
-8. Receiver tables, scalars and ranges
---------------------------------------
+OpenSTA 3.1.0 uses these arcs as follows, seen on hd a21oi_1 B1 with A1 = A2 = 0 at tt_025C_1v80
+in the path check's runs. When the side inputs are netlist constants, OpenSTA takes the delay of
+the enabled ``when`` arc, but the output slew is merged over the default arc and the enabled arc.
+A max path then takes the greater slew, that of the slowest state, and a min path the lesser, the
+enabled arc's own. When the side inputs are ports under ``set_case_analysis``, OpenSTA also merges
+in slews of the arcs from the constant pins, whose port slew is zero, so that min paths come out
+faster still. Path p1 of section 13 holds this stage in both forms.
+
+9. Receiver tables and capacitance scalars
+------------------------------------------
 
 Receiver tables are written in two places, as the table below shows. The first part of the edge
 fills receiver_capacitance1 and the second part receiver_capacitance2, for each input edge.
@@ -304,14 +456,14 @@ fills receiver_capacitance1 and the second part receiver_capacitance2, for each 
    * - Place
      - Source
    * - each timing arc
-     - The states of section 7 for the default arc, and the arc's own state for an arc with
+     - The states of section 8 for the default arc, and the arc's own state for an arc with
        ``when``, over slew and load.
    * - the pin's receiver_capacitance group
      - The holding (or held) state with the largest edge value at the reference point, chosen for
        each input edge, over slew at the reference load.
 
-This differs from the plan, section 6.1, which gave one table to the largest state of each pin
-and edge, because a holding state chosen that way can lack the Miller charge (issue 4, case C1).
+A single table for the largest state of each pin and edge is not used, because a holding state
+chosen that way can lack the Miller charge (design review, case C1).
 
 The scalar attributes are written from the reference points as follows.
 
@@ -325,46 +477,168 @@ The scalar attributes are written from the reference points as follows.
      - The largest whole edge value over all the pin's states.
    * - capacitance
      - The mean of rise_capacitance and fall_capacitance.
-   * - rise_capacitance_range, fall_capacitance_range
-     - The least and greatest whole edge value over all states, at the reference points and the
-       grid and sweep points.
+
+No rise_capacitance_range or fall_capacitance_range is written. OpenSTA 3.1.0 times max paths
+with the upper bound of a range and min paths with the lower bound, and ignores the scalars where
+a range is present. Which meaning of the range keeps OpenSTA's paths within the 10 % bound of
+section 13 was measured with ``make ranges`` (``gapin/ranges.py``): each definition below was
+written into a copy of the CI sample's libraries, and OpenSTA timed paths p1 to p3 from it with
+the side inputs as netlist constants and as ports under case analysis, against one ngspice run of
+the same paths. The table gives the worst path error of each definition at tt_025C_1v80 over both
+tie styles, from reports/ranges.md («RANGES_RUN»).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 20 20
+
+   * - Definition
+     - Range of each pin and edge
+     - hd worst (%)
+     - hdll worst (%)
+   * - grid
+     - every state at every grid and sweep point, as the first library wrote it
+     - -23.68
+     - -24.86
+   * - every_state
+     - every state at the reference point, held states included
+     - -15.05
+     - -15.65
+   * - states
+     - switching and holding states at the reference point
+     - -10.26
+     - -11.54
+   * - slower
+     - least at the reference point, greatest over slower edges at the reference load
+     - +18.59
+     - +14.61
+   * - settled
+     - least edge value at the reference point, greatest settled value
+     - +14.08
+     - +15.40
+   * - every_slew
+     - switching and holding states at every slew index and the reference load
+     - +18.59
+     - -15.12
+   * - none
+     - no range, so that OpenSTA uses rise_capacitance and fall_capacitance
+     - -7.49
+     - -8.76
+   * - kit
+     - the kit's own Liberty, for comparison
+     - -11.52
+     - -18.94
+
+Only the library without ranges keeps every path within the bound in both kits, so none is
+written. The kits themselves write none. At 0.5 V no definition keeps every path within the bound
+(section 13). The datasheet still gives the spread of the edge values over the switching and
+holding states at the reference point, as information.
+
+The review's five-stage path (p1 at a 50 ps input transition and a 10 fF load, side inputs under
+case analysis) gives the arrivals below in hd at tt_025C_1v80, in ns, from the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Library
+     - max rise
+     - max fall
+     - min rise
+     - min fall
+   * - ranges over every state and grid point (first library)
+     - 0.7784
+     - 0.4460
+     - 0.5690
+     - 0.3054
+   * - no ranges (written)
+     - 0.7014
+     - 0.3827
+     - 0.7024
+     - 0.3393
+   * - the kit's Liberty
+     - 0.7310
+     - 0.3808
+     - 0.7323
+     - 0.3467
+   * - ngspice
+     - 0.7211
+     - 0.3656
+     - 0.7211
+     - 0.3656
+
+The first library's ranges spanned every state and every grid point, the "grid" definition of
+the table above.
 
 The datasheet's Miller part is the greatest settled value of the switching states less the
 greatest settled value of the holding states, or of the held state for inv_8 A. The datasheet
 also gives the largest rise and fall edge values of the switching class and of the holding (or
 held) class at the reference point beside it.
 
-9. Leakage and internal energy
-------------------------------
+10. Leakage and internal energy
+-------------------------------
 
-Leakage is the supply current of an operating point times vdd, written for each input level with
-its ``when``. cell_leakage_power is the mean over all levels.
+Leakage is an operating point for each input level. VPWR and VPB share one node, driven by one
+voltage source, so the written leakage is the sum of the VPWR and VPB currents times vdd. The
+n-well current through VPB is most of inv_8's leakage. Each level is written with its ``when``,
+and cell_leakage_power is the mean over all levels.
 
 Internal energy is written as one internal_power group per input pin, with one table for each
 output edge. rise_power comes from the state that gives the default arc its cell_rise, and
 fall_power from the state that gives its cell_fall. It is the supply energy over the edge window,
 less the leakage of the new input level times the window, and less C·vdd\ :sup:`2` of the load on
-a rising output.
+a rising output (``liberty.internal_energy``).
 
-10. Liberty writer
+11. Liberty writer
 ------------------
 
 ``gapin/liberty.py`` and ``templates/liberty/library.lib.j2`` write one file for each kit and
 corner, build/lib/KIT/CORNER.lib, with library name sky130_fd_sc_KIT__CORNER. The header copies the
 kit's units, thresholds, slew_derate_from_library and, for hd, its normalized driver waveform.
 Voltage, temperature, operating_conditions and voltage_map entries follow the corner. Cells carry
-area, footprint, pg_pins, leakage, input pins with their scalars, ranges and receiver group, and the
-output pin with function, max_capacitance, max_transition, timing arcs and internal power. Numbers
-are written to 7 significant digits, and a value that is not finite stops the writer. A banner
-names the generator and the run. A cell that failed, or whose tables cannot be written, is left
-out of the file with its reason in build/reports/left_out_extracted.json.
+area, footprint, pg_pins, leakage, input pins with their scalars and receiver group, and the output
+pin with function, ``power_down_function : "(!VPWR + VGND)"`` as the kit writes it,
+max_capacitance, max_transition, timing arcs and internal power. Numbers are written to 7
+significant digits, and a value that is not finite stops the writer. A banner names the generator,
+the run and what the inputs were driven with. A cell that failed, or whose tables cannot be
+written, is left out of the file with its reason in reports/left_out_extracted.json.
 
-11. The project's own checks
+The hdll header names ``driver_model : "snps_predriver"`` with ``snps_predriver_ratio : "0.5"``
+and carries no waveform, so hdll inputs are driven by a straight ramp whose 20 % to 80 % time is
+the slew times the derate, and the banner says so. ``make predriver`` (``gapin/predriver.py``)
+measures what a predriver-shaped edge changes at one arc, hdll a21oi_1 A1 with A2 = 1 and
+B1 = 0 at tt_025C_1v80, at the reference slew of 265.3 ps and a load of 9.837 fF. The pin is
+driven by the kit's inv_1, whose input ramp is sized so that the pin sees the reference slew, and
+the figures are compared with the ramp's in reports/predriver.md («PREDRIVER_RUN»).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Pin edge
+     - Delay, ramp (ps)
+     - Delay, predriver (ps)
+     - Capacitance, ramp (fF)
+     - Capacitance, predriver (fF)
+   * - rise
+     - 151.6
+     - 141.1 (-6.96 %)
+     - 2.474
+     - 2.442 (-1.30 %)
+   * - fall
+     - 329.0
+     - 323.5 (-1.66 %)
+     - 2.422
+     - 2.414 (-0.32 %)
+
+Against the kit's hdll tables the ramp-driven library's extracted pin capacitance median differs
+by «HDLL_MEDIAN» (section 12), so the predriver's shift of 1.3 % at most is small against it,
+while its delay shift of up to 7 % is of the order of the path bound.
+
+12. The project's own checks
 ----------------------------
 
 The project judges what ``signoff`` does not with the checks below, all run by ``make checks``
-in CI. The hold-out and second-deck checks cover both kits at tt_025C_1v80 and tt_000C_0v50, and
-the last column gives the result of each check at the last full run.
+in CI. The last column gives the result of each at the run «CHECKS_RUN».
 
 .. list-table::
    :header-rows: 1
@@ -373,42 +647,8 @@ the last column gives the result of each check at the last full run.
    * - Check
      - What is compared
      - Bound
-     - Last full run
-   * - receiver hold-out (``gapin check holdout``)
-     - Every arc's receiver tables at the hold-out points of its state, and every pin-level table
-       at the hold-out slews of its state, against the simulated values.
-     - 5 % or 0.05 fF, whichever is larger, at every point
-     - Worst error -0.113 fF against a bound of 0.159 fF (hd a21oi_1 A1, tt_025C_1v80).
-   * - per-pin second deck (``gapin check second``)
-     - Every written rise_capacitance, fall_capacitance and capacitance, and the datasheet Miller
-       part, against a second deck with its own template and 0 V ammeters. Its side states come
-       from the written function, its point from the datasheet's reference slew and load, and its
-       windows from ten times delay plus transition read from the written arcs.
-     - the same bound, for each pin
-     - Worst error -0.0057 fF (hd a21oi_1 B1 Miller part, tt_000C_0v50).
-   * - kit median (``gapin.median``)
-     - The median of the absolute error of rise, fall and capacitance of every pin against the
-       kit's Liberty at tt_025C_1v80, with a histogram in 5 % bins in the log and a PNG in
-       build/reports.
-     - 10 % extracted, 25 % plain
-     - Extracted 1.37 % (hd) and 4.86 % (hdll). Plain 18.04 % (hd) and 12.37 % (hdll).
-   * - AC cross-check (``gapin.crosscheck``)
-     - hd a21oi_1 A1 in the holding state A2 = 0, B1 = 1 at tt_025C_1v80. The mean of the AC
-       capacitance at 1 MHz over 21 biases from 0 to vdd, against the settled holding value.
-     - 10 %
-     - +0.16 %
-   * - Miller cross-check (``gapin.crosscheck``)
-     - The Miller part of each hd a21oi_1 pin at tt_025C_1v80 against the gate overlap of the
-       devices between pin and output, from the models, plus the extracted coupling between the
-       two nets.
-     - ratio 0.6 to 1.4, gated on A1
-     - A1 ratio 1.33. A2 ratio 158 and B1 ratio 2.48, both listed misses.
-   * - R2 case (``gapin.casecheck``)
-     - Every state of hd a21oi_1 A1 at tt_025C_1v80, 120 ps and 9 fF. The largest rising edge
-       value of the switching class must lie below the largest of the holding class, and the
-       largest settled value of the switching class above the largest of the holding class.
-     - the two signs
-     - Edge 2.257 fF switching against 2.351 fF holding. Settled 2.601 fF against 2.279 fF.
+     - Result
+«CHECK_ROWS»
 
 The Miller figures of A2 and B1 fall outside the band, because the overlap figure leaves out
 overlap to internal nodes (no A2 device reaches Y) and the channel charge of the B1 device that
@@ -417,24 +657,83 @@ is inverted only in the switching states. Both stand on the pending list, as
 A miss of either pin without its row fails the cross-check.
 
 ``gapin.pending`` prints signoff/pending on every CI run, also after an earlier step failed. It
-fails when a row names an accuracy check (reference, arcs, holdout, second, median, paths or
-ring) and when a cell left out of a written library has no row.
+fails when a row's check field names an accuracy check (reference, arcs, holdout, second,
+median, paths or ring) and when a cell left out of a written library has no row.
 
-12. Sign-off
+13. Timed paths
+---------------
+
+``gapin.paths`` builds a small gate-level design from the written cells, times it in OpenSTA
+(``tcl/paths.tcl``) from the written Liberty, max and min paths for a rising and a falling input,
+and simulates the same netlist in ngspice on the cells' extracted netlists
+(``templates/decks/paths.sp.j2``), with the same input transition as a straight ramp and the same
+loads. Each path, sense and edge must lie within 10 %. The paths are given below, with
+transitions in multiples of the corner's s1. Side inputs are netlist constants, as a mapped design
+ties them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 44 16 12 20
+
+   * - Path
+     - Stages
+     - Transition
+     - Load
+     - Purpose
+   * - p1
+     - inv_8, a21oi_1 A1 (A2 = 1, B1 = 0), inv_8, a21oi_1 B1 (A1 = A2 = 0), inv_8
+     - 1 s1
+     - 10 fF
+     - the review's path, with a ``when`` arc
+   * - p2
+     - inv_8, a21oi_1 A2 (A1 = 1, B1 = 0), a21oi_1 B1 (A1 = 1, A2 = 0), inv_8, a21oi_1 B1
+       (A1 = 0, A2 = 1), inv_8, with a holding branch and an inv_8 branch
+     - 4 s1
+     - 20 fF
+     - the other B1 states and a gate driving a gate
+   * - p3
+     - inv_8, inv_8 at a fanout of four, a21oi_1 A1, inv_8
+     - s1/2
+     - 2 fF
+     - a fast edge and a fanned-out inv_8
+
+The table below gives the worst error of each kit and CI corner, OpenSTA against ngspice, from
+the run «PATHS_RUN».
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 24 24 24
+
+   * - Kit
+     - Corner
+     - Worst max path
+     - Worst min path
+     - Outside 10 %
+«PATHS_ROWS»
+
+At tt_025C_1v80 every path passes in both kits, and that run is a CI gate. At tt_000C_0v50 the
+paths miss, and this is an open finding of the library at 0.5 V. A table taken with a straight
+ramp reproduces the arrival when the stage is driven by a ramp of OpenSTA's slew (hd p1 u4,
+1.988 us from the table against 1.99 us simulated). A real edge at 0.5 V has a slow tail that a
+ramp of the same 20 % to 80 % time lacks. Behind a21oi_1 the inv_8 stage takes 4.25 us in the
+path, against 3.34 us behind a ramp and 3.32 us behind an inverter-shaped edge of the same slew.
+OpenSTA passes only a slew from stage to stage, so no table of this form carries the tail, and no
+range definition of section 9 brings every 0.5 V path within the bound. The 0.5 V paths run in
+CI as listed misses under the pending row ``gapin:blocked:timed_paths_lowv``, which names the
+measured error.
+
+14. Sign-off
 ------------
 
 CI runs ``signoff run`` on four configurations, hd and hdll at tt_025C_1v80 and hd_lowv and
 hdll_lowv at tt_000C_0v50, each with inv_8 and a21oi_1. Among other checks ``signoff``
-re-simulates delays and slews within the arc bound of section 6, and its reference check compares
-the median of delays and slews with the kit's tables at tt_025C_1v80 within 10 % on extracted
-netlists. The kit ships none of its cells at tt_000C_0v50, so the two low-voltage configurations
-have no reference check.
+re-simulates delays and slews within the arc bound of section 7, compares the written library with
+the committed sample in lib/samples, and its reference check compares the median of delays and
+slews with the kit's tables at tt_025C_1v80 within 10 % on extracted netlists. The kit ships none
+of its cells at tt_000C_0v50, so the two low-voltage configurations have no reference check.
+«SIGNOFF_RESULT»
 
-In the CI run on a clean clone of commit aa4e8a0, on two cores, all four configurations ended in
-SIGNOFF PASS, and the faults check of hd caught 3 of 3. The reference check gave a median of
-5.1 % for hd.
-
-13. Faults
+15. Faults
 ----------
 
 Three faults are [[fault]] entries in signoff/hd.toml, each with a patch in tests/faults that
@@ -465,10 +764,10 @@ Under the drop_miller patch every reference point settles against its held level
 the build writes inv_8 and the second deck reaches the Miller row. The ebufn_2 driver-on fault
 comes with ebufn_2 (``gapin:faults:ebufn_driver_on``).
 
-14. Not built
+16. Not built
 -------------
 
-The parts of the plan below are not built. Each stands on signoff/pending under its key.
+The parts below are not built. Each stands on signoff/pending under its key.
 
 .. list-table::
    :header-rows: 1
@@ -490,8 +789,6 @@ The parts of the plan below are not built. Each stands on signoff/pending under 
      - all seven cells at tt_000C_0v50
    * - ``gapin:unbuilt:ring_study``
      - the ring-oscillator study and its loop gate
-   * - ``gapin:unbuilt:timed_paths``
-     - the small design and its timed paths against ngspice
    * - ``gapin:unbuilt:specify_sdf``
      - Verilog specify blocks, SDF and the Icarus check
    * - ``gapin:unbuilt:yosys_map``
@@ -502,3 +799,5 @@ The parts of the plan below are not built. Each stands on signoff/pending under 
      - leakage and internal energy against a second deck
    * - ``gapin:unbuilt:sdfrtp_scan_pins``, ``gapin:unbuilt:corner_tt_025C_0v40``
      - the next release, scan-pin hold capacitance and the 0.4 V corner
+   * - ``gapin:blocked:timed_paths_lowv``
+     - timed paths within 10 % at 0.5 V (section 13)

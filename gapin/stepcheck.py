@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import argparse
 import json
+import math
 import os
 import pickle
 import subprocess
@@ -120,22 +121,27 @@ def cost(key):
 # Comparison
 # ---------------------------------------------------------------------------
 
-def worst(values, reference, points):
-    """Worst difference of each figure kind, relative and absolute. Supply charge is taken
-    relative to the larger supply charge of the point, because one edge draws almost none."""
+def worst(values, other, reference, points):
+    """Worst difference of each figure kind between two decks, relative to the reference deck's
+    value. Supply charge is taken relative to the larger supply charge of the point, because one
+    edge draws almost none. A difference against a zero reference is infinite."""
     found = {}
     for kind, (keys, unit, scale) in KINDS.items():
         relative, absolute = 0.0, 0.0
         for point in points:
-            if point not in reference:
-                raise StepCheckError(f"point {point} is missing from the reference")
+            for deck in (values, other, reference):
+                if point not in deck:
+                    raise StepCheckError(f"point {point} is missing from a deck")
             base_supply = max(abs(reference[point]["q_supply_rise"]), abs(reference[point]["q_supply_fall"]))
             for key in keys:
                 if key not in reference[point]:
                     continue
-                difference = abs(values[point][key] - reference[point][key])
+                difference = abs(values[point][key] - other[point][key])
                 base = base_supply if kind == "supply charge" else abs(reference[point][key])
-                relative = max(relative, difference / base * 100 if base else 0.0)
+                if base:
+                    relative = max(relative, difference / base * 100)
+                elif difference:
+                    relative = math.inf
                 absolute = max(absolute, difference * scale)
         found[kind] = (relative, absolute, unit)
     return found
@@ -161,10 +167,11 @@ def check(kit_name, corner_name, short, folder):
     costs["first"] = cost(first["hash"])
 
     points = sorted(values["fine"])
+    fine = values["fine"]
     return dict(points=len(listed),
-                current=worst(values["current"], values["fine"], points),
-                first=worst(values["first"], values["fine"], points),
-                moved=worst(values["current"], values["first"], points),
+                current=worst(values["current"], fine, fine, points),
+                first=worst(values["first"], fine, fine, points),
+                moved=worst(values["current"], values["first"], fine, points),
                 seconds={name: found["wall_s"] for name, found in costs.items()})
 
 
@@ -197,8 +204,9 @@ def main(argv=None):
              "fixed set of points, every state's reference point and a three by three grid of slew and load",
              "for each switching state, in three ways: the current deck, the current deck with its step bound",
              f"divided by {FINE} (the fine deck), and the deck that wrote the first library, at commit",
-             f"{FIRST_LIBRARY}, on the same netlist. Supply charge differences are taken relative to the larger",
-             "supply charge of the point, because the edge that discharges the output draws almost none.", "",
+             f"{FIRST_LIBRARY}, on the same netlist. Every relative difference is taken against the fine deck's",
+             "value. Supply charge differences are taken relative to the larger supply charge of the point,",
+             "because the edge that discharges the output draws almost none.", "",
              "## 1. Worst difference of each figure kind", "",
              "The table below gives, for each kit, corner and cell, the worst relative and absolute",
              "difference of each kind between the current and the fine deck, between the first and the fine",
