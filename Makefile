@@ -48,7 +48,7 @@ sample:
 	$(GAPIN) build --variant plain $(kit_flags) --corner tt_025C_1v80 $(foreach c,$(CI_CELLS),--cell $(c))
 
 # each check is its own target, so that make -k runs every one after a failure
-checks: check-cells check-paths check-limits check-order check-median check-cross check-predriver
+checks: check-cells check-paths check-limits check-order check-median check-cross check-predriver check-cold
 
 check-cells:
 	$(GAPIN) check holdout second $(kit_flags) $(foreach c,$(CI_CORNERS),--corner $(c))

@@ -91,7 +91,7 @@ the reason there is none, and the test or run that covers it.
      - A corner deck of the kit's inv_1 and inv_8 (``gapin/probe.py``,
        ``templates/decks/corner.sp.j2``) measures the fanout-of-four slew s4. At 0.5 V
        max_transition is ten times s4, and at 1.8 V at least the kit's own 1.5 ns (case A8). At hd
-       tt_000C_0v50 the corner deck measured s4 = «S4_HD05» and max_transition = «MT_HD05»
+       tt_000C_0v50 the corner deck measured s4 = 10.52 us and max_transition = 105.2 us
        (the method description, section 3, names the run).
      - ``make probes``, whose report reports/probe.md gives the figures at every corner.
        ``tests/test_probe_report.py``, ``test_axes_at_every_corner``, which reads that report and
@@ -328,7 +328,7 @@ with issue 6, A3 and A9 with issue 7 and A4 with issue 8.
        the high level after A1 falls sits 24.3 mV under 0.5 V, and in the holding state A2 = 0,
        B1 = 0 it sits 44.8 mV under after A1 rises, against the rail test's 5 mV. Every state settles by the operating-point rule within its first window,
        and the rail test would fail both.
-     - ``make check-cold`` (``gapin/coldcase.py``), run «COLD_WHERE». ``tests/test_coldcase.py``,
+     - ``gapin.coldcase`` in ``make checks`` (CI). ``tests/test_coldcase.py``,
        ``test_level_past_rail_limit`` and ``test_level_within_rail_limit``. ``tests/test_measure.py``,
        ``test_static_level``. ``make probes``, whose report shows the corner deck finishing at
        tt_n40C_0v50 in both kits.

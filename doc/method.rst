@@ -349,7 +349,7 @@ e10477f, which stepped at a 5,000th of its stop time and integrated with ``meas 
 set is every state's reference point and a three by three grid of slew and load over each
 switching state's axes, in both kits at both CI corners. The table below gives the worst
 difference of each figure kind over all cells, kits and corners, from reports/stepcheck.md
-(«STEPCHECK_RUN»).
+(run 'make stepcheck at commit 4197c2c').
 
 .. list-table::
    :header-rows: 1
@@ -359,12 +359,35 @@ difference of each figure kind over all cells, kits and corners, from reports/st
      - Cell deck against the fine deck
      - First library's deck against the fine deck
      - Cell deck against the first library's deck
-«STEPCHECK_ROWS»
+   * - edge charge
+     - 0.41 %
+     - 100 %
+     - 100 %
+   * - settled charge
+     - 0.28 %
+     - 11.0 %
+     - 11.0 %
+   * - supply charge
+     - 0.63 %
+     - 60.8 %
+     - 60.8 %
+   * - delay
+     - 0.33 % (0.26 ps at 1.8 V)
+     - 6.19 %
+     - 6.19 %
+   * - slew
+     - 0.18 % (1.02 ps at 1.8 V)
+     - 10.1 %
+     - 10.0 %
 
-The cell deck agrees with the fine deck within «STEPCHECK_WORST». Where it differs from the first
-library's deck, the fine deck sides with the cell deck. The first library's window integrals
-missed charge at heavy loads and slow slews, where its fixed step put few time points inside a
-window.
+The cell deck agrees with the fine deck within 0.41 % on pin charge and 0.33 % on delay and
+slew. Supply charge, which ``signoff`` compares within a factor of 1.35 only, reaches 0.63 % on
+hdll a21oi_1 at tt_000C_0v50, past the aim of 0.5 %. Where the cell deck differs from the first
+library's deck, the fine deck sides with the cell deck. The first library's ``meas integ`` summed
+only the time points that fell inside a window, so at 0.5 V some edge windows held none and read
+zero, and its settled charge, delay and slew moved by up to 11 % at heavy loads and slow slews. The
+library figures therefore moved by as much between the first library and this one, and the
+hold-out, second-deck and ``signoff`` checks of sections 12 and 14 judge the new figures.
 
 The time a point fell as the table below shows, from reports/bench.md («BENCH_RUN»). Both trees
 built the CI sample from an empty build folder, one after the other, with GAPIN_JOBS=2 on two
@@ -429,7 +452,7 @@ comes from.
      - The state taken for the output edge that this input edge causes.
 
 The two edges can come from different states. At tt_000C_0v50, in both kits, a21oi_1 B1 takes
-its rising output from A1&!A2 and its falling output from !A1&A2 (run «CHECKS_RUN»). A Liberty comment in each default timing group
+its rising output from A1&!A2 and its falling output from !A1&A2 (run 'make sample at commit 4197c2c'). A Liberty comment in each default timing group
 names the side states taken for cell_rise and cell_fall. The writer stops when the switching
 states of a pin differ in timing sense, because no one default arc then fits. Where a pin has
 more than one switching state (a21oi_1 B1), one arc per state follows the default arc, with
@@ -630,15 +653,19 @@ the figures are compared with the ramp's in reports/predriver.md («PREDRIVER_RU
      - 2.422
      - 2.414 (-0.32 %)
 
-Against the kit's hdll tables the ramp-driven library's extracted pin capacitance median differs
-by «HDLL_MEDIAN» (section 12), so the predriver's shift of 1.3 % at most is small against it,
-while its delay shift of up to 7 % is of the order of the path bound.
+These figures stand beside the hdll reference comparison of ``signoff``, whose median delay and
+slew error against the kit's tables was 5.45 % in the run of section 14, and beside the hdll kit
+median of pin capacitance of 4.40 % (section 12). The predriver moves pin capacitance by 1.3 % at most, small
+against both, and delay by up to 7 %, of the order of the path bound. Driving hdll with a ramp is
+kept, because the kit gives no waveform to reproduce, and the delay figure is an open limit of the
+hdll library.
 
 12. The project's own checks
 ----------------------------
 
 The project judges what ``signoff`` does not with the checks below, all run by ``make checks``
-in CI. The last column gives the result of each at the run «CHECKS_RUN».
+in CI. The last column gives the result of each at the run 'make sample and make checks at commit
+4197c2c' on this project's machine.
 
 .. list-table::
    :header-rows: 1
@@ -648,7 +675,46 @@ in CI. The last column gives the result of each at the run «CHECKS_RUN».
      - What is compared
      - Bound
      - Result
-«CHECK_ROWS»
+   * - receiver hold-out (``gapin check holdout``)
+     - Every arc's receiver tables at the hold-out points of its state, and every pin-level table at the hold-out slews of its state, against the simulated values, both kits at both CI corners.
+     - 5 % or 0.05 fF, whichever is larger, at every point
+     - 818 of 818 points pass. Worst -0.351 fF against a bound of 0.892 fF (hd inv_8 A, tt_025C_1v80).
+   * - per-pin second deck (``gapin check second``)
+     - Every written rise_capacitance, fall_capacitance and capacitance, and the datasheet Miller part, against a second deck with its own template and 0 V ammeters. Its side states come from the written function, its point from the datasheet's reference slew and load, and its windows from ten times delay plus transition read from the written arcs.
+     - the same bound, for each pin
+     - 64 of 64 pass. Worst +0.0155 fF (hd a21oi_1 B1 Miller part, tt_025C_1v80).
+   * - kit median (``gapin.median``)
+     - The median of the absolute error of rise, fall and capacitance of every pin against the kit's Liberty at tt_025C_1v80, with a histogram in 5 % bins in the log and a PNG under the build folder.
+     - 10 % extracted, 25 % plain
+     - Extracted 1.36 % (hd) and 4.40 % (hdll). Plain 17.52 % (hd) and 12.16 % (hdll).
+   * - AC cross-check (``gapin.crosscheck``)
+     - hd a21oi_1 A1 in the holding state A2 = 0, B1 = 1 at tt_025C_1v80. The mean of the AC capacitance at 1 MHz over 21 biases from 0 to vdd, against the settled holding value.
+     - 10 %
+     - +0.15 %
+   * - Miller cross-check (``gapin.crosscheck``)
+     - The Miller part of each hd a21oi_1 pin at tt_025C_1v80 against the gate overlap of the devices between pin and output, from the models, plus the extracted coupling between the two nets.
+     - ratio 0.6 to 1.4, gated on A1
+     - A1 ratio 1.355. A2 ratio 165 and B1 ratio 2.53, both listed misses.
+   * - R2 case (``gapin.casecheck``)
+     - Every state of hd a21oi_1 A1 at tt_025C_1v80, 120 ps and 9 fF. The largest rising edge value of the switching class must lie below the largest of the holding class, and the largest settled value of the switching class above the largest of the holding class.
+     - the two signs
+     - Edge 2.258 fF switching against 2.351 fF holding. Settled 2.611 fF against 2.283 fF.
+   * - timed paths (``gapin.paths``)
+     - Paths p1 to p3 of section 13, OpenSTA from the written Liberty against ngspice on the extracted netlists.
+     - 10 % for each path, sense and edge
+     - tt_025C_1v80 24 of 24 pass, worst -7.48 % (hdll p2 max fall). tt_000C_0v50 14 of 24 pass, worst -15.41 % (hd p2 min fall), listed misses.
+   * - limits (``gapin.limits``)
+     - No written output slew below the first slew index of its table. At 1.8 V default_max_transition and each max_capacitance at least the kit's tt_025C_1v80 values, at 0.5 V ten times s4. Each output's max_transition at least its greatest slew at max_capacitance.
+     - each rule exactly, to the 7 digits written
+     - 80 of 80 hold.
+   * - cell order (``gapin.ordercheck``)
+     - Each CI cell built alone, with the other and in the other order, hd at tt_025C_1v80.
+     - identical library group, every deck from the cache
+     - 4 of 4 builds identical, no deck run.
+   * - cold case (``gapin.coldcase``)
+     - Every state of hd a21oi_1 A1 at tt_n40C_0v50, at the corner's reference point, settled against the output's operating point.
+     - every state settles within the stretch limit
+     - Every state settles in its first window. The high level sits 24.3 mV under the rail in the switching state and 44.8 mV in the holding state A2 = 0, B1 = 0, where the rail test of 5 mV would fail.
 
 The Miller figures of A2 and B1 fall outside the band, because the overlap figure leaves out
 overlap to internal nodes (no A2 device reaches Y) and the channel charge of the B1 device that
@@ -698,7 +764,7 @@ ties them.
      - a fast edge and a fanned-out inv_8
 
 The table below gives the worst error of each kit and CI corner, OpenSTA against ngspice, from
-the run «PATHS_RUN».
+the run 'make checks at commit 4197c2c'.
 
 .. list-table::
    :header-rows: 1
@@ -709,7 +775,26 @@ the run «PATHS_RUN».
      - Worst max path
      - Worst min path
      - Outside 10 %
-«PATHS_ROWS»
+   * - hd
+     - tt_025C_1v80
+     - -4.71 % (p2 fall)
+     - -4.31 % (p2 fall)
+     - 0 of 12
+   * - hdll
+     - tt_025C_1v80
+     - -7.48 % (p2 fall)
+     - -6.76 % (p2 fall)
+     - 0 of 12
+   * - hd
+     - tt_000C_0v50
+     - -14.67 % (p1 fall)
+     - -15.41 % (p2 fall)
+     - 7 of 12
+   * - hdll
+     - tt_000C_0v50
+     - -10.19 % (p1 fall)
+     - -10.48 % (p2 fall)
+     - 3 of 12
 
 At tt_025C_1v80 every path passes in both kits, and that run is a CI gate. At tt_000C_0v50 the
 paths miss, and this is an open finding of the library at 0.5 V. A table taken with a straight
@@ -720,7 +805,9 @@ path, against 3.34 us behind a ramp and 3.32 us behind an inverter-shaped edge o
 OpenSTA passes only a slew from stage to stage, so no table of this form carries the tail, and no
 range definition of section 9 brings every 0.5 V path within the bound. The 0.5 V paths run in
 CI as listed misses under the pending row ``gapin:blocked:timed_paths_lowv``, which names the
-measured error.
+measured error. Its check field is ``blocked`` and not ``paths``, so ``gapin.pending`` does not fail
+CI on it. The path gate therefore stands at tt_025C_1v80 only, and a 0.5 V library is not timed
+within the bound until a model that carries the edge's tail replaces the slew-only tables.
 
 14. Sign-off
 ------------
@@ -731,7 +818,9 @@ re-simulates delays and slews within the arc bound of section 7, compares the wr
 the committed sample in lib/samples, and its reference check compares the median of delays and
 slews with the kit's tables at tt_025C_1v80 within 10 % on extracted netlists. The kit ships none
 of its cells at tt_000C_0v50, so the two low-voltage configurations have no reference check.
-«SIGNOFF_RESULT»
+In the run 'make signoff at commit 4197c2c' on this project's machine all four configurations ended
+in SIGNOFF PASS. The faults check of hd caught 3 of 3, and the reference check gave a median delay
+and slew error of 5.37 % for hd, and for hdll the figure given in section 11.
 
 15. Faults
 ----------

@@ -434,6 +434,8 @@ def main(argv=None):
             print(f"{verdict}  {label}: {len(found) - len(misses)} of {len(found)} within {BOUND_PCT:g} %; "
                   f"worst {worst.path} {worst.kind} {worst.edge} {worst.error_pct:+.2f} %")
             status |= bool(misses) and not listed
+            if listed and not misses:
+                print(f"note  {label}: every path passes, so pending row {listed} can go")
             report[label] = {"ran": True, "items": len(found), "missed": len(misses),
                              "worst_pct": worst.error_pct, "worst": f"{worst.path} {worst.kind} {worst.edge}"}
             rows += found

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from gapin import bench, cells, corners, kits, measure, netlists, paths, spice
+from gapin import bench, cells, corners, kits, measure, netlists, paths, probe, spice
 
 KIT        = "hdll"
 CORNER     = "tt_025C_1v80"
@@ -29,27 +29,10 @@ class PredriverError(Exception):
     pass
 
 
-def _ports(kit, cell, netlist, pin_node, out_node):
-    nodes = []
-    for port in netlists.subckt_ports(netlist, cell.full):
-        if port == PIN:
-            nodes.append(pin_node)
-        elif port in SIDES:
-            nodes.append("vpwr" if SIDES[port] else "vgnd")
-        elif port == cell.output:
-            nodes.append(out_node)
-        elif port in ("VPWR", "VPB"):
-            nodes.append("vpwr")
-        elif port in ("VGND", "VNB"):
-            nodes.append("vgnd")
-        else:
-            raise PredriverError(f"{cell.full}: port {port} has no connection")
-    return nodes
-
-
 def deck(kit, corner, header, cell, slew, load, drives, root):
     """One transient for each predriver input ramp, beside the ramp-driven cell."""
     netlist = netlists.extracted_netlist(kit, cell.short, root)
+    ports = netlists.subckt_ports(netlist, cell.full)
     inverter = netlists.plain_netlist(kit, INVERTER, spice.build_dir() / "netlists" / kit.name / "plain")
     vdd = corner.vdd
     ramp = header.ramp_full_scale(slew * 1e9) * 1e-9
@@ -60,8 +43,9 @@ def deck(kit, corner, header, cell, slew, load, drives, root):
     text = spice.render(
         "decks/predriver.sp.j2", title=f"gapin predriver kit={kit.name} corner={corner.name} cell={cell.full}",
         models=kit.models, netlists=[inverter, netlist], temp=corner.temp, vdd=vdd, cell=cell.full,
-        inverter=kit.cell_name(INVERTER), ramp_ports=_ports(kit, cell, netlist, "pinramp", "outramp"),
-        pre_ports=_ports(kit, cell, netlist, "pinpre", "outpre"), load=load, ramp=ramp, runs=runs,
+        inverter=kit.cell_name(INVERTER), pin=PIN,
+        ramp_ports=probe.instance_ports(cell, ports, "ramp", PIN, SIDES),
+        pre_ports=probe.instance_ports(cell, ports, "pre", PIN, SIDES), load=load, ramp=ramp, runs=runs,
         trtol=measure.TRTOL, chgtol=measure.CHGTOL,
         low=header.slew_lower_threshold_pct_rise / 100 * vdd, high=header.slew_upper_threshold_pct_rise / 100 * vdd,
         middle=header.input_threshold_pct_rise / 100 * vdd)

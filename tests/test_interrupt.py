@@ -60,7 +60,7 @@ def ngspice_in(folder):
 
 
 @pytest.mark.parametrize("jobs, signum", [(3, signal.SIGTERM), (1, signal.SIGTERM), (3, signal.SIGINT)])
-def test_interrupt_and_resume(tmp_path, jobs, signum):
+def test_interrupt_and_resume(tmp_path, jobs, signum, batch_runs, monkeypatch):
     script = tmp_path / "decks.py"
     script.write_text(SCRIPT)
     environment = dict(os.environ, GAPIN_BUILD=str(tmp_path), PYTHONPATH=str(ROOT))
@@ -85,23 +85,10 @@ def test_interrupt_and_resume(tmp_path, jobs, signum):
     entries = list((tmp_path / "cache").glob("*"))
     assert len(entries) == 1 and json.loads(entries[0].read_text())["values"] == {"p0": {"v_end": pytest.approx(0.0, abs=1.0)}}
 
-    # the rerun takes the finished deck from the cache and runs the two others
-    calls = []
-    original = subprocess.Popen
-
-    def counting(command, *args, **kwargs):
-        if command[:2] == ["ngspice", "-b"]:
-            calls.append(kwargs.get("cwd"))
-        return original(command, *args, **kwargs)
-
+    # the rerun takes the finished deck from the cache
     namespace = {}
     exec(SCRIPT.split("decks = [")[0], namespace)
     quick = namespace["deck"]("quick", 10)
-    subprocess.Popen = counting
-    try:
-        os.environ["GAPIN_BUILD"] = str(tmp_path)
-        assert spice.run(quick) == json.loads(entries[0].read_text())["values"]
-    finally:
-        subprocess.Popen = original
-        del os.environ["GAPIN_BUILD"]
-    assert calls == []
+    monkeypatch.setenv("GAPIN_BUILD", str(tmp_path))
+    assert spice.run(quick) == json.loads(entries[0].read_text())["values"]
+    assert batch_runs == []

@@ -129,7 +129,7 @@ def test_verilog_ties():
 
 
 def test_sta_arrival_against_hand_lookup(tmp_path):
-    # One inv_1 at 0.03 ns and 2 fF: cell_rise by hand from the table's first two rows,
+    # One inv_1 at 0.03 ns and 2 fF: cell_rise worked out from the table's first two rows,
     # (0.031 + 0.040) / 2 for a falling input, cell_fall (0.022 + 0.033) / 2 for a rising one.
     path = TimedPath("p1", (INV,), 1.0, 2e-15)
     outputs = {"small__inv_1": "Y"}

@@ -4,7 +4,6 @@
 import json
 import math
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -104,17 +103,6 @@ def test_parse_echo_applied_nan():
 # Cache
 # ---------------------------------------------------------------------------
 
-@pytest.fixture
-def batch_runs(monkeypatch):
-    calls = []
-    original = subprocess.Popen
-
-    def counting(command, *args, **kwargs):
-        if command[:2] == ["ngspice", "-b"]:
-            calls.append(kwargs.get("cwd"))
-        return original(command, *args, **kwargs)
-    monkeypatch.setattr(subprocess, "Popen", counting)
-    return calls
 
 
 def test_cache_hit(build, batch_runs):

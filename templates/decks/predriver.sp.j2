@@ -4,19 +4,19 @@
 {% include "decks/header.sp.j2" %}
 * ramp: the pin itself rises at t1 and falls at t2; each transient sets the times by alter
 vramp ramp 0 pwl(0 0 1n 0)
-vammramp ramp pinramp 0
+vammramp ramp ramp_{{ pin }} 0
 xramp {{ ramp_ports | join(" ") }} {{ cell }}
-cramp outramp 0 {{ load | n }}
+cramp ramp_out 0 {{ load | n }}
 
 * predriver: the inverter's input falls at t1, so the pin rises after it
 vdrive drive 0 pwl(0 {{ vdd | n }} 1n {{ vdd | n }})
 xpre drive vgnd vgnd vpwr vpwr predriven {{ inverter }}
-vammpre predriven pinpre 0
+vammpre predriven pre_{{ pin }} 0
 xcell {{ pre_ports | join(" ") }} {{ cell }}
-cpre outpre 0 {{ load | n }}
+cpre pre_out 0 {{ load | n }}
 
 * only the measured vectors are kept
-.save v(ntemp) v(pinramp) v(outramp) v(pinpre) v(outpre) i(vammramp) i(vammpre)
+.save v(ntemp) v(ramp_{{ pin }}) v(ramp_out) v(pre_{{ pin }}) v(pre_out) i(vammramp) i(vammpre)
 
 * truncation error control as in the cell decks
 .option trtol={{ trtol }} chgtol={{ chgtol }}
@@ -34,15 +34,15 @@ echo "@@ predriver d{{ pass }} a_temp $&a_temp"
 {% for name in ["ramp", "pre"] %}
 {% for edge, start in [("rise", t1), ("fall", t2)] %}
 {% if edge == "rise" %}
-meas tran low_{{ name }} when v(pin{{ name }})={{ low | n }} rise=1 td={{ start | n }}
-meas tran mid_{{ name }} when v(pin{{ name }})={{ middle | n }} rise=1 td={{ start | n }}
-meas tran high_{{ name }} when v(pin{{ name }})={{ high | n }} rise=1 td={{ start | n }}
-meas tran out_{{ name }} when v(out{{ name }})={{ middle | n }} fall=1 td={{ start | n }}
+meas tran low_{{ name }} when v({{ name }}_{{ pin }})={{ low | n }} rise=1 td={{ start | n }}
+meas tran mid_{{ name }} when v({{ name }}_{{ pin }})={{ middle | n }} rise=1 td={{ start | n }}
+meas tran high_{{ name }} when v({{ name }}_{{ pin }})={{ high | n }} rise=1 td={{ start | n }}
+meas tran out_{{ name }} when v({{ name }}_out)={{ middle | n }} fall=1 td={{ start | n }}
 {% else %}
-meas tran high_{{ name }} when v(pin{{ name }})={{ high | n }} fall=1 td={{ start | n }}
-meas tran mid_{{ name }} when v(pin{{ name }})={{ middle | n }} fall=1 td={{ start | n }}
-meas tran low_{{ name }} when v(pin{{ name }})={{ low | n }} fall=1 td={{ start | n }}
-meas tran out_{{ name }} when v(out{{ name }})={{ middle | n }} rise=1 td={{ start | n }}
+meas tran high_{{ name }} when v({{ name }}_{{ pin }})={{ high | n }} fall=1 td={{ start | n }}
+meas tran mid_{{ name }} when v({{ name }}_{{ pin }})={{ middle | n }} fall=1 td={{ start | n }}
+meas tran low_{{ name }} when v({{ name }}_{{ pin }})={{ low | n }} fall=1 td={{ start | n }}
+meas tran out_{{ name }} when v({{ name }}_out)={{ middle | n }} rise=1 td={{ start | n }}
 {% endif %}
 let slew_{{ name }} = abs(high_{{ name }} - low_{{ name }})
 let delay_{{ name }} = out_{{ name }} - mid_{{ name }}

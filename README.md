@@ -24,9 +24,29 @@ build/reports/datasheet_extracted.rst. The test command is
 
 It runs the unit tests, builds the CI sample of ci/sample.mk, runs the project's own checks, runs
 `signoff run` on the four CI configurations and prints the pending list, which it prints even when an
-earlier step failed. The results of the last full run are given in the method description, sections 11
-and 12. .ci/run prints the CI time at the end of the CI log, and `make bench` writes the build benchmark
-to reports/bench.md.
+earlier step failed. The results of the last full run are given in the method description, sections 12
+to 14. .ci/run prints the CI time at the end of the CI log.
+
+To set up without running the tests, make the virtual environment with the two commands below and
+then run the main job.
+
+    python3 -m venv .venv
+    .venv/bin/python -m pip install -r requirements.txt
+    make
+
+On two cores with GAPIN_JOBS=2 the main job took 549 s from an empty build folder, extraction
+included (run 'make at commit 4197c2c' on this project's machine). Each finished deck prints one line with its seconds and the decks left. An interrupt ends
+Gapin's own ngspice runs, and a rerun resumes from the decks that finished.
+
+The studies below write the committed reports in reports/, each naming its run.
+
+| command | report | what it measures |
+|---------|--------|------------------|
+| `make probes` | probe.md, probe.csv | the corner deck and each cell's limits at every corner |
+| `make bench` | bench.md | a clean build of the CI sample, beside the first library's commit |
+| `make stepcheck` | stepcheck.md | the cell deck against a finer step and the first library's deck |
+| `make ranges` | ranges.md | capacitance range definitions judged on timed paths |
+| `make predriver` | predriver.md | the hdll arc driven by a kit inverter against the ramp |
 
 ## 2. Tools
 
@@ -37,7 +57,7 @@ missing.
 |------|-----|
 | ngspice 45 | every simulation |
 | signoff | the project's sign-off, and `signoff extract` for the extracted netlists |
-| sta | the timed-path check, and reading the written Liberty inside `signoff run` |
+| sta | the timed-path check and the range study, and reading the written Liberty inside `signoff run` |
 | yosys | reading the written Liberty inside `signoff run` |
 | magic | layout extraction inside `signoff extract` |
 | iverilog | the specify-block check, which is not built yet |
@@ -73,7 +93,7 @@ Beside the datasheet, the build and the checks write the reports below into buil
 |------|----------|
 | left_out_extracted.json | each cell left out of a written library, with its reason |
 | refinement_extracted.json | for each timing table, the count of midpoints still past the refinement target and its worst error |
-| check_*.json, median_*.json, crosscheck.json, r2_case.json | the results of the project's own checks |
+| check_*.json, median_*.json, crosscheck.json, r2_case.json, cold_case.json | the results of the project's own checks |
 | paths.json, paths.csv | each timed path, OpenSTA against ngspice |
 | limits.json | the slew floor and the design limits of each written library |
 | predriver.md | the hdll arc driven by a kit inverter against the ramp |
