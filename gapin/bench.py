@@ -29,7 +29,8 @@ def _git(*arguments, cwd=spice.ROOT):
 
 
 def commit():
-    dirty = _git("status", "--porcelain", "--untracked-files=no")
+    # committed reports are what these runs write, so a changed report does not mark the tree
+    dirty = _git("status", "--porcelain", "--untracked-files=no", "--", ".", ":(exclude)reports")
     return _git("rev-parse", "--short", "HEAD") + (" with uncommitted changes" if dirty else "")
 
 
