@@ -284,7 +284,16 @@ with issue 6, A3 and A9 with issue 7 and A4 with issue 8.
        0.44 s on hdll a21oi_1, and at twenty times that step some window integrals came out as
        zero.
      - high
-     - @@A4FIX@@
+     - Partly fixed. Each point runs one transient for each pin edge, with sources, load and
+       holder set by ``alter`` (``templates/decks/group_transient.sp.j2``). The pin charge is
+       integrated inside the simulation by a current-controlled source into 1 fF and read at the
+       ramp's PWL corners on the 20 %, 50 % and 80 % crossings (``measure.ramp``,
+       ``measure.crossings``). ngspice takes its own steps, at most a 500th of the window, with
+       trtol=0.2 and chgtol=1e-18. Against a deck at a 40th of that step every figure holds within
+       0.41 % (supply charge 0.63 %), where the first library's deck read some 0.5 V edge windows as
+       zero. The time a point fell to 0.40 of the first library's over a whole CI sample build
+       (0.135 s against 0.342 s) and to about 0.3 on first decks (0.083 s against 0.29 s), short
+       of the quarter aimed at. The method description, sections 4 and 6, names the runs.
      - ``make stepcheck``, whose report reports/stepcheck.md compares every figure kind with a
        deck at a fortieth of the step and with the first library's deck. ``make bench``.
        ``tests/test_measure.py``, ``test_edge_windows``, ``test_ramp_corners`` and

@@ -389,18 +389,42 @@ zero, and its settled charge, delay and slew moved by up to 11 % at heavy loads 
 library figures therefore moved by as much between the first library and this one, and the
 hold-out, second-deck and ``signoff`` checks of sections 12 and 14 judge the new figures.
 
-The time a point fell as the table below shows, from reports/bench.md («BENCH_RUN»). Both trees
-built the CI sample from an empty build folder, one after the other, with GAPIN_JOBS=2 on two
-cores of the same machine.
+The cost fell as the table below shows, from reports/bench.md (run 'make bench' with the current
+tree at commit 8eca622). Both trees built the CI sample from an empty build folder, one after the
+other, with GAPIN_JOBS=2 on two cores of the same machine, while other runs used its other cores.
+A point is one state, slew and load with both pin edges, and the cell-deck wall time includes each
+deck's model load of about 8 s.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 50 25 25
 
    * - Figure
      - First library (e10477f)
      - Current
-«BENCH_ROWS»
+   * - CI sample, extracted step (s)
+     - 1857
+     - 1452
+   * - cell-deck points
+     - 7283
+     - 15436
+   * - seconds a point, every cell deck
+     - 0.342
+     - 0.135
+   * - seconds a point, first decks at each corner, model loads taken off
+     - 0.29 to 0.30
+     - 0.083 to 0.088
+   * - corner and probe decks (s)
+     - 592
+     - 457
+
+The current build measures twice as many points, because the slew axis now starts at the floor and
+refinement may reach 16 points an axis, and at 0.5 V its further decks of stretched points cost
+more a point than its first decks. One first deck alone, hdll a21oi_1 at tt_025C_1v80 with 723
+points, took 247 s in the first library's form and 68 s to 82 s in the current form, run beside it
+on a second core of the same idle machine with a model load of 6 s to 8 s (0.333 s against 0.083
+s to 0.103 s a point). The time a point is therefore between 0.29 and 0.40 of the first library's,
+not the quarter that was aimed at.
 
 7. Refinement
 -------------
@@ -508,7 +532,7 @@ section 13 was measured with ``make ranges`` (``gapin/ranges.py``): each definit
 written into a copy of the CI sample's libraries, and OpenSTA timed paths p1 to p3 from it with
 the side inputs as netlist constants and as ports under case analysis, against one ngspice run of
 the same paths. The table gives the worst path error of each definition at tt_025C_1v80 over both
-tie styles, from reports/ranges.md («RANGES_RUN»).
+tie styles, from reports/ranges.md (run 'make ranges at commit 33e805e').
 
 .. list-table::
    :header-rows: 1
@@ -631,7 +655,7 @@ the slew times the derate, and the banner says so. ``make predriver`` (``gapin/p
 measures what a predriver-shaped edge changes at one arc, hdll a21oi_1 A1 with A2 = 1 and
 B1 = 0 at tt_025C_1v80, at the reference slew of 265.3 ps and a load of 9.837 fF. The pin is
 driven by the kit's inv_1, whose input ramp is sized so that the pin sees the reference slew, and
-the figures are compared with the ramp's in reports/predriver.md («PREDRIVER_RUN»).
+the figures are compared with the ramp's in reports/predriver.md (run 'make predriver at commit d16e597').
 
 .. list-table::
    :header-rows: 1
