@@ -313,7 +313,10 @@ with issue 6, A3 and A9 with issue 7 and A4 with issue 8.
      - At the kit's max_capacitance Gapin's a21oi_1 drives past the kit's max_transition.
      - medium
      - Each output's max_transition is the greater of the corner's and the greatest output slew
-       written at max_capacitance (``gapin/liberty.py``, ``slew_at_max_capacitance``).
+       written at max_capacitance (``gapin/liberty.py``, ``slew_at_max_capacitance``). Input pins
+       keep the corner's max_transition, so a net at the kit's load limit still fails its
+       receiver's check (hd a21oi_1 drives 1.6114 ns against 1.5 ns), pending key
+       ``gapin:limits:receiver_max_transition``.
      - ``gapin.limits`` in ``make checks``. ``tests/test_limits.py``,
        ``test_kit_supply_just_past``. ``tests/test_liberty.py``, ``test_slew_at_max_capacitance``.
    * - A8

@@ -122,7 +122,11 @@ by the kit's slew_derate_from_library.
      - Four times the pin's settled capacitance, the mean over its states and both edges.
 
 The 1.8 V rule is applied where the corner's vdd equals the nom_voltage of the kit's Liberty
-(``probe.kit_limits``). ``make probes`` runs both decks at every corner and writes reports/probe.md
+(``probe.kit_limits``). Input pins carry the corner's max_transition, so a net that a cell drives at
+its max_capacitance can pass its receivers' limit. hd a21oi_1 drives 1.6114 ns there at
+tt_025C_1v80, against 1.5 ns on every input pin. The corner's limit and slew axis do not follow the
+cells, so that no cell's ranges move with the cells built beside it, and the gap stands on the
+pending list as ``gapin:limits:receiver_max_transition``. ``make probes`` runs both decks at every corner and writes reports/probe.md
 and reports/probe.csv. ``tests/test_probe_report.py`` checks from the CSV that both axes are
 non-empty and increasing at every corner, and that at 1.8 V the limits reach the kit's. The table
 below gives the corner figures of the two CI corners and of the cold flight corner, from that
@@ -389,6 +393,11 @@ zero, and its settled charge, delay and slew moved by up to 11 % at heavy loads 
 library figures therefore moved by as much between the first library and this one, and the
 hold-out, second-deck and ``signoff`` checks of sections 12 and 14 judge the new figures.
 
+The step bound was also tried at twice its size. At a 250th of the window the cell deck differs
+from the fine deck by up to 0.62 % on edge charge, 0.46 % on slew and 0.40 % (0.94 ps) on delay,
+from reports/stepcheck_250.md (run 'python -m gapin.stepcheck --steps 250 at commit 946d9ce'). The
+edge charge then passes the aim of 0.5 %, so the bound stays at a 500th.
+
 The cost fell as the table below shows, from reports/bench.md (run 'make bench' with the current
 tree at commit 8eca622). Both trees built the CI sample from an empty build folder, one after the
 other, with GAPIN_JOBS=2 on two cores of the same machine, while other runs used its other cores.
@@ -476,8 +485,9 @@ comes from.
      - The state taken for the output edge that this input edge causes.
 
 The two edges can come from different states. At tt_000C_0v50, in both kits, a21oi_1 B1 takes
-its rising output from A1&!A2 and its falling output from !A1&A2 (run 'make sample at commit 4197c2c'). A Liberty comment in each default timing group
-names the side states taken for cell_rise and cell_fall. The writer stops when the switching
+its rising output from A1&!A2 and its falling output from !A1&A2 (run 'make sample at commit
+4197c2c'). A Liberty comment in each default timing group names the side states taken for
+cell_rise and cell_fall. The writer stops when the switching
 states of a pin differ in timing sense, because no one default arc then fits. Where a pin has
 more than one switching state (a21oi_1 B1), one arc per state follows the default arc, with
 ``when`` and ``sdf_cond`` and all tables from that state.
@@ -488,7 +498,8 @@ the enabled ``when`` arc, but the output slew is merged over the default arc and
 A max path then takes the greater slew, that of the slowest state, and a min path the lesser, the
 enabled arc's own. When the side inputs are ports under ``set_case_analysis``, OpenSTA also merges
 in slews of the arcs from the constant pins, whose port slew is zero, so that min paths come out
-faster still. Path p1 of section 13 holds this stage in both forms.
+faster still. Path p1 of section 13 holds this stage, tied as netlist constants in the path check
+and in both forms in the range study of section 9.
 
 9. Receiver tables and capacitance scalars
 ------------------------------------------
@@ -877,10 +888,11 @@ Under the drop_miller patch every reference point settles against its held level
 the build writes inv_8 and the second deck reaches the Miller row. The ebufn_2 driver-on fault
 comes with ebufn_2 (``gapin:faults:ebufn_driver_on``).
 
-16. Not built
--------------
+16. Not built and not met
+-------------------------
 
-The parts below are not built. Each stands on signoff/pending under its key.
+The parts below are not built, and the figures below are not met. Each stands on signoff/pending
+under its key.
 
 .. list-table::
    :header-rows: 1
@@ -914,3 +926,7 @@ The parts below are not built. Each stands on signoff/pending under its key.
      - the next release, scan-pin hold capacitance and the 0.4 V corner
    * - ``gapin:blocked:timed_paths_lowv``
      - timed paths within 10 % at 0.5 V (section 13)
+   * - ``gapin:cost:time_a_point``
+     - the time a point at a quarter of the first library's (section 6)
+   * - ``gapin:limits:receiver_max_transition``
+     - input-pin max_transition covering each driver's slew at its max_capacitance (section 3)
