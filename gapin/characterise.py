@@ -147,7 +147,7 @@ class DeckBuilder:
         for item in self.leakage:
             expect[item["id"]] = ["i_vpwr", "v_out", "a_temp"]
             applied[(item["id"], "a_temp")] = (corner.temp, 0.01)
-        return spice.Deck(title=title, text=text, includes=[cell.kit.models.parent, self.netlist],
+        return spice.Deck(title=title, text=text, includes=[cell.kit.models, self.netlist],
                           expect=expect, applied=applied, spinit=cell.kit.spinit)
 
 

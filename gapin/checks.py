@@ -204,7 +204,7 @@ def second_deck(kit_name, corner_name, root):
                   for point in points}
         applied = {(point["id"], "applied_temp"): (corner.temp, 0.01) for point in points}
         decks.append((short, cell, points, spice.Deck(
-            title=title, text=text, includes=[kit.models.parent, netlist], expect=expect, applied=applied,
+            title=title, text=text, includes=[kit.models, netlist], expect=expect, applied=applied,
             spinit=kit.spinit)))
 
     outcomes = spice.run_all([item[3] for item in decks])

@@ -123,7 +123,7 @@ def ac_deck(kit, corner, cell, netlist, pin, levels, load):
         applied[(ident, "a_vdd")] = (vdd, BIAS_TOLERANCE)
         for side in sides:
             applied[(ident, f"a_{side}")] = (vdd * levels[side], SIDE_TOLERANCE * vdd)
-    deck = spice.Deck(title=title, text=text, includes=[kit.models.parent, netlist],
+    deck = spice.Deck(title=title, text=text, includes=[kit.models, netlist],
                       expect=expect, applied=applied, spinit=kit.spinit)
     return deck, points
 
@@ -212,7 +212,7 @@ def overlap_per_width(kit, corner, devices):
     text = spice.render("decks/overlap.sp.j2", title=title, models=kit.models, netlists=[],
                         temp=corner.temp, vdd=corner.vdd, devices=probes)
     expect = {"op": ["a_temp"], **{probe["id"]: ["cgdo"] for probe in probes}}
-    deck = spice.Deck(title=title, text=text, includes=[kit.models.parent], expect=expect,
+    deck = spice.Deck(title=title, text=text, includes=[kit.models], expect=expect,
                       applied={("op", "a_temp"): (corner.temp, TEMP_TOLERANCE)}, spinit=kit.spinit)
     values = spice.run(deck)
 

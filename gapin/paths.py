@@ -259,7 +259,7 @@ def spice_deck(kit, corner, paths, transitions, arrivals, outputs, root):
         expect[path["name"]] = keys
         measured = transitions[path["name"]] * header.slew_derate_from_library
         applied[(path["name"], "a_slew")] = (measured, 2e-3 * measured)
-    return spice.Deck(title=title, text=text, includes=[kit.models.parent, *files.values()],
+    return spice.Deck(title=title, text=text, includes=[kit.models, *files.values()],
                       expect=expect, applied=applied, spinit=kit.spinit)
 
 

@@ -54,7 +54,7 @@ def deck(kit, corner, header, cell, slew, load, drives, root):
     expect = {f"d{index}": keys for index in range(len(drives))}
     applied = {(f"d{index}", "a_temp"): (corner.temp, 0.01) for index in range(len(drives))}
     return spice.Deck(title=f"predriver {kit.name} {corner.name} {cell.short}", text=text,
-                      includes=[kit.models.parent, inverter, netlist], expect=expect, applied=applied,
+                      includes=[kit.models, inverter, netlist], expect=expect, applied=applied,
                       spinit=kit.spinit)
 
 

@@ -131,7 +131,7 @@ def corner_deck(kit, corner, header):
     expect = {"corner": ["stop", "window", "doublings", "passes", "step", "a_temp", "a_vdd"] + CORNER_FIGURES}
     applied = {("corner", "a_temp"): (corner.temp, 0.01), ("corner", "a_vdd"): (vdd, 1e-6)}
     return spice.Deck(title=f"corner {kit.name} {corner.name}", text=text,
-                      includes=[kit.models.parent, inv1, inv8], expect=expect, applied=applied,
+                      includes=[kit.models, inv1, inv8], expect=expect, applied=applied,
                       spinit=kit.spinit)
 
 
@@ -204,7 +204,7 @@ def cell_deck(kit, corner, cell, header, root, start, floor):
     applied = {("corner", "a_temp"): (corner.temp, 0.01),
                ("corner", "a_vdd"):  (corner.vdd, 1e-6)}
     deck = spice.Deck(title=f"probe {kit.name} {corner.name} {cell.short}", text=text,
-                      includes=[kit.models.parent, netlist],
+                      includes=[kit.models, netlist],
                       expect=expect, applied=applied, spinit=kit.spinit)
     return deck, arcs, charges
 

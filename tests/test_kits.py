@@ -5,6 +5,9 @@
 import copy
 import dataclasses
 import re
+import shutil
+import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -35,8 +38,9 @@ def test_kit_paths(hd, hdll):
     assert hd.library == "sky130_fd_sc_hd"
     assert hdll.library == "sky130_fd_sc_hdll"
     assert hd.models == hdll.models
-    assert hd.models.name == "sky130.lib.spice"
-    assert hd.spinit.parent == hd.models.parent
+    assert hd.models.name == "sky130_tt.lib.spice"
+    assert hd.model_source.name == "sky130.lib.spice"
+    assert hd.spinit.parent == hd.model_source.parent
     assert hd.plain_source.name == "sky130_fd_sc_hd.spice"
     assert hdll.plain_source.name == "sky130_fd_sc_hdll.cdl"
     assert hd.lef.name == "sky130_fd_sc_hd.lef"
@@ -77,6 +81,103 @@ def test_pdk_root_empty_folder(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(KitError, match="missing"):
         kits.kit("hdll")
+
+
+# ---------------------------------------------------------------------------
+# Model section
+# ---------------------------------------------------------------------------
+
+def test_model_section_of_the_kit(hd):
+    text = hd.models.read_text()
+    assert text == kits.model_section(hd.model_source)
+    assert re.findall(r"^\.lib (\S+)$", text, re.M) == ["tt"]
+    assert re.findall(r"^\.endl (\S+)$", text, re.M) == ["tt"]
+    includes = re.findall(r'^\.include "([^"]+)"$', text, re.M)
+    assert len(includes) >= 10
+    for include in includes:
+        assert include.startswith("/") and Path(include).is_file()
+    assert "parameters_fet_tt.spice" in text
+    assert "parameters_fet_ss.spice" not in text
+
+
+def write_source(folder, text):
+    (folder / "kit" / "inner").mkdir(parents=True)
+    source = folder / "kit" / "models.lib.spice"
+    source.write_text(text)
+    return source
+
+
+def test_model_section_paths(tmp_path):
+    source = write_source(tmp_path, '.lib ff\n.include "a.spice"\n.endl ff\n'
+                                    '.lib tt\n.param x=1\n.include "inner/b.spice"\n.inc c.spice\n'
+                                    '.lib "d.lib.spice" nom\n.endl tt\n')
+    text = kits.model_section(source)
+    body = text.splitlines()[2:]
+    kit = tmp_path / "kit"
+    assert body == [".lib tt", ".param x=1", f'.include "{kit}/inner/b.spice"',
+                    f'.inc "{kit}/c.spice"', f'.lib "{kit}/d.lib.spice" nom', ".endl tt"]
+    assert "a.spice" not in text
+
+
+@pytest.mark.parametrize("garble, message", [
+    (".lib ff\n.endl ff\n",                       "found 0"),
+    (".lib tt\n.endl tt\n.lib tt\n.endl tt\n",   "found 2"),
+    (".lib tt\n.include a.spice\n",               "no .endl"),
+    (".lib tt\n.lib ff\n.endl ff\n",             "another section"),
+])
+def test_model_section_garbled(tmp_path, garble, message):
+    with pytest.raises(KitError, match=message):
+        kits.model_section(write_source(tmp_path, garble))
+
+
+def test_model_section_written_once(tmp_path):
+    source = write_source(tmp_path, ".lib tt\n.param x=1\n.endl tt\n")
+    target = tmp_path / "out" / "tt.lib.spice"
+    kits.write_model_section(source, target)
+    first = target.stat().st_mtime_ns
+    kits.write_model_section(source, target)
+    assert target.stat().st_mtime_ns == first
+    source.write_text(".lib tt\n.param x=22\n.endl tt\n")
+    kits.write_model_section(source, target)
+    assert ".param x=22" in target.read_text()
+    assert sorted(path.name for path in target.parent.iterdir()) == ["tt.lib.spice"]
+
+
+EQUIVALENCE_DECK = """* model section against the kit's file
+.lib "{models}" tt
+.temp 0
+.option num_threads=1
+vdd vdd 0 0.5
+vin in 0 pwl(0 0 1e-7 0 2e-7 0.5)
+xp out in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+xn out in 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+cl out 0 2f
+.control
+tran 2e-9 1e-6
+meas tran delay trig v(in) val=0.25 rise=1 targ v(out) val=0.25 fall=1
+meas tran charge integ i(vdd) from=0 to=1e-6
+echo "@@ $&delay $&charge"
+quit
+.endc
+.end
+"""
+
+
+def test_model_section_simulates_as_the_kit(hd, tmp_path):
+    echoed = []
+    for name, models in (("kit", hd.model_source), ("section", hd.models)):
+        folder = tmp_path / name
+        folder.mkdir()
+        shutil.copyfile(hd.spinit, folder / ".spiceinit")
+        (folder / "deck.sp").write_text(EQUIVALENCE_DECK.format(models=models))
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                                check=True)
+        lines = [line for line in result.stdout.splitlines() if line.startswith("@@ ")]
+        assert len(lines) == 1 and "failed" not in lines[0]
+        echoed.append(lines[0])
+    assert echoed[0] == echoed[1]
+    delay, charge = map(float, echoed[0].split()[1:])
+    assert 1e-9 < delay < 1e-6 and 0 < abs(charge) < 1e-13
 
 
 # ---------------------------------------------------------------------------
