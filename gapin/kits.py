@@ -158,9 +158,7 @@ def write_model_section(source: Path, target: Path, section: str = MODEL_SECTION
     if target.is_file() and target.read_text() == text:
         return
     target.parent.mkdir(parents=True, exist_ok=True)
-    temporary = target.with_name(f"{target.name}.tmp{os.getpid()}")
-    temporary.write_text(text)
-    os.replace(temporary, target)
+    spice.write_atomic(target, text)
 
 
 # ---------------------------------------------------------------------------

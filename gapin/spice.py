@@ -200,7 +200,7 @@ def build_dir():
     return Path(os.environ.get("GAPIN_BUILD", ROOT / "build"))
 
 
-def _write_atomic(path, text):
+def write_atomic(path, text):
     temporary = path.with_name(path.name + f".tmp{os.getpid()}")
     temporary.write_text(text)
     os.replace(temporary, path)
@@ -289,7 +289,7 @@ def run(deck):
             raise RunError(f"{deck.title}: run {key[:12]} failed ({len(problems)} problems)\n  {shown}",
                            values)
         cache.parent.mkdir(parents=True, exist_ok=True)
-        _write_atomic(cache, json.dumps({"title": deck.title, "cost": cost, "values": values}))
+        write_atomic(cache, json.dumps({"title": deck.title, "cost": cost, "values": values}))
         return values
 
 
