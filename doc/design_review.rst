@@ -291,13 +291,16 @@ with issue 6, A3 and A9 with issue 7 and A4 with issue 8.
        ``measure.crossings``). ngspice takes its own steps, at most a 500th of the window, with
        trtol=0.2 and chgtol=1e-18. Against a deck at a 40th of that step every figure holds within
        0.41 % (supply charge 0.63 %), where the first library's deck read some 0.5 V edge windows as
-       zero. The time a point fell to 0.40 of the first library's over a whole CI sample build
-       (0.135 s against 0.342 s) and to about 0.3 on first decks (0.083 s against 0.29 s), short
-       of the quarter aimed at. The method description, sections 4 and 6, names the runs.
+       zero. Each deck reads a copy of the kit's tt model section alone, which loads in under
+       0.4 s where the whole combined file took about 8 s. The time a point is 0.27 of the
+       first library's over a whole CI sample build (0.127 s against 0.466 s) and 0.26
+       on a first deck timed in turn with the first library's (0.121 s against 0.459 s), short of
+       the quarter aimed at. The method description, sections 2, 4 and 6, names the runs.
      - ``make stepcheck``, whose report reports/stepcheck.md compares every figure kind with a
        deck at a fortieth of the step and with the first library's deck. ``make bench``.
        ``tests/test_measure.py``, ``test_edge_windows``, ``test_ramp_corners`` and
-       ``test_end_current_after_ramp``.
+       ``test_end_current_after_ramp``. ``tests/test_kits.py``,
+       ``test_model_section_simulates_as_the_kit``.
    * - A5
      - A floor taken from the cells written would move with the cell list (a21oi_1 alone would
        start at 10 ps, beside inv_8 at 6 ps).

@@ -43,8 +43,16 @@ Two netlist variants are characterised. The extracted variant is the netlist tha
 capacitance. Every written Liberty comes from it. The plain variant is the kit's netlist without
 parasitics, the hd SPICE as shipped or the hdll CDL converted to X devices of the sky130_fd_pr
 models. It is run at tt_025C_1v80 for pin charge only, and no Liberty is written from it. Pin
-order comes from the kit's subcircuit line. Every deck loads section tt of the kit's combined
-model library once. Everything a build writes, extraction included, lies under GAPIN_BUILD.
+order comes from the kit's subcircuit line. Everything a build writes, extraction included, lies
+under GAPIN_BUILD.
+
+Every deck loads section tt of the kit's combined model library once, from a copy of that section
+alone that ``gapin.kits`` writes to build/models/sky130_tt.lib.spice, with its includes pointing
+back into the kit and the digest of the kit's model folder in its header. ngspice reads every
+section of the combined file, with all their includes, whenever a deck names one section, and that
+took about 8 s a deck. The copy loads in under 0.4 s and gives the same figures to the last echoed
+digit, on a test deck in ``tests/test_kits.py`` (``test_model_section_simulates_as_the_kit``) and
+on the 3,214 figures of the hd inv_8 first deck at tt_025C_1v80, run once with each.
 
 3. Corner deck and index ranges
 -------------------------------
@@ -396,13 +404,13 @@ hold-out, second-deck and ``signoff`` checks of sections 12 and 14 judge the new
 The step bound was also tried at twice its size. At a 250th of the window the cell deck differs
 from the fine deck by up to 0.62 % on edge charge, 0.46 % on slew and 0.40 % (0.94 ps) on delay,
 from reports/stepcheck_250.md (run 'python -m gapin.stepcheck --steps 250 at commit 946d9ce'). The
-edge charge then passes the aim of 0.5 %, so the bound stays at a 500th.
+edge charge then exceeds the aim of 0.5 %, so the bound stays at a 500th.
 
 The cost fell as the table below shows, from reports/bench.md (run 'make bench' with the current
-tree at commit 8eca622). Both trees built the CI sample from an empty build folder, one after the
-other, with GAPIN_JOBS=2 on two cores of the same machine, while other runs used its other cores.
-A point is one state, slew and load with both pin edges, and the cell-deck wall time includes each
-deck's model load of about 8 s.
+tree at commit ce643e8). Both trees built the CI sample from an empty build folder, one after the
+other, with GAPIN_JOBS=2 on two cores of the same machine and no other run on it. A point is one
+state, slew and load with both pin edges. The cell-deck wall time includes each deck's model load,
+about 8 s in the first library's decks and under 0.4 s in the current ones (section 2).
 
 .. list-table::
    :header-rows: 1
@@ -412,28 +420,29 @@ deck's model load of about 8 s.
      - First library (e10477f)
      - Current
    * - CI sample, extracted step (s)
-     - 1857
-     - 1452
+     - 2740
+     - 1277
    * - cell-deck points
      - 7283
      - 15436
    * - seconds a point, every cell deck
-     - 0.342
-     - 0.135
-   * - seconds a point, first decks at each corner, model loads taken off
-     - 0.29 to 0.30
-     - 0.083 to 0.088
+     - 0.466
+     - 0.127
    * - corner and probe decks (s)
-     - 592
-     - 457
+     - 1234
+     - 254
 
 The current build measures twice as many points, because the slew axis now starts at the floor and
 refinement may reach 16 points an axis, and at 0.5 V its further decks of stretched points cost
-more a point than its first decks. One first deck alone, hdll a21oi_1 at tt_025C_1v80 with 723
-points, took 247 s in the first library's form and 68 s to 82 s in the current form, run beside it
-on a second core of the same idle machine with a model load of 6 s to 8 s (0.333 s against 0.083
-s to 0.103 s a point). The time a point is therefore between 0.29 and 0.40 of the first library's,
-not the quarter that was aimed at.
+more a point than its first decks, since a stretched window keeps the step bound of its first
+window. The machine's speed drifted between runs (the first library's build took 1857 s in the
+run 'make bench' at commit 8eca622), so one deck of each form was also timed in turn on one core.
+The first deck of hdll a21oi_1 at tt_025C_1v80, 723 points in each form, ran three times in each
+form at commit 0ec02e9, timed as whole ngspice processes while other runs used the machine's other
+cores. The median wall time was 87.8 s against 332.2 s (0.121 s against 0.459 s a point), a ratio
+of 0.264, and between 0.252 and 0.279 pair by pair. The time a point is therefore about 0.26 of
+the first library's on a first deck and 0.27 over a whole CI sample build, short of the
+quarter that was aimed at.
 
 7. Refinement
 -------------

@@ -34,8 +34,8 @@ then run the main job.
     .venv/bin/python -m pip install -r requirements.txt
     make
 
-On two cores with GAPIN_JOBS=2 the main job took 549 s from an empty build folder, extraction
-included (run 'make at commit 4197c2c' on this project's machine). Each finished deck prints one line with its seconds and the decks left. An interrupt ends
+On two cores with GAPIN_JOBS=2 the main job took 602 s from an empty build folder, extraction
+included (run 'make at commit ce643e8' on this project's machine). Each finished deck prints one line with its seconds and the decks left. An interrupt ends
 Gapin's own ngspice runs, and a rerun resumes from the decks that finished.
 
 The studies below write the committed reports in reports/, each naming its run.
