@@ -136,6 +136,8 @@ class DeckBuilder:
                  f"variant={self.result.variant} part={part}")
         text = spice.render("decks/cell.sp.j2", title=title, models=cell.kit.models, netlists=[self.netlist],
                             temp=corner.temp, vdd=corner.vdd, inputs=cell.inputs, ports=nodes,
+                            integrators=[(f"v{pin.lower()}", pin.lower()) for pin in cell.inputs]
+                            + [("vvpwr", "vpwr")],
                             cell=cell.full, transients=self.points, leakage=self.leakage,
                             open_ohms=measure.OPEN_OHMS, integrator_farads=measure.INTEGRATOR_FARADS,
                             integrator_ohms=measure.INTEGRATOR_OHMS, steps=measure.STEPS, trtol=measure.TRTOL,

@@ -11,11 +11,11 @@ SETTLE_WINDOW     = 10.0
 STRETCH_LIMIT     = 6
 SETTLED_CURRENT   = 1e-3
 SETTLED_RAIL      = 1e-2
-STEPS             = 500
+STEPS             = 250
 TRTOL             = 0.2
 CHGTOL            = 1e-18
 EDGE_START        = 0.05
-INTEGRATOR_FARADS = 1e-15
+INTEGRATOR_FARADS = 1e-12
 INTEGRATOR_OHMS   = 1e15
 
 
@@ -99,6 +99,12 @@ def crossings(header):
     return sorted({round(level / 100, 9) for level in levels} | {round(1 - level / 100, 9) for level in levels})
 
 
+def ramp_fractions(header):
+    """Corners of the input ramp: the threshold crossings and every tenth. ngspice cuts its step
+    at each corner, which keeps the pin charge integral fine through the ramp at any step bound."""
+    return sorted(set(crossings(header)) | {round(tenth / 10, 9) for tenth in range(1, 10)})
+
+
 def ramp(t1, tr, tend, start, end, fractions, holds=()):
     """A straight ramp with a corner at each fraction, so that ngspice steps on each
     threshold crossing, and a flat corner at each hold time after it, as flattened PWL pairs."""
@@ -174,7 +180,7 @@ def transient(cell, state, fits, slew, load, group, ident, corner, header, stret
         for pin in cell.inputs:
             if pin == state.pin:
                 # a time point where the end current's average starts
-                edge.sources[pin] = ramp(t1, tr, tend, start, end, crossings(header),
+                edge.sources[pin] = ramp(t1, tr, tend, start, end, ramp_fractions(header),
                                          holds=[tend - edge.final[2]])
             else:
                 level = levels[pin][0]

@@ -19,7 +19,7 @@ from gapin.checks import CheckError
     (4.687, 0.23435),
 ])
 def test_bound(value, expected):
-    assert checks.bound(value) == pytest.approx(expected, rel=1e-12)
+    assert checks.bound(value) == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 # ---------------------------------------------------------------------------

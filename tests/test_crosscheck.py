@@ -46,13 +46,13 @@ def build(monkeypatch, tmp_path):
 
 def test_mean_of_straight_line():
     voltages = np.linspace(0.0, 1.8, 21)
-    assert crosscheck.trapezoid_mean(voltages, 2e-15 + 0.5e-15 * voltages) == pytest.approx(2.45e-15)
+    assert crosscheck.trapezoid_mean(voltages, 2e-15 + 0.5e-15 * voltages) == pytest.approx(2.45e-15, rel=1e-6, abs=0)
 
 
 def test_mean_with_uneven_steps():
     # trapezoids of 0.2 V at 2 fF to 3 fF and 1.6 V at 3 fF to 1 fF
     found = crosscheck.trapezoid_mean([0.0, 0.2, 1.8], [2e-15, 3e-15, 1e-15])
-    assert found == pytest.approx((0.2 * 2.5e-15 + 1.6 * 2e-15) / 1.8)
+    assert found == pytest.approx((0.2 * 2.5e-15 + 1.6 * 2e-15) / 1.8, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("voltages, capacitances", [
@@ -86,8 +86,8 @@ def test_ac_bound(found, passed):
 
 
 def test_ac_error_sign():
-    assert crosscheck.error_pct(2.2e-15, 2.0e-15) == pytest.approx(10.0)
-    assert crosscheck.error_pct(1.8e-15, 2.0e-15) == pytest.approx(-10.0)
+    assert crosscheck.error_pct(2.2e-15, 2.0e-15) == pytest.approx(10.0, rel=1e-6, abs=0)
+    assert crosscheck.error_pct(1.8e-15, 2.0e-15) == pytest.approx(-10.0, rel=1e-6, abs=0)
 
 
 def test_ac_reference_not_positive():
@@ -117,8 +117,8 @@ def test_overlap_sum_unknown_size():
 
 
 def test_coupling_either_order():
-    assert crosscheck.coupling(NETLIST, "A", "Y") == pytest.approx(1e-16)
-    assert crosscheck.coupling(NETLIST, "Y", "A") == pytest.approx(1e-16)
+    assert crosscheck.coupling(NETLIST, "A", "Y") == pytest.approx(1e-16, rel=1e-6, abs=0)
+    assert crosscheck.coupling(NETLIST, "Y", "A") == pytest.approx(1e-16, rel=1e-6, abs=0)
     assert crosscheck.coupling(NETLIST, "B", "mid") == 0.0
 
 

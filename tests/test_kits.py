@@ -267,7 +267,7 @@ def test_ramp_hd_straight(hd):
 def test_ramp_hdll_derated(hdll):
     header = kits.read_header(hdll)
     for slew in (0.01, 0.1, 1.5):
-        assert header.ramp_full_scale(slew) == pytest.approx(slew * 0.75 / 0.6, rel=1e-12)
+        assert header.ramp_full_scale(slew) == pytest.approx(slew * 0.75 / 0.6, rel=1e-12, abs=0)
 
 
 def bent(header, row, column, factor):
@@ -376,7 +376,7 @@ def test_kit_capacitance_three_state_output(hdll):
     ("hdll", "a21oi_1", 2.30, 2.72),
 ])
 def test_cell_area(name, cell, width, height):
-    assert kits.cell_area(kits.kit(name), cell) == pytest.approx(width * height, rel=1e-9)
+    assert kits.cell_area(kits.kit(name), cell) == pytest.approx(width * height, rel=1e-9, abs=0)
 
 
 def test_cell_area_unknown_macro(hdll):
@@ -394,7 +394,7 @@ def test_cell_area_unknown_macro(hdll):
     ("hd",   "inv_8",   1.035471),
 ])
 def test_max_capacitance(name, cell, expected):
-    assert kits.max_capacitance(kits.kit(name), cell) == pytest.approx(expected, rel=1e-9)
+    assert kits.max_capacitance(kits.kit(name), cell) == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_max_capacitance_unknown_cell(hd):
@@ -404,9 +404,9 @@ def test_max_capacitance_unknown_cell(hd):
 
 def test_units(hd):
     header = kits.read_header(hd)
-    assert header.time_scale() == pytest.approx(1e-9) and header.load_scale() == pytest.approx(1e-12)
-    assert dataclasses.replace(header, time_unit="10ps").time_scale() == pytest.approx(1e-11)
-    assert dataclasses.replace(header, capacitive_load_unit=(1.0, "ff")).load_scale() == pytest.approx(1e-15)
+    assert header.time_scale() == pytest.approx(1e-9, rel=1e-6, abs=0) and header.load_scale() == pytest.approx(1e-12, rel=1e-6, abs=0)
+    assert dataclasses.replace(header, time_unit="10ps").time_scale() == pytest.approx(1e-11, rel=1e-6, abs=0)
+    assert dataclasses.replace(header, capacitive_load_unit=(1.0, "ff")).load_scale() == pytest.approx(1e-15, rel=1e-6, abs=0)
     with pytest.raises(KitError, match="time_unit"):
         dataclasses.replace(header, time_unit="1 fortnight").time_scale()
     with pytest.raises(KitError, match="neither"):

@@ -92,16 +92,16 @@ def test_crossings():
 
 def test_signs(point):
     found = measure.figures(point, raw_point(), CORNER, HEADER)
-    assert found.rise_1 == pytest.approx(2.0e-15)
-    assert found.rise_2 == pytest.approx(2.2e-15)
-    assert found.fall_1 == pytest.approx(2.4e-15)
-    assert found.fall_2 == pytest.approx(2.6e-15)
-    assert found.rise == pytest.approx((2.0 * 0.2 + 2.2 * 0.3) / 0.5 * 1e-15)
-    assert found.fall == pytest.approx((2.4 * 0.3 + 2.6 * 0.2) / 0.5 * 1e-15)
-    assert found.rise_settled == pytest.approx(2.5e-15)
-    assert found.fall_settled == pytest.approx(2.5e-15)
+    assert found.rise_1 == pytest.approx(2.0e-15, rel=1e-6, abs=0)
+    assert found.rise_2 == pytest.approx(2.2e-15, rel=1e-6, abs=0)
+    assert found.fall_1 == pytest.approx(2.4e-15, rel=1e-6, abs=0)
+    assert found.fall_2 == pytest.approx(2.6e-15, rel=1e-6, abs=0)
+    assert found.rise == pytest.approx((2.0 * 0.2 + 2.2 * 0.3) / 0.5 * 1e-15, rel=1e-6, abs=0)
+    assert found.fall == pytest.approx((2.4 * 0.3 + 2.6 * 0.2) / 0.5 * 1e-15, rel=1e-6, abs=0)
+    assert found.rise_settled == pytest.approx(2.5e-15, rel=1e-6, abs=0)
+    assert found.fall_settled == pytest.approx(2.5e-15, rel=1e-6, abs=0)
     assert found.energy_rise > 0 and found.energy_fall > 0
-    assert found.slew_in_rise == pytest.approx(80e-12)
+    assert found.slew_in_rise == pytest.approx(80e-12, rel=1e-6, abs=0)
 
 
 # ---------------------------------------------------------------------------

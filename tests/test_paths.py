@@ -31,7 +31,7 @@ def check(pin="p1_out", arrival=2.5e-10):
 # ---------------------------------------------------------------------------
 
 def test_read_arrival(tmp_path):
-    assert paths.read_arrival(report(tmp_path, [check()]), "p1_out") == pytest.approx(2.5e-10)
+    assert paths.read_arrival(report(tmp_path, [check()]), "p1_out") == pytest.approx(2.5e-10, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("checks, message", [
@@ -106,7 +106,7 @@ def test_runnable():
 
 
 def test_round_up():
-    assert paths._round_up(1.234e-9) == pytest.approx(1.3e-9)
+    assert paths._round_up(1.234e-9) == pytest.approx(1.3e-9, rel=1e-6, abs=0)
     assert paths._round_up(9.91e-6) == pytest.approx(1.0e-5)
 
 
@@ -135,6 +135,6 @@ def test_sta_arrival_against_hand_lookup(tmp_path):
     outputs = {"small__inv_1": "Y"}
     sta = paths.sta_arrivals(SMALL, paths.verilog(KIT, [path], outputs), paths.sdc([path], {"p1": 0.03e-9}),
                              [path], tmp_path)
-    assert sta[("p1", "max", "fall")] == pytest.approx(0.0355e-9, rel=2e-3)
-    assert sta[("p1", "max", "rise")] == pytest.approx(0.0275e-9, rel=2e-3)
-    assert sta[("p1", "min", "rise")] == pytest.approx(0.0275e-9, rel=2e-3)
+    assert sta[("p1", "max", "fall")] == pytest.approx(0.0355e-9, rel=2e-3, abs=0)
+    assert sta[("p1", "max", "rise")] == pytest.approx(0.0275e-9, rel=2e-3, abs=0)
+    assert sta[("p1", "min", "rise")] == pytest.approx(0.0275e-9, rel=2e-3, abs=0)

@@ -40,5 +40,5 @@ def test_figures_signs():
     found = {f"{name}_{edge}_{figure}": value for name in ("ramp", "pre") for edge, value in
              (("rise", 1.08e-15), ("fall", -1.08e-15)) for figure in ("slew", "delay", "charge")}
     result = predriver.figures(found, 1.8, 0.6)
-    assert result[("ramp", "rise")]["capacitance"] == pytest.approx(1e-15)
-    assert result[("pre", "fall")]["capacitance"] == pytest.approx(1e-15)
+    assert result[("ramp", "rise")]["capacitance"] == pytest.approx(1e-15, rel=1e-6, abs=0)
+    assert result[("pre", "fall")]["capacitance"] == pytest.approx(1e-15, rel=1e-6, abs=0)

@@ -46,9 +46,9 @@ def corner_values(s4_rise, s4_fall, s1=(20, 15), floor=(6, 3)):
 def test_low_voltage_rule(swap):
     rise, fall = (60, 40)[::-1] if swap else (60, 40)
     found = probe.corner_figures(KIT, LOW, header(), corner_values(rise, fall))
-    assert found.s4 == pytest.approx(60 * PS)
-    assert found.max_transition == pytest.approx(600 * PS)
-    assert found.slew_axis[-1] == pytest.approx(600 * PS)
+    assert found.s4 == pytest.approx(60 * PS, rel=1e-6, abs=0)
+    assert found.max_transition == pytest.approx(600 * PS, rel=1e-6, abs=0)
+    assert found.slew_axis[-1] == pytest.approx(600 * PS, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("s4, expected", [
@@ -73,13 +73,13 @@ def test_axis_start(s1, floor, first):
 @pytest.mark.parametrize("floor", [(6, 3), (6, 1), (60, 50)])
 def test_reference_slew_ignores_floor(floor):
     found = probe.corner_figures(KIT, LOW, header(), corner_values(60, 40, (20, 15), floor))
-    assert found.reference_slew == pytest.approx(10 * PS * 60 ** (4 / 7))
+    assert found.reference_slew == pytest.approx(10 * PS * 60 ** (4 / 7), rel=1e-6, abs=0)
 
 
 def test_derate():
     found = probe.corner_figures(KIT, LOW, header(0.75), corner_values(60, 40, (20, 15), (6, 3)))
-    assert found.s4 == pytest.approx(80 * PS)
-    assert found.floor == pytest.approx(4 * PS)
+    assert found.s4 == pytest.approx(80 * PS, rel=1e-6, abs=0)
+    assert found.floor == pytest.approx(4 * PS, rel=1e-6, abs=0)
 
 
 def test_missing_figure():
@@ -114,10 +114,11 @@ def test_fitted_capacitance(swap):
     lines = [(10, 10), (8, 6)][::-1] if swap else [(10, 10), (8, 6)]
     found = probe.cell_figures(KIT, LOW, CELL, header(), cell_values(*lines), ARCS, CHARGES,
                                corner_probe(600 * PS))
-    assert found.max_capacitance == pytest.approx(59 * FF)
-    assert found.load_axis[-1] == pytest.approx(59 * FF) and np.all(np.diff(found.load_axis) > 0)
-    assert found.reference_load("A") == pytest.approx(8 * FF)
-    assert found.fits[STATE.name]["d_rise"](1e-15) == pytest.approx(40 * PS)
+    assert found.max_capacitance == pytest.approx(59 * FF, rel=1e-6, abs=0)
+    assert found.load_axis[-1] == pytest.approx(59 * FF, rel=1e-6, abs=0) and np.all(np.diff(found.load_axis) > 0)
+    # 3.6 fC each edge at 0.5 V is 7.2 fF settled, and the reference load is four times that
+    assert found.reference_load("A") == pytest.approx(4 * 3.6 * FF / LOW.vdd, rel=1e-6, abs=0)
+    assert found.fits[STATE.name]["d_rise"](1e-15) == pytest.approx(40 * PS, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("kit_pf, expected", [
@@ -129,14 +130,14 @@ def test_kit_capacitance(monkeypatch, kit_pf, expected):
     found = probe.cell_figures(KIT, NOMINAL, CELL, header(), cell_values((10, 10), (8, 6)), ARCS, CHARGES,
                                corner_probe(600 * PS))
     assert found.max_capacitance == pytest.approx(expected)
-    assert found.fitted_capacitance == pytest.approx(59 * FF)
+    assert found.fitted_capacitance == pytest.approx(59 * FF, rel=1e-6, abs=0)
 
 
 def test_kit_capacitance_only_at_kit_supply(monkeypatch):
     monkeypatch.setattr(probe.kits, "max_capacitance", lambda kit, short: 1.0)
     found = probe.cell_figures(KIT, LOW, CELL, header(), cell_values((10, 10), (8, 6)), ARCS, CHARGES,
                                corner_probe(600 * PS))
-    assert found.max_capacitance == pytest.approx(59 * FF)
+    assert found.max_capacitance == pytest.approx(59 * FF, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("fall_line", [(20, 0), (400, -1)])

@@ -39,7 +39,7 @@ def test_input_pin(cell):
     assert (pin.capacitance, pin.rise_capacitance, pin.fall_capacitance) == (0.00235, 0.00226, 0.00244)
     assert pin.rise_range == (0.00201, 0.00262) and pin.fall_range == (0.00213, 0.00271)
     sweep = pin.receiver["receiver_capacitance2_fall"]
-    assert list(sweep.index_1) == pytest.approx([0.01e-9, 0.05e-9, 0.2e-9])
+    assert list(sweep.index_1) == pytest.approx([0.01e-9, 0.05e-9, 0.2e-9], rel=1e-6, abs=0)
     assert list(sweep.values) == [0.00140, 0.00148, 0.00151]
     assert sorted(pin.receiver) == sorted(readback.RECEIVER)
 
@@ -50,8 +50,8 @@ def test_arc_units(cell):
     assert sorted(arc.timing) == sorted(readback.TIMING)
     assert sorted(arc.receiver) == sorted(readback.RECEIVER)
     rise = arc.timing["cell_rise"]
-    assert list(rise.index_1) == pytest.approx([0.01e-9, 0.05e-9, 0.2e-9])
-    assert list(rise.index_2) == pytest.approx([0.5e-15, 2e-15, 8e-15])
+    assert list(rise.index_1) == pytest.approx([0.01e-9, 0.05e-9, 0.2e-9], rel=1e-6, abs=0)
+    assert list(rise.index_2) == pytest.approx([0.5e-15, 2e-15, 8e-15], rel=1e-6, abs=0)
     assert rise.values[2, 1] == 0.069
     assert arc.receiver["receiver_capacitance1_rise"].values[0, 2] == 0.00229
 
@@ -77,7 +77,7 @@ def test_lookup_last_interval(cell):
     expected = ((1 - dx1) * (1 - dx2) * v00 + (1 - dx1) * dx2 * v01
                 + dx1 * (1 - dx2) * v10 + dx1 * dx2 * v11)
     found = cell.arcs[0].timing["cell_rise"].lookup(0.12e-9, 5e-15)
-    assert found == pytest.approx(expected, rel=1e-9)
+    assert found == pytest.approx(expected, rel=1e-9, abs=0)
     assert found == pytest.approx(0.07793333, rel=1e-6)
 
 

@@ -46,14 +46,14 @@ def test_geometric_axis_refuses(first, last, count):
     (0.22,  9.2,  bilinear(1.5,  1.2,  30.0, 65.0, 50.0, 110.0)),    # past the last
 ])
 def test_lookup(x, y, expected):
-    assert Table(SLEWS, LOADS, VALUES).lookup(x, y) == pytest.approx(expected, rel=1e-12)
+    assert Table(SLEWS, LOADS, VALUES).lookup(x, y) == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 def test_lookup_numbers():
     table = Table(SLEWS, LOADS, VALUES)
-    assert table.lookup(0.07, 6.5) == pytest.approx(58.4375, rel=1e-12)
-    assert table.lookup(0.004, 0.35) == pytest.approx(7.72, rel=1e-12)
-    assert table.lookup(0.22, 9.2) == pytest.approx(151.5, rel=1e-12)
+    assert table.lookup(0.07, 6.5) == pytest.approx(58.4375, rel=1e-12, abs=0)
+    assert table.lookup(0.004, 0.35) == pytest.approx(7.72, rel=1e-12, abs=0)
+    assert table.lookup(0.22, 9.2) == pytest.approx(151.5, rel=1e-12, abs=0)
     assert table.lookup(0.04, 2.0) == 30.0
 
 

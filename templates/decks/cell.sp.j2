@@ -11,12 +11,17 @@ v{{ pin | lower }} n{{ pin | lower }} 0 pwl(0 0 1n 0)
 
 * Charge integrators: v(nq_x) is the charge through source v_x in units of
 * {{ integrator_farads }} C, so that a window's charge is the difference of two
-* readings. The resistor gives the node a DC path and a time constant of {{ (integrator_ohms * integrator_farads) | round(1) }} s.
-{% for pin in inputs %}
-fq{{ pin | lower }} 0 nq{{ pin | lower }} v{{ pin | lower }} 1
-cq{{ pin | lower }} nq{{ pin | lower }} 0 {{ integrator_farads | n }}
-rq{{ pin | lower }} nq{{ pin | lower }} 0 {{ integrator_ohms | n }}
+* readings. Each node starts the transient at zero by its .ic, so that the supply's
+* integrator does not start at the leakage current times the resistor. The resistor
+* gives the node a DC path for the leakage operating points, with a time constant of
+* {{ (integrator_ohms * integrator_farads) | round(1) }} s.
+{% for source, node in integrators %}
+fq{{ node }} 0 nq{{ node }} {{ source }} 1
+cq{{ node }} nq{{ node }} 0 {{ integrator_farads | n }}
+rq{{ node }} nq{{ node }} 0 {{ integrator_ohms | n }}
 {% endfor %}
+.ic{% for source, node in integrators %} v(nq{{ node }})=0{% endfor %}
+
 
 * Truncation error control: ngspice takes its own steps, at most a {{ steps }}th of a
 * transient, and these tolerances make it resolve edges whose charge is far
@@ -32,7 +37,7 @@ rhold nout nhold {{ open_ohms | n }}
 vhold nhold 0 0
 
 * only the measured vectors are kept
-.save v(nout) v(ntemp) v(vpwr) i(vvpwr){% for pin in inputs %} v(n{{ pin | lower }}) i(v{{ pin | lower }}) v(nq{{ pin | lower }}){% endfor %}
+.save v(nout) v(ntemp) v(vpwr) i(vvpwr) v(nqvpwr){% for pin in inputs %} v(n{{ pin | lower }}) i(v{{ pin | lower }}) v(nq{{ pin | lower }}){% endfor %}
 
 
 .control

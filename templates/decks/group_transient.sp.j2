@@ -44,7 +44,9 @@ meas tran v_at find v(nout) at={{ time | n }}
 echo "@@ {{ point.group }} {{ point.id }} {{ name }}_i $&i_at"
 echo "@@ {{ point.group }} {{ point.id }} {{ name }}_v $&v_at"
 {% set name, start, end = edge.supply %}
-meas tran q integ i(vvpwr) from={{ start | n }} to={{ end | n }}
+meas tran qa find v(nqvpwr) at={{ start | n }}
+meas tran qb find v(nqvpwr) at={{ end | n }}
+let q = (qb - qa)*{{ integrator_farads | n }}
 echo "@@ {{ point.group }} {{ point.id }} {{ name }} $&q"
 {% if edge.delay %}
 {% set name, in_edge, out_edge = edge.delay %}

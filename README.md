@@ -45,7 +45,7 @@ The studies below write the committed reports in reports/, each naming its run.
 | `make probes` | probe.md, probe.csv | the corner deck and each cell's limits at every corner |
 | `make bench` | bench.md | a clean build of the CI sample, beside the first library's commit |
 | `make stepcheck` | stepcheck.md | the cell deck against a finer step and the first library's deck |
-| `python -m gapin.stepcheck --steps 250 --report reports/stepcheck_250.md` | stepcheck_250.md | the same at half the cell deck's step bound |
+| `python -m gapin.stepcheck --steps 125 --report reports/stepcheck_125.md` | stepcheck_125.md | the same at twice the cell deck's step bound |
 | `make ranges` | ranges.md | capacitance range definitions judged on timed paths |
 | `make predriver` | predriver.md | the hdll arc driven by a kit inverter against the ramp |
 
