@@ -1,11 +1,11 @@
 # ---------------------------------------------------------------------------
 # sample.mk: the CI cell and corner sample
 # ---------------------------------------------------------------------------
-# Set from reports/bench.md: this sample builds in 1284 s at GAPIN_JOBS=2 on
+# Set from reports/bench.md: this sample builds in 1043 s at GAPIN_JOBS=2 on
 # 2 cores. One cell, kit and corner costs, in ngspice seconds of one core with its
-# own probe deck, about 105 s for inv_8 and 240 s for a21oi_1 at 1.8 V, and 110 s
-# and 560 s to 590 s at 0.5 V, where refinement and stretched windows add decks.
-# Each kit and corner adds a corner deck of 12 s to 24 s at 1.8 V and 57 s to 70 s
+# own probe deck, about 90 s for inv_8 and 220 s for a21oi_1 at 1.8 V, and 80 s
+# and 340 s to 350 s at 0.5 V, where refinement and stretched windows add decks.
+# Each kit and corner adds a corner deck of 20 s to 40 s at 1.8 V and about 95 s
 # at 0.5 V. A new cell joins the sample only while the whole CI run stays within
 # 60 minutes on 2 cores.
 

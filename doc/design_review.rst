@@ -284,22 +284,24 @@ with issue 6, A3 and A9 with issue 7 and A4 with issue 8.
        0.44 s on hdll a21oi_1, and at twenty times that step some window integrals came out as
        zero.
      - high
-     - Partly fixed. Each point runs one transient for each pin edge, with sources, load and
-       holder set by ``alter`` (``templates/decks/group_transient.sp.j2``). The pin charge is
-       integrated inside the simulation by a current-controlled source into 1 fF and read at the
-       ramp's PWL corners on the 20 %, 50 % and 80 % crossings (``measure.ramp``,
-       ``measure.crossings``). ngspice takes its own steps, at most a 500th of the window, with
-       trtol=0.2 and chgtol=1e-18. Against a deck at a 40th of that step every figure holds within
-       0.41 % (supply charge 0.63 %), where the first library's deck read some 0.5 V edge windows as
-       zero. Each deck reads a copy of the kit's tt model section alone, which loads in under
-       0.4 s where the whole combined file took about 8 s. The time a point is 0.27 of the
-       first library's over a whole CI sample build (0.127 s against 0.466 s) and 0.26
-       on a first deck timed in turn with the first library's (0.121 s against 0.459 s), short of
-       the quarter aimed at. The method description, sections 2, 4 and 6, names the runs.
+     - Fixed. Each point runs one transient for each pin edge, with sources, load and holder set
+       by ``alter`` (``templates/decks/group_transient.sp.j2``). Pin and supply charge are
+       integrated inside the simulation by current-controlled sources into 1 pF nodes started at
+       zero, and read at PWL corners of the input ramp, which has one on each of the 20 %, 50 % and
+       80 % crossings and every tenth (``measure.ramp``, ``measure.ramp_fractions``). ngspice takes
+       its own steps, at most a 250th of the window, with trtol=0.2 and chgtol=1e-18. Against a
+       deck at a 20,000th every figure holds within 0.47 %, where the first library's deck read
+       some 0.5 V edge windows as zero. Each deck reads a copy of the kit's tt model section alone,
+       which loads in under 0.4 s where the whole combined file took about 8 s. The time a point is
+       0.19 of the first library's over a whole CI sample build (0.089 s against 0.461 s) and 0.21
+       on a first deck timed in turn with the first library's (56.7 s against 267.8 s). The method
+       description, sections 2, 4 and 6, names the runs.
      - ``make stepcheck``, whose report reports/stepcheck.md compares every figure kind with a
-       deck at a fortieth of the step and with the first library's deck. ``make bench``.
+       deck at a 20,000th of the window and with the first library's deck, and
+       reports/stepcheck_125.md at twice the step bound. ``make bench``.
        ``tests/test_measure.py``, ``test_edge_windows``, ``test_ramp_corners`` and
-       ``test_end_current_after_ramp``. ``tests/test_kits.py``,
+       ``test_end_current_after_ramp``. ``tests/test_celldeck.py``,
+       ``test_pin_and_supply_charge_by_hand``. ``tests/test_kits.py``,
        ``test_model_section_simulates_as_the_kit``.
    * - A5
      - A floor taken from the cells written would move with the cell list (a21oi_1 alone would
@@ -318,7 +320,7 @@ with issue 6, A3 and A9 with issue 7 and A4 with issue 8.
      - Each output's max_transition is the greater of the corner's and the greatest output slew
        written at max_capacitance (``gapin/liberty.py``, ``slew_at_max_capacitance``). Input pins
        keep the corner's max_transition, so a net at the kit's load limit still fails its
-       receiver's check (hd a21oi_1 drives 1.6114 ns against 1.5 ns), pending key
+       receiver's check (hd a21oi_1 drives 1.6129 ns against 1.5 ns), pending key
        ``gapin:limits:receiver_max_transition``.
      - ``gapin.limits`` in ``make checks``. ``tests/test_limits.py``,
        ``test_kit_supply_just_past``. ``tests/test_liberty.py``, ``test_slew_at_max_capacitance``.

@@ -131,7 +131,7 @@ by the kit's slew_derate_from_library.
 
 The 1.8 V rule is applied where the corner's vdd equals the nom_voltage of the kit's Liberty
 (``probe.kit_limits``). Input pins carry the corner's max_transition, so a net that a cell drives at
-its max_capacitance can pass its receivers' limit. hd a21oi_1 drives 1.6114 ns there at
+its max_capacitance can pass its receivers' limit. In the CI sample built by commit fffa328, hd a21oi_1 drives 1.6129 ns there at
 tt_025C_1v80, against 1.5 ns on every input pin. The corner's limit and slew axis do not follow the
 cells, so that no cell's ranges move with the cells built beside it, and the gap stands on the
 pending list as ``gapin:limits:receiver_max_transition``. ``make probes`` runs both decks at every corner and writes reports/probe.md
@@ -217,15 +217,20 @@ which costs some 40 ms a transient. Every figure is echoed as ``@@ group point k
 
 The input ramp is straight, and its full-scale time comes from the kit's driver waveform (hd) or
 from the slew, the derate and the 20 % to 80 % span (hdll). The ramp has PWL corners at the slew
-thresholds and at 50 %, where the charge windows begin and end, and at the start of the end-current
-average, so that ngspice places time points exactly there.
+thresholds and at 50 %, where the charge windows begin and end, at every tenth of the ramp between
+them, and at the start of the end-current average, so that ngspice places time points exactly
+there. ngspice cuts its step at each corner, so the tenths keep the ramp finely stepped whatever
+the step bound.
 
-Each pin's charge is integrated inside the simulation. A current-controlled current source copies
-the pin source's current into a 1 fF capacitor with 1e15 ohm to ground, and a window's charge is
-the difference of two readings of that node with ``meas ... find ... at``. Supply energy is
-``meas integ`` of the supply current over the whole window.
+Each pin's charge and the supply's charge are integrated inside the simulation. A
+current-controlled current source copies the source's current into a 1 pF capacitor with 1e15 ohm
+to ground, and a window's charge is the difference of two readings of that node with
+``meas ... find ... at``. Every integrator node starts the transient at zero by an ``.ic``. Without
+it the supply's integrator would start at its operating point, the leakage current times the
+resistor, and would then leave the leakage charge out of the window. The time constant is 1000 s,
+so a window would have to last 20 s before the resistor took 1 % of its charge.
 
-ngspice chooses its own steps, bounded above by a 500th of the window of the first stretch, with
+ngspice chooses its own steps, bounded above by a 250th of the window of the first stretch, with
 ``.option trtol=0.2 chgtol=1e-18``. The tolerance settings make ngspice resolve edges whose
 charge lies far below the default chgtol of 1e-14 C, as it does at 0.5 V. Section 6 gives the
 measurement that set these values.
@@ -356,12 +361,12 @@ reports/left_out_extracted.json under the build folder.
 
 The step bound of section 4 was chosen by comparing three decks on one fixed point set
 (``make stepcheck``, ``gapin/stepcheck.py``): the cell deck as built, the same deck with its step
-bound divided by 40 (the fine deck), and the deck that wrote the first library, at commit
-e10477f, which stepped at a 5,000th of its stop time and integrated with ``meas integ``. The point
-set is every state's reference point and a three by three grid of slew and load over each
+bound at a 20,000th of the window (the fine deck), and the deck that wrote the first library, at
+commit e10477f, which stepped at a 5,000th of its stop time and integrated with ``meas integ``. The
+point set is every state's reference point and a three by three grid of slew and load over each
 switching state's axes, in both kits at both CI corners. The table below gives the worst
 difference of each figure kind over all cells, kits and corners, from reports/stepcheck.md
-(run 'make stepcheck at commit 4197c2c').
+(run 'make stepcheck at commit fffa328', with only this description changed beside it).
 
 .. list-table::
    :header-rows: 1
@@ -372,45 +377,54 @@ difference of each figure kind over all cells, kits and corners, from reports/st
      - First library's deck against the fine deck
      - Cell deck against the first library's deck
    * - edge charge
-     - 0.41 %
+     - 0.26 %
      - 100 %
      - 100 %
    * - settled charge
-     - 0.28 %
+     - 0.18 %
      - 11.0 %
      - 11.0 %
    * - supply charge
-     - 0.63 %
+     - 0.23 %
      - 60.8 %
      - 60.8 %
    * - delay
-     - 0.33 % (0.26 ps at 1.8 V)
+     - 0.39 % (0.65 ps at 1.8 V)
      - 6.19 %
-     - 6.19 %
+     - 6.23 %
    * - slew
-     - 0.18 % (1.02 ps at 1.8 V)
+     - 0.47 % (4.27 ps at 1.8 V)
      - 10.1 %
-     - 10.0 %
+     - 9.89 %
 
-The cell deck agrees with the fine deck within 0.41 % on pin charge and 0.33 % on delay and
-slew. Supply charge, which ``signoff`` compares within a factor of 1.35 only, reaches 0.63 % on
-hdll a21oi_1 at tt_000C_0v50, past the aim of 0.5 %. Where the cell deck differs from the first
+The cell deck agrees with the fine deck within 0.26 % on pin charge, 0.23 % on supply charge and
+0.47 % on delay and slew, inside the aim of 0.5 %. The largest slew difference, on hdll inv_8 at
+its heaviest load, is 4.27 ps on a slew of about 0.9 ns. Where the cell deck differs from the first
 library's deck, the fine deck sides with the cell deck. The first library's ``meas integ`` summed
 only the time points that fell inside a window, so at 0.5 V some edge windows held none and read
 zero, and its settled charge, delay and slew moved by up to 11 % at heavy loads and slow slews. The
 library figures therefore moved by as much between the first library and this one, and the
 hold-out, second-deck and ``signoff`` checks of sections 12 and 14 judge the new figures.
 
-The step bound was also tried at twice its size. At a 250th of the window the cell deck differs
-from the fine deck by up to 0.62 % on edge charge, 0.46 % on slew and 0.40 % (0.94 ps) on delay,
-from reports/stepcheck_250.md (run 'python -m gapin.stepcheck --steps 250 at commit 946d9ce'). The
-edge charge then exceeds the aim of 0.5 %, so the bound stays at a 500th.
+Two changes let the step bound grow from a 500th to a 250th of the window at the same accuracy.
+Supply charge was ``meas integ`` of the supply current, and it now comes from an integrator node
+like the pin charge. The ramp's corners at every tenth keep the edge charge windows finely stepped.
+At a 250th without these changes, the deck of commit 946d9ce differed from the fine deck by up to
+0.62 % on edge charge and 0.49 % on supply charge (run 'python -m gapin.stepcheck --steps 250' at
+commit 946d9ce, whose report reports/stepcheck_250.md stays in the history up to commit
+fffa328), against 0.26 % and 0.23 % now.
+
+The step bound was also tried at twice its size. At a 125th of the window the cell deck differs
+from the fine deck by up to 0.28 % on edge charge, 0.40 % on supply charge, 1.36 % (1.49 ps) on
+delay and 1.56 % on slew, from reports/stepcheck_125.md (run 'python -m gapin.stepcheck --steps 125'
+on the same tree). Delay and slew then exceed the aim of 0.5 %, so the bound stays at a 250th.
 
 The cost fell as the table below shows, from reports/bench.md (run 'make bench' with the current
-tree at commit ce643e8). Both trees built the CI sample from an empty build folder, one after the
-other, with GAPIN_JOBS=2 on two cores of the same machine and no other run on it. A point is one
-state, slew and load with both pin edges. The cell-deck wall time includes each deck's model load,
-about 8 s in the first library's decks and under 0.4 s in the current ones (section 2).
+tree at commit fffa328). Both trees built the CI sample from an empty build folder, one after the
+other, with GAPIN_JOBS=2 on two cores of the same machine, while other runs used its other six
+cores. A point is one state, slew and load with both pin edges, and a point run again with a
+stretched window counts again. The cell-deck wall time includes each deck's model load, about 8 s
+in the first library's decks and under 0.4 s in the current ones (section 2).
 
 .. list-table::
    :header-rows: 1
@@ -420,29 +434,55 @@ about 8 s in the first library's decks and under 0.4 s in the current ones (sect
      - First library (e10477f)
      - Current
    * - CI sample, extracted step (s)
-     - 2740
-     - 1277
+     - 2607
+     - 1037
    * - cell-deck points
      - 7283
-     - 15436
+     - 15182
    * - seconds a point, every cell deck
-     - 0.466
-     - 0.127
+     - 0.461
+     - 0.089
    * - corner and probe decks (s)
-     - 1234
-     - 254
+     - 895
+     - 374
 
-The current build measures twice as many points, because the slew axis now starts at the floor and
-refinement may reach 16 points an axis, and at 0.5 V its further decks of stretched points cost
-more a point than its first decks, since a stretched window keeps the step bound of its first
-window. The machine's speed drifted between runs (the first library's build took 1857 s in the
-run 'make bench' at commit 8eca622), so one deck of each form was also timed in turn on one core.
-The first deck of hdll a21oi_1 at tt_025C_1v80, 723 points in each form, ran three times in each
-form at commit 0ec02e9, timed as whole ngspice processes while other runs used the machine's other
-cores. The median wall time was 87.8 s against 332.2 s (0.121 s against 0.459 s a point), a ratio
-of 0.264, and between 0.252 and 0.279 pair by pair. The time a point is therefore about 0.26 of
-the first library's on a first deck and 0.27 over a whole CI sample build, short of the
-quarter that was aimed at.
+The time a point is 0.19 of the first library's over the whole CI sample build, inside the quarter
+that was aimed at. The current build measures twice as many points, because the slew axis now
+starts at the floor and refinement may reach 16 points an axis, and at 0.5 V its further decks of
+stretched points cost more a point than its first decks, since a stretched window keeps the step
+bound of its first window.
+
+Because the machine's speed drifts between runs, one deck of each form was also timed in turn on
+one core. The first deck of hdll a21oi_1 at tt_025C_1v80, 723 points in each form, ran three times
+in each form, each round on a core of its own while other runs used the other cores. The table
+below gives the median wall time of each form as a whole ngspice process.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Deck
+     - Wall time (s)
+     - Against the first library's
+   * - first library (e10477f), a 5,000th of the stop time
+     - 267.8
+     - 1
+   * - before this change (447528c), a 500th of the window
+     - 79.0
+     - 0.295
+   * - current (fffa328), a 250th of the window
+     - 56.7
+     - 0.212
+   * - current at a 300th
+     - 62.9
+     - 0.235
+   * - current at a 500th
+     - 81.1
+     - 0.303
+
+Pair by pair the current deck took between 0.204 and 0.227 of the first library's time. At a 500th
+the current deck costs as much as the one before it, since the ramp's corners add time points, so
+the gain comes from the larger step bound that the integrators allow.
 
 7. Refinement
 -------------
@@ -935,7 +975,5 @@ under its key.
      - the next release, scan-pin hold capacitance and the 0.4 V corner
    * - ``gapin:blocked:timed_paths_lowv``
      - timed paths within 10 % at 0.5 V (section 13)
-   * - ``gapin:cost:time_a_point``
-     - the time a point at a quarter of the first library's (section 6)
    * - ``gapin:limits:receiver_max_transition``
      - input-pin max_transition covering each driver's slew at its max_capacitance (section 3)

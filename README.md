@@ -34,8 +34,9 @@ then run the main job.
     .venv/bin/python -m pip install -r requirements.txt
     make
 
-On two cores with GAPIN_JOBS=2 the main job took 602 s from an empty build folder, extraction
-included (run 'make at commit ce643e8' on this project's machine). Each finished deck prints one line with its seconds and the decks left. An interrupt ends
+On two cores with GAPIN_JOBS=2 the main job took 463 s from an empty build folder, extraction
+included (run 'make at commit fffa328' on this project's machine, while other runs used its other
+cores). Each finished deck prints one line with its seconds and the decks left. An interrupt ends
 Gapin's own ngspice runs, and a rerun resumes from the decks that finished.
 
 The studies below write the committed reports in reports/, each naming its run.
