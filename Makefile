@@ -15,9 +15,11 @@ CELLS    ?= inv_8 a21oi_1
 kit_flags    = $(foreach k,$(KITS),--kit $(k))
 corner_flags = $(foreach c,$(CORNERS),--corner $(c))
 cell_flags   = $(foreach c,$(CELLS),--cell $(c))
+ci_cell_flags = $(foreach c,$(CI_CELLS),--cell $(c))
 
 .PHONY: all lib plain checks test unit sample signoff pending probes bench flight check-second samples \
-        ranges predriver stepcheck check-cold check-cells check-paths check-limits check-order check-median check-cross check-predriver
+        ranges predriver stepcheck twins cells check-cold check-cells check-paths check-limits check-order \
+        check-median check-cross check-predriver check-mapping
 
 # ---------------------------------------------------------------------------
 # Main job
@@ -48,15 +50,16 @@ sample:
 	$(GAPIN) build --variant plain $(kit_flags) --corner tt_025C_1v80 $(foreach c,$(CI_CELLS),--cell $(c))
 
 # each check is its own target, so that make -k runs every one after a failure
-checks: check-cells check-paths check-limits check-order check-median check-cross check-predriver check-cold
+checks: check-cells check-paths check-limits check-order check-median check-cross check-predriver check-cold \
+        check-mapping
 
 check-cells:
 	$(GAPIN) check holdout second $(kit_flags) $(foreach c,$(CI_CORNERS),--corner $(c))
 
 # At 0.5 V the paths miss, and they run as listed misses under their pending row.
 check-paths:
-	$(PYTHON) -m gapin.paths $(kit_flags) --corner tt_025C_1v80
-	$(PYTHON) -m gapin.paths $(kit_flags) --corner tt_000C_0v50 --listed gapin:blocked:timed_paths_lowv
+	$(PYTHON) -m gapin.paths $(kit_flags) --corner tt_025C_1v80 $(ci_cell_flags)
+	$(PYTHON) -m gapin.paths $(kit_flags) --corner tt_000C_0v50 $(ci_cell_flags) --listed gapin:blocked:timed_paths_lowv
 
 check-limits:
 	$(PYTHON) -m gapin.limits $(kit_flags) $(foreach c,$(CI_CORNERS),--corner $(c))
@@ -74,6 +77,10 @@ check-cross:
 
 check-predriver:
 	$(PYTHON) -m gapin.predriver --report build/reports/predriver.md
+
+# ABC refuses every library that the specification's cells can make, which the row explains
+check-mapping:
+	$(PYTHON) -m gapin.mapping $(kit_flags) $(foreach c,$(CI_CORNERS),--corner $(c)) --listed gapin:blocked:yosys_map
 
 # the settle rule of the cell decks, on hd a21oi_1 A1 at -40 C and 0.5 V
 check-cold:
@@ -111,7 +118,26 @@ predriver:
 
 # cell-deck figures against a finer step and the first library's deck, on a built CI sample
 stepcheck:
-	$(PYTHON) -m gapin.stepcheck --report reports/stepcheck.md
+	$(PYTHON) -m gapin.stepcheck $(ci_cell_flags) --report reports/stepcheck.md
+
+# the hdll twin of each cell of the specification, by name in the kits' own files
+twins:
+	$(PYTHON) -m gapin.twins --report reports/twins.md
+
+# The cells outside the CI sample are built and judged here, with the CI
+# sample beside them, at both CI corners. The signoff configurations include
+# the same locked limits files as CI's.
+cells:
+	-$(GAPIN) build $(kit_flags) $(foreach c,$(CI_CORNERS),--corner $(c)) $(foreach c,$(ALL_CELLS),--cell $(c))
+	$(GAPIN) build --variant plain $(kit_flags) --corner tt_025C_1v80 $(foreach c,$(ALL_CELLS),--cell $(c))
+	-$(GAPIN) check holdout second $(kit_flags) $(foreach c,$(CI_CORNERS),--corner $(c))
+	-$(PYTHON) -m gapin.paths $(kit_flags) --corner tt_025C_1v80
+	-$(PYTHON) -m gapin.paths $(kit_flags) --corner tt_000C_0v50 --listed gapin:blocked:timed_paths_lowv
+	-$(PYTHON) -m gapin.median --variant extracted
+	-$(PYTHON) -m gapin.median --variant plain
+	-for name in hd_cells hdll_cells hd_lowv_cells hdll_lowv_cells; do \
+	  signoff run signoff/$$name.toml > build/signoff_$$name.txt 2>&1; tail -n 1 build/signoff_$$name.txt; \
+	done
 
 # Every cell of the library is built at tt_000C_0v50 too, and both lowv
 # configurations are run with all of them listed, so that no cell goes unjudged

@@ -10,8 +10,10 @@ datasheet. This document describes the method as the code builds it. The figures
 in its generated datasheet, build/reports/datasheet_extracted.rst, which the notes "Reading the
 pin-capacitance datasheet" explain. Each figure given here names the run that made it.
 
-The cells built are inv_8 and a21oi_1 in both kits. Their side-state classes are declared in
-``gapin/cells.py`` before any run, as the table below shows.
+The cells built are inv_8, a21oi_1, o21ai_1, xor2_1 and mux2_1 in both kits. CI builds inv_8 and
+a21oi_1 (the CI sample, ``ci/sample.mk``), and ``make cells`` builds and judges all five (section
+14). Their side-state classes are declared in ``gapin/cells.py`` before any run, as the table below
+shows.
 
 .. list-table::
    :header-rows: 1
@@ -30,10 +32,25 @@ The cells built are inv_8 and a21oi_1 in both kits. Their side-state classes are
      - A1, A2, B1
      - switching, holding
      - Both classes are measured. B1 has three switching states, A1 and A2 one each.
+   * - o21ai_1
+     - A1, A2, B1
+     - switching, holding
+     - Both classes are measured. B1 has three switching states, A1 and A2 one each.
+   * - xor2_1
+     - A, B
+     - switching
+     - Every side state switches the output, following it with the other input at 0 and
+       inverting it at 1. The holding figure follows the held-output rule.
+   * - mux2_1
+     - A0, A1, S
+     - switching, holding
+     - A0 and A1 switch while S selects them and hold otherwise. S switches, following with A0 = 0
+       and A1 = 1 and inverting with A0 = 1 and A1 = 0, and holds where A0 equals A1.
 
 A class that comes out empty where it is declared, or one that is found but not declared, stops
-the build. The library is to hold five more cells, o21ai_1, xor2_1, mux2_1, ebufn_2 and dfrtp_1,
-which are not built yet (section 16).
+the build. The library is to hold two more cells, ebufn_2 and dfrtp_1, which are not built yet
+(section 16). reports/twins.md, written by ``make twins``, finds the hdll twin of each of the seven
+cells by name in the hdll kit's netlist, LEF, GDS and Liberty, and all seven stand in all four.
 
 2. Netlists
 -----------
@@ -536,10 +553,15 @@ comes from.
 The two edges can come from different states. At tt_000C_0v50, in both kits, a21oi_1 B1 takes
 its rising output from A1&!A2 and its falling output from !A1&A2 (run 'make sample at commit
 4197c2c'). A Liberty comment in each default timing group names the side states taken for
-cell_rise and cell_fall. The writer stops when the switching
-states of a pin differ in timing sense, because no one default arc then fits. Where a pin has
-more than one switching state (a21oi_1 B1), one arc per state follows the default arc, with
-``when`` and ``sdf_cond`` and all tables from that state.
+cell_rise and cell_fall. Where a pin has more than one switching state (a21oi_1 B1), one arc per
+state follows the default arc, with ``when``, ``sdf_cond`` and its own timing_sense and all tables
+from that state.
+
+A pin whose switching states differ in sense (xor2_1 A and B, mux2_1 S) gets one default arc for
+each sense, as the kits write these cells. Each takes its tables from the states of its own sense
+by the rule of the table above. mux2_1 A0 and A1 follow their input in every switching state and
+get one positive_unate default arc. A pin has one internal_power group, whose rise_power and
+fall_power come from the state slowest on that output edge over both senses.
 
 OpenSTA 3.1.0 uses these arcs as follows, seen on hd a21oi_1 B1 with A1 = A2 = 0 at tt_025C_1v80
 in the path check's runs. When the side inputs are netlist constants, OpenSTA takes the delay of

@@ -46,10 +46,29 @@ CELLS = {
          "B1": PinRule(("switching", "holding"))},
         ring_input="B1",
     ),
+    "o21ai_1": CellSpec(
+        "o21ai_1",
+        {"A1": PinRule(("switching", "holding")),
+         "A2": PinRule(("switching", "holding")),
+         "B1": PinRule(("switching", "holding"))},
+        ring_input="B1",
+    ),
+    "xor2_1": CellSpec(
+        "xor2_1",
+        {"A": PinRule(("switching",), held=True, rule=HELD_RULE),
+         "B": PinRule(("switching",), held=True, rule=HELD_RULE)},
+        ring_input="A",
+    ),
+    "mux2_1": CellSpec(
+        "mux2_1",
+        {"A0": PinRule(("switching", "holding")),
+         "A1": PinRule(("switching", "holding")),
+         "S":  PinRule(("switching", "holding"))},
+    ),
 }
 
 # cells of the library that are not characterised yet
-PLANNED = ["o21ai_1", "xor2_1", "mux2_1", "ebufn_2", "dfrtp_1"]
+PLANNED = ["ebufn_2", "dfrtp_1"]
 
 
 def spec(short):

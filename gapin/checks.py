@@ -78,7 +78,7 @@ def _arc_state(result, arc, name):
             if state.kind == "switching" and logic.when(state.levels) == arc.when:
                 return state.name
         raise CheckError(f"{result.cell.full}: no state of {arc.pin} for when {arc.when!r}")
-    return liberty.default_states(result, arc.pin)[name]
+    return liberty.default_states(result, arc.pin, arc.sense)[name]
 
 
 def holdout(kit_name, corner_name):

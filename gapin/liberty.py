@@ -59,17 +59,29 @@ POWER     = ("input_transition_time", "total_output_net_capacitance")
 # Arcs
 # ---------------------------------------------------------------------------
 
-def slowest(result, pin, table_name):
-    """Switching state of pin with the largest table value at the reference point."""
+def senses(result, pin):
+    """Timing senses of a pin's switching states, in the order of the cell table."""
+    found = []
+    for state in result.cell.states[pin]:
+        if state.kind == "switching" and state.sense not in found:
+            found.append(state.sense)
+    return found
+
+
+def slowest(result, pin, table_name, sense=None):
+    """Switching state of pin, of one sense if given, with the largest table value at the
+    reference point."""
     cell_probe = result.probe.cells[result.cell.short]
     x, y = result.probe.reference_slew, cell_probe.reference_load(pin)
     best = None
     for state in result.cell.states[pin]:
-        if state.kind != "switching":
+        if state.kind != "switching" or (sense and state.sense != sense):
             continue
         value = result.arcs[state.name].tables[table_name].lookup(x, y)
         if best is None or value > best[1]:
             best = (state.name, value)
+    if best is None:
+        raise LibertyError(f"{result.cell.full} {pin}: no switching state of sense {sense}")
     return best[0]
 
 
@@ -116,21 +128,25 @@ def arc_context(result, templates, states, when):
                 note=note)
 
 
-def default_states(result, pin):
-    """Tables of the arc without when: each output edge from its slowest state, and each
-    receiver table from the state that sets the output edge its input edge causes."""
-    rise_state = slowest(result, pin, "cell_rise")
-    fall_state = slowest(result, pin, "cell_fall")
-    senses = {state.sense for state in result.cell.states[pin] if state.kind == "switching"}
-    if len(senses) != 1:
-        raise LibertyError(f"{result.cell.full} {pin}: side states differ in sense, so no default arc is written")
-    by_output = {"rise": rise_state, "fall": fall_state}
-    after_rise, after_fall = measure.output_edges(senses.pop())
+def default_states(result, pin, sense=None):
+    """Tables of the arc without when of one sense: each output edge from its slowest state of
+    that sense, and each receiver table from the state that sets the output edge its input edge
+    causes. The sense may be left out where the pin has one. Power follows the slowest state of
+    each output edge over every sense, because a pin has one internal_power group."""
+    found = senses(result, pin)
+    if sense is None:
+        if len(found) != 1:
+            raise LibertyError(f"{result.cell.full} {pin}: side states differ in sense, so name the default arc's")
+        sense = found[0]
+    elif sense not in found:
+        raise LibertyError(f"{result.cell.full} {pin}: no switching state is {sense}")
+    by_output = {edge: slowest(result, pin, f"cell_{edge}", sense) for edge in ("rise", "fall")}
+    after_rise, after_fall = measure.output_edges(sense)
     states = {name: by_output[edge] for name, (_, edge) in characterise.TIMING_TABLES.items()}
     for name in characterise.RECEIVER_TABLES:
         states[name] = by_output[after_rise if name.endswith("rise") else after_fall]
-    states["rise_power"] = rise_state
-    states["fall_power"] = fall_state
+    states["rise_power"] = slowest(result, pin, "cell_rise")
+    states["fall_power"] = slowest(result, pin, "cell_fall")
     return states
 
 
@@ -178,9 +194,10 @@ def cell_context(result, templates):
     arcs, power, recorded = [], [], {}
     for pin in cell.inputs:
         switching = [state for state in cell.states[pin] if state.kind == "switching"]
-        states = default_states(result, pin)
-        recorded[pin] = states
-        arcs.append(arc_context(result, templates, states, None))
+        for sense in senses(result, pin):
+            states = default_states(result, pin, sense)
+            recorded[(pin, sense)] = states
+            arcs.append(arc_context(result, templates, states, None))
         if len(switching) > 1:
             for state in switching:
                 own = {name: state.name for name in states}

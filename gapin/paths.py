@@ -69,6 +69,14 @@ B1_00 = Stage("a21oi_1", "B1", (("A1", 0), ("A2", 0)))
 B1_10 = Stage("a21oi_1", "B1", (("A1", 1), ("A2", 0)))
 B1_01 = Stage("a21oi_1", "B1", (("A1", 0), ("A2", 1)))
 B1_11 = Stage("a21oi_1", "B1", (("A1", 1), ("A2", 1)))
+O_A1  = Stage("o21ai_1", "A1", (("A2", 0), ("B1", 1)))
+O_B1  = Stage("o21ai_1", "B1", (("A1", 1), ("A2", 0)))
+O_B11 = Stage("o21ai_1", "B1", (("A1", 1), ("A2", 1)))
+X_A1  = Stage("xor2_1", "A", (("B", 1),))
+X_B0  = Stage("xor2_1", "B", (("A", 0),))
+M_S01 = Stage("mux2_1", "S", (("A0", 0), ("A1", 1)))
+M_S10 = Stage("mux2_1", "S", (("A0", 1), ("A1", 0)))
+M_A0  = Stage("mux2_1", "A0", (("A1", 1), ("S", 0)))
 
 PATHS = [
     TimedPath("p1", (INV, A1, INV, B1_00, INV), 1.0, 10e-15,
@@ -79,6 +87,13 @@ PATHS = [
     TimedPath("p3", (INV, INV, A1, INV), 0.5, 2e-15,
               branches=(Branch(1, INV), Branch(1, INV), Branch(1, INV)),
               purpose="an inv_8 at a fanout of four and a fast input edge"),
+    TimedPath("p4", (INV, O_A1, INV, O_B1, INV), 1.0, 10e-15,
+              branches=(Branch(2, O_B11),),
+              purpose="o21ai_1 A1 and B1, and a B1 branch in another side state"),
+    TimedPath("p5", (INV, X_A1, INV, X_B0, INV), 2.0, 10e-15,
+              purpose="xor2_1 inverting on A and following on B"),
+    TimedPath("p6", (INV, M_S01, INV, M_S10, M_A0, INV), 1.0, 10e-15,
+              purpose="mux2_1 select in both senses and a data input driven by the select path"),
 ]
 
 
@@ -393,6 +408,8 @@ def main(argv=None):
     parser.add_argument("--kit", action="append", choices=["hd", "hdll"])
     parser.add_argument("--corner", action="append")
     parser.add_argument("--listed", help="a pending row under which the misses of this run stand")
+    # the cells of this build; a path through another cell belongs to another run
+    parser.add_argument("--cell", action="append")
     arguments = parser.parse_args(argv)
     kit_names = arguments.kit or ["hd", "hdll"]
     corner_names = arguments.corner or [kits.REFERENCE_CORNER]
@@ -404,12 +421,23 @@ def main(argv=None):
             return 1
         listed = arguments.listed
 
+    paths = PATHS
+    if arguments.cell:
+        paths = [path for path in PATHS if set(path.cells()) <= set(arguments.cell)]
+        for path in PATHS:
+            if path not in paths:
+                outside = sorted(set(path.cells()) - set(arguments.cell))
+                print(f"other run  {path.name}: {', '.join(outside)} outside this build's cells")
+        if not paths:
+            print(f"FAIL  paths: no path runs on the cells {', '.join(arguments.cell)}")
+            return 1
+
     status, rows, report = 0, [], {}
     for kit_name in kit_names:
         for corner_name in corner_names:
             label = f"paths {kit_name} {corner_name}"
             try:
-                found, notes, failures, _ = check(kit_name, corner_name, spice.ROOT)
+                found, notes, failures, _ = check(kit_name, corner_name, spice.ROOT, paths)
             except (PathError, spice.RunError, readback.ReadbackError, pending.PendingError,
                     kits.KitError, corners.CornerError, netlists.NetlistError, OSError) as error:
                 print(f"FAIL  {label}: cannot run: {error}")

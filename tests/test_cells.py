@@ -72,6 +72,40 @@ def test_load_a21oi_1(name):
     assert len(cell.arcs()) == 5
 
 
+@pytest.mark.parametrize("name", ["hd", "hdll"])
+def test_load_xor2_1(name):
+    cell = cells.load(kits.kit(name), "xor2_1")
+    assert (sorted(cell.inputs), cell.output) == (["A", "B"], "X")
+    assert kinds(cell.states["A"]) == [
+        ("switching", {"B": 0}, "positive_unate"),
+        ("switching", {"B": 1}, "negative_unate"),
+        ("held",      {"B": 0}, None),
+        ("held",      {"B": 1}, None),
+    ]
+
+
+@pytest.mark.parametrize("name", ["hd", "hdll"])
+def test_load_mux2_1(name):
+    cell = cells.load(kits.kit(name), "mux2_1")
+    assert (sorted(cell.inputs), cell.output) == (["A0", "A1", "S"], "X")
+    assert kinds(cell.states["S"]) == [
+        ("switching", {"A0": 0, "A1": 1}, "positive_unate"),
+        ("switching", {"A0": 1, "A1": 0}, "negative_unate"),
+        ("holding",   {"A0": 0, "A1": 0}, None),
+        ("holding",   {"A0": 1, "A1": 1}, None),
+    ]
+    assert {state.sense for state in cell.arcs() if state.pin != "S"} == {"positive_unate"}
+    assert [state.when for state in cell.arcs() if state.pin == "A0"] == ["!A1&!S", "A1&!S"]
+
+
+@pytest.mark.parametrize("name", ["hd", "hdll"])
+def test_load_o21ai_1(name):
+    cell = cells.load(kits.kit(name), "o21ai_1")
+    assert [state.when for state in cell.arcs() if state.pin == "B1"] == ["!A1&A2", "A1&!A2", "A1&A2"]
+    assert kinds(cell.states["A1"])[0] == ("switching", {"A2": 0, "B1": 1}, "negative_unate")
+    assert len(cell.arcs()) == 5
+
+
 def test_cell_not_in_table():
     with pytest.raises(CellError, match="nand2_1"):
         cells.load(kits.kit("hd"), "nand2_1")

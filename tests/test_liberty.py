@@ -100,8 +100,36 @@ def test_default_states_by_edge():
 
 
 def test_default_states_refuse_mixed_sense():
-    with pytest.raises(liberty.LibertyError):
+    with pytest.raises(liberty.LibertyError, match="name the default arc"):
         liberty.default_states(two_state_result("positive_unate"), "B1")
+
+
+def test_default_states_each_sense():
+    # S of a mux2-like cell: X inverts and Y follows, so each sense has an arc of its own
+    found = two_state_result("positive_unate")
+    assert liberty.senses(found, "B1") == ["negative_unate", "positive_unate"]
+    inverting = liberty.default_states(found, "B1", "negative_unate")
+    following = liberty.default_states(found, "B1", "positive_unate")
+    assert {inverting[name] for name in ("cell_rise", "cell_fall", "receiver_capacitance1_rise")} == {"X"}
+    assert {following[name] for name in ("cell_rise", "cell_fall", "receiver_capacitance2_fall")} == {"Y"}
+
+    # one internal_power group a pin: each output edge from its slowest state of either sense
+    for states in (inverting, following):
+        assert (states["rise_power"], states["fall_power"]) == ("X", "Y")
+    with pytest.raises(liberty.LibertyError, match="no switching state is"):
+        liberty.default_states(two_state_result(), "B1", "positive_unate")
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_slowest_within_sense_either_order(order):
+    values = [("A_switching_B0", "positive_unate", 0.070), ("A_switching_B1", "negative_unate", 0.120),
+              ("A_switching_B2", "positive_unate", 0.094)]
+    values = [values[index] for index in order]
+    found = result([(name, "switching", value) for name, _, value in values])
+    for state, (_, sense, _) in zip(found.cell.states["A"], values):
+        state.sense = sense
+    assert liberty.slowest(found, "A", "cell_rise", "positive_unate") == "A_switching_B2"
+    assert liberty.slowest(found, "A", "cell_rise") == "A_switching_B1"
 
 
 # ---------------------------------------------------------------------------

@@ -105,6 +105,20 @@ def test_runnable():
     assert not kept and not notes and failures[0].startswith("FAIL")
 
 
+def test_cell_selection(capsys, monkeypatch):
+    # a path through a cell outside the build's list belongs to another run
+    called = []
+    monkeypatch.setattr(paths, "check", lambda kit, corner, root, chosen: called.append(chosen) or ([], [], [], None))
+    assert paths.main(["--kit", "hd", "--cell", "inv_8", "--cell", "a21oi_1"]) == 1
+    assert [path.name for path in called[0]] == ["p1", "p2", "p3"]
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[:3] == ["other run  p4: o21ai_1 outside this build's cells",
+                         "other run  p5: xor2_1 outside this build's cells",
+                         "other run  p6: mux2_1 outside this build's cells"]
+    assert paths.main(["--kit", "hd", "--cell", "o21ai_1"]) == 1
+    assert capsys.readouterr().out.splitlines()[-1] == "FAIL  paths: no path runs on the cells o21ai_1"
+
+
 def test_round_up():
     assert paths._round_up(1.234e-9) == pytest.approx(1.3e-9, rel=1e-6, abs=0)
     assert paths._round_up(9.91e-6) == pytest.approx(1.0e-5)

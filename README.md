@@ -49,6 +49,10 @@ The studies below write the committed reports in reports/, each naming its run.
 | `python -m gapin.stepcheck --steps 125 --report reports/stepcheck_125.md` | stepcheck_125.md | the same at twice the cell deck's step bound |
 | `make ranges` | ranges.md | capacitance range definitions judged on timed paths |
 | `make predriver` | predriver.md | the hdll arc driven by a kit inverter against the ramp |
+| `make twins` | twins.md | the hdll twin of each cell of the specification in the kit's own views |
+
+`make cells` builds every cell of the cell table at both CI corners, with the CI sample beside
+them, and runs the project's checks and the four signoff configurations named *_cells on them.
 
 ## 2. Tools
 
@@ -60,7 +64,7 @@ missing.
 | ngspice 45 | every simulation |
 | signoff | the project's sign-off, and `signoff extract` for the extracted netlists |
 | sta | the timed-path check and the range study, and reading the written Liberty inside `signoff run` |
-| yosys | reading the written Liberty inside `signoff run` |
+| yosys | reading the written Liberty inside `signoff run`, and mapping the small design of the mapping check |
 | magic | layout extraction inside `signoff extract` |
 | iverilog | the specify-block check, which is not built yet |
 | python3 3.11 | the characteriser, with the packages of requirements.txt |
@@ -82,7 +86,7 @@ The table below shows where things live.
 |------|----------|
 | gapin/ | the Python package |
 | templates/decks, templates/liberty | jinja2 templates for SPICE decks and Liberty |
-| tcl/ | OpenSTA scripts |
+| tcl/ | OpenSTA scripts, and the Yosys script of the mapping check |
 | signoff/ | signoff configurations, the locked limits and the pending list |
 | tests/ | pytest files, cases/ written here, faults/ for fault patches |
 | doc/ | the method description, the datasheet notes and the design review findings |
@@ -97,6 +101,7 @@ Beside the datasheet, the build and the checks write the reports below into buil
 | refinement_extracted.json | for each timing table, the count of midpoints still past the refinement target and its worst error |
 | check_*.json, median_*.json, crosscheck.json, r2_case.json, cold_case.json | the results of the project's own checks |
 | paths.json, paths.csv | each timed path, OpenSTA against ngspice |
+| mapping.json | the small design mapped by Yosys to each written library and timed by OpenSTA |
 | limits.json | the slew floor and the design limits of each written library |
 | predriver.md | the hdll arc driven by a kit inverter against the ramp |
 
