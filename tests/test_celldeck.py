@@ -7,20 +7,14 @@ import pytest
 
 from gapin import characterise, corners, measure, spice
 from gapin.cells import State
+from headers import ramp_header
 
 CORNER = corners.corner("tt_025C_1v80")
 VDD    = CORNER.vdd
 PIN_F  = 10e-15
 DRAW_S = 1e-6
 
-HEADER = SimpleNamespace(
-    slew_lower_threshold_pct_rise=20,
-    slew_upper_threshold_pct_rise=80,
-    slew_derate_from_library=1.0,
-    input_threshold_pct_rise=50,
-    output_threshold_pct_rise=50,
-    ramp_full_scale=lambda slew: slew / 0.6,
-)
+HEADER = ramp_header()
 
 # A linear cell whose pin is a plain capacitor and whose supply draws DRAW_S
 # times the pin voltage, so that every charge has a closed form.

@@ -5,19 +5,13 @@ from types import SimpleNamespace
 
 from gapin import coldcase, corners, measure
 from gapin.cells import State
+from headers import ramp_header
 
 CORNER = corners.corner("tt_n40C_0v50")
 VDD    = CORNER.vdd
 PEAK   = 1e-8
 
-HEADER = SimpleNamespace(
-    slew_lower_threshold_pct_rise=20,
-    slew_upper_threshold_pct_rise=80,
-    slew_derate_from_library=1.0,
-    input_threshold_pct_rise=50,
-    output_threshold_pct_rise=50,
-    ramp_full_scale=lambda slew: slew / 0.6,
-)
+HEADER = ramp_header()
 INVERTER = SimpleNamespace(inputs=["A"], output_level=lambda levels: int(not levels["A"]))
 FITS     = {f"{kind}_{edge}": (lambda load: 50e-6) for kind in ("d", "s") for edge in ("rise", "fall")}
 

@@ -8,20 +8,14 @@ import pytest
 from gapin import corners, measure
 from gapin.cells import State
 from gapin.measure import MeasureError
+from headers import ramp_header
 
 CORNER = corners.corner("tt_025C_1v80")
 VDD    = CORNER.vdd
 PEAK   = 1e-4
 
 # Thresholds of 30 % and 80 % make the lower and upper spans unequal.
-HEADER = SimpleNamespace(
-    slew_lower_threshold_pct_rise=30,
-    slew_upper_threshold_pct_rise=80,
-    slew_derate_from_library=0.75,
-    input_threshold_pct_rise=50,
-    output_threshold_pct_rise=50,
-    ramp_full_scale=lambda slew: slew / 0.5,
-)
+HEADER = ramp_header(lower=30, derate=0.75, full_scale=0.5)
 
 INVERTER = SimpleNamespace(inputs=["A"], output_level=lambda levels: int(not levels["A"]))
 FITS     = {f"{kind}_{edge}": (lambda load: 20e-12) for kind in ("d", "s") for edge in ("rise", "fall")}
