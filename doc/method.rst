@@ -971,8 +971,10 @@ under its key.
 
    * - Key
      - Part
-   * - ``gapin:cells:o21ai_1``, ``gapin:cells:xor2_1``, ``gapin:cells:mux2_1``
-     - three combinational cells, with the ``when`` arcs of xor2_1 and mux2_1
+   * - ``gapin:cells:xor2_1``, ``gapin:cells:mux2_1``
+     - receiver tables of xor2_1 B and mux2_1 S within the hold-out bound at tt_025C_1v80 (section 14)
+   * - ``hdll_lowv_cells:liberty:sky130_fd_sc_hdll__mux2_1/tt_000C_0v50/present``
+     - hdll mux2_1 at tt_000C_0v50, whose fall_transition midpoints miss 5 % after refinement
    * - ``gapin:cells:ebufn_2``
      - Z capacitance with the driver off, its driver-off assertion and the three-state arcs
    * - ``gapin:cells:dfrtp_1``
@@ -982,13 +984,13 @@ under its key.
    * - ``gapin:flight:hd``, ``gapin:flight:hdll``
      - the eight flight corners and both flight configurations
    * - ``gapin:lowv:all_cells``
-     - all seven cells at tt_000C_0v50
+     - ebufn_2 and dfrtp_1 at tt_000C_0v50
    * - ``gapin:unbuilt:ring_study``
      - the ring-oscillator study and its loop gate
    * - ``gapin:unbuilt:specify_sdf``
      - Verilog specify blocks, SDF and the Icarus check
-   * - ``gapin:unbuilt:yosys_map``
-     - the Yosys map of the small design
+   * - ``gapin:blocked:yosys_map``
+     - a Yosys map of the small design that ABC accepts (section 12)
    * - ``gapin:unbuilt:charlib``
      - the CharLib peer table
    * - ``gapin:unbuilt:power_second_deck``
