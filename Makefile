@@ -135,6 +135,7 @@ cells:
 	-$(PYTHON) -m gapin.paths $(kit_flags) --corner tt_000C_0v50 --listed gapin:blocked:timed_paths_lowv
 	-$(PYTHON) -m gapin.median --variant extracted
 	-$(PYTHON) -m gapin.median --variant plain
+	-$(PYTHON) -m gapin.mapping $(kit_flags) $(foreach c,$(CI_CORNERS),--corner $(c)) --listed gapin:blocked:yosys_map
 	-for name in hd_cells hdll_cells hd_lowv_cells hdll_lowv_cells; do \
 	  signoff run signoff/$$name.toml > build/signoff_$$name.txt 2>&1; tail -n 1 build/signoff_$$name.txt; \
 	done

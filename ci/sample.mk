@@ -10,8 +10,9 @@
 # 60 minutes on 2 cores.
 #
 # The cells built by make cells cost, in the same measure, about 190 s for o21ai_1,
-# 155 s to 180 s for xor2_1 and 250 s to 275 s for mux2_1 at 1.8 V, and 260 s to
-# 285 s each at 0.5 V (build at commit 2089ac8 with GAPIN_JOBS=4 on four cores).
+# 155 s to 180 s for xor2_1 and 250 s to 275 s for mux2_1 at 1.8 V, and 255 s to
+# 285 s each at 0.5 V (the deck costs in the cache of make cells at commit 3fb114a,
+# whose decks ran with GAPIN_JOBS=4 on four cores).
 # Any one of them would add some 8 minutes to CI on 2 cores before its checks, which
 # the 60 minutes cannot hold beside the cold corner check, so they stay outside the
 # sample and are judged by make cells.

@@ -64,7 +64,8 @@ The library's corners are listed below with the run that builds each.
    * - tt_000C_0v50
      - 0.50
      - 0
-     - CI, extracted netlists, inv_8 and a21oi_1
+     - CI, extracted netlists, inv_8 and a21oi_1, and ``make cells`` with o21ai_1, xor2_1 and
+       mux2_1 beside them
    * - tt_n40C_1v80
      - 1.80
      - -40
@@ -193,16 +194,22 @@ In an inverting cell the output swings opposite to the pin and adds to its charg
 value is positive. It is checked against a second deck for every pin (the method description,
 section 11).
 
-7. The held-output rule for inv_8 A
------------------------------------
+7. The held-output rule for inv_8 A, xor2_1 A and xor2_1 B
+----------------------------------------------------------
 
 inv_8 A has no holding state, because inv_8 has no side input and its output switches with every
-edge of A. Its settled holding figure is therefore measured with the output held at its starting
-level by an ideal source (the method description, section 1), and the row reads ``held`` in the
-holding figure column.
-The Miller value of inv_8 A is the settled switching value less this held value. The held state
+edge of A. xor2_1 has none either, because its output switches with every edge of either input
+whatever the other's level. The settled holding figure of these pins is therefore measured with
+the output held at its starting level by an ideal source (the method description, section 1), and
+the row reads ``held`` in the holding figure column.
+The Miller value of such a pin is the settled switching value less this held value. The held state
 also gives the holding edge columns and enters the largest edge value. It is left out of the
-least and greatest columns of the CSV, because no circuit holds the output of inv_8.
+least and greatest columns of the CSV, because no circuit holds the output of these cells.
+
+An xor2_1 input follows its pin with the other input at 0 and inverts it with the other at 1.
+In the following state the output moves with the pin and takes charge from it, so the Miller value
+of xor2_1 can be negative (hd B at tt_025C_1v80, -0.573 fF in the run 'make cells at commit
+3fb114a').
 
 8. Rows from plain netlists
 ---------------------------

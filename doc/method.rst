@@ -817,10 +817,20 @@ in CI. The last column gives the result of each at the run 'make sample and make
      - Each CI cell built alone, with the other and in the other order, hd at tt_025C_1v80.
      - identical library group, every deck from the cache
      - 4 of 4 builds identical, no deck run.
+   * - mapping (``gapin.mapping``)
+     - tests/cases/adder4.v, a 4-bit adder with a carry and a comparator, mapped by Yosys with ``abc -liberty`` to each written library of the CI sample, then timed by OpenSTA with the same library. Any warning or error of either tool fails, but for one line that ABC prints of every design without flip-flops.
+     - the design maps and OpenSTA reports its worst path
+     - Every library is refused, as listed misses under ``gapin:blocked:yosys_map``.
    * - cold case (``gapin.coldcase``)
      - Every state of hd a21oi_1 A1 at tt_n40C_0v50, at the corner's reference point, settled against the output's operating point.
      - every state settles within the stretch limit
      - Every state settles in its first window. The high level sits 24.3 mV under the rail in the switching state and 44.8 mV in the holding state A2 = 0, B1 = 0, where the rail test of 5 mV would fail.
+
+ABC cannot map with the cells of the specification. With inv_8 and a21oi_1 it says "Library with only
+2 cell classes cannot be used". With the five combinational cells, in the libraries of ``make
+cells``, yosys-abc ends on signal 11 in every kit and corner. The library holds no buffer and no
+two-input gate, which ABC's mappers look for. The check therefore runs in CI as a listed miss, and
+a library that fails for another reason, a missing file or tool or an OpenSTA warning, fails it.
 
 The Miller figures of A2 and B1 fall outside the band, because the overlap figure leaves out
 overlap to internal nodes (no A2 device reaches Y) and the channel charge of the B1 device that
@@ -927,6 +937,44 @@ of its cells at tt_000C_0v50, so the two low-voltage configurations have no refe
 In the run 'make signoff at commit 4197c2c' on this project's machine all four configurations ended
 in SIGNOFF PASS. The faults check of hd caught 3 of 3, and the reference check gave a median delay
 and slew error of 5.37 % for hd, and for hdll the figure given in section 11.
+
+o21ai_1, xor2_1 and mux2_1 are built and judged outside CI by ``make cells``, with inv_8 and
+a21oi_1 beside them. Its four configurations, hd_cells, hdll_cells, hd_lowv_cells and
+hdll_lowv_cells, include the same locked limits files as CI's and list all five cells. The table
+below gives the verdicts and the project's own checks of the run 'make cells at commit 3fb114a' on
+this project's machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Check
+     - Result
+   * - signoff, hd_cells and hdll_cells
+     - SIGNOFF PASS, with 283 of 283 arc items each, the default arcs of each sense among them
+   * - signoff, hd_lowv_cells
+     - SIGNOFF PASS
+   * - signoff, hdll_lowv_cells
+     - SIGNOFF OPEN. hdll mux2_1 is left out at tt_000C_0v50, because after the two refinement
+       decks three fall_transition midpoints miss the 5 % bound by up to 6.12 %, and its row stands
+       on signoff/pending.
+   * - receiver hold-out
+     - Both kits pass at tt_000C_0v50. At tt_025C_1v80 hd passes 778 of 784 points and hdll 770 of
+       772. The misses are receiver_capacitance2 tables of mux2_1 S in both kits, worst +0.251 fF
+       against a bound of 0.182 fF (hd), and of xor2_1 B in hd, -0.357 fF against 0.281 fF.
+   * - per-pin second deck
+     - 48 of 48 pass in each kit at tt_025C_1v80 and in hd at tt_000C_0v50, 36 of 36 in hdll at
+       tt_000C_0v50. Worst +0.0155 fF (hd a21oi_1 B1 Miller part).
+   * - timed paths
+     - At tt_025C_1v80 all 24 paths of each kit pass, worst -7.47 % (hdll p2 max fall), with p4 to
+       p6 through the new cells within 5.65 %. At tt_000C_0v50 hd passes 15 of 24 and hdll 15 of 20,
+       worst -16.49 % (hd p4 min fall), listed misses under the row of section 13.
+   * - kit median
+     - Extracted 2.43 % (hd) and 7.14 % (hdll). Plain 19.14 % (hd) and 14.89 % (hdll).
+
+xor2_1 and mux2_1 therefore stay off the released library, each on signoff/pending with its
+measured error. The receiver tables are not judged at the midpoints that drive refinement, which
+looks at the four timing tables only, so refining on them as well is the fix to try next.
 
 15. Faults
 ----------
