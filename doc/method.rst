@@ -504,9 +504,13 @@ the gain comes from the larger step bound that the integrators allow.
 7. Refinement
 -------------
 
-Each of the four timing tables of a switching state is judged at the midpoints of its grid,
-where linear interpolation is compared with the simulated value. A midpoint misses the
-refinement target when its error exceeds both 2.5 % and 1 ps. Where midpoints miss, the geometric
+Each of the four timing tables and the four receiver tables of a switching state is judged at the
+midpoints of its grid, where linear interpolation is compared with the simulated value. A midpoint
+misses the refinement target when its error exceeds both 2.5 % and 1 ps in a timing table, or
+both 2.5 % and 0.025 fF in a receiver table, half the hold-out bound of section 12. Without the
+receiver tables the hold-out check missed receiver_capacitance2 of mux2_1 S and xor2_1 B at
+tt_025C_1v80 by up to 0.357 fF against a bound of 0.281 fF (run 'make cells at commit 3fb114a').
+Where midpoints miss, the geometric
 midpoint of the interval is inserted into the axis, intervals with the most misses first, up to
 16 points an axis. The wider slew axis of section 3 needs the extra points to keep the old
 spacing. The new grid points and midpoints run in one further deck. At most two such decks run for

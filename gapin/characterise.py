@@ -13,6 +13,8 @@ MIDPOINT_PCT    = 2.5
 MIDPOINT_SEC    = 1e-12
 SIGNOFF_PCT     = 5.0
 SIGNOFF_SEC     = 2e-12
+RECEIVER_PCT    = 2.5
+RECEIVER_F      = 0.025e-15
 HOLDOUT_COUNT   = 4
 SWEEP_HOLDOUTS  = 3
 
@@ -269,12 +271,16 @@ def _midpoint_figures(arc, name, mids_1, mids_2):
 
 
 def midpoint_misses(arc, percent=MIDPOINT_PCT, seconds=MIDPOINT_SEC):
-    """Midpoints missed in any of the four timing tables."""
+    """Midpoints missed in any of the four timing tables or the four receiver tables."""
     mids_1, mids_2 = table.midpoints(arc.index_1), table.midpoints(arc.index_2)
     missed = np.zeros((len(mids_1), len(mids_2)), dtype=bool)
     for name in TIMING_TABLES:
         simulated, _ = _midpoint_figures(arc, name, mids_1, mids_2)
         _, miss = table.midpoint_errors(arc.tables[name], simulated, percent, seconds)
+        missed |= miss
+    for name in RECEIVER_TABLES:
+        simulated, _ = _midpoint_figures(arc, name, mids_1, mids_2)
+        _, miss = table.midpoint_errors(arc.tables[name], simulated, RECEIVER_PCT, RECEIVER_F)
         missed |= miss
     return missed
 
