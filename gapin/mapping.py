@@ -76,10 +76,10 @@ def run_tool(tool, command, environment, log_path):
         found.append(f"exit code {result.returncode}")
     if found:
         signal = ABC_STATUS.search(found[0])
+        refused = tool == "Yosys" and (REFUSAL.search(found[0]) or signal)
         if signal:
             found[0] += f" (yosys-abc ended on signal {int(signal[1], 16)})"
         more = f" (and {len(found) - 1} more lines in {log_path})" if len(found) > 1 else ""
-        refused = tool == "Yosys" and (REFUSAL.search(found[0]) or ABC_STATUS.search(found[0]))
         raise (Refused if refused else MappingError)(f"{tool}: {found[0]}{more}")
 
 

@@ -82,6 +82,18 @@ def test_command(tmp_path, monkeypatch, capsys):
     assert report["mapping hd tt_025C_1v80"]["ran"] and not report["mapping hdll tt_025C_1v80"]["ran"]
 
 
+def test_abc_signal_is_a_refusal(tmp_path):
+    # yosys-abc ending on a signal is ABC's refusal too, named with the signal
+    tool = tmp_path / "fake_yosys"
+    tool.write_text("#!/bin/sh\necho 'ERROR: ABC failed with status B'\nexit 1\n")
+    tool.chmod(0o755)
+    with pytest.raises(mapping.Refused, match="signal 11"):
+        mapping.run_tool("Yosys", [str(tool)], {}, tmp_path / "yosys.log")
+    with pytest.raises(MappingError) as raised:
+        mapping.run_tool("OpenSTA", [str(tool)], {}, tmp_path / "sta.log")
+    assert not isinstance(raised.value, mapping.Refused)
+
+
 def test_listed_refusal(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("GAPIN_BUILD", str(tmp_path))
     rows = tmp_path / "pending"
