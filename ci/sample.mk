@@ -13,9 +13,10 @@
 # 155 s to 180 s for xor2_1 and 250 s to 275 s for mux2_1 at 1.8 V, and 255 s to
 # 285 s each at 0.5 V (the deck costs in the cache of make cells at commit 3fb114a,
 # whose decks ran with GAPIN_JOBS=4 on four cores).
-# Any one of them would add some 8 minutes to CI on 2 cores before its checks, which
-# the 60 minutes cannot hold beside the cold corner check, so they stay outside the
-# sample and are judged by make cells.
+# Any one of them would add some 8 minutes to CI on 2 cores before its checks. CI
+# took 2013 s at commit 59a765e, but its cold corner deck alone has taken from 519 s
+# to over 11 minutes as the machine's speed drifts, so they stay outside the sample
+# for that margin and are judged by make cells.
 
 CI_CELLS        = inv_8 a21oi_1
 ALL_CELLS       = inv_8 a21oi_1 o21ai_1 xor2_1 mux2_1

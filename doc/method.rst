@@ -509,8 +509,8 @@ midpoints of its grid, where linear interpolation is compared with the simulated
 misses the refinement target when its error exceeds both 2.5 % and 1 ps in a timing table, or
 both 2.5 % and 0.025 fF in a receiver table, half the hold-out bound of section 12. Without the
 receiver tables the hold-out check missed receiver_capacitance2 of mux2_1 S and xor2_1 B at
-tt_025C_1v80 by up to 0.357 fF against a bound of 0.281 fF (run 'make cells at commit 3fb114a').
-Where midpoints miss, the geometric
+tt_025C_1v80 by up to 0.357 fF against a bound of 0.281 fF (run 'make cells at commit 3fb114a'),
+and with them every hold-out point passes (section 14). Where midpoints miss, the geometric
 midpoint of the interval is inserted into the axis, intervals with the most misses first, up to
 16 points an axis. The wider slew axis of section 3 needs the extra points to keep the old
 spacing. The new grid points and midpoints run in one further deck. At most two such decks run for
@@ -945,8 +945,9 @@ and slew error of 5.37 % for hd, and for hdll the figure given in section 11.
 o21ai_1, xor2_1 and mux2_1 are built and judged outside CI by ``make cells``, with inv_8 and
 a21oi_1 beside them. Its four configurations, hd_cells, hdll_cells, hd_lowv_cells and
 hdll_lowv_cells, include the same locked limits files as CI's and list all five cells. The table
-below gives the verdicts and the project's own checks of the run 'make cells at commit 3fb114a' on
-this project's machine.
+below gives the verdicts and the project's own checks of the run 'make cells at commit e43454a',
+and its mapping step run again at commit f8fc7c2, on this project's machine. The run took 736 s with
+GAPIN_JOBS=4 on four cores, most decks coming from the build folder's cache.
 
 .. list-table::
    :header-rows: 1
@@ -955,7 +956,7 @@ this project's machine.
    * - Check
      - Result
    * - signoff, hd_cells and hdll_cells
-     - SIGNOFF PASS, with 283 of 283 arc items each, the default arcs of each sense among them
+     - SIGNOFF PASS, the default arcs of each sense among the arcs judged
    * - signoff, hd_lowv_cells
      - SIGNOFF PASS
    * - signoff, hdll_lowv_cells
@@ -963,22 +964,20 @@ this project's machine.
        decks three fall_transition midpoints miss the 5 % bound by up to 6.12 %, and its row stands
        on signoff/pending.
    * - receiver hold-out
-     - Both kits pass at tt_000C_0v50. At tt_025C_1v80 hd passes 778 of 784 points and hdll 770 of
-       772. The misses are receiver_capacitance2 tables of mux2_1 S in both kits, worst +0.251 fF
-       against a bound of 0.182 fF (hd), and of xor2_1 B in hd, -0.357 fF against 0.281 fF.
+     - 800 of 800 (hd) and 804 of 804 (hdll) at tt_025C_1v80, 840 of 840 and 594 of 594 at
+       tt_000C_0v50. Worst -0.154 fF against a bound of 0.220 fF (hd mux2_1 S, tt_025C_1v80).
    * - per-pin second deck
      - 48 of 48 pass in each kit at tt_025C_1v80 and in hd at tt_000C_0v50, 36 of 36 in hdll at
        tt_000C_0v50. Worst +0.0155 fF (hd a21oi_1 B1 Miller part).
    * - timed paths
      - At tt_025C_1v80 all 24 paths of each kit pass, worst -7.47 % (hdll p2 max fall), with p4 to
        p6 through the new cells within 5.65 %. At tt_000C_0v50 hd passes 15 of 24 and hdll 15 of 20,
-       worst -16.49 % (hd p4 min fall), listed misses under the row of section 13.
+       worst -16.49 % (hd p4 min fall), listed misses under the row of section 13. hdll p6 does not
+       run, as mux2_1 is left out there.
    * - kit median
      - Extracted 2.43 % (hd) and 7.14 % (hdll). Plain 19.14 % (hd) and 14.89 % (hdll).
-
-xor2_1 and mux2_1 therefore stay off the released library, each on signoff/pending with its
-measured error. The receiver tables are not judged at the midpoints that drive refinement, which
-looks at the four timing tables only, so refining on them as well is the fix to try next.
+   * - mapping
+     - Every library refused, yosys-abc ending on signal 11, listed misses (section 12).
 
 15. Faults
 ----------
@@ -1023,8 +1022,6 @@ under its key.
 
    * - Key
      - Part
-   * - ``gapin:cells:xor2_1``, ``gapin:cells:mux2_1``
-     - receiver tables of xor2_1 B and mux2_1 S within the hold-out bound at tt_025C_1v80 (section 14)
    * - ``hdll_lowv_cells:liberty:sky130_fd_sc_hdll__mux2_1/tt_000C_0v50/present``
      - hdll mux2_1 at tt_000C_0v50, whose fall_transition midpoints miss 5 % after refinement
    * - ``gapin:cells:ebufn_2``
