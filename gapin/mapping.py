@@ -183,8 +183,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     build = spice.build_dir()
     if arguments.listed:
-        keys = {key for key, _ in pending.read(PENDING)}
-        if arguments.listed not in keys:
+        if not pending.listed(arguments.listed, PENDING):
             print(f"FAIL  mapping: no pending row {arguments.listed} for the misses of this run")
             return 1
 

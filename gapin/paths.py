@@ -415,8 +415,7 @@ def main(argv=None):
     corner_names = arguments.corner or [kits.REFERENCE_CORNER]
     listed = None
     if arguments.listed:
-        keys = {key for key, _ in pending.read(spice.ROOT / "signoff" / "pending")}
-        if arguments.listed not in keys:
+        if not pending.listed(arguments.listed, spice.ROOT / "signoff" / "pending"):
             print(f"FAIL  paths: no pending row {arguments.listed} for the misses of this run")
             return 1
         listed = arguments.listed

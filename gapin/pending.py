@@ -34,6 +34,11 @@ def read(path):
     return rows
 
 
+def listed(key, path):
+    """Whether the pending list at path holds a row of this key."""
+    return key in {found for found, _ in read(path)}
+
+
 def accuracy_rows(rows):
     return [(key, reason) for key, reason in rows if key.split(":")[1] in ACCURACY]
 

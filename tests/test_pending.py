@@ -41,6 +41,16 @@ def test_read_missing(tmp_path):
         pending.read(tmp_path / "pending")
 
 
+def test_listed(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text(f"gapin:blocked:yosys_map   refused\n{CELL_ROW}   cell_rise 6.1 % at 0.5 V\n")
+    assert pending.listed("gapin:blocked:yosys_map", path)
+    # a key is a whole key, not a part of one
+    assert not pending.listed("gapin:blocked:yosys", path)
+    with pytest.raises(PendingError, match="no pending list"):
+        pending.listed("gapin:blocked:yosys_map", tmp_path / "missing")
+
+
 # ---------------------------------------------------------------------------
 # Accuracy rows
 # ---------------------------------------------------------------------------
