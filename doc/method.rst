@@ -1032,6 +1032,9 @@ under its key.
      - the fourth fault
    * - ``gapin:flight:hd``, ``gapin:flight:hdll``
      - the eight flight corners and both flight configurations
+   * - ``gapin:probe:hdll/tt_n40C_0v50``
+     - the cell probe of hdll xor2_1 at tt_n40C_0v50, whose output slew does not grow with load
+       between its two sizing loads (``make probes``)
    * - ``gapin:lowv:all_cells``
      - ebufn_2 and dfrtp_1 at tt_000C_0v50
    * - ``gapin:unbuilt:ring_study``
