@@ -945,7 +945,7 @@ and slew error of 5.37 % for hd, and for hdll the figure given in section 11.
 o21ai_1, xor2_1 and mux2_1 are built and judged outside CI by ``make cells``, with inv_8 and
 a21oi_1 beside them. Its four configurations, hd_cells, hdll_cells, hd_lowv_cells and
 hdll_lowv_cells, include the same locked limits files as CI's and list all five cells. The table
-below gives the verdicts and the project's own checks of the run 'make cells at commit e43454a',
+below gives the verdicts and the project's own checks of the run 'make cells at commit 11a6820',
 and its mapping step run again at commit f8fc7c2, on this project's machine. The run took 736 s with
 GAPIN_JOBS=4 on four cores, most decks coming from the build folder's cache.
 
