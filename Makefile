@@ -46,8 +46,8 @@ unit:
 	$(PYTHON) -m pytest -q
 
 sample:
-	$(GAPIN) build $(kit_flags) $(foreach c,$(CI_CORNERS),--corner $(c)) $(foreach c,$(CI_CELLS),--cell $(c))
-	$(GAPIN) build --variant plain $(kit_flags) --corner tt_025C_1v80 $(foreach c,$(CI_CELLS),--cell $(c))
+	$(GAPIN) build $(kit_flags) $(foreach c,$(CI_CORNERS),--corner $(c)) $(ci_cell_flags)
+	$(GAPIN) build --variant plain $(kit_flags) --corner tt_025C_1v80 $(ci_cell_flags)
 
 # each check is its own target, so that make -k runs every one after a failure
 checks: check-cells check-paths check-limits check-order check-median check-cross check-predriver check-cold \
@@ -65,7 +65,7 @@ check-limits:
 	$(PYTHON) -m gapin.limits $(kit_flags) $(foreach c,$(CI_CORNERS),--corner $(c))
 
 check-order:
-	$(PYTHON) -m gapin.ordercheck $(foreach c,$(CI_CELLS),--cell $(c))
+	$(PYTHON) -m gapin.ordercheck $(ci_cell_flags)
 
 check-median:
 	$(PYTHON) -m gapin.median --variant extracted

@@ -191,12 +191,11 @@ def cell_context(result, templates):
             receiver_template=templates.name("lu_table_template", "receiver_slew", SLEW_LOAD[:1],
                                              (len(rise_sweep.index_1),))))
 
-    arcs, power, recorded = [], [], {}
+    arcs, power = [], []
     for pin in cell.inputs:
         switching = [state for state in cell.states[pin] if state.kind == "switching"]
         for sense in senses(result, pin):
             states = default_states(result, pin, sense)
-            recorded[(pin, sense)] = states
             arcs.append(arc_context(result, templates, states, None))
         if len(switching) > 1:
             for state in switching:
@@ -225,7 +224,7 @@ def cell_context(result, templates):
         output=dict(name=cell.output, function=cell.function,
                     max_capacitance=number(cell_probe.max_capacitance * PF),
                     max_transition=number(max_transition * NS), arcs=arcs, power=power),
-        figures=figures, recorded=recorded)
+        figures=figures)
 
 
 # ---------------------------------------------------------------------------
