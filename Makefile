@@ -17,9 +17,9 @@ corner_flags = $(foreach c,$(CORNERS),--corner $(c))
 cell_flags   = $(foreach c,$(CELLS),--cell $(c))
 ci_cell_flags = $(foreach c,$(CI_CELLS),--cell $(c))
 
-.PHONY: all lib plain checks test unit sample signoff pending probes bench flight check-second samples \
-        ranges predriver stepcheck twins cells check-cold check-cells check-paths check-limits check-order \
-        check-median check-cross check-predriver check-mapping
+.PHONY: all lib characterise gate plain checks test unit sample signoff pending probes bench flight \
+        check-second samples ranges scalars predriver stepcheck twins cells check-cold check-cells \
+        check-limits check-order check-median check-cross check-predriver check-mapping
 
 # ---------------------------------------------------------------------------
 # Main job
@@ -27,8 +27,16 @@ ci_cell_flags = $(foreach c,$(CI_CELLS),--cell $(c))
 
 all: lib
 
-lib:
+lib: characterise
+	$(MAKE) --no-print-directory gate
+
+characterise:
 	$(GAPIN) build $(kit_flags) $(corner_flags) $(cell_flags)
+
+# the path gate writes build/lib from the characterised libraries, leaving out
+# each cell or corner whose paths miss
+gate:
+	$(PYTHON) -m gapin.paths $(kit_flags) $(corner_flags) $(cell_flags)
 
 plain:
 	$(GAPIN) build --variant plain $(kit_flags) --corner tt_025C_1v80 $(cell_flags)
@@ -48,18 +56,13 @@ unit:
 sample:
 	$(GAPIN) build $(kit_flags) $(foreach c,$(CI_CORNERS),--corner $(c)) $(ci_cell_flags)
 	$(GAPIN) build --variant plain $(kit_flags) --corner tt_025C_1v80 $(ci_cell_flags)
+	$(MAKE) --no-print-directory gate CORNERS="$(CI_CORNERS)" CELLS="$(CI_CELLS)"
 
 # each check is its own target, so that make -k runs every one after a failure
-checks: check-cells check-paths check-limits check-order check-median check-cross check-predriver check-cold \
-        check-mapping
+checks: check-cells check-limits check-order check-median check-cross check-predriver check-cold check-mapping
 
 check-cells:
 	$(GAPIN) check holdout second $(kit_flags) $(foreach c,$(CI_CORNERS),--corner $(c))
-
-# At 0.5 V the paths miss, and they run as listed misses under their pending row.
-check-paths:
-	$(PYTHON) -m gapin.paths $(kit_flags) --corner tt_025C_1v80 $(ci_cell_flags)
-	$(PYTHON) -m gapin.paths $(kit_flags) --corner tt_000C_0v50 $(ci_cell_flags) --listed gapin:blocked:timed_paths_lowv
 
 check-limits:
 	$(PYTHON) -m gapin.limits $(kit_flags) $(foreach c,$(CI_CORNERS),--corner $(c))
@@ -86,8 +89,13 @@ check-mapping:
 check-cold:
 	$(PYTHON) -m gapin.coldcase
 
+# A configuration whose every corner the path gate left out is not run, and its
+# pending row says so; any other missing library fails.
 signoff:
 	@status=0; for name in $(SIGNOFF_CONFIGS); do \
+	  $(PYTHON) -m gapin.pending signoff/pending --configuration signoff/$$name.toml; ready=$$?; \
+	  [ $$ready -eq 3 ] && continue; \
+	  [ $$ready -eq 0 ] || { status=1; continue; }; \
 	  signoff run signoff/$$name.toml > build/signoff_$$name.txt 2>&1; code=$$?; \
 	  cat build/signoff_$$name.txt; \
 	  last=$$(tail -n 1 build/signoff_$$name.txt); \
@@ -108,6 +116,10 @@ probes:
 # e10477f is the last commit whose cell decks ran at a fixed step
 bench:
 	$(PYTHON) -m gapin.bench --jobs 2 --baseline e10477f --report reports/bench.md
+
+# the measurement that chose the capacitance scalars, on the libraries of make cells
+scalars:
+	$(PYTHON) -m gapin.scalars $(kit_flags) $(foreach c,$(CI_CORNERS),--corner $(c)) --report reports/scalars.md
 
 # the measurement that chose the capacitance range definition, on a built CI sample
 ranges:
@@ -131,21 +143,21 @@ cells:
 	-$(GAPIN) build $(kit_flags) $(foreach c,$(CI_CORNERS),--corner $(c)) $(foreach c,$(ALL_CELLS),--cell $(c))
 	$(GAPIN) build --variant plain $(kit_flags) --corner tt_025C_1v80 $(foreach c,$(ALL_CELLS),--cell $(c))
 	-$(GAPIN) check holdout second $(kit_flags) $(foreach c,$(CI_CORNERS),--corner $(c))
-	-$(PYTHON) -m gapin.paths $(kit_flags) --corner tt_025C_1v80
-	-$(PYTHON) -m gapin.paths $(kit_flags) --corner tt_000C_0v50 --listed gapin:blocked:timed_paths_lowv
+	-$(MAKE) --no-print-directory gate CORNERS="$(CI_CORNERS)" CELLS="$(ALL_CELLS)"
 	-$(PYTHON) -m gapin.median --variant extracted
 	-$(PYTHON) -m gapin.median --variant plain
 	-$(PYTHON) -m gapin.mapping $(kit_flags) $(foreach c,$(CI_CORNERS),--corner $(c)) --listed gapin:blocked:yosys_map
-	-for name in hd_cells hdll_cells hd_lowv_cells hdll_lowv_cells; do \
-	  signoff run signoff/$$name.toml > build/signoff_$$name.txt 2>&1; tail -n 1 build/signoff_$$name.txt; \
-	done
+	-$(MAKE) --no-print-directory signoff SIGNOFF_CONFIGS="hd_cells hdll_cells hd_lowv_cells hdll_lowv_cells"
 
-# Every cell of the library is built at tt_000C_0v50 too, and both lowv
-# configurations are run with all of them listed, so that no cell goes unjudged
-# at the CI sample corner.
+# Every cell of the library is built at the flight corners and at tt_000C_0v50,
+# and both lowv_cells configurations are run beside the flight ones, so that no
+# cell goes unjudged at the CI sample corner.
 flight:
-	$(GAPIN) build --strict $(kit_flags) $(foreach c,$(FLIGHT_CORNERS) tt_000C_0v50,--corner $(c)) $(cell_flags)
-	for name in hd_flight hdll_flight hd_lowv hdll_lowv; do signoff run signoff/$$name.toml || exit 1; done
+	$(GAPIN) build --strict $(kit_flags) $(foreach c,$(FLIGHT_CORNERS) tt_000C_0v50,--corner $(c)) \
+	  $(foreach c,$(ALL_CELLS),--cell $(c))
+	$(MAKE) --no-print-directory gate CORNERS="$(FLIGHT_CORNERS) tt_000C_0v50" CELLS="$(ALL_CELLS)"
+	$(MAKE) --no-print-directory signoff \
+	  SIGNOFF_CONFIGS="hd_flight_1v80 hdll_flight_1v80 hd_flight_0v50 hdll_flight_0v50 hd_lowv_cells hdll_lowv_cells"
 
 # ---------------------------------------------------------------------------
 # Single checks, as the fault entries call them

@@ -121,8 +121,11 @@ The datasheet gives capacitances in fF and slews in ps, with the columns below.
    * - cell, pin
      - The cell's short name and the input pin.
    * - rise, fall
-     - The edge values written to Liberty as rise_capacitance and fall_capacitance. Each is the
-       largest edge value over all the pin's states for a rising or falling input.
+     - The values written to Liberty as rise_capacitance and fall_capacitance. At 1.8 V each is
+       the largest edge value over all the pin's states for a rising or falling input. At 0.5 V
+       both are the largest settled value over the switching and holding states, because with the
+       edge values every timed path at 0.5 V ran fast by up to 19 % (the method description,
+       section 9).
    * - capacitance
      - The mean of rise and fall, written to Liberty as capacitance.
    * - switching edge rise, switching edge fall

@@ -5,8 +5,9 @@ Design review findings
 --------
 
 These tables follow each finding of the design review of Gapin's architecture (R1 to R13), each
-case of issue 4 (C1 to C3) and each case of the review of the amendments after the first library
-(A1 to A9) to the code that answers it. A finding whose part is not built names its key on
+case of issue 4 (C1 to C3), each case of the review of the amendments after the first library
+(A1 to A9) and the cases of the review after the five-cell library that the path gate answers
+(B2 and B5) to the code that answers it. A finding whose part is not built names its key on
 signoff/pending. The method itself is described in the method description, which also gives the
 results of the last full run.
 
@@ -349,3 +350,51 @@ with issue 6, A3 and A9 with issue 7 and A4 with issue 8.
        ``test_level_past_rail_limit`` and ``test_level_within_rail_limit``. ``tests/test_measure.py``,
        ``test_static_level``. ``make probes``, whose report shows the corner deck finishing at
        tt_n40C_0v50 in both kits.
+
+5. Cases of the review after the five-cell library
+--------------------------------------------------
+
+The table below gives the two cases of that review which belong to the path gate and the choice
+of the capacitance scalars, in the same form. Their severities are those of the review. B1, B3
+and B4 belong to later work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 37 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix in the code
+     - Covered by
+   * - B2
+     - The locked limits held each corner's ``lib`` path. With the file of a left-out corner
+       missing, ``signoff`` failed the configuration even though its row
+       NAME:liberty:CORNER/present stood on the pending list, so no corner could be left out.
+     - high
+     - The locked files in signoff/ are copies of the lock and hold no ``lib`` path. Each
+       configuration names its corners' ``lib`` files in ``[[corner]]`` tables of its own, and the
+       flight configurations are split by supply. ``make signoff`` asks ``gapin.pending
+       --configuration`` before each run. A configuration whose every corner is left out and
+       listed is not run, and its line names the row. A missing library with no row, or a
+       left-out corner in a configuration that keeps other corners, fails.
+     - ``tests/test_signoff_configs.py`` (copies equal the lock, every corner has a ``lib``, no
+       limits file holds one). ``tests/test_pending.py``, ``test_unlisted_corner``.
+       ``signoff lock`` gives LOCK PASS.
+   * - B5
+     - The scalar definition was to be chosen by path margin alone. The settled value keeps
+       every path within the bound, but on hd a21oi_1 A1 it lies 7.3 %, 14.3 % and 10.7 % above
+       the kit's rise, fall and capacitance, and in hdll it puts the extracted kit median at
+       14.93 % against the bound of 10 %.
+     - medium
+     - ``make scalars`` (``gapin/scalars.py``) writes each candidate into a copy of each
+       characterised library and times the whole path set against one ngspice run. Only
+       definitions that also pass the kit median, the second deck, the hold-out and ``signoff``'s
+       capacitance comparison are chosen from. The written rule (``gapin/pincap.py``,
+       ``pin_figures``) is the greatest edge value at the reference point at the kit's supply,
+       where the kit median is taken, and the greatest settled value below it. The second deck
+       compares the settled value below the kit's supply (``gapin/checks.py``). The method
+       description, section 9, gives the table and names the run.
+     - ``make scalars``, reports/scalars.md. ``gapin.median`` in ``make checks``. ``gapin check
+       second``. ``tests/test_pincap.py``, ``test_scalars_by_supply``.
+

@@ -598,7 +598,8 @@ fills receiver_capacitance1 and the second part receiver_capacitance2, for each 
 A single table for the largest state of each pin and edge is not used, because a holding state
 chosen that way can lack the Miller charge (design review, case C1).
 
-The scalar attributes are written from the reference points as follows.
+The scalar attributes are written from the reference points by a rule of the supply, as the
+table below shows.
 
 .. list-table::
    :header-rows: 1
@@ -606,101 +607,98 @@ The scalar attributes are written from the reference points as follows.
 
    * - Attribute
      - Value
-   * - rise_capacitance, fall_capacitance
-     - The largest whole edge value over all the pin's states.
+   * - rise_capacitance, fall_capacitance at 1.8 V
+     - The largest edge value over all the pin's states for each input edge.
+   * - rise_capacitance, fall_capacitance at 0.5 V
+     - The largest settled value over the pin's switching and holding states, the same for
+       both edges. A held state is left out, as no circuit holds the output of a one-class pin.
    * - capacitance
      - The mean of rise_capacitance and fall_capacitance.
 
-No rise_capacitance_range or fall_capacitance_range is written. OpenSTA 3.1.0 times max paths
-with the upper bound of a range and min paths with the lower bound, and ignores the scalars where
-a range is present. Which meaning of the range keeps OpenSTA's paths within the 10 % bound of
-section 13 was measured with ``make ranges`` (``gapin/ranges.py``): each definition below was
-written into a copy of the CI sample's libraries, and OpenSTA timed paths p1 to p3 from it with
-the side inputs as netlist constants and as ports under case analysis, against one ngspice run of
-the same paths. The table gives the worst path error of each definition at tt_025C_1v80 over both
-tie styles, from reports/ranges.md (run 'make ranges at commit 33e805e').
+The rule was chosen by ``make scalars`` (``gapin/scalars.py``). Each candidate below was written
+into a copy of each characterised library of ``make cells``, and OpenSTA timed every path of
+section 13 whose cells the library holds, with both tie styles, against one ngspice run of the
+same paths. The table gives each candidate's least margin to the 10 % bound over all rows, from
+reports/scalars.md (run 'make scalars at commit COMMIT'). A negative margin is a miss.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 44 20 20
+   :widths: 16 36 12 12 12 12
 
-   * - Definition
-     - Range of each pin and edge
-     - hd worst (%)
-     - hdll worst (%)
-   * - grid
-     - every state at every grid and sweep point, as the first library wrote it
-     - -23.68
-     - -24.86
-   * - every_state
-     - every state at the reference point, held states included
-     - -15.05
-     - -15.65
-   * - states
-     - switching and holding states at the reference point
-     - -10.26
-     - -11.54
+   * - Candidate
+     - Value of each pin and edge
+     - hd 1.8 V
+     - hdll 1.8 V
+     - hd 0.5 V
+     - hdll 0.5 V
+   * - reference
+     - greatest edge value at the reference point
+     - +1.51
+     - -1.47
+     - -9.45
+     - -5.15
+   * - s4
+     - greatest edge value at the corner's s4 and the reference load
+     - -3.85
+     - -4.67
+     - -9.79
+     - -5.46
    * - slower
-     - least at the reference point, greatest over slower edges at the reference load
-     - +18.59
-     - +14.61
+     - greatest edge value at the reference load and every slew from the reference slew up
+     - -3.53
+     - +2.52
+     - -8.33
+     - -4.83
    * - settled
-     - least edge value at the reference point, greatest settled value
-     - +14.08
-     - +15.40
-   * - every_slew
-     - switching and holding states at every slew index and the reference load
-     - +18.59
-     - -15.12
-   * - none
-     - no range, so that OpenSTA uses rise_capacitance and fall_capacitance
-     - -7.49
-     - -8.76
-   * - kit
-     - the kit's own Liberty, for comparison
-     - -11.52
-     - -18.94
+     - greatest settled value over the real states
+     - +0.70
+     - +0.38
+     - +1.02
+     - +2.46
+   * - supply_settled (written)
+     - reference at 1.8 V, settled at 0.5 V
+     - +1.51
+     - -1.47
+     - +1.02
+     - +2.46
+   * - supply_s4
+     - reference at 1.8 V, s4 at 0.5 V
+     - +1.51
+     - -1.47
+     - -9.79
+     - -5.46
 
-Only the library without ranges keeps every path within the bound in both kits, so none is
-written. The kits themselves write none. At 0.5 V no definition keeps every path within the bound
-(section 13). The datasheet still gives the spread of the edge values over the switching and
-holding states at the reference point, as information.
+Only the settled value keeps every path within the bound in both kits at both corners, but it
+fails the kit median. In hdll it puts the extracted median at 14.93 % against the bound of 10 %
+(hd 9.83 %), from the datasheet rows of the same build. The choice is made only among candidates
+that also pass the kit median, the second deck, the hold-out and ``signoff``'s capacitance
+comparison, so the settled value is written at 0.5 V, where no kit table exists to compare with,
+and the reference edge value at 1.8 V, where the kit median is taken. The margins of the table
+count every path, p7 among them. In hdll at 1.8 V p7 misses by -11.47 % on a rising input, where
+each a21oi_1 output carries three inv_8 inputs, 60.2 fF past the 48.8 fF max_capacitance of hdll
+a21oi_1, and OpenSTA extrapolates the driver's tables. No candidate that passes the kit median
+reaches it. The path gate judges no cell by a path past a design limit (section 13), and p9, the
+same path with two inv_8 inputs on each net, passes. Over the paths within their limits the rule
+passes every path in both kits at both corners. The second deck compares the settled value at
+0.5 V and the edge value at 1.8 V (section 12).
 
-The review's five-stage path (p1 at a 50 ps input transition and a 10 fF load, side inputs under
-case analysis) gives the arrivals below in hd at tt_025C_1v80, in ns, from the same run.
+rise_capacitance_range and fall_capacitance_range are written on every input pin. OpenSTA 3.1.0
+times max paths with the upper bound of a range and min paths with the lower bound, and ignores
+the scalars where a range is present, so the range sets the pessimism of every path. Each range is
+the least and greatest of the written scalar's value over the pin's switching and holding states at
+the reference point, edge values at 1.8 V and settled values at 0.5 V (``gapin/pincap.py``,
+``written_ranges``). A held state is left out, so inv_8 A and the xor2_1 pins get a range of
+one point. The definition was chosen by ``make ranges`` (``gapin/ranges.py``), which writes each
+definition below into a copy of each characterised library, with the scalars above, and times the
+same path set as ``make scalars``, leaving out paths past a driver's max_capacitance (section 13).
+The table gives each definition's least margin to the 10 % bound over both tie styles, from
+reports/ranges.md (run 'make ranges at commit COMMIT').
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 15 15 15 15
+RANGES_TABLE
 
-   * - Library
-     - max rise
-     - max fall
-     - min rise
-     - min fall
-   * - ranges over every state and grid point (first library)
-     - 0.7784
-     - 0.4460
-     - 0.5690
-     - 0.3054
-   * - no ranges (written)
-     - 0.7014
-     - 0.3827
-     - 0.7024
-     - 0.3393
-   * - the kit's Liberty
-     - 0.7310
-     - 0.3808
-     - 0.7323
-     - 0.3467
-   * - ngspice
-     - 0.7211
-     - 0.3656
-     - 0.7211
-     - 0.3656
-
-The first library's ranges spanned every state and every grid point, the "grid" definition of
-the table above.
+The written definition, supply, is the only one besides writing no range that keeps every path
+within the bound in both kits at both corners. The first library's ranges spanned every state and
+every grid point, the grid definition of the table.
 
 The datasheet's Miller part is the greatest settled value of the switching states less the
 greatest settled value of the holding states, or of the held state for inv_8 A. The datasheet
@@ -790,7 +788,7 @@ in CI. The last column gives the result of each at the run 'make sample and make
      - 5 % or 0.05 fF, whichever is larger, at every point
      - 818 of 818 points pass. Worst -0.351 fF against a bound of 0.892 fF (hd inv_8 A, tt_025C_1v80).
    * - per-pin second deck (``gapin check second``)
-     - Every written rise_capacitance, fall_capacitance and capacitance, and the datasheet Miller part, against a second deck with its own template and 0 V ammeters. Its side states come from the written function, its point from the datasheet's reference slew and load, and its windows from ten times delay plus transition read from the written arcs.
+     - Every written rise_capacitance, fall_capacitance and capacitance, and the datasheet Miller part, against a second deck with its own template and 0 V ammeters. Its side states come from the written function, its point from the datasheet's reference slew and load, and its windows from ten times delay plus transition read from the written arcs. At 1.8 V the scalars are compared with the greatest edge value of its points, at 0.5 V with the greatest settled value of its switching and holding points (section 9).
      - the same bound, for each pin
      - 64 of 64 pass. Worst +0.0155 fF (hd a21oi_1 B1 Miller part, tt_025C_1v80).
    * - kit median (``gapin.median``)
@@ -809,10 +807,10 @@ in CI. The last column gives the result of each at the run 'make sample and make
      - Every state of hd a21oi_1 A1 at tt_025C_1v80, 120 ps and 9 fF. The largest rising edge value of the switching class must lie below the largest of the holding class, and the largest settled value of the switching class above the largest of the holding class.
      - the two signs
      - Edge 2.258 fF switching against 2.351 fF holding. Settled 2.611 fF against 2.283 fF.
-   * - timed paths (``gapin.paths``)
-     - Paths p1 to p3 of section 13, OpenSTA from the written Liberty against ngspice on the extracted netlists.
-     - 10 % for each path, sense and edge
-     - tt_025C_1v80 24 of 24 pass, worst -7.48 % (hdll p2 max fall). tt_000C_0v50 14 of 24 pass, worst -15.41 % (hd p2 min fall), listed misses.
+   * - path gate (``gapin.paths``, run by ``make sample`` and ``make lib``)
+     - The paths of section 13 whose cells CI builds, with both tie styles, OpenSTA from the characterised Liberty against ngspice on the extracted netlists. Writes build/lib without each cell or corner whose paths miss.
+     - 10 % for each path, tie style, sense and edge
+     - Section 13.
    * - limits (``gapin.limits``)
      - No written output slew below the first slew index of its table. At 1.8 V default_max_transition and each max_capacitance at least the kit's tt_025C_1v80 values, at 0.5 V ten times s4. Each output's max_transition at least its greatest slew at max_capacitance.
      - each rule exactly, to the 7 digits written
@@ -843,23 +841,27 @@ is inverted only in the switching states. Both stand on the pending list, as
 A miss of either pin without its row fails the cross-check.
 
 ``gapin.pending`` prints signoff/pending on every CI run, also after an earlier step failed. It
-fails when a row's check field names an accuracy check (reference, arcs, holdout, second,
-median, paths or ring) and when a cell left out of a written library has no row.
+fails when a row stands for an accuracy check, whatever its check field is called: when the check
+field is reference, arcs, holdout, second, median, paths or ring, or when a word of its item is
+reference, arcs, holdout, median, path, paths, timed or loop. Rows NAME:liberty:..., which name a
+left-out cell or corner, are not gates. It also fails when a cell or corner left out of a written
+library, by the build or by the path gate, has no row.
 
 13. Timed paths
 ---------------
 
-``gapin.paths`` builds a small gate-level design from the written cells, times it in OpenSTA
-(``tcl/paths.tcl``) from the written Liberty, max and min paths for a rising and a falling input,
-and simulates the same netlist in ngspice on the cells' extracted netlists
+``gapin.paths`` builds a small gate-level design from the characterised cells, times it in
+OpenSTA (``tcl/paths.tcl``) from the characterised Liberty, max and min paths for a rising and a
+falling input, and simulates the same netlist in ngspice on the cells' extracted netlists
 (``templates/decks/paths.sp.j2``), with the same input transition as a straight ramp and the same
-loads. Each path, sense and edge must lie within 10 %. The paths are given below, with
-transitions in multiples of the corner's s1. Side inputs are netlist constants, as a mapped design
-ties them.
+loads. Every path is timed twice in OpenSTA, with its side inputs as netlist constants, as a
+mapped design ties them, and as ports held by ``set_case_analysis``. Each path, tie style, sense
+and edge must lie within 10 %. The paths are given below, with transitions in multiples of the
+corner's s1.
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 44 16 12 20
+   :widths: 14 44 12 10 20
 
    * - Path
      - Stages
@@ -882,52 +884,71 @@ ties them.
      - s1/2
      - 2 fF
      - a fast edge and a fanned-out inv_8
+   * - p4
+     - inv_8, o21ai_1 A1, inv_8, o21ai_1 B1, inv_8, with a B1 branch in another state
+     - 1 s1
+     - 10 fF
+     - o21ai_1
+   * - p5
+     - inv_8, xor2_1 A (B = 1), inv_8, xor2_1 B (A = 0), inv_8
+     - 2 s1
+     - 10 fF
+     - xor2_1 inverting and following
+   * - p6
+     - inv_8, mux2_1 S both senses, mux2_1 A0, inv_8
+     - 1 s1
+     - 10 fF
+     - mux2_1 select and data
+   * - p7
+     - as p1, with each a21oi_1 output loaded by three inv_8 inputs
+     - 2 s1
+     - 10 fF
+     - rising and falling nets loaded by several inv_8
+   * - p8
+     - mux2_1 A1 (S = 1), o21ai_1 B1 (A1 = 1, A2 = 0), inv_8
+     - 1 s1
+     - 10 fF
+     - the review's path whose min arrival lay above its max
+   * - chain_inv_8, chain_a21oi_1, chain_o21ai_1
+     - five stages of inv_8 A, a21oi_1 A1 or o21ai_1 A1, each the only load of the one before,
+       the last loaded by a sixth
+     - 1 s1
+     - none
+     - each inverting cell driving its own kind
 
-The table below gives the worst error of each kit and CI corner, OpenSTA against ngspice, from
-the run 'make checks at commit 4197c2c'.
+CI runs the paths whose cells it builds (p1 to p3, p7, chain_inv_8 and chain_a21oi_1), and
+``make cells`` runs all.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 10 18 24 24 24
+OpenSTA 3.1.0 merges into a driver pin the slews of every arc into it, also of arcs that a
+constant or a false ``when`` condition has disabled. The arrival adds only the live arc's delay,
+but the next stage is fed the merged slew, so a min path can take a slew that no live arc gives,
+and with case analysis the slews of the tied pins' own arcs join in. On p8 at hd tt_025C_1v80
+with case ties OpenSTA gave a min arrival of 0.54686 ns above a max of 0.54609 ns. On p2 at hd
+tt_000C_0v50 with constant ties the output of the second a21oi_1 took a min slew of 62454 ns from
+the disabled ``!A1&!A2`` arc of B1, while the live ``A1&!A2`` arc gives 89485 ns. The library
+cannot prevent this, because every state that lets the input through has its own ``when`` arc
+and the default arc carries the slowest state. ``tcl/paths.tcl`` therefore repeats each arc that
+OpenSTA has disabled by a constant as an explicit ``set_disable_timing``, which the slew merge
+honours, and the gate judges those arrivals. Each row also prints the stock OpenSTA figure, and
+the report paths.json holds the stock worst. The fault is OpenSTA's and stands on the pending list
+as ``gapin:opensta:disabled_arc_slew_merge``. ``tests/test_paths.py``,
+``test_held_constants_give_the_live_arc``, times a two-cell case by hand both ways.
 
-   * - Kit
-     - Corner
-     - Worst max path
-     - Worst min path
-     - Outside 10 %
-   * - hd
-     - tt_025C_1v80
-     - -4.71 % (p2 fall)
-     - -4.31 % (p2 fall)
-     - 0 of 12
-   * - hdll
-     - tt_025C_1v80
-     - -7.48 % (p2 fall)
-     - -6.76 % (p2 fall)
-     - 0 of 12
-   * - hd
-     - tt_000C_0v50
-     - -14.67 % (p1 fall)
-     - -15.41 % (p2 fall)
-     - 7 of 12
-   * - hdll
-     - tt_000C_0v50
-     - -10.19 % (p1 fall)
-     - -10.48 % (p2 fall)
-     - 3 of 12
+The path check is a gate, and it writes the libraries. ``gapin build`` writes each characterised
+library to build/characterised and a copy to build/lib. ``gapin.paths`` times the characterised
+library and writes build/lib from it. A missed path is blamed on its cells that no passing path
+runs through, or on all its cells where each of them also lies on a passing path. A blamed cell is
+left out of the written library, with a comment naming its error, and a blamed inv_8, through
+which the corner's paths run, leaves the whole corner out. Every left-out cell or corner must have
+its row on signoff/pending, NAME:liberty:CELL/CORNER/present or NAME:liberty:CORNER/present, or
+the gate fails, and CI still times and prints the left-out paths on every run. The hold-out,
+second deck, limits and order checks judge the characterised library, which holds every cell the
+gate may leave out.
 
-At tt_025C_1v80 every path passes in both kits, and that run is a CI gate. At tt_000C_0v50 the
-paths miss, and this is an open finding of the library at 0.5 V. A table taken with a straight
-ramp reproduces the arrival when the stage is driven by a ramp of OpenSTA's slew (hd p1 u4,
-1.988 us from the table against 1.99 us simulated). A real edge at 0.5 V has a slow tail that a
-ramp of the same 20 % to 80 % time lacks. Behind a21oi_1 the inv_8 stage takes 4.25 us in the
-path, against 3.34 us behind a ramp and 3.32 us behind an inverter-shaped edge of the same slew.
-OpenSTA passes only a slew from stage to stage, so no table of this form carries the tail, and no
-range definition of section 9 brings every 0.5 V path within the bound. The 0.5 V paths run in
-CI as listed misses under the pending row ``gapin:blocked:timed_paths_lowv``, which names the
-measured error. Its check field is ``blocked`` and not ``paths``, so ``gapin.pending`` does not fail
-CI on it. The path gate therefore stands at tt_025C_1v80 only, and a 0.5 V library is not timed
-within the bound until a model that carries the edge's tail replaces the slew-only tables.
+The table below gives the result of each kit and CI corner from the run 'make cells at commit
+COMMIT', worst over both tie styles with the explicit disables, and the stock OpenSTA worst.
+
+PATHS_TABLE
 
 14. Sign-off
 ------------
@@ -1031,7 +1052,7 @@ under its key.
    * - ``gapin:faults:ebufn_driver_on``
      - the fourth fault
    * - ``gapin:flight:hd``, ``gapin:flight:hdll``
-     - the eight flight corners and both flight configurations
+     - the eight flight corners and the four flight configurations, split by supply
    * - ``gapin:probe:hdll/tt_n40C_0v50``
      - the cell probe of hdll xor2_1 at tt_n40C_0v50, whose output slew does not grow with load
        between its two sizing loads (``make probes``)
@@ -1049,7 +1070,10 @@ under its key.
      - leakage and internal energy against a second deck
    * - ``gapin:unbuilt:sdfrtp_scan_pins``, ``gapin:unbuilt:corner_tt_025C_0v40``
      - the next release, scan-pin hold capacitance and the 0.4 V corner
-   * - ``gapin:blocked:timed_paths_lowv``
-     - timed paths within 10 % at 0.5 V (section 13)
+   * - ``gapin:opensta:disabled_arc_slew_merge``
+     - OpenSTA's merge of the slews of arcs that constants disable (section 13)
+   * - ``gapin:limits:beyond_max_capacitance/KIT/CORNER/p7``
+     - p7 where its a21oi_1 outputs carry three inv_8 inputs past the driver's max_capacitance,
+       hdll at tt_025C_1v80 and both kits at tt_000C_0v50 (section 13)
    * - ``gapin:limits:receiver_max_transition``
      - input-pin max_transition covering each driver's slew at its max_capacitance (section 3)

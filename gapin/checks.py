@@ -64,7 +64,8 @@ def load_results(kit_name, corner_name, variant="extracted"):
 
 
 def library_path(kit_name, corner_name):
-    return spice.build_dir() / "lib" / kit_name / f"{corner_name}.lib"
+    """The characterised library, which holds every cell the path gate may later leave out."""
+    return spice.build_dir() / "characterised" / kit_name / f"{corner_name}.lib"
 
 
 # ---------------------------------------------------------------------------
@@ -221,6 +222,10 @@ def second_deck(kit_name, corner_name, root):
                     / vdd * FF for point in mine}
             best_rise = max(rise.values())
             best_fall = max(fall.values())
+
+            # below the kit's supply the scalars are the greatest settled value of the real states
+            if vdd < header.nom_voltage * (1 - 1e-9):
+                best_rise = best_fall = max(full[point["id"]] for point in mine if point["kind"] != "held")
             switching = max(full[point["id"]] for point in mine if point["kind"] == "switching")
             holding = max(full[point["id"]] for point in mine if point["kind"] != "switching")
             miller = switching - holding

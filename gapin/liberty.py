@@ -182,8 +182,11 @@ def cell_context(result, templates):
                             ("receiver_capacitance1_fall", fall_sweep), ("receiver_capacitance2_fall", fall_sweep)):
             item = sweep.tables[name]
             receiver[name] = dict(index_1=_axis(item.index_1, NS), entries=[number(v * PF) for v in item.values])
+        rise_range, fall_range = pincap.written_ranges(result, pin)
         inputs.append(dict(
             name=pin,
+            rise_range=", ".join(number(value * PF) for value in rise_range),
+            fall_range=", ".join(number(value * PF) for value in fall_range),
             capacitance=number(found.capacitance * PF),
             rise_capacitance=number(found.rise_capacitance * PF),
             fall_capacitance=number(found.fall_capacitance * PF),

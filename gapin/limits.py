@@ -97,7 +97,7 @@ def judge(kit_name, corner_name):
     kit = kits.kit(kit_name)
     corner = corners.corner(corner_name)
     header = kits.read_header(kit)
-    path = spice.build_dir() / "lib" / kit_name / f"{corner_name}.lib"
+    path = spice.build_dir() / "characterised" / kit_name / f"{corner_name}.lib"
     cells = readback.read(path)
     probe_path = spice.build_dir() / "results" / "extracted" / kit_name / corner_name / "probe.pkl"
     if not probe_path.exists():

@@ -192,6 +192,12 @@ def main(argv=None):
         for corner_name in arguments.corner or [kits.REFERENCE_CORNER]:
             label = f"mapping {kit_name} {corner_name}"
             liberty = build / "lib" / kit_name / f"{corner_name}.lib"
+            corner_out = dict(kit=kit_name, cell=None, corner=corner_name)
+            rows = [key for key, _ in pending.read(PENDING) if pending.names(key, corner_out)]
+            if not liberty.exists() and rows:
+                print(f"not run  {label}: the corner is left out of the written library, pending row {rows[0]}")
+                report[label] = {"ran": False, "reason": f"corner left out, {rows[0]}"}
+                continue
             try:
                 counts, worst = check(liberty, build / "mapping" / kit_name / corner_name)
             except Refused as error:

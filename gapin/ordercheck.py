@@ -47,12 +47,12 @@ def build(shorts, folder):
     if result.returncode != 0:
         raise OrderError(f"build of {' '.join(shorts)} failed: {(result.stdout + result.stderr)[-300:]}")
     ran = sorted((folder / "runs").glob("*")) if (folder / "runs").exists() else []
-    return (folder / "lib" / KIT / f"{CORNER}.lib").read_text(), len(ran)
+    return (folder / "characterised" / KIT / f"{CORNER}.lib").read_text(), len(ran)
 
 
 def check(shorts):
     kit = kits.kit(KIT)
-    written = spice.build_dir() / "lib" / KIT / f"{CORNER}.lib"
+    written = spice.build_dir() / "characterised" / KIT / f"{CORNER}.lib"
     if not written.exists():
         raise OrderError(f"no library at {written}")
     reference = written.read_text()

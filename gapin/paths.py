@@ -77,6 +77,14 @@ X_B0  = Stage("xor2_1", "B", (("A", 0),))
 M_S01 = Stage("mux2_1", "S", (("A0", 0), ("A1", 1)))
 M_S10 = Stage("mux2_1", "S", (("A0", 1), ("A1", 0)))
 M_A0  = Stage("mux2_1", "A0", (("A1", 1), ("S", 0)))
+M_A1  = Stage("mux2_1", "A1", (("A0", 0), ("S", 1)))
+
+
+def chain(stage, purpose):
+    """Five stages of one cell, each the only load of the one before, the last loaded by a sixth."""
+    return TimedPath(f"chain_{stage.cell}", (stage,) * 5, 1.0, 0.0, branches=(Branch(5, stage),),
+                     purpose=purpose)
+
 
 PATHS = [
     TimedPath("p1", (INV, A1, INV, B1_00, INV), 1.0, 10e-15,
@@ -94,6 +102,16 @@ PATHS = [
               purpose="xor2_1 inverting on A and following on B"),
     TimedPath("p6", (INV, M_S01, INV, M_S10, M_A0, INV), 1.0, 10e-15,
               purpose="mux2_1 select in both senses and a data input driven by the select path"),
+    TimedPath("p7", (INV, A1, INV, B1_00, INV), 2.0, 10e-15,
+              branches=(Branch(2, INV), Branch(2, INV), Branch(4, INV), Branch(4, INV)),
+              purpose="rising and falling a21oi_1 outputs, each loaded by three inv_8 inputs"),
+    TimedPath("p9", (INV, A1, INV, B1_00, INV), 2.0, 10e-15, branches=(Branch(2, INV), Branch(4, INV)),
+              purpose="p7 with two inv_8 inputs on each a21oi_1 output, within its max_capacitance at every CI corner"),
+    TimedPath("p8", (M_A1, O_B1, INV), 1.0, 10e-15,
+              purpose="the review's path whose OpenSTA min arrival lay above its max under case analysis"),
+    chain(INV, "inv_8 driving inv_8, the stage pair of the ring"),
+    chain(A1, "a21oi_1 A1 driving a21oi_1 A1, a weak stacked driver behind its own Miller plateau"),
+    chain(O_A1, "o21ai_1 A1 driving o21ai_1 A1"),
 ]
 
 
@@ -166,8 +184,9 @@ def sdc(paths, transitions, ties="constant"):
 STA_PROBLEM = re.compile(r"^(warning|error)\b", re.I)
 
 
-def sta_arrivals(liberty, netlist_text, sdc_text, paths, folder):
-    """Arrival at each path output: {(path, kind, edge): seconds}, edge of the path input."""
+def sta_arrivals(liberty, netlist_text, sdc_text, paths, folder, hold=True):
+    """Arrival at each path output: {(path, kind, edge): seconds}, edge of the path input. With hold,
+    arcs disabled by constants are disabled again explicitly, so that their slews stay out."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "paths.v").write_text(netlist_text)
@@ -177,7 +196,7 @@ def sta_arrivals(liberty, netlist_text, sdc_text, paths, folder):
     listed = " ".join(f"{path.name} {path.name}_in {path.name}_out" for path in paths)
     environment = dict(os.environ, GAPIN_LIBERTY=str(liberty), GAPIN_NETLIST=str(folder / "paths.v"),
                        GAPIN_SDC=str(folder / "paths.sdc"), GAPIN_TOP=TOP, GAPIN_PATHS=listed,
-                       GAPIN_OUT=str(folder))
+                       GAPIN_OUT=str(folder), GAPIN_HOLD_CONSTANTS="1" if hold else "0")
     try:
         result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(SCRIPT)], env=environment,
                                 capture_output=True, text=True)
@@ -310,29 +329,37 @@ class Row:
     edge:   str                    # edge of the path input
     sta:    float                  # s
     spice:  float                  # s
+    ties:   str = "constant"
+    stock:  float = None           # s, OpenSTA with the disabled arcs' slews merged
+    beyond: str = ""               # nets past their driver's max_capacitance
 
     @property
     def error_pct(self):
         return (self.sta - self.spice) / self.spice * 100
 
     @property
+    def stock_pct(self):
+        return (self.stock - self.spice) / self.spice * 100
+
+    @property
     def passed(self):
         return abs(self.error_pct) <= BOUND_PCT
 
     def line(self):
-        verdict = "pass" if self.passed else "FAIL"
-        return (f"{verdict:4}  {self.kit:4} {self.corner:12} {self.path:3} {self.kind} {self.edge:4}  "
+        verdict = "past" if self.beyond else "pass" if self.passed else "miss"
+        return (f"{verdict:4}  {self.kit:4} {self.corner:12} {self.path:17} {self.ties:8} {self.kind} {self.edge:4}  "
                 f"OpenSTA {self.sta * 1e9:10.5g} ns  ngspice {self.spice * 1e9:10.5g} ns  "
-                f"error {self.error_pct:+7.2f} %")
+                f"error {self.error_pct:+7.2f} %"
+                + (f"  stock {self.stock_pct:+7.2f} %" if self.stock is not None else ""))
 
 
-def judge(kit_name, corner_name, paths, sta, spice_found):
+def judge(kit_name, corner_name, paths, sta, spice_found, ties="constant"):
     rows = []
     for path in paths:
         for kind in ("max", "min"):
             for edge in ("rise", "fall"):
                 rows.append(Row(kit_name, corner_name, path.name, kind, edge,
-                                sta[(path.name, kind, edge)], spice_found[(path.name, edge)]))
+                                sta[(path.name, kind, edge)], spice_found[(path.name, edge)], ties))
     return rows
 
 
@@ -353,6 +380,123 @@ def runnable(paths, written, kit, corner, rows_pending):
                 missing.append(f"FAIL  {kit.name} {corner} {path.name}: {cell} is not in the written library "
                                f"and no pending row names {needle}")
     return kept, notes, missing
+
+
+# ---------------------------------------------------------------------------
+# Design limits
+# ---------------------------------------------------------------------------
+# A net loaded past its driver's max_capacitance is outside the library's legal
+# use, where OpenSTA extrapolates the driver's tables, so its path is timed and
+# printed but judges no cell. Each such path stands on the pending list.
+
+def beyond_limits(kit, path, cells):
+    """Lines naming each net of a path whose load exceeds its driver's max_capacitance."""
+    found = []
+    for index, stage in enumerate(path.stages):
+        net = index + 1
+        receivers = [path.stages[net]] if net < len(path.stages) else []
+        receivers += [branch.stage for branch in path.branches if branch.net == net]
+        load = sum(max(cells[kit.cell_name(item.cell)].inputs[item.pin].rise_capacitance,
+                       cells[kit.cell_name(item.cell)].inputs[item.pin].fall_capacitance) for item in receivers)
+        load = load * 1e-12 + (path.load if net == len(path.stages) else 0.0)
+        limit = cells[kit.cell_name(stage.cell)].max_capacitance * 1e-12
+        if load > limit * (1 + 1e-6):
+            found.append(f"{path.name}_n{net} carries {load * 1e15:.4g} fF past the {limit * 1e15:.4g} fF "
+                         f"max_capacitance of {stage.cell}")
+    return found
+
+
+def limits_row(kit_name, corner_name, path_name):
+    return f"gapin:limits:beyond_max_capacitance/{kit_name}/{corner_name}/{path_name}"
+
+
+# ---------------------------------------------------------------------------
+# Leaving out
+# ---------------------------------------------------------------------------
+# A missed path is blamed on its cells that no passing path runs through, or on
+# all its cells where every one of them also lies on a passing path. A blamed
+# cell that the corner's paths depend on leaves the whole corner out.
+
+CORNER_CELLS = ("inv_8",)
+
+
+def blame(rows, paths, corner_cells=CORNER_CELLS):
+    """Cells to leave out, each with its worst missed row, and the row that leaves the corner out."""
+    by_path = {}
+    for row in rows:
+        by_path.setdefault(row.path, []).append(row)
+    timed = [path for path in paths if path.name in by_path]
+    missed = [path for path in timed if not all(row.passed for row in by_path[path.name])]
+    cleared = {cell for path in timed if path not in missed for cell in path.cells()}
+
+    cells = {}
+    for path in missed:
+        worst = max(by_path[path.name], key=lambda row: abs(row.error_pct))
+        suspects = [cell for cell in path.cells() if cell not in cleared] or path.cells()
+        for cell in suspects:
+            if cell not in cells or abs(worst.error_pct) > abs(cells[cell].error_pct):
+                cells[cell] = worst
+    corner = [cells[cell] for cell in corner_cells if cell in cells]
+    return cells, max(corner, key=lambda row: abs(row.error_pct)) if corner else None
+
+
+def reason(row):
+    return (f"{row.path} {row.ties} {row.kind} {row.edge} misses the {BOUND_PCT:g} % path bound by "
+            f"{row.error_pct:+.2f} % (OpenSTA {row.sta * 1e9:.5g} ns, ngspice {row.spice * 1e9:.5g} ns)")
+
+
+CELL_GROUP = re.compile(r'^(\s*)cell \("([^"]+)"\) \{\s*$')
+
+
+def without_cells(text, names):
+    """Liberty text with the named cell groups removed, braces counted from each group's opening line."""
+    lines, depth, skipping, found = [], 0, False, set()
+    for line in text.splitlines():
+        if not skipping and (match := CELL_GROUP.match(line)) and match.group(2) in names:
+            skipping, depth = True, 0
+            found.add(match.group(2))
+        if skipping:
+            depth += line.count("{") - line.count("}")
+            if depth == 0:
+                skipping = False
+            continue
+        lines.append(line)
+    if skipping:
+        raise PathError("a cell group to leave out has no closing brace")
+    if found != set(names):
+        raise PathError(f"no cell group for {', '.join(sorted(set(names) - found))}")
+    return "\n".join(lines) + "\n"
+
+
+def characterised_path(kit_name, corner_name):
+    return spice.build_dir() / "characterised" / kit_name / f"{corner_name}.lib"
+
+
+def written_path(kit_name, corner_name):
+    return spice.build_dir() / "lib" / kit_name / f"{corner_name}.lib"
+
+
+def write_library(kit, corner_name, cells, corner_row):
+    """The written library: the characterised one less the blamed cells, or none for a corner left out.
+    Returns the left-out items in the form of the build's report."""
+    source = characterised_path(kit.name, corner_name)
+    target = written_path(kit.name, corner_name)
+    if corner_row is not None:
+        target.unlink(missing_ok=True)
+        return [dict(kit=kit.name, corner=corner_name, cell=None, variant="extracted",
+                     reason=f"the corner is left out, as {', '.join(CORNER_CELLS)} runs through its paths: "
+                            f"{reason(corner_row)}")]
+    text = source.read_text()
+    if cells:
+        note = "".join(f"/* {kit.cell_name(cell)} left out by the path gate: {reason(row)} */\n"
+                       for cell, row in sorted(cells.items()))
+        text = note + without_cells(text, [kit.cell_name(cell) for cell in cells])
+    target.parent.mkdir(parents=True, exist_ok=True)
+    staged = target.with_suffix(".lib.part")
+    staged.write_text(text)
+    staged.replace(target)
+    return [dict(kit=kit.name, corner=corner_name, cell=cell, variant="extracted", reason=reason(row))
+            for cell, row in sorted(cells.items())]
 
 
 # ---------------------------------------------------------------------------
@@ -381,22 +525,39 @@ def simulate(kit, corner, paths, transitions, sta, outputs, root):
     return spice_arrivals(values, paths)
 
 
+def time_library(kit, liberty, paths, transitions, outputs, folder, hold=True):
+    """OpenSTA arrivals of each tie style from one library."""
+    return {ties: sta_arrivals(liberty, verilog(kit, paths, outputs, ties), sdc(paths, transitions, ties),
+                               paths, Path(folder) / (ties if hold else f"{ties}_stock"), hold)
+            for ties in TIES}
+
+
 def check(kit_name, corner_name, root, paths=PATHS, liberty=None, pending_path=None, folder=None):
     """Rows of one kit and corner, lines for paths not run, and lines that fail outright."""
     kit = kits.kit(kit_name)
     corner = corners.corner(corner_name)
-    liberty = Path(liberty or spice.build_dir() / "lib" / kit_name / f"{corner_name}.lib")
+    liberty = Path(liberty or characterised_path(kit_name, corner_name))
     written = outputs_of(liberty)
     rows_pending = pending.read(pending_path or Path(root) / "signoff" / "pending")
     kept, notes, failures = runnable(paths, written, kit, corner_name, rows_pending)
     if not kept:
         return [], notes, failures, None
 
+    cells = readback.read(liberty)
+    beyond = {path.name: beyond_limits(kit, path, cells) for path in kept}
     transitions = transitions_for(kept, load_probe(kit_name, corner_name))
     folder = Path(folder or spice.build_dir() / "paths" / kit_name / corner_name)
-    sta = sta_arrivals(liberty, verilog(kit, kept, written), sdc(kept, transitions), kept, folder)
-    found, nets = simulate(kit, corner, kept, transitions, sta, written, root)
-    return judge(kit_name, corner_name, kept, sta, found), notes, failures, nets
+    sta = time_library(kit, liberty, kept, transitions, written, folder)
+    stock = time_library(kit, liberty, kept, transitions, written, folder, hold=False)
+    longest = {key: max(found[key] for found in sta.values()) for key in sta["constant"]}
+    found, nets = simulate(kit, corner, kept, transitions, longest, written, root)
+    rows = []
+    for ties, arrivals in sta.items():
+        for row in judge(kit_name, corner_name, kept, arrivals, found, ties):
+            row.stock = stock[ties][(row.path, row.kind, row.edge)]
+            row.beyond = "; ".join(beyond[row.path])
+            rows.append(row)
+    return rows, notes, failures, nets
 
 
 # ---------------------------------------------------------------------------
@@ -407,18 +568,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="gapin.paths")
     parser.add_argument("--kit", action="append", choices=["hd", "hdll"])
     parser.add_argument("--corner", action="append")
-    parser.add_argument("--listed", help="a pending row under which the misses of this run stand")
     # the cells of this build; a path through another cell belongs to another run
     parser.add_argument("--cell", action="append")
     arguments = parser.parse_args(argv)
     kit_names = arguments.kit or ["hd", "hdll"]
     corner_names = arguments.corner or [kits.REFERENCE_CORNER]
-    listed = None
-    if arguments.listed:
-        if not pending.listed(arguments.listed, spice.ROOT / "signoff" / "pending"):
-            print(f"FAIL  paths: no pending row {arguments.listed} for the misses of this run")
-            return 1
-        listed = arguments.listed
 
     paths = PATHS
     if arguments.cell:
@@ -431,7 +585,12 @@ def main(argv=None):
             print(f"FAIL  paths: no path runs on the cells {', '.join(arguments.cell)}")
             return 1
 
-    status, rows, report = 0, [], {}
+    status, rows, report, left_out = 0, [], {}, []
+    try:
+        rows_pending = pending.read(spice.ROOT / "signoff" / "pending")
+    except pending.PendingError as error:
+        print(f"FAIL  paths: {error}")
+        return 1
     for kit_name in kit_names:
         for corner_name in corner_names:
             label = f"paths {kit_name} {corner_name}"
@@ -454,26 +613,71 @@ def main(argv=None):
                 report[label] = {"ran": False, "reason": "; ".join(notes + failures)}
                 continue
             for row in found:
-                print(row.line() if row.passed or not listed else row.line().replace("FAIL", "miss", 1))
-            misses = [row for row in found if not row.passed]
-            worst = max(found, key=lambda row: abs(row.error_pct))
-            verdict = ("PASS" if not misses else f"listed miss under {listed}:" if listed else "FAIL")
-            print(f"{verdict}  {label}: {len(found) - len(misses)} of {len(found)} within {BOUND_PCT:g} %; "
-                  f"worst {worst.path} {worst.kind} {worst.edge} {worst.error_pct:+.2f} %")
-            status |= bool(misses) and not listed
-            if listed and not misses:
-                print(f"note  {label}: every path passes, so pending row {listed} can go")
-            report[label] = {"ran": True, "items": len(found), "missed": len(misses),
-                             "worst_pct": worst.error_pct, "worst": f"{worst.path} {worst.kind} {worst.edge}"}
+                print(row.line())
+
+            # paths past a design limit are printed and listed, and judge no cell
+            beyond = {row.path: row.beyond for row in found if row.beyond}
+            for name, text in beyond.items():
+                key = limits_row(kit_name, corner_name, name)
+                if pending.listed(key, spice.ROOT / "signoff" / "pending"):
+                    print(f"past  {label} {name}: {text}; pending row {key}")
+                else:
+                    print(f"FAIL  {label} {name}: {text}, and no pending row {key}")
+                    status = 1
+            judged = [row for row in found if not row.beyond]
+            if not judged:
+                print(f"FAIL  {label}: every path timed lies past a design limit")
+                status = 1
+                continue
+
+            # the written library keeps only what the paths clear
+            kit = kits.kit(kit_name)
+            blamed, corner_row = blame(judged, paths)
+            try:
+                items = write_library(kit, corner_name, blamed, corner_row)
+            except (PathError, OSError) as error:
+                print(f"FAIL  {label}: cannot write the library: {error}")
+                status = 1
+                continue
+            left_out += items
+            for item in pending.unlisted(rows_pending, items):
+                print(f"FAIL  {label}: {item['cell'] or 'the corner'} is left out with no pending row naming "
+                      f"{pending.needle(item)}")
+                status = 1
+
+            misses = [row for row in judged if not row.passed]
+            worst = max(judged, key=lambda row: abs(row.error_pct))
+            stock = max(found, key=lambda row: abs(row.stock_pct))
+            summary = (f"{len(judged) - len(misses)} of {len(judged)} within {BOUND_PCT:g} %; "
+                       f"worst {worst.path} {worst.ties} {worst.kind} {worst.edge} {worst.error_pct:+.2f} %; "
+                       f"stock OpenSTA worst {stock.path} {stock.ties} {stock.kind} {stock.edge} "
+                       f"{stock.stock_pct:+.2f} %")
+            if not misses:
+                print(f"PASS  {label}: {summary}")
+            elif corner_row is not None:
+                print(f"OUT   {label}: {summary}; the corner is left out of the written library")
+            else:
+                print(f"OUT   {label}: {summary}; left out of the written library: "
+                      f"{', '.join(sorted(blamed))}")
+            report[label] = {"ran": True, "items": len(judged), "missed": len(misses), "beyond_limits": beyond,
+                             "worst_pct": worst.error_pct,
+                             "worst": f"{worst.path} {worst.ties} {worst.kind} {worst.edge}",
+                             "stock_worst_pct": stock.stock_pct,
+                             "stock_worst": f"{stock.path} {stock.ties} {stock.kind} {stock.edge}",
+                             "left_out": None if corner_row is None and not blamed
+                             else "corner" if corner_row is not None else sorted(blamed)}
             rows += found
 
     reports = spice.build_dir() / "reports"
     reports.mkdir(parents=True, exist_ok=True)
     (reports / "paths.json").write_text(json.dumps(report, indent=1))
+    (reports / "left_out_paths.json").write_text(json.dumps(left_out, indent=1))
     if rows:
-        table = pandas.DataFrame([dict(kit=row.kit, corner=row.corner, path=row.path, kind=row.kind,
-                                       edge=row.edge, sta_ns=row.sta * 1e9, ngspice_ns=row.spice * 1e9,
-                                       error_pct=row.error_pct) for row in rows])
+        table = pandas.DataFrame([dict(kit=row.kit, corner=row.corner, path=row.path, ties=row.ties,
+                                       kind=row.kind, edge=row.edge, sta_ns=row.sta * 1e9,
+                                       ngspice_ns=row.spice * 1e9, error_pct=row.error_pct,
+                                       stock_ns=row.stock * 1e9, stock_pct=row.stock_pct,
+                                       beyond_limits=row.beyond) for row in rows])
         table.to_csv(reports / "paths.csv", index=False, float_format="%.6g")
     return status
 

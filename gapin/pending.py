@@ -5,12 +5,16 @@ import argparse
 import json
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 from gapin import spice
 
-# An accuracy gate never stands on the list.
+# An accuracy gate never stands on the list, whatever the check field of its row
+# says, so the words of the item are read too.
 ACCURACY = {"reference", "arcs", "holdout", "second", "median", "paths", "ring"}
+ACCURACY_WORDS = {"reference", "arcs", "holdout", "median", "medians", "path", "paths", "timed", "loop"}
+WORD = re.compile(r"[a-z0-9]+")
 
 ROW = re.compile(r"^(?P<key>[A-Za-z0-9_*.\-]+:[A-Za-z0-9_]+(?::\S+)?)\s+(?P<reason>\S.*)$")
 
@@ -40,23 +44,85 @@ def listed(key, path):
 
 
 def accuracy_rows(rows):
-    return [(key, reason) for key, reason in rows if key.split(":")[1] in ACCURACY]
+    """Rows that stand for an accuracy gate. Rows of a left-out cell or corner, whose check field
+    is signoff's liberty, name the part that is out and not a gate."""
+    found = []
+    for key, reason in rows:
+        name, check, *item = key.split(":", 2)
+        if check == "liberty":
+            continue
+        words = set(WORD.findall(item[0].lower())) if item else set()
+        if check in ACCURACY or words & ACCURACY_WORDS:
+            found.append((key, reason))
+    return found
+
+
+def needle(item):
+    """The part of a pending key that names a left-out cell, or a left-out corner."""
+    if item["cell"] is None:
+        return f"liberty:{item['corner']}/present"
+    return f"sky130_fd_sc_{item['kit']}__{item['cell']}/{item['corner']}"
+
+
+def names(key, item):
+    """Whether a row's key names the left-out item; a corner row must be one of the item's kit."""
+    if needle(item) not in key:
+        return False
+    return item["cell"] is not None or key.split(":")[0].split("_")[0] == item["kit"]
 
 
 def unlisted(rows, left_out):
-    """Cells left out of a written library that have no row naming them."""
-    missing = []
-    for item in left_out:
-        needle = f"sky130_fd_sc_{item['kit']}__{item['cell']}/{item['corner']}"
-        if not any(needle in key for key, _ in rows):
-            missing.append(item)
-    return missing
+    """Cells and corners left out of a written library that have no row naming them."""
+    return [item for item in left_out if not any(names(key, item) for key, _ in rows)]
+
+
+# ---------------------------------------------------------------------------
+# Configurations with a left-out corner
+# ---------------------------------------------------------------------------
+# signoff fails a locked corner whose lib file is missing even where a row lists
+# it, so a configuration whose every corner is left out is not run at all.
+
+RUN, NOT_RUN, BROKEN = "run", "not run", "broken"
+
+
+def configuration(path, rows, root="."):
+    """Whether a signoff configuration can run, with a line that says why not."""
+    path = Path(path)
+    try:
+        corners = tomllib.loads(path.read_text()).get("corner", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        return BROKEN, f"{path}: {error}"
+    if not corners:
+        return BROKEN, f"{path}: no [[corner]] names a lib"
+    name = path.stem
+    absent = [corner["name"] for corner in corners
+              if not all((Path(root) / lib).exists() for lib in corner.get("lib", []))]
+    if not absent:
+        return RUN, ""
+    unlisted = [corner for corner in absent if f"{name}:liberty:{corner}/present" not in {key for key, _ in rows}]
+    if unlisted:
+        return BROKEN, (f"{name}: no written library at {', '.join(unlisted)} and no row "
+                        f"{name}:liberty:CORNER/present names it")
+    if len(absent) < len(corners):
+        return BROKEN, (f"{name}: {', '.join(absent)} left out; drop the corner from the configuration, "
+                        f"as signoff fails a corner whose lib file is missing")
+    return NOT_RUN, f"not run  {name}: every corner is left out, pending row {name}:liberty:{absent[0]}/present"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gapin.pending")
     parser.add_argument("path")
+    parser.add_argument("--configuration", help="say whether this signoff configuration can run: exit 0 to run, "
+                                                "3 where every corner is left out and listed, 1 otherwise")
     arguments = parser.parse_args(argv)
+    if arguments.configuration:
+        try:
+            state, line = configuration(arguments.configuration, read(arguments.path), spice.ROOT)
+        except PendingError as error:
+            state, line = BROKEN, str(error)
+        if line:
+            print(line if state == NOT_RUN else f"FAIL  {line}")
+        return {RUN: 0, NOT_RUN: 3}.get(state, 1)
     try:
         rows = read(arguments.path)
     except PendingError as error:
@@ -75,7 +141,7 @@ def main(argv=None):
     for report in sorted((spice.build_dir() / "reports").glob("left_out_*.json")):
         left_out += json.loads(report.read_text())
     for item in unlisted(rows, left_out):
-        print(f"FAIL  {item['kit']} {item['cell']} at {item['corner']} was left out with no pending row: "
+        print(f"FAIL  {item['kit']} {item['cell'] or 'corner'} at {item['corner']} was left out with no pending row: "
               f"{item['reason'][:200]}")
         status = 1
     return status

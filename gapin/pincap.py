@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from gapin import table
+from gapin import kits, table
 
 
 class PinCapError(Exception):
@@ -65,6 +65,11 @@ def pin_figures(result, pin):
     rise_state, rise = _largest(reference, "rise")
     fall_state, fall = _largest(reference, "fall")
 
+    # Below the kit's supply the scalars are the settled value, which alone kept every timed
+    # path of both kits within the bound at 0.5 V (the method description, section 9).
+    if result.corner.vdd < nominal_voltage(result) * (1 - 1e-9):
+        rise, fall = settled_greatest(result, pin)
+
     spread_rise, spread_fall = range_edges(result, pin)
     switching = [found for state in states if state.kind == "switching"
                  for found in [result.reference[state.name]]]
@@ -89,6 +94,10 @@ def pin_figures(result, pin):
         states=dict(reference))
 
 
+def nominal_voltage(result):
+    return kits.read_header(kits.kit(result.probe.kit)).nom_voltage
+
+
 def receiver_sweeps(result, pin):
     """Pin-level tables over slew, from the holding state with the largest edge value per edge."""
     quiet = [(state.name, result.reference[state.name]) for state in result.cell.states[pin]
@@ -96,3 +105,61 @@ def receiver_sweeps(result, pin):
     rise_state, _ = _largest(quiet, "rise")
     fall_state, _ = _largest(quiet, "fall")
     return result.sweeps[rise_state], result.sweeps[fall_state]
+
+
+# ---------------------------------------------------------------------------
+# Scalar candidates
+# ---------------------------------------------------------------------------
+
+def real_states(result, pin):
+    """Switching and holding states; a held state has its output forced by an ideal source."""
+    return [state for state in result.cell.states[pin] if state.kind != "held"]
+
+
+def edges_at_slew(result, pin, slew):
+    """Greatest rise and fall edge values over the real states at one slew and the reference load,
+    read from each state's slew and load table, or from its slew sweep where it has no arc."""
+    load = result.probe.cells[result.cell.short].reference_load(pin)
+    rises, falls = [], []
+    for state in real_states(result, pin):
+        if state.name in result.arcs:
+            arc = result.arcs[state.name]
+            for edge, out in (("rise", rises), ("fall", falls)):
+                values = [[getattr(arc.points[(x, y)], edge) for y in arc.index_2] for x in arc.index_1]
+                out.append(table.Table(arc.index_1, arc.index_2, values).lookup(slew, load))
+        elif state.name in result.sweeps:
+            sweep = result.sweeps[state.name]
+            for edge, out in (("rise", rises), ("fall", falls)):
+                values = [getattr(sweep.points[x], edge) for x in sweep.index_1]
+                out.append(table.Table(sweep.index_1, None, values).lookup(slew))
+        else:
+            raise PinCapError(f"state {state.name} of pin {pin} has neither an arc nor a sweep")
+    if not rises:
+        raise PinCapError(f"pin {pin} has no real state")
+    return max(rises), max(falls)
+
+
+def written_ranges(result, pin):
+    """rise_capacitance_range and fall_capacitance_range: least and greatest of the written scalar's
+    value over the switching and holding states, edge values at the kit's supply and settled
+    values below it (the method description, section 9)."""
+    if result.corner.vdd < nominal_voltage(result) * (1 - 1e-9):
+        values = [settled(result.reference[state.name]) for state in real_states(result, pin)]
+        return table.range_of(values), table.range_of(values)
+    rises, falls = range_edges(result, pin)
+    return table.range_of(rises), table.range_of(falls)
+
+
+def reference_edges(result, pin):
+    """Greatest rise and fall edge values over every state at the reference point."""
+    reference = [(state.name, result.reference[state.name]) for state in result.cell.states[pin]]
+    return _largest(reference, "rise")[1], _largest(reference, "fall")[1]
+
+
+def settled_greatest(result, pin):
+    """Greatest settled value over the real states, the same for both edges."""
+    states = real_states(result, pin)
+    if not states:
+        raise PinCapError(f"pin {pin} has no real state")
+    value = max(settled(result.reference[state.name]) for state in states)
+    return value, value

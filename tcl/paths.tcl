@@ -7,6 +7,18 @@ read_verilog $::env(GAPIN_NETLIST)
 link_design  $::env(GAPIN_TOP)
 read_sdc     $::env(GAPIN_SDC)
 
+# OpenSTA 3.1.0 merges into a driver pin the slews of arcs that a constant or a
+# false when condition has disabled, so a min path can take a slew that no live
+# arc gives. Each such arc is disabled again by set_disable_timing, which the
+# slew merge honours. The walk uses OpenSTA's own Tcl edge calls.
+if {$::env(GAPIN_HOLD_CONSTANTS)} {
+  foreach edge [sta::disabled_edges_sorted] {
+    if {[$edge is_disabled_constant] && [$edge role] ne "wire"} {
+      set_disable_timing $edge
+    }
+  }
+}
+
 # max and min arrival for each input edge, one JSON report each
 set out $::env(GAPIN_OUT)
 foreach {name from to} $::env(GAPIN_PATHS) {

@@ -63,7 +63,7 @@ def test_bound(sign):
     within = Row("hd", "tt_025C_1v80", "p1", "max", "rise", 1e-9 * (1 + sign * 0.0999), 1e-9)
     past = Row("hd", "tt_025C_1v80", "p1", "max", "rise", 1e-9 * (1 + sign * 0.1001), 1e-9)
     assert within.passed and not past.passed
-    assert past.line().startswith("FAIL") and within.line().startswith("pass")
+    assert past.line().startswith("miss") and within.line().startswith("pass")
 
 
 def test_judge_pairs_each_kind_with_its_edge():
@@ -110,13 +110,102 @@ def test_cell_selection(capsys, monkeypatch):
     called = []
     monkeypatch.setattr(paths, "check", lambda kit, corner, root, chosen: called.append(chosen) or ([], [], [], None))
     assert paths.main(["--kit", "hd", "--cell", "inv_8", "--cell", "a21oi_1"]) == 1
-    assert [path.name for path in called[0]] == ["p1", "p2", "p3"]
+    assert [path.name for path in called[0]] == ["p1", "p2", "p3", "p7", "p9", "chain_inv_8", "chain_a21oi_1"]
     lines = capsys.readouterr().out.splitlines()
-    assert lines[:3] == ["other run  p4: o21ai_1 outside this build's cells",
+    assert lines[:5] == ["other run  p4: o21ai_1 outside this build's cells",
                          "other run  p5: xor2_1 outside this build's cells",
-                         "other run  p6: mux2_1 outside this build's cells"]
-    assert paths.main(["--kit", "hd", "--cell", "o21ai_1"]) == 1
-    assert capsys.readouterr().out.splitlines()[-1] == "FAIL  paths: no path runs on the cells o21ai_1"
+                         "other run  p6: mux2_1 outside this build's cells",
+                         "other run  p8: mux2_1, o21ai_1 outside this build's cells",
+                         "other run  chain_o21ai_1: o21ai_1 outside this build's cells"]
+    assert paths.main(["--kit", "hd", "--cell", "xor2_1"]) == 1
+    assert capsys.readouterr().out.splitlines()[-1] == "FAIL  paths: no path runs on the cells xor2_1"
+
+
+# ---------------------------------------------------------------------------
+# Leaving out
+# ---------------------------------------------------------------------------
+
+INVERTER = TimedPath("inverter", (Stage("inv_8", "A"),) * 2, 1.0, 1e-15)
+GATE     = TimedPath("gate", (Stage("inv_8", "A"), Stage("a21oi_1", "A1")), 1.0, 1e-15)
+CHAIN    = TimedPath("chain", (Stage("o21ai_1", "A1"),) * 5, 1.0, 0.0)
+
+
+def rows_of(errors):
+    """Rows of each path at the given errors in percent, max and min on both edges."""
+    found = []
+    for name, error in errors.items():
+        for kind in ("max", "min"):
+            for edge in ("rise", "fall"):
+                found.append(Row("hd", "tt_000C_0v50", name, kind, edge, 1.0 + error / 100, 1.0, "case"))
+    return found
+
+
+def test_blame_passing_corner():
+    assert paths.blame(rows_of({"inverter": 3.0, "gate": -9.99, "chain": 9.99}), [INVERTER, GATE, CHAIN]) == ({}, None)
+
+
+def test_blame_cell_of_its_own_path():
+    cells, corner = paths.blame(rows_of({"inverter": 3.0, "gate": -10.01, "chain": 2.0}), [INVERTER, GATE, CHAIN])
+    assert list(cells) == ["a21oi_1"] and corner is None
+    assert cells["a21oi_1"].error_pct == pytest.approx(-10.01)
+
+
+def test_blame_corner_cell_leaves_corner_out():
+    # the inverter path misses, so inv_8 is blamed and the corner goes with it
+    cells, corner = paths.blame(rows_of({"inverter": -12.0, "gate": 3.0, "chain": 2.0}), [INVERTER, GATE, CHAIN])
+    assert "inv_8" in cells and corner.path == "inverter"
+
+
+@pytest.mark.parametrize("first, second", [(-11.0, 14.0), (14.0, -11.0)])
+def test_blame_keeps_worst_row(first, second):
+    # with no passing path every cell of each missed path is blamed, at its worst row in either order
+    cells, corner = paths.blame(rows_of({"inverter": first, "gate": second}), [INVERTER, GATE])
+    assert cells["inv_8"].error_pct == pytest.approx(14.0) and corner.error_pct == pytest.approx(14.0)
+    assert cells["a21oi_1"].error_pct == pytest.approx(second)
+
+
+def limit_cells(max_capacitance):
+    # inv_8 A at 18 fF rising and 16 fF falling, in pF as Liberty gives them
+    pin = SimpleNamespace(rise_capacitance=0.018, fall_capacitance=0.016)
+    return {"small__inv_8": SimpleNamespace(inputs={"A": pin}, max_capacitance=max_capacitance)}
+
+
+@pytest.mark.parametrize("limit, past", [(0.0359999, True), (0.0360001, False)])
+def test_beyond_limits(limit, past):
+    # the first inner net carries the next stage and the branch, 36 fF, the second 18 fF and
+    # the last the 1 fF load, so only the first can pass the limit
+    stage = Stage("inv_8", "A")
+    path = TimedPath("p1", (stage, stage, stage), 1.0, 1e-15, branches=(paths.Branch(1, stage),))
+    lines = paths.beyond_limits(KIT, path, limit_cells(limit))
+    assert [line.split()[0] for line in lines] == (["p1_n1"] if past else [])
+
+
+LIBRARY = """library ("small") {
+    cell ("small__inv_1") {
+        pin ("A") {
+            capacitance : 0.002;
+        }
+    }
+    cell ("small__nand_1") {
+        pin ("A") {
+            capacitance : 0.003;
+        }
+    }
+}
+"""
+
+
+def test_without_cells():
+    text = paths.without_cells(LIBRARY, ["small__nand_1"])
+    assert "small__nand_1" not in text and "small__inv_1" in text
+    assert text.count("{") == text.count("}") == 3
+
+
+def test_without_cells_refuses():
+    with pytest.raises(PathError, match="no cell group for small__xor_1"):
+        paths.without_cells(LIBRARY, ["small__xor_1"])
+    with pytest.raises(PathError, match="no closing brace"):
+        paths.without_cells(LIBRARY.rsplit("    }", 2)[0], ["small__nand_1"])
 
 
 def test_round_up():
@@ -152,3 +241,27 @@ def test_sta_arrival_against_hand_lookup(tmp_path):
     assert sta[("p1", "max", "fall")] == pytest.approx(0.0355e-9, rel=2e-3, abs=0)
     assert sta[("p1", "max", "rise")] == pytest.approx(0.0275e-9, rel=2e-3, abs=0)
     assert sta[("p1", "min", "rise")] == pytest.approx(0.0275e-9, rel=2e-3, abs=0)
+
+
+# ---------------------------------------------------------------------------
+# Arcs disabled by constants
+# ---------------------------------------------------------------------------
+
+HELD  = Path(__file__).parent / "cases" / "held_arcs.lib"
+PLAIN = SimpleNamespace(name="held", cell_name=lambda short: short)
+
+
+@pytest.mark.parametrize("ties", ["constant", "case"])
+def test_held_constants_give_the_live_arc(tmp_path, ties):
+    # Only the B&!C arc of OAI is live: 0.1 ns and a 0.1 ns slew, and INV then takes
+    # 0.2 - 0.15 * 0.09 / 0.99 ns, 0.28636 ns in all, for min and max alike.
+    path = TimedPath("p1", (Stage("OAI", "A", (("B", 1), ("C", 0))), Stage("INV", "A")), 1.0, 1e-15)
+    outputs = {"OAI": "Y", "INV": "Y"}
+    netlist, constraints = paths.verilog(PLAIN, [path], outputs, ties), paths.sdc([path], {"p1": 0.01e-9}, ties)
+    held = paths.sta_arrivals(HELD, netlist, constraints, [path], tmp_path / "held")
+    for kind in ("max", "min"):
+        assert held[("p1", kind, "rise")] == pytest.approx(0.28636e-9, rel=5e-4, abs=0)
+
+    # without the explicit disables OpenSTA merges the dead arcs' slews, and min lies above max
+    stock = paths.sta_arrivals(HELD, netlist, constraints, [path], tmp_path / "stock", hold=False)
+    assert stock[("p1", "min", "rise")] > stock[("p1", "max", "rise")]

@@ -34,3 +34,105 @@ def test_largest_not_finite(bad):
 def test_largest_empty():
     with pytest.raises(PinCapError):
         pincap._largest([], "rise")
+
+
+# ---------------------------------------------------------------------------
+# Scalars by supply
+# ---------------------------------------------------------------------------
+# A one-pin cell whose switching state has the greater edge values and whose holding
+# state has the greater settled charge, so that each rule picks a different state.
+
+def figures(rise, fall, settled):
+    return SimpleNamespace(rise=rise, fall=fall, rise_settled=settled, fall_settled=settled)
+
+
+def scalar_result(vdd, kit="hd", held_settled=0.0):
+    states = [SimpleNamespace(name="A_switching", kind="switching"),
+              SimpleNamespace(name="A_holding", kind="holding"),
+              SimpleNamespace(name="A_held", kind="held")]
+    reference = {"A_switching": figures(2.4e-15, 2.2e-15, 2.5e-15),
+                 "A_holding":   figures(2.3e-15, 2.3e-15, 2.6e-15),
+                 "A_held":      figures(1.0e-15, 1.0e-15, held_settled)}
+    cell_probe = SimpleNamespace(reference_load=lambda pin: 9e-15)
+    probe = SimpleNamespace(kit=kit, reference_slew=2e-10, cells={"cell": cell_probe})
+    cell = SimpleNamespace(short="cell", states={"A": states})
+    return SimpleNamespace(cell=cell, corner=SimpleNamespace(vdd=vdd), probe=probe, reference=reference)
+
+
+@pytest.mark.parametrize("kit", ["hd", "hdll"])
+def test_scalars_by_supply(kit):
+    # at the kit's 1.8 V the greatest edge value of each edge, at 0.5 V the greatest settled value
+    nominal = pincap.pin_figures(scalar_result(1.8, kit), "A")
+    assert (nominal.rise_capacitance, nominal.fall_capacitance) == (2.4e-15, 2.3e-15)
+    low = pincap.pin_figures(scalar_result(0.5, kit), "A")
+    assert (low.rise_capacitance, low.fall_capacitance) == (2.6e-15, 2.6e-15)
+    assert low.capacitance == pytest.approx(2.6e-15, rel=1e-12, abs=0)
+
+
+def test_settled_greatest_leaves_held_out():
+    # a held state's settled charge, however large, is no circuit's
+    assert pincap.settled_greatest(scalar_result(0.5, held_settled=9e-15), "A") == (2.6e-15, 2.6e-15)
+
+
+def test_settled_greatest_no_real_state():
+    result = scalar_result(0.5)
+    result.cell.states["A"] = [state for state in result.cell.states["A"] if state.kind == "held"]
+    with pytest.raises(PinCapError, match="no real state"):
+        pincap.settled_greatest(result, "A")
+
+
+def test_reference_edges_either_order():
+    result = scalar_result(1.8)
+    result.cell.states["A"].reverse()
+    assert pincap.reference_edges(result, "A") == (2.4e-15, 2.3e-15)
+
+
+# ---------------------------------------------------------------------------
+# Edge values at one slew
+# ---------------------------------------------------------------------------
+
+def sweep_result():
+    # corners of the switching state's table all differ; the holding state has a slew sweep
+    result = scalar_result(1.8)
+    slews, loads = [1e-10, 2e-10, 4e-10], [4e-15, 8e-15, 16e-15]
+    rise = {(x, y): 1e-15 * (1 + x / 1e-10 + y / 4e-15 * 0.1) for x in slews for y in loads}
+    points = {key: SimpleNamespace(rise=value, fall=0.5 * value) for key, value in rise.items()}
+    result.arcs = {"A_switching": SimpleNamespace(index_1=slews, index_2=loads, points=points)}
+    result.sweeps = {"A_holding": SimpleNamespace(index_1=slews, points={
+        x: SimpleNamespace(rise=1e-15, fall=3e-15 + x / 1e-10 * 1e-15) for x in slews})}
+    return result
+
+
+def test_edges_at_slew_off_grid():
+    # 3e-10 s lies in the last slew interval and 9e-15 F off the load grid
+    rise, fall = pincap.edges_at_slew(sweep_result(), "A", 3e-10)
+    assert rise == pytest.approx(1e-15 * (1 + 3 + 9 / 4 * 0.1), rel=1e-9, abs=0)
+    assert fall == pytest.approx(6e-15, rel=1e-9, abs=0)
+
+
+def test_edges_at_slew_state_without_table():
+    result = sweep_result()
+    del result.sweeps["A_holding"]
+    with pytest.raises(PinCapError, match="neither an arc nor a sweep"):
+        pincap.edges_at_slew(result, "A", 3e-10)
+
+
+# ---------------------------------------------------------------------------
+# Written ranges
+# ---------------------------------------------------------------------------
+
+def test_written_ranges_at_kit_supply():
+    # edge values of the switching and holding states, the held state left out
+    rise, fall = pincap.written_ranges(scalar_result(1.8), "A")
+    assert rise == (2.3e-15, 2.4e-15) and fall == (2.2e-15, 2.3e-15)
+
+
+def test_written_ranges_below_kit_supply():
+    rise, fall = pincap.written_ranges(scalar_result(0.5, held_settled=9e-15), "A")
+    assert rise == fall == (2.5e-15, 2.6e-15)
+
+
+def test_written_ranges_either_order():
+    result = scalar_result(0.5)
+    result.cell.states["A"].reverse()
+    assert pincap.written_ranges(result, "A")[0] == (2.5e-15, 2.6e-15)

@@ -9,7 +9,9 @@ v{{ path.name }} {{ path.nets[0] }} 0 pwl(0 0 {{ t1 | n }} 0 {{ (t1 + path.ramp)
 {% for item in path.instances %}
 x{{ item.name }} {{ item.nodes | join(" ") }} {{ item.cell }}
 {% endfor %}
+{% if path.load > 0 %}
 c{{ path.name }} {{ path.nets[-1] }} 0 {{ path.load | n }}
+{% endif %}
 
 {% endfor %}
 * only the path nets are kept

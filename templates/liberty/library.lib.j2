@@ -107,6 +107,8 @@ library ("{{ library }}") {
             capacitance : {{ pin.capacitance }};
             rise_capacitance : {{ pin.rise_capacitance }};
             fall_capacitance : {{ pin.fall_capacitance }};
+            rise_capacitance_range ({{ pin.rise_range }});
+            fall_capacitance_range ({{ pin.fall_range }});
             max_transition : {{ max_transition }};
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

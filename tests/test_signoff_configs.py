@@ -1,0 +1,81 @@
+# ---------------------------------------------------------------------------
+# test_signoff_configs.py: signoff configurations against their locked limits
+# ---------------------------------------------------------------------------
+import tomllib
+from pathlib import Path
+
+import pytest
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+SIGNOFF    = REPOSITORY / "signoff"
+LOCK       = REPOSITORY.parent / "shared" / "lock" / "signoff"
+KIT_FOLDER = {"sky130hd": "hd", "sky130hdll": "hdll"}
+
+LIMITS         = sorted(SIGNOFF.glob("*.limits.toml"))
+CONFIGURATIONS = sorted(path for path in SIGNOFF.glob("*.toml") if not path.name.endswith(".limits.toml"))
+
+
+def read(path):
+    with open(path, "rb") as handle:
+        return tomllib.load(handle)
+
+
+def included(configuration):
+    include = read(configuration)["include"]
+    return [REPOSITORY / name for name in ([include] if isinstance(include, str) else include)]
+
+
+def lib_list(value):
+    return [value] if isinstance(value, str) else list(value)
+
+
+def holds_lib(table):
+    if isinstance(table, dict):
+        return "lib" in table or any(holds_lib(value) for value in table.values())
+    if isinstance(table, list):
+        return any(holds_lib(value) for value in table)
+    return False
+
+
+# ---------------------------------------------------------------------------
+# Locked limits
+# ---------------------------------------------------------------------------
+
+# The lock folder sits beside the project in CI and on the team's machines. A
+# checkout without it still runs the include test below.
+def test_limits_equal_lock():
+    if LOCK.is_dir():
+        locked = sorted(path.name for path in LOCK.glob("*.limits.toml"))
+        assert [path.name for path in LIMITS] == locked
+        for path in LIMITS:
+            assert path.read_bytes() == (LOCK / path.name).read_bytes(), path.name
+
+
+@pytest.mark.parametrize("configuration", CONFIGURATIONS, ids=lambda path: path.stem)
+def test_include_names_limits_file(configuration):
+    for path in included(configuration):
+        assert path.name.endswith(".limits.toml")
+        assert path in LIMITS, f"{configuration.name} includes a missing {path.name}"
+
+
+@pytest.mark.parametrize("limits", LIMITS, ids=lambda path: path.name)
+def test_limits_hold_no_lib(limits):
+    assert not holds_lib(read(limits))
+
+
+# ---------------------------------------------------------------------------
+# Corner libraries
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("configuration", CONFIGURATIONS, ids=lambda path: path.stem)
+def test_every_corner_has_lib(configuration):
+    libs = {corner["name"]: lib_list(corner["lib"]) for corner in read(configuration).get("corner", [])}
+
+    expected = {}
+    for path in included(configuration):
+        limits = read(path)
+        kit    = KIT_FOLDER[limits["kit"]]
+        for corner in limits["corner"]:
+            expected[corner["name"]] = [f"build/lib/{kit}/{corner['name']}.lib"]
+
+    assert libs == expected

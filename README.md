@@ -17,12 +17,16 @@ uses and runs the tests as CI does. The second runs the main job.
     bash .ci/run       # venv, tool check and the test command below
     make               # inv_8 and a21oi_1 in both kits at tt_025C_1v80
 
-`make` writes build/lib/hd/tt_025C_1v80.lib, build/lib/hdll/tt_025C_1v80.lib and the datasheet in
-build/reports/datasheet_extracted.rst. The test command is
+`make` characterises the cells into build/characterised, and then the path gate times whole paths
+of them in OpenSTA against ngspice and writes build/lib/hd/tt_025C_1v80.lib and
+build/lib/hdll/tt_025C_1v80.lib, leaving out each cell or corner whose paths miss 10 % (method
+description, section 13). The datasheet is build/reports/datasheet_extracted.rst. The test command
+is
 
     make test
 
-It runs the unit tests, builds the CI sample of ci/sample.mk, runs the project's own checks, runs
+It runs the unit tests, builds the CI sample of ci/sample.mk and passes it through the path gate, runs
+the project's own checks, runs
 `signoff run` on the four CI configurations and prints the pending list, which it prints even when an
 earlier step failed. The results of the last full run are given in the method description, sections 12
 to 14. .ci/run prints the CI time at the end of the CI log.
@@ -47,6 +51,7 @@ The studies below write the committed reports in reports/, each naming its run.
 | `make bench` | bench.md | a clean build of the CI sample, beside the first library's commit |
 | `make stepcheck` | stepcheck.md | the cell deck against a finer step and the first library's deck |
 | `python -m gapin.stepcheck --steps 125 --report reports/stepcheck_125.md` | stepcheck_125.md | the same at twice the cell deck's step bound |
+| `make scalars` | scalars.md | capacitance scalar definitions judged on timed paths |
 | `make ranges` | ranges.md | capacitance range definitions judged on timed paths |
 | `make predriver` | predriver.md | the hdll arc driven by a kit inverter against the ramp |
 | `make twins` | twins.md | the hdll twin of each cell of the specification in the kit's own views |
@@ -63,7 +68,7 @@ missing.
 |------|-----|
 | ngspice 45 | every simulation |
 | signoff | the project's sign-off, and `signoff extract` for the extracted netlists |
-| sta | the timed-path check and the range study, and reading the written Liberty inside `signoff run` |
+| sta | the path gate and the scalar and range studies, and reading the written Liberty inside `signoff run` |
 | yosys | reading the written Liberty inside `signoff run`, and mapping the small design of the mapping check |
 | magic | layout extraction inside `signoff extract` |
 | iverilog | the specify-block check, which is not built yet |
@@ -100,7 +105,8 @@ Beside the datasheet, the build and the checks write the reports below into buil
 | left_out_extracted.json | each cell left out of a written library, with its reason |
 | refinement_extracted.json | for each timing table, the count of midpoints still past the refinement target and its worst error |
 | check_*.json, median_*.json, crosscheck.json, r2_case.json, cold_case.json | the results of the project's own checks |
-| paths.json, paths.csv | each timed path, OpenSTA against ngspice |
+| paths.json, paths.csv | each timed path, OpenSTA against ngspice, with the stock OpenSTA figure beside it |
+| left_out_paths.json | each cell or corner that the path gate left out of a written library, with its error |
 | mapping.json | the small design mapped by Yosys to each written library and timed by OpenSTA |
 | limits.json | the slew floor and the design limits of each written library |
 | predriver.md | the hdll arc driven by a kit inverter against the ramp |
