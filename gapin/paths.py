@@ -532,32 +532,61 @@ def time_library(kit, liberty, paths, transitions, outputs, folder, hold=True):
             for ties in TIES}
 
 
-def check(kit_name, corner_name, root, paths=PATHS, liberty=None, pending_path=None, folder=None):
-    """Rows of one kit and corner, lines for paths not run, and lines that fail outright."""
+@dataclass
+class Plan:
+    """One kit and corner timed in OpenSTA, with its ngspice deck still to run."""
+    kit:      object
+    corner:   object
+    kept:     list
+    notes:    list
+    failures: list
+    sta:      dict = None
+    stock:    dict = None
+    beyond:   dict = None
+    deck:     object = None
+
+
+def plan(kit_name, corner_name, root, paths=PATHS, liberty=None, pending_path=None, folder=None):
     kit = kits.kit(kit_name)
     corner = corners.corner(corner_name)
     liberty = Path(liberty or characterised_path(kit_name, corner_name))
     written = outputs_of(liberty)
     rows_pending = pending.read(pending_path or Path(root) / "signoff" / "pending")
     kept, notes, failures = runnable(paths, written, kit, corner_name, rows_pending)
+    found = Plan(kit, corner, kept, notes, failures)
     if not kept:
-        return [], notes, failures, None
+        return found
 
     cells = readback.read(liberty)
-    beyond = {path.name: beyond_limits(kit, path, cells) for path in kept}
+    found.beyond = {path.name: beyond_limits(kit, path, cells) for path in kept}
     transitions = transitions_for(kept, load_probe(kit_name, corner_name))
     folder = Path(folder or spice.build_dir() / "paths" / kit_name / corner_name)
-    sta = time_library(kit, liberty, kept, transitions, written, folder)
-    stock = time_library(kit, liberty, kept, transitions, written, folder, hold=False)
-    longest = {key: max(found[key] for found in sta.values()) for key in sta["constant"]}
-    found, nets = simulate(kit, corner, kept, transitions, longest, written, root)
+    found.sta = time_library(kit, liberty, kept, transitions, written, folder)
+    found.stock = time_library(kit, liberty, kept, transitions, written, folder, hold=False)
+    longest = {key: max(arrivals[key] for arrivals in found.sta.values()) for key in found.sta["constant"]}
+    found.deck = spice_deck(kit, corner, kept, transitions, longest, written, root)
+    return found
+
+
+def rows_of(found, values):
+    """Rows of a plan once its deck has run, and the crossing times of every net."""
+    simulated, nets = spice_arrivals(values, found.kept)
     rows = []
-    for ties, arrivals in sta.items():
-        for row in judge(kit_name, corner_name, kept, arrivals, found, ties):
-            row.stock = stock[ties][(row.path, row.kind, row.edge)]
-            row.beyond = "; ".join(beyond[row.path])
+    for ties, arrivals in found.sta.items():
+        for row in judge(found.kit.name, found.corner.name, found.kept, arrivals, simulated, ties):
+            row.stock = found.stock[ties][(row.path, row.kind, row.edge)]
+            row.beyond = "; ".join(found.beyond[row.path])
             rows.append(row)
-    return rows, notes, failures, nets
+    return rows, nets
+
+
+def check(kit_name, corner_name, root, paths=PATHS, liberty=None, pending_path=None, folder=None):
+    """Rows of one kit and corner, lines for paths not run, lines that fail outright, and net times."""
+    found = plan(kit_name, corner_name, root, paths, liberty, pending_path, folder)
+    if not found.kept:
+        return [], found.notes, found.failures, None
+    rows, nets = rows_of(found, spice.run(found.deck))
+    return rows, found.notes, found.failures, nets
 
 
 # ---------------------------------------------------------------------------
@@ -591,17 +620,38 @@ def main(argv=None):
     except pending.PendingError as error:
         print(f"FAIL  paths: {error}")
         return 1
+    # OpenSTA first, then every ngspice deck at once
+    plans = {}
     for kit_name in kit_names:
         for corner_name in corner_names:
             label = f"paths {kit_name} {corner_name}"
             try:
-                found, notes, failures, _ = check(kit_name, corner_name, spice.ROOT, paths)
-            except (PathError, spice.RunError, readback.ReadbackError, pending.PendingError,
-                    kits.KitError, corners.CornerError, netlists.NetlistError, OSError) as error:
+                plans[label] = plan(kit_name, corner_name, spice.ROOT, paths)
+            except (PathError, readback.ReadbackError, pending.PendingError, kits.KitError,
+                    corners.CornerError, netlists.NetlistError, OSError) as error:
                 print(f"FAIL  {label}: cannot run: {error}")
                 report[label] = {"ran": False, "reason": str(error)}
                 status = 1
+    ready = [label for label, found in plans.items() if found.kept]
+    outcomes = dict(zip(ready, spice.run_all([plans[label].deck for label in ready])))
+
+    for kit_name in kit_names:
+        for corner_name in corner_names:
+            label = f"paths {kit_name} {corner_name}"
+            if label not in plans:
                 continue
+            notes, failures, found = plans[label].notes, plans[label].failures, []
+            if label in outcomes:
+                values, error = outcomes[label]
+                try:
+                    if error:
+                        raise PathError(error)
+                    found, _ = rows_of(plans[label], values)
+                except (PathError, KeyError) as failure:
+                    print(f"FAIL  {label}: cannot run: {failure}")
+                    report[label] = {"ran": False, "reason": str(failure)}
+                    status = 1
+                    continue
             for line in notes + failures:
                 print(line)
             if failures:

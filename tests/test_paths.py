@@ -108,7 +108,8 @@ def test_runnable():
 def test_cell_selection(capsys, monkeypatch):
     # a path through a cell outside the build's list belongs to another run
     called = []
-    monkeypatch.setattr(paths, "check", lambda kit, corner, root, chosen: called.append(chosen) or ([], [], [], None))
+    monkeypatch.setattr(paths, "plan", lambda kit, corner, root, chosen: called.append(chosen)
+                        or paths.Plan(None, None, [], [], []))
     assert paths.main(["--kit", "hd", "--cell", "inv_8", "--cell", "a21oi_1"]) == 1
     assert [path.name for path in called[0]] == ["p1", "p2", "p3", "p7", "p9", "chain_inv_8", "chain_a21oi_1"]
     lines = capsys.readouterr().out.splitlines()

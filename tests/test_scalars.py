@@ -13,6 +13,8 @@ LIBRARY = """library ("small") {
             capacitance : 0.002;
             rise_capacitance : 0.0021;
             fall_capacitance : 0.0019;
+            rise_capacitance_range (0.0018, 0.0021);
+            fall_capacitance_range (0.0017, 0.0019);
         }
         pin ("Y") {
             direction : "output";
@@ -26,6 +28,8 @@ def test_variant_writes_scalars_and_their_mean():
     text = scalars.variant(LIBRARY, {("small__inv_1", "A"): (3.0e-15, 2.0e-15)})
     assert "rise_capacitance : 0.003;" in text and "fall_capacitance : 0.002;" in text
     assert "            capacitance : 0.0025;" in text
+    # OpenSTA would time with the ranges and ignore the scalars, so the variant drops them
+    assert "capacitance_range" not in text
 
 
 def test_variant_refuses_a_pin_it_cannot_find():
