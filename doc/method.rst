@@ -694,7 +694,70 @@ same path set as ``make scalars``, leaving out paths past a driver's max_capacit
 The table gives each definition's least margin to the 10 % bound over both tie styles, from
 reports/ranges.md (run 'make ranges at commit COMMIT').
 
-RANGES_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 16 36 12 12 12 12
+
+   * - Definition
+     - Range of each pin and edge
+     - hd 1.8 V
+     - hdll 1.8 V
+     - hd 0.5 V
+     - hdll 0.5 V
+   * - grid
+     - every state at every grid and sweep point (the first library's)
+     - -18.95
+     - -18.05
+     - -10.89
+     - -9.47
+   * - every_state
+     - every state at the reference point, held states included
+     - -9.38
+     - -8.14
+     - -7.44
+     - -4.73
+   * - states
+     - switching and holding states at the reference point
+     - +0.71
+     - +0.34
+     - -7.44
+     - -3.21
+   * - slower
+     - least at the reference point, greatest over slower edges at the reference load
+     - -3.52
+     - +0.34
+     - -7.44
+     - -4.80
+   * - settled
+     - least edge value at the reference point, greatest settled value
+     - +0.71
+     - +0.34
+     - -7.44
+     - -3.21
+   * - every_slew
+     - switching and holding states at every slew index and the reference load
+     - -8.99
+     - -7.57
+     - -7.74
+     - -5.52
+   * - supply (written)
+     - least and greatest of the written scalar's value over the switching and holding states
+     - +0.71
+     - +0.34
+     - +0.18
+     - +2.45
+   * - none
+     - no range, so that OpenSTA uses rise_capacitance and fall_capacitance
+     - +1.52
+     - +0.47
+     - +1.47
+     - +3.32
+   * - kit
+     - the kit's own Liberty, for comparison
+     - -7.49
+     - -11.49
+     - not shipped
+     - not shipped
 
 The written definition, supply, is the only one besides writing no range that keeps every path
 within the bound in both kits at both corners. The first library's ranges spanned every state and
@@ -946,29 +1009,77 @@ second deck, limits and order checks judge the characterised library, which hold
 gate may leave out.
 
 The table below gives the result of each kit and CI corner from the run 'make cells at commit
-COMMIT', worst over both tie styles with the explicit disables, and the stock OpenSTA worst.
+31f491e', the worst row over both tie styles with the explicit disables, and the stock OpenSTA
+worst beside it. Rows of p7 where it lies past a design limit are not counted.
 
-PATHS_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 12 26 26 12
+
+   * - Kit
+     - Corner
+     - Within 10 %
+     - Worst row
+     - Stock OpenSTA worst
+     - p7 past limit
+   * - hd
+     - tt_025C_1v80
+     - 96 of 96
+     - -9.29 % (chain_a21oi_1 min rise)
+     - -16.90 % (chain_a21oi_1 case min rise)
+     - no
+   * - hd
+     - tt_000C_0v50
+     - 88 of 88
+     - -9.82 % (p2 min rise)
+     - +36.29 % (p8 case max fall)
+     - yes, -9.57 %
+   * - hdll
+     - tt_025C_1v80
+     - 88 of 88
+     - -9.66 % (p9 min rise)
+     - -16.32 % (chain_a21oi_1 case min rise)
+     - yes, -11.56 %
+   * - hdll
+     - tt_000C_0v50
+     - 72 of 72
+     - -7.55 % (p9 min fall)
+     - -16.66 % (chain_o21ai_1 case min rise)
+     - yes, -8.29 %
+
+Every path within its limits passes, so no cell or corner is left out. The margins are thin, 0.18 %
+at the least, and the ranges of section 9 spend most of them. p6 and p8 do not run in hdll at
+tt_000C_0v50, where mux2_1 is left out by refinement. The scalars were the first lever. The second,
+driving the tables with the corner's own gate edge in place of a ramp, is not used, because every
+path within its limits already passes with the ramp.
 
 14. Sign-off
 ------------
 
 CI runs ``signoff run`` on four configurations, hd and hdll at tt_025C_1v80 and hd_lowv and
-hdll_lowv at tt_000C_0v50, each with inv_8 and a21oi_1. Among other checks ``signoff``
-re-simulates delays and slews within the arc bound of section 7, compares the written library with
-the committed sample in lib/samples, and its reference check compares the median of delays and
-slews with the kit's tables at tt_025C_1v80 within 10 % on extracted netlists. The kit ships none
-of its cells at tt_000C_0v50, so the two low-voltage configurations have no reference check.
-In the run 'make signoff at commit 4197c2c' on this project's machine all four configurations ended
-in SIGNOFF PASS. The faults check of hd caught 3 of 3, and the reference check gave a median delay
-and slew error of 5.37 % for hd, and for hdll the figure given in section 11.
+hdll_lowv at tt_000C_0v50, each with inv_8 and a21oi_1. The limits files in signoff/ are copies of
+the locked ones and hold no ``lib`` path. Each configuration names the ``lib`` file of each of its
+corners in a ``[[corner]]`` table of its own, so that a corner the path gate leaves out can be
+dropped. Before each run ``make signoff`` asks ``gapin.pending --configuration`` whether every
+corner's library is written. A configuration whose every corner is left out and listed as
+NAME:liberty:CORNER/present is not run, and the line says so, because ``signoff`` fails a corner
+whose ``lib`` file is missing even when its row is listed. A missing library without its row, or a
+left-out corner in a configuration that keeps other corners, fails. The flight configurations are
+split by supply into hd_flight_1v80, hd_flight_0v50, hdll_flight_1v80 and hdll_flight_0v50, and
+``make flight`` builds their corners, passes them through the path gate and runs them.
+
+Among other checks ``signoff`` re-simulates delays and slews within the arc bound of section 7,
+compares the written library with the committed sample in lib/samples, and its reference check
+compares the median of delays and slews with the kit's tables at tt_025C_1v80 within 10 % on
+extracted netlists. The kit ships none of its cells at tt_000C_0v50, so the two low-voltage
+configurations have no reference check.
 
 o21ai_1, xor2_1 and mux2_1 are built and judged outside CI by ``make cells``, with inv_8 and
 a21oi_1 beside them. Its four configurations, hd_cells, hdll_cells, hd_lowv_cells and
 hdll_lowv_cells, include the same locked limits files as CI's and list all five cells. The table
-below gives the verdicts and the project's own checks of the run 'make cells at commit 11a6820',
-and its mapping step run again at commit f8fc7c2, on this project's machine. The run took 736 s with
-GAPIN_JOBS=4 on four cores, most decks coming from the build folder's cache.
+below gives the verdicts and the project's own checks of the run 'make cells at commit 31f491e' on
+this project's machine. The run took 140 s with GAPIN_JOBS=6, every deck but the path decks coming
+from the build folder's cache.
 
 .. list-table::
    :header-rows: 1
@@ -977,9 +1088,9 @@ GAPIN_JOBS=4 on four cores, most decks coming from the build folder's cache.
    * - Check
      - Result
    * - signoff, hd_cells and hdll_cells
-     - SIGNOFF PASS, the default arcs of each sense among the arcs judged
+     - SIGNOFF PASS, arcs 283 of 283 in each
    * - signoff, hd_lowv_cells
-     - SIGNOFF PASS
+     - SIGNOFF PASS, arcs 283 of 283
    * - signoff, hdll_lowv_cells
      - SIGNOFF OPEN. hdll mux2_1 is left out at tt_000C_0v50, because after the two refinement
        decks three fall_transition midpoints miss the 5 % bound by up to 6.12 %, and its row stands
@@ -990,11 +1101,9 @@ GAPIN_JOBS=4 on four cores, most decks coming from the build folder's cache.
    * - per-pin second deck
      - 48 of 48 pass in each kit at tt_025C_1v80 and in hd at tt_000C_0v50, 36 of 36 in hdll at
        tt_000C_0v50. Worst +0.0155 fF (hd a21oi_1 B1 Miller part).
-   * - timed paths
-     - At tt_025C_1v80 all 24 paths of each kit pass, worst -7.47 % (hdll p2 max fall), with p4 to
-       p6 through the new cells within 5.65 %. At tt_000C_0v50 hd passes 15 of 24 and hdll 15 of 20,
-       worst -16.49 % (hd p4 min fall), listed misses under the row of section 13. hdll p6 does not
-       run, as mux2_1 is left out there.
+   * - path gate
+     - Every path within its limits passes in both kits at both corners (section 13). No cell or
+       corner is left out by it.
    * - kit median
      - Extracted 2.43 % (hd) and 7.14 % (hdll). Plain 19.14 % (hd) and 14.89 % (hdll).
    * - mapping

@@ -235,17 +235,18 @@ def report(found, run):
     lines += [f"| {name} | {meaning} |" for name, (meaning, _) in DEFINITIONS.items()]
     lines += [f"| {KIT} | the kit's own Liberty, where the kit ships the corner |", "",
               "## 2. Worst path errors", "",
-              "The table below gives the worst error of max and min paths, OpenSTA against ngspice, and the",
-              "count of path, sense and edge rows outside the bound.", "",
-              "| kit | corner | definition | ties | worst max (%) | worst min (%) | outside |",
-              "|-----|--------|------------|------|---------------|---------------|---------|"]
+              "The table below gives the worst error of max and min paths, OpenSTA against ngspice, the",
+              "count of path, sense and edge rows outside the bound, and the least margin to it.", "",
+              "| kit | corner | definition | ties | worst max (%) | worst min (%) | outside | margin (%) |",
+              "|-----|--------|------------|------|---------------|---------------|---------|------------|"]
     for (kit_name, corner_name), rows in found.items():
         for (definition, ties), entry in summary(rows).items():
             worst_max, worst_min = entry["max"], entry["min"]
             lines.append(f"| {kit_name} | {corner_name} | {definition} | {ties} | "
                          f"{worst_max.error_pct:+.2f} ({worst_max.path} {worst_max.edge}) | "
                          f"{worst_min.error_pct:+.2f} ({worst_min.path} {worst_min.edge}) | "
-                         f"{entry['misses']} of {entry['rows']} |")
+                         f"{entry['misses']} of {entry['rows']} | "
+                         f"{paths.BOUND_PCT - max(abs(worst_max.error_pct), abs(worst_min.error_pct)):+.2f} |")
     lines += ["", "## 3. Review path", "",
               "The table below gives the review's five-stage path at 50 ps and 10 fF with its side inputs under",
               "case analysis, as the review timed it. Arrivals are in ns, for a rising and a falling input.", "",

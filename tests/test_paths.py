@@ -266,3 +266,39 @@ def test_held_constants_give_the_live_arc(tmp_path, ties):
     # without the explicit disables OpenSTA merges the dead arcs' slews, and min lies above max
     stock = paths.sta_arrivals(HELD, netlist, constraints, [path], tmp_path / "stock", hold=False)
     assert stock[("p1", "min", "rise")] > stock[("p1", "max", "rise")]
+
+
+# ---------------------------------------------------------------------------
+# Written library
+# ---------------------------------------------------------------------------
+
+def written_setup(tmp_path, monkeypatch):
+    monkeypatch.setenv("GAPIN_BUILD", str(tmp_path))
+    source = paths.characterised_path(KIT.name, "tt_000C_0v50")
+    source.parent.mkdir(parents=True)
+    source.write_text(LIBRARY)
+    return paths.written_path(KIT.name, "tt_000C_0v50")
+
+
+def test_write_library_keeps_every_cell(tmp_path, monkeypatch):
+    target = written_setup(tmp_path, monkeypatch)
+    assert paths.write_library(KIT, "tt_000C_0v50", {}, None) == []
+    assert target.read_text() == LIBRARY
+
+
+def test_write_library_leaves_a_cell_out(tmp_path, monkeypatch):
+    target = written_setup(tmp_path, monkeypatch)
+    miss = rows_of({"gate": -10.5})[0]
+    items = paths.write_library(KIT, "tt_000C_0v50", {"nand_1": miss}, None)
+    assert [item["cell"] for item in items] == ["nand_1"] and "-10.50 %" in items[0]["reason"]
+    text = target.read_text()
+    assert "cell (\"small__nand_1\")" not in text and "small__inv_1" in text and "left out by the path gate" in text
+
+
+def test_write_library_leaves_the_corner_out(tmp_path, monkeypatch):
+    target = written_setup(tmp_path, monkeypatch)
+    target.parent.mkdir(parents=True)
+    target.write_text(LIBRARY)
+    miss = rows_of({"inverter": 12.0})[0]
+    items = paths.write_library(KIT, "tt_000C_0v50", {"inv_8": miss}, miss)
+    assert not target.exists() and items[0]["cell"] is None and "+12.00 %" in items[0]["reason"]
