@@ -619,7 +619,7 @@ The rule was chosen by ``make scalars`` (``gapin/scalars.py``). Each candidate b
 into a copy of each characterised library of ``make cells``, and OpenSTA timed every path of
 section 13 whose cells the library holds, with both tie styles, against one ngspice run of the
 same paths. The table gives each candidate's least margin to the 10 % bound over all rows, from
-reports/scalars.md (run 'make scalars at commit COMMIT'). A negative margin is a miss.
+reports/scalars.md (run 'make scalars at commit a76256a'). A negative margin is a miss.
 
 .. list-table::
    :header-rows: 1
@@ -692,7 +692,7 @@ one point. The definition was chosen by ``make ranges`` (``gapin/ranges.py``), w
 definition below into a copy of each characterised library, with the scalars above, and times the
 same path set as ``make scalars``, leaving out paths past a driver's max_capacitance (section 13).
 The table gives each definition's least margin to the 10 % bound over both tie styles, from
-reports/ranges.md (run 'make ranges at commit COMMIT').
+reports/ranges.md (run 'make ranges at commit a76256a').
 
 .. list-table::
    :header-rows: 1
