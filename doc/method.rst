@@ -985,17 +985,19 @@ CI runs the paths whose cells it builds (p1 to p3, p7, chain_inv_8 and chain_a21
 OpenSTA 3.1.0 merges into a driver pin the slews of every arc into it, also of arcs that a
 constant or a false ``when`` condition has disabled. The arrival adds only the live arc's delay,
 but the next stage is fed the merged slew, so a min path can take a slew that no live arc gives,
-and with case analysis the slews of the tied pins' own arcs join in. On p8 at hd tt_025C_1v80
-with case ties OpenSTA gave a min arrival of 0.54686 ns above a max of 0.54609 ns. On p2 at hd
-tt_000C_0v50 with constant ties the output of the second a21oi_1 took a min slew of 62454 ns from
-the disabled ``!A1&!A2`` arc of B1, while the live ``A1&!A2`` arc gives 89485 ns. The library
+and with case analysis the slews of the tied pins' own arcs join in. This is the cause of the
+review's p8 case, whose min arrival lay above its max, and of the p2 case at 0.5 V, where the min
+path took the slew of the ``!A1&!A2`` arc of a21oi_1 B1 while A1 is tied to 1. In the run 'make
+cells at commit 31f491e' the stock min arrival of p2 at hd tt_000C_0v50 with case ties lay
+-17.45 % under ngspice on a rising input, and -9.82 % with those arcs disabled. The library
 cannot prevent this, because every state that lets the input through has its own ``when`` arc
 and the default arc carries the slowest state. ``tcl/paths.tcl`` therefore repeats each arc that
 OpenSTA has disabled by a constant as an explicit ``set_disable_timing``, which the slew merge
 honours, and the gate judges those arrivals. Each row also prints the stock OpenSTA figure, and
 the report paths.json holds the stock worst. The fault is OpenSTA's and stands on the pending list
 as ``gapin:opensta:disabled_arc_slew_merge``. ``tests/test_paths.py``,
-``test_held_constants_give_the_live_arc``, times a two-cell case by hand both ways.
+``test_held_constants_give_the_live_arc``, times a two-cell case with and without the explicit
+disables against a figure worked from its tables.
 
 The path check is a gate, and it writes the libraries. ``gapin build`` writes each characterised
 library to build/characterised and a copy to build/lib. ``gapin.paths`` times the characterised
