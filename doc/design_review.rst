@@ -246,17 +246,18 @@ with issue 6, A3 and A9 with issue 7 and A4 with issue 8.
        of hd at tt_025C_1v80 (50 ps input, 10 fF load) timed at 0.7751 ns max and 0.3242 ns min
        in OpenSTA against 0.7211 ns and 0.3656 ns in ngspice, +7.5 % and -11.3 % (run here).
      - high
-     - No capacitance range is written (``templates/liberty/library.lib.j2``), so that OpenSTA
-       times both path kinds with rise_capacitance and fall_capacitance. ``make ranges`` measured
-       seven definitions against ngspice, and only the library without ranges kept every path
-       at tt_025C_1v80 within 10 % in both kits and both tie styles. On the review path it gives
-       0.7014 ns max and 0.3393 ns min, -2.7 % and -7.2 % (the method description, section 9,
-       names the run). At 0.5 V no definition passes (section 13 there, pending key
-       ``gapin:blocked:timed_paths_lowv``).
-     - ``gapin.paths`` in ``make checks``, three paths in both kits, a CI gate at tt_025C_1v80 and
-       listed misses at tt_000C_0v50. ``make ranges``, whose report reports/ranges.md holds the measurement that chose
-       the definition. ``tests/test_paths.py``, among them ``test_bound`` and
-       ``test_sta_arrival_against_hand_lookup``.
+     - Each input pin's range is the least and greatest of the written scalar's value over its
+       switching and holding states at the reference point, edge values at 1.8 V and settled
+       values at 0.5 V (``gapin/pincap.py``, ``written_ranges``). ``make ranges`` measured nine
+       definitions on the whole path set of the method description, section 13, and this one and
+       writing no range are the only ones that keep every path within 10 % in both kits at both
+       CI corners (section 9 there names the run). OpenSTA's merge of the slews of arcs that
+       constants disable is held off by explicit disables in ``tcl/paths.tcl``, and stands on the
+       pending list as ``gapin:opensta:disabled_arc_slew_merge``.
+     - The path gate, ``gapin.paths`` in ``make sample``, every path whose cells CI builds, both
+       tie styles, both kits and both CI corners, which leaves out what misses. ``make ranges``
+       and reports/ranges.md. ``tests/test_paths.py``, among them ``test_bound``,
+       ``test_sta_arrival_against_hand_lookup`` and ``test_held_constants_give_the_live_arc``.
    * - A2
      - The slew axis started at 18.6 ps while inv_8 drives 6 ps, so OpenSTA extrapolated below the
        table in ordinary use.
