@@ -14,7 +14,7 @@ from pathlib import Path
 
 import pandas
 
-from gapin import corners, kits, netlists, pending, readback, spice
+from gapin import corners, kits, netlists, ordercheck, pending, readback, spice
 
 BOUND_PCT  = 10.0
 SETTLE     = 10.0
@@ -445,27 +445,17 @@ def reason(row):
             f"{row.error_pct:+.2f} % (OpenSTA {row.sta * 1e9:.5g} ns, ngspice {row.spice * 1e9:.5g} ns)")
 
 
-CELL_GROUP = re.compile(r'^(\s*)cell \("([^"]+)"\) \{\s*$')
-
-
 def without_cells(text, names):
-    """Liberty text with the named cell groups removed, braces counted from each group's opening line."""
-    lines, depth, skipping, found = [], 0, False, set()
-    for line in text.splitlines():
-        if not skipping and (match := CELL_GROUP.match(line)) and match.group(2) in names:
-            skipping, depth = True, 0
-            found.add(match.group(2))
-        if skipping:
-            depth += line.count("{") - line.count("}")
-            if depth == 0:
-                skipping = False
-            continue
-        lines.append(line)
-    if skipping:
-        raise PathError("a cell group to leave out has no closing brace")
-    if found != set(names):
-        raise PathError(f"no cell group for {', '.join(sorted(set(names) - found))}")
-    return "\n".join(lines) + "\n"
+    """Liberty text with the named cell groups removed, each with its own lines."""
+    for name in names:
+        try:
+            group = ordercheck.cell_group(text, name)
+        except ordercheck.OrderError as error:
+            raise PathError(str(error)) from error
+        start = text.index(group)
+        end = start + len(group)
+        text = text[:text.rfind("\n", 0, start) + 1] + text[end + (text[end:end + 1] == "\n"):]
+    return text
 
 
 def characterised_path(kit_name, corner_name):

@@ -203,9 +203,9 @@ def test_without_cells():
 
 
 def test_without_cells_refuses():
-    with pytest.raises(PathError, match="no cell group for small__xor_1"):
+    with pytest.raises(PathError, match="no cell group small__xor_1"):
         paths.without_cells(LIBRARY, ["small__xor_1"])
-    with pytest.raises(PathError, match="no closing brace"):
+    with pytest.raises(PathError, match="does not close"):
         paths.without_cells(LIBRARY.rsplit("    }", 2)[0], ["small__nand_1"])
 
 
