@@ -38,9 +38,9 @@ then run the main job.
     .venv/bin/python -m pip install -r requirements.txt
     make
 
-On two cores with GAPIN_JOBS=2 the main job took 463 s from an empty build folder, extraction
-included (run 'make at commit fffa328' on this project's machine, while other runs used its other
-cores). Each finished deck prints one line with its seconds and the decks left. An interrupt ends
+On two cores with GAPIN_JOBS=2 the main job took 730 s from an empty build folder, extraction and
+the path gate included (run 'make at commit d075ae4' on this project's machine, pinned to two cores
+while other runs used its other cores). Each finished deck prints one line with its seconds and the decks left. An interrupt ends
 Gapin's own ngspice runs, and a rerun resumes from the decks that finished.
 
 The studies below write the committed reports in reports/, each naming its run.
