@@ -5,7 +5,7 @@ import pickle
 from dataclasses import dataclass
 from pathlib import Path
 
-from gapin import characterise, corners, datasheet, kits, liberty, logic, netlists, pincap, readback, spice
+from gapin import characterise, corners, datasheet, kits, liberty, logic, netlists, pincap, probe, readback, spice
 
 BOUND_PCT = 5.0
 BOUND_FF  = 0.05
@@ -223,8 +223,8 @@ def second_deck(kit_name, corner_name, root):
             best_rise = max(rise.values())
             best_fall = max(fall.values())
 
-            # below the kit's supply the scalars are the greatest settled value of the real states
-            if vdd < header.nom_voltage * (1 - 1e-9):
+            # away from the kit's supply the scalars are the greatest settled value of the real states
+            if not probe.kit_limits(corner, header):
                 best_rise = best_fall = max(full[point["id"]] for point in mine if point["kind"] != "held")
             switching = max(full[point["id"]] for point in mine if point["kind"] == "switching")
             holding = max(full[point["id"]] for point in mine if point["kind"] != "switching")

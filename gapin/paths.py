@@ -540,14 +540,14 @@ def plan(kit_name, corner_name, root, paths=PATHS, liberty=None, pending_path=No
     kit = kits.kit(kit_name)
     corner = corners.corner(corner_name)
     liberty = Path(liberty or characterised_path(kit_name, corner_name))
-    written = outputs_of(liberty)
+    cells = readback.read(liberty)
+    written = {name: cell.output for name, cell in cells.items()}
     rows_pending = pending.read(pending_path or Path(root) / "signoff" / "pending")
     kept, notes, failures = runnable(paths, written, kit, corner_name, rows_pending)
     found = Plan(kit, corner, kept, notes, failures)
     if not kept:
         return found
 
-    cells = readback.read(liberty)
     found.beyond = {path.name: beyond_limits(kit, path, cells) for path in kept}
     transitions = transitions_for(kept, load_probe(kit_name, corner_name))
     folder = Path(folder or spice.build_dir() / "paths" / kit_name / corner_name)
@@ -659,7 +659,7 @@ def main(argv=None):
             beyond = {row.path: row.beyond for row in found if row.beyond}
             for name, text in beyond.items():
                 key = limits_row(kit_name, corner_name, name)
-                if pending.listed(key, spice.ROOT / "signoff" / "pending"):
+                if key in {listed for listed, _ in rows_pending}:
                     print(f"past  {label} {name}: {text}; pending row {key}")
                 else:
                     print(f"FAIL  {label} {name}: {text}, and no pending row {key}")

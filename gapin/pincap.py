@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from gapin import kits, table
+from gapin import kits, probe, table
 
 
 class PinCapError(Exception):
@@ -65,9 +65,9 @@ def pin_figures(result, pin):
     rise_state, rise = _largest(reference, "rise")
     fall_state, fall = _largest(reference, "fall")
 
-    # Below the kit's supply the scalars are the settled value, which alone kept every timed
+    # Away from the kit's supply the scalars are the settled value, which alone kept every timed
     # path of both kits within the bound at 0.5 V (the method description, section 9).
-    if result.corner.vdd < nominal_voltage(result) * (1 - 1e-9):
+    if not at_kit_supply(result):
         rise, fall = settled_greatest(result, pin)
 
     spread_rise, spread_fall = range_edges(result, pin)
@@ -94,8 +94,9 @@ def pin_figures(result, pin):
         states=dict(reference))
 
 
-def nominal_voltage(result):
-    return kits.read_header(kits.kit(result.probe.kit)).nom_voltage
+def at_kit_supply(result):
+    """The project's one rule a supply (probe.kit_limits), for a cell result."""
+    return probe.kit_limits(result.corner, kits.read_header(kits.kit(result.probe.kit)))
 
 
 def receiver_sweeps(result, pin):
@@ -143,7 +144,7 @@ def written_ranges(result, pin):
     """rise_capacitance_range and fall_capacitance_range: least and greatest of the written scalar's
     value over the switching and holding states, edge values at the kit's supply and settled
     values below it (the method description, section 9)."""
-    if result.corner.vdd < nominal_voltage(result) * (1 - 1e-9):
+    if not at_kit_supply(result):
         values = [settled(result.reference[state.name]) for state in real_states(result, pin)]
         return table.range_of(values), table.range_of(values)
     rises, falls = range_edges(result, pin)

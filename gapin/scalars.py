@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from gapin import bench, checks, corners, kits, paths, pincap, spice
+from gapin import bench, checks, corners, kits, paths, pincap, ranges, spice
 
 
 # ---------------------------------------------------------------------------
@@ -32,7 +32,7 @@ def slower(result, pin):
 def by_supply(low_voltage):
     """The reference edge value at the kit's own supply, another definition below it."""
     def chosen(result, pin):
-        if result.corner.vdd < pincap.nominal_voltage(result) * (1 - 1e-9):
+        if not pincap.at_kit_supply(result):
             return low_voltage(result, pin)
         return at_reference(result, pin)
     return chosen
@@ -56,10 +56,7 @@ DEFINITIONS = {
 # Liberty variants
 # ---------------------------------------------------------------------------
 
-CELL_LINE   = re.compile(r'^\s*cell \("([^"]+)"\)')
-PIN_LINE    = re.compile(r'^\s*pin \("([^"]+)"\)')
 SCALAR_LINE = re.compile(r'^(\s*)(capacitance|rise_capacitance|fall_capacitance) : [^;]+;\s*$')
-RANGE_LINE  = re.compile(r'^\s*(rise|fall)_capacitance_range \(')
 
 
 def variant(text, scalars):
@@ -67,11 +64,11 @@ def variant(text, scalars):
     Range groups are dropped, because OpenSTA ignores the scalars where a range is present."""
     lines, cell, pin, seen = [], None, None, set()
     for line in text.splitlines():
-        if RANGE_LINE.match(line):
+        if ranges.RANGE_LINE.match(line):
             continue
-        if match := CELL_LINE.match(line):
+        if match := ranges.CELL_LINE.match(line):
             cell = match.group(1)
-        elif match := PIN_LINE.match(line):
+        elif match := ranges.PIN_LINE.match(line):
             pin = match.group(1)
         elif (match := SCALAR_LINE.match(line)) and (cell, pin) in scalars:
             rise, fall = scalars[(cell, pin)]
