@@ -10,14 +10,14 @@ include ci/sample.mk
 
 KITS     ?= hd hdll
 CORNERS  ?= tt_025C_1v80
-CELLS    ?= inv_8 a21oi_1
+CELLS    ?= $(ALL_CELLS)
 
 kit_flags    = $(foreach k,$(KITS),--kit $(k))
 corner_flags = $(foreach c,$(CORNERS),--corner $(c))
 cell_flags   = $(foreach c,$(CELLS),--cell $(c))
 ci_cell_flags = $(foreach c,$(CI_CELLS),--cell $(c))
 
-.PHONY: all lib characterise gate plain checks test unit sample signoff pending probes bench flight \
+.PHONY: all lib characterise characterise-ci gate plain checks test unit sample signoff pending probes bench flight \
         check-second samples ranges scalars predriver stepcheck twins cells check-cold check-cells \
         check-limits check-order check-median check-cross check-predriver check-mapping
 
@@ -32,6 +32,10 @@ lib: characterise
 
 characterise:
 	$(GAPIN) build $(kit_flags) $(corner_flags) $(cell_flags)
+
+# the fault entries rebuild the CI cells alone
+characterise-ci:
+	$(GAPIN) build $(kit_flags) $(corner_flags) $(ci_cell_flags)
 
 # the path gate writes build/lib from the characterised libraries, leaving out
 # each cell or corner whose paths miss
@@ -81,9 +85,9 @@ check-cross:
 check-predriver:
 	$(PYTHON) -m gapin.predriver --report build/reports/predriver.md
 
-# ABC refuses every library that the specification's cells can make, which the row explains
+# ABC needs a buffer and a two-input gate, which buf_1 and nand2_1 give every library
 check-mapping:
-	$(PYTHON) -m gapin.mapping $(kit_flags) $(foreach c,$(CI_CORNERS),--corner $(c)) --listed gapin:blocked:yosys_map
+	$(PYTHON) -m gapin.mapping $(kit_flags) $(foreach c,$(CI_CORNERS),--corner $(c))
 
 # the settle rule of the cell decks, on hd a21oi_1 A1 at -40 C and 0.5 V
 check-cold:
@@ -113,9 +117,12 @@ pending:
 probes:
 	$(PYTHON) -m gapin.probes --report reports/probe.md --table reports/probe.csv
 
-# e10477f is the last commit whose cell decks ran at a fixed step
+# The CI sample, timed on 2 jobs from an empty folder, sets the sample of
+# ci/sample.mk. The first library's tree (e10477f, the last commit whose cell
+# decks ran at a fixed step) holds neither buf_1 nor nand2_1, so the comparison
+# with it is run on its own, with --baseline e10477f and the two-cell default.
 bench:
-	$(PYTHON) -m gapin.bench --jobs 2 --baseline e10477f --report reports/bench.md
+	$(PYTHON) -m gapin.bench --jobs 2 $(ci_cell_flags) --report reports/bench.md
 
 # the measurement that chose the capacitance scalars, on the libraries of make cells
 scalars:
@@ -146,7 +153,7 @@ cells:
 	-$(MAKE) --no-print-directory gate CORNERS="$(CI_CORNERS)" CELLS="$(ALL_CELLS)"
 	-$(PYTHON) -m gapin.median --variant extracted
 	-$(PYTHON) -m gapin.median --variant plain
-	-$(PYTHON) -m gapin.mapping $(kit_flags) $(foreach c,$(CI_CORNERS),--corner $(c)) --listed gapin:blocked:yosys_map
+	-$(PYTHON) -m gapin.mapping $(kit_flags) $(foreach c,$(CI_CORNERS),--corner $(c))
 	-$(MAKE) --no-print-directory signoff SIGNOFF_CONFIGS="hd_cells hdll_cells hd_lowv_cells hdll_lowv_cells"
 
 # Every cell of the library is built at the flight corners and at tt_000C_0v50,

@@ -18,8 +18,8 @@
 # to over 11 minutes as the machine's speed drifts, so they stay outside the sample
 # for that margin and are judged by make cells.
 
-CI_CELLS        = inv_8 a21oi_1
-ALL_CELLS       = inv_8 a21oi_1 o21ai_1 xor2_1 mux2_1
+CI_CELLS        = inv_8 a21oi_1 buf_1 nand2_1
+ALL_CELLS       = inv_8 a21oi_1 buf_1 nand2_1 o21ai_1 xor2_1 mux2_1
 CI_CORNERS      = tt_025C_1v80 tt_000C_0v50
 SIGNOFF_CONFIGS = hd hdll hd_lowv hdll_lowv
 FLIGHT_CORNERS  = tt_n40C_1v80 tt_000C_1v80 tt_100C_1v80 tt_125C_1v80 \

@@ -64,8 +64,8 @@ The library's corners are listed below with the run that builds each.
    * - tt_000C_0v50
      - 0.50
      - 0
-     - CI, extracted netlists, inv_8 and a21oi_1, and ``make cells`` with o21ai_1, xor2_1 and
-       mux2_1 beside them
+     - CI, extracted netlists, inv_8, a21oi_1, buf_1 and nand2_1, and ``make cells`` with
+       o21ai_1, xor2_1 and mux2_1 beside them
    * - tt_n40C_1v80
      - 1.80
      - -40
@@ -173,9 +173,13 @@ The CSV adds the columns below to those of section 4, with the same units.
      - The holding figure column of section 4.
    * - rise_state, fall_state
      - The state that gave the rise and fall value.
+   * - max_capacitance_ff, kit_max_capacitance_ff
+     - The output limits of section 8, the same on every row of a cell, or ``none`` where no
+       Liberty is written or the kit ships no Liberty at the corner's supply.
 
-The written Liberty carries no capacitance range (the method description, section 9), so the least
-and greatest columns are given for information only.
+The written rise_capacitance_range and fall_capacitance_range span the switching states only (the
+method description, section 9). The least and greatest columns also take in the holding states,
+so they show how far below the written range a holding receiver's edge value can lie.
 
 The class columns of section 4 are named switching_rise_ff, switching_fall_ff, holding_rise_ff
 and holding_fall_ff in the CSV. A state is named by pin, class and side levels.
@@ -197,11 +201,11 @@ In an inverting cell the output swings opposite to the pin and adds to its charg
 value is positive. It is checked against a second deck for every pin (the method description,
 section 11).
 
-7. The held-output rule for inv_8 A, xor2_1 A and xor2_1 B
-----------------------------------------------------------
+7. The held-output rule for inv_8 A, buf_1 A, xor2_1 A and xor2_1 B
+--------------------------------------------------------------------
 
-inv_8 A has no holding state, because inv_8 has no side input and its output switches with every
-edge of A. xor2_1 has none either, because its output switches with every edge of either input
+inv_8 A and buf_1 A have no holding state, because neither cell has a side input and its output
+switches with every edge of A. xor2_1 has none either, because its output switches with every edge of either input
 whatever the other's level. The settled holding figure of these pins is therefore measured with
 the output held at its starting level by an ideal source (the method description, section 1), and
 the row reads ``held`` in the holding figure column.
@@ -214,7 +218,23 @@ In the following state the output moves with the pin and takes charge from it, s
 of xor2_1 can be negative (hd B at tt_025C_1v80, -0.573 fF in the run 'make cells at commit
 3fb114a').
 
-8. Rows from plain netlists
+8. Output limits
+----------------
+
+Below each kit and corner the datasheet gives a second table, with one row a cell. It lists the
+output's written max_capacitance in fF beside the kit's value, where the kit ships Liberty at the
+corner's supply. max_capacitance is the load at which the cell's own written output slew reaches
+the corner's max_transition, the least over every state, edge and input slew. Every input and
+output pin carries that same max_transition, so a net within its driver's max_capacitance also
+meets its receivers' transition limit.
+
+Where the cell's measured output slew rises faster with load than the kit's tables, its
+max_capacitance lies below the kit's. hd a21oi_1 at tt_025C_1v80 is such a cell. At the kit's
+74.17 fF it drove 1.61 ns in the CI sample at commit fffa328, past the 1.5 ns limit, and its
+written max_capacitance is 68.33 fF (run 'make cells' of the method description, section 14). A written value above the kit's, as
+for inv_8, means that the cell's slew stays within the limit over a wider load.
+
+9. Rows from plain netlists
 ---------------------------
 
 Rows of the plain variant come from the reference points only, as every row's figures do. Their

@@ -6,8 +6,8 @@ Design review findings
 
 These tables follow each finding of the design review of Gapin's architecture (R1 to R13), each
 case of issue 4 (C1 to C3), each case of the review of the amendments after the first library
-(A1 to A9) and the cases of the review after the five-cell library that the path gate answers
-(B2 and B5) to the code that answers it. A finding whose part is not built names its key on
+(A1 to A9) and the cases of the review after the five-cell library (B2 to B5) to the code that
+answers it. A finding whose part is not built names its key on
 signoff/pending. The method itself is described in the method description, which also gives the
 results of the last full run.
 
@@ -319,13 +319,14 @@ with issue 6, A3 and A9 with issue 7 and A4 with issue 8.
    * - A7
      - At the kit's max_capacitance Gapin's a21oi_1 drives past the kit's max_transition.
      - medium
-     - Each output's max_transition is the greater of the corner's and the greatest output slew
-       written at max_capacitance (``gapin/liberty.py``, ``slew_at_max_capacitance``). Input pins
-       keep the corner's max_transition, so a net at the kit's load limit still fails its
-       receiver's check (hd a21oi_1 drives 1.6129 ns against 1.5 ns), pending key
-       ``gapin:limits:receiver_max_transition``.
+     - Fixed. max_capacitance is the least load at which any written output slew, over every
+       state, edge and input slew index, reaches the corner's max_transition
+       (``gapin/liberty.py``, ``load_at_transition``), and every output carries the corner's
+       max_transition. A cell slower than the kit's tables gets a max_capacitance below the
+       kit's, and the datasheet gives both.
      - ``gapin.limits`` in ``make checks``. ``tests/test_limits.py``,
-       ``test_kit_supply_just_past``. ``tests/test_liberty.py``, ``test_slew_at_max_capacitance``.
+       ``test_slew_at_max_capacitance_against_max_transition``. ``tests/test_liberty.py``,
+       ``test_load_at_transition``.
    * - A8
      - Ten times s4 at the 1.8 V flight corners would undo A7 at 0 C, -40 C and 125 C.
      - medium
@@ -355,9 +356,9 @@ with issue 6, A3 and A9 with issue 7 and A4 with issue 8.
 5. Cases of the review after the five-cell library
 --------------------------------------------------
 
-The table below gives the two cases of that review which belong to the path gate and the choice
-of the capacitance scalars, in the same form. Their severities are those of the review. B1, B3
-and B4 belong to later work.
+The table below gives the cases of that review in the same form. Their severities are those of
+the review. B1, the one driver waveform that a ``signoff`` configuration carries, is not built,
+because every path within its limits passes with the ramp (the method description, section 13).
 
 .. list-table::
    :header-rows: 1
@@ -382,6 +383,28 @@ and B4 belong to later work.
      - ``tests/test_signoff_configs.py`` (copies equal the lock, every corner has a ``lib``, no
        limits file holds one). ``tests/test_pending.py``, ``test_unlisted_corner``.
        ``signoff lock`` gives LOCK PASS.
+   * - B3
+     - Without buf_1 or nand2_1, ABC refuses the library, the mapping gate fails and the path
+       design cannot be mapped, and a four-cell 0.5 V library has no flop or three-state cell for
+       the counter.
+     - high
+     - Both cells are in the cell table and in every written library. In the path gate
+       (``gapin/paths.py``, ``CORNER_CELLS``) a blamed or missing buf_1 or nand2_1 leaves the corner
+       out, as a blamed inv_8 does. The mapping design is chosen by the kinds of cell that the
+       library holds (``gapin/mapping.py``, ``design_for``). A combinational library maps the
+       adder. A library with a flip-flop or a three-state output fails the check until the
+       counter comes with dfrtp_1 and ebufn_2.
+     - ``tests/test_paths.py``, ``test_missing_corner_cells`` and
+       ``test_blame_mapping_cell_leaves_corner_out``. ``tests/test_mapping.py``,
+       ``test_refusal_fails`` and ``test_design_by_cell_kinds``. ``gapin.mapping`` in ``make checks``.
+   * - B4
+     - Listing all seven cells in the CI configurations, with dfrtp_1 at some 720 core-seconds a
+       corner, would take 30 to 82 minutes on 2 cores for characterisation alone.
+     - high
+     - CI writes and signs off the four-cell sample of ``ci/sample.mk`` (inv_8, a21oi_1, buf_1,
+       nand2_1), and each CI configuration lists exactly those cells. Every other cell is built and
+       judged by ``make cells``, whose configurations list all seven.
+     - The clean-clone CI time in the method description, section 14. ``make cells``.
    * - B5
      - The scalar definition was to be chosen by path margin alone. The settled value keeps
        every path within the bound, but on hd a21oi_1 A1 it lies 7.3 %, 14.3 % and 10.7 % above

@@ -10,10 +10,15 @@ datasheet. This document describes the method as the code builds it. The figures
 in its generated datasheet, build/reports/datasheet_extracted.rst, which the notes "Reading the
 pin-capacitance datasheet" explain. Each figure given here names the run that made it.
 
-The cells built are inv_8, a21oi_1, o21ai_1, xor2_1 and mux2_1 in both kits. CI builds inv_8 and
-a21oi_1 (the CI sample, ``ci/sample.mk``), and ``make cells`` builds and judges all five (section
-14). Their side-state classes are declared in ``gapin/cells.py`` before any run, as the table below
-shows.
+The cells built are inv_8, a21oi_1, buf_1, nand2_1, o21ai_1, xor2_1 and mux2_1 in both kits.
+buf_1 and nand2_1 are not in the specification's list. Every written library holds them, because
+Yosys's ABC maps nothing without a buffer and a two-input gate. With the kit's own cells and the
+SCL cache off, inv_8 and a21oi_1 give "Library with only 2 cell classes cannot be used", the five
+other cells end on signal 11, buf_1 alone aborts and nand2_1 alone ends on signal 11, while both
+together map the adder of section 12. They are characterised and judged like every other cell.
+CI builds inv_8, a21oi_1, buf_1 and nand2_1 (the CI sample, ``ci/sample.mk``), and ``make cells``
+builds and judges all seven (section 14). Their side-state classes are declared in
+``gapin/cells.py`` before any run, as the table below shows.
 
 .. list-table::
    :header-rows: 1
@@ -32,6 +37,14 @@ shows.
      - A1, A2, B1
      - switching, holding
      - Both classes are measured. B1 has three switching states, A1 and A2 one each.
+   * - buf_1
+     - A
+     - switching
+     - No holding state exists, and the held-output rule gives the holding figure.
+   * - nand2_1
+     - A, B
+     - switching, holding
+     - Each input switches with the other at 1 and holds with it at 0.
    * - o21ai_1
      - A1, A2, B1
      - switching, holding
@@ -134,24 +147,30 @@ by the kit's slew_derate_from_library.
      - The fifth point of an eight-point geometric axis from s1/2 to max_transition. It does not
        move with the floor, so that the point where the scalars are taken stays that of the
        first library's rule.
-   * - max_capacitance
+   * - end of the load axis
      - The load at which the fitted output slew reaches max_transition, least over the cell's
-       switching states and both edges. At 1.8 V it is at least the kit's tt_025C_1v80 value of the
-       cell. The probe fails when it is not above 1 fF.
-   * - output max_transition
-     - The greater of the corner's max_transition and the greatest output slew written at
-       max_capacitance (``liberty.slew_at_max_capacitance``).
+       switching states and both edges. At 1.8 V it is at least the kit's tt_025C_1v80
+       max_capacitance of the cell, so that the tables reach the kit's load limit. The probe fails
+       when it is not above 1 fF.
    * - load axis
-     - Eight points spaced geometrically from 0.5 fF to max_capacitance.
+     - Eight points spaced geometrically from 0.5 fF to its end.
+   * - max_capacitance
+     - The least load at which any written output slew reaches the corner's max_transition, over
+       every state, both edges and every input slew index, interpolated along the load axis
+       (``liberty.load_at_transition``), or the end of the axis where no slew reaches it. A
+       cell slower than the kit's tables gets a max_capacitance below the kit's, and the
+       datasheet gives both.
+   * - output max_transition
+     - The corner's max_transition.
    * - reference load of a pin
      - Four times the pin's settled capacitance, the mean over its states and both edges.
 
 The 1.8 V rule is applied where the corner's vdd equals the nom_voltage of the kit's Liberty
-(``probe.kit_limits``). Input pins carry the corner's max_transition, so a net that a cell drives at
-its max_capacitance can pass its receivers' limit. In the CI sample built by commit fffa328, hd a21oi_1 drives 1.6129 ns there at
-tt_025C_1v80, against 1.5 ns on every input pin. The corner's limit and slew axis do not follow the
-cells, so that no cell's ranges move with the cells built beside it, and the gap stands on the
-pending list as ``gapin:limits:receiver_max_transition``. ``make probes`` runs both decks at every corner and writes reports/probe.md
+(``probe.kit_limits``). Input pins and outputs carry the same max_transition, and no output slew
+at max_capacitance exceeds it, so a net within its driver's load limit meets its receivers'
+transition limit. ``gapin.limits`` checks this on every written cell. Before this rule hd
+a21oi_1 drove 1.6129 ns at the kit's 74.2 fF at tt_025C_1v80, against 1.5 ns on every input pin
+(CI sample at commit fffa328). ``make probes`` runs both decks at every corner and writes reports/probe.md
 and reports/probe.csv. ``tests/test_probe_report.py`` checks from the CSV that both axes are
 non-empty and increasing at every corner, and that at 1.8 V the limits reach the kit's. The table
 below gives the corner figures of the two CI corners and of the cold flight corner, from that
@@ -513,18 +532,21 @@ tt_025C_1v80 by up to 0.357 fF against a bound of 0.281 fF (run 'make cells at c
 and with them every hold-out point passes (section 14). Where midpoints miss, the geometric
 midpoint of the interval is inserted into the axis, intervals with the most misses first, up to
 16 points an axis. The wider slew axis of section 3 needs the extra points to keep the old
-spacing. The new grid points and midpoints run in one further deck. At most two such decks run for
-a cell and corner, and a deck of unsettled points always runs before the next refinement deck.
-Each table carries its own index_1 and index_2.
+spacing. The new grid points and midpoints run in one further deck. Two such decks refine to the
+target. After them refinement goes on only where a midpoint misses the ``signoff`` arc bound
+below, or the hold-out bound of 5 % and 0.05 fF in a receiver table, one deck at a time, until no
+midpoint misses or the 16-point limit stops every axis that would take a point. A deck of
+unsettled points always runs before the next refinement deck. Each table carries its own index_1
+and index_2.
 
 A refinement that changes the last interval of an axis adds one hold-out point in the new last
 interval of both axes, drawn as in section 4, so that the hold-out check also reaches the new
 corner of the grid.
 
 After the last refinement deck, every midpoint of every arc is judged against the ``signoff``
-arc bound, which a midpoint misses when its error exceeds both 5 % and 2 ps. A miss leaves the
-cell out of the written library, with the state, table and worst error in
-reports/left_out_extracted.json. Midpoints that meet this bound but still miss the refinement
+arc bound, which a midpoint misses when its error exceeds both 5 % and 2 ps. A miss, which can
+stand only where the axis limit stopped refinement, leaves the cell out of the written library,
+with the state, table, worst error, grid size and the limit in reports/left_out_extracted.json. Midpoints that meet this bound but still miss the refinement
 target are kept. Their count and worst error for each table are written to
 reports/refinement_extracted.json, and the last line of the build says whether every midpoint
 passes the ``signoff`` bound.
@@ -675,24 +697,27 @@ that also pass the kit median, the second deck, the hold-out and ``signoff``'s c
 comparison, so the settled value is written at 0.5 V, where no kit table exists to compare with,
 and the reference edge value at 1.8 V, where the kit median is taken. The margins of the table
 count every path, p7 among them. In hdll at 1.8 V p7 misses by -11.47 % on a rising input, where
-each a21oi_1 output carries three inv_8 inputs, 60.2 fF past the 48.8 fF max_capacitance of hdll
-a21oi_1, and OpenSTA extrapolates the driver's tables. No candidate that passes the kit median
-reaches it. The path gate judges no cell by a path past a design limit (section 13), and p9, the
-same path with two inv_8 inputs on each net, passes. Over the paths within their limits the rule
-passes every path in both kits at both corners. The second deck compares the settled value at
-0.5 V and the edge value at 1.8 V (section 12).
+each a21oi_1 output carries three inv_8 inputs, 60.2 fF past the 48.8 fF max_capacitance that hdll
+a21oi_1 had then, and OpenSTA extrapolates the driver's tables. No candidate that passes the kit
+median reaches it. The path gate judges no cell by a path past a design limit (section 13), and
+p9, the same path with two inv_8 inputs on each net, passes. Over the paths within their limits
+the rule passes every path in both kits at both corners. The second deck compares the settled
+value at 0.5 V and the edge value at 1.8 V (section 12). This study ran before buf_1 and nand2_1
+were built, and it has not been run again with them. The path gate passes with the same rule on
+all seven cells (section 13).
 
 rise_capacitance_range and fall_capacitance_range are written on every input pin. OpenSTA 3.1.0
 times max paths with the upper bound of a range and min paths with the lower bound, and ignores
 the scalars where a range is present, so the range sets the pessimism of every path. Each range is
-the least and greatest of the written scalar's value over the pin's switching and holding states at
-the reference point, edge values at 1.8 V and settled values at 0.5 V (``gapin/pincap.py``,
-``written_ranges``). A held state is left out, so inv_8 A and the xor2_1 pins get a range of
-one point. The definition was chosen by ``make ranges`` (``gapin/ranges.py``), which writes each
-definition below into a copy of each characterised library, with the scalars above, and times the
-same path set as ``make scalars``, leaving out paths past a driver's max_capacitance (section 13).
-The table gives each definition's least margin to the 10 % bound over both tie styles, from
-reports/ranges.md (run 'make ranges at commit a76256a').
+the least and greatest of the written scalar's value over the pin's switching states at the
+reference point, edge values at 1.8 V and settled values at 0.5 V (``gapin/pincap.py``,
+``written_ranges``). A switching state is one in which the pin's edge reaches the output, so each
+receiver on a timed path is in one. A pin with one switching state, such as inv_8 A, buf_1 A and
+both nand2_1 pins, gets a range of one point. The definition was chosen by ``make ranges``
+(``gapin/ranges.py``), which writes each definition below into a copy of each characterised
+library of ``make cells``, with the scalars above, and times every path of section 13 whose cells
+the library holds, leaving out paths past a driver's max_capacitance. The table gives each
+definition's least margin to the 10 % bound over both tie styles, from reports/ranges.md (RUN_RANGES).
 
 .. list-table::
    :header-rows: 1
@@ -718,20 +743,20 @@ reports/ranges.md (run 'make ranges at commit a76256a').
      - -4.73
    * - states
      - switching and holding states at the reference point
-     - +0.71
-     - +0.34
+     - -3.47
+     - -3.34
      - -7.44
      - -3.21
    * - slower
      - least at the reference point, greatest over slower edges at the reference load
      - -3.52
-     - +0.34
+     - -3.34
      - -7.44
      - -4.80
    * - settled
      - least edge value at the reference point, greatest settled value
-     - +0.71
-     - +0.34
+     - -3.47
+     - -3.34
      - -7.44
      - -3.21
    * - every_slew
@@ -740,12 +765,18 @@ reports/ranges.md (run 'make ranges at commit a76256a').
      - -7.57
      - -7.74
      - -5.52
-   * - supply (written)
+   * - supply
      - least and greatest of the written scalar's value over the switching and holding states
-     - +0.71
-     - +0.34
-     - +0.18
-     - +2.45
+     - -3.47
+     - -3.34
+     - -2.82
+     - +1.24
+   * - switching (written)
+     - least and greatest of the written scalar's value over the switching states
+     - +1.52
+     - +0.47
+     - +1.47
+     - +3.32
    * - none
      - no range, so that OpenSTA uses rise_capacitance and fall_capacitance
      - +1.52
@@ -754,14 +785,25 @@ reports/ranges.md (run 'make ranges at commit a76256a').
      - +3.32
    * - kit
      - the kit's own Liberty, for comparison
-     - -7.49
+     - -8.12
      - -11.49
      - not shipped
      - not shipped
 
-The written definition, supply, is the only one besides writing no range that keeps every path
-within the bound in both kits at both corners. The first library's ranges spanned every state and
-every grid point, the grid definition of the table.
+Only the written definition and writing no range keep every path within the bound in both kits at
+both corners. The supply definition, written before nand2_1 was built, also took the holding
+states. nand2_1 A holds with B = 0, where its edge value lies 18.2 % (rise) and 16.2 % (fall)
+under that of its switching state in hd at tt_025C_1v80, and the chain of nand2_1, each stage
+switching, then ran fast by -13.47 % on its min path. The first library's ranges spanned every
+state and every grid point, the grid definition of the table.
+
+The lower bound leaves the holding states out, and this is a known limit of the written ranges. A
+receiver that holds presents less than the lower bound, by up to 31.5 % in hd a21oi_1 B1 on a
+rising edge at tt_025C_1v80, so a min path through a net whose receivers all hold is timed with
+more load than the net carries. p10 carries a holding nand2_1 B on a branch and passes at
+-0.33 % on its min rise in hd at tt_025C_1v80 (run 'make cells' of section 14), but no path of section 13 has a net whose every
+receiver holds. The datasheet gives the holding edge values beside the switching ones for a
+designer who needs that bound.
 
 The datasheet's Miller part is the greatest settled value of the switching states less the
 greatest settled value of the holding states, or of the held state for inv_8 A. The datasheet
@@ -875,7 +917,7 @@ in CI. The last column gives the result of each at the run 'make sample and make
      - 10 % for each path, tie style, sense and edge
      - Section 13.
    * - limits (``gapin.limits``)
-     - No written output slew below the first slew index of its table. At 1.8 V default_max_transition and each max_capacitance at least the kit's tt_025C_1v80 values, at 0.5 V ten times s4. Each output's max_transition at least its greatest slew at max_capacitance.
+     - No written output slew below the first slew index of its table. At 1.8 V default_max_transition at least the kit's tt_025C_1v80 value, at 0.5 V ten times s4. Each output's max_transition equal to it, each max_capacitance within the load axis, and no output slew at max_capacitance, at any input slew index, above max_transition.
      - each rule exactly, to the 7 digits written
      - 80 of 80 hold.
    * - cell order (``gapin.ordercheck``)
@@ -885,17 +927,17 @@ in CI. The last column gives the result of each at the run 'make sample and make
    * - mapping (``gapin.mapping``)
      - tests/cases/adder4.v, a 4-bit adder with a carry and a comparator, mapped by Yosys with ``abc -liberty`` to each written library of the CI sample, then timed by OpenSTA with the same library. Any warning or error of either tool fails, but for one line that ABC prints of every design without flip-flops.
      - the design maps and OpenSTA reports its worst path
-     - Every library is refused, as listed misses under ``gapin:blocked:yosys_map``.
+     - RESULT_MAPPING
    * - cold case (``gapin.coldcase``)
      - Every state of hd a21oi_1 A1 at tt_n40C_0v50, at the corner's reference point, settled against the output's operating point.
      - every state settles within the stretch limit
      - Every state settles in its first window. The high level sits 24.3 mV under the rail in the switching state and 44.8 mV in the holding state A2 = 0, B1 = 0, where the rail test of 5 mV would fail.
 
-ABC cannot map with the cells of the specification. With inv_8 and a21oi_1 it says "Library with only
-2 cell classes cannot be used". With the five combinational cells, in the libraries of ``make
-cells``, yosys-abc ends on signal 11 in every kit and corner. The library holds no buffer and no
-two-input gate, which ABC's mappers look for. The check therefore runs in CI as a listed miss, and
-a library that fails for another reason, a missing file or tool or an OpenSTA warning, fails it.
+The mapping design is built from the kinds of cell that the library holds. Every library written
+today is combinational, so the design is the adder. A counter with reset and a three-state output
+takes its place once dfrtp_1 and ebufn_2 are written. A library that ABC refuses fails the check,
+and ``tests/test_mapping.py``, ``test_refusal_fails``, keeps a library without a buffer that ABC
+refuses. A corner that the path gate leaves out is not mapped, and its line names its row.
 
 The Miller figures of A2 and B1 fall outside the band, because the overlap figure leaves out
 overlap to internal nodes (no A2 device reaches Y) and the channel charge of the B1 device that
@@ -972,15 +1014,21 @@ corner's s1.
      - 1 s1
      - 10 fF
      - the review's path whose min arrival lay above its max
-   * - chain_inv_8, chain_a21oi_1, chain_o21ai_1
-     - five stages of inv_8 A, a21oi_1 A1 or o21ai_1 A1, each the only load of the one before,
-       the last loaded by a sixth
+   * - p10
+     - inv_8, nand2_1 A (B = 1), buf_1, inv_8, nand2_1 B (A = 1), buf_1, inv_8, with a holding
+       nand2_1 branch
+     - 1 s1
+     - 10 fF
+     - the two cells that mapping needs
+   * - chain_inv_8, chain_a21oi_1, chain_o21ai_1, chain_nand2_1
+     - five stages of inv_8 A, a21oi_1 A1, o21ai_1 A1 or nand2_1 A, each the only load of the one
+       before, the last loaded by a sixth
      - 1 s1
      - none
      - each inverting cell driving its own kind
 
-CI runs the paths whose cells it builds (p1 to p3, p7, chain_inv_8 and chain_a21oi_1), and
-``make cells`` runs all.
+CI runs the paths whose cells it builds (p1 to p3, p7, p9, p10 and the chains of inv_8, a21oi_1
+and nand2_1), and ``make cells`` runs all.
 
 OpenSTA 3.1.0 merges into a driver pin the slews of every arc into it, also of arcs that a
 constant or a false ``when`` condition has disabled. The arrival adds only the live arc's delay,
@@ -1003,8 +1051,9 @@ The path check is a gate, and it writes the libraries. ``gapin build`` writes ea
 library to build/characterised and a copy to build/lib. ``gapin.paths`` times the characterised
 library and writes build/lib from it. A missed path is blamed on its cells that no passing path
 runs through, or on all its cells where each of them also lies on a passing path. A blamed cell is
-left out of the written library, with a comment naming its error, and a blamed inv_8, through
-which the corner's paths run, leaves the whole corner out. Every left-out cell or corner must have
+left out of the written library, with a comment naming its error. A blamed inv_8, through which
+the corner's paths run, or a blamed or missing buf_1 or nand2_1, without which no design maps,
+leaves the whole corner out (design review, case B3). Every left-out cell or corner must have
 its row on signoff/pending, NAME:liberty:CELL/CORNER/present or NAME:liberty:CORNER/present, or
 the gate fails, and CI still times and prints the left-out paths on every run. The hold-out,
 second deck, limits and order checks judge the characterised library, which holds every cell the
@@ -1173,8 +1222,6 @@ under its key.
      - the ring-oscillator study and its loop gate
    * - ``gapin:unbuilt:specify_sdf``
      - Verilog specify blocks, SDF and the Icarus check
-   * - ``gapin:blocked:yosys_map``
-     - a Yosys map of the small design that ABC accepts (section 12)
    * - ``gapin:unbuilt:charlib``
      - the CharLib peer table
    * - ``gapin:unbuilt:power_second_deck``
@@ -1186,5 +1233,3 @@ under its key.
    * - ``gapin:limits:beyond_max_capacitance/KIT/CORNER/p7``
      - p7 where its a21oi_1 outputs carry three inv_8 inputs past the driver's max_capacitance,
        hdll at tt_025C_1v80 and both kits at tt_000C_0v50 (section 13)
-   * - ``gapin:limits:receiver_max_transition``
-     - input-pin max_transition covering each driver's slew at its max_capacitance (section 3)

@@ -38,15 +38,15 @@ def commit():
 # One timed build
 # ---------------------------------------------------------------------------
 
-def build(source, folder, jobs):
-    """Wall time of each step of the CI sample, built by the tree at source into an empty folder."""
+def build(source, folder, jobs, cells=CELLS):
+    """Wall time of each step of the sample, built by the tree at source into an empty folder."""
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     environment = dict(os.environ, GAPIN_BUILD=str(folder), GAPIN_JOBS=str(jobs), PYTHONPATH=str(source))
     steps = [
-        ("extracted", ["build", *_flags("kit", KITS), *_flags("corner", CORNERS), *_flags("cell", CELLS)]),
+        ("extracted", ["build", *_flags("kit", KITS), *_flags("corner", CORNERS), *_flags("cell", cells)]),
         ("plain", ["build", "--variant", "plain", *_flags("kit", KITS), "--corner", "tt_025C_1v80",
-                   *_flags("cell", CELLS)]),
+                   *_flags("cell", cells)]),
     ]
     timings = {}
     for label, command in steps:
@@ -95,9 +95,11 @@ def main(argv=None):
     parser.add_argument("--report", required=True)
     parser.add_argument("--folder", default=str(spice.ROOT / "build" / "bench"))
     parser.add_argument("--baseline", help="a commit built the same way beside the working tree")
+    parser.add_argument("--cell", action="append", help="the sample's cells, inv_8 and a21oi_1 unless given")
     arguments = parser.parse_args(argv)
 
     folder = Path(arguments.folder)
+    cells = arguments.cell or CELLS
     cores = len(os.sched_getaffinity(0))
     runs = [("current", f"commit {commit()}", spice.ROOT, folder / "current")]
     if arguments.baseline:
@@ -111,8 +113,8 @@ def main(argv=None):
     results = {}
     try:
         for label, name, source, build_folder in runs:
-            print(f"bench: building the CI sample with the {label} tree, {name}")
-            timings = build(source, build_folder, arguments.jobs)
+            print(f"bench: building {', '.join(cells)} with the {label} tree, {name}")
+            timings = build(source, build_folder, arguments.jobs, cells)
             found = decks(build_folder)
             results[label] = (name, timings, found, per_point(found))
     except RuntimeError as error:
@@ -128,9 +130,10 @@ def main(argv=None):
              f"{cores} cores available,",
              "one after the other on the same machine for "
              + " and ".join(f"the {label} tree ({results[label][0]})" for label in labels) + ".",
-             "Each build folder was empty at the start, so every deck ran.", "",
+             f"Each build folder was empty at the start, so every deck ran. The sample is {', '.join(cells)}",
+             f"in both kits at {' and '.join(CORNERS)}, and on plain netlists at tt_025C_1v80.", "",
              "## 1. Steps", "",
-             "The table below gives the wall time of each step of the CI sample.", "",
+             "The table below gives the wall time of each step of the sample.", "",
              "| step | " + " | ".join(f"{label} (s)" for label in labels) + " |",
              "|------|" + "|".join("-" * (len(label) + 6) for label in labels) + "|"]
     steps = list(results[labels[0]][1])

@@ -65,10 +65,24 @@ CELLS = {
          "A1": PinRule(("switching", "holding")),
          "S":  PinRule(("switching", "holding"))},
     ),
+    # ABC maps nothing without a buffer and a two-input gate, so every written library holds these two
+    "buf_1": CellSpec(
+        "buf_1",
+        {"A": PinRule(("switching",), held=True, rule=HELD_RULE)},
+    ),
+    "nand2_1": CellSpec(
+        "nand2_1",
+        {"A": PinRule(("switching", "holding")),
+         "B": PinRule(("switching", "holding"))},
+        ring_input="A",
+    ),
 }
 
 # cells of the library that are not characterised yet
 PLANNED = ["ebufn_2", "dfrtp_1"]
+
+# cells outside the specification's list, there for mapping alone
+MAPPING = ["buf_1", "nand2_1"]
 
 
 def spec(short):

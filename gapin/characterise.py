@@ -15,6 +15,8 @@ SIGNOFF_PCT     = 5.0
 SIGNOFF_SEC     = 2e-12
 RECEIVER_PCT    = 2.5
 RECEIVER_F      = 0.025e-15
+HOLDOUT_PCT     = 5.0
+HOLDOUT_F       = 0.05e-15
 HOLDOUT_COUNT   = 4
 SWEEP_HOLDOUTS  = 3
 
@@ -270,7 +272,8 @@ def _midpoint_figures(arc, name, mids_1, mids_2):
     return simulated, looked
 
 
-def midpoint_misses(arc, percent=MIDPOINT_PCT, seconds=MIDPOINT_SEC):
+def midpoint_misses(arc, percent=MIDPOINT_PCT, seconds=MIDPOINT_SEC, receiver_percent=RECEIVER_PCT,
+                    receiver_farads=RECEIVER_F):
     """Midpoints missed in any of the four timing tables or the four receiver tables."""
     mids_1, mids_2 = table.midpoints(arc.index_1), table.midpoints(arc.index_2)
     missed = np.zeros((len(mids_1), len(mids_2)), dtype=bool)
@@ -280,7 +283,7 @@ def midpoint_misses(arc, percent=MIDPOINT_PCT, seconds=MIDPOINT_SEC):
         missed |= miss
     for name in RECEIVER_TABLES:
         simulated, _ = _midpoint_figures(arc, name, mids_1, mids_2)
-        _, miss = table.midpoint_errors(arc.tables[name], simulated, RECEIVER_PCT, RECEIVER_F)
+        _, miss = table.midpoint_errors(arc.tables[name], simulated, receiver_percent, receiver_farads)
         missed |= miss
     return missed
 
@@ -314,11 +317,13 @@ def next_deck(result, header, root):
             builder.add(*request)
         result.retries = []
         return builder
-    if result.refines >= REFINE_DECKS:
-        return None
+    # The first decks refine to the target; after them refinement goes on only where a
+    # midpoint misses the signoff bound, until the axis limit stops it.
+    bounds = ((MIDPOINT_PCT, MIDPOINT_SEC, RECEIVER_PCT, RECEIVER_F) if result.refines < REFINE_DECKS
+              else (SIGNOFF_PCT, SIGNOFF_SEC, HOLDOUT_PCT, HOLDOUT_F))
     finish(result)
     for arc in result.arcs.values():
-        missed = midpoint_misses(arc)
+        missed = midpoint_misses(arc, *bounds)
         if not missed.any():
             continue
         index_1, index_2, added_1, added_2 = table.refine(arc.index_1, arc.index_2, missed, table.AXIS_LIMIT)
@@ -339,10 +344,40 @@ def next_deck(result, header, root):
         for x, y in itertools.product(table.midpoints(index_1), table.midpoints(index_2)):
             if (x, y) not in arc.midpoints:
                 builder.add(arc.state, x, y, "midpoint", ("midpoint", arc.state.name, x, y))
+    for sweep in result.sweeps.values():
+        missed = sweep_misses(sweep, *bounds[2:])
+        if not missed.any():
+            continue
+        index_1, _, added, _ = table.refine(sweep.index_1, None, missed, table.AXIS_LIMIT)
+        if not len(added):
+            continue
+        last_changed = max(added) > sweep.index_1[-2]
+        sweep.index_1 = index_1
+        name = sweep.state.name
+        if last_changed:
+            for x, _ in table.holdout_points(index_1, None, 1):
+                builder.add(sweep.state, x, sweep.load, "sweephold", ("sweephold", name, x))
+        for x in index_1:
+            if x not in sweep.points:
+                builder.add(sweep.state, x, sweep.load, "sweep", ("sweep", name, x))
+        for x in table.midpoints(index_1):
+            if x not in sweep.midpoints:
+                builder.add(sweep.state, x, sweep.load, "sweepmid", ("sweepmid", name, x))
     if not builder.points:
         return None
     result.refines += 1
     return builder
+
+
+def sweep_misses(sweep, percent=RECEIVER_PCT, farads=RECEIVER_F):
+    """Midpoints of a pin-level slew sweep missed in any of its four receiver tables."""
+    mids = table.midpoints(sweep.index_1)
+    missed = np.zeros(len(mids), dtype=bool)
+    for name, attribute in RECEIVER_TABLES.items():
+        simulated = [getattr(sweep.midpoints[x], attribute) for x in mids]
+        _, miss = table.midpoint_errors(sweep.tables[name], simulated, percent, farads)
+        missed |= miss
+    return missed
 
 
 def finish(result):

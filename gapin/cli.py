@@ -92,7 +92,8 @@ def build(arguments):
                   f"({len(results)} cells)")
 
             for result, context in zip(results, contexts):
-                listed += datasheet.rows(result, context["figures"])
+                listed += datasheet.rows(result, context["figures"], liberty.output_limits(kit, corner, result,
+                                                                                          context))
         elif results:
             for result in results:
                 listed += datasheet.rows(result, {pin: pincap.pin_figures(result, pin)

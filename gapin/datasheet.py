@@ -11,10 +11,15 @@ COLUMNS = ["kit", "corner", "variant", "cell", "pin", "rise_ff", "fall_ff", "cap
            "rise_min_ff", "rise_max_ff", "fall_min_ff", "fall_max_ff",
            "switching_rise_ff", "switching_fall_ff", "holding_rise_ff", "holding_fall_ff",
            "settled_switching_ff", "settled_holding_ff", "miller_ff", "holding_kind",
-           "rise_state", "fall_state", "reference_slew_ps", "reference_load_ff"]
+           "rise_state", "fall_state", "reference_slew_ps", "reference_load_ff",
+           "max_capacitance_ff", "kit_max_capacitance_ff"]
+
+NONE = "none"
 
 
-def rows(result, figures):
+def rows(result, figures, limits=(NONE, NONE)):
+    """Rows of each input pin; limits gives the cell's written max_capacitance and the kit's, in fF,
+    or none where no Liberty is written or the kit ships no table."""
     listed = []
     for pin, found in figures.items():
         listed.append({
@@ -30,7 +35,8 @@ def rows(result, figures):
             "settled_holding_ff": found.settled_holding * FF, "miller_ff": found.miller * FF,
             "holding_kind": found.holding_kind, "rise_state": found.rise_state,
             "fall_state": found.fall_state, "reference_slew_ps": found.reference_slew * PS,
-            "reference_load_ff": found.reference_load * FF})
+            "reference_load_ff": found.reference_load * FF,
+            "max_capacitance_ff": limits[0], "kit_max_capacitance_ff": limits[1]})
     return listed
 
 
@@ -81,5 +87,19 @@ def write_rst(path, listed, run):
                 f"{row['settled_holding_ff']:.3f}", f"{row['miller_ff']:.3f}", row["holding_kind"],
                 f"{row['reference_slew_ps']:.4g}", f"{row['reference_load_ff']:.3f}"]))
         lines.append("")
+
+        # output limits, one row a cell
+        limits = {row["cell"]: (row["max_capacitance_ff"], row["kit_max_capacitance_ff"]) for row in group}
+        if any(value != NONE for value, _ in limits.values()):
+            lines += ["The table below gives each output's max_capacitance in fF, the load at which the cell's "
+                      "own output slew reaches the corner's max_transition, least over its states, edges and "
+                      "input slews. Beside it stands the kit's value where the kit ships this corner's supply. "
+                      "A written value below the kit's means that the cell's measured slew reaches the limit "
+                      "at a smaller load than the kit's tables say.", "",
+                      ".. csv-table::", "   :header: cell, max_capacitance, kit's max_capacitance", ""]
+            for cell, (value, kit_value) in limits.items():
+                lines.append("   " + ", ".join([cell] + [f"{item:.2f}" if isinstance(item, float) else item
+                                                         for item in (value, kit_value)]))
+            lines.append("")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines))

@@ -3,12 +3,13 @@
 # ---------------------------------------------------------------------------
 from dataclasses import dataclass, field
 
-from gapin import cells, characterise, kits, measure, netlists, probe, spice
+from gapin import cells, characterise, kits, measure, netlists, probe, spice, table
 from gapin.corners import corner as corner_named
 
-# Each point has its own stretch limit and each cell its refinement limit; this
-# bound only ends the loop, and is large enough for both to run out.
-ROUNDS = (measure.STRETCH_LIMIT + 1) * (characterise.REFINE_DECKS + 1)
+# Each point has its own stretch limit and each table its axis limit; this bound
+# only ends the loop, and is large enough for both to run out, as every refining
+# deck adds at least one index to some axis.
+ROUNDS = (measure.STRETCH_LIMIT + 1) * (characterise.REFINE_DECKS + 1 + 2 * table.AXIS_LIMIT)
 
 
 @dataclass
@@ -158,13 +159,15 @@ def run(kit_names, corner_names, shorts, root, variant="extracted", timing=True,
             continue
         characterise.finish(result)
 
-        # a table that misses the signoff bound between grid points leaves the cell out
+        # a table that still misses the signoff bound between grid points, its axes at their
+        # limit, leaves the cell out
         missed = []
         for arc in result.arcs.values():
             for name, found in characterise.midpoint_report(arc).items():
                 if found["signoff_misses"]:
                     missed.append(f"{arc.state.name} {name} off by {found['worst_pct']:.2f} % and "
-                                  f"{found['worst_ps']:.2f} ps at a midpoint")
+                                  f"{found['worst_ps']:.2f} ps at a midpoint with {found['size'][0]} by "
+                                  f"{found['size'][1]} points, the axis limit being {table.AXIS_LIMIT}")
         if missed:
             outcome.failed[short] = "; ".join(missed)
             outcome.results.pop(short, None)

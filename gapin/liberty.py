@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gapin import characterise, kits, logic, measure, pincap, spice
+from gapin import characterise, kits, logic, measure, pincap, probe, spice
 
 NS = 1e9
 PF = 1e12
@@ -150,17 +150,38 @@ def default_states(result, pin, sense=None):
     return states
 
 
-def slew_at_max_capacitance(result):
-    """The greatest output slew of any arc at the last load index, which is max_capacitance."""
-    limit = result.probe.cells[result.cell.short].max_capacitance
-    greatest = 0.0
+def load_at_transition(result, max_transition):
+    """max_capacitance: the least load at which any arc's output slew reaches max_transition, over
+    every state, edge and input slew index, interpolated along the load axis, or the last load
+    where no slew reaches it."""
+    least, last = None, None
     for arc in result.arcs.values():
-        if not np.isclose(arc.index_2[-1], limit, rtol=1e-9, atol=0.0):
-            raise LibertyError(f"{result.cell.full} {arc.state.name}: last load {arc.index_2[-1]:.6g} F is not "
-                               f"max_capacitance {limit:.6g} F")
+        loads = np.asarray(arc.index_2, dtype=float)
+        last = loads[-1] if last is None else min(last, loads[-1])
         for name in ("rise_transition", "fall_transition"):
-            greatest = max(greatest, float(np.max(arc.tables[name].values[:, -1])))
-    return greatest
+            for row in np.asarray(arc.tables[name].values, dtype=float):
+                past = np.nonzero(row >= max_transition)[0]
+                if not len(past):
+                    continue
+                index = past[0]
+                if index == 0:
+                    raise LibertyError(f"{result.cell.full} {arc.state.name} {name}: the slew reaches "
+                                       f"max_transition at the first load")
+                low, high = row[index - 1], row[index]
+                load = loads[index - 1] + (max_transition - low) / (high - low) * (loads[index] - loads[index - 1])
+                least = load if least is None else min(least, load)
+    if last is None:
+        raise LibertyError(f"{result.cell.full}: no arc to take max_capacitance from")
+    return float(last if least is None else min(least, last))
+
+
+def output_limits(kit, corner, result, context):
+    """The written max_capacitance and the kit's tt_025C_1v80 value in fF, the kit's only at its supply."""
+    header = kits.read_header(kit)
+    written = float(context["output"]["max_capacitance"]) * 1e3
+    if not probe.kit_limits(corner, header):
+        return written, "none"
+    return written, kits.max_capacitance(kit, result.cell.short) * header.load_scale() * 1e15
 
 
 # ---------------------------------------------------------------------------
@@ -169,7 +190,6 @@ def slew_at_max_capacitance(result):
 
 def cell_context(result, templates):
     cell, kit = result.cell, result.cell.kit
-    cell_probe = result.probe.cells[cell.short]
 
     inputs = []
     figures = {}
@@ -218,14 +238,15 @@ def cell_context(result, templates):
         pg_pins.append(dict(name=name, type=pg_type, voltage=voltage, bias=bias))
 
     leakage = [dict(when=when, value=number(value * NW)) for when, value in sorted(result.leakage.items())]
-    max_transition = max(result.probe.max_transition, slew_at_max_capacitance(result))
+    max_transition = result.probe.max_transition
+    max_capacitance = load_at_transition(result, max_transition)
     return dict(
         name=cell.full, area=number(kits.cell_area(kit, cell.short)),
         footprint=cell.full.rsplit("_", 1)[0],
         leakage=leakage, leakage_mean=number(np.mean(list(result.leakage.values())) * NW),
         pg_pins=pg_pins, inputs=inputs,
         output=dict(name=cell.output, function=cell.function,
-                    max_capacitance=number(cell_probe.max_capacitance * PF),
+                    max_capacitance=number(max_capacitance * PF),
                     max_transition=number(max_transition * NS), arcs=arcs, power=power),
         figures=figures)
 

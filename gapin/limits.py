@@ -48,22 +48,22 @@ def slew_floor(kit_name, corner_name, cells):
 
 
 def slew_at_max_capacitance(cell):
-    """Greatest written output slew at the last load index, and that index in pF."""
+    """Greatest written output slew at max_capacitance over every arc and input slew index, in ns,
+    and the last load index in pF."""
     greatest, last = 0.0, None
     for arc in cell.arcs:
         for table_name in ("rise_transition", "fall_transition"):
             found = arc.timing[table_name]
             index = float(found.index_2[-1]) * PF
-            if last is not None and not math.isclose(index, last, rel_tol=ROUNDING):
-                raise readback.ReadbackError(f"{cell.name}: tables end at {last:.7g} pF and {index:.7g} pF")
-            last = index
-            greatest = max(greatest, float(found.values[:, -1].max()))
+            last = index if last is None else min(last, index)
+            for slew in found.index_1:
+                greatest = max(greatest, found.lookup(float(slew), cell.max_capacitance / PF))
     return greatest, last
 
 
 def design_limits(kit, corner, header, cells, default_max_transition, corner_probe):
-    """The kit's tt_025C_1v80 limits at the kit's supply, ten times s4 elsewhere, and every
-    output's max_transition at least its slew at max_capacitance."""
+    """The kit's tt_025C_1v80 max_transition at the kit's supply, ten times s4 elsewhere, and every
+    output's slew at its max_capacitance within the corner's max_transition."""
     findings = []
     kit_name, corner_name = kit.name, corner.name
     if probe.kit_limits(corner, header):
@@ -79,18 +79,17 @@ def design_limits(kit, corner, header, cells, default_max_transition, corner_pro
     for name, cell in cells.items():
         short = name.split("__")[-1]
         greatest, last = slew_at_max_capacitance(cell)
-        findings.append(Finding(kit_name, corner_name, f"{short} last load is max_capacitance",
-                                math.isclose(last, cell.max_capacitance, rel_tol=ROUNDING),
-                                f"last load {last:.6g} pF, max_capacitance {cell.max_capacitance:.6g} pF"))
-        findings.append(Finding(kit_name, corner_name, f"{short} max_transition covers max_capacitance",
-                                _at_least(cell.max_transition, greatest),
-                                f"max_transition {cell.max_transition:.6g} ns, greatest slew there {greatest:.6g} ns"))
-        if probe.kit_limits(corner, header):
-            bound = kits.max_capacitance(kit, short)
-            findings.append(Finding(kit_name, corner_name, f"{short} max_capacitance at least the kit's",
-                                    _at_least(cell.max_capacitance, bound),
-                                    f"{cell.max_capacitance:.6g} pF against the kit's {bound:.6g} pF"))
+        findings.append(Finding(kit_name, corner_name, f"{short} max_capacitance within the load axis",
+                                cell.max_capacitance <= last * (1 + ROUNDING),
+                                f"max_capacitance {cell.max_capacitance:.6g} pF, last load {last:.6g} pF"))
+        findings.append(Finding(kit_name, corner_name, f"{short} slew at max_capacitance within max_transition",
+                                greatest <= default_max_transition * (1 + ROUNDING),
+                                f"greatest slew there {greatest:.6g} ns, max_transition {default_max_transition:.6g} ns"))
+        findings.append(Finding(kit_name, corner_name, f"{short} max_transition is the corner's",
+                                math.isclose(cell.max_transition, default_max_transition, rel_tol=ROUNDING),
+                                f"{cell.max_transition:.6g} ns against {default_max_transition:.6g} ns"))
     return findings
+
 
 
 def judge(kit_name, corner_name):

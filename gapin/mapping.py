@@ -30,7 +30,7 @@ class MappingError(Exception):
 
 
 class Refused(MappingError):
-    """ABC refused the library or ended on it, which a pending row may list."""
+    """ABC refused the library or ended on it."""
 
 
 # ---------------------------------------------------------------------------
@@ -95,6 +95,34 @@ def library_cells(liberty):
     if not cells:
         raise MappingError(f"{liberty}: no cell group")
     return cells
+
+
+# A flip-flop or three-state cell calls for the counter of the plan, which comes
+# with dfrtp_1 and ebufn_2; until then such a library has no design and fails.
+KIND_GROUP  = re.compile(r"^\s*(ff|latch|ff_bank|latch_bank)\s*\(", re.M)
+THREE_STATE = re.compile(r"^\s*three_state\s*:", re.M)
+DESIGNS     = {frozenset(): (DESIGN, TOP)}
+
+
+def cell_kinds(liberty):
+    """Kinds of cell beyond the combinational that the library holds."""
+    text = Path(liberty).read_text(errors="replace")
+    kinds = set()
+    if KIND_GROUP.search(text):
+        kinds.add("sequential")
+    if THREE_STATE.search(text):
+        kinds.add("three-state")
+    return frozenset(kinds)
+
+
+def design_for(liberty):
+    """The mapping design and its top for the kinds of cell that the library holds."""
+    kinds = cell_kinds(liberty)
+    try:
+        return DESIGNS[kinds]
+    except KeyError:
+        raise MappingError(f"{liberty}: no mapping design for a library with {' and '.join(sorted(kinds))} "
+                           f"cells") from None
 
 
 def map_design(liberty, folder, design=DESIGN, top=TOP):
@@ -167,8 +195,11 @@ def time_design(liberty, folder, top=TOP):
 
 
 def check(liberty, folder):
-    counts = map_design(liberty, folder)
-    return counts, time_design(liberty, folder)
+    if not Path(liberty).is_file():
+        raise MappingError(f"no library at {liberty}")
+    design, top = design_for(liberty)
+    counts = map_design(liberty, folder, design, top)
+    return counts, time_design(liberty, folder, top)
 
 
 # ---------------------------------------------------------------------------
@@ -179,13 +210,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="gapin.mapping")
     parser.add_argument("--kit", action="append", choices=["hd", "hdll"])
     parser.add_argument("--corner", action="append")
-    parser.add_argument("--listed", help="a pending row under which ABC's refusals stand as misses")
     arguments = parser.parse_args(argv)
     build = spice.build_dir()
-    if arguments.listed:
-        if not pending.listed(arguments.listed, PENDING):
-            print(f"FAIL  mapping: no pending row {arguments.listed} for the misses of this run")
-            return 1
 
     status, report = 0, {}
     for kit_name in arguments.kit or ["hd", "hdll"]:
@@ -200,14 +226,6 @@ def main(argv=None):
                 continue
             try:
                 counts, worst = check(liberty, build / "mapping" / kit_name / corner_name)
-            except Refused as error:
-                report[label] = {"ran": False, "reason": str(error)}
-                if arguments.listed:
-                    print(f"miss  {label}: {error}; listed under {arguments.listed}")
-                    continue
-                print(f"FAIL  {label}: {error}")
-                status = 1
-                continue
             except (MappingError, OSError) as error:
                 print(f"FAIL  {label}: {error}")
                 report[label] = {"ran": False, "reason": str(error)}

@@ -78,6 +78,10 @@ M_S01 = Stage("mux2_1", "S", (("A0", 0), ("A1", 1)))
 M_S10 = Stage("mux2_1", "S", (("A0", 1), ("A1", 0)))
 M_A0  = Stage("mux2_1", "A0", (("A1", 1), ("S", 0)))
 M_A1  = Stage("mux2_1", "A1", (("A0", 0), ("S", 1)))
+BUF   = Stage("buf_1", "A")
+N_A   = Stage("nand2_1", "A", (("B", 1),))
+N_B   = Stage("nand2_1", "B", (("A", 1),))
+N_B0  = Stage("nand2_1", "B", (("A", 0),))
 
 
 def chain(stage, purpose):
@@ -112,6 +116,9 @@ PATHS = [
     chain(INV, "inv_8 driving inv_8, the stage pair of the ring"),
     chain(A1, "a21oi_1 A1 driving a21oi_1 A1, a weak stacked driver behind its own Miller plateau"),
     chain(O_A1, "o21ai_1 A1 driving o21ai_1 A1"),
+    TimedPath("p10", (INV, N_A, BUF, INV, N_B, BUF, INV), 1.0, 10e-15, branches=(Branch(2, N_B0),),
+              purpose="nand2_1 on both inputs and buf_1, the two cells that mapping needs"),
+    chain(N_A, "nand2_1 A driving nand2_1 A"),
 ]
 
 
@@ -417,7 +424,8 @@ def limits_row(kit_name, corner_name, path_name):
 # all its cells where every one of them also lies on a passing path. A blamed
 # cell that the corner's paths depend on leaves the whole corner out.
 
-CORNER_CELLS = ("inv_8",)
+# inv_8 runs through the corner's paths, and without buf_1 and nand2_1 no design maps
+CORNER_CELLS = ("inv_8", "buf_1", "nand2_1")
 
 
 def blame(rows, paths, corner_cells=CORNER_CELLS):
@@ -438,6 +446,12 @@ def blame(rows, paths, corner_cells=CORNER_CELLS):
                 cells[cell] = worst
     corner = [cells[cell] for cell in corner_cells if cell in cells]
     return cells, max(corner, key=lambda row: abs(row.error_pct)) if corner else None
+
+
+def missing_corner_cells(kit, written, requested=None):
+    """Corner cells of this build that the characterised library lacks."""
+    return [cell for cell in CORNER_CELLS if (not requested or cell in requested)
+            and kit.cell_name(cell) not in written]
 
 
 def reason(row):
@@ -466,16 +480,16 @@ def written_path(kit_name, corner_name):
     return spice.build_dir() / "lib" / kit_name / f"{corner_name}.lib"
 
 
-def write_library(kit, corner_name, cells, corner_row):
+def write_library(kit, corner_name, cells, corner_reason):
     """The written library: the characterised one less the blamed cells, or none for a corner left out.
     Returns the left-out items in the form of the build's report."""
     source = characterised_path(kit.name, corner_name)
     target = written_path(kit.name, corner_name)
-    if corner_row is not None:
+    if corner_reason is not None:
         target.unlink(missing_ok=True)
         return [dict(kit=kit.name, corner=corner_name, cell=None, variant="extracted",
-                     reason=f"the corner is left out, as {', '.join(CORNER_CELLS)} runs through its paths: "
-                            f"{reason(corner_row)}")]
+                     reason=f"the corner is left out, as its paths and mapping need {', '.join(CORNER_CELLS)}: "
+                            f"{corner_reason}")]
     text = source.read_text()
     if cells:
         note = "".join(f"/* {kit.cell_name(cell)} left out by the path gate: {reason(row)} */\n"
@@ -670,11 +684,17 @@ def main(argv=None):
                 status = 1
                 continue
 
-            # the written library keeps only what the paths clear
+            # the written library keeps only what the paths clear, and a corner without
+            # one of its corner cells is left out whole
             kit = kits.kit(kit_name)
             blamed, corner_row = blame(judged, paths)
+            corner_reason = reason(corner_row) if corner_row is not None else None
+            absent = missing_corner_cells(kit, outputs_of(characterised_path(kit_name, corner_name)),
+                                          arguments.cell)
+            if absent and corner_reason is None:
+                corner_reason = f"{', '.join(absent)} is left out of the characterised library"
             try:
-                items = write_library(kit, corner_name, blamed, corner_row)
+                items = write_library(kit, corner_name, blamed, corner_reason)
             except (PathError, OSError) as error:
                 print(f"FAIL  {label}: cannot write the library: {error}")
                 status = 1
@@ -692,9 +712,9 @@ def main(argv=None):
                        f"worst {worst.path} {worst.ties} {worst.kind} {worst.edge} {worst.error_pct:+.2f} %; "
                        f"stock OpenSTA worst {stock.path} {stock.ties} {stock.kind} {stock.edge} "
                        f"{stock.stock_pct:+.2f} %")
-            if not misses:
+            if not misses and corner_reason is None:
                 print(f"PASS  {label}: {summary}")
-            elif corner_row is not None:
+            elif corner_reason is not None:
                 print(f"OUT   {label}: {summary}; the corner is left out of the written library")
             else:
                 print(f"OUT   {label}: {summary}; left out of the written library: "
@@ -704,8 +724,8 @@ def main(argv=None):
                              "worst": f"{worst.path} {worst.ties} {worst.kind} {worst.edge}",
                              "stock_worst_pct": stock.stock_pct,
                              "stock_worst": f"{stock.path} {stock.ties} {stock.kind} {stock.edge}",
-                             "left_out": None if corner_row is None and not blamed
-                             else "corner" if corner_row is not None else sorted(blamed)}
+                             "left_out": None if corner_reason is None and not blamed
+                             else "corner" if corner_reason is not None else sorted(blamed)}
             rows += found
 
     reports = spice.build_dir() / "reports"

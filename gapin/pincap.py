@@ -140,15 +140,15 @@ def edges_at_slew(result, pin, slew):
     return max(rises), max(falls)
 
 
-def written_ranges(result, pin):
+def written_ranges(result, pin, kinds=("switching",)):
     """rise_capacitance_range and fall_capacitance_range: least and greatest of the written scalar's
-    value over the switching and holding states, edge values at the kit's supply and settled
-    values below it (the method description, section 9)."""
+    value over the switching states, in which the pin's edge reaches the output, edge values at the
+    kit's supply and settled values below it (the method description, section 9)."""
+    found = [result.reference[state.name] for state in result.cell.states[pin] if state.kind in kinds]
     if not at_kit_supply(result):
-        values = [settled(result.reference[state.name]) for state in real_states(result, pin)]
+        values = [settled(item) for item in found]
         return table.range_of(values), table.range_of(values)
-    rises, falls = range_edges(result, pin)
-    return table.range_of(rises), table.range_of(falls)
+    return table.range_of([item.rise for item in found]), table.range_of([item.fall for item in found])
 
 
 def reference_edges(result, pin):

@@ -86,7 +86,14 @@ def settled_upper(result, pin):
 
 
 def by_supply(result, pin):
-    """The written definition, the written scalar's spread over the switching and holding states."""
+    """The written scalar's spread over the switching and holding states."""
+    rise, fall = pincap.written_ranges(result, pin, kinds=("switching", "holding"))
+    return list(rise), list(fall)
+
+
+def by_supply_switching(result, pin):
+    """The written definition, the written scalar's spread over the switching states alone, in
+    which the pin's edge reaches the output, as every receiver on a timed path is."""
     rise, fall = pincap.written_ranges(result, pin)
     return list(rise), list(fall)
 
@@ -103,8 +110,10 @@ DEFINITIONS = {
     "slower":      ("least at the reference point, greatest at slower edges, reference load", slower_edges),
     "settled":     ("least edge value at the reference point, greatest settled value", settled_upper),
     "every_slew":  ("switching and holding states at every slew index, reference load", every_slew),
-    "supply":      ("least and greatest of the written scalar's value over the switching and holding states "
-                    "(written)", by_supply),
+    "supply":      ("least and greatest of the written scalar's value over the switching and holding states",
+                    by_supply),
+    "switching":   ("least and greatest of the written scalar's value over the switching states (written)",
+                    by_supply_switching),
     "none":        ("no range attributes, so that OpenSTA uses rise and fall_capacitance", None),
 }
 

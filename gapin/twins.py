@@ -15,7 +15,7 @@ from gapin.kits import KitError
 
 HOME          = "hd"
 TWIN          = "hdll"
-SPECIFICATION = [*cells.CELLS, *cells.PLANNED]
+SPECIFICATION = [*(cell for cell in cells.CELLS if cell not in cells.MAPPING), *cells.PLANNED]
 VIEWS         = ("netlist", "LEF", "GDS", "Liberty")
 
 GDS = {

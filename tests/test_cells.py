@@ -106,9 +106,25 @@ def test_load_o21ai_1(name):
     assert len(cell.arcs()) == 5
 
 
+@pytest.mark.parametrize("name", ["hd", "hdll"])
+def test_load_buf_1(name):
+    # one switching state, following, and the held-output rule for the holding figure
+    cell = cells.load(kits.kit(name), "buf_1")
+    assert cell.output == "X"
+    assert kinds(cell.states["A"]) == [("switching", {}, "positive_unate"), ("held", {}, None)]
+
+
+@pytest.mark.parametrize("name", ["hd", "hdll"])
+def test_load_nand2_1(name):
+    cell = cells.load(kits.kit(name), "nand2_1")
+    assert kinds(cell.states["A"]) == [("switching", {"B": 1}, "negative_unate"), ("holding", {"B": 0}, None)]
+    assert kinds(cell.states["B"]) == [("switching", {"A": 1}, "negative_unate"), ("holding", {"A": 0}, None)]
+    assert len(cell.arcs()) == 2
+
+
 def test_cell_not_in_table():
-    with pytest.raises(CellError, match="nand2_1"):
-        cells.load(kits.kit("hd"), "nand2_1")
+    with pytest.raises(CellError, match="nor2_1"):
+        cells.load(kits.kit("hd"), "nor2_1")
 
 
 def test_unknown_kit():

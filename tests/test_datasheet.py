@@ -13,7 +13,8 @@ ROW = {"kit": "hd", "corner": "tt_025C_1v80", "variant": "extracted", "cell": "a
        "switching_rise_ff": 2.26, "switching_fall_ff": 2.20, "holding_rise_ff": 2.35, "holding_fall_ff": 2.28,
        "settled_switching_ff": 2.60, "settled_holding_ff": 2.29, "miller_ff": 0.31, "holding_kind": "holding",
        "rise_state": "A1_holding_A20B11", "fall_state": "A1_switching_A21B10",
-       "reference_slew_ps": 120.0, "reference_load_ff": 9.123456}
+       "reference_slew_ps": 120.0, "reference_load_ff": 9.123456, "max_capacitance_ff": 69.1,
+       "kit_max_capacitance_ff": 74.168}
 
 
 def test_round_trip(tmp_path):
@@ -47,3 +48,12 @@ def test_refused(tmp_path, case):
         write(path, datasheet.COLUMNS, [])
     with pytest.raises(ValueError):
         datasheet.read_csv(path)
+
+
+def test_output_limits_table(tmp_path):
+    # the cell's written max_capacitance stands beside the kit's, once a cell
+    rows = [ROW, {**ROW, "pin": "A2"}, {**ROW, "corner": "tt_000C_0v50", "kit_max_capacitance_ff": datasheet.NONE}]
+    path = tmp_path / "datasheet.rst"
+    datasheet.write_rst(path, rows, "a test run")
+    text = path.read_text()
+    assert text.count("   a21oi_1, 69.10, 74.17") == 1 and "   a21oi_1, 69.10, none" in text

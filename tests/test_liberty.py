@@ -133,31 +133,34 @@ def test_slowest_within_sense_either_order(order):
 
 
 # ---------------------------------------------------------------------------
-# Output slew at max_capacitance
+# max_capacitance from the slew tables
 # ---------------------------------------------------------------------------
 
-def slew_result(last_loads, rise_last, fall_last, limit=40e-15):
+def slew_result(rows):
+    """One arc per entry: rise_transition rows over three loads, fall_transition a tenth of them."""
     arcs = {}
-    for index, (last, rise, fall) in enumerate(zip(last_loads, rise_last, fall_last)):
-        tables = {"rise_transition": SimpleNamespace(values=np.array([[0.01, rise - 0.1], [0.02, rise]])),
-                  "fall_transition": SimpleNamespace(values=np.array([[0.01, fall], [0.02, fall - 0.1]]))}
-        arcs[f"s{index}"] = SimpleNamespace(index_2=np.array([1e-15, last]), tables=tables,
+    for index, values in enumerate(rows):
+        values = np.array(values)
+        tables = {"rise_transition": SimpleNamespace(values=values),
+                  "fall_transition": SimpleNamespace(values=0.1 * values)}
+        arcs[f"s{index}"] = SimpleNamespace(index_2=np.array([10e-15, 20e-15, 40e-15]), tables=tables,
                                             state=SimpleNamespace(name=f"s{index}"))
-    cell_probe = SimpleNamespace(max_capacitance=limit)
-    return SimpleNamespace(arcs=arcs, cell=SimpleNamespace(short="a21oi_1", full="a21oi_1"),
-                           probe=SimpleNamespace(cells={"a21oi_1": cell_probe}))
+    return SimpleNamespace(arcs=arcs, cell=SimpleNamespace(short="a21oi_1", full="a21oi_1"))
 
 
-@pytest.mark.parametrize("rises, falls, expected", [
-    ((1.2, 1.4), (0.5, 0.6), 1.4),
-    ((1.4, 1.2), (0.5, 0.6), 1.4),
-    ((1.2, 1.3), (1.5, 0.6), 1.5),
+@pytest.mark.parametrize("rows, expected", [
+    # the slower input row reaches 1.5 ns halfway between 20 fF and 40 fF
+    ([[[0.5, 1.0, 1.4], [0.6, 1.0, 2.0]]], 30e-15),
+    # two states in either order, the least load wins
+    ([[[0.5, 1.0, 1.4]], [[0.5, 1.5, 2.5]]], 20e-15),
+    ([[[0.5, 1.5, 2.5]], [[0.5, 1.0, 1.4]]], 20e-15),
+    # no slew reaches the limit, so the last load stands
+    ([[[0.5, 1.0, 1.4999]]], 40e-15),
 ])
-def test_slew_at_max_capacitance(rises, falls, expected):
-    found = liberty.slew_at_max_capacitance(slew_result((40e-15, 40e-15), rises, falls))
-    assert found == pytest.approx(expected)
+def test_load_at_transition(rows, expected):
+    assert liberty.load_at_transition(slew_result(rows), 1.5) == pytest.approx(expected, rel=1e-12, abs=0)
 
 
-def test_slew_at_max_capacitance_needs_last_load():
-    with pytest.raises(LibertyError, match="not max_capacitance"):
-        liberty.slew_at_max_capacitance(slew_result((40e-15, 39e-15), (1.2, 1.3), (0.5, 0.6)))
+def test_load_at_transition_past_at_first_load():
+    with pytest.raises(LibertyError, match="first load"):
+        liberty.load_at_transition(slew_result([[[1.5, 2.0, 2.5]]]), 1.5)

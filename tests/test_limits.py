@@ -49,43 +49,48 @@ def test_floor_just_past(tmp_path):
 # ---------------------------------------------------------------------------
 # Design limits
 # ---------------------------------------------------------------------------
+# The small library's greatest slew at its 0.008 pF max_capacitance is 0.151 ns.
 
-@pytest.fixture
-def kit_capacitance(monkeypatch):
-    def set_value(value):
-        monkeypatch.setattr(limits.kits, "max_capacitance", lambda kit, short: value)
-    return set_value
+CORNER_TRANSITION = ("max_transition : 0.151;", "max_transition : 0.2;")
 
 
-def test_kit_supply_holds(tmp_path, kit_capacitance):
-    kit_capacitance(0.008)
-    found, default = cells(tmp_path)
+def test_kit_supply_holds(tmp_path):
+    found, default = cells(tmp_path, CORNER_TRANSITION)
     assert not failed(limits.design_limits(KIT, NOMINAL, HEADER, found, default, None))
 
 
 @pytest.mark.parametrize("changes, item", [
-    ((("default_max_transition : 0.2;", "default_max_transition : 0.1999;"),),
+    ((CORNER_TRANSITION, ("default_max_transition : 0.2;", "default_max_transition : 0.1999;")),
      "default_max_transition at least the kit's"),
-    ((("max_transition : 0.151;", "max_transition : 0.1509;"),), "inv_1 max_transition covers max_capacitance"),
-    ((("max_capacitance : 0.008;", "max_capacitance : 0.0081;"),), "inv_1 last load is max_capacitance"),
+    ((("max_transition : 0.151;", "max_transition : 0.1999;"),), "inv_1 max_transition is the corner's"),
+    ((CORNER_TRANSITION, ("max_capacitance : 0.008;", "max_capacitance : 0.0080081;")),
+     "inv_1 max_capacitance within the load axis"),
 ])
-def test_kit_supply_just_past(tmp_path, kit_capacitance, changes, item):
-    kit_capacitance(0.008)
+def test_kit_supply_just_past(tmp_path, changes, item):
     found, default = cells(tmp_path, *changes)
     assert item in failed(limits.design_limits(KIT, NOMINAL, HEADER, found, default, None))
 
 
-def test_kit_capacitance_just_past(tmp_path, kit_capacitance):
-    kit_capacitance(0.00801)
-    found, default = cells(tmp_path)
-    assert failed(limits.design_limits(KIT, NOMINAL, HEADER, found, default, None)) == \
-        ["inv_1 max_capacitance at least the kit's"]
+@pytest.mark.parametrize("transition, passed", [("0.151", True), ("0.1509", False)])
+def test_slew_at_max_capacitance_against_max_transition(tmp_path, transition, passed):
+    header = SimpleNamespace(nom_voltage=1.8, default_max_transition=0.15)
+    found, default = cells(tmp_path, ("max_transition : 0.151;", f"max_transition : {transition};"),
+                           ("default_max_transition : 0.2;", f"default_max_transition : {transition};"))
+    item = "inv_1 slew at max_capacitance within max_transition"
+    assert (item not in failed(limits.design_limits(KIT, NOMINAL, header, found, default, None))) == passed
+
+
+def test_slew_at_max_capacitance_reads_every_input_slew(tmp_path):
+    # a max_capacitance between loads is looked up in every row, and the slowest input row is the greatest
+    found, _ = cells(tmp_path, ("max_capacitance : 0.008;", "max_capacitance : 0.005;"))
+    greatest, last = limits.slew_at_max_capacitance(found["small__inv_1"])
+    assert last == pytest.approx(0.008, rel=1e-9, abs=0)
+    assert greatest == pytest.approx(0.077 + (0.151 - 0.077) * 0.5, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("s4, passed", [(0.02e-9, True), (0.0201e-9, False), (0.0199e-9, False)])
-def test_low_supply_rule(tmp_path, kit_capacitance, s4, passed):
-    kit_capacitance(1.0)
-    found, default = cells(tmp_path)
+def test_low_supply_rule(tmp_path, s4, passed):
+    found, default = cells(tmp_path, CORNER_TRANSITION)
     findings = limits.design_limits(KIT, LOW, HEADER, found, default, SimpleNamespace(s4=s4))
     assert ("default_max_transition ten times s4" not in failed(findings)) == passed
-    assert "inv_1 max_capacitance at least the kit's" not in [item.item for item in findings]
+    assert "default_max_transition at least the kit's" not in [item.item for item in findings]

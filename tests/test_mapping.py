@@ -33,6 +33,29 @@ def test_two_cell_classes_refused(tmp_path):
         mapping.check(TWO, tmp_path)
 
 
+@pytest.mark.parametrize("change, kinds", [
+    (None, []),
+    (('            direction : "output";', '            direction : "output";\n            three_state : "!A";'),
+     ["three-state"]),
+    (('    cell ("small__inv_1") {', '    cell ("small__inv_1") {\n        ff ("IQ", "IQN") {\n'
+      '            next_state : "A";\n            clocked_on : "A";\n        }'), ["sequential"]),
+])
+def test_design_by_cell_kinds(tmp_path, change, kinds):
+    # a combinational library maps the adder; a flop or a three-state output has no design yet and fails
+    text = SMALL.read_text()
+    if change:
+        assert change[0] in text
+        text = text.replace(change[0], change[1], 1)
+    library = tmp_path / "kinds.lib"
+    library.write_text(text)
+    assert sorted(mapping.cell_kinds(library)) == kinds
+    if not kinds:
+        assert mapping.design_for(library) == (mapping.DESIGN, "adder4")
+        return
+    with pytest.raises(MappingError, match=f"no mapping design for a library with {kinds[0]} cells"):
+        mapping.check(library, tmp_path)
+
+
 def test_garbled_library(tmp_path):
     garbled = tmp_path / "garbled.lib"
     text = SMALL.read_text()
@@ -94,25 +117,12 @@ def test_abc_signal_is_a_refusal(tmp_path):
     assert not isinstance(raised.value, mapping.Refused)
 
 
-def test_listed_refusal(tmp_path, monkeypatch, capsys):
+def test_refusal_fails(tmp_path, monkeypatch, capsys):
+    # a library of two cell kinds, with no buffer, is refused by ABC, and the check fails
     monkeypatch.setenv("GAPIN_BUILD", str(tmp_path))
-    rows = tmp_path / "pending"
-    rows.write_text("gapin:blocked:yosys_map   ABC needs a buffer and a two-input gate\n")
-    monkeypatch.setattr(mapping, "PENDING", rows)
     (tmp_path / "lib" / "hd").mkdir(parents=True)
     shutil.copy(TWO, tmp_path / "lib" / "hd" / "tt_025C_1v80.lib")
-
-    # a refused library is a listed miss, a missing one still fails
-    command = ["--kit", "hd", "--corner", "tt_025C_1v80", "--listed", "gapin:blocked:yosys_map"]
-    assert mapping.main(command) == 0
-    assert capsys.readouterr().out.startswith("miss  mapping hd tt_025C_1v80: Yosys: ")
-    assert mapping.main(command[:2] + ["--corner", "tt_000C_0v50"] + command[4:]) == 1
-    assert "no library at" in capsys.readouterr().out
-
-    # without its row, or without --listed, the refusal fails
-    assert mapping.main(command[:4] + ["--listed", "gapin:unbuilt:yosys_map"]) == 1
-    assert capsys.readouterr().out.startswith("FAIL  mapping: no pending row")
-    assert mapping.main(command[:4]) == 1
+    assert mapping.main(["--kit", "hd", "--corner", "tt_025C_1v80"]) == 1
     assert capsys.readouterr().out.startswith("FAIL  mapping hd tt_025C_1v80: Yosys: ")
 
 

@@ -113,11 +113,13 @@ def test_cell_selection(capsys, monkeypatch):
     assert paths.main(["--kit", "hd", "--cell", "inv_8", "--cell", "a21oi_1"]) == 1
     assert [path.name for path in called[0]] == ["p1", "p2", "p3", "p7", "p9", "chain_inv_8", "chain_a21oi_1"]
     lines = capsys.readouterr().out.splitlines()
-    assert lines[:5] == ["other run  p4: o21ai_1 outside this build's cells",
+    assert lines[:7] == ["other run  p4: o21ai_1 outside this build's cells",
                          "other run  p5: xor2_1 outside this build's cells",
                          "other run  p6: mux2_1 outside this build's cells",
                          "other run  p8: mux2_1, o21ai_1 outside this build's cells",
-                         "other run  chain_o21ai_1: o21ai_1 outside this build's cells"]
+                         "other run  chain_o21ai_1: o21ai_1 outside this build's cells",
+                         "other run  p10: buf_1, nand2_1 outside this build's cells",
+                         "other run  chain_nand2_1: nand2_1 outside this build's cells"]
     assert paths.main(["--kit", "hd", "--cell", "xor2_1"]) == 1
     assert capsys.readouterr().out.splitlines()[-1] == "FAIL  paths: no path runs on the cells xor2_1"
 
@@ -157,6 +159,13 @@ def test_blame_corner_cell_leaves_corner_out():
     assert "inv_8" in cells and corner.path == "inverter"
 
 
+def test_blame_mapping_cell_leaves_corner_out():
+    # nand2_1 misses on its own chain, and without it no design maps, so the corner goes
+    chain = TimedPath("nand_chain", (Stage("nand2_1", "A", (("B", 1),)),) * 5, 1.0, 0.0)
+    cells, corner = paths.blame(rows_of({"inverter": 3.0, "nand_chain": -13.5}), [INVERTER, chain])
+    assert list(cells) == ["nand2_1"] and corner.path == "nand_chain"
+
+
 @pytest.mark.parametrize("first, second", [(-11.0, 14.0), (14.0, -11.0)])
 def test_blame_keeps_worst_row(first, second):
     # with no passing path every cell of each missed path is blamed, at its worst row in either order
@@ -179,6 +188,14 @@ def test_beyond_limits(limit, past):
     path = TimedPath("p1", (stage, stage, stage), 1.0, 1e-15, branches=(paths.Branch(1, stage),))
     lines = paths.beyond_limits(KIT, path, limit_cells(limit))
     assert [line.split()[0] for line in lines] == (["p1_n1"] if past else [])
+
+
+def test_missing_corner_cells():
+    written = {"small__inv_8": "Y", "small__buf_1": "X"}
+    assert paths.missing_corner_cells(KIT, written) == ["nand2_1"]
+    # a build that does not ask for nand2_1 does not miss it
+    assert paths.missing_corner_cells(KIT, written, ["inv_8", "buf_1"]) == []
+    assert paths.missing_corner_cells(KIT, {}, ["inv_8"]) == ["inv_8"]
 
 
 LIBRARY = """library ("small") {
@@ -300,5 +317,5 @@ def test_write_library_leaves_the_corner_out(tmp_path, monkeypatch):
     target.parent.mkdir(parents=True)
     target.write_text(LIBRARY)
     miss = rows_of({"inverter": 12.0})[0]
-    items = paths.write_library(KIT, "tt_000C_0v50", {"inv_8": miss}, miss)
+    items = paths.write_library(KIT, "tt_000C_0v50", {"inv_8": miss}, paths.reason(miss))
     assert not target.exists() and items[0]["cell"] is None and "+12.00 %" in items[0]["reason"]

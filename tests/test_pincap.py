@@ -121,18 +121,45 @@ def test_edges_at_slew_state_without_table():
 # Written ranges
 # ---------------------------------------------------------------------------
 
+def range_result(vdd, held_settled=0.0):
+    """The scalar cell with a second switching state below the first on every figure."""
+    result = scalar_result(vdd, held_settled=held_settled)
+    result.cell.states["A"].insert(1, SimpleNamespace(name="A_switching2", kind="switching"))
+    result.reference["A_switching2"] = figures(2.1e-15, 2.0e-15, 2.45e-15)
+    return result
+
+
 def test_written_ranges_at_kit_supply():
-    # edge values of the switching and holding states, the held state left out
-    rise, fall = pincap.written_ranges(scalar_result(1.8), "A")
-    assert rise == (2.3e-15, 2.4e-15) and fall == (2.2e-15, 2.3e-15)
+    # edge values of the switching states, the holding and held states left out
+    rise, fall = pincap.written_ranges(range_result(1.8), "A")
+    assert rise == (2.1e-15, 2.4e-15) and fall == (2.0e-15, 2.2e-15)
 
 
 def test_written_ranges_below_kit_supply():
-    rise, fall = pincap.written_ranges(scalar_result(0.5, held_settled=9e-15), "A")
-    assert rise == fall == (2.5e-15, 2.6e-15)
+    rise, fall = pincap.written_ranges(range_result(0.5, held_settled=9e-15), "A")
+    assert rise == fall == (2.45e-15, 2.5e-15)
+
+
+def test_written_ranges_one_switching_state():
+    # one switching state gives a range of one point, though the holding state is greater
+    rise, fall = pincap.written_ranges(scalar_result(1.8), "A")
+    assert rise == (2.4e-15, 2.4e-15) and fall == (2.2e-15, 2.2e-15)
+
+
+def test_written_ranges_with_holding_states():
+    # the definition that the range study also judges
+    rise, fall = pincap.written_ranges(range_result(1.8), "A", kinds=("switching", "holding"))
+    assert rise == (2.1e-15, 2.4e-15) and fall == (2.0e-15, 2.3e-15)
 
 
 def test_written_ranges_either_order():
-    result = scalar_result(0.5)
+    result = range_result(0.5)
     result.cell.states["A"].reverse()
-    assert pincap.written_ranges(result, "A")[0] == (2.5e-15, 2.6e-15)
+    assert pincap.written_ranges(result, "A")[0] == (2.45e-15, 2.5e-15)
+
+
+def test_written_ranges_no_switching_state():
+    result = scalar_result(1.8)
+    result.cell.states["A"] = [state for state in result.cell.states["A"] if state.kind != "switching"]
+    with pytest.raises(ValueError, match="empty"):
+        pincap.written_ranges(result, "A")

@@ -46,3 +46,67 @@ def arc(receiver_at_mid):
 ])
 def test_receiver_midpoint(offset, missed):
     assert bool(characterise.midpoint_misses(arc(offset))[0, 0]) is missed
+
+
+# ---------------------------------------------------------------------------
+# Refinement past the target decks
+# ---------------------------------------------------------------------------
+
+class Builder:
+    def __init__(self, *arguments):
+        self.points = []
+
+    def add(self, *request):
+        self.points.append(request)
+
+
+@pytest.mark.parametrize("refines, offset, refined", [
+    (0, 0.060e-15, True),        # past the target, in a target deck
+    (2, 0.060e-15, False),       # past the target only, after the target decks
+    (2, 0.130e-15, True),        # past the hold-out bound of 5 %, so refinement goes on
+    (5, 0.130e-15, True),
+])
+def test_refinement_after_target_decks(monkeypatch, refines, offset, refined):
+    monkeypatch.setattr(characterise, "netlist_for", lambda *arguments: "netlist")
+    monkeypatch.setattr(characterise.netlists, "subckt_ports", lambda *arguments: [])
+    monkeypatch.setattr(characterise, "DeckBuilder", Builder)
+    monkeypatch.setattr(characterise, "finish", lambda result: None)
+    found = arc(offset)
+    result = SimpleNamespace(cell=SimpleNamespace(full="small__inv_1"), variant="extracted", retries=[],
+                             refines=refines, arcs={"A": found}, sweeps={})
+    builder = characterise.next_deck(result, None, None)
+    assert (builder is not None) is refined
+    assert result.refines == refines + refined
+
+
+def sweep(receiver_at_mid):
+    """A two-point pin-level sweep whose rise_2 table is off by receiver_at_mid at its midpoint."""
+    state = State("A", "held", {})
+    found = characterise.Sweep(state, SLEWS.copy(), 9e-15)
+    values = {"rise_1": 2.0e-15, "rise_2": 2.4e-15, "fall_1": 2.1e-15, "fall_2": 2.5e-15}
+    for x, scale in zip(SLEWS, (1.0, 1.2)):
+        found.points[x] = SimpleNamespace(**{name: value * scale for name, value in values.items()})
+    characterise.fill_sweep(found)
+    share = (MID[0] - SLEWS[0]) / (SLEWS[1] - SLEWS[0])
+    middle = {name: value * (1.0 + 0.2 * share) for name, value in values.items()}
+    middle["rise_2"] += receiver_at_mid
+    found.midpoints[MID[0]] = SimpleNamespace(**middle)
+    return found
+
+
+@pytest.mark.parametrize("offset, refined", [(0.0, False), (0.060e-15, False), (0.080e-15, True), (-0.080e-15, True)])
+def test_sweep_refinement(monkeypatch, offset, refined):
+    # some 2.51 fF at the midpoint: 0.06 fF lies within 2.5 %, 0.08 fF past it and past 0.025 fF;
+    # a missed midpoint is inserted, with its new grid point and midpoints
+    monkeypatch.setattr(characterise, "netlist_for", lambda *arguments: "netlist")
+    monkeypatch.setattr(characterise.netlists, "subckt_ports", lambda *arguments: [])
+    monkeypatch.setattr(characterise, "DeckBuilder", Builder)
+    monkeypatch.setattr(characterise, "finish", lambda result: None)
+    found = sweep(offset)
+    result = SimpleNamespace(cell=SimpleNamespace(full="small__buf_1"), variant="extracted", retries=[],
+                             refines=0, arcs={}, sweeps={"A_held_none": found})
+    builder = characterise.next_deck(result, None, None)
+    assert (builder is not None) is refined
+    if refined:
+        kinds = sorted(request[3] for request in builder.points)
+        assert kinds == ["sweep", "sweephold", "sweepmid", "sweepmid"] and len(found.index_1) == 3

@@ -79,3 +79,25 @@ def test_every_corner_has_lib(configuration):
             expected[corner["name"]] = [f"build/lib/{kit}/{corner['name']}.lib"]
 
     assert libs == expected
+
+
+# ---------------------------------------------------------------------------
+# Cells of each configuration
+# ---------------------------------------------------------------------------
+
+def sample_list(name):
+    """A cell list of ci/sample.mk, by its variable name."""
+    text = (REPOSITORY / "ci" / "sample.mk").read_text()
+    for line in text.splitlines():
+        if line.split("=")[0].strip() == name:
+            return line.split("=", 1)[1].split()
+    raise AssertionError(f"ci/sample.mk sets no {name}")
+
+
+# CI configurations list the CI sample, every other one all the cells that make cells builds
+@pytest.mark.parametrize("configuration", CONFIGURATIONS, ids=lambda path: path.stem)
+def test_cells_are_the_build(configuration):
+    kit = KIT_FOLDER[read(included(configuration)[0])["kit"]]
+    ci = configuration.stem in sample_list("SIGNOFF_CONFIGS")
+    shorts = sample_list("CI_CELLS" if ci else "ALL_CELLS")
+    assert read(configuration)["library"]["cells"] == [f"sky130_fd_sc_{kit}__{short}" for short in shorts]

@@ -5,9 +5,12 @@ twins, from ngspice runs on the kits' transistor netlists, and writes Liberty an
 datasheet. NLDM delay, slew, leakage and internal-energy tables are written beside the capacitance so
 that timing checks close. Every capacitance, delay, slew, leakage and energy value written comes from
 Gapin's own runs. The header facts (units, thresholds, slew derate and the hd driver waveform) are
-copied from the kit's Liberty, and cell areas from its LEF. The cells built now are inv_8 and
-a21oi_1. The library is to hold seven cells in each kit, at eleven corners. Every cell, corner and
-check still to come, three-state pins among them, stands on signoff/pending.
+copied from the kit's Liberty, and cell areas from its LEF. The cells built now are inv_8, a21oi_1,
+o21ai_1, xor2_1 and mux2_1 of the specification, and buf_1 and nand2_1 beside them. The last two are
+not in the specification's list, but every written library holds them, because Yosys's ABC maps
+nothing without a buffer and a two-input gate. The library is to hold nine cells in each kit, at
+eleven corners. Every cell, corner and check still to come, three-state pins among them, stands on
+signoff/pending.
 
 ## 1. Setting up and running
 
@@ -15,9 +18,9 @@ On a fresh machine of this project's kind, two commands suffice. The first insta
 uses and runs the tests as CI does. The second runs the main job.
 
     bash .ci/run       # venv, tool check and the test command below
-    make               # inv_8 and a21oi_1 in both kits at tt_025C_1v80
+    make               # every cell of the cell table in both kits at tt_025C_1v80
 
-`make` characterises the cells into build/characterised, and then the path gate times whole paths
+`make` characterises the seven cells into build/characterised, and then the path gate times whole paths
 of them in OpenSTA against ngspice and writes build/lib/hd/tt_025C_1v80.lib and
 build/lib/hdll/tt_025C_1v80.lib, leaving out each cell or corner whose paths miss 10 % (method
 description, section 13). The datasheet is build/reports/datasheet_extracted.rst. The test command
@@ -38,9 +41,9 @@ then run the main job.
     .venv/bin/python -m pip install -r requirements.txt
     make
 
-On two cores with GAPIN_JOBS=2 the main job took 730 s from an empty build folder, extraction and
-the path gate included (run 'make at commit d075ae4' on this project's machine, pinned to two cores
-while other runs used its other cores). Each finished deck prints one line with its seconds and the decks left. An interrupt ends
+On two cores with GAPIN_JOBS=2 the main job took 463 s from an empty build folder, extraction
+included (run 'make at commit fffa328' on this project's machine, while other runs used its other
+cores). Each finished deck prints one line with its seconds and the decks left. An interrupt ends
 Gapin's own ngspice runs, and a rerun resumes from the decks that finished.
 
 The studies below write the committed reports in reports/, each naming its run.
