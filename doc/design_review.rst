@@ -247,11 +247,14 @@ with issue 6, A3 and A9 with issue 7 and A4 with issue 8.
        in OpenSTA against 0.7211 ns and 0.3656 ns in ngspice, +7.5 % and -11.3 % (run here).
      - high
      - Each input pin's range is the least and greatest of the written scalar's value over its
-       switching and holding states at the reference point, edge values at 1.8 V and settled
-       values at 0.5 V (``gapin/pincap.py``, ``written_ranges``). ``make ranges`` measured nine
-       definitions on the whole path set of the method description, section 13, and this one and
-       writing no range are the only ones that keep every path within 10 % in both kits at both
-       CI corners (section 9 there names the run). OpenSTA's merge of the slews of arcs that
+       switching states at the reference point, edge values at 1.8 V and settled values at 0.5 V
+       (``gapin/pincap.py``, ``written_ranges``). ``make ranges`` measured ten definitions on the
+       whole path set of the method description, section 13, and this one and writing no range
+       are the only ones that keep every path within 10 % in both kits at both CI corners
+       (section 9 there names the run). The definition over switching and holding states, written
+       before nand2_1 was built, put the min path of the nand2_1 chain at -13.47 %. A receiver
+       that holds presents less than the lower bound, which section 9 there gives as a known
+       limit. OpenSTA's merge of the slews of arcs that
        constants disable is held off by explicit disables in ``tcl/paths.tcl``, and stands on the
        pending list as ``gapin:opensta:disabled_arc_slew_merge``.
      - The path gate, ``gapin.paths`` in ``make sample``, every path whose cells CI builds, both
@@ -324,9 +327,10 @@ with issue 6, A3 and A9 with issue 7 and A4 with issue 8.
        (``gapin/liberty.py``, ``load_at_transition``), and every output carries the corner's
        max_transition. A cell slower than the kit's tables gets a max_capacitance below the
        kit's, and the datasheet gives both.
-     - ``gapin.limits`` in ``make checks``. ``tests/test_limits.py``,
-       ``test_slew_at_max_capacitance_against_max_transition``. ``tests/test_liberty.py``,
-       ``test_load_at_transition``.
+     - ``gapin.limits`` in ``make checks``, which also runs a21oi_1 in ngspice at its written
+       max_capacitance. ``tests/test_limits.py``,
+       ``test_slew_at_max_capacitance_against_max_transition`` and ``test_slew_finding``.
+       ``tests/test_liberty.py``, ``test_load_at_transition`` and ``test_limiting_point``.
    * - A8
      - Ten times s4 at the 1.8 V flight corners would undo A7 at 0 C, -40 C and 125 C.
      - medium

@@ -168,7 +168,9 @@ by the kit's slew_derate_from_library.
 The 1.8 V rule is applied where the corner's vdd equals the nom_voltage of the kit's Liberty
 (``probe.kit_limits``). Input pins and outputs carry the same max_transition, and no output slew
 at max_capacitance exceeds it, so a net within its driver's load limit meets its receivers'
-transition limit. ``gapin.limits`` checks this on every written cell. Before this rule hd
+transition limit. ``gapin.limits`` checks this on every written cell, and runs a21oi_1 once more
+in ngspice at its written max_capacitance, where the output slew must lie within 5 % or 2 ps of
+max_transition (section 12). Before this rule hd
 a21oi_1 drove 1.6129 ns at the kit's 74.2 fF at tt_025C_1v80, against 1.5 ns on every input pin
 (CI sample at commit fffa328). ``make probes`` runs both decks at every corner and writes reports/probe.md
 and reports/probe.csv. ``tests/test_probe_report.py`` checks from the CSV that both axes are
@@ -455,8 +457,10 @@ from the fine deck by up to 0.28 % on edge charge, 0.40 % on supply charge, 1.36
 delay and 1.56 % on slew, from reports/stepcheck_125.md (run 'python -m gapin.stepcheck --steps 125'
 on the same tree). Delay and slew then exceed the aim of 0.5 %, so the bound stays at a 250th.
 
-The cost fell as the table below shows, from reports/bench.md (run 'make bench' with the current
-tree at commit fffa328). Both trees built the CI sample from an empty build folder, one after the
+The cost fell as the table below shows, from the run 'make bench' with the current tree at commit
+fffa328, whose report reports/bench.md stays in the history up to commit b4e1352. ``make bench``
+now times the four-cell CI sample alone (section 14), because the first library's tree holds
+neither buf_1 nor nand2_1, and the comparison runs on its own with ``--baseline e10477f``. Both trees built the CI sample from an empty build folder, one after the
 other, with GAPIN_JOBS=2 on two cores of the same machine, while other runs used its other six
 cores. A point is one state, slew and load with both pin edges, and a point run again with a
 stretched window counts again. The cell-deck wall time includes each deck's model load, about 8 s
@@ -717,7 +721,8 @@ both nand2_1 pins, gets a range of one point. The definition was chosen by ``mak
 (``gapin/ranges.py``), which writes each definition below into a copy of each characterised
 library of ``make cells``, with the scalars above, and times every path of section 13 whose cells
 the library holds, leaving out paths past a driver's max_capacitance. The table gives each
-definition's least margin to the 10 % bound over both tie styles, from reports/ranges.md (RUN_RANGES).
+definition's least margin to the 10 % bound over both tie styles, from reports/ranges.md (run 'make ranges at commit
+b4e1352').
 
 .. list-table::
    :header-rows: 1
@@ -917,8 +922,8 @@ in CI. The last column gives the result of each at the run 'make sample and make
      - 10 % for each path, tie style, sense and edge
      - Section 13.
    * - limits (``gapin.limits``)
-     - No written output slew below the first slew index of its table. At 1.8 V default_max_transition at least the kit's tt_025C_1v80 value, at 0.5 V ten times s4. Each output's max_transition equal to it, each max_capacitance within the load axis, and no output slew at max_capacitance, at any input slew index, above max_transition.
-     - each rule exactly, to the 7 digits written
+     - No written output slew below the first slew index of its table. At 1.8 V default_max_transition at least the kit's tt_025C_1v80 value, at 0.5 V ten times s4. Each output's max_transition equal to it, each max_capacitance within the load axis, and no output slew at max_capacitance, at any input slew index, above max_transition. For a21oi_1, one ngspice run in the cell deck at the written max_capacitance, in the state, edge and input slew whose written slew reaches max_transition there.
+     - each rule exactly, to the 7 digits written, and the simulated slew within 5 % or 2 ps of max_transition
      - 80 of 80 hold.
    * - cell order (``gapin.ordercheck``)
      - Each CI cell built alone, with the other and in the other order, hd at tt_025C_1v80.
@@ -933,11 +938,13 @@ in CI. The last column gives the result of each at the run 'make sample and make
      - every state settles within the stretch limit
      - Every state settles in its first window. The high level sits 24.3 mV under the rail in the switching state and 44.8 mV in the holding state A2 = 0, B1 = 0, where the rail test of 5 mV would fail.
 
-The mapping design is built from the kinds of cell that the library holds. Every library written
-today is combinational, so the design is the adder. A counter with reset and a three-state output
-takes its place once dfrtp_1 and ebufn_2 are written. A library that ABC refuses fails the check,
-and ``tests/test_mapping.py``, ``test_refusal_fails``, keeps a library without a buffer that ABC
-refuses. A corner that the path gate leaves out is not mapped, and its line names its row.
+The mapping design is chosen by the kinds of cell that the library holds (``gapin/mapping.py``,
+``design_for``). Every library written today is combinational, so the design is the adder. A
+library with a flip-flop or a three-state output fails the check until the counter with reset and
+a three-state output comes with dfrtp_1 and ebufn_2. A library that ABC refuses fails the check.
+``tests/test_mapping.py``, ``test_refusal_fails``, keeps a library of two cell kinds without a
+buffer, which ABC refuses, and ``test_design_by_cell_kinds`` the choice of design. A corner that
+the path gate leaves out is not mapped, and its line names its row.
 
 The Miller figures of A2 and B1 fall outside the band, because the overlap figure leaves out
 overlap to internal nodes (no A2 device reaches Y) and the channel charge of the B1 device that
@@ -1060,7 +1067,7 @@ second deck, limits and order checks judge the characterised library, which hold
 gate may leave out.
 
 The table below gives the result of each kit and CI corner from the run 'make cells at commit
-31f491e', the worst row over both tie styles with the explicit disables, and the stock OpenSTA
+b4e1352', the worst row over both tie styles with the explicit disables, and the stock OpenSTA
 worst beside it. Rows of p7 where it lies past a design limit are not counted.
 
 .. list-table::
@@ -1075,40 +1082,44 @@ worst beside it. Rows of p7 where it lies past a design limit are not counted.
      - p7 past limit
    * - hd
      - tt_025C_1v80
-     - 96 of 96
-     - -9.29 % (chain_a21oi_1 min rise)
-     - -16.90 % (chain_a21oi_1 case min rise)
+     - 112 of 112
+     - -8.49 % (p7 max rise)
+     - -11.38 % (chain_a21oi_1 case min rise)
      - no
    * - hd
      - tt_000C_0v50
-     - 88 of 88
-     - -9.82 % (p2 min rise)
+     - 104 of 104
+     - -8.53 % (p9 max fall)
      - +36.29 % (p8 case max fall)
-     - yes, -9.57 %
+     - yes, -8.98 %
    * - hdll
      - tt_025C_1v80
-     - 88 of 88
-     - -9.66 % (p9 min rise)
-     - -16.32 % (chain_a21oi_1 case min rise)
-     - yes, -11.56 %
+     - 104 of 104
+     - -9.53 % (p9 max rise)
+     - -12.60 % (p7 case max rise)
+     - yes, -11.47 %
    * - hdll
      - tt_000C_0v50
-     - 72 of 72
-     - -7.55 % (p9 min fall)
-     - -16.66 % (chain_o21ai_1 case min rise)
-     - yes, -8.29 %
+     - 104 of 104
+     - -6.68 % (p9 max fall)
+     - -15.90 % (p7 case min fall)
+     - yes, -7.54 %
 
-Every path within its limits passes, so no cell or corner is left out. The margins are thin, 0.18 %
-at the least, and the ranges of section 9 spend most of them. p6 and p8 do not run in hdll at
-tt_000C_0v50, where mux2_1 is left out by refinement. The scalars were the first lever. The second,
-driving the tables with the corner's own gate edge in place of a ramp, is not used, because every
-path within its limits already passes with the ramp.
+Every path within its limits passes, so no cell or corner is left out. The least margin is 0.47 %,
+on p9 in hdll at tt_025C_1v80. With the ranges over the switching states of section 9 every min
+path lies within 0.62 % of its max path (hd p5 on a falling input at tt_025C_1v80), so the
+margins are those of the scalars. The scalars were
+the first lever. The second, driving the tables with the corner's own gate edge in place of a
+ramp, is not used, because every path within its limits already passes with the ramp.
 
 14. Sign-off
 ------------
 
 CI runs ``signoff run`` on four configurations, hd and hdll at tt_025C_1v80 and hd_lowv and
-hdll_lowv at tt_000C_0v50, each with inv_8 and a21oi_1. The limits files in signoff/ are copies of
+hdll_lowv at tt_000C_0v50, each with the CI sample of inv_8, a21oi_1, buf_1 and nand2_1. Each CI
+configuration lists exactly the cells that CI writes, and every other configuration lists all
+seven cells that ``make cells`` builds (design review, case B4). ``tests/test_signoff_configs.py``,
+``test_cells_are_the_build``, compares each list with ``ci/sample.mk``. The limits files in signoff/ are copies of
 the locked ones and hold no ``lib`` path. Each configuration names the ``lib`` file of each of its
 corners in a ``[[corner]]`` table of its own, so that a corner the path gate leaves out can be
 dropped. Before each run ``make signoff`` asks ``gapin.pending --configuration`` whether every
@@ -1125,12 +1136,14 @@ compares the median of delays and slews with the kit's tables at tt_025C_1v80 wi
 extracted netlists. The kit ships none of its cells at tt_000C_0v50, so the two low-voltage
 configurations have no reference check.
 
-o21ai_1, xor2_1 and mux2_1 are built and judged outside CI by ``make cells``, with inv_8 and
-a21oi_1 beside them. Its four configurations, hd_cells, hdll_cells, hd_lowv_cells and
-hdll_lowv_cells, include the same locked limits files as CI's and list all five cells. The table
-below gives the verdicts and the project's own checks of the run 'make cells at commit 31f491e' on
-this project's machine. The run took 140 s with GAPIN_JOBS=6, every deck but the path decks coming
-from the build folder's cache.
+o21ai_1, xor2_1 and mux2_1 are built and judged outside CI by ``make cells``, with the CI sample
+beside them. Its four configurations, hd_cells, hdll_cells, hd_lowv_cells and hdll_lowv_cells,
+include the same locked limits files as CI's and list all seven cells. The table
+below gives the verdicts and the project's own checks of the run 'make cells at commit b4e1352' on
+this project's machine. The run took 246 s with GAPIN_JOBS=2, every deck but the path decks coming
+from the build folder's cache. Its clone had no lock folder beside it, so ``signoff`` judged the
+lock not applicable. A run of ``make cells`` on the same decks from a checkout with the lock
+beside it, just before that commit, gave LOCK PASS in all four configurations.
 
 .. list-table::
    :header-rows: 1
@@ -1139,26 +1152,24 @@ from the build folder's cache.
    * - Check
      - Result
    * - signoff, hd_cells and hdll_cells
-     - SIGNOFF PASS, arcs 283 of 283 in each
-   * - signoff, hd_lowv_cells
-     - SIGNOFF PASS, arcs 283 of 283
-   * - signoff, hdll_lowv_cells
-     - SIGNOFF OPEN. hdll mux2_1 is left out at tt_000C_0v50, because after the two refinement
-       decks three fall_transition midpoints miss the 5 % bound by up to 6.12 %, and its row stands
-       on signoff/pending.
+     - SIGNOFF PASS, arcs 319 of 319 in each
+   * - signoff, hd_lowv_cells and hdll_lowv_cells
+     - SIGNOFF PASS, arcs 318 of 318 (hd) and 317 of 317 (hdll)
    * - receiver hold-out
-     - 800 of 800 (hd) and 804 of 804 (hdll) at tt_025C_1v80, 840 of 840 and 594 of 594 at
-       tt_000C_0v50. Worst -0.154 fF against a bound of 0.220 fF (hd mux2_1 S, tt_025C_1v80).
+     - 912 of 912 (hd) and 904 of 904 (hdll) at tt_025C_1v80, 960 of 960 and 1010 of 1010 at
+       tt_000C_0v50. Worst -0.1186 fF against a bound of 0.2810 fF (hd xor2_1 B, tt_025C_1v80).
    * - per-pin second deck
-     - 48 of 48 pass in each kit at tt_025C_1v80 and in hd at tt_000C_0v50, 36 of 36 in hdll at
-       tt_000C_0v50. Worst +0.0155 fF (hd a21oi_1 B1 Miller part).
+     - 60 of 60 in each kit and corner. Worst +0.0155 fF (hd a21oi_1 B1 Miller part).
    * - path gate
      - Every path within its limits passes in both kits at both corners (section 13). No cell or
        corner is left out by it.
    * - kit median
-     - Extracted 2.43 % (hd) and 7.14 % (hdll). Plain 19.14 % (hd) and 14.89 % (hdll).
+     - Extracted 2.47 % (hd) and 6.34 % (hdll). Plain 19.03 % (hd) and 14.54 % (hdll).
    * - mapping
-     - Every library refused, yosys-abc ending on signal 11, listed misses (section 12).
+     - The adder maps to 32 cells of 5 types with every library of both kits at both corners.
+   * - refinement
+     - Every cell written. hdll mux2_1 at tt_000C_0v50, left out before by two refinement decks,
+       is written after the decks that section 7 lets run on.
 
 15. Faults
 ----------
@@ -1203,10 +1214,9 @@ under its key.
 
    * - Key
      - Part
-   * - ``hdll_lowv_cells:liberty:sky130_fd_sc_hdll__mux2_1/tt_000C_0v50/present``
-     - hdll mux2_1 at tt_000C_0v50, whose fall_transition midpoints miss 5 % after refinement
    * - ``gapin:cells:ebufn_2``
-     - Z capacitance with the driver off, its driver-off assertion and the three-state arcs
+     - Z capacitance with the driver off, its driver-off assertion and the three-state arcs, and
+       with dfrtp_1 the counter that maps a library holding both
    * - ``gapin:cells:dfrtp_1``
      - the flop, its side-state rules and the constraint searches
    * - ``gapin:faults:ebufn_driver_on``

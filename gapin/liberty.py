@@ -150,16 +150,16 @@ def default_states(result, pin, sense=None):
     return states
 
 
-def load_at_transition(result, max_transition):
-    """max_capacitance: the least load at which any arc's output slew reaches max_transition, over
-    every state, edge and input slew index, interpolated along the load axis, or the last load
-    where no slew reaches it."""
+def limiting_point(result, max_transition):
+    """The least load at which any arc's output slew reaches max_transition, over every state, edge
+    and input slew index, interpolated along the load axis, with the arc, table and input slew
+    that reach it there. Where no slew reaches it, the last load, and no arc."""
     least, last = None, None
     for arc in result.arcs.values():
         loads = np.asarray(arc.index_2, dtype=float)
         last = loads[-1] if last is None else min(last, loads[-1])
         for name in ("rise_transition", "fall_transition"):
-            for row in np.asarray(arc.tables[name].values, dtype=float):
+            for slew, row in zip(arc.index_1, np.asarray(arc.tables[name].values, dtype=float)):
                 past = np.nonzero(row >= max_transition)[0]
                 if not len(past):
                     continue
@@ -169,10 +169,18 @@ def load_at_transition(result, max_transition):
                                        f"max_transition at the first load")
                 low, high = row[index - 1], row[index]
                 load = loads[index - 1] + (max_transition - low) / (high - low) * (loads[index] - loads[index - 1])
-                least = load if least is None else min(least, load)
+                if least is None or load < least[0]:
+                    least = (float(load), arc, name, float(slew))
     if last is None:
         raise LibertyError(f"{result.cell.full}: no arc to take max_capacitance from")
-    return float(last if least is None else min(least, last))
+    if least is None or least[0] > last:
+        return float(last), None, None, None
+    return least
+
+
+def load_at_transition(result, max_transition):
+    """max_capacitance: the load of the limiting point."""
+    return limiting_point(result, max_transition)[0]
 
 
 def output_limits(kit, corner, result, context):

@@ -8,12 +8,16 @@ import pickle
 import sys
 from dataclasses import dataclass
 
-from gapin import corners, kits, probe, readback, spice
+from gapin import characterise, corners, kits, liberty, measure, netlists, probe, readback, spice
 
 NS = 1e9
 PF = 1e12
 # written figures carry 7 significant digits
 ROUNDING = 1e-6
+
+# The one cell a kit and corner whose max_capacitance is run again in ngspice: at 1.8 V its
+# written value lies below the kit's, so it is the cell the rule moved.
+SIMULATED_CELL = "a21oi_1"
 
 
 @dataclass
@@ -92,6 +96,59 @@ def design_limits(kit, corner, header, cells, default_max_transition, corner_pro
 
 
 
+# ---------------------------------------------------------------------------
+# max_capacitance against a direct run
+# ---------------------------------------------------------------------------
+
+def slew_finding(kit_name, corner_name, label, simulated, max_transition):
+    """The simulated output slew at max_capacitance against max_transition, both in s, within the
+    signoff arc bound of 5 % or 2 ps."""
+    error = simulated - max_transition
+    bound = max(characterise.SIGNOFF_PCT / 100 * max_transition, characterise.SIGNOFF_SEC)
+    return Finding(kit_name, corner_name, f"{label} simulated slew at max_capacitance",
+                   math.isfinite(simulated) and abs(error) <= bound,
+                   f"{simulated * NS:.6g} ns in ngspice against max_transition {max_transition * NS:.6g} ns, "
+                   f"error {error * NS:+.4g} ns, bound {bound * NS:.4g} ns")
+
+
+def simulated_limit(kit_name, corner_name, cells, header, short=SIMULATED_CELL):
+    """One cell run at its written max_capacitance, with the state, edge and input slew whose
+    written slew reaches max_transition there."""
+    results = {path.stem: path for path in
+               (spice.build_dir() / "results" / "extracted" / kit_name / corner_name).glob("*.pkl")}
+    if short not in results:
+        raise readback.ReadbackError(f"no results of {short} at {kit_name} {corner_name}")
+    with open(results[short], "rb") as handle:
+        result = pickle.load(handle)
+    cell = cells.get(result.cell.full)
+    if cell is None:
+        raise readback.ReadbackError(f"{result.cell.full} is not in the characterised library")
+    max_transition = cell.max_transition / NS
+    load, arc, table_name, slew = liberty.limiting_point(result, max_transition)
+    if arc is None:
+        raise readback.ReadbackError(f"{short}: no written slew reaches max_transition, so nothing to run")
+    written_load = cell.max_capacitance / PF
+    if not math.isclose(written_load, load, rel_tol=ROUNDING):
+        raise readback.ReadbackError(f"{short}: written max_capacitance {written_load:.6g} F is not the "
+                                     f"results' {load:.6g} F")
+
+    netlist = characterise.netlist_for(result.cell, result.variant, spice.ROOT)
+    ports = netlists.subckt_ports(netlist, result.cell.full)
+    for stretch in range(measure.STRETCH_LIMIT + 1):
+        builder = characterise.DeckBuilder(result, header, netlist, ports)
+        point = builder.add(arc.state, slew, written_load, "limit", ("limit",), stretch)
+        (values, error), = spice.run_all([builder.deck(f"limit{stretch}")])
+        if error:
+            raise readback.ReadbackError(f"{short} at max_capacitance: {error}")
+        try:
+            found = measure.figures(point, values[point.id], result.corner, header, result.static)
+        except measure.MeasureError:
+            continue
+        label = f"{short} {arc.state.name} {table_name} at {slew * NS:.4g} ns"
+        return slew_finding(kit_name, corner_name, label, arc.figure(table_name, found), max_transition)
+    raise readback.ReadbackError(f"{short} at max_capacitance did not settle in {measure.STRETCH_LIMIT} stretches")
+
+
 def judge(kit_name, corner_name):
     kit = kits.kit(kit_name)
     corner = corners.corner(corner_name)
@@ -104,7 +161,8 @@ def judge(kit_name, corner_name):
     with open(probe_path, "rb") as handle:
         corner_probe = pickle.load(handle)
     return (slew_floor(kit_name, corner_name, cells)
-            + design_limits(kit, corner, header, cells, readback.default_max_transition(path), corner_probe))
+            + design_limits(kit, corner, header, cells, readback.default_max_transition(path), corner_probe)
+            + [simulated_limit(kit_name, corner_name, cells, header)])
 
 
 def main(argv=None):
@@ -119,7 +177,8 @@ def main(argv=None):
             label = f"limits {kit_name} {corner_name}"
             try:
                 findings = judge(kit_name, corner_name)
-            except (readback.ReadbackError, kits.KitError, corners.CornerError, OSError) as error:
+            except (readback.ReadbackError, kits.KitError, corners.CornerError, liberty.LibertyError,
+                    spice.RunError, OSError) as error:
                 print(f"FAIL  {label}: cannot run: {error}")
                 report[label] = {"ran": False, "reason": str(error)}
                 status = 1

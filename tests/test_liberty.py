@@ -143,7 +143,8 @@ def slew_result(rows):
         values = np.array(values)
         tables = {"rise_transition": SimpleNamespace(values=values),
                   "fall_transition": SimpleNamespace(values=0.1 * values)}
-        arcs[f"s{index}"] = SimpleNamespace(index_2=np.array([10e-15, 20e-15, 40e-15]), tables=tables,
+        arcs[f"s{index}"] = SimpleNamespace(index_1=np.array([0.1, 0.2, 0.4])[:len(values)],
+                                            index_2=np.array([10e-15, 20e-15, 40e-15]), tables=tables,
                                             state=SimpleNamespace(name=f"s{index}"))
     return SimpleNamespace(arcs=arcs, cell=SimpleNamespace(short="a21oi_1", full="a21oi_1"))
 
@@ -159,6 +160,28 @@ def slew_result(rows):
 ])
 def test_load_at_transition(rows, expected):
     assert liberty.load_at_transition(slew_result(rows), 1.5) == pytest.approx(expected, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_limiting_point(order):
+    # the second state's slower input row reaches the limit first, whichever state comes first
+    rows = [[[0.5, 1.0, 1.4], [0.6, 1.0, 2.0]], [[0.5, 1.2, 1.4], [0.7, 1.5, 1.6]]][::order]
+    load, arc, name, slew = liberty.limiting_point(slew_result(rows), 1.5)
+    assert load == pytest.approx(20e-15, rel=1e-12, abs=0)
+    assert arc.state.name == ("s1" if order == 1 else "s0") and name == "rise_transition" and slew == 0.2
+
+
+def test_limiting_point_fall_table():
+    # a fall table that reaches the limit before the rise table is named
+    result = slew_result([[[0.5, 1.0, 1.4]]])
+    result.arcs["s0"].tables["fall_transition"].values = np.array([[0.5, 3.5, 4.0]])
+    load, _, name, slew = liberty.limiting_point(result, 1.5)
+    assert name == "fall_transition" and slew == 0.1
+    assert load == pytest.approx(10e-15 + 1.0 / 3.0 * 10e-15, rel=1e-12, abs=0)
+
+
+def test_limiting_point_none_reached():
+    assert liberty.limiting_point(slew_result([[[0.5, 1.0, 1.4999]]]), 1.5)[1:] == (None, None, None)
 
 
 def test_load_at_transition_past_at_first_load():

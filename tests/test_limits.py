@@ -94,3 +94,28 @@ def test_low_supply_rule(tmp_path, s4, passed):
     findings = limits.design_limits(KIT, LOW, HEADER, found, default, SimpleNamespace(s4=s4))
     assert ("default_max_transition ten times s4" not in failed(findings)) == passed
     assert "default_max_transition at least the kit's" not in [item.item for item in findings]
+
+
+# ---------------------------------------------------------------------------
+# Simulated slew at max_capacitance
+# ---------------------------------------------------------------------------
+
+# 5 % of 1.5 ns is 75 ps, above the 2 ps floor; 5 % of 20 ps is 1 ps, below it
+@pytest.mark.parametrize("simulated, limit, passed", [
+    (1.5749e-9, 1.5e-9, True),
+    (1.5751e-9, 1.5e-9, False),
+    (1.4251e-9, 1.5e-9, True),
+    (1.4249e-9, 1.5e-9, False),
+    (21.9e-12, 20e-12, True),
+    (22.1e-12, 20e-12, False),
+    (3.0e-9, 1.5e-9, False),             # a slew twice the limit, as a factor of 2 in the load gives
+    (float("nan"), 1.5e-9, False),
+])
+def test_slew_finding(simulated, limit, passed):
+    assert limits.slew_finding("hd", "tt_025C_1v80", "a21oi_1", simulated, limit).passed is passed
+
+
+def test_simulated_limit_without_results(tmp_path, monkeypatch):
+    monkeypatch.setenv("GAPIN_BUILD", str(tmp_path))
+    with pytest.raises(limits.readback.ReadbackError, match="no results of a21oi_1"):
+        limits.simulated_limit("hd", "tt_025C_1v80", {}, None)

@@ -60,23 +60,37 @@ class Builder:
         self.points.append(request)
 
 
+@pytest.fixture
+def deck_stubs(monkeypatch):
+    monkeypatch.setattr(characterise, "netlist_for", lambda *arguments: "netlist")
+    monkeypatch.setattr(characterise.netlists, "subckt_ports", lambda *arguments: [])
+    monkeypatch.setattr(characterise, "DeckBuilder", Builder)
+    monkeypatch.setattr(characterise, "finish", lambda result: None)
+
+
+def arc_result(found, refines):
+    return SimpleNamespace(cell=SimpleNamespace(full="small__inv_1"), variant="extracted", retries=[],
+                           refines=refines, arcs={"A": found}, sweeps={})
+
+
 @pytest.mark.parametrize("refines, offset, refined", [
     (0, 0.060e-15, True),        # past the target, in a target deck
     (2, 0.060e-15, False),       # past the target only, after the target decks
     (2, 0.130e-15, True),        # past the hold-out bound of 5 %, so refinement goes on
     (5, 0.130e-15, True),
 ])
-def test_refinement_after_target_decks(monkeypatch, refines, offset, refined):
-    monkeypatch.setattr(characterise, "netlist_for", lambda *arguments: "netlist")
-    monkeypatch.setattr(characterise.netlists, "subckt_ports", lambda *arguments: [])
-    monkeypatch.setattr(characterise, "DeckBuilder", Builder)
-    monkeypatch.setattr(characterise, "finish", lambda result: None)
-    found = arc(offset)
-    result = SimpleNamespace(cell=SimpleNamespace(full="small__inv_1"), variant="extracted", retries=[],
-                             refines=refines, arcs={"A": found}, sweeps={})
+def test_refinement_after_target_decks(deck_stubs, refines, offset, refined):
+    result = arc_result(arc(offset), refines)
     builder = characterise.next_deck(result, None, None)
     assert (builder is not None) is refined
     assert result.refines == refines + refined
+
+
+def test_refinement_stops_at_axis_limit(deck_stubs, monkeypatch):
+    # both axes already hold the limit's two points, so a missed midpoint adds no deck
+    monkeypatch.setattr(characterise.table, "AXIS_LIMIT", 2)
+    result = arc_result(arc(0.130e-15), 5)
+    assert characterise.next_deck(result, None, None) is None and result.refines == 5
 
 
 def sweep(receiver_at_mid):
@@ -95,13 +109,9 @@ def sweep(receiver_at_mid):
 
 
 @pytest.mark.parametrize("offset, refined", [(0.0, False), (0.060e-15, False), (0.080e-15, True), (-0.080e-15, True)])
-def test_sweep_refinement(monkeypatch, offset, refined):
+def test_sweep_refinement(deck_stubs, offset, refined):
     # some 2.51 fF at the midpoint: 0.06 fF lies within 2.5 %, 0.08 fF past it and past 0.025 fF;
     # a missed midpoint is inserted, with its new grid point and midpoints
-    monkeypatch.setattr(characterise, "netlist_for", lambda *arguments: "netlist")
-    monkeypatch.setattr(characterise.netlists, "subckt_ports", lambda *arguments: [])
-    monkeypatch.setattr(characterise, "DeckBuilder", Builder)
-    monkeypatch.setattr(characterise, "finish", lambda result: None)
     found = sweep(offset)
     result = SimpleNamespace(cell=SimpleNamespace(full="small__buf_1"), variant="extracted", retries=[],
                              refines=0, arcs={}, sweeps={"A_held_none": found})

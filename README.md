@@ -51,7 +51,7 @@ The studies below write the committed reports in reports/, each naming its run.
 | command | report | what it measures |
 |---------|--------|------------------|
 | `make probes` | probe.md, probe.csv | the corner deck and each cell's limits at every corner |
-| `make bench` | bench.md | a clean build of the CI sample, beside the first library's commit |
+| `make bench` | bench.md | a clean build of the CI sample on two jobs, from which ci/sample.mk sets the sample |
 | `make stepcheck` | stepcheck.md | the cell deck against a finer step and the first library's deck |
 | `python -m gapin.stepcheck --steps 125 --report reports/stepcheck_125.md` | stepcheck_125.md | the same at twice the cell deck's step bound |
 | `make scalars` | scalars.md | capacitance scalar definitions judged on timed paths |
