@@ -407,8 +407,10 @@ because every path within its limits passes with the ramp (the method descriptio
      - high
      - CI writes and signs off the four-cell sample of ``ci/sample.mk`` (inv_8, a21oi_1, buf_1,
        nand2_1), and each CI configuration lists exactly those cells. Every other cell is built and
-       judged by ``make cells``, whose configurations list all seven.
-     - The clean-clone CI time in the method description, section 14. ``make cells``.
+       judged by ``make cells``, whose configurations list all seven. ``make bench`` times the
+       sample's build on 2 jobs, 1146 s at commit 7db8635, and ``ci/sample.mk`` is set from it.
+     - ``tests/test_signoff_configs.py``, ``test_cells_are_the_build``. reports/bench.md. The
+       clean-clone CI time in the method description, section 14. ``make cells``.
    * - B5
      - The scalar definition was to be chosen by path margin alone. The settled value keeps
        every path within the bound, but on hd a21oi_1 A1 it lies 7.3 %, 14.3 % and 10.7 % above

@@ -460,8 +460,9 @@ on the same tree). Delay and slew then exceed the aim of 0.5 %, so the bound sta
 The cost fell as the table below shows, from the run 'make bench' with the current tree at commit
 fffa328, whose report reports/bench.md stays in the history up to commit b4e1352. ``make bench``
 now times the four-cell CI sample alone (section 14), because the first library's tree holds
-neither buf_1 nor nand2_1, and the comparison runs on its own with ``--baseline e10477f``. Both trees built the CI sample from an empty build folder, one after the
-other, with GAPIN_JOBS=2 on two cores of the same machine, while other runs used its other six
+neither buf_1 nor nand2_1, and the comparison runs on its own with ``--baseline e10477f``. In the
+run at fffa328 both trees built the CI sample of then, inv_8 and a21oi_1, from an empty build
+folder, one after the other, with GAPIN_JOBS=2 on two cores of the same machine, while other runs used its other six
 cores. A point is one state, slew and load with both pin edges, and a point run again with a
 stretched window counts again. The cell-deck wall time includes each deck's model load, about 8 s
 in the first library's decks and under 0.4 s in the current ones (section 2).
@@ -472,8 +473,8 @@ in the first library's decks and under 0.4 s in the current ones (section 2).
 
    * - Figure
      - First library (e10477f)
-     - Current
-   * - CI sample, extracted step (s)
+     - fffa328
+   * - inv_8 and a21oi_1, extracted step (s)
      - 2607
      - 1037
    * - cell-deck points
@@ -486,7 +487,7 @@ in the first library's decks and under 0.4 s in the current ones (section 2).
      - 895
      - 374
 
-The time a point is 0.19 of the first library's over the whole CI sample build, inside the quarter
+The time a point is 0.19 of the first library's over that whole build, inside the quarter
 that was aimed at. The current build measures twice as many points, because the slew axis now
 starts at the floor and refinement may reach 16 points an axis, and at 0.5 V its further decks of
 stretched points cost more a point than its first decks, since a stretched window keeps the step
@@ -882,8 +883,8 @@ hdll library.
 ----------------------------
 
 The project judges what ``signoff`` does not with the checks below, all run by ``make checks``
-in CI. The last column gives the result of each at the run 'make sample and make checks at commit
-4197c2c' on this project's machine.
+in CI. The last column gives the result of each in the clean-clone CI run at commit 7db8635 on this
+project's machine (section 14).
 
 .. list-table::
    :header-rows: 1
@@ -896,15 +897,15 @@ in CI. The last column gives the result of each at the run 'make sample and make
    * - receiver hold-out (``gapin check holdout``)
      - Every arc's receiver tables at the hold-out points of its state, and every pin-level table at the hold-out slews of its state, against the simulated values, both kits at both CI corners.
      - 5 % or 0.05 fF, whichever is larger, at every point
-     - 818 of 818 points pass. Worst -0.351 fF against a bound of 0.892 fF (hd inv_8 A, tt_025C_1v80).
+     - 1258 of 1258 points pass. Worst -0.3509 fF against a bound of 0.8915 fF (hd inv_8 A, tt_025C_1v80).
    * - per-pin second deck (``gapin check second``)
      - Every written rise_capacitance, fall_capacitance and capacitance, and the datasheet Miller part, against a second deck with its own template and 0 V ammeters. Its side states come from the written function, its point from the datasheet's reference slew and load, and its windows from ten times delay plus transition read from the written arcs. At 1.8 V the scalars are compared with the greatest edge value of its points, at 0.5 V with the greatest settled value of its switching and holding points (section 9).
      - the same bound, for each pin
-     - 64 of 64 pass. Worst +0.0155 fF (hd a21oi_1 B1 Miller part, tt_025C_1v80).
+     - 112 of 112 pass, 28 in each kit and corner. Worst +0.0155 fF (hd a21oi_1 B1 Miller part, tt_025C_1v80).
    * - kit median (``gapin.median``)
      - The median of the absolute error of rise, fall and capacitance of every pin against the kit's Liberty at tt_025C_1v80, with a histogram in 5 % bins in the log and a PNG under the build folder.
      - 10 % extracted, 25 % plain
-     - Extracted 1.36 % (hd) and 4.40 % (hdll). Plain 17.52 % (hd) and 12.16 % (hdll).
+     - Extracted 1.72 % (hd) and 4.27 % (hdll). Plain 17.97 % (hd) and 12.52 % (hdll).
    * - AC cross-check (``gapin.crosscheck``)
      - hd a21oi_1 A1 in the holding state A2 = 0, B1 = 1 at tt_025C_1v80. The mean of the AC capacitance at 1 MHz over 21 biases from 0 to vdd, against the settled holding value.
      - 10 %
@@ -924,15 +925,15 @@ in CI. The last column gives the result of each at the run 'make sample and make
    * - limits (``gapin.limits``)
      - No written output slew below the first slew index of its table. At 1.8 V default_max_transition at least the kit's tt_025C_1v80 value, at 0.5 V ten times s4. Each output's max_transition equal to it, each max_capacitance within the load axis, and no output slew at max_capacitance, at any input slew index, above max_transition. For a21oi_1, one ngspice run in the cell deck at the written max_capacitance, in the state, edge and input slew whose written slew reaches max_transition there.
      - each rule exactly, to the 7 digits written, and the simulated slew within 5 % or 2 ps of max_transition
-     - 80 of 80 hold.
+     - 136 of 136 hold, 34 in each kit and corner. At its written max_capacitance a21oi_1 drives 1.4974 ns against 1.5 ns in hd at tt_025C_1v80 (B1, rising output, 1.5 ns input slew) and 1.57817 ns against 1.57909 ns in hdll (A2), and lies within 0.001 % of max_transition at tt_000C_0v50 in both kits, where max_capacitance falls just inside the last load of the axis.
    * - cell order (``gapin.ordercheck``)
-     - Each CI cell built alone, with the other and in the other order, hd at tt_025C_1v80.
+     - Each CI cell built alone, and all four in the reverse order, hd at tt_025C_1v80.
      - identical library group, every deck from the cache
-     - 4 of 4 builds identical, no deck run.
+     - 8 of 8 cell groups identical over 5 builds, no deck run.
    * - mapping (``gapin.mapping``)
      - tests/cases/adder4.v, a 4-bit adder with a carry and a comparator, mapped by Yosys with ``abc -liberty`` to each written library of the CI sample, then timed by OpenSTA with the same library. Any warning or error of either tool fails, but for one line that ABC prints of every design without flip-flops.
      - the design maps and OpenSTA reports its worst path
-     - RESULT_MAPPING
+     - The adder maps to 61 cells of 3 types with every library, both kits at both corners.
    * - cold case (``gapin.coldcase``)
      - Every state of hd a21oi_1 A1 at tt_n40C_0v50, at the corner's reference point, settled against the output's operating point.
      - every state settles within the stretch limit
@@ -1129,6 +1130,12 @@ whose ``lib`` file is missing even when its row is listed. A missing library wit
 left-out corner in a configuration that keeps other corners, fails. The flight configurations are
 split by supply into hd_flight_1v80, hd_flight_0v50, hdll_flight_1v80 and hdll_flight_0v50, and
 ``make flight`` builds their corners, passes them through the path gate and runs them.
+
+CI on a clean clone at commit 7db8635, pinned to two cores by ``taskset -c 0,1`` with an empty
+HOME, took 2886 s, within the 60 minutes of the budget, while other runs used the machine's other
+cores. Its build of the CI sample is the one that ``make bench`` times, 1146 s at the same commit
+(``ci/sample.mk``). Every signoff configuration gave SIGNOFF PASS, with arcs 105 of 105 in hd and
+hdll, 104 of 104 in hd_lowv and 103 of 103 in hdll_lowv, and faults 3 of 3 in hd.
 
 Among other checks ``signoff`` re-simulates delays and slews within the arc bound of section 7,
 compares the written library with the committed sample in lib/samples, and its reference check

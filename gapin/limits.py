@@ -8,7 +8,7 @@ import pickle
 import sys
 from dataclasses import dataclass
 
-from gapin import characterise, corners, kits, liberty, measure, netlists, probe, readback, spice
+from gapin import characterise, checks, corners, kits, liberty, measure, netlists, probe, readback, spice
 
 NS = 1e9
 PF = 1e12
@@ -114,12 +114,10 @@ def slew_finding(kit_name, corner_name, label, simulated, max_transition):
 def simulated_limit(kit_name, corner_name, cells, header, short=SIMULATED_CELL):
     """One cell run at its written max_capacitance, with the state, edge and input slew whose
     written slew reaches max_transition there."""
-    results = {path.stem: path for path in
-               (spice.build_dir() / "results" / "extracted" / kit_name / corner_name).glob("*.pkl")}
-    if short not in results:
-        raise readback.ReadbackError(f"no results of {short} at {kit_name} {corner_name}")
-    with open(results[short], "rb") as handle:
-        result = pickle.load(handle)
+    try:
+        result = checks.load_results(kit_name, corner_name)[short]
+    except (checks.CheckError, KeyError):
+        raise readback.ReadbackError(f"no results of {short} at {kit_name} {corner_name}") from None
     cell = cells.get(result.cell.full)
     if cell is None:
         raise readback.ReadbackError(f"{result.cell.full} is not in the characterised library")

@@ -20,7 +20,8 @@ uses and runs the tests as CI does. The second runs the main job.
     bash .ci/run       # venv, tool check and the test command below
     make               # every cell of the cell table in both kits at tt_025C_1v80
 
-`make` characterises the seven cells into build/characterised, and then the path gate times whole paths
+`make` characterises the seven cells of the cell table, inv_8, a21oi_1, buf_1, nand2_1, o21ai_1,
+xor2_1 and mux2_1, into build/characterised, and then the path gate times whole paths
 of them in OpenSTA against ngspice and writes build/lib/hd/tt_025C_1v80.lib and
 build/lib/hdll/tt_025C_1v80.lib, leaving out each cell or corner whose paths miss 10 % (method
 description, section 13). The datasheet is build/reports/datasheet_extracted.rst. The test command
@@ -41,9 +42,9 @@ then run the main job.
     .venv/bin/python -m pip install -r requirements.txt
     make
 
-On two cores with GAPIN_JOBS=2 the main job took 463 s from an empty build folder, extraction
-included (run 'make at commit fffa328' on this project's machine, while other runs used its other
-cores). Each finished deck prints one line with its seconds and the decks left. An interrupt ends
+On two cores with GAPIN_JOBS=2 the main job took 1698 s from an empty build folder, extraction and
+the path gate included. Its build of the seven cells took 1409 s (run 'make at commit b4e1352' on
+this project's machine, pinned to two cores while other runs used its other cores). Each finished deck prints one line with its seconds and the decks left. An interrupt ends
 Gapin's own ngspice runs, and a rerun resumes from the decks that finished.
 
 The studies below write the committed reports in reports/, each naming its run.
