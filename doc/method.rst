@@ -458,7 +458,7 @@ delay and 1.56 % on slew, from reports/stepcheck_125.md (run 'python -m gapin.st
 on the same tree). Delay and slew then exceed the aim of 0.5 %, so the bound stays at a 250th.
 
 The cost fell as the table below shows, from the run 'make bench' with the current tree at commit
-fffa328, whose report reports/bench.md stays in the history up to commit b4e1352. ``make bench``
+fffa328, whose report reports/bench.md stays in the history up to commit 7db8635. ``make bench``
 now times the four-cell CI sample alone (section 14), because the first library's tree holds
 neither buf_1 nor nand2_1, and the comparison runs on its own with ``--baseline e10477f``. In the
 run at fffa328 both trees built the CI sample of then, inv_8 and a21oi_1, from an empty build
