@@ -544,6 +544,7 @@ class Plan:
     kept:     list
     notes:    list
     failures: list
+    written:  dict = None          # output pin of each cell of the characterised library
     sta:      dict = None
     stock:    dict = None
     beyond:   dict = None
@@ -558,7 +559,7 @@ def plan(kit_name, corner_name, root, paths=PATHS, liberty=None, pending_path=No
     written = {name: cell.output for name, cell in cells.items()}
     rows_pending = pending.read(pending_path or Path(root) / "signoff" / "pending")
     kept, notes, failures = runnable(paths, written, kit, corner_name, rows_pending)
-    found = Plan(kit, corner, kept, notes, failures)
+    found = Plan(kit, corner, kept, notes, failures, written)
     if not kept:
         return found
 
@@ -689,8 +690,7 @@ def main(argv=None):
             kit = kits.kit(kit_name)
             blamed, corner_row = blame(judged, paths)
             corner_reason = reason(corner_row) if corner_row is not None else None
-            absent = missing_corner_cells(kit, outputs_of(characterised_path(kit_name, corner_name)),
-                                          arguments.cell)
+            absent = missing_corner_cells(kit, plans[label].written, arguments.cell)
             if absent and corner_reason is None:
                 corner_reason = f"{', '.join(absent)} is left out of the characterised library"
             try:
