@@ -19,7 +19,7 @@ ci_cell_flags = $(foreach c,$(CI_CELLS),--cell $(c))
 
 .PHONY: all lib characterise characterise-ci gate plain checks test unit sample signoff pending probes bench flight \
         check-second samples ranges scalars predriver stepcheck twins cells check-cold check-cells \
-        check-limits check-order check-median check-cross check-predriver check-mapping
+        check-limits check-order check-median check-cross check-predriver check-mapping check-disable
 
 # ---------------------------------------------------------------------------
 # Main job
@@ -67,6 +67,11 @@ checks: check-cells check-limits check-order check-median check-cross check-pred
 
 check-cells:
 	$(GAPIN) check holdout second $(kit_flags) $(foreach c,$(CI_CORNERS),--corner $(c))
+
+# The three-state disable time at one grid point of each edge, by the driver
+# current. ebufn_2 is outside the CI sample, so make cells runs it.
+check-disable:
+	$(PYTHON) -m gapin.disable $(kit_flags) $(foreach c,$(CI_CORNERS),--corner $(c)) --report disable.json
 
 check-limits:
 	$(PYTHON) -m gapin.limits $(kit_flags) $(foreach c,$(CI_CORNERS),--corner $(c))
@@ -154,6 +159,7 @@ cells:
 	-$(PYTHON) -m gapin.median --variant extracted
 	-$(PYTHON) -m gapin.median --variant plain
 	-$(PYTHON) -m gapin.mapping $(kit_flags) $(foreach c,$(CI_CORNERS),--corner $(c))
+	-$(PYTHON) -m gapin.disable $(kit_flags) $(foreach c,$(CI_CORNERS),--corner $(c)) --report disable.json
 	-$(MAKE) --no-print-directory signoff SIGNOFF_CONFIGS="hd_cells hdll_cells hd_lowv_cells hdll_lowv_cells"
 
 # Every cell of the library is built at the flight corners and at tt_000C_0v50,

@@ -18,6 +18,16 @@
 # A new cell joins the sample only while the whole CI run stays within 60
 # minutes on 2 cores.
 #
+# ebufn_2 would fit the budget. The same bench with ebufn_2 added to the sample
+# (python -m gapin.bench --jobs 2 with the four cells and ebufn_2, on the tree
+# of commit COMMIT_A before it was committed) built in 1393 s, its decks taking
+# 569 s of the 1968 s of cell-deck wall time. It stays outside the sample all
+# the same, because neither CI corner can write it today. At tt_000C_0v50 the
+# build leaves it out in both kits, and at tt_025C_1v80 the path gate leaves it
+# out in hd (method description, sections 13 and 14). In CI both would turn the
+# signoff configurations open and fail the second deck on a left-out cell, so
+# make cells judges it with the other cells outside the sample.
+#
 # The cells built by make cells cost, for one kit and corner with its own probe
 # deck in ngspice seconds of one core, about 190 s for o21ai_1,
 # 155 s to 180 s for xor2_1 and 250 s to 275 s for mux2_1 at 1.8 V, and 255 s to
@@ -26,7 +36,7 @@
 # and are judged by make cells.
 
 CI_CELLS        = inv_8 a21oi_1 buf_1 nand2_1
-ALL_CELLS       = inv_8 a21oi_1 buf_1 nand2_1 o21ai_1 xor2_1 mux2_1
+ALL_CELLS       = inv_8 a21oi_1 buf_1 nand2_1 o21ai_1 xor2_1 mux2_1 ebufn_2
 CI_CORNERS      = tt_025C_1v80 tt_000C_0v50
 SIGNOFF_CONFIGS = hd hdll hd_lowv hdll_lowv
 FLIGHT_CORNERS  = tt_n40C_1v80 tt_000C_1v80 tt_100C_1v80 tt_125C_1v80 \

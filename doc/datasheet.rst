@@ -176,6 +176,9 @@ The CSV adds the columns below to those of section 4, with the same units.
    * - max_capacitance_ff, kit_max_capacitance_ff
      - The output limits of section 8, the same on every row of a cell, or ``none`` where no
        Liberty is written or the kit ships no Liberty at the corner's supply.
+   * - note
+     - The rule by which a one-class pin is measured, as the generated datasheet prints it below
+       each table, or ``none``.
 
 The written rise_capacitance_range and fall_capacitance_range span the switching states only (the
 method description, section 9). The least and greatest columns also take in the holding states,
@@ -217,6 +220,19 @@ An xor2_1 input follows its pin with the other input at 0 and inverts it with th
 In the following state the output moves with the pin and takes charge from it, so the Miller value
 of xor2_1 can be negative (hd B at tt_025C_1v80, -0.573 fF in the run 'make cells at commit
 3fb114a').
+
+7.1 The released output of ebufn_2
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ebufn_2 Z has a row of its own, because a three-state output loads its net while its driver is
+off. It is measured with TE_B = 1 and A at either level, with Z driven by an ideal source, and the
+deck asserts that the driver is off by the source current at rest, below 1 nA at both rails (the
+method description, section 5.1). The row reads ``off`` in the holding figure column and ``none``
+in the switching, holding and Miller columns, because the pin is not an input whose edge could
+move an output. Its note says that the driver is off.
+
+ebufn_2 A and TE_B are measured with Z held at a rail by a pull wherever the driver is off, and
+each such state is taken under a pull to either rail. Their rows read as any other input's.
 
 8. Output limits
 ----------------

@@ -58,15 +58,17 @@ the reason there is none, and the test or run that covers it.
        the kit median and ``signoff``.
      - high
      - A per-pin second deck (``gapin/checks.py``, ``second_deck``) has its own template,
-       ``templates/decks/second.sp.j2``, with a 0 V ammeter in series with each input. Its side
-       states are derived from the function in the written Liberty. It judges every written
-       rise_capacitance, fall_capacitance, capacitance and datasheet Miller value within the
-       bound of the method description, section 12. The driver-off fault comes with ebufn_2.
-     - Faults ``swap_rise_fall``, ``drop_miller`` and ``pf_ff_slip`` in signoff/hd.toml, with
-       patches in tests/faults, all three caught by ``signoff run signoff/hd.toml --only
-       faults``. ``tests/test_checks.py``, ``test_bound``, ``test_row_passed``,
-       ``test_second_states_a21oi`` and ``test_second_states_inverter``. Pending key
-       ``gapin:faults:ebufn_driver_on``.
+       ``templates/decks/second.sp.j2``, with a 0 V ammeter in series with each input and with a
+       three-state output. Its side states and pulls are derived from the function and three_state
+       attribute in the written Liberty. It judges every written rise_capacitance,
+       fall_capacitance, capacitance and datasheet Miller value, ebufn_2 Z's among them, within the
+       bound of the method description, section 12. The cell deck asserts that ebufn_2's driver is
+       off by the current at rest of the source that drives Z, below 1 nA at both rails, and a
+       failed assertion leaves the cell out with that reason, which the second deck reports.
+     - Faults ``swap_rise_fall``, ``drop_miller``, ``pf_ff_slip`` and ``ebufn_driver_on`` in
+       signoff/hd.toml, with patches in tests/faults. ``tests/test_checks.py``, ``test_bound``,
+       ``test_row_passed``, ``test_second_states_a21oi``, ``test_second_states_inverter`` and
+       ``test_second_states_three_state``. ``tests/test_measure.py``, ``test_driver_off_assertion``.
    * - R4
      - Icarus rejects OpenSTA's default min::max SDF and keeps the specify delays.
      - high
@@ -79,12 +81,12 @@ the reason there is none, and the test or run that covers it.
      - ``gapin/cells.py`` declares the classes of every pin before any run. ``classify`` raises
        when a declared class comes out empty or a class is found that is not declared.
        ``pincap.pin_figures`` refuses a pin without a switching or a holding figure. inv_8 A
-       takes the held-output rule. xor2_1, ebufn_2 and dfrtp_1, with their rules, are not built
-       yet.
+       takes the held-output rule. ebufn_2 Z has the class off alone and no Miller part, and its
+       datasheet row says so. dfrtp_1, with its rules, is not built yet.
      - ``tests/test_cells.py``, ``test_declared_class_empty``, ``test_found_class_not_declared``,
        ``test_held_rule_with_holding_state``, ``test_held_rule_inv``, ``test_load_inv_8`` and
-       ``test_load_a21oi_1``. ``tests/test_pincap.py``, ``test_largest_empty``. Pending keys
-       ``gapin:cells:xor2_1``, ``gapin:cells:ebufn_2`` and ``gapin:cells:dfrtp_1``.
+       ``test_load_a21oi_1``, ``test_load_ebufn_2`` and ``test_three_state_rule_disagrees``.
+       ``tests/test_pincap.py``, ``test_largest_empty``. Pending key ``gapin:cells:dfrtp_1``.
    * - R6
      - No load meets the kit's max_transition of 1.5 ns at 0.5 V, so the load axis is empty and the
        slew axis reversed at every 0.5 V corner.
@@ -209,8 +211,9 @@ The table below gives the three cases of issue 4 in the same form.
        ebufn_2 and dfrtp_1 are judged there by no run, in either kit.
      - medium
      - The rule is in ``make flight``, which builds every cell of the library at tt_000C_0v50 beside
-       the flight corners and runs both low-voltage configurations. The five other cells are not
-       built yet, so the rule holds only the two built ones today.
+       the flight corners and runs both low-voltage configurations. ``make cells`` builds every
+       cell but dfrtp_1 at tt_000C_0v50, ebufn_2 among them, and runs both lowv_cells
+       configurations. dfrtp_1 is not built yet.
      - Pending key ``gapin:lowv:all_cells``.
    * - C3
      - An arc without ``when`` holds only the slowest side state. An early path through a21oi_1
@@ -396,8 +399,9 @@ because every path within its limits passes with the ramp (the method descriptio
        (``gapin/paths.py``, ``CORNER_CELLS``) a blamed or missing buf_1 or nand2_1 leaves the corner
        out, as a blamed inv_8 does. The mapping design is chosen by the kinds of cell that the
        library holds (``gapin/mapping.py``, ``design_for``). A combinational library maps the
-       adder. A library with a flip-flop or a three-state output fails the check until the
-       counter comes with dfrtp_1 and ebufn_2.
+       adder, and one with a three-state cell maps the adder with three-state outputs,
+       tests/cases/adder4_oe.v, whose drivers Yosys maps onto that cell. A library with a
+       flip-flop fails the check until the counter comes with dfrtp_1.
      - ``tests/test_paths.py``, ``test_missing_corner_cells`` and
        ``test_blame_mapping_cell_leaves_corner_out``. ``tests/test_mapping.py``,
        ``test_refusal_fails`` and ``test_design_by_cell_kinds``. ``gapin.mapping`` in ``make checks``.

@@ -10,14 +10,16 @@ datasheet. This document describes the method as the code builds it. The figures
 in its generated datasheet, build/reports/datasheet_extracted.rst, which the notes "Reading the
 pin-capacitance datasheet" explain. Each figure given here names the run that made it.
 
-The cells built are inv_8, a21oi_1, buf_1, nand2_1, o21ai_1, xor2_1 and mux2_1 in both kits.
+The cells built are inv_8, a21oi_1, buf_1, nand2_1, o21ai_1, xor2_1, mux2_1 and ebufn_2 in both
+kits.
 buf_1 and nand2_1 are not in the specification's list. Every written library holds them, because
 Yosys's ABC maps nothing without a buffer and a two-input gate. With the kit's own cells and the
 SCL cache off, inv_8 and a21oi_1 give "Library with only 2 cell classes cannot be used", the five
 other cells end on signal 11, buf_1 alone aborts and nand2_1 alone ends on signal 11, while both
 together map the adder of section 12. They are characterised and judged like every other cell.
 CI builds inv_8, a21oi_1, buf_1 and nand2_1 (the CI sample, ``ci/sample.mk``), and ``make cells``
-builds and judges all seven (section 14). Their side-state classes are declared in
+builds and judges all eight (section 14). ebufn_2 stays outside the CI sample, because its build
+costs more than the budget leaves (``ci/sample.mk``). Their side-state classes are declared in
 ``gapin/cells.py`` before any run, as the table below shows.
 
 .. list-table::
@@ -59,11 +61,27 @@ builds and judges all seven (section 14). Their side-state classes are declared 
      - switching, holding
      - A0 and A1 switch while S selects them and hold otherwise. S switches, following with A0 = 0
        and A1 = 1 and inverting with A0 = 1 and A1 = 0, and holds where A0 equals A1.
+   * - ebufn_2
+     - A
+     - switching, holding
+     - A switches with TE_B = 0 and holds with TE_B = 1, where Z is released and held at each rail
+       in turn by the pull of section 5.1.
+   * - ebufn_2
+     - TE_B
+     - switching, holding
+     - With Z pulled down, TE_B switches with A = 1, where its edges move Z, and holds with A = 0,
+       where they do not. With Z pulled up the roles of A = 0 and A = 1 change places.
+   * - ebufn_2
+     - Z
+     - off
+     - The three-state output is measured as a pin with the driver off, TE_B = 1 and A at either
+       level, driven by an ideal source. It has no Miller part (section 5.1).
 
 A class that comes out empty where it is declared, or one that is found but not declared, stops
-the build. The library is to hold two more cells, ebufn_2 and dfrtp_1, which are not built yet
-(section 16). reports/twins.md, written by ``make twins``, finds the hdll twin of each of the seven
-cells by name in the hdll kit's netlist, LEF, GDS and Liberty, and all seven stand in all four.
+the build. The library is to hold one more cell, dfrtp_1, which is not built yet (section 16).
+reports/twins.md, written by ``make twins``, finds the hdll twin of each cell of the specification,
+dfrtp_1 among them, by name in the hdll kit's netlist, LEF, GDS and Liberty, and every one stands
+in all four.
 
 2. Netlists
 -----------
@@ -394,6 +412,53 @@ times, keeping the step bound of its first window so that its edges stay resolve
 unsettled leaves its cell out of the written library, with the reason in
 reports/left_out_extracted.json under the build folder.
 
+5.1 The three-state cell
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+ebufn_2 drives Z from A while TE_B = 0 and releases it while TE_B = 1. Z reaches its load node
+through a 0 V ammeter in the cell deck, so that the charge of Z's own pin is counted apart from
+the load's.
+
+Z is measured as a pin with the driver off, TE_B = 1 and A at each level. The holder, an ideal
+source through 1 ohm, drives the library's ramp onto Z, and the ammeter's charge gives Z's edge
+and settled values by the windows above. Each transient rests at its operating point before its
+edge, with Z at 0 V before the rising edge and at vdd before the falling one. The deck asserts that
+the driver is off by the ammeter's mean current over that rest, from a fifth to nine tenths of the
+time before the edge, which must be below 1 nA at both rails. A point that fails the assertion is a
+failed point with no retry, and its cell is left out with the measured current as its reason. The
+current is taken before the edge, because after it an internal node of the output stack follows Z
+through a device near threshold for longer than the window, and the current falls below 1 nA only
+later (hd at tt_025C_1v80 gave 16 nA at the end of the first window).
+
+While an input is measured in a state where Z is released, Z carries the point's load and is held
+at a rail, 0 V or vdd, through a conductance from its load node, the pull. In a holding state the
+pull is 1 ohm, the holder's resistance, so that Z sits at the rail. In a switching state of TE_B the
+pull is R_pull, ten times the driver's resistance taken as the greatest slope of delay against load
+of the cell's driven arc (A with TE_B = 0) in the cell probe, so that a driven Z sits near its rail
+against it. Every released state is measured under each pull, so A has one switching and two
+holding states and TE_B two of each, as section 1 lists. At 0.5 V R_pull is tens of gigaohms, and a
+released Z held only by it would drift away from the rail by the driver's leakage and relax for
+longer than the window, which is why a holding state is held through 1 ohm.
+
+On a falling TE_B edge, which enables the driver, the edge follows a prelude of four delays and
+slews of the driven arc at the point's load. From the operating point the driver holds Z at A's
+level, TE_B rises at a tenth of the prelude, a pull strong enough for ten time constants of the load
+and 20 fF takes Z to the other rail from three tenths to nineteen twentieths of it, and lets go
+before the edge. Z starts at the other rail and is then driven alone, with the cell's internal
+nodes as the release and the pull left them, as ``signoff`` simulates an enabled output. Started
+from an operating point with Z held low instead, the internal node between the enabling and the
+data p-devices sits lower, and hdll TE_B to Z came out 5.6 % slower than ``signoff``'s run at its
+point (125.7 ps against 119.1 ps at 178 ps and 1.28 fF, in a ``make cells`` run of the uncommitted
+tree before the prelude was added). On a rising TE_B edge, which releases Z, the pull of R_pull stays on, and Z drifts towards
+the pull's rail for as long as its load holds charge. The output level at the end of that window
+is therefore not judged, while the pin current still must settle. The leakage states with TE_B = 1
+hold Z low through 1 ohm, and a further operating point holds it high, for the holding states under
+the pull up.
+
+Z has no switching or holding class, so its datasheet row gives no Miller part and carries the
+note that the driver is off. Its scalars follow the rule of section 9 over its two states, and
+its ranges span them.
+
 6. Accuracy and cost of the measurement
 ---------------------------------------
 
@@ -603,6 +668,47 @@ in slews of the arcs from the constant pins, whose port slew is zero, so that mi
 faster still. Path p1 of section 13 holds this stage, tied as netlist constants in the path check
 and in both forms in the range study of section 9.
 
+8.1 Three-state arcs
+~~~~~~~~~~~~~~~~~~~~
+
+ebufn_2 gets three timing groups on Z, as the kit writes the cell. Each table is refined like any
+other (section 7), and Z carries ``three_state : "(TE_B)"``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Group
+     - Sense
+     - Tables and the state each comes from
+   * - A, combinational
+     - positive_unate
+     - All four timing tables and the receiver tables from A's switching state, TE_B = 0, with no
+       pull on Z.
+   * - TE_B, three_state_enable
+     - negative_unate
+     - cell_rise and rise_transition from TE_B falling with A = 1 and Z pulled down before the edge,
+       cell_fall and fall_transition from A = 0 with Z pulled up. Delay and slew are measured as
+       in section 8, with Z starting at the other rail.
+   * - TE_B, three_state_disable
+     - positive_unate
+     - cell_rise (0 to Z) from TE_B rising with A = 0 and Z pulled up, cell_fall (1 to Z) from
+       A = 1 with Z pulled down. rise_transition and fall_transition are zero scalars.
+
+The disable time is defined as follows. Z carries the table's load and the pull of R_pull
+(section 5.1) to the rail it is not driven to. Z counts as released once it has moved 10 % of vdd
+from its level at the start of the edge towards the pull's rail, and the time runs from TE_B's
+50 % crossing to that point. It is negative at slow TE_B edges, where the release comes before the
+crossing. It grows with load, because it holds the time that the pull takes to move the load by
+10 % of vdd. The kit's own disable tables hardly move with load, so they were measured another way,
+and neither ``signoff``'s kit median nor the project's compares disable arcs. A released output
+makes no edge, so the disable arc's transitions are written as zero scalars, as the kit writes
+them, and OpenSTA 3.1.0 warns on a disable arc without them. Each disable group carries a Liberty
+comment with its R_pull.
+
+max_capacitance takes the enable slew tables with the others. internal_power is written for A
+alone. TE_B's energy into Z is not written (``gapin:power:ebufn_2_enable``).
+
 9. Receiver tables and capacitance scalars
 ------------------------------------------
 
@@ -708,8 +814,8 @@ median reaches it. The path gate judges no cell by a path past a design limit (s
 p9, the same path with two inv_8 inputs on each net, passes. Over the paths within their limits
 the rule passes every path in both kits at both corners. The second deck compares the settled
 value at 0.5 V and the edge value at 1.8 V (section 12). This study ran before buf_1 and nand2_1
-were built, and it has not been run again with them. The path gate passes with the same rule on
-all seven cells (section 13).
+were built, and it has not been run again with them or with ebufn_2. The path gate passes with the
+same rule on the seven cells before ebufn_2 (section 13).
 
 rise_capacitance_range and fall_capacitance_range are written on every input pin. OpenSTA 3.1.0
 times max paths with the upper bound of a range and min paths with the lower bound, and ignores
@@ -899,9 +1005,19 @@ project's machine (section 14).
      - 5 % or 0.05 fF, whichever is larger, at every point
      - 1258 of 1258 points pass. Worst -0.3509 fF against a bound of 0.8915 fF (hd inv_8 A, tt_025C_1v80).
    * - per-pin second deck (``gapin check second``)
-     - Every written rise_capacitance, fall_capacitance and capacitance, and the datasheet Miller part, against a second deck with its own template and 0 V ammeters. Its side states come from the written function, its point from the datasheet's reference slew and load, and its windows from ten times delay plus transition read from the written arcs. At 1.8 V the scalars are compared with the greatest edge value of its points, at 0.5 V with the greatest settled value of its switching and holding points (section 9).
+     - Every written rise_capacitance, fall_capacitance and capacitance, and the datasheet Miller part, against a second deck with its own template and 0 V ammeters. Its side states come from the written function, and for a three-state cell from its three_state attribute, each released state under a pull to either rail (a plain resistor, 1 ohm in a holding state and R_pull in a switching one). Its point comes from the datasheet's reference slew and load, and its windows from ten times delay plus transition read from the written arcs. A three-state output is driven through its own ammeter with the driver off, each edge from rest at its own rail. A cell that the build left out is a miss, printed with the build's reason. At 1.8 V the scalars are compared with the greatest edge value of its points, at 0.5 V with the greatest settled value of its switching and holding points (section 9).
      - the same bound, for each pin
      - 112 of 112 pass, 28 in each kit and corner. Worst +0.0155 fF (hd a21oi_1 B1 Miller part, tt_025C_1v80).
+   * - disable cross-check (``gapin.disable``, ``make check-disable``, run by ``make cells``)
+     - Each written three_state_disable table against a second simulation from its own template,
+       ``templates/decks/disable.sp.j2``. The table's load and a plain resistor of R_pull to the
+       other rail sit behind a 0 V ammeter on Z. The Z voltage is not read. It is rebuilt in Python
+       from the driver's current through the ammeter by the trapezoidal rule on C dV/dt = i - (V -
+       rail)/R, from rest, and the release time is read from it. The grid point is the one at which
+       the other edge's table differs most, and each row says whether that table, written by
+       mistake, would fail.
+     - 5 % or 2 ps
+     - ebufn_2 only, which CI does not build (section 14).
    * - kit median (``gapin.median``)
      - The median of the absolute error of rise, fall and capacitance of every pin against the kit's Liberty at tt_025C_1v80, with a histogram in 5 % bins in the log and a PNG under the build folder.
      - 10 % extracted, 25 % plain
@@ -940,9 +1056,15 @@ project's machine (section 14).
      - Every state settles in its first window. The high level sits 24.3 mV under the rail in the switching state and 44.8 mV in the holding state A2 = 0, B1 = 0, where the rail test of 5 mV would fail.
 
 The mapping design is chosen by the kinds of cell that the library holds (``gapin/mapping.py``,
-``design_for``). Every library written today is combinational, so the design is the adder. A
-library with a flip-flop or a three-state output fails the check until the counter with reset and
-a three-state output comes with dfrtp_1 and ebufn_2. A library that ABC refuses fails the check.
+``design_for``). A combinational library maps the adder. A library with a three-state cell maps
+tests/cases/adder4_oe.v, the adder whose sum leaves through four ``bufif1`` drivers enabled by the
+port ``oe``. Yosys turns them into its three-state primitive with ``tribuf``, a techmap written
+into the run folder from the library's own three_state and function attributes puts the library's
+three-state cell on each (TE_B = !oe for ebufn_2), and ABC maps the rest. The check fails when the
+mapped netlist does not use that cell. The design uses ``bufif1`` rather than ``assign`` with
+``4'bz``, because Yosys warns on every z constant and the log scan fails on warnings. A library with
+a flip-flop fails the check until the counter with reset comes with dfrtp_1. A library that ABC
+refuses fails the check.
 ``tests/test_mapping.py``, ``test_refusal_fails``, keeps a library of two cell kinds without a
 buffer, which ABC refuses, and ``test_design_by_cell_kinds`` the choice of design. A corner that
 the path gate leaves out is not mapped, and its line names its row.
@@ -1028,6 +1150,12 @@ corner's s1.
      - 1 s1
      - 10 fF
      - the two cells that mapping needs
+   * - p11
+     - inv_8, ebufn_2 A (TE_B = 0), inv_8, ebufn_2 A (TE_B = 0), inv_8, with an ebufn_2 A branch
+       whose driver is released (TE_B = 1)
+     - 1 s1
+     - 10 fF
+     - ebufn_2 A to Z
    * - chain_inv_8, chain_a21oi_1, chain_o21ai_1, chain_nand2_1
      - five stages of inv_8 A, a21oi_1 A1, o21ai_1 A1 or nand2_1 A, each the only load of the one
        before, the last loaded by a sixth
@@ -1036,7 +1164,7 @@ corner's s1.
      - each inverting cell driving its own kind
 
 CI runs the paths whose cells it builds (p1 to p3, p7, p9, p10 and the chains of inv_8, a21oi_1
-and nand2_1), and ``make cells`` runs all.
+and nand2_1), and ``make cells`` runs all, p11 among them.
 
 OpenSTA 3.1.0 merges into a driver pin the slews of every arc into it, also of arcs that a
 constant or a false ``when`` condition has disabled. The arrival adds only the live arc's delay,
@@ -1068,8 +1196,9 @@ second deck, limits and order checks judge the characterised library, which hold
 gate may leave out.
 
 The table below gives the result of each kit and CI corner from the run 'make cells at commit
-b4e1352', the worst row over both tie styles with the explicit disables, and the stock OpenSTA
-worst beside it. Rows of p7 where it lies past a design limit are not counted.
+COMMIT_A', the worst row over both tie styles with the explicit disables, and the stock OpenSTA
+worst beside it. Rows of p7 where it lies past a design limit are not counted. At tt_000C_0v50 the
+build left ebufn_2 out (section 14), so p11 did not run there.
 
 .. list-table::
    :header-rows: 1
@@ -1083,19 +1212,19 @@ worst beside it. Rows of p7 where it lies past a design limit are not counted.
      - p7 past limit
    * - hd
      - tt_025C_1v80
-     - 112 of 112
-     - -8.49 % (p7 max rise)
+     - 116 of 120
+     - +10.66 % (p11 max rise), ebufn_2 left out
      - -11.38 % (chain_a21oi_1 case min rise)
      - no
    * - hd
      - tt_000C_0v50
      - 104 of 104
      - -8.53 % (p9 max fall)
-     - +36.29 % (p8 case max fall)
+     - +36.27 % (p8 case max fall)
      - yes, -8.98 %
    * - hdll
      - tt_025C_1v80
-     - 104 of 104
+     - 112 of 112
      - -9.53 % (p9 max rise)
      - -12.60 % (p7 case max rise)
      - yes, -11.47 %
@@ -1106,12 +1235,24 @@ worst beside it. Rows of p7 where it lies past a design limit are not counted.
      - -15.90 % (p7 case min fall)
      - yes, -7.54 %
 
-Every path within its limits passes, so no cell or corner is left out. The least margin is 0.47 %,
-on p9 in hdll at tt_025C_1v80. With the ranges over the switching states of section 9 every min
-path lies within 0.62 % of its max path (hd p5 on a falling input at tt_025C_1v80), so the
-margins are those of the scalars. The scalars were
-the first lever. The second, driving the tables with the corner's own gate edge in place of a
-ramp, is not used, because every path within its limits already passes with the ramp.
+Every path within its limits but p11 in hd at tt_025C_1v80 passes. p11 misses on a rising input,
++10.66 % on its max path and +10.21 % on its min path, both tie styles alike, and the gate leaves
+ebufn_2 out of that library (``hd_cells:liberty:sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/present``).
+In hdll p11 lies at +8.75 % at worst. The cause is OpenSTA's, and the tables cannot remove it while
+``signoff`` judges them. OpenSTA 3.1.0 adds a three-state output's own pin capacitance to the load
+of its own arcs. On p11's first ebufn_2 in hd at tt_025C_1v80 it reads total_output_net_capacitance
+as 25.4 fF, of which 4.38 fF to 4.80 fF is Z's written range, and the A to Z delay as 0.2913 ns,
+against 20.9 fF and 0.2551 ns with Z's capacitance set to zero in a copy of the library. The tables
+are indexed by the load outside the cell, because that is the load ``signoff`` puts on the output
+when it re-simulates them, and it passes ebufn_2's arcs 22 of 22 on the characterised library of
+that corner. An index that holds Z's own capacitance would meet OpenSTA and miss ``signoff``. The
+case stands on the pending list as ``gapin:opensta:three_state_own_capacitance``. OpenSTA's min
+paths through ebufn_2 are slow by the same amount, which is optimistic for hold. Apart from p11
+the least margin is 0.47 %, on p9 in hdll at tt_025C_1v80. With the ranges over the switching
+states of section 9 every min path lies within 0.62 % of its max path (hd p5 on a falling input at
+tt_025C_1v80), so the margins are those of the scalars. The scalars were the first lever. The
+second, driving the tables with the corner's own gate edge in place of a ramp, is not used,
+because every path within its limits but p11 already passes with the ramp.
 
 14. Sign-off
 ------------
@@ -1119,7 +1260,7 @@ ramp, is not used, because every path within its limits already passes with the 
 CI runs ``signoff run`` on four configurations, hd and hdll at tt_025C_1v80 and hd_lowv and
 hdll_lowv at tt_000C_0v50, each with the CI sample of inv_8, a21oi_1, buf_1 and nand2_1. Each CI
 configuration lists exactly the cells that CI writes, and every other configuration lists all
-seven cells that ``make cells`` builds (design review, case B4). ``tests/test_signoff_configs.py``,
+eight cells that ``make cells`` builds (design review, case B4). ``tests/test_signoff_configs.py``,
 ``test_cells_are_the_build``, compares each list with ``ci/sample.mk``. The limits files in signoff/ are copies of
 the locked ones and hold no ``lib`` path. Each configuration names the ``lib`` file of each of its
 corners in a ``[[corner]]`` table of its own, so that a corner the path gate leaves out can be
@@ -1143,14 +1284,11 @@ compares the median of delays and slews with the kit's tables at tt_025C_1v80 wi
 extracted netlists. The kit ships none of its cells at tt_000C_0v50, so the two low-voltage
 configurations have no reference check.
 
-o21ai_1, xor2_1 and mux2_1 are built and judged outside CI by ``make cells``, with the CI sample
-beside them. Its four configurations, hd_cells, hdll_cells, hd_lowv_cells and hdll_lowv_cells,
-include the same locked limits files as CI's and list all seven cells. The table
-below gives the verdicts and the project's own checks of the run 'make cells at commit b4e1352' on
-this project's machine. The run took 246 s with GAPIN_JOBS=2, every deck but the path decks coming
-from the build folder's cache. Its clone had no lock folder beside it, so ``signoff`` judged the
-lock not applicable. A run of ``make cells`` on the same decks from a checkout with the lock
-beside it, just before that commit, gave LOCK PASS in all four configurations.
+o21ai_1, xor2_1, mux2_1 and ebufn_2 are built and judged outside CI by ``make cells``, with the CI
+sample beside them. Its four configurations, hd_cells, hdll_cells, hd_lowv_cells and
+hdll_lowv_cells, include the same locked limits files as CI's and list all eight cells. The table
+below gives the verdicts and the project's own checks of the run 'make cells at commit COMMIT_A' on
+this project's machine, with a lock folder beside the checkout.
 
 .. list-table::
    :header-rows: 1
@@ -1158,30 +1296,81 @@ beside it, just before that commit, gave LOCK PASS in all four configurations.
 
    * - Check
      - Result
-   * - signoff, hd_cells and hdll_cells
-     - SIGNOFF PASS, arcs 319 of 319 in each
+   * - signoff, hdll_cells
+     - SIGNOFF PASS, arcs 341 of 341, ebufn_2's among them
+   * - signoff, hd_cells
+     - SIGNOFF OPEN, arcs 319 of 319. liberty fails on ebufn_2, which the path gate left out of
+       build/lib (section 13) and which stands on the pending list. ``signoff`` run on the
+       characterised hd library with ebufn_2 alone passed its arcs 22 of 22 and its logic.
    * - signoff, hd_lowv_cells and hdll_lowv_cells
-     - SIGNOFF PASS, arcs 318 of 318 (hd) and 317 of 317 (hdll)
+     - SIGNOFF OPEN, arcs 318 of 318 (hd) and 317 of 317 (hdll). liberty fails on ebufn_2, which the
+       build left out (below) and which stands on the pending list.
    * - receiver hold-out
-     - 912 of 912 (hd) and 904 of 904 (hdll) at tt_025C_1v80, 960 of 960 and 1010 of 1010 at
+     - 960 of 960 (hd) and 948 of 948 (hdll) at tt_025C_1v80, 960 of 960 and 1010 of 1010 at
        tt_000C_0v50. Worst -0.1186 fF against a bound of 0.2810 fF (hd xor2_1 B, tt_025C_1v80).
    * - per-pin second deck
-     - 60 of 60 in each kit and corner. Worst +0.0155 fF (hd a21oi_1 B1 Miller part).
+     - 71 of 71 in each kit at tt_025C_1v80, ebufn_2's A, TE_B and Z among them. Worst +0.0169 fF
+       (hdll ebufn_2 TE_B Miller part). At tt_000C_0v50 60 of 60 in each kit, and the run fails
+       on ebufn_2, which the build left out.
+   * - disable cross-check
+     - 2 of 2 in each kit at tt_025C_1v80 (section 12 and below). At tt_000C_0v50 it fails, as the
+       library holds no three-state cell.
    * - path gate
-     - Every path within its limits passes in both kits at both corners (section 13). No cell or
-       corner is left out by it.
+     - Section 13. ebufn_2 is left out in hd at tt_025C_1v80.
    * - kit median
-     - Extracted 2.47 % (hd) and 6.34 % (hdll). Plain 19.03 % (hd) and 14.54 % (hdll).
+     - Extracted 2.77 % (hd) and 6.79 % (hdll). Plain 19.08 % (hd) and 14.74 % (hdll).
    * - mapping
-     - The adder maps to 32 cells of 5 types with every library of both kits at both corners.
-   * - refinement
-     - Every cell written. hdll mux2_1 at tt_000C_0v50, left out before by two refinement decks,
-       is written after the decks that section 7 lets run on.
+     - The libraries with ebufn_2 map the adder with three-state outputs, 28 cells of 6 types in
+       hdll at tt_025C_1v80. The others map the adder to 32 cells of 5 types.
+   * - build
+     - Every cell written but ebufn_2 at tt_000C_0v50 in both kits. There the current of the source
+       that drives Z with the driver off stays at 2.01 pA (hd) and 2.0 pA (hdll) at the end of the
+       sixth stretched window, over 0.1 % of its 90.5 pA and 53.1 pA peak, because an internal
+       node of the output stack charges through a device below threshold. The point fails and the
+       cell is left out with that reason.
+
+The disable cross-check gave the figures below, each at the grid point where the other edge
+differs most. A swap of the two edges or a factor of 2 would miss the bound at every one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 16 16 16 28
+
+   * - Kit
+     - Table
+     - Point
+     - Written
+     - Driver current
+     - Other edge there
+   * - hd
+     - cell_rise (0 to Z)
+     - 1500 ps, 0.5 fF
+     - 184.0 ps
+     - 184.0 ps
+     - -186.1 ps
+   * - hd
+     - cell_fall (1 to Z)
+     - 1500 ps, 18.42 fF
+     - -22.48 ps
+     - -22.46 ps
+     - 342.6 ps
+   * - hdll
+     - cell_rise (0 to Z)
+     - 1579 ps, 0.5 fF
+     - 209.4 ps
+     - 209.4 ps
+     - -119.1 ps
+   * - hdll
+     - cell_fall (1 to Z)
+     - 1579 ps, 10.07 fF
+     - -23.2 ps
+     - -23.22 ps
+     - 303.7 ps
 
 15. Faults
 ----------
 
-Three faults are [[fault]] entries in signoff/hd.toml, each with a patch in tests/faults that
+Four faults are [[fault]] entries in signoff/hd.toml, each with a patch in tests/faults that
 says it is a deliberate test bug. ``signoff`` applies each patch to a copy of the project, builds
 hd at tt_025C_1v80 and runs the check named below.
 
@@ -1204,10 +1393,16 @@ hd at tt_025C_1v80 and runs the check named below.
      - capacitance, rise_capacitance and fall_capacitance are written in fF into a library whose
        unit is 1 pF.
      - ``signoff`` arcs
+   * - ebufn_driver_on
+     - ebufn_2 Z is measured at the input levels that drive it, TE_B = 0, instead of those that
+       release it. Only ebufn_2 is built.
+     - the driver-off assertion of the cell deck, reported by the per-pin second deck
 
 Under the drop_miller patch every reference point settles against its held level (section 5), so
-the build writes inv_8 and the second deck reaches the Miller row. The ebufn_2 driver-on fault
-comes with ebufn_2 (``gapin:faults:ebufn_driver_on``).
+the build writes inv_8 and the second deck reaches the Miller row. Under the ebufn_driver_on patch
+the holder drives Z against the enabled driver, and the current at rest fails the assertion of
+section 5.1 on the first Z point, so the build leaves ebufn_2 out with that reason. The second deck
+then fails on the left-out cell and prints the reason, "driver-off assertion failed".
 
 16. Not built and not met
 -------------------------
@@ -1221,20 +1416,27 @@ under its key.
 
    * - Key
      - Part
-   * - ``gapin:cells:ebufn_2``
-     - Z capacitance with the driver off, its driver-off assertion and the three-state arcs, and
-       with dfrtp_1 the counter that maps a library holding both
    * - ``gapin:cells:dfrtp_1``
-     - the flop, its side-state rules and the constraint searches
-   * - ``gapin:faults:ebufn_driver_on``
-     - the fourth fault
+     - the flop, its side-state rules and the constraint searches, and the counter that maps a
+       library with flip-flops
+   * - ``gapin:power:ebufn_2_enable``
+     - the internal energy of ebufn_2 from TE_B into Z
+   * - ``gapin:opensta:three_state_own_capacitance``
+     - OpenSTA's count of a three-state output's own capacitance in the load of its own arcs
+       (section 13)
+   * - ``hd_cells:liberty:sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/present``
+     - ebufn_2 in hd at tt_025C_1v80, left out by the path gate on p11 (section 13)
+   * - ``hd_lowv_cells:liberty:sky130_fd_sc_hd__ebufn_2/tt_000C_0v50/present``,
+       ``hdll_lowv_cells:liberty:sky130_fd_sc_hdll__ebufn_2/tt_000C_0v50/present``
+     - ebufn_2 at tt_000C_0v50, left out by the build because the current into Z does not settle
+       (section 14)
    * - ``gapin:flight:hd``, ``gapin:flight:hdll``
      - the eight flight corners and the four flight configurations, split by supply
    * - ``gapin:probe:hdll/tt_n40C_0v50``
      - the cell probe of hdll xor2_1 at tt_n40C_0v50, whose output slew does not grow with load
        between its two sizing loads (``make probes``)
    * - ``gapin:lowv:all_cells``
-     - ebufn_2 and dfrtp_1 at tt_000C_0v50
+     - dfrtp_1 at tt_000C_0v50
    * - ``gapin:unbuilt:ring_study``
      - the ring-oscillator study and its loop gate
    * - ``gapin:unbuilt:specify_sdf``

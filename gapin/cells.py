@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # cells.py: the cell table and side-state classes
 # ---------------------------------------------------------------------------
+import itertools
 from dataclasses import dataclass, field
 
 from gapin import kits, logic
@@ -15,6 +16,7 @@ class PinRule:
     classes: tuple
     held:    bool = False
     rule:    str = ""
+    pulls:   tuple = ("down",)      # rails that hold a released three-state output
 
 
 @dataclass(frozen=True)
@@ -22,6 +24,7 @@ class CellSpec:
     short:      str
     pins:       dict
     ring_input: str = None
+    output:     PinRule = None      # a three-state output measured as a pin, with the driver off
 
 
 # ---------------------------------------------------------------------------
@@ -32,6 +35,9 @@ class CellSpec:
 
 HELD_RULE = ("no holding state exists, so the holding figure is measured with the "
              "output held by an ideal source at its starting level")
+
+OFF_RULE = ("measured with the driver off (TE_B = 1, A at either level), Z driven by an ideal source; "
+            "the deck asserts that the source current at rest is below 1 nA at both rails")
 
 CELLS = {
     "inv_8": CellSpec(
@@ -76,10 +82,17 @@ CELLS = {
          "B": PinRule(("switching", "holding"))},
         ring_input="A",
     ),
+    # Z released by TE_B = 1 floats, so each state names the rail that a pull holds it at
+    "ebufn_2": CellSpec(
+        "ebufn_2",
+        {"A":    PinRule(("switching", "holding"), pulls=("down", "up")),
+         "TE_B": PinRule(("switching", "holding"), pulls=("down", "up"))},
+        output=PinRule(("off",), rule=OFF_RULE),
+    ),
 }
 
 # cells of the library that are not characterised yet
-PLANNED = ["ebufn_2", "dfrtp_1"]
+PLANNED = ["dfrtp_1"]
 
 # cells outside the specification's list, there for mapping alone
 MAPPING = ["buf_1", "nand2_1"]
@@ -99,14 +112,21 @@ def spec(short):
 @dataclass
 class State:
     pin:    str
-    kind:   str                # switching, holding or held
+    kind:   str                # switching, holding, held or off
     levels: dict               # side input levels
     sense:  str = None         # for switching states
+    pull:   str = None         # down or up, where a released three-state output is held
+    function: str = None       # output level in this state, where it differs from the cell's
 
     @property
     def name(self):
         side = "".join(f"{pin}{level}" for pin, level in self.levels.items())
-        return f"{self.pin}_{self.kind}_{side or 'none'}"
+        return f"{self.pin}_{self.kind}_{side or 'none'}" + (f"_{self.pull}" if self.pull else "")
+
+    @property
+    def three_state(self):
+        """A three-state enable pin's state, whose rising edge releases the output."""
+        return self.pull is not None and self.kind == "switching"
 
     @property
     def when(self):
@@ -123,30 +143,84 @@ class Cell:
     function: str
     spec:     CellSpec
     states:   dict = field(default_factory=dict)
+    three_state: str = None
 
-    def output_level(self, levels):
-        return int(logic.Expression(self.function)(levels))
+    def output_level(self, levels, state=None):
+        function = state.function if state is not None and state.function else self.function
+        return int(logic.Expression(function)(levels))
+
+    def driven(self, levels):
+        """Whether the output is driven at these input levels."""
+        return not self.three_state or not logic.Expression(self.three_state)(levels)
+
+    @property
+    def measured(self):
+        """Pins with a capacitance: the inputs, then a three-state output."""
+        return self.inputs + ([self.output] if self.three_state else [])
 
     def arcs(self):
         """Every switching state, one timing arc each."""
         return [state for pin in self.inputs for state in self.states[pin] if state.kind == "switching"]
 
 
-def classify(function, inputs, pin, rule):
+def classify(function, inputs, pin, rule, three_state=None):
+    if three_state:
+        return classify_three_state(function, three_state, inputs, pin, rule)
     switching, holding = logic.side_states(function, inputs, pin)
     found = {"switching": switching, "holding": holding}
-    for kind in ("switching", "holding"):
-        declared = kind in rule.classes
-        if declared and not found[kind]:
-            raise CellError(f"pin {pin}: declared class {kind} is empty")
-        if found[kind] and not declared:
-            raise CellError(f"pin {pin}: class {kind} is not declared")
+    _declared(pin, rule, found)
     states = [State(pin, "switching", levels, logic.sense(function, pin, levels)) for levels in switching]
     states += [State(pin, "holding", levels) for levels in holding]
     if rule.held:
         if holding:
             raise CellError(f"pin {pin}: a held-output rule is declared but a holding state exists")
         states += [State(pin, "held", levels) for levels in switching]
+    return states
+
+
+def _declared(pin, rule, found):
+    for kind in ("switching", "holding"):
+        declared = kind in rule.classes
+        if declared and not found[kind]:
+            raise CellError(f"pin {pin}: declared class {kind} is empty")
+        if found[kind] and not declared:
+            raise CellError(f"pin {pin}: class {kind} is not declared")
+
+
+def classify_three_state(function, three_state, inputs, pin, rule):
+    """States of an input of a three-state cell, each under a pull that holds the released
+    output at a rail. A state in which the output stays driven needs no pull, and is kept once."""
+    off = logic.Expression(three_state)
+    states, found = [], {"switching": [], "holding": []}
+    for pull in rule.pulls:
+        level = logic.resolved(function, three_state, pull)
+        switching, holding = logic.side_states(level, inputs, pin)
+        for kind, items in (("switching", switching), ("holding", holding)):
+            for levels in items:
+                released = any(off({**levels, pin: edge}) for edge in (0, 1))
+                state = State(pin, kind, levels,
+                              logic.sense(level, pin, levels) if kind == "switching" else None,
+                              pull=pull if released else None, function=level if released else None)
+                if all(state.name != other.name for other in states):
+                    states.append(state)
+                    found[kind].append(levels)
+    _declared(pin, rule, found)
+    if rule.held:
+        raise CellError(f"pin {pin}: a held-output rule is not defined for a three-state cell")
+    return states
+
+
+def output_states(function, three_state, inputs, output, rule):
+    """The released output as a pin: every input level at which three_state is true."""
+    if rule.classes != ("off",):
+        raise CellError(f"pin {output}: a three-state output has the class off alone")
+    off = logic.Expression(three_state)
+    states = []
+    for levels in (dict(zip(inputs, values)) for values in itertools.product((0, 1), repeat=len(inputs))):
+        if off(levels):
+            states.append(State(output, "off", levels))
+    if not states:
+        raise CellError(f"pin {output}: three_state {three_state!r} is never true, so the driver is never off")
     return states
 
 
@@ -159,7 +233,15 @@ def load(kit, short):
         raise CellError(f"{short}: expected one output with a function")
     if sorted(inputs) != sorted(cell_spec.pins):
         raise CellError(f"{short}: kit inputs {inputs} differ from the cell table {sorted(cell_spec.pins)}")
-    cell = Cell(kit, short, kit.cell_name(short), inputs, outputs[0].name, outputs[0].function, cell_spec)
+    three_state = outputs[0].three_state
+    if bool(three_state) != bool(cell_spec.output):
+        raise CellError(f"{short}: the kit's output three_state {three_state!r} and the cell table disagree")
+    three_state = three_state.strip().strip('"') if three_state else None
+    cell = Cell(kit, short, kit.cell_name(short), inputs, outputs[0].name, outputs[0].function, cell_spec,
+                three_state=three_state)
     for pin in inputs:
-        cell.states[pin] = classify(cell.function, inputs, pin, cell_spec.pins[pin])
+        cell.states[pin] = classify(cell.function, inputs, pin, cell_spec.pins[pin], three_state)
+    if three_state:
+        cell.states[cell.output] = output_states(cell.function, three_state, inputs, cell.output,
+                                                 cell_spec.output)
     return cell

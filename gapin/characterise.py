@@ -27,6 +27,12 @@ TIMING_TABLES = {
     "rise_transition": ("slew",  "rise"),
     "fall_transition": ("slew",  "fall"),
 }
+# Three-state enable arcs take the enabling (falling) edge, and the disable arc the releasing one.
+THREE_STATE_TABLES = {
+    "enable_delay": "delay_in_fall",
+    "enable_slew":  "slew_in_fall",
+    "release":      "release_in_rise",
+}
 RECEIVER_TABLES = {
     "receiver_capacitance1_rise": "rise_1",
     "receiver_capacitance2_rise": "rise_2",
@@ -51,9 +57,15 @@ class Arc:
     misses:      dict = field(default_factory=dict)        # table -> midpoint_report entry
     inserted:    int = 0
 
+    @property
+    def timing_names(self):
+        return list(THREE_STATE_TABLES) if getattr(self.state, "three_state", False) else list(TIMING_TABLES)
+
     def figure(self, table_name, figures):
         if table_name in RECEIVER_TABLES:
             return getattr(figures, RECEIVER_TABLES[table_name])
+        if table_name in THREE_STATE_TABLES:
+            return getattr(figures, THREE_STATE_TABLES[table_name])
         kind, edge = TIMING_TABLES[table_name]
         return getattr(figures, f"{kind}_in_{input_edge(self.state.sense, edge)}")
 
@@ -109,8 +121,11 @@ class DeckBuilder:
 
     def fits_for(self, state):
         """Fits that size a point's windows: those of its own switching state, or of the pin's
-        switching states for a holding or held one."""
+        switching states for a holding or held one. A three-state cell's enable pin and released
+        output take those of the arcs that stay driven."""
         fits = self.result.probe.cells[self.result.cell.short].fits
+        if getattr(state, "pull", None) or state.kind == "off":
+            return self.driven_fits()
         if state.kind == "switching":
             return fits[state.name]
         if state.kind == "held":
@@ -118,20 +133,43 @@ class DeckBuilder:
                     if s.kind == "switching" and s.levels == state.levels]
         return [fits[s.name] for s in self.result.cell.states[state.pin] if s.kind == "switching"]
 
+    def driven_fits(self):
+        fits = self.result.probe.cells[self.result.cell.short].fits
+        cell = self.result.cell
+        return [fits[state.name] for state in cell.arcs() if not getattr(state, "pull", None)]
+
+    def pull_ohms(self):
+        return measure.pull_ohms(self.driven_fits()) if getattr(self.result.cell, "three_state", None) else None
+
     def add(self, state, slew, load, group, owner, stretch=0):
         ident = f"{group[0]}{len(self.points)}"
         point = measure.transient(self.result.cell, state, self.fits_for(state), slew, load, group, ident,
-                                  self.result.corner, self.header, stretch)
+                                  self.result.corner, self.header, stretch, pull=self.pull_ohms())
         self.points.append(point)
         self.owners[ident] = owner
         self.requests[ident] = (state, slew, load, group, owner, stretch)
         return point
 
-    def add_leakage(self, levels):
+    def add_leakage(self, levels, pull=None):
         ident = f"l{len(self.leakage)}"
         vdd = self.result.corner.vdd
-        self.leakage.append(dict(id=ident, levels={pin: vdd * level for pin, level in levels.items()}))
-        self.owners[ident] = ("leakage", levels)
+        item = dict(id=ident, levels={pin: vdd * level for pin, level in levels.items()})
+        if getattr(self.result.cell, "three_state", None):
+            conductance = 1.0 / measure.HOLD_OHMS if pull else 0.0
+            item["pull"] = (conductance, vdd if pull == "up" else 0.0)
+        self.leakage.append(item)
+        self.owners[ident] = ("leakage", levels, pull)
+
+    def add_leakages(self, levels):
+        """The operating point of each input level. A released output is held low through the
+        holder's resistance for the written leakage, and also high, so that a holding state under
+        either pull has the level that its output settles to."""
+        cell = self.result.cell
+        if not getattr(cell, "three_state", None) or cell.driven(levels):
+            self.add_leakage(levels)
+            return
+        self.add_leakage(levels, "down")
+        self.add_leakage(levels, "up")
 
     def deck(self, part):
         cell, corner = self.result.cell, self.result.corner
@@ -140,21 +178,27 @@ class DeckBuilder:
                  f"variant={self.result.variant} part={part}")
         text = spice.render("decks/cell.sp.j2", title=title, models=cell.kit.models, netlists=[self.netlist],
                             temp=corner.temp, vdd=corner.vdd, inputs=cell.inputs, ports=nodes,
-                            integrators=[(f"v{pin.lower()}", pin.lower()) for pin in cell.inputs]
-                            + [("vvpwr", "vpwr")],
+                            integrators=[(f"v{pin.lower()}", pin.lower())
+                                         for pin in getattr(cell, "measured", cell.inputs)]
+                            + [("vvpwr", "vpwr")], three_state=bool(getattr(cell, "three_state", None)),
                             cell=cell.full, transients=self.points, leakage=self.leakage,
                             open_ohms=measure.OPEN_OHMS, integrator_farads=measure.INTEGRATOR_FARADS,
                             integrator_ohms=measure.INTEGRATOR_OHMS, steps=measure.STEPS, trtol=measure.TRTOL,
                             chgtol=measure.CHGTOL)
-        expect, applied = {}, {}
+        expect, applied, bounds = {}, {}, {}
         for point in self.points:
             expect[point.id] = point.expected_keys()
             applied.update(measure.applied(point, corner, self.header))
+            for edge in point.edges:
+                if edge.rest:
+                    bounds[(point.id, edge.rest[0])] = (
+                        measure.OFF_CURRENT, f"driver-off assertion failed, the source current at rest "
+                                             f"with {point.pin} at {edge.low:g} V shows the driver on")
         for item in self.leakage:
             expect[item["id"]] = ["i_vpwr", "v_out", "a_temp"]
             applied[(item["id"], "a_temp")] = (corner.temp, 0.01)
         return spice.Deck(title=title, text=text, includes=[cell.kit.models, self.netlist],
-                          expect=expect, applied=applied, spinit=cell.kit.spinit)
+                          expect=expect, applied=applied, spinit=cell.kit.spinit, bounds=bounds)
 
 
 def port_nodes(cell, ports):
@@ -164,7 +208,7 @@ def port_nodes(cell, ports):
         if port in cell.inputs:
             nodes.append(f"n{port.lower()}")
         elif port == cell.output:
-            nodes.append("nout")
+            nodes.append("nz" if getattr(cell, "three_state", None) else "nout")
         elif port in ("VGND", "VNB"):
             nodes.append("vgnd")
         elif port in ("VPB", "VPWR"):
@@ -193,7 +237,7 @@ def first_deck(result, header, root, timing=True):
     slews = corner_probe.slew_axis
     loads = cell_probe.load_axis
 
-    for pin in cell.inputs:
+    for pin in getattr(cell, "measured", cell.inputs):
         reference_load = cell_probe.reference_load(pin)
         for state in cell.states[pin]:
             builder.add(state, corner_probe.reference_slew, reference_load, "reference", ("reference", state.name))
@@ -208,7 +252,8 @@ def first_deck(result, header, root, timing=True):
                     builder.add(state, x, y, "midpoint", ("midpoint", state.name, x, y))
                 for x, y in table.holdout_points(slews, loads, HOLDOUT_COUNT):
                     builder.add(state, x, y, "holdout", ("holdout", state.name, x, y))
-            else:
+            elif state.kind != "off":
+                # a released output has no receiver table, so it gets no sweep
                 sweep = Sweep(state, slews.copy(), reference_load)
                 result.sweeps[state.name] = sweep
                 for x in slews:
@@ -219,7 +264,7 @@ def first_deck(result, header, root, timing=True):
                     builder.add(state, x, reference_load, "sweephold", ("sweephold", state.name, x))
 
     for levels in itertools.product((0, 1), repeat=len(cell.inputs)):
-        builder.add_leakage(dict(zip(cell.inputs, levels)))
+        builder.add_leakages(dict(zip(cell.inputs, levels)))
     return builder
 
 
@@ -228,14 +273,21 @@ def absorb(result, builder, values, header):
     points = {point.id: point for point in builder.points}
     for ident, owner in builder.owners.items():
         if owner[0] == "leakage":
-            result.leakage[logic.when(owner[1])] = -values[ident]["i_vpwr"] * corner.vdd
-            result.static[logic.when(owner[1])] = values[ident]["v_out"]
+            when = logic.when(owner[1])
+            pull = owner[2] if len(owner) > 2 else None
+            if pull == "up":
+                result.static[measure.static_key(when, pull)] = values[ident]["v_out"]
+                continue
+            result.leakage[when] = -values[ident]["i_vpwr"] * corner.vdd
+            result.static[when] = values[ident]["v_out"]
     for ident, owner in builder.owners.items():
         if owner[0] == "leakage":
             continue
         raw = values[ident]
         try:
             found = measure.figures(points[ident], raw, corner, header, result.static)
+        except measure.DriverOnError:
+            raise
         except measure.MeasureError:
             state, slew, load, group, owner, stretch = builder.requests[ident]
             if stretch >= measure.STRETCH_LIMIT:
@@ -260,7 +312,7 @@ def absorb(result, builder, values, header):
 # ---------------------------------------------------------------------------
 
 def fill(arc):
-    for name in list(TIMING_TABLES) + list(RECEIVER_TABLES):
+    for name in arc.timing_names + list(RECEIVER_TABLES):
         values = np.array([[arc.figure(name, arc.points[(x, y)]) for y in arc.index_2] for x in arc.index_1])
         arc.tables[name] = table.Table(arc.index_1, arc.index_2, values)
 
@@ -277,7 +329,7 @@ def midpoint_misses(arc, percent=MIDPOINT_PCT, seconds=MIDPOINT_SEC, receiver_pe
     """Midpoints missed in any of the four timing tables or the four receiver tables."""
     mids_1, mids_2 = table.midpoints(arc.index_1), table.midpoints(arc.index_2)
     missed = np.zeros((len(mids_1), len(mids_2)), dtype=bool)
-    for name in TIMING_TABLES:
+    for name in arc.timing_names:
         simulated, _ = _midpoint_figures(arc, name, mids_1, mids_2)
         _, miss = table.midpoint_errors(arc.tables[name], simulated, percent, seconds)
         missed |= miss
@@ -292,7 +344,7 @@ def midpoint_report(arc):
     """Per timing table: midpoints past the refinement target and past the signoff bound, worst miss."""
     mids_1, mids_2 = table.midpoints(arc.index_1), table.midpoints(arc.index_2)
     report = {}
-    for name in TIMING_TABLES:
+    for name in arc.timing_names:
         simulated, looked = _midpoint_figures(arc, name, mids_1, mids_2)
         absolute = np.abs(looked - simulated)
         relative = absolute / np.maximum(np.abs(simulated), 1e-30) * 100

@@ -1,11 +1,13 @@
 # ---------------------------------------------------------------------------
 # checks.py: receiver hold-out and per-pin second-deck checks
 # ---------------------------------------------------------------------------
+import itertools
+import json
 import pickle
 from dataclasses import dataclass
 from pathlib import Path
 
-from gapin import characterise, corners, datasheet, kits, liberty, logic, netlists, pincap, probe, readback, spice
+from gapin import characterise, corners, datasheet, kits, liberty, logic, measure, netlists, pincap, probe, readback, spice
 
 BOUND_PCT = 5.0
 BOUND_FF  = 0.05
@@ -89,7 +91,8 @@ def holdout(kit_name, corner_name):
         cell = written.get(result.cell.full)
         if cell is None:
             raise CheckError(f"{result.cell.full} has results but is not in the written library")
-        for arc in cell.arcs:
+        # three-state arcs carry no receiver tables; the enable pin's own stand on the pin
+        for arc in (arc for arc in cell.arcs if arc.receiver):
             label = f"{arc.pin} when {arc.when}" if arc.when else f"{arc.pin} default"
             for name in readback.RECEIVER:
                 state = _arc_state(result, arc, name)
@@ -120,19 +123,55 @@ def holdout(kit_name, corner_name):
 # Second deck
 # ---------------------------------------------------------------------------
 
-def second_states(function, inputs, pin):
-    """Side states derived afresh from the written function: (kind, levels) pairs."""
+def second_states(function, inputs, pin, three_state=None):
+    """Side states derived afresh from the written function: (kind, levels, pull) triples. With a
+    three_state attribute, the released output is held by a pull to each rail in turn, and a
+    state in which the output stays driven is taken once, with no pull."""
+    if three_state:
+        off = logic.Expression(three_state)
+        states = []
+        for pull in ("down", "up"):
+            switching, holding = logic.side_states(logic.resolved(function, three_state, pull), inputs, pin)
+            for kind, items in (("switching", switching), ("holding", holding)):
+                for levels in items:
+                    released = any(off({**levels, pin: edge}) for edge in (0, 1))
+                    item = (kind, levels, pull if released else None)
+                    if item not in states:
+                        states.append(item)
+        return states
     switching, holding = logic.side_states(function, inputs, pin)
-    states = [("switching", levels) for levels in switching] + [("holding", levels) for levels in holding]
+    states = [("switching", levels, None) for levels in switching] + [("holding", levels, None) for levels in holding]
     if not holding:
-        states += [("held", levels) for levels in switching]
+        states += [("held", levels, None) for levels in switching]
     return states
+
+
+def released_states(inputs, three_state):
+    """Input levels at which the output is released, for its own capacitance."""
+    off = logic.Expression(three_state)
+    found = [dict(zip(inputs, values)) for values in itertools.product((0, 1), repeat=len(inputs))]
+    found = [levels for levels in found if off(levels)]
+    if not found:
+        raise CheckError(f"three_state {three_state!r} is never true")
+    return found
+
+
+def left_out(kit_name, corner_name, variant="extracted"):
+    """Cells that the last build of this kit and corner left out, with their reasons."""
+    path = spice.build_dir() / "reports" / f"left_out_{variant}.json"
+    if not path.exists():
+        raise CheckError(f"no build report {path} of the cells left out")
+    try:
+        items = json.loads(path.read_text())
+        return [item for item in items if item["kit"] == kit_name and item["corner"] == corner_name]
+    except (ValueError, TypeError, KeyError) as error:
+        raise CheckError(f"{path} cannot be read: {error}") from error
 
 
 def _settle_window(cell, pin, slew, load):
     longest = 0.0
     for arc in cell.arcs:
-        if arc.pin != pin:
+        if arc.pin != pin or arc.disable:
             continue
         for edge in ("rise", "fall"):
             delay = arc.timing[f"cell_{edge}"].lookup(slew, load) * 1e-9
@@ -141,6 +180,15 @@ def _settle_window(cell, pin, slew, load):
     if longest <= 0:
         raise CheckError(f"{cell.name}: no arc of pin {pin} to size the settling window")
     return SETTLE * longest
+
+
+def _pull_ohms(kit_name, corner_name, short):
+    """The pull of a three-state cell's released output, from its probe fits."""
+    result = load_results(kit_name, corner_name).get(short)
+    if result is None:
+        raise CheckError(f"no results of {short} at {kit_name} {corner_name} to size its pull")
+    fits = result.probe.cells[short].fits
+    return measure.pull_ohms([fits[state.name] for state in result.cell.arcs() if not state.pull])
 
 
 def second_deck(kit_name, corner_name, root):
@@ -172,6 +220,7 @@ def second_deck(kit_name, corner_name, root):
                 raise CheckError(f"{full}: port {port} has no connection")
         inputs = list(cell.inputs)
         expression = logic.Expression(cell.function)
+        ohms = _pull_ohms(kit_name, corner_name, short) if cell.three_state else OPEN_OHMS
         points = []
         for pin in inputs:
             row = sheet.get((short, pin))
@@ -181,7 +230,7 @@ def second_deck(kit_name, corner_name, root):
             load = float(row["reference_load_ff"]) * 1e-15
             tedge = header.ramp_full_scale(slew * 1e9) * 1e-9
             wait = tedge + _settle_window(cell, pin, slew, load)
-            for kind, levels in second_states(cell.function, inputs, pin):
+            for kind, levels, pull in second_states(cell.function, inputs, pin, cell.three_state):
                 ton = 0.1 * wait
                 toff = ton + wait
                 tend = toff + wait
@@ -195,12 +244,18 @@ def second_deck(kit_name, corner_name, root):
                     stop=tend + 0.01 * wait, step=(tend + 0.01 * wait) / 5000, load=load,
                     rholder=HOLD_OHMS if held else OPEN_OHMS,
                     vholder=vdd * int(expression({**levels, pin: 0})) if held else 0.0,
+                    rpull=(ohms if kind == "switching" else HOLD_OHMS) if pull else OPEN_OHMS,
+                    vpull=vdd if pull == "up" else 0.0, rdrive=OPEN_OHMS,
+                    released_start=0.0, released_swing=0.0,
                     rise_from=ton + low * tedge, rise_to=ton + high * tedge,
                     fall_from=toff + (1 - high) * tedge, fall_to=toff + (1 - low) * tedge))
+        if cell.three_state:
+            points += _released_points(cell, sheet, short, header, kit_name, corner_name, vdd, low, high, len(points))
         title = f"gapin second deck cell={full} kit={kit_name} corner={corner_name}"
         text = spice.render("decks/second.sp.j2", title=title, models=kit.models, netlist=netlist,
                             temp=corner.temp, vdd=vdd, inputs=inputs, ports=ports, cell=full,
-                            points=points, open_ohms=OPEN_OHMS)
+                            points=points, open_ohms=OPEN_OHMS, three_state=bool(cell.three_state),
+                            output=cell.output)
         expect = {point["id"]: ["applied_temp", "edge_rise", "edge_fall", "full_rise", "full_fall"]
                   for point in points}
         applied = {(point["id"], "applied_temp"): (corner.temp, 0.01) for point in points}
@@ -214,30 +269,79 @@ def second_deck(kit_name, corner_name, root):
         if error:
             raise CheckError(error)
         span = (high - low) * vdd
-        for pin, written_pin in cell.inputs.items():
+        judged = dict(cell.inputs)
+        if cell.released:
+            judged[cell.output] = cell.released
+        for pin, written_pin in judged.items():
             mine = [point for point in points if point["pin"] == pin]
-            rise = {point["id"]: values[point["id"]]["edge_rise"] / span * FF for point in mine}
-            fall = {point["id"]: -values[point["id"]]["edge_fall"] / span * FF for point in mine}
-            full = {point["id"]: 0.5 * (values[point["id"]]["full_rise"] - values[point["id"]]["full_fall"])
-                    / vdd * FF for point in mine}
+            if pin == cell.output:
+                # each point's first edge is the one judged, rising or falling from rest
+                found = {point["id"]: values[point["id"]] for point in mine}
+                rise = {key: item["edge_rise"] / span * FF for key, item in found.items()
+                        if key in {point["id"] for point in mine if point["edge"] == "rise"}}
+                fall = {key: -item["edge_rise"] / span * FF for key, item in found.items()
+                        if key in {point["id"] for point in mine if point["edge"] == "fall"}}
+                full = {point["id"]: (1 if point["edge"] == "rise" else -1) * found[point["id"]]["full_rise"] / vdd * FF
+                        for point in mine}
+            else:
+                rise = {point["id"]: values[point["id"]]["edge_rise"] / span * FF for point in mine}
+                fall = {point["id"]: -values[point["id"]]["edge_fall"] / span * FF for point in mine}
+                full = {point["id"]: 0.5 * (values[point["id"]]["full_rise"] - values[point["id"]]["full_fall"])
+                        / vdd * FF for point in mine}
             best_rise = max(rise.values())
             best_fall = max(fall.values())
 
             # away from the kit's supply the scalars are the greatest settled value of the real states
             if not probe.kit_limits(corner, header):
                 best_rise = best_fall = max(full[point["id"]] for point in mine if point["kind"] != "held")
-            switching = max(full[point["id"]] for point in mine if point["kind"] == "switching")
-            holding = max(full[point["id"]] for point in mine if point["kind"] != "switching")
-            miller = switching - holding
-            row = sheet[(short, pin)]
-            rows += [
+            scalars = [
                 Row(kit_name, corner_name, short, pin, "rise_capacitance", best_rise,
                     written_pin.rise_capacitance * 1e3, bound(best_rise)),
                 Row(kit_name, corner_name, short, pin, "fall_capacitance", best_fall,
                     written_pin.fall_capacitance * 1e3, bound(best_fall)),
                 Row(kit_name, corner_name, short, pin, "capacitance", 0.5 * (best_rise + best_fall),
                     written_pin.capacitance * 1e3, bound(0.5 * (best_rise + best_fall))),
+            ]
+            # the released output has no Miller part, and its datasheet row says so
+            if pin == cell.output:
+                rows += scalars
+                continue
+            switching = max(full[point["id"]] for point in mine if point["kind"] == "switching")
+            holding = max(full[point["id"]] for point in mine if point["kind"] != "switching")
+            miller = switching - holding
+            row = sheet[(short, pin)]
+            rows += scalars + [
                 Row(kit_name, corner_name, short, pin, "datasheet Miller part", miller,
                     float(row["miller_ff"]), bound(miller)),
             ]
     return rows
+
+
+def _released_points(cell, sheet, short, header, kit_name, corner_name, vdd, low, high, first):
+    """The released output driven through its ammeter at each level of the inputs that releases it.
+    Each edge starts from rest at its own rail, as in the cell deck, because an internal node of
+    the output stack follows the output slowly through a device near threshold."""
+    pin = cell.output
+    row = sheet.get((short, pin))
+    if row is None:
+        raise CheckError(f"the datasheet has no row for {short} {pin} at {kit_name} {corner_name}")
+    slew = float(row["reference_slew_ps"]) * 1e-12
+    load = float(row["reference_load_ff"]) * 1e-15
+    tedge = header.ramp_full_scale(slew * 1e9) * 1e-9
+    wait = tedge + max(_settle_window(cell, arc.pin, slew, load) for arc in cell.arcs if not arc.disable)
+    points = []
+    for levels in released_states(list(cell.inputs), cell.three_state):
+        for edge in ("rise", "fall"):
+            ton = 0.1 * wait
+            toff = ton + wait
+            tend = toff + wait
+            lower, upper = (low, high) if edge == "rise" else (1 - high, 1 - low)
+            points.append(dict(
+                id=f"p{first + len(points)}", pin=pin, kind="off", label=logic.when(levels), edge=edge,
+                start={name: vdd * levels[name] for name in cell.inputs}, swing={name: 0.0 for name in cell.inputs},
+                ton=ton, toff=toff, tedge=tedge, tend=tend, stop=tend + 0.01 * wait, step=(tend + 0.01 * wait) / 5000,
+                load=0.0, rholder=OPEN_OHMS, vholder=0.0, rpull=OPEN_OHMS, vpull=0.0, rdrive=HOLD_OHMS,
+                released_start=0.0 if edge == "rise" else vdd, released_swing=vdd if edge == "rise" else -vdd,
+                rise_from=ton + lower * tedge, rise_to=ton + upper * tedge,
+                fall_from=toff + (1 - high) * tedge, fall_to=toff + (1 - low) * tedge))
+    return points

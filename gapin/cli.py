@@ -97,7 +97,7 @@ def build(arguments):
         elif results:
             for result in results:
                 listed += datasheet.rows(result, {pin: pincap.pin_figures(result, pin)
-                                                  for pin in result.cell.inputs})
+                                                  for pin in result.cell.measured})
         for result in results:
             print(f"{kit_name} {corner_name} {result.cell.short}: {result.decks} decks, "
                   f"{result.transients} transients")
@@ -161,7 +161,12 @@ def check(arguments):
         for kit_name in arguments.kit:
             for corner_name in arguments.corner:
                 label = f"{kind} {kit_name} {corner_name}"
+                # a cell that the build left out has no pin to judge, and that is a miss
                 try:
+                    for item in checks.left_out(kit_name, corner_name) if kind == "second" else []:
+                        print(f"FAIL  {label}: {item['cell']} was left out by the build, so none of its pins "
+                              f"is judged: {item['reason']}")
+                        failed += 1
                     rows = kinds[kind](kit_name, corner_name)
                 except (checks.CheckError, readback.ReadbackError, spice.RunError, FileNotFoundError,
                         KeyError, ValueError) as error:

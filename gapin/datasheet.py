@@ -12,14 +12,25 @@ COLUMNS = ["kit", "corner", "variant", "cell", "pin", "rise_ff", "fall_ff", "cap
            "switching_rise_ff", "switching_fall_ff", "holding_rise_ff", "holding_fall_ff",
            "settled_switching_ff", "settled_holding_ff", "miller_ff", "holding_kind",
            "rise_state", "fall_state", "reference_slew_ps", "reference_load_ff",
-           "max_capacitance_ff", "kit_max_capacitance_ff"]
+           "max_capacitance_ff", "kit_max_capacitance_ff", "note"]
 
 NONE = "none"
 
 
+def _ff(value):
+    return NONE if value is None else value * FF
+
+
+def note(cell, pin):
+    """The stated rule of a one-class pin, or none."""
+    rule = cell.spec.output if pin == cell.output else cell.spec.pins[pin]
+    return rule.rule if rule is not None and rule.rule else NONE
+
+
 def rows(result, figures, limits=(NONE, NONE)):
-    """Rows of each input pin; limits gives the cell's written max_capacitance and the kit's, in fF,
-    or none where no Liberty is written or the kit ships no table."""
+    """Rows of each measured pin; limits gives the cell's written max_capacitance and the kit's, in fF,
+    or none where no Liberty is written or the kit ships no table. A released output has no
+    switching or holding class, and its Miller columns read none."""
     listed = []
     for pin, found in figures.items():
         listed.append({
@@ -29,14 +40,15 @@ def rows(result, figures, limits=(NONE, NONE)):
             "capacitance_ff": found.capacitance * FF,
             "rise_min_ff": found.rise_range[0] * FF, "rise_max_ff": found.rise_range[1] * FF,
             "fall_min_ff": found.fall_range[0] * FF, "fall_max_ff": found.fall_range[1] * FF,
-            "switching_rise_ff": found.edge_switching[0] * FF, "switching_fall_ff": found.edge_switching[1] * FF,
-            "holding_rise_ff": found.edge_holding[0] * FF, "holding_fall_ff": found.edge_holding[1] * FF,
-            "settled_switching_ff": found.settled_switching * FF,
-            "settled_holding_ff": found.settled_holding * FF, "miller_ff": found.miller * FF,
+            "switching_rise_ff": _ff(found.edge_switching[0]), "switching_fall_ff": _ff(found.edge_switching[1]),
+            "holding_rise_ff": _ff(found.edge_holding[0]), "holding_fall_ff": _ff(found.edge_holding[1]),
+            "settled_switching_ff": _ff(found.settled_switching),
+            "settled_holding_ff": _ff(found.settled_holding), "miller_ff": _ff(found.miller),
             "holding_kind": found.holding_kind, "rise_state": found.rise_state,
             "fall_state": found.fall_state, "reference_slew_ps": found.reference_slew * PS,
             "reference_load_ff": found.reference_load * FF,
-            "max_capacitance_ff": limits[0], "kit_max_capacitance_ff": limits[1]})
+            "max_capacitance_ff": limits[0], "kit_max_capacitance_ff": limits[1],
+            "note": note(result.cell, pin)})
     return listed
 
 
@@ -63,6 +75,10 @@ def read_csv(path):
     return listed
 
 
+def _cell(value):
+    return f"{value:.3f}" if isinstance(value, float) else str(value)
+
+
 def write_rst(path, listed, run):
     """The datasheet body, one table a kit and corner."""
     lines = ["Pin capacitance", "===============", "",
@@ -81,12 +97,18 @@ def write_rst(path, listed, run):
         for row in group:
             lines.append("   " + ", ".join([
                 row["cell"], row["pin"], f"{row['rise_ff']:.3f}", f"{row['fall_ff']:.3f}",
-                f"{row['capacitance_ff']:.3f}", f"{row['switching_rise_ff']:.3f}",
-                f"{row['switching_fall_ff']:.3f}", f"{row['holding_rise_ff']:.3f}",
-                f"{row['holding_fall_ff']:.3f}", f"{row['settled_switching_ff']:.3f}",
-                f"{row['settled_holding_ff']:.3f}", f"{row['miller_ff']:.3f}", row["holding_kind"],
+                f"{row['capacitance_ff']:.3f}", _cell(row["switching_rise_ff"]),
+                _cell(row["switching_fall_ff"]), _cell(row["holding_rise_ff"]),
+                _cell(row["holding_fall_ff"]), _cell(row["settled_switching_ff"]),
+                _cell(row["settled_holding_ff"]), _cell(row["miller_ff"]), row["holding_kind"],
                 f"{row['reference_slew_ps']:.4g}", f"{row['reference_load_ff']:.3f}"]))
         lines.append("")
+        notes = [(row["cell"], row["pin"], row["note"]) for row in group if row.get("note", NONE) != NONE]
+        if notes:
+            lines += ["The pins below are measured by a rule of their own.", "",
+                      ".. csv-table::", "   :header: cell, pin, rule", ""]
+            lines += [f'   {cell}, {pin}, "{text}"' for cell, pin, text in notes]
+            lines.append("")
 
         # output limits, one row a cell
         limits = {row["cell"]: (row["max_capacitance_ff"], row["kit_max_capacitance_ff"]) for row in group}

@@ -63,7 +63,7 @@ def senses(result, pin):
     """Timing senses of a pin's switching states, in the order of the cell table."""
     found = []
     for state in result.cell.states[pin]:
-        if state.kind == "switching" and state.sense not in found:
+        if state.kind == "switching" and not getattr(state, "three_state", False) and state.sense not in found:
             found.append(state.sense)
     return found
 
@@ -75,7 +75,7 @@ def slowest(result, pin, table_name, sense=None):
     x, y = result.probe.reference_slew, cell_probe.reference_load(pin)
     best = None
     for state in result.cell.states[pin]:
-        if state.kind != "switching" or (sense and state.sense != sense):
+        if state.kind != "switching" or getattr(state, "three_state", False) or (sense and state.sense != sense):
             continue
         value = result.arcs[state.name].tables[table_name].lookup(x, y)
         if best is None or value > best[1]:
@@ -125,7 +125,49 @@ def arc_context(result, templates, states, when):
                 for edge in ("rise", "fall")}
         note = f"side state taken: cell_rise {side['rise']}, cell_fall {side['fall']}"
     return dict(pin=first.pin, sense=first.sense, when=when, sdf_cond=when, tables=tables, receiver=receiver,
-                note=note)
+                note=note, kind="combinational", zero=[])
+
+
+def three_state_arcs(result, templates, pin):
+    """three_state_enable and three_state_disable of an enable pin. The pull-down state gives Z
+    rising on the enabling edge and falling from 1 to Z on the releasing one, the pull-up state
+    the other two."""
+    cell = result.cell
+    off = logic.Expression(cell.three_state)
+    states = {state.pull: result.arcs[state.name] for state in cell.states[pin] if state.three_state}
+    if set(states) != {"down", "up"}:
+        raise LibertyError(f"{cell.full} {pin}: a three-state enable pin needs a switching state under each pull")
+    if any(not off({**arc.state.levels, pin: 1}) or off({**arc.state.levels, pin: 0}) for arc in states.values()):
+        raise LibertyError(f"{cell.full} {pin}: only an enable that releases the output when high is measured")
+
+    def group(kind, sense, sources, note):
+        tables = {}
+        for name, (pull, figure) in sources.items():
+            arc = states[pull]
+            size = (len(arc.index_1), len(arc.index_2))
+            tables[name] = dict(_table2(arc, arc.tables[figure].values, scale=NS),
+                                template=templates.name("lu_table_template", "delay", SLEW_LOAD, size))
+        return dict(pin=pin, sense=sense, when=None, sdf_cond=None, tables=tables, receiver={}, note=note, kind=kind,
+                    zero=[])
+
+    ohms = measure.pull_ohms([result.probe.cells[cell.short].fits[state.name] for state in cell.arcs()
+                              if not state.pull])
+    arcs = [
+        group("three_state_enable", "negative_unate",
+              {"cell_rise": ("down", "enable_delay"), "rise_transition": ("down", "enable_slew"),
+               "cell_fall": ("up", "enable_delay"), "fall_transition": ("up", "enable_slew")},
+              f"enabled with {cell.output} starting at the other rail, released before the edge; "
+              f"cell_rise taken with {logic.when(states['down'].state.levels)}, "
+              f"cell_fall with {logic.when(states['up'].state.levels)}"),
+        group("three_state_disable", "positive_unate",
+              {"cell_rise": ("up", "release"), "cell_fall": ("down", "release")},
+              f"{cell.output} counts as released once it has moved {measure.RELEASE_FRACTION:.0%} of vdd from "
+              f"its driven level towards a pull of {ohms:.4g} ohm to the other rail, with the table's load; "
+              f"cell_rise is 0 to Z, cell_fall is 1 to Z; a released output makes no edge, so its "
+              f"transitions are zero"),
+    ]
+    arcs[1]["zero"] = ["rise_transition", "fall_transition"]
+    return arcs
 
 
 def default_states(result, pin, sense=None):
@@ -158,7 +200,9 @@ def limiting_point(result, max_transition):
     for arc in result.arcs.values():
         loads = np.asarray(arc.index_2, dtype=float)
         last = loads[-1] if last is None else min(last, loads[-1])
-        for name in ("rise_transition", "fall_transition"):
+        slews = (("enable_slew",) if getattr(arc.state, "three_state", False)
+                 else ("rise_transition", "fall_transition"))
+        for name in slews:
             for slew, row in zip(arc.index_1, np.asarray(arc.tables[name].values, dtype=float)):
                 past = np.nonzero(row >= max_transition)[0]
                 if not len(past):
@@ -222,8 +266,24 @@ def cell_context(result, templates):
             receiver_template=templates.name("lu_table_template", "receiver_slew", SLEW_LOAD[:1],
                                              (len(rise_sweep.index_1),))))
 
+    released = None
+    if getattr(cell, "three_state", None):
+        found = pincap.pin_figures(result, cell.output)
+        figures[cell.output] = found
+        rise_range, fall_range = pincap.written_ranges(result, cell.output, kinds=("off",))
+        released = dict(
+            three_state=cell.three_state,
+            rise_range=", ".join(number(value * PF) for value in rise_range),
+            fall_range=", ".join(number(value * PF) for value in fall_range),
+            capacitance=number(found.capacitance * PF),
+            rise_capacitance=number(found.rise_capacitance * PF),
+            fall_capacitance=number(found.fall_capacitance * PF))
+
     arcs, power = [], []
     for pin in cell.inputs:
+        if any(getattr(state, "three_state", False) for state in cell.states[pin]):
+            arcs += three_state_arcs(result, templates, pin)
+            continue
         switching = [state for state in cell.states[pin] if state.kind == "switching"]
         for sense in senses(result, pin):
             states = default_states(result, pin, sense)
@@ -253,7 +313,7 @@ def cell_context(result, templates):
         footprint=cell.full.rsplit("_", 1)[0],
         leakage=leakage, leakage_mean=number(np.mean(list(result.leakage.values())) * NW),
         pg_pins=pg_pins, inputs=inputs,
-        output=dict(name=cell.output, function=cell.function,
+        output=dict(name=cell.output, function=cell.function, released=released,
                     max_capacitance=number(max_capacitance * PF),
                     max_transition=number(max_transition * NS), arcs=arcs, power=power),
         figures=figures)

@@ -40,7 +40,7 @@ def slew_floor(kit_name, corner_name, cells):
     """No written output slew lies below the first slew index of its table."""
     findings = []
     for name, cell in cells.items():
-        for arc in cell.arcs:
+        for arc in (arc for arc in cell.arcs if not arc.disable):
             label = f"{name.split('__')[-1]} {arc.pin}" + (f" when {arc.when}" if arc.when else "")
             for table_name in ("rise_transition", "fall_transition"):
                 found = arc.timing[table_name]
@@ -55,7 +55,7 @@ def slew_at_max_capacitance(cell):
     """Greatest written output slew at max_capacitance over every arc and input slew index, in ns,
     and the last load index in pF."""
     greatest, last = 0.0, None
-    for arc in cell.arcs:
+    for arc in (arc for arc in cell.arcs if not arc.disable):
         for table_name in ("rise_transition", "fall_transition"):
             found = arc.timing[table_name]
             index = float(found.index_2[-1]) * PF

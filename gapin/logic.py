@@ -155,3 +155,18 @@ def sense(function, pin, state):
 def when(state):
     """Liberty when string for a side state, pins in their given order."""
     return "&".join(name if level else "!" + name for name, level in state.items())
+
+
+# ---------------------------------------------------------------------------
+# Three-state outputs
+# ---------------------------------------------------------------------------
+
+def resolved(function, three_state, pull):
+    """The level of a three-state output whose released node a pull holds at one rail."""
+    function = function.strip().strip('"')
+    off = three_state.strip().strip('"')
+    if pull == "down":
+        return f"({function})&!({off})"
+    if pull == "up":
+        return f"({function})|({off})"
+    raise FunctionError(f"pull {pull!r} is neither down nor up")

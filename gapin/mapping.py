@@ -11,10 +11,14 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from liberty.parser import parse_liberty
+
 from gapin import kits, pending, spice
 
 TOP           = "adder4"
 DESIGN        = spice.ROOT / "tests" / "cases" / "adder4.v"
+BUS_TOP       = "adder4_oe"
+BUS_DESIGN    = spice.ROOT / "tests" / "cases" / "adder4_oe.v"
 YOSYS_SCRIPT  = spice.ROOT / "tcl" / "mapping_yosys.tcl"
 STA_SCRIPT    = spice.ROOT / "tcl" / "mapping_sta.tcl"
 PENDING       = spice.ROOT / "signoff" / "pending"
@@ -84,6 +88,81 @@ def run_tool(tool, command, environment, log_path):
 
 
 # ---------------------------------------------------------------------------
+# Three-state cell
+# ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class ThreeState:
+    cell:          str
+    data:          str
+    enable:        str
+    output:        str
+    data_inverted: bool        # function is the complement of the data pin
+    active_low:    bool        # three_state is the enable pin itself, so 0 on it drives
+
+
+PIN_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
+
+
+def single_pin(expression):
+    """(pin, inverted) for a Liberty expression of one pin, None for anything else."""
+    text, inverted = expression.strip(), False
+    while True:
+        if text.startswith("(") and text.endswith(")"):
+            text = text[1:-1].strip()
+        elif text.startswith("!"):
+            text, inverted = text[1:].strip(), not inverted
+        elif text.endswith("'"):
+            text, inverted = text[:-1].strip(), not inverted
+        else:
+            break
+    return (text, inverted) if PIN_NAME.match(text) else None
+
+
+def plain(value):
+    return str(getattr(value, "value", value))
+
+
+def three_state_cell(liberty):
+    """The first cell whose output has a three_state attribute, with its pins and senses."""
+    try:
+        library = parse_liberty(Path(liberty).read_text(errors="replace"))
+    except Exception as error:
+        raise MappingError(f"{liberty}: unparsed Liberty ({error})") from error
+
+    for cell in library.get_groups("cell"):
+        name = plain(cell.args[0])
+        pins = cell.get_groups("pin")
+        inputs = {plain(pin.args[0]) for pin in pins
+                  if [plain(value) for value in pin.get_attributes("direction")] == ["input"]}
+        for pin in pins:
+            attributes = pin.get_attributes("three_state")
+            if not attributes:
+                continue
+            output, three_state = plain(pin.args[0]), plain(attributes[0])
+            enable = single_pin(three_state)
+            if enable is None or enable[0] not in inputs:
+                raise MappingError(f'{name}: three_state "{three_state}" of pin {output} names no input pin')
+            functions = [plain(value) for value in pin.get_attributes("function")]
+            data = single_pin(functions[0]) if len(functions) == 1 else None
+            if data is None or data[0] not in inputs or data[0] == enable[0]:
+                raise MappingError(f"{name}: pin {output} is neither buffer nor inverter of one data pin")
+            return ThreeState(name, data[0], enable[0], output, data_inverted=data[1], active_low=not enable[1])
+    raise MappingError(f"{liberty}: no cell with a three_state output")
+
+
+def write_three_state_map(driver, path):
+    """Yosys techmap of $_TBUF_ (Y = A while E = 1) onto the library's three-state cell."""
+    data   = "~A" if driver.data_inverted else "A"
+    enable = "~E" if driver.active_low else "E"
+    path.write_text(f"// $_TBUF_ onto {driver.cell}, written by gapin.mapping\n"
+                    f"module \\$_TBUF_ (input A, input E, output Y);\n"
+                    f"  \\{driver.cell} _TECHMAP_REPLACE_ (.\\{driver.data} ({data}), "
+                    f".\\{driver.enable} ({enable}), .\\{driver.output} (Y));\n"
+                    f"endmodule\n")
+
+
+# ---------------------------------------------------------------------------
 # Mapping
 # ---------------------------------------------------------------------------
 
@@ -97,11 +176,12 @@ def library_cells(liberty):
     return cells
 
 
-# A flip-flop or three-state cell calls for the counter of the plan, which comes
-# with dfrtp_1 and ebufn_2; until then such a library has no design and fails.
+# A flip-flop calls for the counter of the plan, which comes with dfrtp_1. Until
+# then a library with one has no design and fails.
 KIND_GROUP  = re.compile(r"^\s*(ff|latch|ff_bank|latch_bank)\s*\(", re.M)
 THREE_STATE = re.compile(r"^\s*three_state\s*:", re.M)
-DESIGNS     = {frozenset(): (DESIGN, TOP)}
+DESIGNS     = {frozenset():               (DESIGN, TOP),
+               frozenset({"three-state"}): (BUS_DESIGN, BUS_TOP)}
 
 
 def cell_kinds(liberty):
@@ -125,18 +205,23 @@ def design_for(liberty):
                            f"cells") from None
 
 
-def map_design(liberty, folder, design=DESIGN, top=TOP):
-    """Cell counts of the design mapped to the library, {cell: count}; the netlist goes to the folder."""
+def map_design(liberty, folder, design=DESIGN, top=TOP, driver=None):
+    """Cell counts of the design mapped to the library, {cell: count}; the netlist goes to the folder.
+
+    A three-state driver takes the design's $_TBUF_ cells, and the netlist must then hold it."""
     liberty, folder = Path(liberty), Path(folder)
     if not liberty.is_file():
         raise MappingError(f"no library at {liberty}")
     folder.mkdir(parents=True, exist_ok=True)
-    netlist, stat = folder / f"{top}.v", folder / "stat.json"
-    for stale in (netlist, stat):
+    netlist, stat, techmap = folder / f"{top}.v", folder / "stat.json", folder / "three_state_map.v"
+    for stale in (netlist, stat, techmap):
         stale.unlink(missing_ok=True)
+    if driver:
+        write_three_state_map(driver, techmap)
 
     environment = dict(os.environ, GAPIN_LIBERTY=str(liberty), GAPIN_DESIGN=str(design), GAPIN_TOP=top,
-                       GAPIN_NETLIST=str(netlist), GAPIN_STAT=str(stat))
+                       GAPIN_NETLIST=str(netlist), GAPIN_STAT=str(stat),
+                       GAPIN_THREE_STATE_MAP=str(techmap) if driver else "")
     run_tool("Yosys", ["yosys", "-Q", "-c", str(YOSYS_SCRIPT)], environment, folder / "yosys.log")
 
     try:
@@ -148,6 +233,8 @@ def map_design(liberty, folder, design=DESIGN, top=TOP):
     outside = sorted(set(counts) - library_cells(liberty))
     if outside:
         raise MappingError(f"cells outside the library: {', '.join(outside)}")
+    if driver and driver.cell not in counts:
+        raise MappingError(f"{top} mapped without the three-state cell {driver.cell}")
     return counts
 
 
@@ -198,7 +285,8 @@ def check(liberty, folder):
     if not Path(liberty).is_file():
         raise MappingError(f"no library at {liberty}")
     design, top = design_for(liberty)
-    counts = map_design(liberty, folder, design, top)
+    driver = three_state_cell(liberty) if "three-state" in cell_kinds(liberty) else None
+    counts = map_design(liberty, folder, design, top, driver)
     return counts, time_design(liberty, folder, top)
 
 

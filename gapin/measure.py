@@ -17,10 +17,21 @@ CHGTOL            = 1e-18
 EDGE_START        = 0.05
 INTEGRATOR_FARADS = 1e-12
 INTEGRATOR_OHMS   = 1e15
+OFF_CURRENT       = 1e-9
+PULL_RATIO        = 10.0
+RELEASE_FRACTION  = 0.1
+PRELUDE           = 4.0
+PRELUDE_FARADS    = 20e-15
+PRELUDE_TIME_CONSTANTS = 10.0
 
 
 class MeasureError(Exception):
     pass
+
+
+class DriverOnError(MeasureError):
+    """The released output drew current at rest: the point is failed, and a longer window
+    cannot mend it."""
 
 
 @dataclass
@@ -41,6 +52,9 @@ class Edge:
     delay:   tuple = None          # (key, input edge, output edge)
     slew:    tuple = None          # (key, output edge)
     sources: dict = field(default_factory=dict)     # input -> PWL times and levels, flattened
+    release: tuple = None          # (key, direction, level offset): a three-state output let go
+    rest:    tuple = None          # (key, start, end) of source current at rest, driver off
+    released: bool = False         # the output is released after the edge and may still drift
 
 
 @dataclass
@@ -66,6 +80,9 @@ class Point:
     after:   tuple
     held:    bool
     edges:   list = field(default_factory=list)
+    three_state: bool = False
+    let_go:  tuple = (False, False)    # the output released after the rise and after the fall
+    pull:    str = None
 
     def edge(self, name):
         return next(edge for edge in self.edges if edge.name == name)
@@ -79,6 +96,10 @@ class Point:
             keys.append(edge.supply[0])
             if edge.delay:
                 keys += [edge.delay[0], edge.slew[0]]
+            if edge.release:
+                keys.append(edge.release[0])
+            if edge.rest:
+                keys.append(edge.rest[0])
         return keys
 
 
@@ -120,18 +141,33 @@ def settle_time(fits, input_edge, output_edge, load):
     return SETTLE_WINDOW * max(fits[f"d_{input_edge}"](load) + fits[f"s_{output_edge}"](load), 0.0)
 
 
-def transient(cell, state, fits, slew, load, group, ident, corner, header, stretch=0):
+def static_key(when, pull=None):
+    """Key of an operating point: the input levels, and the pull up where it holds a released output."""
+    return f"{when}@up" if pull == "up" else when
+
+
+def pull_ohms(fits):
+    """The pull that holds a released three-state output, ten times the driver's resistance
+    as the slope of its delay against load, so that the driven level sits near its rail."""
+    if not fits:
+        raise MeasureError("no driven arc to size the pull from")
+    return PULL_RATIO * max(fit[key].slope for fit in fits for key in ("d_rise", "d_fall"))
+
+
+def transient(cell, state, fits, slew, load, group, ident, corner, header, stretch=0, pull=None):
     """One point: a transient for the pin's rising edge and one for its falling edge,
     side inputs held. Each runs over its own window, sized by its own output edge.
 
-    Each stretch doubles the settling windows, for a point that did not settle.
+    Each stretch doubles the settling windows, for a point that did not settle. pull is the
+    resistance that holds a released three-state output, for a three-state cell.
     """
     vdd = corner.vdd
     low = header.slew_lower_threshold_pct_rise / 100
     high = header.slew_upper_threshold_pct_rise / 100
     # the header works in the library's time unit of 1 ns
     tr = header.ramp_full_scale(slew * 1e9) * 1e-9
-    if state.kind == "switching":
+    three_state = getattr(state, "three_state", False)
+    if state.kind == "switching" and not three_state:
         after = dict(zip(("rise", "fall"), output_edges(state.sense)))
         waits = {edge: settle_time(fits, edge, after[edge], load) for edge in after}
     else:
@@ -141,21 +177,36 @@ def transient(cell, state, fits, slew, load, group, ident, corner, header, stret
 
     levels = {name: (vdd * level, vdd * level) for name, level in state.levels.items()}
     levels[state.pin] = (0.0, vdd)
-    rail_high = vdd * cell.output_level({**state.levels, state.pin: 1})
-    rail_low = vdd * cell.output_level({**state.levels, state.pin: 0})
-    held = state.kind == "held"
+    off = state.kind == "off"
+    if off:
+        rail_high, rail_low = vdd, 0.0
+    elif getattr(state, "function", None):
+        rail_high = vdd * int(logic.Expression(state.function)({**state.levels, state.pin: 1}))
+        rail_low = vdd * int(logic.Expression(state.function)({**state.levels, state.pin: 0}))
+    else:
+        rail_high = vdd * cell.output_level({**state.levels, state.pin: 1})
+        rail_low = vdd * cell.output_level({**state.levels, state.pin: 0})
+    held = state.kind == "held" or off
     point = Point(
         group=group, id=ident, state=state.name, pin=state.pin, kind=state.kind, sense=state.sense,
         slew=slew, load=load, tr=tr, levels=levels, sides=list(state.levels),
         rh=HOLD_OHMS if held else OPEN_OHMS, vh=rail_low if held else 0.0, v_low=low * vdd, v_high=high * vdd,
         v_in=header.input_threshold_pct_rise / 100 * vdd, v_out=header.output_threshold_pct_rise / 100 * vdd,
-        rails=(rail_low, rail_low) if held else (rail_high, rail_low), held=held,
+        rails=(rail_high, rail_low) if off else (rail_low, rail_low) if held else (rail_high, rail_low), held=held,
+        three_state=bool(getattr(cell, "three_state", None)),
         after=tuple({name: {**state.levels, state.pin: level}[name] for name in cell.inputs}
                     for level in (1, 0)))
+    if point.three_state:
+        point.let_go = tuple(not cell.driven(levels) for levels in point.after)
+        point.pull = getattr(state, "pull", None)
 
     for name, start, end in (("rise", 0.0, vdd), ("fall", vdd, 0.0)):
         window = tr + waits[name] * 2 ** stretch
         t1 = EDGE_START * window
+        # An enabling edge follows a prelude of four delays and slews, in which the output is
+        # driven, released and pulled to the other rail (_three_state_edge).
+        if _enabling(cell, state, name):
+            t1 += PRELUDE * waits[name] / SETTLE_WINDOW
         tend = t1 + window
         stop = tend + 0.01 * window
         # A stretched window keeps the step of the first, so that the edges stay resolved
@@ -174,7 +225,7 @@ def transient(cell, state, fits, slew, load, group, ident, corner, header, stret
             # capacitive node, and a slow ramp can take most of the window.
             final=(f"end_{name}", tend, 0.1 * (window - tr)),
             supply=(f"q_supply_{name}", t1, tend))
-        if state.kind == "switching" and group != "reference":
+        if state.kind == "switching" and group != "reference" and not three_state:
             edge.delay = (f"delay_in_{name}", name, output_edges(state.sense)[0 if name == "rise" else 1])
             edge.slew = (f"slew_in_{name}", edge.delay[2])
         for pin in cell.inputs:
@@ -185,8 +236,69 @@ def transient(cell, state, fits, slew, load, group, ident, corner, header, stret
             else:
                 level = levels[pin][0]
                 edge.sources[pin] = [0.0, level, tend, level]
+        if point.three_state:
+            _three_state_edge(cell, state, edge, point, group, pull, vdd, tr, header)
         point.edges.append(edge)
     return point
+
+
+def _enabling(cell, state, edge_name):
+    """Whether this edge of a three-state cell's state enables the output: the falling edge of
+    an enable pin that releases the output when high."""
+    three_state = getattr(cell, "three_state", None)
+    return (bool(three_state) and getattr(state, "pull", None) is not None and edge_name == "fall"
+            and state.pin in logic.Expression(three_state).names())
+
+
+def _three_state_edge(cell, state, edge, point, group, pull, vdd, tr, header):
+    """Holder, pull and measures of one edge of a three-state cell.
+
+    The released output is held at the state's rail, through the holder's resistance in a holding
+    state and through the pull resistance in a switching one. An enabling edge follows a prelude
+    that gives the cell the history of an output enabled from the other rail: the driver holds
+    the output at its own level from the operating point, the enable pin releases it early, and a
+    strong pull then takes it to the other rail and lets go before the edge, so that the driver
+    alone moves it, as signoff simulates it. Through a releasing edge the pull of the state's
+    resistance stays on, and the output counts as released once it has moved a tenth of vdd from
+    its driven level towards the pull's rail.
+    """
+    t1, tend = edge.t1, edge.tend
+    level = vdd if state.pull == "up" else 0.0
+    conductance = 0.0
+    if state.pull and state.three_state:
+        if not pull:
+            raise MeasureError(f"{point.id}: a three-state state needs the pull resistance")
+        conductance = 1.0 / pull
+    elif state.pull:
+        # A holding state's output stays at the pull's rail, so it is held there through the
+        # holder's resistance; a weak pull would leave it to relax for longer than the window.
+        conductance = 1.0 / HOLD_OHMS
+    if state.kind == "off":
+        edge.sources["HOLD"] = ramp(t1, tr, tend, edge.low, edge.high, ramp_fractions(header),
+                                    holds=[tend - edge.final[2]])
+        edge.rest = (f"rest_{edge.name}", 0.2 * t1, 0.9 * t1)
+    else:
+        edge.sources["HOLD"] = [0.0, point.vh, tend, point.vh]
+    if _enabling(cell, state, edge.name):
+        edge.sources[state.pin] = [0.0, 0.0, 0.1 * t1, 0.0, 0.12 * t1, vdd] + edge.sources[state.pin][2:]
+        strong = PRELUDE_TIME_CONSTANTS * (point.load + PRELUDE_FARADS) / (0.63 * t1)
+        edge.sources["PULLG"] = [0.0, 0.0, 0.3 * t1, 0.0, 0.31 * t1, strong, 0.94 * t1, strong,
+                                 0.95 * t1, 0.0, tend, 0.0]
+    else:
+        edge.sources["PULLG"] = [0.0, conductance, tend, conductance]
+    edge.sources["PULL"] = [0.0, level, tend, level]
+    if not state.three_state:
+        return
+    if edge.name == "rise":
+        edge.released = True
+        if group != "reference":
+            direction = "rise" if state.pull == "up" else "fall"
+            offset = RELEASE_FRACTION * vdd * (1 if direction == "rise" else -1)
+            edge.release = ("release_in_rise", direction, offset)
+    elif group != "reference":
+        after = "fall" if state.pull == "up" else "rise"
+        edge.delay = ("delay_in_fall", "fall", after)
+        edge.slew = ("slew_in_fall", after)
 
 
 def applied(point, corner, header):
@@ -226,6 +338,7 @@ class Figures:
     delay_in_fall:  float = None
     slew_in_rise:   float = None
     slew_in_fall:   float = None
+    release_in_rise: float = None
 
 
 def figures(point, raw, corner, header, static=None):
@@ -240,16 +353,31 @@ def figures(point, raw, corner, header, static=None):
     high = header.slew_upper_threshold_pct_rise / 100
     derate = header.slew_derate_from_library
 
+    # Driver off at rest, at both rails. Each transient starts from its operating point, the
+    # rise at 0 V and the fall at vdd, so the current before the edge is the current at rest;
+    # after the edge an internal node still follows through a device near threshold.
+    for edge in point.edges:
+        if edge.rest:
+            key = edge.rest[0]
+            if abs(raw[key]) > OFF_CURRENT:
+                raise DriverOnError(
+                    f"{point.id}: driver-off assertion failed, the source current at rest with {point.pin} "
+                    f"at {edge.low:g} V is {raw[key]:.3g} A, over {OFF_CURRENT:.0e} A, so {point.pin} is driven")
+
     # settling
     rails = point.rails
     if static is not None and not point.held:
-        rails = tuple(static[logic.when(levels)] for levels in point.after)
+        rails = tuple(static[static_key(logic.when(levels), point.pull if released else None)]
+                      for levels, released in zip(point.after, point.let_go))
     for end, rail in zip(("rise", "fall"), rails):
         peak = max(abs(raw[f"i_{end}_max"]), abs(raw[f"i_{end}_min"]))
         current = abs(raw[f"end_{end}_i"])
         if current > SETTLED_CURRENT * peak:
             raise MeasureError(f"{point.id}: pin current after the {end} edge is {current:.3g} A, "
                                f"over {SETTLED_CURRENT:.1%} of its peak {peak:.3g} A")
+        # a released output drifts towards its pull for as long as the load holds charge
+        if point.edge(end).released:
+            continue
         if abs(raw[f"end_{end}_v"] - rail) > SETTLED_RAIL * vdd:
             raise MeasureError(f"{point.id}: output at {raw[f'end_{end}_v']:.4g} V after the {end} edge, "
                                f"not within {SETTLED_RAIL:.0%} of vdd of {rail:.4g} V")
@@ -270,9 +398,10 @@ def figures(point, raw, corner, header, static=None):
         window_rise=point.edge("rise").window,
         window_fall=point.edge("fall").window,
     )
-    if point.edge("rise").delay:
-        result.delay_in_rise = raw["delay_in_rise"]
-        result.delay_in_fall = raw["delay_in_fall"]
-        result.slew_in_rise = raw["slew_in_rise"] / derate
-        result.slew_in_fall = raw["slew_in_fall"] / derate
+    for edge in point.edges:
+        if edge.delay:
+            setattr(result, edge.delay[0], raw[edge.delay[0]])
+            setattr(result, edge.slew[0], raw[edge.slew[0]] / derate)
+        if edge.release:
+            result.release_in_rise = raw[edge.release[0]]
     return result

@@ -61,6 +61,9 @@ def compare(rows, kit_name):
 
         for column, attribute in FIGURES:
             kit_value = figures[pin].get(attribute)
+            # the kit gives a three-state output its capacitance alone, which the driver-off value meets
+            if kit_value is None and row.get("holding_kind") == "off" and attribute != "capacitance":
+                continue
             if kit_value is None or not math.isfinite(kit_value) or kit_value <= 0:
                 raise ValueError(f"kit {kit_name} {cell}/{pin} {attribute} is {kit_value!r}, "
                                  f"no error can be taken against it")

@@ -82,6 +82,8 @@ BUF   = Stage("buf_1", "A")
 N_A   = Stage("nand2_1", "A", (("B", 1),))
 N_B   = Stage("nand2_1", "B", (("A", 1),))
 N_B0  = Stage("nand2_1", "B", (("A", 0),))
+E_A   = Stage("ebufn_2", "A", (("TE_B", 0),))
+E_OFF = Stage("ebufn_2", "A", (("TE_B", 1),))
 
 
 def chain(stage, purpose):
@@ -119,6 +121,8 @@ PATHS = [
     TimedPath("p10", (INV, N_A, BUF, INV, N_B, BUF, INV), 1.0, 10e-15, branches=(Branch(2, N_B0),),
               purpose="nand2_1 on both inputs and buf_1, the two cells that mapping needs"),
     chain(N_A, "nand2_1 A driving nand2_1 A"),
+    TimedPath("p11", (INV, E_A, INV, E_A, INV), 1.0, 10e-15, branches=(Branch(2, E_OFF),),
+              purpose="ebufn_2 A to Z enabled, twice, and an A input whose driver is released"),
 ]
 
 

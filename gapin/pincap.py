@@ -71,6 +71,18 @@ def pin_figures(result, pin):
         rise, fall = settled_greatest(result, pin)
 
     spread_rise, spread_fall = range_edges(result, pin)
+    cell_probe = result.probe.cells[result.cell.short]
+
+    # a released output has no switching or holding class, so it has no Miller part
+    if states and all(state.kind == "off" for state in states):
+        return PinFigures(
+            pin=pin, rise_capacitance=rise, fall_capacitance=fall, capacitance=0.5 * (rise + fall),
+            rise_range=table.range_of(spread_rise), fall_range=table.range_of(spread_fall),
+            rise_state=rise_state, fall_state=fall_state,
+            settled_switching=None, settled_holding=None, miller=None, holding_kind="off",
+            edge_switching=(None, None), edge_holding=(None, None),
+            reference_slew=result.probe.reference_slew, reference_load=cell_probe.reference_load(pin),
+            states=dict(reference))
     switching = [found for state in states if state.kind == "switching"
                  for found in [result.reference[state.name]]]
     holding = [(state.kind, result.reference[state.name]) for state in states if state.kind != "switching"]
@@ -80,7 +92,6 @@ def pin_figures(result, pin):
     settled_holding = max(settled(found) for _, found in holding)
     kinds = {kind for kind, _ in holding}
 
-    cell_probe = result.probe.cells[result.cell.short]
     return PinFigures(
         pin=pin, rise_capacitance=rise, fall_capacitance=fall, capacitance=0.5 * (rise + fall),
         rise_range=table.range_of(spread_rise),

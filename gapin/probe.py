@@ -166,9 +166,11 @@ def cell_deck(kit, corner, cell, header, root, start, floor):
     ports = netlists.subckt_ports(netlist, cell.full)
 
     arcs, charges, settle = [], [], []
-    for pin in cell.inputs:
+    for pin in getattr(cell, "measured", cell.inputs):
         for state in cell.states[pin]:
-            if state.kind == "switching":
+            # a three-state enable pin and the released output size nothing and only give pin charge
+            driven = not getattr(state, "pull", None) and state.kind != "off"
+            if state.kind == "switching" and driven:
                 # The pin is driven by an ideal edge at the corner's slew floor, so that the fits
                 # give the cell's own drive, whatever edge a slow driver would add at this corner.
                 for tag, load in zip("ab", SIZING_LOADS):
@@ -185,8 +187,9 @@ def cell_deck(kit, corner, cell, header, root, start, floor):
             begin = corner.vdd * cell.output_level({**state.levels, pin: 0})
             charges.append(dict(
                 id=ident, pin=pin, load=SIZING_LOADS[0], state=state.name, held=state.kind == "held",
-                start=begin, ports=instance_ports(cell, ports, ident, pin, state.levels)))
-            if state.kind != "held":
+                start=begin, ports=instance_ports(cell, ports, ident, pin, state.levels),
+                output=pin != cell.output))
+            if state.kind != "held" and driven:
                 settle.append((f"{ident}_out", corner.vdd * cell.output_level({**state.levels, pin: 1}), begin))
 
     text = spice.render(
@@ -217,7 +220,7 @@ def cell_figures(kit, corner, cell, header, values, arcs, charges, corner_probe)
     derate = header.slew_derate_from_library
     max_transition = corner_probe.max_transition
     fits = {}
-    for state in cell.arcs():
+    for state in (state for state in cell.arcs() if not getattr(state, "pull", None)):
         pair = [item for item in arcs if item["state"] == state.name]
         low, high = (values[item["id"]] for item in sorted(pair, key=lambda item: item["tag"]))
         span = SIZING_LOADS[1] - SIZING_LOADS[0]
@@ -244,7 +247,7 @@ def cell_figures(kit, corner, cell, header, values, arcs, charges, corner_probe)
                          f"is below the first load")
 
     settled = {}
-    for pin in cell.inputs:
+    for pin in getattr(cell, "measured", cell.inputs):
         figures = []
         for item in charges:
             if item["pin"] == pin:

@@ -68,6 +68,11 @@ class Arc:
     sense:    str
     receiver: dict = field(default_factory=dict)               # slew (s) x load (F), values in pF
     timing:   dict = field(default_factory=dict)               # values in ns
+    kind:     str = "combinational"
+
+    @property
+    def disable(self):
+        return self.kind == "three_state_disable"
 
 
 @dataclass
@@ -79,6 +84,8 @@ class Cell:
     arcs:            list = field(default_factory=list)
     max_capacitance: float = None          # pF
     max_transition:  float = None          # ns
+    three_state:     str = None
+    released:        InputPin = None       # the three-state output's own capacitance
 
 
 def default_max_transition(path):
@@ -124,14 +131,24 @@ def read(path):
                 cell.function = _text(pin.get("function"))
                 cell.max_capacitance = _number(pin, "max_capacitance")
                 cell.max_transition = _number(pin, "max_transition")
+                if pin.get("three_state") is not None:
+                    cell.three_state = _text(pin.get("three_state"))
+                    cell.released = InputPin(
+                        name=pin_name, capacitance=_number(pin, "capacitance"),
+                        rise_capacitance=_number(pin, "rise_capacitance"),
+                        fall_capacitance=_number(pin, "fall_capacitance"),
+                        rise_range=_range(pin, "rise_capacitance_range"),
+                        fall_range=_range(pin, "fall_capacitance_range"))
                 for timing in pin.get_groups("timing"):
                     arc = Arc(pin=_text(timing.get("related_pin")), when=_text(timing.get("when")),
-                              sense=_text(timing.get("timing_sense")))
+                              sense=_text(timing.get("timing_sense")),
+                              kind=_text(timing.get("timing_type")) or "combinational")
                     for name_ in RECEIVER:
                         found = timing.get_groups(name_)
                         if found:
                             arc.receiver[name_] = _table(found[0])
-                    for name_ in TIMING:
+                    # a released output makes no edge, so the disable arc's transitions are not tables
+                    for name_ in (TIMING[:2] if arc.disable else TIMING):
                         found = timing.get_groups(name_)
                         if len(found) != 1:
                             raise ReadbackError(f"{path}: {name} arc from {arc.pin} has {len(found)} {name_}")

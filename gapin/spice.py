@@ -36,6 +36,33 @@ def _spice_number(value):
     return f"{float(value):.6e}"
 
 
+PWL_RESOLUTION = 1e-4
+
+
+def _spice_pwl(values):
+    """Flattened PWL pairs, each followed by a space. Seven digits serve until a ramp is short
+    against the time before it, where rounding would move its corners by a share of the ramp that
+    the applied-slew check notices; such a list is written with eleven digits. The share is taken
+    of the shortest ramp, a run of corners whose level changes, and not of the spacing of corners,
+    because corners that round together at seven digits are left as they are."""
+    values = [float(value) for value in values]
+    times, levels = values[0::2], values[1::2]
+    runs, start = [], None
+    for k in range(len(times) - 1):
+        sloped = levels[k + 1] != levels[k]
+        if sloped and start is None:
+            start = times[k]
+        if not sloped and start is not None:
+            runs.append(times[k] - start)
+            start = None
+    if start is not None:
+        runs.append(times[-1] - start)
+    runs = [run for run in runs if run > 0]
+    rounding = max((abs(float(f"{time:.6e}") - time) for time in times), default=0.0)
+    digits = 10 if runs and rounding > PWL_RESOLUTION * min(runs) else 6
+    return "".join(f"{value:.{digits}e} " for value in values)
+
+
 @lru_cache(maxsize=None)
 def environment():
     env = jinja2.Environment(
@@ -46,6 +73,7 @@ def environment():
         keep_trailing_newline=True,
     )
     env.filters["n"] = _spice_number
+    env.filters["pwl"] = _spice_pwl
     return env
 
 
@@ -67,6 +95,8 @@ class Deck:
     # (point, key) -> (requested value, absolute tolerance)
     applied:  dict = field(default_factory=dict)
     spinit:   Path = None
+    # (point, key) -> (greatest magnitude, what a larger one means)
+    bounds:   dict = field(default_factory=dict)
 
 
 @lru_cache(maxsize=None)
@@ -176,6 +206,10 @@ def check_values(values, deck):
     """Problems of a deck's values: a missing or non-finite key, or an applied value away from
     its request. Fresh runs and cache entries are judged alike."""
     problems = []
+    for (point, key), (limit, meaning) in deck.bounds.items():
+        got = values.get(point, {}).get(key)
+        if isinstance(got, (int, float)) and math.isfinite(got) and abs(got) > limit:
+            problems.append(f"point {point} {key} = {got:.3g}, over {limit:.3g}: {meaning}")
     for point, keys in deck.expect.items():
         for key in keys:
             got = values.get(point, {}).get(key)

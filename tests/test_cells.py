@@ -130,3 +130,31 @@ def test_cell_not_in_table():
 def test_unknown_kit():
     with pytest.raises(KitError, match="nokit"):
         kits.kit("nokit")
+
+
+@pytest.mark.parametrize("name", ["hd", "hdll"])
+def test_load_ebufn_2(name):
+    # each released state names its pull; the driven state of A is taken once, with none
+    cell = cells.load(kits.kit(name), "ebufn_2")
+    assert cell.three_state == "(TE_B)" and cell.measured == ["A", "TE_B", "Z"]
+    names = {pin: [state.name for state in cell.states[pin]] for pin in cell.measured}
+    assert names["A"] == ["A_switching_TE_B0", "A_holding_TE_B1_down", "A_holding_TE_B1_up"]
+    assert names["TE_B"] == ["TE_B_switching_A1_down", "TE_B_holding_A0_down",
+                             "TE_B_switching_A0_up", "TE_B_holding_A1_up"]
+    assert names["Z"] == ["Z_off_A0TE_B1", "Z_off_A1TE_B1"]
+    senses = {state.name: state.sense for state in cell.states["TE_B"] if state.kind == "switching"}
+    assert senses == {"TE_B_switching_A1_down": "negative_unate", "TE_B_switching_A0_up": "positive_unate"}
+    assert [state.name for state in cell.arcs() if not state.pull] == ["A_switching_TE_B0"]
+    assert cell.driven({"A": 1, "TE_B": 0}) and not cell.driven({"A": 1, "TE_B": 1})
+
+
+def test_three_state_rule_disagrees():
+    spec = cells.CELLS["ebufn_2"]
+    with pytest.raises(CellError, match="class off alone"):
+        cells.output_states("(A)", "(TE_B)", ["A", "TE_B"], "Z", PinRule(("switching",)))
+    with pytest.raises(CellError, match="never true"):
+        cells.output_states("(A)", "(TE_B&!TE_B)", ["A", "TE_B"], "Z", spec.output)
+    with pytest.raises(CellError, match="not declared"):
+        cells.classify("(A)", ["A", "TE_B"], "TE_B", PinRule(("switching",), pulls=("down",)), "(TE_B)")
+    with pytest.raises(CellError, match="held-output rule"):
+        cells.classify("(A)", ["A", "TE_B"], "A", PinRule(("switching", "holding"), held=True), "(TE_B)")

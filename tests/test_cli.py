@@ -23,3 +23,19 @@ def test_unknown_kit(capsys):
     with pytest.raises(SystemExit) as stopped:
         cli.main(["build", "--kit", "nokit"])
     assert stopped.value.code == 2 and "invalid choice: 'nokit'" in capsys.readouterr().err
+
+
+def test_second_deck_fails_on_a_left_out_cell(monkeypatch, tmp_path, capsys):
+    # the cells written pass, but a cell the build left out is a miss, printed with its reason
+    from gapin import checks
+    monkeypatch.setenv("GAPIN_BUILD", str(tmp_path))
+    row = checks.Row("hd", "tt_025C_1v80", "inv_8", "A", "rise_capacitance", 2.0, 2.0, 0.1)
+    monkeypatch.setattr(checks, "second_deck", lambda kit, corner, root: [row])
+    monkeypatch.setattr(checks, "left_out", lambda kit, corner: [
+        {"cell": "ebufn_2", "reason": "driver-off assertion failed, 0.000352 A at rest"}])
+    assert cli.main(["check", "second", "--kit", "hd"]) == 1
+    printed = capsys.readouterr().out
+    assert "FAIL  second hd tt_025C_1v80: ebufn_2 was left out by the build" in printed
+    assert "driver-off assertion failed" in printed and "PASS  second hd tt_025C_1v80: 1 of 1" in printed
+    monkeypatch.setattr(checks, "left_out", lambda kit, corner: [])
+    assert cli.main(["check", "second", "--kit", "hd"]) == 0

@@ -14,7 +14,7 @@ ROW = {"kit": "hd", "corner": "tt_025C_1v80", "variant": "extracted", "cell": "a
        "settled_switching_ff": 2.60, "settled_holding_ff": 2.29, "miller_ff": 0.31, "holding_kind": "holding",
        "rise_state": "A1_holding_A20B11", "fall_state": "A1_switching_A21B10",
        "reference_slew_ps": 120.0, "reference_load_ff": 9.123456, "max_capacitance_ff": 69.1,
-       "kit_max_capacitance_ff": 74.168}
+       "kit_max_capacitance_ff": 74.168, "note": "none"}
 
 
 def test_round_trip(tmp_path):
@@ -57,3 +57,16 @@ def test_output_limits_table(tmp_path):
     datasheet.write_rst(path, rows, "a test run")
     text = path.read_text()
     assert text.count("   a21oi_1, 69.10, 74.17") == 1 and "   a21oi_1, 69.10, none" in text
+
+
+def test_released_output_row(tmp_path):
+    # a three-state output has no Miller part, and its rule stands in the datasheet
+    row = {**ROW, "cell": "ebufn_2", "pin": "Z", "holding_kind": "off", "miller_ff": datasheet.NONE,
+           "switching_rise_ff": datasheet.NONE, "settled_holding_ff": datasheet.NONE,
+           "note": "measured with the driver off"}
+    path = tmp_path / "datasheet.rst"
+    datasheet.write_rst(path, [ROW, row], "a test run")
+    text = path.read_text()
+    assert "   ebufn_2, Z, 2.260, 2.350, 2.305, none," in text
+    assert '   ebufn_2, Z, "measured with the driver off"' in text
+    assert "a21oi_1, A1, \"" not in text

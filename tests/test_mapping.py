@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_mapping.py: Yosys mapping and OpenSTA check of the adder
+# test_mapping.py: Yosys mapping and OpenSTA check of the adders
 # ---------------------------------------------------------------------------
 import json
 import shutil
@@ -11,9 +11,30 @@ from gapin import mapping
 from gapin.mapping import MappingError
 
 CASES = Path(__file__).parent / "cases"
-SMALL = CASES / "mapping_small.lib"
-TWO   = CASES / "mapping_two.lib"
-HARMLESS = next(iter(mapping.HARMLESS))
+SMALL       = CASES / "mapping_small.lib"
+TWO         = CASES / "mapping_two.lib"
+THREE_STATE = CASES / "mapping_three_state.lib"
+EBUFN       = "tristate__ebufn_2"
+HARMLESS    = next(iter(mapping.HARMLESS))
+BUS         = {"y[0]", "y[1]", "y[2]", "y[3]", "carry_out"}
+
+
+def edit(text, *changes):
+    for old, new in changes:
+        assert old in text
+        text = text.replace(old, new)
+    return text
+
+
+def written(tmp_path, text):
+    library = tmp_path / "edited.lib"
+    library.write_text(text)
+    return library
+
+
+# the three-state library with its last cell, the ebufn, cut off
+BUS_TEXT           = THREE_STATE.read_text()
+COMBINATIONAL_TEXT = BUS_TEXT[:BUS_TEXT.index(f'\n    cell ("{EBUFN}")')] + "\n}\n"
 
 
 # ---------------------------------------------------------------------------
@@ -33,27 +54,94 @@ def test_two_cell_classes_refused(tmp_path):
         mapping.check(TWO, tmp_path)
 
 
-@pytest.mark.parametrize("change, kinds", [
-    (None, []),
-    (('            direction : "output";', '            direction : "output";\n            three_state : "!A";'),
-     ["three-state"]),
-    (('    cell ("small__inv_1") {', '    cell ("small__inv_1") {\n        ff ("IQ", "IQN") {\n'
-      '            next_state : "A";\n            clocked_on : "A";\n        }'), ["sequential"]),
-])
-def test_design_by_cell_kinds(tmp_path, change, kinds):
-    # a combinational library maps the adder; a flop or a three-state output has no design yet and fails
-    text = SMALL.read_text()
-    if change:
-        assert change[0] in text
-        text = text.replace(change[0], change[1], 1)
-    library = tmp_path / "kinds.lib"
-    library.write_text(text)
+FLOP = ('    cell ("tristate__inv_1") {', '    cell ("tristate__inv_1") {\n        ff ("IQ", "IQN") {\n'
+        '            next_state : "A";\n            clocked_on : "A";\n        }')
+
+
+@pytest.mark.parametrize("text, kinds, design", [
+    (SMALL.read_text(),              [],                             (mapping.DESIGN, "adder4")),
+    (BUS_TEXT,                       ["three-state"],                (mapping.BUS_DESIGN, "adder4_oe")),
+    (edit(COMBINATIONAL_TEXT, FLOP), ["sequential"],                 None),
+    (edit(BUS_TEXT, FLOP),           ["sequential", "three-state"],  None),
+], ids=["combinational", "three-state", "flop", "flop and three-state"])
+def test_design_by_cell_kinds(tmp_path, text, kinds, design):
+    # a flop has no design until the counter comes, with or without a three-state cell beside it
+    library = written(tmp_path, text)
     assert sorted(mapping.cell_kinds(library)) == kinds
-    if not kinds:
-        assert mapping.design_for(library) == (mapping.DESIGN, "adder4")
+    if design:
+        assert mapping.design_for(library) == design
         return
-    with pytest.raises(MappingError, match=f"no mapping design for a library with {kinds[0]} cells"):
+    with pytest.raises(MappingError, match=f"no mapping design for a library with {' and '.join(kinds)} cells"):
         mapping.check(library, tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# Three-state outputs
+# ---------------------------------------------------------------------------
+
+def test_three_state_library_maps(tmp_path):
+    counts, worst = mapping.check(THREE_STATE, tmp_path)
+    assert counts[EBUFN] == 4 and all(name.startswith("tristate__") for name in counts)
+    assert worst.arrival > 0 and worst.endpoint in BUS
+    netlist = (tmp_path / "adder4_oe.v").read_text()
+    assert "module adder4_oe" in netlist and "$_" not in netlist
+    # TE_B is active low, so oe reaches it through an inverter
+    assert ".TE_B(oe)" not in netlist
+
+
+def test_three_state_cell():
+    assert mapping.three_state_cell(THREE_STATE) == mapping.ThreeState(
+        cell=EBUFN, data="A", enable="TE_B", output="Z", data_inverted=False, active_low=True)
+
+
+def test_active_high_enable(tmp_path):
+    library = written(tmp_path, edit(BUS_TEXT, ('"TE_B"', '"TE"'), ('"(TE_B)"', '"(!TE)"'),
+                                     (EBUFN, "tristate__ebufp_2")))
+    counts, worst = mapping.check(library, tmp_path / "run")
+    assert counts["tristate__ebufp_2"] == 4 and worst.endpoint in BUS
+    assert (tmp_path / "run" / "adder4_oe.v").read_text().count(".TE(oe)") == 4
+
+
+@pytest.mark.parametrize("expression, pin", [
+    ("TE_B", ("TE_B", False)),
+    ("(TE_B)", ("TE_B", False)),
+    ("!TE", ("TE", True)),
+    ("(!TE)", ("TE", True)),
+    ("TE'", ("TE", True)),
+    ("!(A)'", ("A", False)),
+    ("A&B", None),
+    ("(A)|(B)", None),
+    ("", None),
+])
+def test_single_pin(expression, pin):
+    assert mapping.single_pin(expression) == pin
+
+
+@pytest.mark.parametrize("change, message", [
+    (('"(TE_B)"', '"(TE)"'), 'three_state "\\(TE\\)" of pin Z names no input pin'),
+    (('"(TE_B)"', '"(TE_B&A)"'), "names no input pin"),
+    (('"(A)";\n            three_state', '"(A&TE_B)";\n            three_state'), "neither buffer nor inverter"),
+])
+def test_three_state_misread(tmp_path, change, message):
+    with pytest.raises(MappingError, match=f"^{EBUFN}: .*{message}"):
+        mapping.check(written(tmp_path, edit(BUS_TEXT, change)), tmp_path / "run")
+
+
+def test_three_state_cell_removed(tmp_path):
+    # without its three-state cell the library maps the plain adder, and the bus design fails
+    library = written(tmp_path, COMBINATIONAL_TEXT)
+    assert mapping.design_for(library) == (mapping.DESIGN, "adder4")
+    with pytest.raises(MappingError, match="no cell with a three_state output"):
+        mapping.three_state_cell(library)
+    with pytest.raises(MappingError, match=r"^Yosys: ERROR: Assertion failed: selection is not empty: t:\$_TBUF_"):
+        mapping.map_design(library, tmp_path, mapping.BUS_DESIGN, mapping.BUS_TOP)
+
+
+def test_three_state_cell_unused(tmp_path, monkeypatch):
+    # a design with no three-state driver proves nothing of the cell, so the check fails on it
+    monkeypatch.setitem(mapping.DESIGNS, frozenset({"three-state"}), (mapping.DESIGN, mapping.TOP))
+    with pytest.raises(MappingError, match=f"adder4 mapped without the three-state cell {EBUFN}"):
+        mapping.check(THREE_STATE, tmp_path)
 
 
 def test_garbled_library(tmp_path):

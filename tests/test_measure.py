@@ -157,3 +157,118 @@ def test_stretch_keeps_step():
     stretched = measure.transient(INVERTER, state, FITS, 100e-12, 5e-15, "pincap", "p0", CORNER, HEADER, stretch=3)
     for one, other in zip(first.edges, stretched.edges):
         assert other.step == pytest.approx(one.step) and other.window > 4 * one.window
+
+
+# ---------------------------------------------------------------------------
+# Three-state cell
+# ---------------------------------------------------------------------------
+
+class Buffer(SimpleNamespace):
+    def driven(self, levels):
+        return not levels["TE_B"]
+
+
+EBUFN = Buffer(inputs=["A", "TE_B"], output="Z", three_state="(TE_B)",
+               output_level=lambda levels: int(levels["A"]))
+PULL  = 80e3
+
+
+def three_state_point(state, group="grid"):
+    return measure.transient(EBUFN, state, [FITS], 100e-12, 5e-15, group, "t0", CORNER, HEADER, pull=PULL)
+
+
+def test_enable_pin_edges():
+    # the releasing edge keeps the pull on and is timed by the release; the enabling edge follows
+    # a prelude that drives, releases and pulls the output, and is timed as a delay
+    state = State("TE_B", "switching", {"A": 1}, "negative_unate", pull="down", function="((A))&!((TE_B))")
+    point = three_state_point(state)
+    rise, fall = point.edge("rise"), point.edge("fall")
+    assert rise.release == ("release_in_rise", "fall", pytest.approx(-0.1 * VDD)) and rise.delay is None
+    assert rise.released and not fall.released
+    assert rise.sources["PULLG"] == [0.0, 1 / PULL, rise.tend, 1 / PULL]
+    # the prelude adds four delays and slews before the enabling edge, here 4 x 40 ps
+    assert fall.t1 == pytest.approx(rise.t1 + 160e-12)
+    source = fall.sources["TE_B"]
+    assert source[:6] == [0.0, 0.0, 0.1 * fall.t1, 0.0, 0.12 * fall.t1, VDD] and source[6:8] == [fall.t1, VDD]
+    let_go = fall.sources["PULLG"]
+    assert let_go[1] == 0.0 and let_go[5] > 0 and let_go[8] < fall.t1 and let_go[9] == 0.0
+    assert let_go[5] == pytest.approx(10 * (5e-15 + 20e-15) / (0.63 * fall.t1))
+    assert fall.delay == ("delay_in_fall", "fall", "rise") and fall.release is None
+    assert rise.sources["PULL"][1] == 0.0 and point.rails == (0.0, VDD)
+    assert "release_in_rise" in point.expected_keys() and "delay_in_fall" in point.expected_keys()
+
+
+def test_pull_up_state_times_the_other_edges():
+    state = State("TE_B", "switching", {"A": 0}, "positive_unate", pull="up", function="((A))|((TE_B))")
+    point = three_state_point(state)
+    assert point.edge("rise").release == ("release_in_rise", "rise", pytest.approx(0.1 * VDD))
+    assert point.edge("fall").delay == ("delay_in_fall", "fall", "fall")
+    assert point.edge("rise").sources["PULL"][1] == VDD and point.rails == (VDD, 0.0)
+
+
+def released_raw(rest_rise, rest_fall):
+    return raw_point(rest_rise=rest_rise, rest_fall=rest_fall, end_rise_v=VDD, end_fall_v=0.0)
+
+
+@pytest.mark.parametrize("key", ["rest_rise", "rest_fall"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_driver_off_assertion(key, sign):
+    # the released output is driven by the holder; a current at rest past 1 nA fails the point
+    point = three_state_point(State("Z", "off", {"A": 1, "TE_B": 1}))
+    assert point.edge("rise").sources["HOLD"][1] == 0.0 and point.edge("fall").sources["HOLD"][1] == VDD
+    within = {"rest_rise": 0.0, "rest_fall": 0.0, key: sign * 0.99e-9}
+    found = measure.figures(point, released_raw(**within), CORNER, HEADER)
+    assert found.rise > 0
+    past = {"rest_rise": 0.0, "rest_fall": 0.0, key: sign * 1.01e-9}
+    with pytest.raises(measure.DriverOnError, match="driver-off assertion failed"):
+        measure.figures(point, released_raw(**past), CORNER, HEADER)
+
+
+def test_driver_off_needs_its_rest_current():
+    point = three_state_point(State("Z", "off", {"A": 0, "TE_B": 1}))
+    raw = released_raw(0.0, 0.0)
+    del raw["rest_fall"]
+    with pytest.raises(KeyError):
+        measure.figures(point, raw, CORNER, HEADER)
+
+
+def test_release_figure_and_drift():
+    # a released output still drifting towards its pull is not judged against a rail
+    state = State("TE_B", "switching", {"A": 1}, "negative_unate", pull="down", function="((A))&!((TE_B))")
+    point = three_state_point(state)
+    raw = raw_point(end_rise_v=0.9, end_fall_v=VDD, release_in_rise=-12e-12)
+    static = {"A&!TE_B": VDD, "A&TE_B": 0.02}
+    found = measure.figures(point, raw, CORNER, HEADER, static=static)
+    assert found.release_in_rise == -12e-12 and found.delay_in_fall == 40e-12
+    with pytest.raises(MeasureError, match="after the fall edge"):
+        measure.figures(point, {**raw, "end_fall_v": 0.9}, CORNER, HEADER, static=static)
+
+
+@pytest.mark.parametrize("pull, key, level", [("down", "!A&TE_B", 0.03), ("up", "!A&TE_B@up", VDD - 0.03)])
+def test_released_level_by_pull(pull, key, level):
+    # a holding state settles to the operating point of its own pull, which leakage moves off the rail
+    function = "((A))&!((TE_B))" if pull == "down" else "((A))|((TE_B))"
+    state = State("A", "holding", {"TE_B": 1}, pull=pull, function=function)
+    point = three_state_point(state)
+    static = {"!A&TE_B": 0.03, "A&TE_B": 0.03, "!A&TE_B@up": VDD - 0.03, "A&TE_B@up": VDD - 0.03}
+    raw = raw_point(end_rise_v=level, end_fall_v=level)
+    measure.figures(point, raw, CORNER, HEADER, static=static)
+    with pytest.raises(MeasureError, match="not within"):
+        measure.figures(point, {**raw, "end_fall_v": VDD - level}, CORNER, HEADER, static=static)
+
+
+def test_pull_sized_by_slowest_slope():
+    fits = [{"d_rise": SimpleNamespace(slope=4e3), "d_fall": SimpleNamespace(slope=9e3)},
+            {"d_rise": SimpleNamespace(slope=7e3), "d_fall": SimpleNamespace(slope=2e3)}]
+    assert measure.pull_ohms(fits) == pytest.approx(90e3)
+    assert measure.pull_ohms(fits[::-1]) == pytest.approx(90e3)
+    with pytest.raises(MeasureError):
+        measure.pull_ohms([])
+
+
+def test_holding_state_held_at_its_rail():
+    state = State("A", "holding", {"TE_B": 1}, pull="up", function="((A))|((TE_B))")
+    point = three_state_point(state)
+    for edge in point.edges:
+        assert edge.sources["PULLG"] == [0.0, 1 / measure.HOLD_OHMS, edge.tend, 1 / measure.HOLD_OHMS]
+        assert edge.sources["PULL"][1] == VDD

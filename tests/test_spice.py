@@ -198,3 +198,42 @@ def test_unreadable_cache_entry_runs_again(build, batch_runs):
     spice.run(deck)
     (build / "cache" / f"{spice.deck_hash(deck)}.json").write_text('{"values": ')
     assert spice.run(deck) == {"p0": {"v_out": 0.75}} and len(batch_runs) == 2
+
+
+# ---------------------------------------------------------------------------
+# PWL lists
+# ---------------------------------------------------------------------------
+
+def test_pwl_seven_digits_when_resolved():
+    values = [0.0, 0.0, 1e-9, 0.0, 1.1e-9, 1.8, 5e-9, 1.8]
+    assert spice._spice_pwl(values) == "".join(f"{value:.6e} " for value in values)
+
+
+def test_pwl_eleven_digits_for_a_short_ramp_late():
+    # a 62 ns ramp after 1.46 ms, whose tenths lie 7.8 ns apart, loses them at seven digits
+    start, ramp = 1.4623019e-3, 7.8026e-8
+    values = [0.0, 0.0] + [item for k in range(11) for item in (start + k * ramp / 10, 0.05 * k)] + [3.07e-2, 0.5]
+    text = spice._spice_pwl(values)
+    written = [float(item) for item in text.split()]
+    assert written == pytest.approx(values, rel=1e-10, abs=0)
+    assert text.split()[2] == f"{start:.10e}"
+
+
+def test_bound_on_an_echoed_value():
+    # a value past its bound is a problem of the run, named with its meaning, in either sign
+    deck = spice.Deck(title="t", text="", includes=[], expect={"z0": ["rest_rise"]},
+                      bounds={("z0", "rest_rise"): (1e-9, "driver-off assertion failed")})
+    assert spice.check_values({"z0": {"rest_rise": 0.99e-9}}, deck) == []
+    assert spice.check_values({"z0": {"rest_rise": -0.99e-9}}, deck) == []
+    for value in (1.01e-9, -1.01e-9):
+        (problem,) = spice.check_values({"z0": {"rest_rise": value}}, deck)
+        assert "driver-off assertion failed" in problem
+
+
+def test_pwl_fast_ramp_with_close_corners_keeps_seven_digits():
+    # a 4.4 ps ramp at 0.23 ns rounds by far less than its length, so corners that lie close
+    # together near the end of the window are left as seven digits give them
+    start, ramp = 2.3489661e-10, 4.3885e-12
+    values = [0.0, 0.0] + [item for k in range(11) for item in (start + k * ramp / 10, 0.18 * k)]
+    values += [4.9144012345e-09, 1.8, 4.9144012346e-09, 1.8, 5.2e-09, 1.8]
+    assert spice._spice_pwl(values) == "".join(f"{value:.6e} " for value in values)

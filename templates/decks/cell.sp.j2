@@ -30,14 +30,28 @@ rq{{ node }} nq{{ node }} 0 {{ integrator_ohms | n }}
 
 * cell under test
 xdut {{ ports | join(" ") }} {{ cell }}
+{% if three_state %}
+
+* The three-state output reaches its load through an ammeter, so that its own charge
+* is measured while the holder drives it with the driver off. The pull is a
+* conductance set by vpullg towards the level of vpull.
+vz nz nout 0
+vpullg npullg 0 pwl(0 0 1n 0)
+vpull npull 0 pwl(0 0 1n 0)
+bpull nout npull i = v(npullg) * (v(nout) - v(npull))
+{% endif %}
 
 * output load and holder
 cload nout 0 1f
 rhold nout nhold {{ open_ohms | n }}
+{% if three_state %}
+vhold nhold 0 pwl(0 0 1n 0)
+{% else %}
 vhold nhold 0 0
+{% endif %}
 
 * only the measured vectors are kept
-.save v(nout) v(ntemp) v(vpwr) i(vvpwr) v(nqvpwr){% for pin in inputs %} v(n{{ pin | lower }}) i(v{{ pin | lower }}) v(nq{{ pin | lower }}){% endfor %}
+.save v(nout) v(ntemp) v(vpwr) i(vvpwr) v(nqvpwr){% for pin in inputs %} v(n{{ pin | lower }}) i(v{{ pin | lower }}) v(nq{{ pin | lower }}){% endfor %}{% if three_state %} v(nz) i(vz) v(nqz){% endif %}
 
 
 .control

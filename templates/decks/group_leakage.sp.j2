@@ -6,6 +6,10 @@
 alter @v{{ pin | lower }}[pwl] = [ 0 {{ level | n }} 1 {{ level | n }} ]
 {% endfor %}
 alter rhold = {{ open_ohms | n }}
+{% if point.pull is defined %}
+alter @vpullg[pwl] = [ 0 {{ point.pull[0] | n }} 1 {{ point.pull[0] | n }} ]
+alter @vpull[pwl] = [ 0 {{ point.pull[1] | n }} 1 {{ point.pull[1] | n }} ]
+{% endif %}
 op
 let i_supply = vvpwr#branch
 let a_temp = v(ntemp)

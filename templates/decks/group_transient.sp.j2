@@ -7,11 +7,13 @@
 {% for edge in point.edges %}
 * {{ point.group }} {{ point.id }} {{ point.state }} slew {{ point.slew | n }} load {{ point.load | n }}, pin {{ edge.name }}s
 {% for name, values in edge.sources.items() %}
-alter @v{{ name | lower }}[pwl] = [ {% for value in values %}{{ value | n }} {% endfor %}]
+alter @v{{ name | lower }}[pwl] = [ {{ values | pwl }}]
 {% endfor %}
 alter cload = {{ point.load | n }}
 alter rhold = {{ point.rh | n }}
+{% if not point.three_state %}
 alter @vhold[dc] = {{ point.vh | n }}
+{% endif %}
 tran {{ edge.step | n }} {{ edge.stop | n }}
 {% if edge.name == "rise" %}
 meas tran a_slew trig v({{ pin }}) val={{ point.v_low | n }} rise=1 targ v({{ pin }}) val={{ point.v_high | n }} rise=1
@@ -59,6 +61,18 @@ meas tran s trig v(nout) val={{ point.v_low | n }} rise=1 targ v(nout) val={{ po
 meas tran s trig v(nout) val={{ point.v_high | n }} fall=1 targ v(nout) val={{ point.v_low | n }} fall=1
 {% endif %}
 echo "@@ {{ point.group }} {{ point.id }} {{ name }} $&s"
+{% endif %}
+{% if edge.release %}
+{% set name, direction, offset = edge.release %}
+meas tran v_driven find v(nout) at={{ edge.t1 | n }}
+let v_release = v_driven + {{ offset | n }}
+meas tran r trig v({{ pin }}) val={{ point.v_in | n }} {{ edge.name }}=1 targ v(nout) val=$&v_release {{ direction }}=1
+echo "@@ {{ point.group }} {{ point.id }} {{ name }} $&r"
+{% endif %}
+{% if edge.rest %}
+{% set name, start, end = edge.rest %}
+meas tran i_rest avg i({{ source }}) from={{ start | n }} to={{ end | n }}
+echo "@@ {{ point.group }} {{ point.id }} {{ name }} $&i_rest"
 {% endif %}
 destroy all
 {% endfor %}

@@ -18,7 +18,9 @@ c{{ item.id }} {{ item.id }}_out 0 {{ item.load | n }}
 {% for item in charges %}
 v{{ item.id }} {{ item.id }}_{{ item.pin }} 0 pwl(0 0 {0.05*tstop} 0 {0.0501*tstop} {{ vdd | n }} {0.55*tstop} {{ vdd | n }} {0.5501*tstop} 0)
 x{{ item.id }} {{ item.ports | join(" ") }} {{ cell }}
+{% if item.output %}
 c{{ item.id }} {{ item.id }}_out 0 {{ item.load | n }}
+{% endif %}
 {% if item.held %}
 * output held at its starting level by an ideal source
 vhold{{ item.id }} {{ item.id }}_out 0 {{ item.start | n }}
@@ -26,7 +28,7 @@ vhold{{ item.id }} {{ item.id }}_out 0 {{ item.start | n }}
 {% endfor %}
 
 * only the measured vectors are kept
-.save v(ntemp) v(vpwr){% for item in arcs %} v({{ item.id }}_{{ item.pin }}) v({{ item.id }}_out){% endfor %}{% for item in charges %} v({{ item.id }}_out) i(v{{ item.id }}){% endfor %}
+.save v(ntemp) v(vpwr){% for item in arcs %} v({{ item.id }}_{{ item.pin }}) v({{ item.id }}_out){% endfor %}{% for item in charges %}{% if item.output %} v({{ item.id }}_out){% endif %} i(v{{ item.id }}){% endfor %}
 
 
 .control

@@ -28,9 +28,21 @@ xcell {{ ports | join(" ") }} {{ cell }}
 cout output 0 {cload}
 rholder output holder {rholder}
 vholder holder 0 {vholder}
+{% if three_state %}
+
+* The released output is driven through its own ammeter while the driver is off;
+* rdrive opens the path for the input points. rpull holds a released output at
+* the level of vpull while an input is measured.
+.param rdrive={{ open_ohms | n }} rpull={{ open_ohms | n }} vpull=0 start_{{ output | lower }}=0 swing_{{ output | lower }}=0
+vsrc_{{ output | lower }} drive_{{ output | lower }} 0 pwl(0 {start_{{ output | lower }}} {ton} {start_{{ output | lower }}} {ton+tedge} {start_{{ output | lower }}+swing_{{ output | lower }}} {toff} {start_{{ output | lower }}+swing_{{ output | lower }}} {toff+tedge} {start_{{ output | lower }}})
+vamm_{{ output | lower }} drive_{{ output | lower }} through_{{ output | lower }} 0
+rdrive through_{{ output | lower }} output {rdrive}
+rpull output pullrail {rpull}
+vpull pullrail 0 {vpull}
+{% endif %}
 
 * only the measured vectors are kept
-.save v(tmonitor){% for pin in inputs %} i(vamm_{{ pin | lower }}){% endfor %}
+.save v(tmonitor){% for pin in inputs %} i(vamm_{{ pin | lower }}){% endfor %}{% if three_state %} i(vamm_{{ output | lower }}){% endif %}
 
 
 .control
@@ -48,6 +60,13 @@ alterparam tedge={{ point.tedge | n }}
 alterparam cload={{ point.load | n }}
 alterparam rholder={{ point.rholder | n }}
 alterparam vholder={{ point.vholder | n }}
+{% if three_state %}
+alterparam rdrive={{ point.rdrive | n }}
+alterparam rpull={{ point.rpull | n }}
+alterparam vpull={{ point.vpull | n }}
+alterparam start_{{ output | lower }}={{ point.released_start | n }}
+alterparam swing_{{ output | lower }}={{ point.released_swing | n }}
+{% endif %}
 reset
 tran {{ point.step | n }} {{ point.stop | n }}
 meas tran applied_temp find v(tmonitor) at={{ point.ton | n }}

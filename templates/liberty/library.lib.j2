@@ -124,6 +124,14 @@ library ("{{ library }}") {
         pin ("{{ cell.output.name }}") {
             direction : "output";
             function : "{{ cell.output.function }}";
+{% if cell.output.released %}
+            three_state : "{{ cell.output.released.three_state }}";
+            capacitance : {{ cell.output.released.capacitance }};
+            rise_capacitance : {{ cell.output.released.rise_capacitance }};
+            fall_capacitance : {{ cell.output.released.fall_capacitance }};
+            rise_capacitance_range ({{ cell.output.released.rise_range }});
+            fall_capacitance_range ({{ cell.output.released.fall_range }});
+{% endif %}
             max_capacitance : {{ cell.output.max_capacitance }};
             max_transition : {{ cell.output.max_transition }};
             power_down_function : "(!VPWR + VGND)";
@@ -136,7 +144,7 @@ library ("{{ library }}") {
 {% endif %}
                 related_pin : "{{ arc.pin }}";
                 timing_sense : "{{ arc.sense }}";
-                timing_type : "combinational";
+                timing_type : "{{ arc.kind }}";
 {% if arc.when %}
                 when : "{{ arc.when }}";
                 sdf_cond : "{{ arc.sdf_cond }}";
@@ -146,6 +154,11 @@ library ("{{ library }}") {
 {% endfor %}
 {% for name, item in arc.receiver.items() %}
                 {{ table2(name, item.template, item) | indent(16) }}
+{% endfor %}
+{% for name in arc.zero %}
+                {{ name }} ("scalar") {
+                    values ("0");
+                }
 {% endfor %}
             }
 {% endfor %}

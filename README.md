@@ -6,11 +6,11 @@ datasheet. NLDM delay, slew, leakage and internal-energy tables are written besi
 that timing checks close. Every capacitance, delay, slew, leakage and energy value written comes from
 Gapin's own runs. The header facts (units, thresholds, slew derate and the hd driver waveform) are
 copied from the kit's Liberty, and cell areas from its LEF. The cells built now are inv_8, a21oi_1,
-o21ai_1, xor2_1 and mux2_1 of the specification, and buf_1 and nand2_1 beside them. The last two are
-not in the specification's list, but every written library holds them, because Yosys's ABC maps
-nothing without a buffer and a two-input gate. The library is to hold nine cells in each kit, at
-eleven corners. Every cell, corner and check still to come, three-state pins among them, stands on
-signoff/pending.
+o21ai_1, xor2_1, mux2_1 and the three-state buffer ebufn_2 of the specification, and buf_1 and
+nand2_1 beside them. The last two are not in the specification's list, but every written library
+holds them, because Yosys's ABC maps nothing without a buffer and a two-input gate. The library is
+to hold nine cells in each kit, at eleven corners. Every cell, corner and check still to come, the
+flip-flop dfrtp_1 among them, stands on signoff/pending.
 
 ## 1. Setting up and running
 
@@ -20,8 +20,8 @@ uses and runs the tests as CI does. The second runs the main job.
     bash .ci/run       # venv, tool check and the test command below
     make               # every cell of the cell table in both kits at tt_025C_1v80
 
-`make` characterises the seven cells of the cell table, inv_8, a21oi_1, buf_1, nand2_1, o21ai_1,
-xor2_1 and mux2_1, into build/characterised, and then the path gate times whole paths
+`make` characterises the eight cells of the cell table, inv_8, a21oi_1, buf_1, nand2_1, o21ai_1,
+xor2_1, mux2_1 and ebufn_2, into build/characterised, and then the path gate times whole paths
 of them in OpenSTA against ngspice and writes build/lib/hd/tt_025C_1v80.lib and
 build/lib/hdll/tt_025C_1v80.lib, leaving out each cell or corner whose paths miss 10 % (method
 description, section 13). The datasheet is build/reports/datasheet_extracted.rst. The test command
@@ -43,7 +43,8 @@ then run the main job.
     make
 
 On two cores with GAPIN_JOBS=2 the main job took 1698 s from an empty build folder, extraction and
-the path gate included. Its build of the seven cells took 1409 s (run 'make at commit b4e1352' on
+the path gate included, before ebufn_2 joined the cell table. Its build of the seven cells of that
+table took 1409 s (run 'make at commit b4e1352' on
 this project's machine, pinned to two cores while other runs used its other cores). Each finished deck prints one line with its seconds and the decks left. An interrupt ends
 Gapin's own ngspice runs, and a rerun resumes from the decks that finished.
 
