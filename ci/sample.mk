@@ -20,7 +20,7 @@
 #
 # ebufn_2 would fit the budget. The same bench with ebufn_2 added to the sample
 # (python -m gapin.bench --jobs 2 with the four cells and ebufn_2, on the tree
-# of commit COMMIT_A before it was committed) built in 1393 s, its decks taking
+# of commit 0ef4ad5 before it was committed) built in 1393 s, its decks taking
 # 569 s of the 1968 s of cell-deck wall time. It stays outside the sample all
 # the same, because neither CI corner can write it today. At tt_000C_0v50 the
 # build leaves it out in both kits, and at tt_025C_1v80 the path gate leaves it

@@ -1196,7 +1196,7 @@ second deck, limits and order checks judge the characterised library, which hold
 gate may leave out.
 
 The table below gives the result of each kit and CI corner from the run 'make cells at commit
-COMMIT_A', the worst row over both tie styles with the explicit disables, and the stock OpenSTA
+0ef4ad5', the worst row over both tie styles with the explicit disables, and the stock OpenSTA
 worst beside it. Rows of p7 where it lies past a design limit are not counted. At tt_000C_0v50 the
 build left ebufn_2 out (section 14), so p11 did not run there.
 
@@ -1287,7 +1287,7 @@ configurations have no reference check.
 o21ai_1, xor2_1, mux2_1 and ebufn_2 are built and judged outside CI by ``make cells``, with the CI
 sample beside them. Its four configurations, hd_cells, hdll_cells, hd_lowv_cells and
 hdll_lowv_cells, include the same locked limits files as CI's and list all eight cells. The table
-below gives the verdicts and the project's own checks of the run 'make cells at commit COMMIT_A' on
+below gives the verdicts and the project's own checks of the run 'make cells at commit 0ef4ad5' on
 this project's machine, with a lock folder beside the checkout.
 
 .. list-table::
@@ -1318,7 +1318,7 @@ this project's machine, with a lock folder beside the checkout.
    * - path gate
      - Section 13. ebufn_2 is left out in hd at tt_025C_1v80.
    * - kit median
-     - Extracted 2.77 % (hd) and 6.79 % (hdll). Plain 19.08 % (hd) and 14.74 % (hdll).
+     - Extracted 2.77 % (hd) and 6.79 % (hdll). Plain 19.06 % (hd) and 14.64 % (hdll).
    * - mapping
      - The libraries with ebufn_2 map the adder with three-state outputs, 28 cells of 6 types in
        hdll at tt_025C_1v80. The others map the adder to 32 cells of 5 types.

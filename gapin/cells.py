@@ -36,8 +36,8 @@ class CellSpec:
 HELD_RULE = ("no holding state exists, so the holding figure is measured with the "
              "output held by an ideal source at its starting level")
 
-OFF_RULE = ("measured with the driver off (TE_B = 1, A at either level), Z driven by an ideal source; "
-            "the deck asserts that the source current at rest is below 1 nA at both rails")
+OFF_RULE = ("measured with the driver off, TE_B = 1 and A at either level, and Z driven by an ideal "
+            "source. The deck asserts that the source current at rest is below 1 nA at both rails")
 
 CELLS = {
     "inv_8": CellSpec(
