@@ -291,8 +291,9 @@ def second_deck(kit_name, corner_name, root):
             best_rise = max(rise.values())
             best_fall = max(fall.values())
 
-            # away from the kit's supply the scalars are the greatest settled value of the real states
-            if not probe.kit_limits(corner, header):
+            # away from the kit's supply the scalars are the greatest settled value of the real states,
+            # and a released output's stay its edge values
+            if not probe.kit_limits(corner, header) and pin != cell.output:
                 best_rise = best_fall = max(full[point["id"]] for point in mine if point["kind"] != "held")
             scalars = [
                 Row(kit_name, corner_name, short, pin, "rise_capacitance", best_rise,

@@ -372,7 +372,10 @@ def figures(point, raw, corner, header, static=None):
     for end, rail in zip(("rise", "fall"), rails):
         peak = max(abs(raw[f"i_{end}_max"]), abs(raw[f"i_{end}_min"]))
         current = abs(raw[f"end_{end}_i"])
-        if current > SETTLED_CURRENT * peak:
+        # A released output is judged by its current at rest and its edge windows alone: at 0.5 V
+        # an internal node charges through a device below threshold for longer than any window,
+        # so its current never falls to a share of its peak, and its settled value is not written.
+        if point.kind != "off" and current > SETTLED_CURRENT * peak:
             raise MeasureError(f"{point.id}: pin current after the {end} edge is {current:.3g} A, "
                                f"over {SETTLED_CURRENT:.1%} of its peak {peak:.3g} A")
         # a released output drifts towards its pull for as long as the load holds charge

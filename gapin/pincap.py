@@ -66,15 +66,17 @@ def pin_figures(result, pin):
     fall_state, fall = _largest(reference, "fall")
 
     # Away from the kit's supply the scalars are the settled value, which alone kept every timed
-    # path of both kits within the bound at 0.5 V (the method description, section 9).
-    if not at_kit_supply(result):
+    # path of both kits within the bound at 0.5 V (the method description, section 9). A released
+    # output keeps its edge values, because its settled charge has no end there (section 5.1).
+    released = bool(states) and all(state.kind == "off" for state in states)
+    if not at_kit_supply(result) and not released:
         rise, fall = settled_greatest(result, pin)
 
     spread_rise, spread_fall = range_edges(result, pin)
     cell_probe = result.probe.cells[result.cell.short]
 
     # a released output has no switching or holding class, so it has no Miller part
-    if states and all(state.kind == "off" for state in states):
+    if released:
         return PinFigures(
             pin=pin, rise_capacitance=rise, fall_capacitance=fall, capacitance=0.5 * (rise + fall),
             rise_range=table.range_of(spread_rise), fall_range=table.range_of(spread_fall),
@@ -154,9 +156,10 @@ def edges_at_slew(result, pin, slew):
 def written_ranges(result, pin, kinds=("switching",)):
     """rise_capacitance_range and fall_capacitance_range: least and greatest of the written scalar's
     value over the switching states, in which the pin's edge reaches the output, edge values at the
-    kit's supply and settled values below it (the method description, section 9)."""
+    kit's supply and settled values below it (the method description, section 9). A released
+    output's range is of edge values at every supply, as its scalars are."""
     found = [result.reference[state.name] for state in result.cell.states[pin] if state.kind in kinds]
-    if not at_kit_supply(result):
+    if not at_kit_supply(result) and kinds != ("off",):
         values = [settled(item) for item in found]
         return table.range_of(values), table.range_of(values)
     return table.range_of([item.rise for item in found]), table.range_of([item.fall for item in found])

@@ -272,3 +272,16 @@ def test_holding_state_held_at_its_rail():
     for edge in point.edges:
         assert edge.sources["PULLG"] == [0.0, 1 / measure.HOLD_OHMS, edge.tend, 1 / measure.HOLD_OHMS]
         assert edge.sources["PULL"][1] == VDD
+
+
+def test_released_output_judged_at_rest_not_by_its_tail():
+    # a current still half its peak at the end of the window passes a released output's point,
+    # whose settled value is not written, and fails an input's
+    point = three_state_point(State("Z", "off", {"A": 0, "TE_B": 1}))
+    raw = {**released_raw(0.0, 0.0), "end_rise_i": 0.5 * PEAK, "end_fall_i": -0.5 * PEAK}
+    measure.figures(point, raw, CORNER, HEADER)
+    state = State("A", "switching", {"TE_B": 0}, "positive_unate")
+    data = measure.transient(EBUFN, state, FITS, 100e-12, 5e-15, "grid", "t1", CORNER, HEADER, pull=PULL)
+    with pytest.raises(MeasureError, match="pin current after the rise edge"):
+        measure.figures(data, {**raw_point(end_rise_v=VDD, end_fall_v=0.0), "end_rise_i": 0.5 * PEAK},
+                        CORNER, HEADER, static={"A&!TE_B": VDD, "!A&!TE_B": 0.0})

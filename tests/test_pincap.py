@@ -163,3 +163,19 @@ def test_written_ranges_no_switching_state():
     result.cell.states["A"] = [state for state in result.cell.states["A"] if state.kind != "switching"]
     with pytest.raises(ValueError, match="empty"):
         pincap.written_ranges(result, "A")
+
+
+@pytest.mark.parametrize("vdd", [1.8, 0.5])
+def test_released_output_keeps_edge_values(vdd):
+    # Z has the class off alone: its scalars and range are edge values at every supply, its
+    # settled charge, which keeps growing at 0.5 V, is not written, and it has no Miller part
+    states = [SimpleNamespace(name="Z_off_A0", kind="off"), SimpleNamespace(name="Z_off_A1", kind="off")]
+    reference = {"Z_off_A0": figures(4.4e-15, 4.8e-15, 9.0e-15), "Z_off_A1": figures(4.5e-15, 4.5e-15, 7.0e-15)}
+    cell_probe = SimpleNamespace(reference_load=lambda pin: 19e-15)
+    probe = SimpleNamespace(kit="hd", reference_slew=2e-10, cells={"cell": cell_probe})
+    cell = SimpleNamespace(short="cell", states={"Z": states})
+    result = SimpleNamespace(cell=cell, corner=SimpleNamespace(vdd=vdd), probe=probe, reference=reference)
+    found = pincap.pin_figures(result, "Z")
+    assert (found.rise_capacitance, found.fall_capacitance) == (4.5e-15, 4.8e-15)
+    assert found.miller is None and found.holding_kind == "off"
+    assert pincap.written_ranges(result, "Z", kinds=("off",)) == ((4.4e-15, 4.5e-15), (4.5e-15, 4.8e-15))
