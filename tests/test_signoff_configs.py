@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # test_signoff_configs.py: signoff configurations against their locked limits
 # ---------------------------------------------------------------------------
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -101,3 +102,20 @@ def test_cells_are_the_build(configuration):
     ci = configuration.stem in sample_list("SIGNOFF_CONFIGS")
     shorts = sample_list("CI_CELLS" if ci else "ALL_CELLS")
     assert read(configuration)["library"]["cells"] == [f"sky130_fd_sc_{kit}__{short}" for short in shorts]
+
+
+# ---------------------------------------------------------------------------
+# Fault patches
+# ---------------------------------------------------------------------------
+
+def fault_entries():
+    return [fault for fault in read(SIGNOFF / "hd.toml").get("fault", []) if "patch" in fault]
+
+
+@pytest.mark.parametrize("fault", fault_entries(), ids=lambda fault: fault["name"])
+def test_fault_patch_applies(fault):
+    # a patch that no longer applies to the tree is no fault planted, and signoff ends in an error
+    path = REPOSITORY / fault["patch"]
+    assert path.read_text().startswith("deliberate test bug")
+    found = subprocess.run(["git", "apply", "--check", str(path)], cwd=REPOSITORY, capture_output=True, text=True)
+    assert found.returncode == 0, found.stderr
