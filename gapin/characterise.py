@@ -134,12 +134,10 @@ class DeckBuilder:
         return [fits[s.name] for s in self.result.cell.states[state.pin] if s.kind == "switching"]
 
     def driven_fits(self):
-        fits = self.result.probe.cells[self.result.cell.short].fits
-        cell = self.result.cell
-        return [fits[state.name] for state in cell.arcs() if not getattr(state, "pull", None)]
+        return driven_fits(self.result)
 
     def pull_ohms(self):
-        return measure.pull_ohms(self.driven_fits()) if getattr(self.result.cell, "three_state", None) else None
+        return pull_ohms(self.result) if getattr(self.result.cell, "three_state", None) else None
 
     def add(self, state, slew, load, group, owner, stretch=0):
         ident = f"{group[0]}{len(self.points)}"
@@ -199,6 +197,17 @@ class DeckBuilder:
             applied[(item["id"], "a_temp")] = (corner.temp, 0.01)
         return spice.Deck(title=title, text=text, includes=[cell.kit.models, self.netlist],
                           expect=expect, applied=applied, spinit=cell.kit.spinit, bounds=bounds)
+
+
+def driven_fits(result):
+    """Probe fits of the cell's arcs that stay driven, which size a three-state cell's windows and pull."""
+    fits = result.probe.cells[result.cell.short].fits
+    return [fits[state.name] for state in result.cell.arcs() if not getattr(state, "pull", None)]
+
+
+def pull_ohms(result):
+    """The pull resistance of a three-state cell's released output (measure.pull_ohms)."""
+    return measure.pull_ohms(driven_fits(result))
 
 
 def port_nodes(cell, ports):

@@ -7,7 +7,7 @@ import pickle
 from dataclasses import dataclass
 from pathlib import Path
 
-from gapin import characterise, corners, datasheet, kits, liberty, logic, measure, netlists, pincap, probe, readback, spice
+from gapin import characterise, corners, datasheet, kits, liberty, logic, netlists, pincap, probe, readback, spice
 
 BOUND_PCT = 5.0
 BOUND_FF  = 0.05
@@ -182,13 +182,22 @@ def _settle_window(cell, pin, slew, load):
     return SETTLE * longest
 
 
+def _reference_point(sheet, short, pin, header, kit_name, corner_name):
+    """The datasheet's reference slew and load of a pin, in s and F, and its full-scale ramp time."""
+    row = sheet.get((short, pin))
+    if row is None:
+        raise CheckError(f"the datasheet has no row for {short} {pin} at {kit_name} {corner_name}")
+    slew = float(row["reference_slew_ps"]) * 1e-12
+    load = float(row["reference_load_ff"]) * 1e-15
+    return slew, load, header.ramp_full_scale(slew * 1e9) * 1e-9
+
+
 def _pull_ohms(kit_name, corner_name, short):
     """The pull of a three-state cell's released output, from its probe fits."""
     result = load_results(kit_name, corner_name).get(short)
     if result is None:
         raise CheckError(f"no results of {short} at {kit_name} {corner_name} to size its pull")
-    fits = result.probe.cells[short].fits
-    return measure.pull_ohms([fits[state.name] for state in result.cell.arcs() if not state.pull])
+    return characterise.pull_ohms(result)
 
 
 def second_deck(kit_name, corner_name, root):
@@ -223,12 +232,7 @@ def second_deck(kit_name, corner_name, root):
         ohms = _pull_ohms(kit_name, corner_name, short) if cell.three_state else OPEN_OHMS
         points = []
         for pin in inputs:
-            row = sheet.get((short, pin))
-            if row is None:
-                raise CheckError(f"the datasheet has no row for {short} {pin} at {kit_name} {corner_name}")
-            slew = float(row["reference_slew_ps"]) * 1e-12
-            load = float(row["reference_load_ff"]) * 1e-15
-            tedge = header.ramp_full_scale(slew * 1e9) * 1e-9
+            slew, load, tedge = _reference_point(sheet, short, pin, header, kit_name, corner_name)
             wait = tedge + _settle_window(cell, pin, slew, load)
             for kind, levels, pull in second_states(cell.function, inputs, pin, cell.three_state):
                 ton = 0.1 * wait
@@ -276,13 +280,10 @@ def second_deck(kit_name, corner_name, root):
             mine = [point for point in points if point["pin"] == pin]
             if pin == cell.output:
                 # each point's first edge is the one judged, rising or falling from rest
-                found = {point["id"]: values[point["id"]] for point in mine}
-                rise = {key: item["edge_rise"] / span * FF for key, item in found.items()
-                        if key in {point["id"] for point in mine if point["edge"] == "rise"}}
-                fall = {key: -item["edge_rise"] / span * FF for key, item in found.items()
-                        if key in {point["id"] for point in mine if point["edge"] == "fall"}}
-                full = {point["id"]: (1 if point["edge"] == "rise" else -1) * found[point["id"]]["full_rise"] / vdd * FF
-                        for point in mine}
+                sign = {point["id"]: 1 if point["edge"] == "rise" else -1 for point in mine}
+                rise = {key: values[key]["edge_rise"] / span * FF for key in sign if sign[key] > 0}
+                fall = {key: -values[key]["edge_rise"] / span * FF for key in sign if sign[key] < 0}
+                full = {key: sign[key] * values[key]["full_rise"] / vdd * FF for key in sign}
             else:
                 rise = {point["id"]: values[point["id"]]["edge_rise"] / span * FF for point in mine}
                 fall = {point["id"]: -values[point["id"]]["edge_fall"] / span * FF for point in mine}
@@ -323,12 +324,7 @@ def _released_points(cell, sheet, short, header, kit_name, corner_name, vdd, low
     Each edge starts from rest at its own rail, as in the cell deck, because an internal node of
     the output stack follows the output slowly through a device near threshold."""
     pin = cell.output
-    row = sheet.get((short, pin))
-    if row is None:
-        raise CheckError(f"the datasheet has no row for {short} {pin} at {kit_name} {corner_name}")
-    slew = float(row["reference_slew_ps"]) * 1e-12
-    load = float(row["reference_load_ff"]) * 1e-15
-    tedge = header.ramp_full_scale(slew * 1e9) * 1e-9
+    slew, load, tedge = _reference_point(sheet, short, pin, header, kit_name, corner_name)
     wait = tedge + max(_settle_window(cell, arc.pin, slew, load) for arc in cell.arcs if not arc.disable)
     points = []
     for levels in released_states(list(cell.inputs), cell.three_state):

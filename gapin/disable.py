@@ -8,7 +8,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from gapin import checks, corners, kits, logic, measure, netlists, readback, spice
+from gapin import characterise, checks, corners, kits, logic, measure, netlists, readback, spice
 
 SAMPLES     = 2000
 SETTLE      = 10.0
@@ -149,8 +149,7 @@ def decks(kit_name, corner_name, root):
         result = results.get(short)
         if result is None:
             raise DisableError(f"{short} is written but has no results")
-        fits = result.probe.cells[short].fits
-        ohms = measure.pull_ohms([fits[state.name] for state in result.cell.arcs() if not state.pull])
+        ohms = characterise.pull_ohms(result)
         disable = [arc for arc in cell.arcs if arc.disable]
         enable = [arc for arc in cell.arcs if arc.kind == "three_state_enable"]
         if len(disable) != 1 or len(enable) != 1:

@@ -150,8 +150,7 @@ def three_state_arcs(result, templates, pin):
         return dict(pin=pin, sense=sense, when=None, sdf_cond=None, tables=tables, receiver={}, note=note, kind=kind,
                     zero=[])
 
-    ohms = measure.pull_ohms([result.probe.cells[cell.short].fits[state.name] for state in cell.arcs()
-                              if not state.pull])
+    ohms = characterise.pull_ohms(result)
     arcs = [
         group("three_state_enable", "negative_unate",
               {"cell_rise": ("down", "enable_delay"), "rise_transition": ("down", "enable_slew"),
