@@ -55,6 +55,7 @@ class Edge:
     release: tuple = None          # (key, direction, level offset): a three-state output let go
     rest:    tuple = None          # (key, start, end) of source current at rest, driver off
     released: bool = False         # the output is released after the edge and may still drift
+    crossing: str = "1"            # which output crossing of each threshold the delay and slew take
 
 
 @dataclass
@@ -299,6 +300,10 @@ def _three_state_edge(cell, state, edge, point, group, pull, vdd, tr, header):
         after = "fall" if state.pull == "up" else "rise"
         edge.delay = ("delay_in_fall", "fall", after)
         edge.slew = ("slew_in_fall", after)
+        # A light load floats after the prelude lets go, and at 0.5 V the slow enabling edge
+        # couples it past the first slew threshold before the driver turns on. The driven edge is
+        # the last crossing of each threshold, so the delay and slew take that one.
+        edge.crossing = "LAST"
 
 
 def applied(point, corner, header):

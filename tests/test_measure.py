@@ -5,7 +5,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from gapin import corners, measure
+from gapin import corners, measure, spice
 from gapin.cells import State
 from gapin.measure import MeasureError
 from headers import ramp_header
@@ -196,6 +196,25 @@ def test_enable_pin_edges():
     assert fall.delay == ("delay_in_fall", "fall", "rise") and fall.release is None
     assert rise.sources["PULL"][1] == 0.0 and point.rails == (0.0, VDD)
     assert "release_in_rise" in point.expected_keys() and "delay_in_fall" in point.expected_keys()
+
+
+def test_enabling_edge_takes_the_last_crossings():
+    # a floating output can drift past a threshold before the driver turns on, so only the
+    # enabling edge of a three-state cell takes the last crossing, and the deck says so
+    state = State("TE_B", "switching", {"A": 0}, "positive_unate", pull="up", function="((A))|((TE_B))")
+    point = three_state_point(state)
+    rise, fall = point.edge("rise"), point.edge("fall")
+    assert fall.crossing == "LAST" and rise.crossing == "1"
+    text = spice.render("decks/group_transient.sp.j2", point=point, integrator_farads=1e-12)
+    enabling = [line for line in text.split("pin falls")[1].splitlines() if line.startswith("meas tran")]
+    delay = next(line for line in enabling if line.startswith("meas tran d "))
+    slew = next(line for line in enabling if line.startswith("meas tran s "))
+    assert delay.endswith("fall=LAST") and delay.count("LAST") == 1
+    assert slew.count("fall=LAST") == 2
+    ordinary = measure.transient(INVERTER, State("A", "switching", {}, "negative_unate"), FITS, 100e-12, 5e-15,
+                                 "grid", "g0", CORNER, HEADER)
+    assert {edge.crossing for edge in ordinary.edges} == {"1"}
+    assert "LAST" not in spice.render("decks/group_transient.sp.j2", point=ordinary, integrator_farads=1e-12)
 
 
 def test_pull_up_state_times_the_other_edges():

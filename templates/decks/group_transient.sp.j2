@@ -52,13 +52,13 @@ let q = (qb - qa)*{{ integrator_farads | n }}
 echo "@@ {{ point.group }} {{ point.id }} {{ name }} $&q"
 {% if edge.delay %}
 {% set name, in_edge, out_edge = edge.delay %}
-meas tran d trig v({{ pin }}) val={{ point.v_in | n }} {{ in_edge }}=1 targ v(nout) val={{ point.v_out | n }} {{ out_edge }}=1
+meas tran d trig v({{ pin }}) val={{ point.v_in | n }} {{ in_edge }}=1 targ v(nout) val={{ point.v_out | n }} {{ out_edge }}={{ edge.crossing }}
 echo "@@ {{ point.group }} {{ point.id }} {{ name }} $&d"
 {% set name, out_edge = edge.slew %}
 {% if out_edge == "rise" %}
-meas tran s trig v(nout) val={{ point.v_low | n }} rise=1 targ v(nout) val={{ point.v_high | n }} rise=1
+meas tran s trig v(nout) val={{ point.v_low | n }} rise={{ edge.crossing }} targ v(nout) val={{ point.v_high | n }} rise={{ edge.crossing }}
 {% else %}
-meas tran s trig v(nout) val={{ point.v_high | n }} fall=1 targ v(nout) val={{ point.v_low | n }} fall=1
+meas tran s trig v(nout) val={{ point.v_high | n }} fall={{ edge.crossing }} targ v(nout) val={{ point.v_low | n }} fall={{ edge.crossing }}
 {% endif %}
 echo "@@ {{ point.group }} {{ point.id }} {{ name }} $&s"
 {% endif %}
