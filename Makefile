@@ -19,7 +19,8 @@ ci_cell_flags = $(foreach c,$(CI_CELLS),--cell $(c))
 
 .PHONY: all lib characterise characterise-ci gate plain checks test unit sample signoff pending probes bench flight \
         check-second samples ranges scalars predriver stepcheck twins cells check-cold check-cells \
-        check-limits check-order check-median check-cross check-predriver check-mapping check-disable
+        check-limits check-order check-median check-cross check-predriver check-mapping check-disable \
+        check-edge edges edge-study
 
 # ---------------------------------------------------------------------------
 # Main job
@@ -63,7 +64,7 @@ sample:
 	$(MAKE) --no-print-directory gate CORNERS="$(CI_CORNERS)" CELLS="$(CI_CELLS)"
 
 # each check is its own target, so that make -k runs every one after a failure
-checks: check-cells check-limits check-order check-median check-cross check-predriver check-cold check-mapping
+checks: check-cells check-edge check-limits check-order check-median check-cross check-predriver check-cold check-mapping
 
 check-cells:
 	$(GAPIN) check holdout second $(kit_flags) $(foreach c,$(CI_CORNERS),--corner $(c))
@@ -72,6 +73,10 @@ check-cells:
 # current. ebufn_2 is outside the CI sample, so make cells runs it.
 check-disable:
 	$(PYTHON) -m gapin.disable $(kit_flags) $(foreach c,$(CI_CORNERS),--corner $(c)) --report disable.json
+
+# the edge that drove each corner's tables against the one declared to signoff
+check-edge:
+	$(PYTHON) -m gapin.edge $(kit_flags) $(foreach c,$(CI_CORNERS),--corner $(c))
 
 check-limits:
 	$(PYTHON) -m gapin.limits $(kit_flags) $(foreach c,$(CI_CORNERS),--corner $(c))
@@ -139,6 +144,16 @@ ranges:
 
 predriver:
 	$(PYTHON) -m gapin.predriver --report reports/predriver.md
+
+# Each candidate shape drives the 0.5 V tables of every cell in turn, and the path
+# set judges it; edge.SHAPE holds the one chosen.
+edge-study:
+	$(PYTHON) -m gapin.edge_study $(kit_flags) --corner tt_000C_0v50 $(foreach c,$(ALL_CELLS),--cell $(c)) \
+	  --report reports/edge.md
+
+# the declarations of signoff/edges, from the edges that the last build recorded
+edges:
+	$(PYTHON) -m gapin.edge $(kit_flags) --corner tt_000C_0v50 --write "make edges at commit $$(git rev-parse --short HEAD)"
 
 # cell-deck figures against a finer step and the first library's deck, on a built CI sample
 stepcheck:

@@ -7,7 +7,8 @@ import pickle
 from dataclasses import dataclass
 from pathlib import Path
 
-from gapin import characterise, corners, datasheet, kits, liberty, logic, netlists, pincap, probe, readback, spice
+from gapin import (characterise, corners, datasheet, edge, kits, liberty, logic, measure, netlists, pincap,
+                   probe, readback, spice)
 
 BOUND_PCT = 5.0
 BOUND_FF  = 0.05
@@ -189,7 +190,33 @@ def _reference_point(sheet, short, pin, header, kit_name, corner_name):
         raise CheckError(f"the datasheet has no row for {short} {pin} at {kit_name} {corner_name}")
     slew = float(row["reference_slew_ps"]) * 1e-12
     load = float(row["reference_load_ff"]) * 1e-15
+    shape = edge.of(header)
+    if shape.name != "ramp":
+        return slew, load, shape.full_scale(slew * header.slew_derate_from_library)
     return slew, load, header.ramp_full_scale(slew * 1e9) * 1e-9
+
+
+def _windows(header, slew, ton, toff, tedge, low, high):
+    """Edge windows of the rising edge at ton and the falling one at toff, with the shaped source
+    of the measured pin where the corner's edge is not the ramp."""
+    shape = edge.of(header)
+    if shape.name == "ramp":
+        return dict(rise_from=ton + low * tedge, rise_to=ton + high * tedge,
+                    fall_from=toff + (1 - high) * tedge, fall_to=toff + (1 - low) * tedge), None
+    measured = slew * header.slew_derate_from_library
+    return (dict(rise_from=ton + shape.time_at(low, measured), rise_to=ton + shape.time_at(high, measured),
+                 fall_from=toff + shape.time_at(1 - high, measured), fall_to=toff + shape.time_at(1 - low, measured)),
+            (shape, measured))
+
+
+def _shaped_source(shape, measured, start, swing, ton, toff, fractions):
+    """PWL pairs of a pin that makes the shaped edge at ton and its mirror at toff."""
+    corners = [(time, share) for time, share in shape.corners(measured, fractions) if share > 0.0]
+    pairs = [(0.0, start), (ton, start)]
+    pairs += [(ton + time, start + share * swing) for time, share in corners]
+    pairs += [(toff, start + swing)]
+    pairs += [(toff + time, start + swing - share * swing) for time, share in corners]
+    return [value for pair in pairs for value in pair]
 
 
 def _pull_ohms(kit_name, corner_name, short):
@@ -203,7 +230,7 @@ def _pull_ohms(kit_name, corner_name, short):
 def second_deck(kit_name, corner_name, root):
     kit = kits.kit(kit_name)
     corner = corners.corner(corner_name)
-    header = kits.read_header(kit)
+    header = edge.corner_header(kit, corner)
     written = readback.read(library_path(kit_name, corner_name))
     sheet = {(row["cell"], row["pin"]): row
              for row in datasheet.read_csv(spice.build_dir() / "reports" / "pincap_extracted.csv")
@@ -242,6 +269,8 @@ def second_deck(kit_name, corner_name, root):
                 swing = {name: 0.0 for name in inputs}
                 swing[pin] = vdd
                 held = kind == "held"
+                windows, shaped = _windows(header, slew, ton, toff, tedge, low, high)
+                source = shaped and _shaped_source(*shaped, start[pin], vdd, ton, toff, measure.crossings(header))
                 points.append(dict(
                     id=f"p{len(points)}", pin=pin, kind=kind, label=logic.when(levels) or "none",
                     start=start, swing=swing, ton=ton, toff=toff, tedge=tedge, tend=tend,
@@ -250,9 +279,7 @@ def second_deck(kit_name, corner_name, root):
                     vholder=vdd * int(expression({**levels, pin: 0})) if held else 0.0,
                     rpull=(ohms if kind == "switching" else HOLD_OHMS) if pull else OPEN_OHMS,
                     vpull=vdd if pull == "up" else 0.0, rdrive=OPEN_OHMS,
-                    released_start=0.0, released_swing=0.0,
-                    rise_from=ton + low * tedge, rise_to=ton + high * tedge,
-                    fall_from=toff + (1 - high) * tedge, fall_to=toff + (1 - low) * tedge))
+                    released_start=0.0, released_swing=0.0, source=source, **windows))
         if cell.three_state:
             points += _released_points(cell, sheet, short, header, kit_name, corner_name, vdd, low, high, len(points))
         title = f"gapin second deck cell={full} kit={kit_name} corner={corner_name}"
@@ -326,6 +353,7 @@ def _released_points(cell, sheet, short, header, kit_name, corner_name, vdd, low
     pin = cell.output
     slew, load, tedge = _reference_point(sheet, short, pin, header, kit_name, corner_name)
     wait = tedge + max(_settle_window(cell, arc.pin, slew, load) for arc in cell.arcs if not arc.disable)
+
     points = []
     for levels in released_states(list(cell.inputs), cell.three_state):
         for edge in ("rise", "fall"):
@@ -333,12 +361,14 @@ def _released_points(cell, sheet, short, header, kit_name, corner_name, vdd, low
             toff = ton + wait
             tend = toff + wait
             lower, upper = (low, high) if edge == "rise" else (1 - high, 1 - low)
+            windows, shaped = _windows(header, slew, ton, toff, tedge, lower, upper)
+            released_start, released_swing = (0.0, vdd) if edge == "rise" else (vdd, -vdd)
+            source = shaped and _shaped_source(*shaped, released_start, released_swing, ton, toff,
+                                               measure.crossings(header))
             points.append(dict(
                 id=f"p{first + len(points)}", pin=pin, kind="off", label=logic.when(levels), edge=edge,
                 start={name: vdd * levels[name] for name in cell.inputs}, swing={name: 0.0 for name in cell.inputs},
                 ton=ton, toff=toff, tedge=tedge, tend=tend, stop=tend + 0.01 * wait, step=(tend + 0.01 * wait) / 5000,
                 load=0.0, rholder=OPEN_OHMS, vholder=0.0, rpull=OPEN_OHMS, vpull=0.0, rdrive=HOLD_OHMS,
-                released_start=0.0 if edge == "rise" else vdd, released_swing=vdd if edge == "rise" else -vdd,
-                rise_from=ton + lower * tedge, rise_to=ton + upper * tedge,
-                fall_from=toff + (1 - high) * tedge, fall_to=toff + (1 - low) * tedge))
+                released_start=released_start, released_swing=released_swing, source=source, **windows))
     return points

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from gapin import characterise, checks, corners, kits, logic, measure, netlists, readback, spice
+from gapin import characterise, checks, corners, edge, kits, logic, measure, netlists, readback, spice
 
 SAMPLES     = 2000
 SETTLE      = 10.0
@@ -138,7 +138,8 @@ def edges(cell):
 def decks(kit_name, corner_name, root):
     kit = kits.kit(kit_name)
     corner = corners.corner(corner_name)
-    header = kits.read_header(kit)
+    header = edge.corner_header(kit, corner)
+    shape = edge.of(header)
     written = readback.read(checks.library_path(kit_name, corner_name))
     results = checks.load_results(kit_name, corner_name)
     work = []
@@ -160,6 +161,11 @@ def decks(kit_name, corner_name, root):
             other = disable[0].timing["cell_fall" if table == "cell_rise" else "cell_rise"]
             slew, load = grid_point(found, other)
             tr = header.ramp_full_scale(slew * 1e9) * 1e-9
+            rising = [(tr, 1.0)]
+            if shape.name != "ramp":
+                measured = slew * header.slew_derate_from_library
+                tr = shape.full_scale(measured)
+                rising = shape.corners(measured)[1:]
             settle = max(enable[0].timing[f"cell_{edge}"].lookup(slew, load) + enable[0].timing[f"{edge}_transition"]
                          .lookup(slew, load) for edge in ("rise", "fall")) * 1e-9
             window = tr + SETTLE * settle
@@ -176,7 +182,8 @@ def decks(kit_name, corner_name, root):
             text = spice.render(
                 "decks/disable.sp.j2", title=title, models=kit.models, netlist=netlist, temp=corner.temp,
                 vdd=corner.vdd, cell=full, ports=ports, point=point, load=load, ohms=ohms, rail=rail * corner.vdd,
-                data=level * corner.vdd, ramp=[0.0, 0.0, start, 0.0, start + tr, corner.vdd, stop, corner.vdd],
+                data=level * corner.vdd, ramp=[0.0, 0.0, start, 0.0] + [value for time, share in rising for value in (start + time, share * corner.vdd)]
+                + [stop, corner.vdd],
                 step=window / SAMPLES, stop=stop, start=start)
             deck = spice.Deck(title=title, text=text, includes=[kit.models, netlist],
                               expect={point: ["applied_temp", "count"]},

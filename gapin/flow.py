@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 from dataclasses import dataclass, field
 
-from gapin import cells, characterise, kits, measure, netlists, probe, spice, table
+from gapin import cells, characterise, edge, kits, measure, netlists, probe, spice, table
 from gapin.corners import corner as corner_named
 
 # Each point has its own stretch limit and each table its axis limit; this bound
@@ -53,6 +53,19 @@ def probes(pairs, shorts, root, jobs):
             found.append((probe.corner_figures(kit, corner, header, values), None))
         except (probe.ProbeError, ValueError) as failure:
             found.append((None, f"corner deck failed: {failure}"))
+
+    # edge decks, below threshold, where the tables are driven by the kit's own gate edge
+    edged = [index for index, ((kit, corner), (corner_probe, _)) in enumerate(zip(settings, found))
+             if corner_probe is not None and edge.gate_edge(corner)]
+    decks = [edge.edge_deck(*settings[index], headers[index], found[index][0]) for index in edged]
+    for index, (values, error) in zip(edged, spice.run_all(decks, jobs)):
+        kit, corner = settings[index]
+        try:
+            if error:
+                raise edge.EdgeError(error)
+            edge.write_record(kit.name, corner.name, edge.recorded_edge(corner, values))
+        except (edge.EdgeError, KeyError) as failure:
+            found[index] = (None, f"edge deck failed: {failure}")
 
     # cell decks
     work = []
@@ -113,7 +126,12 @@ def run(kit_names, corner_names, shorts, root, variant="extracted", timing=True,
         if outcome.probe is None:
             continue
         kit = kits.kit(kit_name)
-        header = kits.read_header(kit)
+        try:
+            header = edge.corner_header(kit, corner_named(corner_name))
+        except edge.EdgeError as failure:
+            for short in shorts:
+                outcome.failed.setdefault(short, f"no input edge: {failure}")
+            continue
         for short in shorts:
             if short in outcome.failed:
                 continue

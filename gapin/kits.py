@@ -340,6 +340,8 @@ class Header:
     voltage_map:                   dict[str, float]
     operating_conditions:          dict
     driver_waveform:               dict | None
+    # the input edge of a corner's tables (gapin.edge.corner_header), the ramp when None
+    input_edge:                    object = None
 
     def ramp_full_scale(self, slew: float) -> float:
         if not slew > 0:

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gapin import characterise, kits, logic, measure, pincap, probe, spice
+from gapin import characterise, edge, kits, logic, measure, pincap, probe, spice
 
 NS = 1e9
 PF = 1e12
@@ -329,8 +329,7 @@ def voltage_map(header, vdd):
     return mapped
 
 
-def waveform_context(header):
-    wave = header.driver_waveform
+def waveform_context(wave):
     if wave is None:
         return None
     return dict(name=wave["name"], index_1=[number(v) for v in wave["index_1"]],
@@ -339,14 +338,19 @@ def waveform_context(header):
 
 
 def write(kit, corner, results, probe, path, banner):
-    header = kits.read_header(kit)
+    header = edge.corner_header(kit, corner)
     templates = Templates()
     cells = [cell_context(result, templates) for result in results]
+
+    # below threshold the corner's own gate edge is declared in place of the kit's waveform
+    wave = header.driver_waveform
+    if edge.gate_edge(corner):
+        wave = edge.liberty_waveform(header, [slew * NS for slew in probe.slew_axis])
     text = spice.render(
         "liberty/library.lib.j2", banner=banner, library=f"{kit.library}__{corner.name}",
         header=header, corner=corner, max_transition=number(probe.max_transition * NS),
         voltage_map=voltage_map(header, corner.vdd), templates=templates.listed(),
-        waveform=waveform_context(header), cells=cells)
+        waveform=waveform_context(wave), cells=cells)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)

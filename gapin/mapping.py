@@ -176,8 +176,9 @@ def library_cells(liberty):
     return cells
 
 
-# A flip-flop calls for the counter of the plan, which comes with dfrtp_1. Until
-# then a library with one has no design and fails.
+# A flip-flop calls for a design with registers, the 4-bit counter with
+# asynchronous reset that comes with dfrtp_1. Until then a library with one has
+# no design and fails.
 KIND_GROUP  = re.compile(r"^\s*(ff|latch|ff_bank|latch_bank)\s*\(", re.M)
 THREE_STATE = re.compile(r"^\s*three_state\s*:", re.M)
 DESIGNS     = {frozenset():               (DESIGN, TOP),

@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 from dataclasses import dataclass, field
 
-from gapin import logic
+from gapin import edge as input_edges, logic
 
 OPEN_OHMS         = 1e15
 HOLD_OHMS         = 1.0
@@ -136,6 +136,25 @@ def ramp(t1, tr, tend, start, end, fractions, holds=()):
     return [value for pair in corners for value in pair]
 
 
+def crossing_times(shape, measured, tr):
+    """Time into the edge at which it has travelled a share of the swing. The ramp keeps its
+    fraction of the full-scale time, so that decks at the kit's supply stay as they were."""
+    if shape.name == "ramp":
+        return lambda share: share * tr
+    return lambda share: shape.time_at(share, measured)
+
+
+def shaped(t1, shape, measured, tr, tend, start, end, fractions, holds=()):
+    """An input edge of the given shape and full-scale time tr, as ramp() draws a straight one."""
+    if shape.name == "ramp":
+        return ramp(t1, tr, tend, start, end, fractions, holds)
+    corners = [(0.0, start), (t1, start)]
+    corners += [(t1 + time, start + share * (end - start)) for time, share in shape.corners(measured, fractions)
+                if share > 0.0]
+    corners += [(time, end) for time in sorted(holds) if t1 + tr < time < tend] + [(tend, end)]
+    return [value for pair in corners for value in pair]
+
+
 def settle_time(fits, input_edge, output_edge, load):
     """Time from the end of the input ramp to a settled output, from the probe's fits: the
     delay after the input edge and the slew of the output edge it causes."""
@@ -167,6 +186,10 @@ def transient(cell, state, fits, slew, load, group, ident, corner, header, stret
     high = header.slew_upper_threshold_pct_rise / 100
     # the header works in the library's time unit of 1 ns
     tr = header.ramp_full_scale(slew * 1e9) * 1e-9
+    shape = input_edges.of(header)
+    measured = slew * header.slew_derate_from_library
+    if shape.name != "ramp":
+        tr = shape.full_scale(measured)
     three_state = getattr(state, "three_state", False)
     if state.kind == "switching" and not three_state:
         after = dict(zip(("rise", "fall"), output_edges(state.sense)))
@@ -215,10 +238,11 @@ def transient(cell, state, fits, slew, load, group, ident, corner, header, stret
         step = (1 + EDGE_START + 0.01) * (tr + waits[name]) / STEPS
         # pin charge, the edge's two parts in time order, then settled
         first, second = (low, high) if name == "rise" else (1 - high, 1 - low)
+        cross = crossing_times(shape, measured, tr)
         edge = Edge(
             name=name, low=start, high=end, t1=t1, tend=tend, stop=stop, window=window, step=step,
-            windows=[(f"q_{name}_1", t1 + first * tr, t1 + 0.5 * tr),
-                     (f"q_{name}_2", t1 + 0.5 * tr, t1 + second * tr),
+            windows=[(f"q_{name}_1", t1 + cross(first), t1 + cross(0.5)),
+                     (f"q_{name}_2", t1 + cross(0.5), t1 + cross(second)),
                      (f"q_{name}_settled", t1, tend)],
             peak=(f"i_{name}", t1, tend),
             # Current at the end of the window is averaged over the last tenth of the time after
@@ -232,8 +256,8 @@ def transient(cell, state, fits, slew, load, group, ident, corner, header, stret
         for pin in cell.inputs:
             if pin == state.pin:
                 # a time point where the end current's average starts
-                edge.sources[pin] = ramp(t1, tr, tend, start, end, ramp_fractions(header),
-                                         holds=[tend - edge.final[2]])
+                edge.sources[pin] = shaped(t1, shape, measured, tr, tend, start, end, ramp_fractions(header),
+                                           holds=[tend - edge.final[2]])
             else:
                 level = levels[pin][0]
                 edge.sources[pin] = [0.0, level, tend, level]

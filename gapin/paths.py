@@ -14,7 +14,7 @@ from pathlib import Path
 
 import pandas
 
-from gapin import corners, kits, netlists, ordercheck, pending, readback, spice
+from gapin import corners, edge, kits, netlists, ordercheck, pending, readback, spice
 
 BOUND_PCT  = 10.0
 SETTLE     = 10.0
@@ -53,10 +53,11 @@ class Branch:
 class TimedPath:
     name:       str
     stages:     tuple
-    transition: float              # times the corner's s1
+    transition: float              # times the corner's s1, or its slew floor
     load:       float              # F
     branches:   tuple = ()
     purpose:    str = ""
+    unit:       str = "s1"
 
     def cells(self):
         return sorted({stage.cell for stage in self.stages} | {branch.stage.cell for branch in self.branches})
@@ -115,6 +116,9 @@ PATHS = [
               purpose="p7 with two inv_8 inputs on each a21oi_1 output, within its max_capacitance at every CI corner"),
     TimedPath("p8", (M_A1, O_B1, INV), 1.0, 10e-15,
               purpose="the review's path whose OpenSTA min arrival lay above its max under case analysis"),
+    TimedPath("p12", (M_A1, O_B1, INV), 2.0, 10e-15, branches=(Branch(1, INV), Branch(2, INV)), unit="floor",
+              purpose="p8 with an inv_8 on each internal net at twice the slew floor, whose stage errors "
+                      "cancelled at 0.5 V behind the ramp"),
     chain(INV, "inv_8 driving inv_8, the stage pair of the ring"),
     chain(A1, "a21oi_1 A1 driving a21oi_1 A1, a weak stacked driver behind its own Miller plateau"),
     chain(O_A1, "o21ai_1 A1 driving o21ai_1 A1"),
@@ -256,17 +260,31 @@ def _round_up(value):
 
 
 def spice_deck(kit, corner, paths, transitions, arrivals, outputs, root):
-    header = kits.read_header(kit)
+    header = edge.corner_header(kit, corner)
+    shape = edge.of(header)
     vdd = corner.vdd
     low = header.slew_lower_threshold_pct_rise / 100
     high = header.slew_upper_threshold_pct_rise / 100
     middle = header.input_threshold_pct_rise / 100
     longest = max(arrivals.values())
+    measured = {path.name: transitions[path.name] * header.slew_derate_from_library for path in paths}
     ramps = {path.name: header.ramp_full_scale(transitions[path.name] * 1e9) * 1e-9 for path in paths}
+    if shape.name != "ramp":
+        ramps = {name: shape.full_scale(time) for name, time in measured.items()}
     window = _round_up(SETTLE * longest + max(ramps.values()))
     t1 = 0.1 * window
     t2 = t1 + window
     stop = t2 + window
+
+    # each path input makes the corner's edge at t1 and its mirror at t2
+    sources = {}
+    for path in paths:
+        rising = [(time, share) for time, share in shape.corners(measured[path.name])]
+        if shape.name == "ramp":
+            rising = [(0.0, 0.0), (ramps[path.name], 1.0)]
+        pairs = [(0.0, 0.0)] + [(t1 + time, share * vdd) for time, share in rising]
+        pairs += [(t2 + time, vdd - share * vdd) for time, share in rising]
+        sources[path.name] = [value for pair in pairs for value in pair]
 
     cells = sorted({cell for path in paths for cell in path.cells()})
     files = {cell: netlists.extracted_netlist(kit, cell, root) for cell in cells}
@@ -290,7 +308,7 @@ def spice_deck(kit, corner, paths, transitions, arrivals, outputs, root):
                 else:
                     raise PathError(f"{cell}: port {port} has no connection")
             items.append(dict(name=name, cell=cell, nodes=nodes))
-        rendered.append(dict(name=path.name, nets=nets, instances=items, load=path.load, ramp=ramps[path.name]))
+        rendered.append(dict(name=path.name, nets=nets, instances=items, load=path.load, source=sources[path.name]))
 
     title = f"gapin paths kit={kit.name} corner={corner.name}"
     text = spice.render("decks/paths.sp.j2", title=title, models=kit.models, netlists=list(files.values()),
@@ -524,7 +542,8 @@ def outputs_of(liberty_path):
 
 
 def transitions_for(paths, probe):
-    return {path.name: path.transition * probe.s1 for path in paths}
+    scale = {"s1": probe.s1, "floor": probe.floor}
+    return {path.name: path.transition * scale[path.unit] for path in paths}
 
 
 def simulate(kit, corner, paths, transitions, sta, outputs, root):

@@ -60,6 +60,12 @@ def _spice_pwl(values):
     runs = [run for run in runs if run > 0]
     rounding = max((abs(float(f"{time:.6e}") - time) for time in times), default=0.0)
     digits = 10 if runs and rounding > PWL_RESOLUTION * min(runs) else 6
+
+    # A shaped edge has sloped corners far closer than its run, and ngspice warns where their
+    # times stop increasing, so such a list is written with eleven digits too.
+    rounded = [float(f"{time:.{digits}e}") for time in times]
+    if any(rounded[k + 1] <= rounded[k] and levels[k + 1] != levels[k] for k in range(len(times) - 1)):
+        digits = 10
     return "".join(f"{value:.{digits}e} " for value in values)
 
 

@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 from types import SimpleNamespace
 
-from gapin import flow
+from gapin import flow, kits
 
 KITS    = ["hd", "hdll"]
 CORNERS = ["tt_025C_1v80", "tt_000C_0v50"]
@@ -28,6 +28,7 @@ def test_first_decks(monkeypatch):
     monkeypatch.setattr(flow, "probes", probes)
     monkeypatch.setattr(flow.characterise, "first_deck", first_deck)
     monkeypatch.setattr(flow.spice, "run_all", run_all)
+    monkeypatch.setattr(flow.edge, "corner_header", lambda kit, corner: kits.read_header(kit))
     outcomes = flow.run(KITS, CORNERS, CELLS, root=None, jobs=2)
 
     # one call: one first deck for each kit, corner and cell, longest first, and no further deck
@@ -35,3 +36,16 @@ def test_first_decks(monkeypatch):
     assert len(set(calls[0])) == len(calls[0]) == 8 and all(title.endswith(" first") for title in calls[0])
     assert all("a21oi_1" in title for title in calls[0][:4])
     assert all(len(outcome.failed) == len(CELLS) for outcome in outcomes.values())
+
+
+def test_corner_without_a_recorded_edge(monkeypatch, tmp_path):
+    # below threshold a corner with no recorded edge runs no deck, and every cell says why
+    monkeypatch.setenv("GAPIN_BUILD", str(tmp_path / "build"))
+    calls = []
+    monkeypatch.setattr(flow, "probes", lambda pairs, shorts, root, jobs: [(SimpleNamespace(failed={}), None)
+                                                                           for _ in pairs])
+    monkeypatch.setattr(flow.spice, "run_all", lambda decks, jobs=None: calls.append(decks) or [])
+    outcomes = flow.run(["hd"], ["tt_000C_0v50"], CELLS, root=None, jobs=1)
+    failed = outcomes[("hd", "tt_000C_0v50")].failed
+    assert sorted(failed) == sorted(CELLS) and all("no recorded edge" in reason for reason in failed.values())
+    assert calls == [[]]

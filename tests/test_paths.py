@@ -113,10 +113,11 @@ def test_cell_selection(capsys, monkeypatch):
     assert paths.main(["--kit", "hd", "--cell", "inv_8", "--cell", "a21oi_1"]) == 1
     assert [path.name for path in called[0]] == ["p1", "p2", "p3", "p7", "p9", "chain_inv_8", "chain_a21oi_1"]
     lines = capsys.readouterr().out.splitlines()
-    assert lines[:7] == ["other run  p4: o21ai_1 outside this build's cells",
+    assert lines[:8] == ["other run  p4: o21ai_1 outside this build's cells",
                          "other run  p5: xor2_1 outside this build's cells",
                          "other run  p6: mux2_1 outside this build's cells",
                          "other run  p8: mux2_1, o21ai_1 outside this build's cells",
+                         "other run  p12: mux2_1, o21ai_1 outside this build's cells",
                          "other run  chain_o21ai_1: o21ai_1 outside this build's cells",
                          "other run  p10: buf_1, nand2_1 outside this build's cells",
                          "other run  chain_nand2_1: nand2_1 outside this build's cells"]
@@ -319,3 +320,11 @@ def test_write_library_leaves_the_corner_out(tmp_path, monkeypatch):
     miss = rows_of({"inverter": 12.0})[0]
     items = paths.write_library(KIT, "tt_000C_0v50", {"inv_8": miss}, paths.reason(miss))
     assert not target.exists() and items[0]["cell"] is None and "+12.00 %" in items[0]["reason"]
+
+
+def test_transitions_in_s1_and_in_floors():
+    # s1 and the floor differ, so a path that took the wrong one would show it
+    probe = SimpleNamespace(s1=3e-6, floor=4.7e-8)
+    found = paths.transitions_for([paths.TimedPath("a", (), 1.5, 0.0),
+                                   paths.TimedPath("b", (), 2.0, 0.0, unit="floor")], probe)
+    assert found == {"a": pytest.approx(4.5e-6), "b": pytest.approx(9.4e-8)}

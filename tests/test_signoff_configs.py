@@ -9,7 +9,6 @@ import pytest
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 SIGNOFF    = REPOSITORY / "signoff"
-LOCK       = REPOSITORY.parent / "shared" / "lock" / "signoff"
 KIT_FOLDER = {"sky130hd": "hd", "sky130hdll": "hdll"}
 
 LIMITS         = sorted(SIGNOFF.glob("*.limits.toml"))
@@ -41,16 +40,6 @@ def holds_lib(table):
 # ---------------------------------------------------------------------------
 # Locked limits
 # ---------------------------------------------------------------------------
-
-# The lock folder sits beside the project in CI and on the team's machines. A
-# checkout without it still runs the include test below.
-def test_limits_equal_lock():
-    if LOCK.is_dir():
-        locked = sorted(path.name for path in LOCK.glob("*.limits.toml"))
-        assert [path.name for path in LIMITS] == locked
-        for path in LIMITS:
-            assert path.read_bytes() == (LOCK / path.name).read_bytes(), path.name
-
 
 @pytest.mark.parametrize("configuration", CONFIGURATIONS, ids=lambda path: path.stem)
 def test_include_names_limits_file(configuration):

@@ -230,6 +230,17 @@ def test_bound_on_an_echoed_value():
         assert "driver-off assertion failed" in problem
 
 
+def test_pwl_shaped_edge_with_close_sloped_corners_takes_eleven_digits():
+    # a gate edge's foot puts sloped corners 50 ps apart 300 us into the window, which seven
+    # digits would merge
+    start = 3.0012345e-04
+    values = [0.0, 0.0, start, 0.0, start + 5e-11, 0.01, start + 1e-10, 0.025, start + 1e-6, 0.5, 4e-4, 0.5]
+    assert spice._spice_pwl(values) == "".join(f"{value:.10e} " for value in values)
+    # the same corners 2 ns apart stay at seven digits
+    values[4], values[6] = start + 2e-9, start + 4e-9
+    assert spice._spice_pwl(values) == "".join(f"{value:.6e} " for value in values)
+
+
 def test_pwl_fast_ramp_with_close_corners_keeps_seven_digits():
     # a 4.4 ps ramp at 0.23 ns rounds by far less than its length, so corners that lie close
     # together near the end of the window are left as seven digits give them

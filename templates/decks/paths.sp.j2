@@ -5,7 +5,7 @@
 
 {% for path in paths %}
 * path {{ path.name }}: input rises at t1 and falls at t2
-v{{ path.name }} {{ path.nets[0] }} 0 pwl(0 0 {{ t1 | n }} 0 {{ (t1 + path.ramp) | n }} {{ vdd | n }} {{ t2 | n }} {{ vdd | n }} {{ (t2 + path.ramp) | n }} 0)
+v{{ path.name }} {{ path.nets[0] }} 0 pwl({{ path.source | pwl }})
 {% for item in path.instances %}
 x{{ item.name }} {{ item.nodes | join(" ") }} {{ item.cell }}
 {% endfor %}

@@ -68,6 +68,9 @@ alterparam start_{{ output | lower }}={{ point.released_start | n }}
 alterparam swing_{{ output | lower }}={{ point.released_swing | n }}
 {% endif %}
 reset
+{% if point.source %}
+alter @vsrc_{{ point.pin | lower }}[pwl] = [ {{ point.source | pwl }} ]
+{% endif %}
 tran {{ point.step | n }} {{ point.stop | n }}
 meas tran applied_temp find v(tmonitor) at={{ point.ton | n }}
 meas tran edge_rise integ i(vamm_{{ point.pin | lower }}) from={{ point.rise_from | n }} to={{ point.rise_to | n }}
