@@ -189,6 +189,81 @@ and holding_fall_ff in the CSV. A state is named by pin, class and side levels.
 A1_holding_A20B11 is pin A1 in a holding state with A2 = 0 and B1 = 1. A_switching_none is pin A
 with no side input.
 
+5.1 Nets whose receivers all hold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A Liberty pin capacitance cannot follow the side inputs of its receiver. A receiver whose output
+switches takes the charge that its output swing adds, and one whose output holds presents less.
+OpenSTA times max paths with the upper bound of each pin's range and min paths with the lower
+bound, whatever the side state. The written range spans the switching states, so that chains of
+switching receivers time within the bound of the timed paths (the method description, section
+13). No range serves both kinds of net, because a range down to the holding values times those
+chains fast.
+
+A net whose receivers all hold is therefore loaded in OpenSTA with more than it carries, and its
+arrival is late. A late min arrival is optimistic for hold. The net measured at design review is
+such a case. inv_8 drives a21oi_1 A2 with A1 = 1 and B1 = 0, whose output drives only three
+a21oi_1 B1 inputs held by A1 = A2 = 1. Where a hold check depends on such a net, its bound comes
+from the holding values of the receiving pins.
+
+The table below gives those values for a21oi_1 B1, whose only holding state is A1 = A2 = 1, beside
+its written rise and fall capacitance, at the pin's reference point in the run 'make cells at
+commit df58ce0'. At 1.8 V the written values are edge values and the holding edge values give the
+bound. At 0.5 V they are settled values and the settled holding value gives it (section 4). The
+last two columns give how far the bound lies below the written rise and fall.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 10 10 12 12 12 10 10
+
+   * - Kit
+     - Corner
+     - rise (fF)
+     - fall (fF)
+     - holding edge rise (fF)
+     - holding edge fall (fF)
+     - settled holding (fF)
+     - below rise (%)
+     - below fall (%)
+   * - hd
+     - tt_025C_1v80
+     - 2.5052
+     - 2.1315
+     - 1.7156
+     - 1.8554
+     - 1.6795
+     - 31.52
+     - 12.95
+   * - hdll
+     - tt_025C_1v80
+     - 2.6568
+     - 2.2456
+     - 1.8216
+     - 2.001
+     - 1.7878
+     - 31.44
+     - 10.89
+   * - hd
+     - tt_000C_0v50
+     - 1.9023
+     - 1.9023
+     - 1.5178
+     - 1.5272
+     - 1.512
+     - 20.52
+     - 20.52
+   * - hdll
+     - tt_000C_0v50
+     - 2.027
+     - 2.027
+     - 1.6375
+     - 1.6479
+     - 1.6322
+     - 19.48
+     - 19.48
+
+The holding values of every other pin are in the holding columns of the datasheet and the CSV.
+
 6. The Miller column
 --------------------
 

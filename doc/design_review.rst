@@ -6,10 +6,10 @@ Design review findings
 
 These tables follow each finding of the design review of Gapin's architecture (R1 to R13), each
 case of issue 4 (C1 to C3), each case of the review of the amendments after the first library
-(A1 to A9) and the cases of the review after the five-cell library (B2 to B5) to the code that
-answers it. A finding whose part is not built names its key on
-signoff/pending. The method itself is described in the method description, which also gives the
-results of the last full run.
+(A1 to A9), the cases of the review after the five-cell library (B2 to B5) and case D1 of the
+review after the eight-cell library to the code that answers it. A finding whose part is not
+built names its key on signoff/pending. The method itself is described in the method
+description, which also gives the results of the last full run.
 
 Severities of R1 to R13 and of A1 to A9 are those of the reviews. Issue 4 gives no severity, so the
 severities of C1 to C3 are the project's own rating.
@@ -387,9 +387,9 @@ because every path within its limits passes with the ramp (the method descriptio
        --configuration`` before each run. A configuration whose every corner is left out and
        listed is not run, and its line names the row. A missing library with no row, or a
        left-out corner in a configuration that keeps other corners, fails.
-     - ``tests/test_signoff_configs.py`` (copies equal the lock, every corner has a ``lib``, no
-       limits file holds one). ``tests/test_pending.py``, ``test_unlisted_corner``.
-       ``signoff lock`` gives LOCK PASS.
+     - ``tests/test_signoff_configs.py`` (every corner has a ``lib``, no limits file holds one).
+       ``tests/test_pending.py``, ``test_unlisted_corner``. ``signoff run``, which compares the
+       copies with the lock, and ``signoff lock``, which gives LOCK PASS.
    * - B3
      - Without buf_1 or nand2_1, ABC refuses the library, the mapping gate fails and the path
        design cannot be mapped, and a four-cell 0.5 V library has no flop or three-state cell for
@@ -432,3 +432,33 @@ because every path within its limits passes with the ramp (the method descriptio
      - ``make scalars``, reports/scalars.md. ``gapin.median`` in ``make checks``. ``gapin check
        second``. ``tests/test_pincap.py``, ``test_scalars_by_supply``.
 
+6. Cases of the review after the eight-cell library
+---------------------------------------------------
+
+The table below gives case D1 of that review in the same form, with the review's severity.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 37 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix in the code
+     - Covered by
+   * - D1
+     - A net whose receivers all hold, inv_8 driving a21oi_1 A2 (A1 = 1, B1 = 0) whose output
+       drives only three a21oi_1 B1 inputs with A1 = A2 = 1, misses by +27 % on max and min in
+       both kits at tt_025C_1v80. The first amendment listed that timed-path miss on the pending
+       list, as a row that judges no cell and an exemption that one switching receiver more
+       would end.
+     - high
+     - No row and no exemption. A range down to the holding values runs the nand2_1 chains
+       13.5 % fast, and leaving a cell out for the net would leave every corner out, since inv_8
+       drives it. The written range stays over the switching states, and the datasheet notes
+       state the limit of a per-pin capacitance with the holding values of a21oi_1 B1. They also
+       say that OpenSTA's min arrival on such a net is late, which is optimistic for hold. The
+       path set holds nets whose receivers switch, with holding branches, as p2, p10 and p11 of
+       the method description, section 13.
+     - Reading the pin-capacitance datasheet, section 5.1. The path gate, ``gapin.paths``, on p2
+       and p10 in ``make sample`` and on p11 in ``make cells``.

@@ -80,8 +80,8 @@ def per_point(found):
 
 
 def probe_time(found):
-    """Wall time and count of the corner and probe decks of a build."""
-    probes = [cost["wall_s"] for title, cost, _ in found if title.split()[0] in ("corner", "probe")]
+    """Wall time and count of the corner, edge and probe decks of a build."""
+    probes = [cost["wall_s"] for title, cost, _ in found if title.split()[0] in ("corner", "edge", "probe")]
     return sum(probes), len(probes)
 
 
@@ -153,8 +153,9 @@ def main(argv=None):
         lines += ["", f"The current tree takes {1 / ratio:.2f} of the baseline's time a point ({ratio:.1f} times faster)."]
 
     lines += ["", "## 3. Probe decks", "",
-              "The table below gives the wall time of the decks that set the index ranges. The current tree",
-              "runs one corner deck a kit and corner and one probe deck a cell"
+              "The table below gives the wall time of the decks that set the index ranges and the input edge.",
+              "The current tree runs one corner deck a kit and corner, one edge deck a kit and corner below",
+              "threshold and one probe deck a cell"
               + (", and the baseline tree one probe deck a kit and corner with every cell in it." if arguments.baseline
                  else "."), "",
               "| tree | decks | wall time (s) |", "|------|-------|---------------|"]

@@ -268,7 +268,7 @@ def main(argv=None):
                     path = declaration_path(kit_name, corner_name)
                     path.parent.mkdir(parents=True, exist_ok=True)
                     path.write_text(declaration_text(kit_name, corner_name, used, arguments.write))
-                    print(f"wrote {path.relative_to(spice.ROOT)} ({used.name})")
+                    print(f"wrote {path} ({used.name})")
                     continue
                 worst = compare(used, declared(kit_name, corner_name))
             except EdgeError as error:

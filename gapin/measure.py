@@ -299,8 +299,8 @@ def _three_state_edge(cell, state, edge, point, group, pull, vdd, tr, header):
         # holder's resistance; a weak pull would leave it to relax for longer than the window.
         conductance = 1.0 / HOLD_OHMS
     if state.kind == "off":
-        edge.sources["HOLD"] = ramp(t1, tr, tend, edge.low, edge.high, ramp_fractions(header),
-                                    holds=[tend - edge.final[2]])
+        edge.sources["HOLD"] = shaped(t1, input_edges.of(header), point.slew * header.slew_derate_from_library, tr,
+                                      tend, edge.low, edge.high, ramp_fractions(header), holds=[tend - edge.final[2]])
         edge.rest = (f"rest_{edge.name}", 0.2 * t1, 0.9 * t1)
     else:
         edge.sources["HOLD"] = [0.0, point.vh, tend, point.vh]

@@ -34,8 +34,9 @@ def test_per_point_without_cell_decks_fails():
         bench.per_point([("probe hd tt_025C_1v80", {"wall_s": 5.0}, 0)])
 
 
-def test_probe_time_counts_corner_and_probe_decks():
+def test_probe_time_counts_corner_edge_and_probe_decks():
     found = [("corner hd tt_025C_1v80", {"wall_s": 20.0}, 0),
+             ("edge hd tt_000C_0v50", {"wall_s": 3.0}, 0),
              ("probe hd tt_025C_1v80 inv_8", {"wall_s": 5.0}, 0),
              ("gapin cell=x", {"wall_s": 100.0}, 12)]
-    assert bench.probe_time(found) == (25.0, 2)
+    assert bench.probe_time(found) == (28.0, 3)

@@ -5,7 +5,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from gapin import corners, measure, spice
+from gapin import corners, edge as input_edges, measure, spice
 from gapin.cells import State
 from gapin.measure import MeasureError
 from headers import ramp_header
@@ -304,3 +304,21 @@ def test_released_output_judged_at_rest_not_by_its_tail():
     with pytest.raises(MeasureError, match="pin current after the rise edge"):
         measure.figures(data, {**raw_point(end_rise_v=VDD, end_fall_v=0.0), "end_rise_i": 0.5 * PEAK},
                         CORNER, HEADER, static={"A&!TE_B": VDD, "!A&!TE_B": 0.0})
+
+
+def test_released_output_takes_the_corner_edge():
+    # below threshold the holder drives the released output with the corner's shaped edge, whose
+    # slew-threshold time is the requested slew, not a ramp stretched over the shape's full time
+    shape = input_edges.InputEdge("gate", (0.0, 0.2, 0.5, 0.8, 1.0), (0.0, 0.1, 0.5, 1.1, 2.0))
+    header = SimpleNamespace(**vars(HEADER), input_edge=shape)
+    point = measure.transient(EBUFN, State("Z", "off", {"A": 0, "TE_B": 1}), [FITS], 100e-12, 5e-15, "grid",
+                              "t0", CORNER, header, pull=PULL)
+    measured = 100e-12 * HEADER.slew_derate_from_library
+    for edge in point.edges:
+        source = edge.sources["HOLD"]
+        times, levels = source[0::2], source[1::2]
+        low = edge.low + 0.3 * (edge.high - edge.low)
+        high = edge.low + 0.8 * (edge.high - edge.low)
+        crossed = [time for time, level in zip(times, levels) if level in (pytest.approx(low), pytest.approx(high))]
+        assert crossed[1] - crossed[0] == pytest.approx(shape.time_at(0.8, measured) - shape.time_at(0.3, measured))
+        assert times[levels.index(edge.high)] == pytest.approx(edge.t1 + shape.full_scale(measured))

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from gapin import edge
+
 REPOSITORY = Path(__file__).resolve().parents[1]
 SIGNOFF    = REPOSITORY / "signoff"
 KIT_FOLDER = {"sky130hd": "hd", "sky130hdll": "hdll"}
@@ -23,6 +25,10 @@ def read(path):
 def included(configuration):
     include = read(configuration)["include"]
     return [REPOSITORY / name for name in ([include] if isinstance(include, str) else include)]
+
+
+def included_limits(configuration):
+    return [path for path in included(configuration) if path.name.endswith(".limits.toml")]
 
 
 def lib_list(value):
@@ -43,9 +49,29 @@ def holds_lib(table):
 
 @pytest.mark.parametrize("configuration", CONFIGURATIONS, ids=lambda path: path.stem)
 def test_include_names_limits_file(configuration):
-    for path in included(configuration):
-        assert path.name.endswith(".limits.toml")
-        assert path in LIMITS, f"{configuration.name} includes a missing {path.name}"
+    paths = included(configuration)
+    assert paths[0].name.endswith(".limits.toml")
+    assert paths[0] in LIMITS, f"{configuration.name} includes a missing {paths[0].name}"
+    for path in paths[1:]:
+        assert path.parent == SIGNOFF / "edges" and path.exists(), f"{configuration.name} includes {path}"
+
+
+# A corner below threshold declares the edge its tables were driven by, and no other does
+@pytest.mark.parametrize("configuration", CONFIGURATIONS, ids=lambda path: path.stem)
+def test_edge_declared_below_threshold(configuration):
+    limits = read(included_limits(configuration)[0])
+    kit = KIT_FOLDER[limits["kit"]]
+    expected = [SIGNOFF / "edges" / f"{kit}_{corner['name']}.toml" for corner in limits["corner"]
+                if corner["vdd"] < edge.GATE_EDGE_BELOW]
+    declared = included(configuration)[1:]
+    if expected and configuration.stem.split("_")[1:2] == ["flight"]:
+        # the 0.5 V flight configurations are split by corner when the flight corners are built
+        assert declared == []
+        return
+    assert declared == expected
+    for path in declared:
+        waveform = read(path)["models"]["waveform"]
+        assert waveform[0] == [0, 0] and waveform[-1][1] == 1
 
 
 @pytest.mark.parametrize("limits", LIMITS, ids=lambda path: path.name)
@@ -62,7 +88,7 @@ def test_every_corner_has_lib(configuration):
     libs = {corner["name"]: lib_list(corner["lib"]) for corner in read(configuration).get("corner", [])}
 
     expected = {}
-    for path in included(configuration):
+    for path in included_limits(configuration):
         limits = read(path)
         kit    = KIT_FOLDER[limits["kit"]]
         for corner in limits["corner"]:
@@ -87,7 +113,7 @@ def sample_list(name):
 # CI configurations list the CI sample, every other one all the cells that make cells builds
 @pytest.mark.parametrize("configuration", CONFIGURATIONS, ids=lambda path: path.stem)
 def test_cells_are_the_build(configuration):
-    kit = KIT_FOLDER[read(included(configuration)[0])["kit"]]
+    kit = KIT_FOLDER[read(included_limits(configuration)[0])["kit"]]
     ci = configuration.stem in sample_list("SIGNOFF_CONFIGS")
     shorts = sample_list("CI_CELLS" if ci else "ALL_CELLS")
     assert read(configuration)["library"]["cells"] == [f"sky130_fd_sc_{kit}__{short}" for short in shorts]
