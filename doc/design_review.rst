@@ -6,8 +6,8 @@ Design review findings
 
 These tables follow each finding of the design review of Gapin's architecture (R1 to R13), each
 case of issue 4 (C1 to C3), each case of the review of the amendments after the first library
-(A1 to A9), the cases of the review after the five-cell library (B2 to B5) and case D1 of the
-review after the eight-cell library to the code that answers it. A finding whose part is not
+(A1 to A9), the cases of the review after the five-cell library (B1 to B5) and cases D1, D3 and
+D5 of the review after the eight-cell library to the code that answers it. A finding whose part is not
 built names its key on signoff/pending. The method itself is described in the method
 description, which also gives the results of the last full run.
 
@@ -364,8 +364,9 @@ with issue 6, A3 and A9 with issue 7 and A4 with issue 8.
 --------------------------------------------------
 
 The table below gives the cases of that review in the same form. Their severities are those of
-the review. B1, the one driver waveform that a ``signoff`` configuration carries, is not built,
-because every path within its limits passes with the ramp (the method description, section 13).
+the review. B1, the one driver waveform that a ``signoff`` configuration carries, is answered by
+the input edge of the method description, section 3.4, and stands with the cases of the next
+review in section 6.
 
 .. list-table::
    :header-rows: 1
@@ -435,7 +436,9 @@ because every path within its limits passes with the ramp (the method descriptio
 6. Cases of the review after the eight-cell library
 ---------------------------------------------------
 
-The table below gives case D1 of that review in the same form, with the review's severity.
+The table below gives case B1 of the review before it and cases D1, D3 and D5 of that review in
+the same form, with the reviews' severities. D2 belongs to the dfrtp_1 cell and D4 to the flight
+corners, and neither is built.
 
 .. list-table::
    :header-rows: 1
@@ -446,6 +449,18 @@ The table below gives case D1 of that review in the same form, with the review's
      - Severity
      - Fix in the code
      - Covered by
+   * - B1
+     - ``signoff`` ignores the Liberty's normalized_driver_waveform and takes one ``[models]
+       waveform`` a configuration, mirrored for falling inputs. At 0.5 V the rising gate edge has a
+       long top and the falling one lies near a ramp, so tables taken with two shapes would miss
+       ``signoff``'s arcs.
+     - high
+     - Both edges of a 0.5 V corner's tables take one shape, chosen on the path set, and the same
+       shape is declared to ``signoff`` in signoff/edges, included by hd_lowv, hdll_lowv and their
+       _cells twins (``gapin/edge.py``).
+     - ``make edge-study``, reports/edge.md. ``gapin.edge`` in ``make checks`` (CI).
+       ``tests/test_edge.py``, ``test_check_passes_within_and_fails_past_the_bound``.
+       ``tests/test_signoff_configs.py``, ``test_edge_declared_below_threshold``.
    * - D1
      - A net whose receivers all hold, inv_8 driving a21oi_1 A2 (A1 = 1, B1 = 0) whose output
        drives only three a21oi_1 B1 inputs with A1 = A2 = 1, misses by +27 % on max and min in
@@ -462,3 +477,26 @@ The table below gives case D1 of that review in the same form, with the review's
        the method description, section 13.
      - Reading the pin-capacitance datasheet, section 5.1. The path gate, ``gapin.paths``, on p2
        and p10 in ``make sample`` and on p11 in ``make cells``.
+   * - D3
+     - A gate edge at 1.8 V breaks either the rings or the kit median. The nand2_1 ring's
+       output-rising stage is slower behind the ring's own edge than behind a ramp, while hdll
+       a21oi_1 A1 behind a kit inverter is faster, and ``signoff``'s reference median compares
+       the written tables with the kit's ramp-driven ones.
+     - high
+     - The ramp stays at 1.8 V and the gate edge drives the 0.5 V corners only, a rule by supply
+       (``gapin/edge.py``, ``GATE_EDGE_BELOW``). The method description, section 3.4, gives the
+       reason from the project's own runs, the reference median of 8.19 % in hd and 8.18 % in
+       hdll and reports/predriver.md.
+     - ``tests/test_edge.py``, ``test_corner_edge_by_supply``. ``signoff``'s rebuilt check of the
+       committed tt_025C_1v80 samples in CI.
+   * - D5
+     - Which edge drives pin capacitance was left open, so receiver tables taken with a ramp could
+       sit under a Liberty that declares a gate edge, and a second deck could drive another edge
+       than the first.
+     - medium
+     - Every table of a corner, receiver tables included, is taken with that corner's edge, and
+       the hold-out points, the released output's holder, the second deck's measured pin, the
+       path inputs and the disable cross-check drive the same edge. The 0.5 V settled scalars are
+       a charge over the whole swing and do not depend on the shape.
+     - ``tests/test_edge.py``, ``test_transient_takes_the_shape``. ``tests/test_measure.py``,
+       ``test_released_output_takes_the_corner_edge``. ``gapin check holdout second`` in CI.

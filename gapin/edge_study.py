@@ -76,6 +76,8 @@ def main(argv=None):
         print(f"FAIL  edge study: {arguments.corner} is driven by the ramp, as every corner at the kit's supply")
         return 1
 
+    # the tree is named before the runs, which take long enough for it to change
+    run = f"run 'make edge-study at commit {bench.commit()}'"
     results = {}
     try:
         for shape in arguments.shape or edge.SHAPES:
@@ -88,7 +90,7 @@ def main(argv=None):
         print(f"FAIL  edge study: {error}")
         return 1
     if arguments.report:
-        arguments.report.write_text(report(results, arguments.corner, f"run 'make edge-study at commit {bench.commit()}'"))
+        arguments.report.write_text(report(results, arguments.corner, run))
         print(f"wrote {arguments.report}")
     return 0
 
