@@ -208,7 +208,7 @@ from the holding values of the receiving pins.
 
 The table below gives those values for a21oi_1 B1, whose only holding state is A1 = A2 = 1, beside
 its written rise and fall capacitance, at the pin's reference point in the run 'make cells at
-commit df58ce0'. At 1.8 V the written values are edge values and the holding edge values give the
+commit d088dd7'. At 1.8 V the written values are edge values and the holding edge values give the
 bound. At 0.5 V they are settled values and the settled holding value gives it (section 4). The
 last two columns give how far the bound lies below the written rise and fall.
 
@@ -247,20 +247,20 @@ last two columns give how far the bound lies below the written rise and fall.
      - tt_000C_0v50
      - 1.9023
      - 1.9023
-     - 1.5178
-     - 1.5272
-     - 1.512
+     - 1.5177
+     - 1.5267
+     - 1.5119
      - 20.52
      - 20.52
    * - hdll
      - tt_000C_0v50
-     - 2.027
-     - 2.027
+     - 2.0269
+     - 2.0269
      - 1.6375
-     - 1.6479
-     - 1.6322
-     - 19.48
-     - 19.48
+     - 1.6485
+     - 1.6327
+     - 19.45
+     - 19.45
 
 The holding values of every other pin are in the holding columns of the datasheet and the CSV.
 

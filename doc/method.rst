@@ -349,8 +349,8 @@ edge deck's time and memory stand in reports/bench.md.
 ones, and has no shape for a corner, so both edges of a corner's tables take one shape. Four shapes
 were judged on the whole path set of section 13 in both kits at tt_000C_0v50, each driving every
 delay, slew and receiver point of the corner in turn. The table below gives the least margin to the
-path bound of 10 % over the paths within their design limits, from reports/edge.md ('make
-edge-study').
+path bound of 10 % over the paths within their design limits, from reports/edge.md (run 'make
+edge-study at commit d088dd7').
 
 .. list-table::
    :header-rows: 1
@@ -1360,9 +1360,10 @@ second deck, limits and order checks judge the characterised library, which hold
 gate may leave out.
 
 The table below gives the result of each kit and CI corner from the run 'make cells at commit
-0ef4ad5', the worst row over both tie styles with the explicit disables, and the stock OpenSTA
-worst beside it. Rows of p7 where it lies past a design limit are not counted. At tt_000C_0v50 the
-build left ebufn_2 out (section 14), so p11 did not run there.
+d088dd7', the worst row over both tie styles with the explicit disables, and the stock OpenSTA
+worst beside it. Rows of p7 where it lies past a design limit are not counted. tt_000C_0v50 is
+driven by its gate edge (section 3.4). There the build left ebufn_2 out (section 14), so p11 did
+not run.
 
 .. list-table::
    :header-rows: 1
@@ -1376,47 +1377,48 @@ build left ebufn_2 out (section 14), so p11 did not run there.
      - p7 past limit
    * - hd
      - tt_025C_1v80
-     - 116 of 120
+     - 124 of 128
      - +10.66 % (p11 max rise), ebufn_2 left out
      - -11.38 % (chain_a21oi_1 case min rise)
      - no
    * - hd
      - tt_000C_0v50
-     - 104 of 104
-     - -8.53 % (p9 max fall)
-     - +36.27 % (p8 case max fall)
-     - yes, -8.98 %
+     - 112 of 112
+     - -9.18 % (p12 max rise)
+     - +34.52 % (p8 case max fall)
+     - yes, -7.07 %
    * - hdll
      - tt_025C_1v80
-     - 112 of 112
+     - 120 of 120
      - -9.53 % (p9 max rise)
      - -12.60 % (p7 case max rise)
      - yes, -11.47 %
    * - hdll
      - tt_000C_0v50
-     - 104 of 104
-     - -6.68 % (p9 max fall)
-     - -15.90 % (p7 case min fall)
-     - yes, -7.54 %
+     - 112 of 112
+     - -7.03 % (p12 max rise)
+     - -15.99 % (chain_o21ai_1 case min rise)
+     - yes, -7.39 %
 
 Every path within its limits but p11 in hd at tt_025C_1v80 passes. p11 misses on a rising input,
 +10.66 % on its max path and +10.21 % on its min path, both tie styles alike, and the gate leaves
 ebufn_2 out of that library (``hd_cells:liberty:sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/present``).
-In hdll p11 lies at +8.75 % at worst. The cause is OpenSTA's, and the tables cannot remove it while
-``signoff`` judges them. OpenSTA 3.1.0 adds a three-state output's own pin capacitance to the load
-of its own arcs. On p11's first ebufn_2 in hd at tt_025C_1v80 it reads total_output_net_capacitance
-as 25.4 fF, of which 4.38 fF to 4.80 fF is Z's written range, and the A to Z delay as 0.2913 ns,
-against 20.9 fF and 0.2551 ns with Z's capacitance set to zero in a copy of the library. The tables
-are indexed by the load outside the cell, because that is the load ``signoff`` puts on the output
-when it re-simulates them, and it passes ebufn_2's arcs 22 of 22 on the characterised library of
-that corner. An index that holds Z's own capacitance would meet OpenSTA and miss ``signoff``. The
-case stands on the pending list as ``gapin:opensta:three_state_own_capacitance``. OpenSTA's min
-paths through ebufn_2 are slow by the same amount, which is optimistic for hold. Apart from p11
-the least margin is 0.47 %, on p9 in hdll at tt_025C_1v80. With the ranges over the switching
-states of section 9 every min path lies within 0.62 % of its max path (hd p5 on a falling input at
-tt_025C_1v80), so the margins are those of the scalars. The scalars were the first lever. The
-second, driving the tables with the corner's own gate edge in place of a ramp, is not used,
-because every path within its limits but p11 already passes with the ramp.
+In hdll p11 lies at +8.75 % at worst. The cause is a difference of convention between the two
+timing tools, which the tables cannot serve both ways. OpenSTA 3.1.0 adds the pin capacitance of
+every leaf pin on a net to its driver's load, a three-state output's own included. On p11's first
+ebufn_2 in hd at tt_025C_1v80 it reads total_output_net_capacitance as 25.4 fF, of which 4.38 fF
+to 4.80 fF is Z's written range, and the A to Z delay as 0.2913 ns, against 20.9 fF and 0.2551 ns
+with Z's capacitance set to zero in a copy of the library (run 'make cells at commit 0ef4ad5').
+``signoff`` re-simulates each table with its index as the load outside the cell. Its deck for
+hdll ebufn_2 A to Z at the between-grid point of 4.011 fF puts 4.010531 fF on Z. The tables are
+indexed by that load, and ``signoff`` passes ebufn_2's arcs. An index that holds Z's own
+capacitance would meet OpenSTA and miss ``signoff`` at the small loads it picks, where the stage
+moves by some 8 ps a fF. The case stands on the pending list as
+``gapin:opensta:three_state_own_capacitance``. OpenSTA's min paths through ebufn_2 are slow by the
+same amount, which is optimistic for hold. Apart from p11 the least margin is 0.47 %, on p9 in
+hdll at tt_025C_1v80, and 0.82 % at tt_000C_0v50, on p12 in hd. With the ranges over the switching
+states of section 9 every min path lies within 0.67 % of its max path (hdll p11 with case ties on a
+rising input at tt_025C_1v80), so the margins are those of the scalars and the input edge.
 
 14. Sign-off
 ------------
@@ -1450,9 +1452,9 @@ configurations have no reference check.
 
 o21ai_1, xor2_1, mux2_1 and ebufn_2 are built and judged outside CI by ``make cells``, with the CI
 sample beside them. Its four configurations, hd_cells, hdll_cells, hd_lowv_cells and
-hdll_lowv_cells, include the same locked limits files as CI's and list all eight cells. The table
-below gives the verdicts and the project's own checks of the run 'make cells at commit 0ef4ad5' on
-this project's machine, with a lock folder beside the checkout.
+hdll_lowv_cells, include the same locked limits files as CI's, and the low-voltage ones the same
+declared edge, and list all eight cells. The table below gives the verdicts and the project's own
+checks of the run 'make cells at commit d088dd7' on this project's machine.
 
 .. list-table::
    :header-rows: 1
@@ -1465,12 +1467,14 @@ this project's machine, with a lock folder beside the checkout.
    * - signoff, hd_cells
      - SIGNOFF OPEN, arcs 319 of 319. liberty fails on ebufn_2, which the path gate left out of
        build/lib (section 13) and which stands on the pending list. ``signoff`` run on the
-       characterised hd library with ebufn_2 alone passed its arcs 22 of 22 and its logic.
+       characterised hd library with ebufn_2 alone passed its arcs 22 of 22 and its logic (run
+       'make cells at commit 0ef4ad5').
    * - signoff, hd_lowv_cells and hdll_lowv_cells
-     - SIGNOFF OPEN, arcs 318 of 318 (hd) and 317 of 317 (hdll). liberty fails on ebufn_2, which the
-       build left out (below) and which stands on the pending list.
+     - SIGNOFF OPEN, arcs 318 of 318 (hd) and 317 of 317 (hdll), each re-simulated with the
+       declared gate edge. liberty fails on ebufn_2, which the build left out (below) and which
+       stands on the pending list.
    * - receiver hold-out
-     - 960 of 960 (hd) and 948 of 948 (hdll) at tt_025C_1v80, 960 of 960 and 1010 of 1010 at
+     - 960 of 960 (hd) and 948 of 948 (hdll) at tt_025C_1v80, 928 of 928 and 960 of 960 at
        tt_000C_0v50. Worst -0.1186 fF against a bound of 0.2810 fF (hd xor2_1 B, tt_025C_1v80).
    * - per-pin second deck
      - 71 of 71 in each kit at tt_025C_1v80, ebufn_2's A, TE_B and Z among them. Worst +0.0169 fF
@@ -1484,18 +1488,18 @@ this project's machine, with a lock folder beside the checkout.
    * - kit median
      - Extracted 2.77 % (hd) and 6.79 % (hdll). Plain 19.06 % (hd) and 14.64 % (hdll).
    * - mapping
-     - The libraries with ebufn_2 map the adder with three-state outputs, 28 cells of 6 types in
+     - The library with ebufn_2 maps the adder with three-state outputs, 28 cells of 6 types in
        hdll at tt_025C_1v80. The others map the adder to 32 cells of 5 types.
    * - build
-     - Every cell written but ebufn_2 at tt_000C_0v50 in both kits. There the current into Z with
-       the driver off stayed at 2.01 pA (hd) and 2.0 pA (hdll) at the end of the sixth stretched
-       window, over 0.1 % of its 90.5 pA and 53.1 pA peak, because an internal node of the output
-       stack charges through a device below threshold, and the point failed. With the rule of
-       section 5.1 that now judges Z by its current at rest and its edge windows, a build of
-       ebufn_2 alone at tt_000C_0v50, run on the uncommitted tree just before that rule was
-       committed, passes Z, and then leaves the cell out for TE_B's tables. At the axis limit of 16 by 16 they still miss the 5 % bound
-       between grid points, release with A = 1 by 38.72 % and enable_slew with A = 0 by 351.83 %
-       in hd, and enable_slew by 11.04 % and 360.91 % and release by 20.55 % in hdll.
+     - Every cell written but ebufn_2 at tt_000C_0v50 in both kits. At the axis limit of 16 by 16
+       TE_B's tables still miss the 5 % bound between grid points. The release with A = 1 misses
+       by 60.14 % (hd) and 285.69 % (hdll) where the disable time crosses zero along the slew axis,
+       so that no spacing of points meets a relative bound there. enable_slew misses by 5.22 % and
+       17.64 % with A = 1 and by 273.18 % and 230.38 % with A = 0, where a floating light load
+       drifts across the first slew threshold before the driver turns on and does not come back
+       (section 8.1). Before the gate edge and the last-crossing rule, in the run 'make cells at
+       commit 559f87f', the misses were 38.72 % (release) and 351.83 % (enable_slew, A = 0) in hd,
+       and 20.55 %, 11.04 % and 360.91 % in hdll.
 
 The disable cross-check gave the figures below, each at the grid point where the other edge
 differs most. A swap of the two edges or a factor of 2 would miss the bound at every one.
@@ -1590,16 +1594,17 @@ under its key.
    * - ``gapin:power:ebufn_2_enable``
      - the internal energy of ebufn_2 from TE_B into Z
    * - ``gapin:opensta:three_state_own_capacitance``
-     - OpenSTA's count of a three-state output's own capacitance in the load of its own arcs
-       (section 13)
+     - OpenSTA's count of a three-state output's own capacitance in the load of its own arcs,
+       against ``signoff``'s load outside the cell (section 13)
    * - ``hd_cells:liberty:sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/present``
      - ebufn_2 in hd at tt_025C_1v80, left out by the path gate on p11 (section 13)
    * - ``hd_lowv_cells:liberty:sky130_fd_sc_hd__ebufn_2/tt_000C_0v50/present``,
        ``hdll_lowv_cells:liberty:sky130_fd_sc_hdll__ebufn_2/tt_000C_0v50/present``
-     - ebufn_2 at tt_000C_0v50, left out by the build because the current into Z does not settle
-       (section 14)
+     - ebufn_2 at tt_000C_0v50, left out by the build because TE_B's release and enable tables
+       miss between grid points (section 14)
    * - ``gapin:flight:hd``, ``gapin:flight:hdll``
-     - the eight flight corners and the four flight configurations, split by supply
+     - the eight flight corners and the four flight configurations, split by supply, and the
+       0.5 V flight configurations split further by corner, each with its own declared edge
    * - ``gapin:probe:hdll/tt_n40C_0v50``
      - the cell probe of hdll xor2_1 at tt_n40C_0v50, whose output slew does not grow with load
        between its two sizing loads (``make probes``)

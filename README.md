@@ -59,6 +59,7 @@ The studies below write the committed reports in reports/, each naming its run.
 | `make scalars` | scalars.md | capacitance scalar definitions judged on timed paths |
 | `make ranges` | ranges.md | capacitance range definitions judged on timed paths |
 | `make predriver` | predriver.md | the hdll arc driven by a kit inverter against the ramp |
+| `make edge-study` | edge.md | each candidate input edge of the 0.5 V tables judged on the whole path set |
 | `make twins` | twins.md | the hdll twin of each cell of the specification in the kit's own views |
 
 `make cells` builds every cell of the cell table at both CI corners, with the CI sample beside
@@ -98,6 +99,7 @@ The table below shows where things live.
 | templates/decks, templates/liberty | jinja2 templates for SPICE decks and Liberty |
 | tcl/ | OpenSTA scripts, and the Yosys script of the mapping check |
 | signoff/ | signoff configurations, the locked limits and the pending list |
+| signoff/edges/ | the input edge of each 0.5 V corner, declared to signoff, written by `make edges` |
 | tests/ | pytest files, cases/ written here, faults/ for fault patches |
 | doc/ | the method description, the datasheet notes and the design review findings |
 | reports/ | short committed reports, each naming its run |
@@ -117,6 +119,13 @@ Beside the datasheet, the build and the checks write the reports below into buil
 | predriver.md | the hdll arc driven by a kit inverter against the ramp |
 
 ## 5. Environment
+
+At 0.5 V every table is driven by the falling output edge of the kit's inv_1 in a chain at a
+fanout of one, mirrored for rising inputs, and at 1.8 V by a straight ramp (method description,
+section 3.4). The build records the edge in build/edges, and `make checks` fails when it differs from
+the one declared to signoff in signoff/edges. After a change to the edge deck, `make edges` writes
+the declarations again from the last build. GAPIN_EDGE_SHAPE (ramp, rise, fall or mean) overrides
+the shape for `make edge-study` and is not set otherwise.
 
 GAPIN_JOBS sets the number of ngspice processes. By default it is the smaller of the cores available to
 the process and free memory over 2 GiB. GAPIN_BUILD moves the build folder. Each ngspice run is
