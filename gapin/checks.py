@@ -190,10 +190,7 @@ def _reference_point(sheet, short, pin, header, kit_name, corner_name):
         raise CheckError(f"the datasheet has no row for {short} {pin} at {kit_name} {corner_name}")
     slew = float(row["reference_slew_ps"]) * 1e-12
     load = float(row["reference_load_ff"]) * 1e-15
-    shape = edge.of(header)
-    if shape.name != "ramp":
-        return slew, load, shape.full_scale(slew * header.slew_derate_from_library)
-    return slew, load, header.ramp_full_scale(slew * 1e9) * 1e-9
+    return slew, load, edge.full_scale(header, slew)
 
 
 def _windows(header, slew, ton, toff, tedge, low, high):

@@ -139,7 +139,6 @@ def decks(kit_name, corner_name, root):
     kit = kits.kit(kit_name)
     corner = corners.corner(corner_name)
     header = edge.corner_header(kit, corner)
-    shape = edge.of(header)
     written = readback.read(checks.library_path(kit_name, corner_name))
     results = checks.load_results(kit_name, corner_name)
     work = []
@@ -160,12 +159,8 @@ def decks(kit_name, corner_name, root):
             found = disable[0].timing[table]
             other = disable[0].timing["cell_fall" if table == "cell_rise" else "cell_rise"]
             slew, load = grid_point(found, other)
-            tr = header.ramp_full_scale(slew * 1e9) * 1e-9
-            rising = [(tr, 1.0)]
-            if shape.name != "ramp":
-                measured = slew * header.slew_derate_from_library
-                tr = shape.full_scale(measured)
-                rising = shape.corners(measured)[1:]
+            tr = edge.full_scale(header, slew)
+            rising = edge.rising(header, slew)[1:]
             settle = max(enable[0].timing[f"cell_{edge}"].lookup(slew, load) + enable[0].timing[f"{edge}_transition"]
                          .lookup(slew, load) for edge in ("rise", "fall")) * 1e-9
             window = tr + SETTLE * settle

@@ -196,6 +196,23 @@ def of(header):
     return shape if shape is not None else ramp(header)
 
 
+def full_scale(header, slew):
+    """Seconds from the start to the end of the input edge of a table slew. The ramp keeps the
+    kit header's own figure, so that decks at the kit's supply stay as they were."""
+    shape = of(header)
+    if shape.name == "ramp":
+        return header.ramp_full_scale(slew * 1e9) * 1e-9
+    return shape.full_scale(slew * header.slew_derate_from_library)
+
+
+def rising(header, slew):
+    """(time, share) corners of a rising input edge of a table slew, from its start to the far rail."""
+    shape = of(header)
+    if shape.name == "ramp":
+        return [(0.0, 0.0), (full_scale(header, slew), 1.0)]
+    return shape.corners(slew * header.slew_derate_from_library)
+
+
 # ---------------------------------------------------------------------------
 # Liberty and signoff
 # ---------------------------------------------------------------------------

@@ -184,12 +184,9 @@ def transient(cell, state, fits, slew, load, group, ident, corner, header, stret
     vdd = corner.vdd
     low = header.slew_lower_threshold_pct_rise / 100
     high = header.slew_upper_threshold_pct_rise / 100
-    # the header works in the library's time unit of 1 ns
-    tr = header.ramp_full_scale(slew * 1e9) * 1e-9
+    tr = input_edges.full_scale(header, slew)
     shape = input_edges.of(header)
     measured = slew * header.slew_derate_from_library
-    if shape.name != "ramp":
-        tr = shape.full_scale(measured)
     three_state = getattr(state, "three_state", False)
     if state.kind == "switching" and not three_state:
         after = dict(zip(("rise", "fall"), output_edges(state.sense)))

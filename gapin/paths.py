@@ -261,16 +261,12 @@ def _round_up(value):
 
 def spice_deck(kit, corner, paths, transitions, arrivals, outputs, root):
     header = edge.corner_header(kit, corner)
-    shape = edge.of(header)
     vdd = corner.vdd
     low = header.slew_lower_threshold_pct_rise / 100
     high = header.slew_upper_threshold_pct_rise / 100
     middle = header.input_threshold_pct_rise / 100
     longest = max(arrivals.values())
-    measured = {path.name: transitions[path.name] * header.slew_derate_from_library for path in paths}
-    ramps = {path.name: header.ramp_full_scale(transitions[path.name] * 1e9) * 1e-9 for path in paths}
-    if shape.name != "ramp":
-        ramps = {name: shape.full_scale(time) for name, time in measured.items()}
+    ramps = {path.name: edge.full_scale(header, transitions[path.name]) for path in paths}
     window = _round_up(SETTLE * longest + max(ramps.values()))
     t1 = 0.1 * window
     t2 = t1 + window
@@ -279,9 +275,7 @@ def spice_deck(kit, corner, paths, transitions, arrivals, outputs, root):
     # each path input makes the corner's edge at t1 and its mirror at t2
     sources = {}
     for path in paths:
-        rising = [(time, share) for time, share in shape.corners(measured[path.name])]
-        if shape.name == "ramp":
-            rising = [(0.0, 0.0), (ramps[path.name], 1.0)]
+        rising = edge.rising(header, transitions[path.name])
         pairs = [(0.0, 0.0)] + [(t1 + time, share * vdd) for time, share in rising]
         pairs += [(t2 + time, vdd - share * vdd) for time, share in rising]
         sources[path.name] = [value for pair in pairs for value in pair]

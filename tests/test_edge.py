@@ -231,3 +231,14 @@ def test_check_passes_within_and_fails_past_the_bound(build, tmp_path, monkeypat
     edge.write_record("hd", COLD.name, moved)
     assert edge.main(["--kit", "hd", "--corner", COLD.name]) == 1
     assert "FAIL  edge hd tt_000C_0v50" in capsys.readouterr().out
+
+
+def test_full_scale_and_rising_corners_by_edge():
+    # the ramp keeps the header's own full-scale time, and a shape scales by the derated slew
+    assert edge.full_scale(HEADER, 60e-12) == pytest.approx(100e-12)
+    assert edge.rising(HEADER, 60e-12) == [(0.0, 0.0), (pytest.approx(100e-12), 1.0)]
+    header, shape = gate_header()
+    assert edge.full_scale(header, 2e-6) == pytest.approx(shape.times[-1] * 1.5e-6)
+    corners = edge.rising(header, 2e-6)
+    assert corners[0] == (0.0, 0.0) and corners[-1] == (pytest.approx(shape.times[-1] * 1.5e-6), 1.0)
+    assert [share for _, share in corners] == list(shape.shares)
