@@ -1,22 +1,23 @@
 # ---------------------------------------------------------------------------
 # sample.mk: the CI cell and corner sample
 # ---------------------------------------------------------------------------
-# Set from reports/bench.md (run 'make bench at commit 7db8635'): this sample
-# builds in 1146 s at GAPIN_JOBS=2 on 2 cores, within the 35 minutes that the
-# plan gives the step. Summed over both kits, in ngspice seconds of one core, the
+# Set from reports/bench.md (run 'make bench at commit e7bf0f0'): this sample
+# builds in 576 s at GAPIN_JOBS=2 on 2 cores, within the 35 minutes that Gapin
+# architecture, section 12, gives the step. Summed over both kits, in ngspice seconds of one core, the
 # cell decks cost
 #
 #   cell       tt_025C_1v80   tt_000C_0v50
-#   inv_8          145 s          130 s
-#   a21oi_1        392 s          560 s
-#   buf_1           50 s           39 s
-#   nand2_1        105 s          111 s
+#   inv_8           81 s           73 s
+#   a21oi_1        211 s          225 s
+#   buf_1           26 s           21 s
+#   nand2_1         55 s           49 s
 #
-# beside 49 s and 179 s of corner decks and 63 s and 93 s of cell probes. buf_1
-# and nand2_1 add some 500 core-seconds, about 4 minutes on 2 cores, so every
-# written library holds them and maps in CI without moving work to make cells.
-# A new cell joins the sample only while the whole CI run stays within 60
-# minutes on 2 cores.
+# beside 29 s and 99 s of corner decks, 4 s of edge decks at tt_000C_0v50 (2.0 s
+# in hd and 1.9 s in hdll) and 30 s and 44 s of cell probes. The 0.5 V decks run
+# with the corner's gate edge at their inputs and cost no more than the 1.8 V
+# ones. buf_1 and nand2_1 add about 150 core-seconds, so every written library
+# holds them and maps in CI without moving work to make cells. A new cell joins
+# the sample only while the whole CI run stays within 60 minutes on 2 cores.
 #
 # ebufn_2 would fit the budget. The same bench with ebufn_2 added to the sample
 # (python -m gapin.bench --jobs 2 with the four cells and ebufn_2, on the tree

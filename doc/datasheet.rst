@@ -36,7 +36,9 @@ that of the latest build.
 
 Every figure is taken at process tt with section tt of the kit's combined models, the corner's
 temperature and the corner's vdd on VPWR and VPB, with VGND and VNB at 0 V. The pin is driven by
-an ideal source with a straight ramp. Its slew is the Liberty input_net_transition value, the
+an ideal source with the corner's input edge, a straight ramp at 1.8 V and at 0.5 V the falling
+output edge of the kit's inv_1 in a chain at a fanout of one, mirrored for a rising input (the
+method description, section 3.4). Its slew is the Liberty input_net_transition value, the
 measured 20 % to 80 % time divided by the kit's slew_derate_from_library. The side inputs sit at the
 rails of their state, and the output carries only the load capacitor, except in the held state
 of section 7.
@@ -148,7 +150,7 @@ The datasheet gives capacitances in fF and slews in ps, with the columns below.
 
 An edge value is the charge into the pin between 20 % and 80 % of the input swing, over that
 swing. It is the capacitance a driving cell sees while its own delay is decided, and it can
-differ between rise and fall. A settled value is the charge from the start of the ramp to the next
+differ between rise and fall. A settled value is the charge from the start of the edge to the next
 edge, by which time the pin current and the output have settled, over vdd and averaged over both
 edges.
 

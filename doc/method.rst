@@ -18,8 +18,8 @@ SCL cache off, inv_8 and a21oi_1 give "Library with only 2 cell classes cannot b
 other cells end on signal 11, buf_1 alone aborts and nand2_1 alone ends on signal 11, while both
 together map the adder of section 12. They are characterised and judged like every other cell.
 CI builds inv_8, a21oi_1, buf_1 and nand2_1 (the CI sample, ``ci/sample.mk``), and ``make cells``
-builds and judges all eight (section 14). ebufn_2 stays outside the CI sample, because its build
-costs more than the budget leaves (``ci/sample.mk``). Their side-state classes are declared in
+builds and judges all eight (section 14). ebufn_2 stays outside the CI sample, because neither
+CI corner writes it today (``ci/sample.mk``). Their side-state classes are declared in
 ``gapin/cells.py`` before any run, as the table below shows.
 
 .. list-table::
@@ -1148,7 +1148,7 @@ hdll library.
 ----------------------------
 
 The project judges what ``signoff`` does not with the checks below, all run by ``make checks``
-in CI. The last column gives the result of each in the clean-clone CI run at commit 7db8635 on this
+in CI. The last column gives the result of each in the clean-clone CI run at commit e7bf0f0 on this
 project's machine (section 14).
 
 .. list-table::
@@ -1162,7 +1162,7 @@ project's machine (section 14).
    * - receiver hold-out (``gapin check holdout``)
      - Every arc's receiver tables at the hold-out points of its state, and every pin-level table at the hold-out slews of its state, against the simulated values, both kits at both CI corners.
      - 5 % or 0.05 fF, whichever is larger, at every point
-     - 1258 of 1258 points pass. Worst -0.3509 fF against a bound of 0.8915 fF (hd inv_8 A, tt_025C_1v80).
+     - 1234 of 1234 points pass. Worst -0.3509 fF against a bound of 0.8915 fF (hd inv_8 A, tt_025C_1v80).
    * - per-pin second deck (``gapin check second``)
      - Every written rise_capacitance, fall_capacitance and capacitance, and the datasheet Miller part, against a second deck with its own template and 0 V ammeters. Its side states come from the written function, and for a three-state cell from its three_state attribute, each released state under a pull to either rail (a plain resistor, 1 ohm in a holding state and R_pull in a switching one). Its point comes from the datasheet's reference slew and load, and its windows from ten times delay plus transition read from the written arcs. A three-state output is driven through its own ammeter with the driver off, each edge from rest at its own rail. A cell that the build left out is a miss, printed with the build's reason. At 1.8 V the scalars are compared with the greatest edge value of its points, at 0.5 V with the greatest settled value of its switching and holding points (section 9).
      - the same bound, for each pin
@@ -1177,6 +1177,11 @@ project's machine (section 14).
        mistake, would fail.
      - 5 % or 2 ps
      - ebufn_2 only, which CI does not build (section 14).
+   * - input edge (``gapin.edge``)
+     - The shape that drove the tables of each CI corner below threshold against the shape
+       declared to ``signoff`` in signoff/edges, at every share of either (section 3.4).
+     - 0.1 % of the 20 % to 80 % time
+     - 0.0005 % in hd and hdll at tt_000C_0v50. tt_025C_1v80 takes the ramp.
    * - kit median (``gapin.median``)
      - The median of the absolute error of rise, fall and capacitance of every pin against the kit's Liberty at tt_025C_1v80, with a histogram in 5 % bins in the log and a PNG under the build folder.
      - 10 % extracted, 25 % plain
@@ -1438,11 +1443,12 @@ left-out corner in a configuration that keeps other corners, fails. The flight c
 split by supply into hd_flight_1v80, hd_flight_0v50, hdll_flight_1v80 and hdll_flight_0v50, and
 ``make flight`` builds their corners, passes them through the path gate and runs them.
 
-CI on a clean clone at commit 7db8635, pinned to two cores by ``taskset -c 0,1`` with an empty
-HOME, took 2886 s, within the 60 minutes of the budget, while other runs used the machine's other
-cores. Its build of the CI sample is the one that ``make bench`` times, 1146 s at the same commit
+CI on a clean clone at commit e7bf0f0, pinned to two cores by ``taskset -c 2,3`` with an empty
+HOME, took 1187 s, within the 60 minutes of the budget, while ``make bench`` ran on cores 0 and 1.
+Its build of the CI sample is the one that ``make bench`` times, 576 s at the same commit
 (``ci/sample.mk``). Every signoff configuration gave SIGNOFF PASS, with arcs 105 of 105 in hd and
-hdll, 104 of 104 in hd_lowv and 103 of 103 in hdll_lowv, and faults 3 of 3 in hd.
+hdll, 104 of 104 in hd_lowv and 103 of 103 in hdll_lowv, each low-voltage one re-simulated with
+the declared gate edge, and faults 4 of 4 in hd.
 
 Among other checks ``signoff`` re-simulates delays and slews within the arc bound of section 7,
 compares the written library with the committed sample in lib/samples, and its reference check
