@@ -107,3 +107,38 @@ def test_left_out_of_one_kit_and_corner(tmp_path, monkeypatch):
              {"kit": "hdll", "corner": "tt_025C_1v80", "cell": "inv_8", "reason": "s"}]
     (tmp_path / "reports" / "left_out_extracted.json").write_text(json.dumps(items))
     assert checks.left_out("hd", "tt_025C_1v80") == items[:1]
+
+
+# ---------------------------------------------------------------------------
+# Second deck input edge
+# ---------------------------------------------------------------------------
+
+def test_second_deck_windows_and_source_follow_the_corner_edge():
+    from types import SimpleNamespace
+    from gapin import edge
+    from headers import ramp_header
+
+    # a ramp keeps the old windows and the parameter source
+    ramp = ramp_header()
+    windows, shaped = checks._windows(ramp, 1e-9, 10e-9, 50e-9, 2e-9, 0.2, 0.8)
+    assert shaped is None
+    assert windows == dict(rise_from=pytest.approx(10.4e-9), rise_to=pytest.approx(11.6e-9),
+                           fall_from=pytest.approx(50.4e-9), fall_to=pytest.approx(51.6e-9))
+
+    # a gate edge opens each window where the shape crosses the thresholds of its travel
+    shape = edge.InputEdge("gate", (0.0, 0.2, 0.5, 0.8, 1.0), (0.0, 0.1, 0.5, 1.1, 2.0))
+    header = SimpleNamespace(**vars(ramp_header(derate=0.75)), input_edge=shape)
+    windows, shaped = checks._windows(header, 1e-6, 10e-6, 50e-6, 2e-6, 0.2, 0.8)
+    assert shaped == (shape, pytest.approx(0.75e-6))
+    assert windows["rise_from"] == pytest.approx(10e-6 + 0.075e-6)
+    assert windows["rise_to"] - windows["rise_from"] == pytest.approx(0.75e-6)
+    assert windows["fall_to"] - windows["fall_from"] == pytest.approx(0.75e-6)
+
+    source = checks._shaped_source(shape, 0.75e-6, 0.0, 0.5, 10e-6, 50e-6, (0.5,))
+    times, levels = source[0::2], source[1::2]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert times[levels.index(0.5)] == pytest.approx(10e-6 + 1.5e-6)
+    # the falling edge is the rising one mirrored: 0.25 V at the shape's 50 % time after toff
+    assert [time for time, level in zip(times, levels) if time > 50e-6 and level == pytest.approx(0.25)] == \
+        [pytest.approx(50e-6 + 0.375e-6)]
+    assert levels[-1] == 0.0
