@@ -5,7 +5,6 @@ import itertools
 import json
 import pickle
 from dataclasses import dataclass
-from pathlib import Path
 
 from gapin import (characterise, corners, datasheet, edge, kits, liberty, logic, measure, netlists, pincap,
                    probe, readback, spice)

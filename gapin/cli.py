@@ -7,7 +7,6 @@ import pickle
 import shutil
 import sys
 import time
-from pathlib import Path
 
 from gapin import cells, characterise, corners, datasheet, edge, flow, kits, liberty, pincap, spice
 

@@ -8,7 +8,6 @@ import os
 import sys
 import tomllib
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
@@ -24,7 +23,7 @@ STEP_DIVISOR    = 100             # steps in the corner's fanout-of-one slew
 LEVEL_SLACK     = 0.01            # of vdd, between the recorded node at rest and its rail
 LEVELS          = (0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 0.95, 0.98)
 SHAPES          = ("ramp", "rise", "fall", "mean")
-SHAPE           = "fall"
+SHAPE           = "fall"          # the only shape that kept every path within 10 %, reports/edge.md
 DECLARATION_PCT = 0.1             # of the 20 % to 80 % time, declared against recorded
 DECLARED        = spice.ROOT / "signoff" / "edges"
 
