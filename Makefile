@@ -20,7 +20,7 @@ ci_cell_flags = $(foreach c,$(CI_CELLS),--cell $(c))
 .PHONY: all lib characterise characterise-ci gate plain checks test unit sample signoff pending probes bench flight \
         check-second samples ranges scalars predriver stepcheck twins cells check-cold check-cells \
         check-limits check-order check-median check-cross check-predriver check-mapping check-disable \
-        check-edge edges edge-study
+        check-edge edges edge-study flop-samples
 
 # ---------------------------------------------------------------------------
 # Main job
@@ -200,3 +200,8 @@ check-second:
 
 samples:
 	for kit in hd hdll; do cp build/lib/$$kit/tt_025C_1v80.lib lib/samples/sky130_fd_sc_$${kit}__tt_025C_1v80.lib; done
+
+# dfrtp_1 alone from the libraries of make cells, whose constraints CI simulates again
+flop-samples:
+	$(PYTHON) -m gapin.flopsample $(kit_flags) $(foreach c,$(CI_CORNERS),--corner $(c)) \
+	  --run "make cells at commit $$(git rev-parse --short HEAD)"

@@ -868,6 +868,106 @@ comment with its R_pull.
 max_capacitance takes the enable slew tables with the others. internal_power is written for A
 alone. TE_B's energy into Z is not written (``gapin:power:ebufn_2_enable``).
 
+8.2 The flip-flop
+~~~~~~~~~~~~~~~~~
+
+dfrtp_1 is characterised by the same deck as every other cell, with three additions. Every
+transient starts from the operating point with RESET_B low and CLK = D = 0, the one state in which
+both latches are set by the inputs. A prelude then releases RESET_B, clocks in the Q that the state
+needs and sets the levels that stand before the measured edge, one event a step of 1.5 window units
+plus one prelude edge at the corner's slew floor. The window unit is the greatest clock-to-Q or
+clear delay plus Q's slew at the point's load, from a probe of the cell's own three arcs at the two
+sizing loads (section 3.2). The deck reads Q just before the measured edge and fails the point when
+Q is not within 10 % of vdd of the level that the prelude set.
+
+The states of each pin are those of the plan, declared in gapin/cells.py before any run. The table
+below lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 46
+
+   * - Pin
+     - Switching
+     - Holding
+   * - CLK
+     - D = 1 with Q = 0, and D = 0 with Q = 1, RESET_B = 1
+     - D equal to Q, RESET_B = 1
+   * - D
+     - none, because Q never switches with D
+     - master open (CLK = 0) and master closed (CLK = 1), RESET_B = 1, Q = 0
+   * - RESET_B
+     - the falling edge with Q = 1, CLK = D = 0
+     - Q = 0; the rising edge starts from the cleared flip-flop in both states
+
+Q carries two timing groups, as the kit writes the cell. The rising_edge group from CLK
+(non_unate) takes cell_rise and rise_transition from D = 1 with Q = 0 and cell_fall and
+fall_transition from D = 0 with Q = 1. The clear group from RESET_B (positive_unate) has cell_fall
+and fall_transition only. Each receiver table of a group comes from the state in which it is
+greatest at the reference point. The clock's falling edge never moves Q and has no timing table.
+D's datasheet row has no Miller part, and its range spans its two holding states.
+
+The constraints are found by bisection inside the deck's control block, so that the models load
+once. The value always grows towards the safe side, so each search starts from a bracket that must
+fail at its low end and pass at its high end, and halves it until it is under 1 ps or under 1 % of
+the value, at most 16 times. The passing end is written. Q is loaded with 5 fF. The pass criterion
+is the plan's: Q settles within 10 % of vdd of the right rail by the end of the window, and where Q
+must switch on the clock edge, it has crossed 50 % by 1.10 times its relaxed clock-to-Q delay after
+the clock's 50 % crossing. The relaxed delay comes from the same testbench at the passing end of
+the bracket. The table below lists the kinds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Group and table
+     - Value
+     - State and pass
+   * - setup_rising on D, rise and fall
+     - CLK rise less the D edge
+     - Q opposite to the new D; Q follows D within 1.10 of the relaxed delay
+   * - hold_rising on D, rise and fall
+     - the D edge less CLK rise
+     - D set to the value taken long before; Q takes the old D within 1.10 of the relaxed delay
+   * - recovery_rising on RESET_B
+     - CLK rise less RESET_B rise
+     - held in reset with D = 1; Q rises on that clock edge within 1.10 of the relaxed delay
+   * - removal_rising on RESET_B
+     - RESET_B rise less CLK rise
+     - held in reset with D = 1; Q never crosses 50 % and ends low
+   * - min_pulse_width on CLK, rise (high) and fall (low)
+     - the second edge less the first
+     - D = 1 with Q = 0; Q rises within 1.10 of the relaxed delay from the pulse's rising edge
+   * - min_pulse_width on RESET_B, fall
+     - the rising edge less the falling one
+     - Q = 1; Q ends low
+
+Setup, hold, recovery and removal tables are 3 by 3 over the related pin's slew (CLK) and the
+constrained pin's, at the first, geometric middle and last slew of the corner's axis.
+min_pulse_width tables are 1 by 3 over the pulsed pin's own slew. Each search spans two window
+units at 5 fF plus half of both edges' full-scale times on either side of zero. A pulse is drawn as
+the sum of its two edges, the second from a source in series with the first, so that a pulse
+narrower than its edges stops short of the rail; its bracket starts at half an edge's full-scale
+time, where the pulse just reaches the delay threshold. At 0.5 V the edges of the slowest slew take
+hundreds of microseconds, and 16 halvings of such a bracket can stop short of 1 ps or 1 % for a
+value near zero. Such a value keeps its passing end, which is safe, and the report of the build
+lists it with its bracket.
+
+Leakage is the mean supply current over the second half of a quiet window of 10 units after a
+prelude, in each of the 12 states of RESET_B, CLK, D and Q that can stand (Q = 1 needs
+RESET_B = 1), written with ``when`` over the four, as the kit writes the cell. Q's internal_power
+from CLK takes rise_power and fall_power from the two switching states, and that from RESET_B its
+fall_power from the clear. CLK carries a pin-level internal_power over its own slew from the holding
+state that draws the most at the reference slew, the energy that a clock edge takes with Q held.
+Each energy is the supply's over the window, less the leakage of the state that the edge leaves and
+less the load's C·V² where Q rises.
+
+dfrtp_1 is not yet in any written library. In the build of this tree, ``signoff``'s arcs check on
+the hdll library at tt_025C_1v80 with dfrtp_1 in it passed its setup, hold, recovery, delay, slew
+and capacitance items and failed four: the two leakage states with Q = 1, removal and the RESET_B
+pulse. At hdll tt_000C_0v50 the build left the cell out on Q's fall_transition between grid points.
+The figures stand in the pending row ``gapin:cells:dfrtp_1``.
+
 9. Receiver tables and capacitance scalars
 ------------------------------------------
 

@@ -20,11 +20,19 @@ class PinRule:
 
 
 @dataclass(frozen=True)
+class FlopRule:
+    clock: str
+    data:  str
+    clear: str                      # asserted low
+
+
+@dataclass(frozen=True)
 class CellSpec:
     short:      str
     pins:       dict
     ring_input: str = None
     output:     PinRule = None      # a three-state output measured as a pin, with the driver off
+    flop:       FlopRule = None
 
 
 # ---------------------------------------------------------------------------
@@ -91,8 +99,23 @@ CELLS = {
     ),
 }
 
+CLOCK_RULE = ("switching with D opposite to Q, where the rising edge moves Q, and holding with D equal "
+              "to Q; RESET_B = 1")
+DATA_RULE  = ("holding only, with the master latch open (CLK = 0) and closed (CLK = 1), RESET_B = 1 and "
+              "Q = 0; Q never switches with D, so the Miller part does not apply")
+CLEAR_RULE = ("switching on the falling edge with Q = 1, and holding with Q = 0; the rising edge has a "
+              "holding state only; CLK = 0 and D = 0")
+
+CELLS["dfrtp_1"] = CellSpec(
+    "dfrtp_1",
+    {"CLK":     PinRule(("switching", "holding"), rule=CLOCK_RULE),
+     "D":       PinRule(("holding",), rule=DATA_RULE),
+     "RESET_B": PinRule(("switching", "holding"), rule=CLEAR_RULE)},
+    flop=FlopRule(clock="CLK", data="D", clear="RESET_B"),
+)
+
 # cells of the library that are not characterised yet
-PLANNED = ["dfrtp_1"]
+PLANNED = []
 
 # cells outside the specification's list, there for mapping alone
 MAPPING = ["buf_1", "nand2_1"]
@@ -117,11 +140,13 @@ class State:
     sense:  str = None         # for switching states
     pull:   str = None         # down or up, where a released three-state output is held
     function: str = None       # output level in this state, where it differs from the cell's
+    stored:  int = None        # a flip-flop's Q before the edge
 
     @property
     def name(self):
         side = "".join(f"{pin}{level}" for pin, level in self.levels.items())
-        return f"{self.pin}_{self.kind}_{side or 'none'}" + (f"_{self.pull}" if self.pull else "")
+        stored = f"_Q{self.stored}" if self.stored is not None else ""
+        return f"{self.pin}_{self.kind}_{side or 'none'}" + (f"_{self.pull}" if self.pull else "") + stored
 
     @property
     def three_state(self):
@@ -144,6 +169,7 @@ class Cell:
     spec:     CellSpec
     states:   dict = field(default_factory=dict)
     three_state: str = None
+    flop:     dict = None       # the kit's ff group
 
     def output_level(self, levels, state=None):
         function = state.function if state is not None and state.function else self.function
@@ -224,9 +250,48 @@ def output_states(function, three_state, inputs, output, rule):
     return states
 
 
+# ---------------------------------------------------------------------------
+# Flip-flop states
+# ---------------------------------------------------------------------------
+# Each state holds the side levels and Q as they stand before the pin's edge.
+# Q follows D at the clock's rising edge, so a clock state switches where D
+# differs from Q. D never moves Q, and the clear moves it only from 1.
+
+def flop_states(rule, pin, pin_rule):
+    clock, data, clear = rule.clock, rule.data, rule.clear
+    states = []
+    if pin == clock:
+        for level, stored in itertools.product((0, 1), repeat=2):
+            kind = "switching" if level != stored else "holding"
+            states.append(State(pin, kind, {data: level, clear: 1}, "non_unate" if kind == "switching" else None,
+                                stored=stored))
+    elif pin == data:
+        for level in (0, 1):
+            states.append(State(pin, "holding", {clock: level, clear: 1}, stored=0))
+    elif pin == clear:
+        states.append(State(pin, "switching", {clock: 0, data: 0}, "positive_unate", stored=1))
+        states.append(State(pin, "holding", {clock: 0, data: 0}, stored=0))
+    else:
+        raise CellError(f"pin {pin} is neither the clock, the data nor the clear of the flip-flop")
+    found = {kind: [state.levels for state in states if state.kind == kind] for kind in ("switching", "holding")}
+    _declared(pin, pin_rule, found)
+    return states
+
+
+def _check_flop(short, rule, found):
+    if found is None:
+        raise CellError(f"{short}: the cell table names a flip-flop and the kit has no ff group")
+    expected = {"clocked_on": rule.clock, "next_state": rule.data, "clear": f"!{rule.clear}"}
+    for key, value in expected.items():
+        if (found.get(key) or "").replace(" ", "").strip("()") != value:
+            raise CellError(f"{short}: the kit's ff {key} is {found.get(key)!r}, the cell table expects {value!r}")
+
+
 def load(kit, short):
     cell_spec = spec(short)
     pins = kits.read_pins(kit, short)
+    if cell_spec.flop:
+        return _load_flop(kit, short, cell_spec, pins)
     inputs = [pin.name for pin in pins if pin.direction == "input"]
     outputs = [pin for pin in pins if pin.direction == "output"]
     if len(outputs) != 1 or not outputs[0].function:
@@ -244,4 +309,21 @@ def load(kit, short):
     if three_state:
         cell.states[cell.output] = output_states(cell.function, three_state, inputs, cell.output,
                                                  cell_spec.output)
+    return cell
+
+
+def _load_flop(kit, short, cell_spec, pins):
+    inputs = [pin.name for pin in pins if pin.direction == "input"]
+    outputs = [pin for pin in pins if pin.direction == "output"]
+    if len(outputs) != 1 or not outputs[0].function:
+        raise CellError(f"{short}: expected one output with a function")
+    if sorted(inputs) != sorted(cell_spec.pins):
+        raise CellError(f"{short}: kit inputs {inputs} differ from the cell table {sorted(cell_spec.pins)}")
+    found = kits.read_ff(kit, short)
+    _check_flop(short, cell_spec.flop, found)
+    if outputs[0].function.strip('"') != found["state"]:
+        raise CellError(f"{short}: output function {outputs[0].function!r} is not the ff state {found['state']!r}")
+    cell = Cell(kit, short, kit.cell_name(short), inputs, outputs[0].name, found["state"], cell_spec, flop=found)
+    for pin in inputs:
+        cell.states[pin] = flop_states(cell_spec.flop, pin, cell_spec.pins[pin])
     return cell

@@ -97,6 +97,7 @@ class CellResult:
     sweeps:     dict = field(default_factory=dict)           # state name -> Sweep
     reference:  dict = field(default_factory=dict)           # state name -> Figures
     leakage:    dict = field(default_factory=dict)           # when -> W
+    constraints: dict = field(default_factory=dict)          # (timing type, pin, table) -> {slews: value}
     static:     dict = field(default_factory=dict)           # when -> output operating point, V
     retries:    list = field(default_factory=list)
     refines:    int = 0
@@ -169,6 +170,36 @@ class DeckBuilder:
         self.add_leakage(levels, "down")
         self.add_leakage(levels, "up")
 
+    @property
+    def size(self):
+        """Transients of the deck, which orders the first decks longest first."""
+        return 2 * len(self.points)
+
+    def new_arc(self, state, slews, loads):
+        return Arc(state, slews, loads)
+
+    def finish_first(self, timing):
+        cell = self.result.cell
+        for levels in itertools.product((0, 1), repeat=len(cell.inputs)):
+            self.add_leakages(dict(zip(cell.inputs, levels)))
+
+    def figures(self, point, raw, header):
+        return measure.figures(point, raw, self.result.corner, header, self.result.static)
+
+    def absorb_rest(self, values):
+        """Operating points of every input level, before the transients that are judged against them."""
+        result = self.result
+        for ident, owner in self.owners.items():
+            if owner[0] != "leakage":
+                continue
+            when = logic.when(owner[1])
+            pull = owner[2] if len(owner) > 2 else None
+            if pull == "up":
+                result.static[measure.static_key(when, pull)] = values[ident]["v_out"]
+                continue
+            result.leakage[when] = -values[ident]["i_vpwr"] * result.corner.vdd
+            result.static[when] = values[ident]["v_out"]
+
     def deck(self, part):
         cell, corner = self.result.cell, self.result.corner
         nodes = port_nodes(cell, self.ports)
@@ -227,6 +258,15 @@ def port_nodes(cell, ports):
     return nodes
 
 
+def builder_for(result, header, netlist):
+    """The deck builder of a cell: a flip-flop's sets its own preludes, searches and leakage."""
+    ports = netlists.subckt_ports(netlist, result.cell.full)
+    if getattr(result.cell, "flop", None):
+        from gapin import flop
+        return flop.FlopBuilder(result, header, netlist, ports)
+    return DeckBuilder(result, header, netlist, ports)
+
+
 def netlist_for(cell, variant, root):
     if variant == "extracted":
         return netlists.extracted_netlist(cell.kit, cell.short, root)
@@ -241,8 +281,7 @@ def first_deck(result, header, root, timing=True):
     """Every group of the cell in one deck; timing=False keeps pin charge only."""
     cell, corner_probe = result.cell, result.probe
     cell_probe = corner_probe.cells[cell.short]
-    netlist = netlist_for(cell, result.variant, root)
-    builder = DeckBuilder(result, header, netlist, netlists.subckt_ports(netlist, cell.full))
+    builder = builder_for(result, header, netlist_for(cell, result.variant, root))
     slews = corner_probe.slew_axis
     loads = cell_probe.load_axis
 
@@ -253,7 +292,7 @@ def first_deck(result, header, root, timing=True):
             if not timing:
                 continue
             if state.kind == "switching":
-                arc = Arc(state, slews.copy(), loads.copy())
+                arc = builder.new_arc(state, slews.copy(), loads.copy())
                 result.arcs[state.name] = arc
                 for x, y in itertools.product(slews, loads):
                     builder.add(state, x, y, "grid", ("grid", state.name, x, y))
@@ -272,29 +311,19 @@ def first_deck(result, header, root, timing=True):
                 for x, _ in table.holdout_points(slews, None, SWEEP_HOLDOUTS):
                     builder.add(state, x, reference_load, "sweephold", ("sweephold", state.name, x))
 
-    for levels in itertools.product((0, 1), repeat=len(cell.inputs)):
-        builder.add_leakages(dict(zip(cell.inputs, levels)))
+    builder.finish_first(timing)
     return builder
 
 
 def absorb(result, builder, values, header):
-    corner = result.corner
     points = {point.id: point for point in builder.points}
+    builder.absorb_rest(values)
     for ident, owner in builder.owners.items():
-        if owner[0] == "leakage":
-            when = logic.when(owner[1])
-            pull = owner[2] if len(owner) > 2 else None
-            if pull == "up":
-                result.static[measure.static_key(when, pull)] = values[ident]["v_out"]
-                continue
-            result.leakage[when] = -values[ident]["i_vpwr"] * corner.vdd
-            result.static[when] = values[ident]["v_out"]
-    for ident, owner in builder.owners.items():
-        if owner[0] == "leakage":
+        if ident not in points:
             continue
         raw = values[ident]
         try:
-            found = measure.figures(points[ident], raw, corner, header, result.static)
+            found = builder.figures(points[ident], raw, header)
         except measure.DriverOnError:
             raise
         except measure.MeasureError:
@@ -371,8 +400,7 @@ def midpoint_report(arc):
 
 def next_deck(result, header, root):
     """Points that did not settle, else new grid rows and columns where a midpoint missed."""
-    netlist = netlist_for(result.cell, result.variant, root)
-    builder = DeckBuilder(result, header, netlist, netlists.subckt_ports(netlist, result.cell.full))
+    builder = builder_for(result, header, netlist_for(result.cell, result.variant, root))
     if result.retries:
         for request in result.retries:
             builder.add(*request)

@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 from dataclasses import dataclass, field
 
-from gapin import cells, characterise, edge, kits, measure, netlists, probe, spice, table
+from gapin import cells, characterise, edge, flop, kits, measure, netlists, probe, spice, table
 from gapin.corners import corner as corner_named
 
 # Each point has its own stretch limit and each table its axis limit; this bound
@@ -68,12 +68,15 @@ def probes(pairs, shorts, root, jobs):
             found[index] = (None, f"edge deck failed: {failure}")
 
     # cell decks
-    work = []
+    work, flops = [], []
     for (kit, corner), header, (corner_probe, _) in zip(settings, headers, found):
         if corner_probe is None:
             continue
         for short in shorts:
             cell = cells.load(kit, short)
+            if flop.is_flop(cell):
+                flops.append((corner_probe, kit, corner, cell, edge.corner_header(kit, corner)))
+                continue
             deck, arcs, charges = probe.cell_deck(kit, corner, cell, header, root, corner_probe.stop,
                                                   corner_probe.floor)
             work.append((corner_probe, kit, corner, cell, header, deck, arcs, charges))
@@ -87,7 +90,34 @@ def probes(pairs, shorts, root, jobs):
                                                                 corner_probe)
         except (probe.ProbeError, ValueError) as failure:
             corner_probe.failed[cell.short] = f"cell probe failed: {failure}"
+    flop_probes(flops, root, jobs)
     return found
+
+
+def flop_probes(work, root, jobs):
+    """A flip-flop's probe, its window unit doubled until every point settles."""
+    for doubling in range(flop.PROBE_DOUBLINGS + 1):
+        if not work:
+            return
+        builders = [flop.probe_deck(kit, corner, cell, header, root, corner_probe, doubling)
+                    for corner_probe, kit, corner, cell, header in work]
+        unsettled = []
+        for item, builder, (values, error) in zip(work, builders,
+                                                  spice.run_all([b.deck("probe") for b in builders], jobs)):
+            corner_probe, kit, corner, cell, header = item
+            try:
+                if error:
+                    raise probe.ProbeError(error)
+                corner_probe.cells[cell.short] = flop.probe_figures(kit, corner, cell, header, builder, values,
+                                                                    corner_probe)
+            except measure.MeasureError as failure:
+                if doubling == flop.PROBE_DOUBLINGS:
+                    corner_probe.failed[cell.short] = f"cell probe failed after {doubling} doublings: {failure}"
+                else:
+                    unsettled.append(item)
+            except (probe.ProbeError, KeyError, ValueError) as failure:
+                corner_probe.failed[cell.short] = f"cell probe failed: {failure}"
+        work = unsettled
 
 
 def _absorb(outcome, result, builder, values, error, header):
@@ -139,7 +169,7 @@ def run(kit_names, corner_names, shorts, root, variant="extracted", timing=True,
             result = characterise.CellResult(cell, corner_named(corner_name), variant, outcome.probe)
             builder = characterise.first_deck(result, header, root, timing=timing)
             work.append((outcome, result, builder, header))
-    work.sort(key=lambda item: -len(item[2].points))
+    work.sort(key=lambda item: -item[2].size)
     live = []
     for (outcome, result, builder, header), (values, error) in zip(
             work, spice.run_all([item[2].deck("first") for item in work], jobs)):

@@ -515,6 +515,23 @@ def read_pins(kit: Kit, cell_short: str) -> list[Pin]:
     return pins
 
 
+def read_ff(kit: Kit, cell_short: str) -> dict | None:
+    """The cell's ff group: its state names, clocked_on, next_state and clear, or None."""
+    groups = _cell_group(kit, cell_short).get_groups("ff")
+    if not groups:
+        return None
+    if len(groups) > 1:
+        raise KitError(f"cell {kit.cell_name(cell_short)} has {len(groups)} ff groups")
+    group = groups[0]
+    names = [_plain(name) for name in group.args]
+    found = {"state": names[0], "inverted": names[1] if len(names) > 1 else None}
+    for key in ("clocked_on", "next_state", "clear"):
+        found[key] = _optional_text(group, key)
+    if not found["clocked_on"] or not found["next_state"]:
+        raise KitError(f"cell {kit.cell_name(cell_short)}: ff group lacks clocked_on or next_state")
+    return found
+
+
 def read_pg_pins(kit: Kit, cell_short: str) -> list[tuple[str, str, str]]:
     pg_pins = []
     for group in _cell_group(kit, cell_short).get_groups("pg_pin"):

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gapin import characterise, edge, kits, logic, measure, pincap, probe, spice
+from gapin import characterise, edge, flop, kits, logic, measure, pincap, probe, spice, table
 
 NS = 1e9
 PF = 1e12
@@ -200,7 +200,7 @@ def limiting_point(result, max_transition):
         loads = np.asarray(arc.index_2, dtype=float)
         last = loads[-1] if last is None else min(last, loads[-1])
         slews = (("enable_slew",) if getattr(arc.state, "three_state", False)
-                 else ("rise_transition", "fall_transition"))
+                 else tuple(name for name in ("rise_transition", "fall_transition") if name in arc.tables))
         for name in slews:
             for slew, row in zip(arc.index_1, np.asarray(arc.tables[name].values, dtype=float)):
                 past = np.nonzero(row >= max_transition)[0]
@@ -241,29 +241,15 @@ def output_limits(kit, corner, result, context):
 
 def cell_context(result, templates):
     cell, kit = result.cell, result.cell.kit
+    if getattr(cell, "flop", None):
+        return flop_context(result, templates)
 
     inputs = []
     figures = {}
     for pin in cell.inputs:
         found = pincap.pin_figures(result, pin)
         figures[pin] = found
-        rise_sweep, fall_sweep = pincap.receiver_sweeps(result, pin)
-        receiver = {}
-        for name, sweep in (("receiver_capacitance1_rise", rise_sweep), ("receiver_capacitance2_rise", rise_sweep),
-                            ("receiver_capacitance1_fall", fall_sweep), ("receiver_capacitance2_fall", fall_sweep)):
-            item = sweep.tables[name]
-            receiver[name] = dict(index_1=_axis(item.index_1, NS), entries=[number(v * PF) for v in item.values])
-        rise_range, fall_range = pincap.written_ranges(result, pin)
-        inputs.append(dict(
-            name=pin,
-            rise_range=", ".join(number(value * PF) for value in rise_range),
-            fall_range=", ".join(number(value * PF) for value in fall_range),
-            capacitance=number(found.capacitance * PF),
-            rise_capacitance=number(found.rise_capacitance * PF),
-            fall_capacitance=number(found.fall_capacitance * PF),
-            receiver=receiver,
-            receiver_template=templates.name("lu_table_template", "receiver_slew", SLEW_LOAD[:1],
-                                             (len(rise_sweep.index_1),))))
+        inputs.append(input_context(result, templates, pin, found))
 
     released = None
     if getattr(cell, "three_state", None):
@@ -299,23 +285,50 @@ def cell_context(result, templates):
                                            template=templates.name("power_lut_template", "energy", POWER, size))
         power.append(dict(pin=pin, tables=tables))
 
+    return dict(common_context(result), inputs=inputs,
+                output=dict(output_context(result), function=cell.function, released=released, arcs=arcs,
+                            power=power),
+                figures=figures)
+
+
+def common_context(result):
+    """Name, area, leakage and power pins of a cell."""
+    cell, kit = result.cell, result.cell.kit
     pg_pins = []
     for name, pg_type, voltage in kits.read_pg_pins(kit, cell.short):
         bias = {"VGND": "VNB", "VPWR": "VPB"}.get(name)
         pg_pins.append(dict(name=name, type=pg_type, voltage=voltage, bias=bias))
-
     leakage = [dict(when=when, value=number(value * NW)) for when, value in sorted(result.leakage.items())]
+    return dict(name=cell.full, area=number(kits.cell_area(kit, cell.short)), footprint=cell.full.rsplit("_", 1)[0],
+                leakage=leakage, leakage_mean=number(np.mean(list(result.leakage.values())) * NW),
+                pg_pins=pg_pins, ff=None)
+
+
+def output_context(result):
     max_transition = result.probe.max_transition
-    max_capacitance = load_at_transition(result, max_transition)
+    return dict(name=result.cell.output, max_capacitance=number(load_at_transition(result, max_transition) * PF),
+                max_transition=number(max_transition * NS))
+
+
+def input_context(result, templates, pin, found):
+    """An input pin's capacitance, ranges and pin-level receiver tables."""
+    rise_sweep, fall_sweep = pincap.receiver_sweeps(result, pin)
+    receiver = {}
+    for name, sweep in (("receiver_capacitance1_rise", rise_sweep), ("receiver_capacitance2_rise", rise_sweep),
+                        ("receiver_capacitance1_fall", fall_sweep), ("receiver_capacitance2_fall", fall_sweep)):
+        item = sweep.tables[name]
+        receiver[name] = dict(index_1=_axis(item.index_1, NS), entries=[number(v * PF) for v in item.values])
+    rise_range, fall_range = pincap.written_ranges(result, pin)
     return dict(
-        name=cell.full, area=number(kits.cell_area(kit, cell.short)),
-        footprint=cell.full.rsplit("_", 1)[0],
-        leakage=leakage, leakage_mean=number(np.mean(list(result.leakage.values())) * NW),
-        pg_pins=pg_pins, inputs=inputs,
-        output=dict(name=cell.output, function=cell.function, released=released,
-                    max_capacitance=number(max_capacitance * PF),
-                    max_transition=number(max_transition * NS), arcs=arcs, power=power),
-        figures=figures)
+        name=pin,
+        rise_range=", ".join(number(value * PF) for value in rise_range),
+        fall_range=", ".join(number(value * PF) for value in fall_range),
+        capacitance=number(found.capacitance * PF),
+        rise_capacitance=number(found.rise_capacitance * PF),
+        fall_capacitance=number(found.fall_capacitance * PF),
+        receiver=receiver,
+        receiver_template=templates.name("lu_table_template", "receiver_slew", SLEW_LOAD[:1],
+                                         (len(rise_sweep.index_1),)))
 
 
 # ---------------------------------------------------------------------------
@@ -355,3 +368,150 @@ def write(kit, corner, results, probe, path, banner):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return cells
+
+
+# ---------------------------------------------------------------------------
+# Flip-flops
+# ---------------------------------------------------------------------------
+
+CONSTRAINT = ("related_pin_transition", "constrained_pin_transition")
+INPUT_POWER = ("input_transition_time",)
+
+
+def _largest_arc(result, arcs, table_name, pin):
+    """The arc whose table is greatest at the pin's reference point."""
+    x, y = result.probe.reference_slew, result.probe.cells[result.cell.short].reference_load(pin)
+    return max(arcs, key=lambda arc: arc.tables[table_name].lookup(x, y))
+
+
+def flop_receiver_state(result, pin, table_name):
+    """The switching state whose receiver table a timing group of Q carries."""
+    arcs = [arc for arc in result.arcs.values() if arc.state.pin == pin]
+    return _largest_arc(result, arcs, table_name, pin).state.name
+
+
+def flop_arc(result, templates, pin, kind, sense):
+    """One timing group of Q: each table from the switching state that has it, and each receiver
+    table from the one that is greatest at the reference point."""
+    arcs = [arc for arc in result.arcs.values() if arc.state.pin == pin]
+    tables, receiver = {}, {}
+    for name in characterise.TIMING_TABLES:
+        owners = [arc for arc in arcs if name in arc.tables]
+        if not owners:
+            continue
+        arc = owners[0]
+        size = (len(arc.index_1), len(arc.index_2))
+        tables[name] = dict(_table2(arc, arc.tables[name].values, scale=NS),
+                            template=templates.name("lu_table_template", "delay", SLEW_LOAD, size))
+    for name in characterise.RECEIVER_TABLES:
+        arc = _largest_arc(result, arcs, name, pin)
+        size = (len(arc.index_1), len(arc.index_2))
+        receiver[name] = dict(_table2(arc, arc.tables[name].values, scale=PF),
+                              template=templates.name("lu_table_template", "receiver", SLEW_LOAD, size))
+    note = "; ".join(f"{name} taken with {arc.state.name}" for arc in arcs for name in arc.timing_names)
+    return dict(pin=pin, sense=sense, when=None, sdf_cond=None, tables=tables, receiver=receiver, note=note,
+                kind=kind, zero=[])
+
+
+def flop_energy(result, arc, table_name):
+    """Q's energy table of one arc: supply energy of the edge that moves Q, less the leakage of the
+    state it leaves and the load's C*V^2 where Q rises."""
+    edge = arc.names[table_name].rsplit("_", 1)[1]
+    leakage = result.leakage[flop.after_when(result.cell, arc.state, edge)]
+    vdd = result.corner.vdd
+    rows = []
+    for x in arc.index_1:
+        row = []
+        for y in arc.index_2:
+            found = arc.points[(x, y)]
+            energy = getattr(found, f"energy_{edge}") - leakage * getattr(found, f"window_{edge}")
+            if table_name.startswith("cell_rise"):
+                energy -= y * vdd * vdd
+            row.append(energy)
+        rows.append(row)
+    return np.array(rows)
+
+
+def flop_power(result, templates, pin):
+    arcs = [arc for arc in result.arcs.values() if arc.state.pin == pin]
+    tables = {}
+    for arc in arcs:
+        for name in arc.timing_names:
+            if not name.startswith("cell_"):
+                continue
+            power = name.replace("cell_", "") + "_power"
+            size = (len(arc.index_1), len(arc.index_2))
+            tables[power] = dict(_table2(arc, flop_energy(result, arc, name), scale=PJ),
+                                 template=templates.name("power_lut_template", "energy", POWER, size))
+    return dict(pin=pin, tables=dict(sorted(tables.items())))
+
+
+def clock_power(result, templates, pin):
+    """Energy of the clock's edges with Q held, from the holding state that draws the most at the
+    reference slew, over the slew axis."""
+    sweeps = [sweep for sweep in result.sweeps.values() if sweep.state.pin == pin and sweep.state.kind == "holding"]
+    x = result.probe.reference_slew
+    tables = {}
+    for edge in ("rise", "fall"):
+        def energy(sweep, slew):
+            found = sweep.points[slew]
+            after = flop.after_when(result.cell, sweep.state, edge)
+            return getattr(found, f"energy_{edge}") - result.leakage[after] * getattr(found, f"window_{edge}")
+        chosen = max(sweeps, key=lambda sweep: table.Table(sweep.index_1, None,
+                                                             [energy(sweep, s) for s in sweep.index_1]).lookup(x))
+        tables[f"{edge}_power"] = dict(index_1=_axis(chosen.index_1, NS),
+                                       entries=[number(energy(chosen, s) * PJ) for s in chosen.index_1],
+                                       template=templates.name("power_lut_template", "energy_slew", INPUT_POWER,
+                                                               (len(chosen.index_1),)))
+    return [dict(tables=tables)]
+
+
+def constraint_checks(result, templates, pin):
+    """setup, hold, recovery, removal and pulse-width groups of one pin, in the kit's order."""
+    rule = result.cell.spec.flop
+    groups = {}
+    for kind in flop.kinds(rule):
+        if kind.pin != pin:
+            continue
+        found = result.constraints[(kind.timing, kind.pin, kind.table)]
+        slews_1 = sorted({related for related, _ in found})
+        related = pin if flop.pulse(kind) else kind.related
+        group = groups.setdefault(kind.timing, dict(related=related, kind=kind.timing, tables={}, note=None))
+        if flop.pulse(kind):
+            group["tables"][kind.table] = dict(
+                index_1=_axis(slews_1, NS), entries=[number(found[(x, x)].value * NS) for x in slews_1],
+                template=templates.name("lu_table_template", "pulse", CONSTRAINT[:1], (len(slews_1),)))
+            continue
+        slews_2 = sorted({constrained for _, constrained in found})
+        values = [[found[(x, y)].value for y in slews_2] for x in slews_1]
+        item = table.Table(np.array(slews_1), np.array(slews_2), np.array(values))
+        group["tables"][kind.table] = dict(_table2(item, item.values, scale_2=NS, scale=NS),
+                                           template=templates.name("lu_table_template", "constraint", CONSTRAINT,
+                                                                   (len(slews_1), len(slews_2))))
+    for group in groups.values():
+        group["note"] = (f"bisection to {flop.SEARCH_SECONDS * 1e12:g} ps or {flop.SEARCH_PERCENT:g} %, Q loaded "
+                         f"with {flop.CONSTRAINT_LOAD * 1e15:g} fF; passes where Q settles and the clock to Q "
+                         f"delay grows by at most {(flop.DEGRADE - 1) * 100:.0f} %")
+    return list(groups.values())
+
+
+def flop_context(result, templates):
+    cell = result.cell
+    rule = cell.spec.flop
+    inputs, figures = [], {}
+    for pin in cell.inputs:
+        found = pincap.pin_figures(result, pin)
+        figures[pin] = found
+        item = input_context(result, templates, pin, found)
+        item["clock"] = pin == rule.clock
+        item["checks"] = constraint_checks(result, templates, pin)
+        item["power"] = clock_power(result, templates, pin) if pin == rule.clock else []
+        inputs.append(item)
+    arcs = [flop_arc(result, templates, rule.clock, "rising_edge", "non_unate"),
+            flop_arc(result, templates, rule.clear, "clear", "positive_unate")]
+    power = [flop_power(result, templates, rule.clock), flop_power(result, templates, rule.clear)]
+    context = common_context(result)
+    context["ff"] = dict(cell.flop)
+    return dict(context, inputs=inputs,
+                output=dict(output_context(result), function=cell.function, released=None, arcs=arcs, power=power),
+                figures=figures)

@@ -56,6 +56,8 @@ class Edge:
     rest:    tuple = None          # (key, start, end) of source current at rest, driver off
     released: bool = False         # the output is released after the edge and may still drift
     crossing: str = "1"            # which output crossing of each threshold the delay and slew take
+    after:   float = None          # crossings are looked for after this time, past a flip-flop's prelude
+    stored:  tuple = None          # (key, time, level) of a flip-flop's Q before its edge
 
 
 @dataclass
@@ -101,6 +103,8 @@ class Point:
                 keys.append(edge.release[0])
             if edge.rest:
                 keys.append(edge.rest[0])
+            if edge.stored:
+                keys.append(edge.stored[0])
         return keys
 
 

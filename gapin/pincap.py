@@ -88,8 +88,21 @@ def pin_figures(result, pin):
     switching = [found for state in states if state.kind == "switching"
                  for found in [result.reference[state.name]]]
     holding = [(state.kind, result.reference[state.name]) for state in states if state.kind != "switching"]
-    if not switching or not holding:
-        raise PinCapError(f"pin {pin} lacks a switching or a holding figure")
+    if not holding:
+        raise PinCapError(f"pin {pin} lacks a holding figure")
+    if not switching:
+        if declared_classes(result, pin) != ("holding",):
+            raise PinCapError(f"pin {pin} lacks a switching figure")
+        # a flip-flop's data pin never moves Q, so it has no Miller part
+        return PinFigures(
+            pin=pin, rise_capacitance=rise, fall_capacitance=fall, capacitance=0.5 * (rise + fall),
+            rise_range=table.range_of(spread_rise), fall_range=table.range_of(spread_fall),
+            rise_state=rise_state, fall_state=fall_state,
+            settled_switching=None, settled_holding=max(settled(found) for _, found in holding), miller=None,
+            holding_kind="holding", edge_switching=(None, None),
+            edge_holding=(max(found.rise for _, found in holding), max(found.fall for _, found in holding)),
+            reference_slew=result.probe.reference_slew, reference_load=cell_probe.reference_load(pin),
+            states=dict(reference))
     settled_switching = max(settled(found) for found in switching)
     settled_holding = max(settled(found) for _, found in holding)
     kinds = {kind for kind, _ in holding}
@@ -105,6 +118,12 @@ def pin_figures(result, pin):
         edge_holding=(max(found.rise for _, found in holding), max(found.fall for _, found in holding)),
         reference_slew=result.probe.reference_slew, reference_load=cell_probe.reference_load(pin),
         states=dict(reference))
+
+
+def declared_classes(result, pin):
+    """The classes that the cell table declares for a pin, or none where it has no entry."""
+    rule = getattr(getattr(result.cell, "spec", None), "pins", {}).get(pin)
+    return rule.classes if rule is not None else None
 
 
 def at_kit_supply(result):
@@ -159,6 +178,9 @@ def written_ranges(result, pin, kinds=("switching",)):
     kit's supply and settled values below it (the method description, section 9). A released
     output's range is of edge values at every supply, as its scalars are."""
     found = [result.reference[state.name] for state in result.cell.states[pin] if state.kind in kinds]
+    if not found and declared_classes(result, pin) == ("holding",):
+        # a pin with no switching state takes its range over its own classes
+        found = [result.reference[state.name] for state in real_states(result, pin)]
     if not at_kit_supply(result) and kinds != ("off",):
         values = [settled(item) for item in found]
         return table.range_of(values), table.range_of(values)

@@ -12,6 +12,7 @@ from gapin import table
 RECEIVER = ["receiver_capacitance1_rise", "receiver_capacitance2_rise",
             "receiver_capacitance1_fall", "receiver_capacitance2_fall"]
 TIMING = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
+CLEAR  = ["cell_fall", "fall_transition"]
 
 
 class ReadbackError(Exception):
@@ -86,6 +87,7 @@ class Cell:
     max_transition:  float = None          # ns
     three_state:     str = None
     released:        InputPin = None       # the three-state output's own capacitance
+    ff:              dict = None           # clocked_on, next_state and clear of a flip-flop
 
 
 def default_max_transition(path):
@@ -109,6 +111,9 @@ def read(path):
     for group in library.get_groups("cell"):
         name = _text(group.args[0])
         cell = Cell(name=name, output=None, function=None)
+        for ff in group.get_groups("ff"):
+            cell.ff = {key: _text(ff.get(key)) for key in ("clocked_on", "next_state", "clear")}
+            cell.ff["state"] = _text(ff.args[0])
         for pin in group.get_groups("pin"):
             pin_name = _text(pin.args[0])
             direction = _text(pin.get("direction"))
@@ -147,8 +152,10 @@ def read(path):
                         found = timing.get_groups(name_)
                         if found:
                             arc.receiver[name_] = _table(found[0])
-                    # a released output makes no edge, so the disable arc's transitions are not tables
-                    for name_ in (TIMING[:2] if arc.disable else TIMING):
+                    # a released output makes no edge, so the disable arc's transitions are not tables,
+                    # and a clear only ever takes Q low
+                    needed = TIMING[:2] if arc.disable else CLEAR if arc.kind == "clear" else TIMING
+                    for name_ in needed:
                         found = timing.get_groups(name_)
                         if len(found) != 1:
                             raise ReadbackError(f"{path}: {name} arc from {arc.pin} has {len(found)} {name_}")

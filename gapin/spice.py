@@ -69,6 +69,12 @@ def _spice_pwl(values):
     return "".join(f"{value:.{digits}e} " for value in values)
 
 
+def _compose_values(values):
+    """Numbers for ngspice's compose, which reads "0 -1" as a difference, so a negative one is
+    written in parentheses."""
+    return " ".join(f"({item})" if item.startswith("-") else item for item in _spice_pwl(values).split())
+
+
 @lru_cache(maxsize=None)
 def environment():
     env = jinja2.Environment(
@@ -80,6 +86,7 @@ def environment():
     )
     env.filters["n"] = _spice_number
     env.filters["pwl"] = _spice_pwl
+    env.filters["values"] = _compose_values
     return env
 
 

@@ -19,7 +19,7 @@ def test_first_decks(monkeypatch):
     def first_deck(result, header, root, timing=True):
         points = [object()] * (2 if result.cell.short == "inv_8" else 5)
         title = f"{result.cell.full} {result.corner.name}"
-        return SimpleNamespace(points=points, deck=lambda part: SimpleNamespace(title=f"{title} {part}"))
+        return SimpleNamespace(points=points, size=2 * len(points), deck=lambda part: SimpleNamespace(title=f"{title} {part}"))
 
     def run_all(decks, jobs=None):
         calls.append([deck.title for deck in decks])

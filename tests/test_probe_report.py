@@ -45,6 +45,10 @@ def test_axes_at_every_corner(kit, corner):
     expected = max(10 * s4, header.default_max_transition) if nominal else 10 * s4
     assert float(row["max_transition_ns"]) == pytest.approx(expected, rel=1e-5)
     for cell in cells.CELLS:
+        # a cell characterised after the last probe study stands on the pending list by name
+        if f"{cell}_max_capacitance_pf" not in row:
+            assert f"gapin:probe:report/{cell}" in pending_keys()
+            continue
         limit = float(row[f"{cell}_max_capacitance_pf"])
         if nominal:
             assert limit >= kits.max_capacitance(kits.kit(kit), cell) * (1 - 1e-6)

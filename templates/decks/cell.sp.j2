@@ -6,7 +6,12 @@
 * Input drivers, load and holder. Each transient sets their values with alter,
 * because alterparam needs a reset, which costs some 40 ms a transient.
 {% for pin in inputs %}
+{% if pin in moving | default([]) %}
+v{{ pin | lower }} n{{ pin | lower }}_base 0 pwl(0 0 1n 0)
+v{{ pin | lower }}_move n{{ pin | lower }} n{{ pin | lower }}_base pwl(0 0 1n 0)
+{% else %}
 v{{ pin | lower }} n{{ pin | lower }} 0 pwl(0 0 1n 0)
+{% endif %}
 {% endfor %}
 
 * Charge integrators: v(nq_x) is the charge through source v_x in units of
@@ -61,6 +66,12 @@ set num_threads=1
 {% endfor %}
 {% for point in leakage %}
 {% include "decks/group_leakage.sp.j2" %}
+{% endfor %}
+{% for item in quiet | default([]) %}
+{% include "decks/group_quiet.sp.j2" %}
+{% endfor %}
+{% for search in searches | default([]) %}
+{% include "decks/group_search.sp.j2" %}
 {% endfor %}
 .endc
 .end

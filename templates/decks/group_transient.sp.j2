@@ -5,6 +5,7 @@
 {% set source = "v" ~ (point.pin | lower) %}
 {% set charge = "nq" ~ (point.pin | lower) %}
 {% for edge in point.edges %}
+{% set td = (" td=" ~ (edge.after | n)) if edge.after is not none else "" %}
 * {{ point.group }} {{ point.id }} {{ point.state }} slew {{ point.slew | n }} load {{ point.load | n }}, pin {{ edge.name }}s
 {% for name, values in edge.sources.items() %}
 alter @v{{ name | lower }}[pwl] = [ {{ values | pwl }}]
@@ -16,7 +17,7 @@ alter @vhold[dc] = {{ point.vh | n }}
 {% endif %}
 tran {{ edge.step | n }} {{ edge.stop | n }}
 {% if edge.name == "rise" %}
-meas tran a_slew trig v({{ pin }}) val={{ point.v_low | n }} rise=1 targ v({{ pin }}) val={{ point.v_high | n }} rise=1
+meas tran a_slew trig v({{ pin }}) val={{ point.v_low | n }} rise=1{{ td }} targ v({{ pin }}) val={{ point.v_high | n }} rise=1{{ td }}
 meas tran a_temp find v(ntemp) at={{ edge.t1 | n }}
 meas tran a_vdd find v(vpwr) at={{ edge.t1 | n }}
 let a_load = @cload[capacitance]
@@ -52,13 +53,13 @@ let q = (qb - qa)*{{ integrator_farads | n }}
 echo "@@ {{ point.group }} {{ point.id }} {{ name }} $&q"
 {% if edge.delay %}
 {% set name, in_edge, out_edge = edge.delay %}
-meas tran d trig v({{ pin }}) val={{ point.v_in | n }} {{ in_edge }}=1 targ v(nout) val={{ point.v_out | n }} {{ out_edge }}={{ edge.crossing }}
+meas tran d trig v({{ pin }}) val={{ point.v_in | n }} {{ in_edge }}=1{{ td }} targ v(nout) val={{ point.v_out | n }} {{ out_edge }}={{ edge.crossing }}{{ td }}
 echo "@@ {{ point.group }} {{ point.id }} {{ name }} $&d"
 {% set name, out_edge = edge.slew %}
 {% if out_edge == "rise" %}
-meas tran s trig v(nout) val={{ point.v_low | n }} rise={{ edge.crossing }} targ v(nout) val={{ point.v_high | n }} rise={{ edge.crossing }}
+meas tran s trig v(nout) val={{ point.v_low | n }} rise={{ edge.crossing }}{{ td }} targ v(nout) val={{ point.v_high | n }} rise={{ edge.crossing }}{{ td }}
 {% else %}
-meas tran s trig v(nout) val={{ point.v_high | n }} fall={{ edge.crossing }} targ v(nout) val={{ point.v_low | n }} fall={{ edge.crossing }}
+meas tran s trig v(nout) val={{ point.v_high | n }} fall={{ edge.crossing }}{{ td }} targ v(nout) val={{ point.v_low | n }} fall={{ edge.crossing }}{{ td }}
 {% endif %}
 echo "@@ {{ point.group }} {{ point.id }} {{ name }} $&s"
 {% endif %}
@@ -68,6 +69,11 @@ meas tran v_driven find v(nout) at={{ edge.t1 | n }}
 let v_release = v_driven + {{ offset | n }}
 meas tran r trig v({{ pin }}) val={{ point.v_in | n }} {{ edge.name }}=1 targ v(nout) val=$&v_release {{ direction }}=1
 echo "@@ {{ point.group }} {{ point.id }} {{ name }} $&r"
+{% endif %}
+{% if edge.stored %}
+{% set name, time, level = edge.stored %}
+meas tran q_stored find v(nout) at={{ time | n }}
+echo "@@ {{ point.group }} {{ point.id }} {{ name }} $&q_stored"
 {% endif %}
 {% if edge.rest %}
 {% set name, start, end = edge.rest %}

@@ -90,6 +90,13 @@ library ("{{ library }}") {
             when : "{{ item.when }}";
         }
 {% endfor %}
+{% if cell.ff %}
+        ff ("{{ cell.ff.state }}", "{{ cell.ff.inverted }}") {
+            clear : "{{ cell.ff["clear"] }}";
+            clocked_on : "{{ cell.ff.clocked_on }}";
+            next_state : "{{ cell.ff.next_state }}";
+        }
+{% endif %}
 {% for pg in cell.pg_pins %}
         pg_pin ("{{ pg.name }}") {
             pg_type : "{{ pg.type }}";
@@ -104,6 +111,9 @@ library ("{{ library }}") {
 {% for pin in cell.inputs %}
         pin ("{{ pin.name }}") {
             direction : "input";
+{% if pin.clock | default(false) %}
+            clock : "true";
+{% endif %}
             capacitance : {{ pin.capacitance }};
             rise_capacitance : {{ pin.rise_capacitance }};
             fall_capacitance : {{ pin.fall_capacitance }};
@@ -119,6 +129,29 @@ library ("{{ library }}") {
 {% endfor %}
             }
 {% endif %}
+{% for power in pin.power | default([]) %}
+            internal_power () {
+{% for name, item in power.tables.items() %}
+                {{ table1(name, item.template, item) | indent(16) }}
+{% endfor %}
+            }
+{% endfor %}
+{% for check in pin.checks | default([]) %}
+            timing () {
+{% if check.note %}
+                /* {{ check.note }} */
+{% endif %}
+                related_pin : "{{ check.related }}";
+                timing_type : "{{ check.kind }}";
+{% for name, item in check.tables.items() %}
+{% if item.index_2 is defined %}
+                {{ table2(name, item.template, item) | indent(16) }}
+{% else %}
+                {{ table1(name, item.template, item) | indent(16) }}
+{% endif %}
+{% endfor %}
+            }
+{% endfor %}
         }
 {% endfor %}
         pin ("{{ cell.output.name }}") {
