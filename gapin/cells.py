@@ -287,17 +287,23 @@ def _check_flop(short, rule, found):
             raise CellError(f"{short}: the kit's ff {key} is {found.get(key)!r}, the cell table expects {value!r}")
 
 
-def load(kit, short):
-    cell_spec = spec(short)
+def _kit_pins(kit, short, cell_spec):
+    """The kit's inputs and its one output, which must agree with the cell table."""
     pins = kits.read_pins(kit, short)
-    if cell_spec.flop:
-        return _load_flop(kit, short, cell_spec, pins)
     inputs = [pin.name for pin in pins if pin.direction == "input"]
     outputs = [pin for pin in pins if pin.direction == "output"]
     if len(outputs) != 1 or not outputs[0].function:
         raise CellError(f"{short}: expected one output with a function")
     if sorted(inputs) != sorted(cell_spec.pins):
         raise CellError(f"{short}: kit inputs {inputs} differ from the cell table {sorted(cell_spec.pins)}")
+    return inputs, outputs
+
+
+def load(kit, short):
+    cell_spec = spec(short)
+    inputs, outputs = _kit_pins(kit, short, cell_spec)
+    if cell_spec.flop:
+        return _load_flop(kit, short, cell_spec, inputs, outputs)
     three_state = outputs[0].three_state
     if bool(three_state) != bool(cell_spec.output):
         raise CellError(f"{short}: the kit's output three_state {three_state!r} and the cell table disagree")
@@ -312,13 +318,7 @@ def load(kit, short):
     return cell
 
 
-def _load_flop(kit, short, cell_spec, pins):
-    inputs = [pin.name for pin in pins if pin.direction == "input"]
-    outputs = [pin for pin in pins if pin.direction == "output"]
-    if len(outputs) != 1 or not outputs[0].function:
-        raise CellError(f"{short}: expected one output with a function")
-    if sorted(inputs) != sorted(cell_spec.pins):
-        raise CellError(f"{short}: kit inputs {inputs} differ from the cell table {sorted(cell_spec.pins)}")
+def _load_flop(kit, short, cell_spec, inputs, outputs):
     found = kits.read_ff(kit, short)
     _check_flop(short, cell_spec.flop, found)
     if outputs[0].function.strip('"') != found["state"]:

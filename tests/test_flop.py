@@ -160,3 +160,19 @@ def test_compose_values_parenthesise_negatives():
     from gapin import spice
     text = spice._compose_values([0.0, 0.0, 1e-9, -1.8])
     assert text.split() == ["0.000000e+00", "0.000000e+00", "1.000000e-09", "(-1.800000e+00)"]
+
+
+@pytest.mark.parametrize("name", ("hd", "hdll"))
+def test_kit_flop_loads_with_its_ff_group(name):
+    from gapin import kits
+    cell = cells.load(kits.kit(name), "dfrtp_1")
+    assert cell.flop["clear"] == "!RESET_B" and cell.function == "IQ"
+    assert len(cell.arcs()) == 3
+
+
+@pytest.mark.parametrize("garbled", ({"clocked_on": "CLK", "next_state": "D", "clear": "RESET_B"},
+                                     {"clocked_on": "!CLK", "next_state": "D", "clear": "!RESET_B"},
+                                     {"clocked_on": "CLK", "next_state": None, "clear": "!RESET_B"}, None))
+def test_an_ff_group_unlike_the_cell_table_stops_the_build(garbled):
+    with pytest.raises(CellError):
+        cells._check_flop("dfrtp_1", RULE, garbled)
