@@ -11,6 +11,8 @@ include ci/sample.mk
 KITS     ?= hd hdll
 CORNERS  ?= tt_025C_1v80
 CELLS    ?= $(ALL_CELLS)
+FLOP_SAMPLES ?= lib/samples/flop
+CONSTRAINT_CORNERS ?= tt_025C_1v80
 
 kit_flags    = $(foreach k,$(KITS),--kit $(k))
 corner_flags = $(foreach c,$(CORNERS),--corner $(c))
@@ -20,7 +22,7 @@ ci_cell_flags = $(foreach c,$(CI_CELLS),--cell $(c))
 .PHONY: all lib characterise characterise-ci gate plain checks test unit sample signoff pending probes bench flight \
         check-second samples ranges scalars predriver stepcheck twins cells check-cold check-cells \
         check-limits check-order check-median check-cross check-predriver check-mapping check-disable \
-        check-edge edges edge-study flop-samples
+        check-edge edges edge-study flop-samples check-constraints
 
 # ---------------------------------------------------------------------------
 # Main job
@@ -64,7 +66,8 @@ sample:
 	$(MAKE) --no-print-directory gate CORNERS="$(CI_CORNERS)" CELLS="$(CI_CELLS)"
 
 # each check is its own target, so that make -k runs every one after a failure
-checks: check-cells check-edge check-limits check-order check-median check-cross check-predriver check-cold check-mapping
+checks: check-cells check-edge check-limits check-order check-median check-cross check-predriver check-cold check-mapping \
+        check-constraints
 
 check-cells:
 	$(GAPIN) check holdout second $(kit_flags) $(foreach c,$(CI_CORNERS),--corner $(c))
@@ -94,6 +97,15 @@ check-cross:
 
 check-predriver:
 	$(PYTHON) -m gapin.predriver --report build/reports/predriver.md
+
+# dfrtp_1 is outside the CI sample, so CI simulates again the constraints of the
+# committed samples of make cells (lib/samples/flop), each side of the written value.
+# At 0.5 V the clock-to-Q delay keeps falling the longer D has stood, so the
+# check's relaxed runs disagree there (gapin:crosscheck:constraints_0v50), and CI
+# runs it at tt_025C_1v80 alone; make cells runs both corners.
+check-constraints:
+	$(PYTHON) -m gapin.constraintcheck $(kit_flags) $(foreach c,$(CONSTRAINT_CORNERS),--corner $(c)) \
+	  --liberty-root $(FLOP_SAMPLES) --report build/reports/constraints.md
 
 # ABC needs a buffer and a two-input gate, which buf_1 and nand2_1 give every library
 check-mapping:
@@ -132,7 +144,7 @@ probes:
 # decks ran at a fixed step) holds neither buf_1 nor nand2_1, so the comparison
 # with it is run on its own, with --baseline e10477f and the two-cell default.
 bench:
-	$(PYTHON) -m gapin.bench --jobs 2 $(ci_cell_flags) --report reports/bench.md
+	$(PYTHON) -m gapin.bench --jobs 2 $(ci_cell_flags) --outside dfrtp_1 --report reports/bench.md
 
 # the measurement that chose the capacitance scalars, on the libraries of make cells
 scalars:
@@ -175,6 +187,7 @@ cells:
 	-$(PYTHON) -m gapin.median --variant plain
 	-$(PYTHON) -m gapin.mapping $(kit_flags) $(foreach c,$(CI_CORNERS),--corner $(c))
 	-$(PYTHON) -m gapin.disable $(kit_flags) $(foreach c,$(CI_CORNERS),--corner $(c)) --report disable.json
+	-$(MAKE) --no-print-directory check-constraints FLOP_SAMPLES=build/lib CONSTRAINT_CORNERS="$(CI_CORNERS)"
 	-$(MAKE) --no-print-directory signoff SIGNOFF_CONFIGS="hd_cells hdll_cells hd_lowv_cells hdll_lowv_cells"
 
 # Every cell of the library is built at the flight corners and at tt_000C_0v50,

@@ -37,7 +37,7 @@
 # and are judged by make cells.
 
 CI_CELLS        = inv_8 a21oi_1 buf_1 nand2_1
-ALL_CELLS       = inv_8 a21oi_1 buf_1 nand2_1 o21ai_1 xor2_1 mux2_1 ebufn_2
+ALL_CELLS       = inv_8 a21oi_1 buf_1 nand2_1 o21ai_1 xor2_1 mux2_1 ebufn_2 dfrtp_1
 CI_CORNERS      = tt_025C_1v80 tt_000C_0v50
 SIGNOFF_CONFIGS = hd hdll hd_lowv hdll_lowv
 FLIGHT_CORNERS  = tt_n40C_1v80 tt_000C_1v80 tt_100C_1v80 tt_125C_1v80 \

@@ -311,6 +311,18 @@ move an output. Its note says that the driver is off.
 ebufn_2 A and TE_B are measured with Z held at a rail by a pull wherever the driver is off, and
 each such state is taken under a pull to either rail. Their rows read as any other input's.
 
+7.2 The pins of dfrtp_1
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Each state of a dfrtp_1 pin holds the stored Q as well as the other inputs, and each edge is
+taken after a prelude that sets them (the method description, section 8.2). CLK switches Q on its
+rising edge where D differs from Q and holds it where D equals Q, so its Miller column is the
+settled charge of the clock edges that move Q less that of the edges that do not. D never moves Q,
+so its switching and Miller columns read ``none`` and its least and greatest columns span its two
+states, master open (CLK = 0) and master closed (CLK = 1). RESET_B moves Q on its falling edge with
+Q = 1 and holds it with Q = 0, and its rising edge starts from the cleared flip-flop in both
+states. The note of each row states its rule.
+
 8. Output limits
 ----------------
 

@@ -82,11 +82,13 @@ the reason there is none, and the test or run that covers it.
        when a declared class comes out empty or a class is found that is not declared.
        ``pincap.pin_figures`` refuses a pin without a switching or a holding figure. inv_8 A
        takes the held-output rule. ebufn_2 Z has the class off alone and no Miller part, and its
-       datasheet row says so. dfrtp_1, with its rules, is not built yet.
+       datasheet row says so. dfrtp_1 declares its own classes from its stored Q, and its D pin,
+       with holding states alone, takes its range over them and has no Miller part.
      - ``tests/test_cells.py``, ``test_declared_class_empty``, ``test_found_class_not_declared``,
        ``test_held_rule_with_holding_state``, ``test_held_rule_inv``, ``test_load_inv_8`` and
        ``test_load_a21oi_1``, ``test_load_ebufn_2`` and ``test_three_state_rule_disagrees``.
-       ``tests/test_pincap.py``, ``test_largest_empty``. Pending key ``gapin:cells:dfrtp_1``.
+       ``tests/test_pincap.py``, ``test_largest_empty`` and ``test_data_pin_range_spans_its_own_classes``.
+       ``tests/test_flop.py``, ``test_flop_states_follow_the_plan``.
    * - R6
      - No load meets the kit's max_transition of 1.5 ns at 0.5 V, so the load axis is empty and the
        slew axis reversed at every 0.5 V corner.
@@ -153,8 +155,12 @@ the reason there is none, and the test or run that covers it.
    * - R11
      - The 63 constraint searches of dfrtp_1 take 19 minutes a corner on one thread.
      - high
-     - Not built. dfrtp_1 and its constraint searches come later.
-     - Pending key ``gapin:cells:dfrtp_1``.
+     - The searches run inside dfrtp_1's deck (``templates/decks/group_search.sp.j2``), from brackets
+       of two window units plus half of both edges either side of zero, and stop at 1 ps or 1 %
+       after 9 to 15 halvings. dfrtp_1 is the largest deck and starts first. Its first deck took
+       694 s at tt_025C_1v80 and about 200 s at tt_000C_0v50 in each kit in the run of the method
+       description, section 14, with 66 searches each.
+     - ``tests/test_flop.py``. The deck times are those of the cache of that run.
    * - R12
      - A model load for each group breaks the rule of one load per cell and corner, at 6 s to 9 s
        a load.
@@ -212,8 +218,8 @@ The table below gives the three cases of issue 4 in the same form.
      - medium
      - The rule is in ``make flight``, which builds every cell of the library at tt_000C_0v50 beside
        the flight corners and runs both low-voltage configurations. ``make cells`` builds every
-       cell but dfrtp_1 at tt_000C_0v50, ebufn_2 among them, and runs both lowv_cells
-       configurations. dfrtp_1 is not built yet.
+       cell at tt_000C_0v50, ebufn_2 and dfrtp_1 among them, and runs both lowv_cells
+       configurations.
      - Pending key ``gapin:lowv:all_cells``.
    * - C3
      - An arc without ``when`` holds only the slowest side state. An early path through a21oi_1
@@ -402,7 +408,8 @@ review in section 6.
        library holds (``gapin/mapping.py``, ``design_for``). A combinational library maps the
        adder, and one with a three-state cell maps the adder with three-state outputs,
        tests/cases/adder4_oe.v, whose drivers Yosys maps onto that cell. A library with a
-       flip-flop fails the check until the counter comes with dfrtp_1.
+       flip-flop maps the counter with reset, tests/cases/counter4.v, or counter4_oe.v where it
+       also holds a three-state cell.
      - ``tests/test_paths.py``, ``test_missing_corner_cells`` and
        ``test_blame_mapping_cell_leaves_corner_out``. ``tests/test_mapping.py``,
        ``test_refusal_fails`` and ``test_design_by_cell_kinds``. ``gapin.mapping`` in ``make checks``.
@@ -437,8 +444,9 @@ review in section 6.
 ---------------------------------------------------
 
 The table below gives case B1 of the review before it and cases D1, D3 and D5 of that review in
-the same form, with the reviews' severities. D2 belongs to the dfrtp_1 cell and D4 to the flight
-corners, and neither is built.
+the same form, with the reviews' severities. D2 belongs to the dfrtp_1 cell, which takes a pin's
+range over its own classes where it has no switching state (dfrtp_1 D), and D4 to the flight
+corners, which are not built.
 
 .. list-table::
    :header-rows: 1

@@ -872,10 +872,13 @@ alone. TE_B's energy into Z is not written (``gapin:power:ebufn_2_enable``).
 ~~~~~~~~~~~~~~~~~
 
 dfrtp_1 is characterised by the same deck as every other cell, with three additions. Every
-transient starts from the operating point with RESET_B low and CLK = D = 0, the one state in which
-both latches are set by the inputs. A prelude then releases RESET_B, clocks in the Q that the state
-needs and sets the levels that stand before the measured edge, one event a step of 1.5 window units
-plus one prelude edge at the corner's slew floor. The window unit is the greatest clock-to-Q or
+transient starts from the operating point with RESET_B low, the one state in which both latches
+are set whatever the other inputs, and with D and CLK already at the levels that stand before the
+measured edge wherever no clock edge is needed first. A node of the master follows D only slowly
+while RESET_B is low: in hd at tt_025C_1v80, with D raised 0.6 ns into the clear rather than at
+the operating point, the removal boundary moved from 275 ps to 235 ps. A prelude then releases
+RESET_B, clocks in a stored 1 and sets the levels that stand before the measured edge, one event a
+step of 1.5 window units plus one prelude edge at the corner's slew floor. The window unit is the greatest clock-to-Q or
 clear delay plus Q's slew at the point's load, from a probe of the cell's own three arcs at the two
 sizing loads (section 3.2). The deck reads Q just before the measured edge and fails the point when
 Q is not within 10 % of vdd of the level that the prelude set.
@@ -940,7 +943,7 @@ the bracket. The table below lists the kinds.
      - D = 1 with Q = 0; Q rises within 1.10 of the relaxed delay from the pulse's rising edge
    * - min_pulse_width on RESET_B, fall
      - the rising edge less the falling one
-     - Q = 1; Q ends low
+     - Q = 1, searched with CLK low and with CLK high, the greater written; Q ends low
 
 Setup, hold, recovery and removal tables are 3 by 3 over the related pin's slew (CLK) and the
 constrained pin's, at the first, geometric middle and last slew of the corner's axis.
@@ -953,20 +956,33 @@ hundreds of microseconds, and 16 halvings of such a bracket can stop short of 1 
 value near zero. Such a value keeps its passing end, which is safe, and the report of the build
 lists it with its bracket.
 
-Leakage is the mean supply current over the second half of a quiet window of 10 units after a
-prelude, in each of the 12 states of RESET_B, CLK, D and Q that can stand (Q = 1 needs
-RESET_B = 1), written with ``when`` over the four, as the kit writes the cell. Q's internal_power
+Leakage is the mean supply current over the last quarter of a quiet window of 100,000 units after
+a prelude, in each of the 12 states of RESET_B, CLK, D and Q that can stand (Q = 1 needs
+RESET_B = 1), written with ``when`` over the four, as the kit writes the cell. The window is long
+because weak internal nodes go on charging long after the last prelude edge. In hdll at
+tt_025C_1v80 with Q = 1 and D = CLK = RESET_B = 1, the supply current averaged 13.5 nA 2 ns to 4 ns
+after the edge, 1.6 nA at 20 ns to 40 ns, 66 pA at 1 us to 2 us and 40.4 pA at 100 us to 200 us.
+The mean of the window's third quarter must lie within 5 % of that of its last, or the point runs
+again with the window doubled. Q's internal_power
 from CLK takes rise_power and fall_power from the two switching states, and that from RESET_B its
 fall_power from the clear. CLK carries a pin-level internal_power over its own slew from the holding
 state that draws the most at the reference slew, the energy that a clock edge takes with Q held.
 Each energy is the supply's over the window, less the leakage of the state that the edge leaves and
 less the load's C·V² where Q rises.
 
-dfrtp_1 is not yet in any written library. In the build of this tree, ``signoff``'s arcs check on
-the hdll library at tt_025C_1v80 with dfrtp_1 in it passed its setup, hold, recovery, delay, slew
-and capacitance items and failed four: the two leakage states with Q = 1, removal and the RESET_B
-pulse. At hdll tt_000C_0v50 the build left the cell out on Q's fall_transition between grid points.
-The figures stand in the pending row ``gapin:cells:dfrtp_1``.
+The deck runs at a truncation tolerance of 0.02, against 0.2 for the other cells. Q's clock-to-Q
+delay stretches a point's window far past Q's own edge, and at the coarser tolerance ngspice
+resolved Q's falling edge at light loads in steps of about a whole slew. In hdll at tt_000C_0v50
+with 0.815 fF, three CLK slews of 136 us, 157 us and 182 us gave Q fall slews of 4.43 us, 3.87 us
+and 4.05 us, against 3.74 us, 3.73 us and 3.74 us at 0.02, and the table missed between grid
+points by 7.25 %. The tighter tolerance costs about twice the time of the flip-flop's decks.
+
+At 0.5 V the clock-to-Q delay keeps falling the longer D has stood before the clock, over
+decades of time (hd at tt_000C_0v50: 26.25 us after 17 us, 25.77 us after 170 us, 24.82 us after
+1.36 ms, from the constraint cross-check's runs). The 10 % criterion is taken against the relaxed
+delay at the bracket's passing end, and a testbench whose relaxed runs stand longer finds other
+values, so the cross-check of section 12 disagrees at 0.5 V (``gapin:crosscheck:constraints_0v50``).
+At 1.8 V the delay is flat to 0.01 ps after one stage.
 
 9. Receiver tables and capacitance scalars
 ------------------------------------------
@@ -1264,7 +1280,7 @@ project's machine (section 14).
      - 5 % or 0.05 fF, whichever is larger, at every point
      - 1234 of 1234 points pass. Worst -0.3509 fF against a bound of 0.8915 fF (hd inv_8 A, tt_025C_1v80).
    * - per-pin second deck (``gapin check second``)
-     - Every written rise_capacitance, fall_capacitance and capacitance, and the datasheet Miller part, against a second deck with its own template and 0 V ammeters. Its side states come from the written function, and for a three-state cell from its three_state attribute, each released state under a pull to either rail (a plain resistor, 1 ohm in a holding state and R_pull in a switching one). Its point comes from the datasheet's reference slew and load, and its windows from ten times delay plus transition read from the written arcs. A three-state output is driven through its own ammeter with the driver off, each edge from rest at its own rail. A cell that the build left out is a miss, printed with the build's reason. At 1.8 V the scalars are compared with the greatest edge value of its points, at 0.5 V with the greatest settled value of its switching and holding points (section 9).
+     - Every written rise_capacitance, fall_capacitance and capacitance, and the datasheet Miller part, against a second deck with its own template and 0 V ammeters. Its side states come from the written function, and for a three-state cell from its three_state attribute, each released state under a pull to either rail (a plain resistor, 1 ohm in a holding state and R_pull in a switching one). Its point comes from the datasheet's reference slew and load, and its windows from ten times delay plus transition read from the written arcs. A three-state output is driven through its own ammeter with the driver off, each edge from rest at its own rail. A cell that the build left out is a miss, printed with the build's reason. At 1.8 V the scalars are compared with the greatest edge value of its points, at 0.5 V with the greatest settled value of its switching and holding points (section 9). A flip-flop's pins get a deck of their own, ``templates/decks/second_flop.sp.j2``, whose states come from the written ff group and whose every edge follows its own prelude, with Q read before the edge and after it, and D's datasheet row must read none in the Miller column.
      - the same bound, for each pin
      - 112 of 112 pass, 28 in each kit and corner. Worst +0.0155 fF (hd a21oi_1 B1 Miller part, tt_025C_1v80).
    * - disable cross-check (``gapin.disable``, ``make check-disable``, run by ``make cells``)
@@ -1314,6 +1330,20 @@ project's machine (section 14).
      - tests/cases/adder4.v, a 4-bit adder with a carry and a comparator, mapped by Yosys with ``abc -liberty`` to each written library of the CI sample, then timed by OpenSTA with the same library. Any warning or error of either tool fails, but for one line that ABC prints of every design without flip-flops.
      - the design maps and OpenSTA reports its worst path
      - The adder maps to 61 cells of 3 types with every library, both kits at both corners.
+   * - constraint cross-check (``gapin.constraintcheck``, ``make check-constraints``)
+     - dfrtp_1's written setup, hold, recovery, removal and pulse widths at the first grid point of
+       each table, by a second deck with its own template (``templates/decks/constraint_check.sp.j2``)
+       and stimulus. Each value runs the cell plus and minus a margin of 2 ps or 2 %, the larger,
+       twice the search's stopping bracket, on the criterion of section 8.2, beside a relaxed run and
+       a second relaxed run at half its offset, whose clock-to-Q delays must agree within 0.1 %. The
+       same runs at twice the value, at half of it and at the other kind's value (setup for hold,
+       recovery for removal and the reverse) must each fail. The RESET_B pulse is run with CLK low and
+       with CLK high, and its value stands when both pass above it and one fails below it. CI runs it
+       on the committed samples of lib/samples/flop at tt_025C_1v80, ``make cells`` on build/lib.
+       It also reports, as a figure, the median signed error of each kind against the kit's tables at
+       tt_025C_1v80.
+     - the value passes at plus the margin and fails at minus it
+     - Section 14.
    * - cold case (``gapin.coldcase``)
      - Every state of hd a21oi_1 A1 at tt_n40C_0v50, at the corner's reference point, settled against the output's operating point.
      - every state settles within the stretch limit
@@ -1327,8 +1357,12 @@ into the run folder from the library's own three_state and function attributes p
 three-state cell on each (TE_B = !oe for ebufn_2), and ABC maps the rest. The check fails when the
 mapped netlist does not use that cell. The design uses ``bufif1`` rather than ``assign`` with
 ``4'bz``, because Yosys warns on every z constant and the log scan fails on warnings. A library with
-a flip-flop fails the check until the counter with reset comes with dfrtp_1. A library that ABC
-refuses fails the check.
+a flip-flop maps tests/cases/counter4.v, a 4-bit counter with an enable, a carry and an
+asynchronous active-low reset, or counter4_oe.v, whose count leaves through ``bufif1`` drivers,
+where the library also holds a three-state cell. Yosys runs ``dfflibmap -liberty`` before ``abc``,
+and the check requires exactly four flip-flops, each on a rising clock with an active-low clear
+and no preset, and no other sequential cell. OpenSTA times the counter with a clock on ``clk`` and
+``check_setup -verbose``, whose warnings fail the check. A library that ABC refuses fails the check.
 ``tests/test_mapping.py``, ``test_refusal_fails``, keeps a library of two cell kinds without a
 buffer, which ABC refuses, and ``test_design_by_cell_kinds`` the choice of design. A corner that
 the path gate leaves out is not mapped, and its line names its row.
@@ -1431,9 +1465,27 @@ corner's s1 or of its slew floor.
      - 1 s1
      - none
      - each inverting cell driving its own kind
+   * - r1
+     - dfrtp_1 CLK to Q, inv_8, D of a second dfrtp_1, both clocked from one port, RESET_B and the
+       launch D held at 1
+     - 1 s1
+     - 10 fF on the capture Q
+     - the register-to-register path
 
 CI runs the paths whose cells it builds (p1 to p3, p7, p9, p10 and the chains of inv_8, a21oi_1
-and nand2_1), and ``make cells`` runs all, p11 among them.
+and nand2_1), and ``make cells`` runs all, p11 and r1 among them.
+
+r1 judges the data arrival at the capture flop's D pin, for Q rising and Q falling. OpenSTA clocks
+both flops from one port with ``create_clock`` and ``set_propagated_clock``, so that the CLK pins
+see the port's transition, and reports from the launch CLK through the launch Q to the capture D.
+ngspice runs r1 in a deck of its own, so that the deck of the other paths keeps its text and its
+cache entry. Both flops start cleared from the operating point. RESET_B rises, the clock rises at
+t1 with the launch D at 1 so that Q rises, D falls half a window later, and the clock rises again
+at t1 plus two windows so that Q falls. The window is ten times the latest OpenSTA arrival plus the
+edge, so every constraint of the flops is met many times over, and the deck fails the row unless Q
+stands at the rail it leaves before each timed clock edge. The capture flop's own setup check is
+not judged. inv_8 stands between the flops because every written library holds it and its own
+chain clears it at every corner, so that a miss of r1 falls on dfrtp_1.
 
 OpenSTA 3.1.0 merges into a driver pin the slews of every arc into it, also of arcs that a
 constant or a false ``when`` condition has disabled. The arrival adds only the live arc's delay,
@@ -1694,9 +1746,14 @@ under its key.
 
    * - Key
      - Part
-   * - ``gapin:cells:dfrtp_1``
-     - the flop, its side-state rules and the constraint searches, and the counter that maps a
-       library with flip-flops
+   * - ``gapin:plain:sky130_fd_sc_hdll__dfrtp_1/tt_025C_1v80``
+     - dfrtp_1's plain pin capacitance in hdll, whose CDL names four latch devices nfet_01v8 at a
+       width that no bin of that model covers
+   * - ``gapin:crosscheck:constraints_0v50``
+     - the constraint cross-check at tt_000C_0v50, whose relaxed runs disagree with the search's
+       because the clock-to-Q delay keeps falling the longer D has stood (section 8.2)
+   * - ``gapin:probe:report/dfrtp_1``
+     - dfrtp_1 in reports/probe.md and probe.csv, which ``make probes`` has not written again since
    * - ``gapin:power:ebufn_2_enable``
      - the internal energy of ebufn_2 from TE_B into Z
    * - ``gapin:opensta:three_state_own_capacitance``
@@ -1715,7 +1772,7 @@ under its key.
      - the cell probe of hdll xor2_1 at tt_n40C_0v50, whose output slew does not grow with load
        between its two sizing loads (``make probes``)
    * - ``gapin:lowv:all_cells``
-     - dfrtp_1 at tt_000C_0v50
+     - the cells outside the CI sample in the CI configurations at tt_000C_0v50
    * - ``gapin:unbuilt:ring_study``
      - the ring-oscillator study and its loop gate
    * - ``gapin:unbuilt:specify_sdf``

@@ -38,8 +38,9 @@ def commit():
 # One timed build
 # ---------------------------------------------------------------------------
 
-def build(source, folder, jobs, cells=CELLS):
-    """Wall time of each step of the sample, built by the tree at source into an empty folder."""
+def build(source, folder, jobs, cells=CELLS, outside=()):
+    """Wall time of each step of the sample, built by the tree at source into an empty folder, and
+    of the cells outside the sample, built alone after it."""
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     environment = dict(os.environ, GAPIN_BUILD=str(folder), GAPIN_JOBS=str(jobs), PYTHONPATH=str(source))
@@ -48,6 +49,9 @@ def build(source, folder, jobs, cells=CELLS):
         ("plain", ["build", "--variant", "plain", *_flags("kit", KITS), "--corner", "tt_025C_1v80",
                    *_flags("cell", cells)]),
     ]
+    if outside:
+        steps.append((f"outside the sample: {', '.join(outside)}",
+                      ["build", *_flags("kit", KITS), *_flags("corner", CORNERS), *_flags("cell", outside)]))
     timings = {}
     for label, command in steps:
         started = time.monotonic()
@@ -69,9 +73,11 @@ def decks(folder):
     return found
 
 
-def per_point(found):
-    """Cell-deck wall time over the transient points those decks measured."""
-    cells = [(cost["wall_s"], points) for title, cost, points in found if title.startswith("gapin cell=")]
+def per_point(found, cells=None):
+    """Cell-deck wall time over the transient points those decks measured, of the named cells alone
+    where they are given."""
+    cells = [(cost["wall_s"], points) for title, cost, points in found if title.startswith("gapin cell=")
+             and (cells is None or any(f"__{cell} " in title for cell in cells))]
     seconds = sum(wall for wall, _ in cells)
     points = sum(count for _, count in cells)
     if not points:
@@ -96,6 +102,8 @@ def main(argv=None):
     parser.add_argument("--folder", default=str(spice.ROOT / "build" / "bench"))
     parser.add_argument("--baseline", help="a commit built the same way beside the working tree")
     parser.add_argument("--cell", action="append", help="the sample's cells, inv_8 and a21oi_1 unless given")
+    parser.add_argument("--outside", action="append", default=[],
+                        help="a cell built alone after the sample, whose decks the report lists")
     arguments = parser.parse_args(argv)
 
     folder = Path(arguments.folder)
@@ -114,9 +122,10 @@ def main(argv=None):
     try:
         for label, name, source, build_folder in runs:
             print(f"bench: building {', '.join(cells)} with the {label} tree, {name}")
-            timings = build(source, build_folder, arguments.jobs, cells)
+            timings = build(source, build_folder, arguments.jobs, cells,
+                            arguments.outside if label == "current" else ())
             found = decks(build_folder)
-            results[label] = (name, timings, found, per_point(found))
+            results[label] = (name, timings, found, per_point(found, cells))
     except RuntimeError as error:
         print(f"bench: {error}")
         return 1
@@ -131,15 +140,25 @@ def main(argv=None):
              ("one after the other on the same machine for " if len(labels) > 1 else "on this machine for ")
              + " and ".join(f"the {label} tree ({results[label][0]})" for label in labels) + ".",
              f"Each build folder was empty at the start, so every deck ran. The sample is {', '.join(cells)}",
-             f"in both kits at {' and '.join(CORNERS)}, and on plain netlists at tt_025C_1v80.", "",
+             f"in both kits at {' and '.join(CORNERS)}, and on plain netlists at tt_025C_1v80."
+             + (f" {', '.join(arguments.outside)} is built alone after it, outside the sample, at the same corners,"
+                f" and its steps and decks are listed apart from the sample's totals." if arguments.outside else ""), "",
              "## 1. Steps", "",
              "The table below gives the wall time of each step of the sample.", "",
              "| step | " + " | ".join(f"{label} (s)" for label in labels) + " |",
              "|------|" + "|".join("-" * (len(label) + 6) for label in labels) + "|"]
-    steps = list(results[labels[0]][1])
-    for step in steps:
-        lines.append(f"| {step} | " + " | ".join(f"{results[label][1][step]:.0f}" for label in labels) + " |")
-    lines.append("| total | " + " | ".join(f"{sum(results[label][1].values()):.0f}" for label in labels) + " |")
+    steps = list(results["current"][1])
+    sample = [step for step in steps if not step.startswith("outside")]
+
+    def cell(label, step):
+        found = results[label][1].get(step)
+        return "none" if found is None else f"{found:.0f}"
+    for step in sample:
+        lines.append(f"| {step} | " + " | ".join(cell(label, step) for label in labels) + " |")
+    lines.append("| total | " + " | ".join(f"{sum(results[label][1][step] for step in sample):.0f}" for label in labels)
+                 + " |")
+    for step in steps[len(sample):]:
+        lines.append(f"| {step} | " + " | ".join(cell(label, step) for label in labels) + " |")
     lines += ["", "## 2. Time a point", "",
               "The table below divides the wall time of the cell decks by the transient points they measured,",
               "model loads included. A point is one state, slew and load with both pin edges.", "",

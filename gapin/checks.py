@@ -225,6 +225,23 @@ def _pull_ohms(kit_name, corner_name, short):
     return characterise.pull_ohms(result)
 
 
+def _ports(netlist, full, cell, supply, ground):
+    """Testbench nodes of the subcircuit's ports, in their order, with the rails named as the deck names them."""
+    ports = []
+    for port in netlists.subckt_ports(netlist, full):
+        if port in cell.inputs:
+            ports.append(f"pin_{port.lower()}")
+        elif port == cell.output:
+            ports.append("output")
+        elif port in ("VPWR", "VPB"):
+            ports.append(supply)
+        elif port in ("VGND", "VNB"):
+            ports.append(ground)
+        else:
+            raise CheckError(f"{full}: port {port} has no connection")
+    return ports
+
+
 def second_deck(kit_name, corner_name, root):
     kit = kits.kit(kit_name)
     corner = corners.corner(corner_name)
@@ -243,18 +260,7 @@ def second_deck(kit_name, corner_name, root):
         if cell.ff:
             decks.append(_flop_deck(kit, corner, header, sheet, short, cell, netlist))
             continue
-        ports = []
-        for port in netlists.subckt_ports(netlist, full):
-            if port in cell.inputs:
-                ports.append(f"pin_{port.lower()}")
-            elif port == cell.output:
-                ports.append("output")
-            elif port in ("VPWR", "VPB"):
-                ports.append("supply")
-            elif port in ("VGND", "VNB"):
-                ports.append("ground")
-            else:
-                raise CheckError(f"{full}: port {port} has no connection")
+        ports = _ports(netlist, full, cell, "supply", "ground")
         inputs = list(cell.inputs)
         expression = logic.Expression(cell.function)
         ohms = _pull_ohms(kit_name, corner_name, short) if cell.three_state else OPEN_OHMS
@@ -620,18 +626,7 @@ def _flop_deck(kit, corner, header, sheet, short, cell, netlist):
     low = header.slew_lower_threshold_pct_rise / 100
     high = header.slew_upper_threshold_pct_rise / 100
 
-    ports = []
-    for port in netlists.subckt_ports(netlist, cell.name):
-        if port in cell.inputs:
-            ports.append(f"pin_{port.lower()}")
-        elif port == cell.output:
-            ports.append("output")
-        elif port in ("VPWR", "VPB"):
-            ports.append("vpwr")
-        elif port in ("VGND", "VNB"):
-            ports.append("vgnd")
-        else:
-            raise CheckError(f"{cell.name}: port {port} has no connection")
+    ports = _ports(netlist, cell.name, cell, "vpwr", "vgnd")
 
     plan = FlopPlan(states={}, ids={})
     points = []

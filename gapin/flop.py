@@ -21,9 +21,16 @@ SEARCH_PERCENT    = 1.0
 SEARCH_SPAN       = 2.0
 SEARCH_WINDOW     = 3.0
 SEARCH_STEPS      = 400
-LEAKAGE_UNITS     = 10.0
+LEAKAGE_UNITS     = 1e5
+LEAKAGE_SETTLED   = 0.05
 PROBE_UNIT_FO4    = 20.0
 PROBE_DOUBLINGS   = 6
+
+# Q's clock-to-output delay stretches a point's window far past Q's own edge, whose slew the
+# default truncation tolerance then resolves in steps of a whole slew at light loads (hdll at
+# tt_000C_0v50 gave 4.43, 3.87 and 4.05 us along three slews where finer steps give 3.72 us),
+# so the flip-flop's decks take a tighter one.
+TRTOL             = 0.02
 
 
 class FlopError(Exception):
@@ -37,17 +44,23 @@ def is_flop(cell):
 # ---------------------------------------------------------------------------
 # Prelude
 # ---------------------------------------------------------------------------
-# Every transient starts from the operating point with the clear asserted and
-# CLK = D = 0, the one state in which both latches are set by the inputs. The
-# prelude then releases the clear, clocks in the stored Q and sets the levels
-# that stand before the measured edge, one event a step.
+# Every transient starts from the operating point with the clear asserted, the
+# one state in which both latches are set whatever the other inputs. D and CLK
+# start where they must stand before the measured edge wherever no clock edge
+# is needed first, because an internal node of the master follows D only
+# slowly while the clear is asserted: in hd at tt_025C_1v80, D raised 0.6 ns
+# into the clear moved removal from 275 ps to 235 ps. The prelude then
+# releases the clear, clocks in a stored 1 and sets the levels that stand
+# before the measured edge, one event a step.
 
 def prelude(rule, before, stored, step):
-    """Input events, as (time, level) lists a pin, and the time of the measured edge."""
+    """Input levels at the operating point, events as (time, level) lists a pin, and the time of
+    the measured edge."""
     clock, data, clear = rule.clock, rule.data, rule.clear
     if stored and not before[clear]:
         raise FlopError("Q = 1 cannot stand while the clear is asserted")
-    levels = {clock: 0, data: 0, clear: 0}
+    start = {clock: 0 if stored else before[clock], data: 1 if stored else before[data], clear: 0}
+    levels = dict(start)
     events = {pin: [] for pin in levels}
     time = 0.0
 
@@ -56,11 +69,10 @@ def prelude(rule, before, stored, step):
             events[pin].append((time, level))
             levels[pin] = level
 
-    if stored or before[clear]:
+    if before[clear]:
         time += step
         move(clear, 1)
-        move(data, stored)
-    if stored or before[clock]:
+    if stored:
         time += step
         move(clock, 1)
         if not before[clock]:
@@ -69,7 +81,7 @@ def prelude(rule, before, stored, step):
     if levels[data] != before[data]:
         time += step
         move(data, before[data])
-    return events, time + step
+    return start, events, time + step
 
 
 def steps_pwl(start, events, edge_time, vdd, end_time):
@@ -122,11 +134,7 @@ def transient(cell, state, slew, load, group, ident, corner, header, units, edge
     """
     rule = cell.spec.flop
     vdd = corner.vdd
-    low = header.slew_lower_threshold_pct_rise / 100
-    high = header.slew_upper_threshold_pct_rise / 100
-    tr = input_edges.full_scale(header, slew)
-    shape = input_edges.of(header)
-    measured = slew * header.slew_derate_from_library
+    low, high, tr, shape, measured = measure.edge_terms(header, slew)
     cross = measure.crossing_times(shape, measured, tr)
     step_time = PRELUDE_UNITS * units + edge_time
 
@@ -145,7 +153,7 @@ def transient(cell, state, slew, load, group, ident, corner, header, units, edge
         before = {**state.levels, state.pin: start}
         # the clear's rising edge starts from the cleared flip-flop, Q = 0
         stored = state.stored if before[rule.clear] else 0
-        events, t1 = prelude(rule, before, stored, step_time)
+        start_levels, events, t1 = prelude(rule, before, stored, step_time)
         window = tr + SETTLE_UNITS * units * 2 ** stretch
         tend = t1 + window
         stop = tend + 0.01 * window
@@ -167,12 +175,12 @@ def transient(cell, state, slew, load, group, ident, corner, header, units, edge
             edge.slew = (f"slew_in_{name}", out)
         for pin in cell.inputs:
             if pin == state.pin:
-                head = steps_pwl(0, events[pin], edge_time, vdd, t1)[:-2]
+                head = steps_pwl(start_levels[pin], events[pin], edge_time, vdd, t1)[:-2]
                 shaped = measure.shaped(t1, shape, measured, tr, tend, start * vdd, end * vdd,
                                         measure.ramp_fractions(header), holds=[tend - edge.final[2]])
                 edge.sources[pin] = head + shaped[2:]
             else:
-                edge.sources[pin] = steps_pwl(0, events[pin], edge_time, vdd, stop)
+                edge.sources[pin] = steps_pwl(start_levels[pin], events[pin], edge_time, vdd, stop)
         point.edges.append(edge)
     return point
 
@@ -208,12 +216,15 @@ def leakage_when(rule, cell, levels, stored):
 def quiet(cell, levels, stored, ident, corner, units, edge_time):
     rule = cell.spec.flop
     vdd = corner.vdd
-    events, t1 = prelude(rule, levels, stored, PRELUDE_UNITS * units + edge_time)
+    start, events, t1 = prelude(rule, levels, stored, PRELUDE_UNITS * units + edge_time)
+    # Weak internal nodes charge for tens of microseconds at 1.8 V after the last prelude edge, so the
+    # window is long and the current of its third quarter must agree with that of its last.
     length = LEAKAGE_UNITS * units
     tend = t1 + length
     return dict(id=ident, when=leakage_when(rule, cell, levels, stored), stored=stored * vdd,
-                sources={pin: steps_pwl(0, events[pin], edge_time, vdd, tend * 1.01) for pin in cell.inputs},
-                step=length / measure.STEPS, stop=tend * 1.01, start=t1 + 0.5 * length, end=tend)
+                sources={pin: steps_pwl(start[pin], events[pin], edge_time, vdd, tend * 1.01) for pin in cell.inputs},
+                step=length / measure.STEPS, stop=tend * 1.01, start=t1 + 0.5 * length,
+                middle=t1 + 0.75 * length, end=tend)
 
 
 # ---------------------------------------------------------------------------
@@ -256,6 +267,8 @@ def kinds(rule):
              (clock, "rise"), -1, "rise", clock),
         Kind("min_pulse_width", clear, "fall_constraint", "rise", released + ((data, 1),), 1, (clear, "fall"), 1,
              "clear", clear),
+        Kind("min_pulse_width", clear, "fall_constraint", "rise", ((clear, 1), (clock, 1), (data, 1)), 1,
+             (clear, "fall"), 1, "clear", clear),
     ]
 
 
@@ -301,7 +314,7 @@ def search(cell, kind, related, constrained, corner, header, units, edge_time, i
     shape = input_edges.of(header)
     before = dict(kind.before)
     step_time = PRELUDE_UNITS * units + edge_time
-    events, ready = prelude(rule, before, kind.stored, step_time)
+    start, events, ready = prelude(rule, before, kind.stored, step_time)
 
     fixed_pin, fixed_edge = kind.fixed
     fixed_slew = related if fixed_pin == kind.related else constrained
@@ -326,7 +339,7 @@ def search(cell, kind, related, constrained, corner, header, units, edge_time, i
 
     # The moving edge is drawn with its 50 % crossing on the fixed edge's and shifts by sign * value.
     # A pulse's second edge is a source of its own in series, from 0 V, so that the two may overlap.
-    held = {pin: (events[pin][-1][1] if events[pin] else 0) for pin in cell.inputs}
+    held = {pin: (events[pin][-1][1] if events[pin] else start[pin]) for pin in cell.inputs}
     fixed_level = held[fixed_pin]
     fixed_step = 1 - fixed_from if not pulse(kind) else fixed_level + (1 if fixed_edge == "rise" else -1)
     fixed_pairs, _, _ = _edge_pairs(shape, header, fixed_slew, fixed_start, fixed_level, fixed_step, vdd, stop)
@@ -345,7 +358,7 @@ def search(cell, kind, related, constrained, corner, header, units, edge_time, i
     # ngspice's compose reads "0 -1" as a difference, so the mask holds no negative number.
     sources, moves = {}, {}
     for pin in cell.inputs:
-        pairs = _pairs(steps_pwl(0, events[pin], edge_time, vdd, ready)[:-2])
+        pairs = _pairs(steps_pwl(start[pin], events[pin], edge_time, vdd, ready)[:-2])
         mask = [0] * len(pairs)
         if pin == fixed_pin:
             pairs += fixed_drawn
@@ -480,6 +493,10 @@ class FlopBuilder(characterise.DeckBuilder):
                 self._retry(item["id"], f"Q at {found['v_out']:.4g} V in leakage state {item['when']}, "
                                         f"the prelude set {item['stored']:.4g} V")
                 continue
+            if abs(found["i_early"] - found["i_vpwr"]) > LEAKAGE_SETTLED * abs(found["i_vpwr"]):
+                self._retry(item["id"], f"supply current of leakage state {item['when']} still moves from "
+                                        f"{found['i_early']:.4g} A to {found['i_vpwr']:.4g} A")
+                continue
             result.leakage[item["when"]] = -found["i_vpwr"] * vdd
         for item in self.searches:
             try:
@@ -487,9 +504,12 @@ class FlopBuilder(characterise.DeckBuilder):
             except measure.MeasureError as failure:
                 self._retry(item.id, str(failure))
                 continue
+            # a table searched from more than one state keeps the greatest value
             kind = item.kind
-            result.constraints.setdefault((kind.timing, kind.pin, kind.table), {})[
-                (item.related, item.constrained)] = value
+            table_values = result.constraints.setdefault((kind.timing, kind.pin, kind.table), {})
+            key = (item.related, item.constrained)
+            if key not in table_values or value.value > table_values[key].value:
+                table_values[key] = value
 
     def _retry(self, ident, reason):
         state, slew, load, group, owner, stretch = self.requests[ident]
@@ -508,11 +528,11 @@ class FlopBuilder(characterise.DeckBuilder):
             three_state=False, cell=cell.full, transients=self.points, leakage=[], quiet=self.quiet,
             searches=self.searches, moving=sorted({kind.pin for kind in kinds(cell.spec.flop) if pulse(kind)}),
             open_ohms=measure.OPEN_OHMS, integrator_farads=measure.INTEGRATOR_FARADS,
-            integrator_ohms=measure.INTEGRATOR_OHMS, steps=measure.STEPS, trtol=measure.TRTOL,
+            integrator_ohms=measure.INTEGRATOR_OHMS, steps=measure.STEPS, trtol=TRTOL,
             chgtol=measure.CHGTOL, degrade=DEGRADE, halvings=SEARCH_HALVINGS, percent=SEARCH_PERCENT,
             seconds=SEARCH_SECONDS)
         for item in self.quiet:
-            deck.expect[item["id"]] = ["i_vpwr", "v_out", "a_temp"]
+            deck.expect[item["id"]] = ["i_vpwr", "i_early", "v_out", "a_temp"]
             deck.applied[(item["id"], "a_temp")] = (corner.temp, 0.01)
         for item in self.searches:
             keys = ["a_temp", "pass_high", "pass_low", "value", "failing", "halvings"]

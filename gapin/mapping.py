@@ -15,15 +15,12 @@ from liberty.parser import parse_liberty
 
 from gapin import kits, pending, spice
 
-TOP           = "adder4"
-DESIGN        = spice.ROOT / "tests" / "cases" / "adder4.v"
-BUS_TOP       = "adder4_oe"
-BUS_DESIGN    = spice.ROOT / "tests" / "cases" / "adder4_oe.v"
+CASES         = spice.ROOT / "tests" / "cases"
 YOSYS_SCRIPT  = spice.ROOT / "tcl" / "mapping_yosys.tcl"
 STA_SCRIPT    = spice.ROOT / "tcl" / "mapping_sta.tcl"
 PENDING       = spice.ROOT / "signoff" / "pending"
-# Every port has the same delay, so at any period the path of least slack is
-# the latest arrival.
+# Every port has the same delay, so at any period the path of least slack in a
+# design without flops is the latest arrival.
 PERIOD        = 100.0          # library time units
 IO_DELAY      = 0.0            # library time units
 TOOL_SECONDS  = 600
@@ -46,8 +43,8 @@ PROBLEM = re.compile(r"\b(warning|error)", re.I)
 REFUSAL = re.compile(r"cannot be used|assertion .* failed|segmentation fault", re.I)
 # Yosys gives the signal that ended yosys-abc in hex, B for a segmentation fault.
 ABC_STATUS = re.compile(r"ABC failed with status ([0-9A-F]+)$")
-# The scorr step of ABC's default script says this of every design without flip-flops. It names
-# no fault of the library, so this one exact line is let through.
+# The scorr step of ABC's default script says this of every network that it maps, the flops of a
+# design staying outside ABC. It names no fault of the library, so this one exact line is let through.
 HARMLESS = {'ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep").'}
 
 
@@ -176,13 +173,25 @@ def library_cells(liberty):
     return cells
 
 
-# A flip-flop calls for a design with registers, the 4-bit counter with
-# asynchronous reset that comes with dfrtp_1. Until then a library with one has
-# no design and fails.
+@dataclass(frozen=True)
+class Design:
+    path:      Path
+    top:       str
+    clock:     str = ""        # clock port, none in a design without flops
+    registers: int = 0         # flops, each of which must map to the library's flop
+
+
+ADDER      = Design(CASES / "adder4.v", "adder4")
+ADDER_OE   = Design(CASES / "adder4_oe.v", "adder4_oe")
+COUNTER    = Design(CASES / "counter4.v", "counter4", "clk", 4)
+COUNTER_OE = Design(CASES / "counter4_oe.v", "counter4_oe", "clk", 4)
+
 KIND_GROUP  = re.compile(r"^\s*(ff|latch|ff_bank|latch_bank)\s*\(", re.M)
 THREE_STATE = re.compile(r"^\s*three_state\s*:", re.M)
-DESIGNS     = {frozenset():               (DESIGN, TOP),
-               frozenset({"three-state"}): (BUS_DESIGN, BUS_TOP)}
+DESIGNS     = {frozenset():                             ADDER,
+               frozenset({"three-state"}):              ADDER_OE,
+               frozenset({"sequential"}):               COUNTER,
+               frozenset({"sequential", "three-state"}): COUNTER_OE}
 
 
 def cell_kinds(liberty):
@@ -197,7 +206,7 @@ def cell_kinds(liberty):
 
 
 def design_for(liberty):
-    """The mapping design and its top for the kinds of cell that the library holds."""
+    """The mapping design for the kinds of cell that the library holds."""
     kinds = cell_kinds(liberty)
     try:
         return DESIGNS[kinds]
@@ -206,23 +215,78 @@ def design_for(liberty):
                            f"cells") from None
 
 
-def map_design(liberty, folder, design=DESIGN, top=TOP, driver=None):
+# ---------------------------------------------------------------------------
+# Flops
+# ---------------------------------------------------------------------------
+
+def reset_flops(liberty):
+    """Sequential cells of the library, each with True where it is a flop on the rising clock with
+    an active-low clear and no preset, the kind that the counter's registers take."""
+    try:
+        library = parse_liberty(Path(liberty).read_text(errors="replace"))
+    except Exception as error:
+        raise MappingError(f"{liberty}: unparsed Liberty ({error})") from error
+
+    found = {}
+    for cell in library.get_groups("cell"):
+        name = plain(cell.args[0])
+        groups = [group for kind in ("ff", "latch", "ff_bank", "latch_bank") for group in cell.get_groups(kind)]
+        if not groups:
+            continue
+        inputs = {plain(pin.args[0]) for pin in cell.get_groups("pin")
+                  if [plain(value) for value in pin.get_attributes("direction")] == ["input"]}
+        found[name] = False
+        if len(groups) != 1 or groups[0].group_name != "ff":
+            continue
+        values = {key: [plain(value) for value in groups[0].get_attributes(key)]
+                  for key in ("clocked_on", "next_state", "clear", "preset")}
+        clock = single_pin(values["clocked_on"][0]) if len(values["clocked_on"]) == 1 else None
+        data = single_pin(values["next_state"][0]) if len(values["next_state"]) == 1 else None
+        clear = single_pin(values["clear"][0]) if len(values["clear"]) == 1 else None
+        found[name] = (clock is not None and clock[0] in inputs and not clock[1]
+                       and data is not None and data[0] in inputs and not data[1]
+                       and clear is not None and clear[0] in inputs and clear[1] and not values["preset"])
+    return found
+
+
+def check_flops(counts, liberty, design):
+    """Fails unless the design's registers all mapped to the library's flop with clear, and no
+    other sequential cell appears."""
+    sequential = reset_flops(liberty)
+    mapped = {cell: count for cell, count in counts.items() if cell in sequential}
+    wrong = sorted(cell for cell in mapped if not sequential[cell])
+    if wrong:
+        raise MappingError(f"{design.top} mapped to the sequential cells {', '.join(wrong)}, which are not "
+                           f"flops with an active-low clear")
+    if sum(mapped.values()) != design.registers:
+        raise MappingError(f"{design.top} has {design.registers} registers and mapped to "
+                           f"{sum(mapped.values())} flops")
+
+
+# ---------------------------------------------------------------------------
+# Mapping
+# ---------------------------------------------------------------------------
+
+def map_design(liberty, folder, design=ADDER, driver=None):
     """Cell counts of the design mapped to the library, {cell: count}; the netlist goes to the folder.
 
-    A three-state driver takes the design's $_TBUF_ cells, and the netlist must then hold it."""
+    A three-state driver takes the design's $_TBUF_ cells, and the netlist must then hold it. The
+    registers of a design with a clock go onto the library's flops."""
     liberty, folder = Path(liberty), Path(folder)
     if not liberty.is_file():
         raise MappingError(f"no library at {liberty}")
     folder.mkdir(parents=True, exist_ok=True)
+    top = design.top
     netlist, stat, techmap = folder / f"{top}.v", folder / "stat.json", folder / "three_state_map.v"
     for stale in (netlist, stat, techmap):
         stale.unlink(missing_ok=True)
     if driver:
         write_three_state_map(driver, techmap)
 
-    environment = dict(os.environ, GAPIN_LIBERTY=str(liberty), GAPIN_DESIGN=str(design), GAPIN_TOP=top,
+    environment = dict(os.environ, GAPIN_LIBERTY=str(liberty), GAPIN_DESIGN=str(design.path), GAPIN_TOP=top,
                        GAPIN_NETLIST=str(netlist), GAPIN_STAT=str(stat),
-                       GAPIN_THREE_STATE_MAP=str(techmap) if driver else "")
+                       GAPIN_THREE_STATE_MAP=str(techmap) if driver else "",
+                       GAPIN_FLOPS="1" if design.registers else "0")
     run_tool("Yosys", ["yosys", "-Q", "-c", str(YOSYS_SCRIPT)], environment, folder / "yosys.log")
 
     try:
@@ -236,6 +300,7 @@ def map_design(liberty, folder, design=DESIGN, top=TOP, driver=None):
         raise MappingError(f"cells outside the library: {', '.join(outside)}")
     if driver and driver.cell not in counts:
         raise MappingError(f"{top} mapped without the three-state cell {driver.cell}")
+    check_flops(counts, liberty, design)
     return counts
 
 
@@ -270,13 +335,14 @@ def read_worst(report):
     return worst
 
 
-def time_design(liberty, folder, top=TOP):
+def time_design(liberty, folder, design=ADDER):
+    """The path of least slack, under a clock on the design's clock port or a virtual one."""
     folder = Path(folder)
     report = folder / "worst.json"
     report.unlink(missing_ok=True)
-    environment = dict(os.environ, GAPIN_LIBERTY=str(liberty), GAPIN_NETLIST=str(folder / f"{top}.v"),
-                       GAPIN_TOP=top, GAPIN_PERIOD=f"{PERIOD:g}", GAPIN_IO_DELAY=f"{IO_DELAY:g}",
-                       GAPIN_REPORT=str(report))
+    environment = dict(os.environ, GAPIN_LIBERTY=str(liberty), GAPIN_NETLIST=str(folder / f"{design.top}.v"),
+                       GAPIN_TOP=design.top, GAPIN_CLOCK=design.clock, GAPIN_PERIOD=f"{PERIOD:g}",
+                       GAPIN_IO_DELAY=f"{IO_DELAY:g}", GAPIN_REPORT=str(report))
     run_tool("OpenSTA", ["sta", "-no_init", "-no_splash", "-exit", str(STA_SCRIPT)], environment,
              folder / "sta.log")
     return read_worst(report)
@@ -285,10 +351,10 @@ def time_design(liberty, folder, top=TOP):
 def check(liberty, folder):
     if not Path(liberty).is_file():
         raise MappingError(f"no library at {liberty}")
-    design, top = design_for(liberty)
+    design = design_for(liberty)
     driver = three_state_cell(liberty) if "three-state" in cell_kinds(liberty) else None
-    counts = map_design(liberty, folder, design, top, driver)
-    return counts, time_design(liberty, folder, top)
+    counts = map_design(liberty, folder, design, driver)
+    return counts, time_design(liberty, folder, design)
 
 
 # ---------------------------------------------------------------------------
@@ -321,9 +387,10 @@ def main(argv=None):
                 status = 1
                 continue
             cells = sum(counts.values())
-            print(f"PASS  {label}: {cells} cells of {len(counts)} types, worst arrival "
+            top = design_for(liberty).top
+            print(f"PASS  {label}: {top} in {cells} cells of {len(counts)} types, worst arrival "
                   f"{worst.arrival * 1e9:.5g} ns from {worst.startpoint} to {worst.endpoint}")
-            report[label] = {"ran": True, "cells": counts, "arrival_ns": worst.arrival * 1e9,
+            report[label] = {"ran": True, "design": top, "cells": counts, "arrival_ns": worst.arrival * 1e9,
                              "startpoint": worst.startpoint, "endpoint": worst.endpoint}
 
     reports = build / "reports"

@@ -178,6 +178,13 @@ def pull_ohms(fits):
     return PULL_RATIO * max(fit[key].slope for fit in fits for key in ("d_rise", "d_fall"))
 
 
+def edge_terms(header, slew):
+    """Slew thresholds as shares of the swing, and the full-scale time, shape and measured 20 % to
+    80 % time of the corner's input edge at a Liberty slew."""
+    return (header.slew_lower_threshold_pct_rise / 100, header.slew_upper_threshold_pct_rise / 100,
+            input_edges.full_scale(header, slew), input_edges.of(header), slew * header.slew_derate_from_library)
+
+
 def transient(cell, state, fits, slew, load, group, ident, corner, header, stretch=0, pull=None):
     """One point: a transient for the pin's rising edge and one for its falling edge,
     side inputs held. Each runs over its own window, sized by its own output edge.
@@ -186,11 +193,7 @@ def transient(cell, state, fits, slew, load, group, ident, corner, header, stret
     resistance that holds a released three-state output, for a three-state cell.
     """
     vdd = corner.vdd
-    low = header.slew_lower_threshold_pct_rise / 100
-    high = header.slew_upper_threshold_pct_rise / 100
-    tr = input_edges.full_scale(header, slew)
-    shape = input_edges.of(header)
-    measured = slew * header.slew_derate_from_library
+    low, high, tr, shape, measured = edge_terms(header, slew)
     three_state = getattr(state, "three_state", False)
     if state.kind == "switching" and not three_state:
         after = dict(zip(("rise", "fall"), output_edges(state.sense)))

@@ -35,6 +35,16 @@ def cell_group(text, full):
     raise OrderError(f"cell group {full} does not close")
 
 
+def without_cells(text, names):
+    """Liberty text with the named cell groups removed, each with its own lines."""
+    for name in names:
+        group = cell_group(text, name)
+        start = text.index(group)
+        end = start + len(group)
+        text = text[:text.rfind("\n", 0, start) + 1] + text[end + (text[end:end + 1] == "\n"):]
+    return text
+
+
 def build(shorts, folder):
     """A build in its own folder that shares the main build's cache and netlists."""
     folder.mkdir(parents=True)

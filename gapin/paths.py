@@ -16,11 +16,13 @@ import pandas
 
 from gapin import corners, edge, kits, netlists, ordercheck, pending, readback, spice
 
-BOUND_PCT  = 10.0
-SETTLE     = 10.0
-STEPS      = 10000
-TOP        = "gapin_paths"
-SCRIPT     = spice.ROOT / "tcl" / "paths.tcl"
+BOUND_PCT     = 10.0
+SETTLE        = 10.0
+STEPS         = 10000
+CLOCK_PERIOD  = 1000.0         # clock input transitions
+HELD_SHARE    = 0.1            # of the supply, the launch output's reach from its rail
+TOP           = "gapin_paths"
+SCRIPT        = spice.ROOT / "tcl" / "paths.tcl"
 
 
 class PathError(Exception):
@@ -35,6 +37,13 @@ class PathError(Exception):
 # hang extra receivers on a path net, in the state given. Input transitions
 # are multiples of the corner probe's fanout-of-one slew, so that each path
 # runs at every corner at an edge rate natural to that corner.
+#
+# A register path starts at a clock port that drives two flops. Net 0 is the
+# clock, net 1 the launch flop's output, and the stages run from there to the
+# capture flop's data pin, which ends the timed path. The load hangs on the
+# capture flop's output. Reset and the launch flop's data input are held high
+# for OpenSTA, while ngspice drives them to set the flops' state before each
+# timed clock edge.
 
 @dataclass(frozen=True)
 class Stage:
@@ -50,6 +59,15 @@ class Branch:
 
 
 @dataclass(frozen=True)
+class Flop:
+    cell:   str
+    clock:  str
+    data:   str
+    reset:  str                    # active low
+    output: str
+
+
+@dataclass(frozen=True)
 class TimedPath:
     name:       str
     stages:     tuple
@@ -58,9 +76,14 @@ class TimedPath:
     branches:   tuple = ()
     purpose:    str = ""
     unit:       str = "s1"
+    flop:       Flop = None        # launch and capture flop of a register path
 
     def cells(self):
-        return sorted({stage.cell for stage in self.stages} | {branch.stage.cell for branch in self.branches})
+        found = {stage.cell for stage in self.stages} | {branch.stage.cell for branch in self.branches}
+        return sorted(found | ({self.flop.cell} if self.flop else set()))
+
+    def ports(self):
+        return (f"{self.name}_clk" if self.flop else f"{self.name}_in"), f"{self.name}_out"
 
 
 INV   = Stage("inv_8", "A")
@@ -85,6 +108,8 @@ N_B   = Stage("nand2_1", "B", (("A", 1),))
 N_B0  = Stage("nand2_1", "B", (("A", 0),))
 E_A   = Stage("ebufn_2", "A", (("TE_B", 0),))
 E_OFF = Stage("ebufn_2", "A", (("TE_B", 1),))
+
+DFRTP = Flop("dfrtp_1", "CLK", "D", "RESET_B", "Q")
 
 
 def chain(stage, purpose):
@@ -127,6 +152,8 @@ PATHS = [
     chain(N_A, "nand2_1 A driving nand2_1 A"),
     TimedPath("p11", (INV, E_A, INV, E_A, INV), 1.0, 10e-15, branches=(Branch(2, E_OFF),),
               purpose="ebufn_2 A to Z enabled, twice, and an A input whose driver is released"),
+    TimedPath("r1", (INV,), 1.0, 10e-15, flop=DFRTP,
+              purpose="dfrtp_1 clock to Q into an inv_8 and the D pin of a second dfrtp_1 on the same clock"),
 ]
 
 
@@ -134,18 +161,38 @@ PATHS = [
 # Design
 # ---------------------------------------------------------------------------
 
-def _instances(kit, path):
-    """Instances of one path: (name, cell, {pin: net}, output net)."""
+def _instances(kit, path, driven=False):
+    """Instances of one path: (name, cell, {pin: net or level}, output net), and the path nets.
+    With driven, the flops' reset and the launch flop's data input are the nets of their own
+    sources, else the level that OpenSTA holds them at."""
     found = []
-    nets = [f"{path.name}_n{index}" for index in range(len(path.stages) + 1)]
+    flop = path.flop
+    nets = [f"{path.name}_n{index}" for index in range(len(path.stages) + 1 + bool(flop))]
+    inputs = nets
+    if flop:
+        launch = f"{path.name}_d" if driven else 1
+        reset = f"{path.name}_reset" if driven else 1
+        found.append((f"{path.name}_launch", kit.cell_name(flop.cell),
+                      {flop.clock: nets[0], flop.data: launch, flop.reset: reset}, nets[1]))
+        inputs = nets[1:]
     for index, stage in enumerate(path.stages):
         found.append((f"{path.name}_u{index + 1}", kit.cell_name(stage.cell),
-                      {stage.pin: nets[index], **dict(stage.sides)}, nets[index + 1]))
+                      {stage.pin: inputs[index], **dict(stage.sides)}, inputs[index + 1]))
+    if flop:
+        found.append((f"{path.name}_capture", kit.cell_name(flop.cell),
+                      {flop.clock: nets[0], flop.data: nets[-1], flop.reset: reset}, f"{path.name}_out"))
     for index, branch in enumerate(path.branches):
         stage = branch.stage
         found.append((f"{path.name}_b{index + 1}", kit.cell_name(stage.cell),
                       {stage.pin: nets[branch.net], **dict(stage.sides)}, f"{path.name}_b{index + 1}_out"))
     return found, nets
+
+
+def timed_pins(path):
+    """From, through and to pins of a register path in the netlist."""
+    flop = path.flop
+    return (f"{path.name}_launch/{flop.clock}", f"{path.name}_launch/{flop.output}",
+            f"{path.name}_capture/{flop.data}")
 
 
 TIES = {
@@ -160,17 +207,22 @@ def verilog(kit, paths, outputs, ties="constant"):
     """Gate-level netlist of the paths, one input and one output port each."""
     tie = TIES[ties]
     ports = ["tie_hi", "tie_lo"] if ties == "case" else []
-    ports += [f"{path.name}_{end}" for path in paths for end in ("in", "out")]
+    ports += [port for path in paths for port in path.ports()]
     lines = [f"module {TOP} ({', '.join(ports)});"]
     if ties == "case":
         lines.append("  input tie_hi, tie_lo;")
     for path in paths:
-        lines.append(f"  input {path.name}_in;")
-        lines.append(f"  output {path.name}_out;")
+        start, end = path.ports()
+        lines.append(f"  input {start};")
+        lines.append(f"  output {end};")
     for path in paths:
         instances, nets = _instances(kit, path)
-        ends = {nets[0]: f"{path.name}_in", nets[-1]: f"{path.name}_out"}
-        wires = nets[1:-1] + [output for *_, output in instances[len(path.stages):]]
+        start, end = path.ports()
+        ends = {nets[0]: start} if path.flop else {nets[0]: start, nets[-1]: end}
+        wires = []
+        for net in nets[1:] + [output for *_, output in instances]:
+            if net not in ends and net != end and net not in wires:
+                wires.append(net)
         if wires:
             lines.append("  wire " + ", ".join(wires) + ";")
         for name, cell, pins, output in instances:
@@ -187,8 +239,16 @@ def sdc(paths, transitions, ties="constant"):
     if ties == "case":
         lines += ["set_case_analysis 1 [get_ports tie_hi]", "set_case_analysis 0 [get_ports tie_lo]"]
     for path in paths:
-        lines.append(f"set_input_transition {transitions[path.name] * 1e9:.6g} [get_ports {path.name}_in]")
-        lines.append(f"set_load {path.load * 1e12:.6g} [get_ports {path.name}_out]")
+        start, end = path.ports()
+        # An ideal clock reaches the flops with no slew at all, so the clock is propagated
+        # and its pins take the port's input transition. The period sets only the capture
+        # flop's setup check, which the path gate does not judge.
+        if path.flop:
+            period = CLOCK_PERIOD * transitions[path.name] * 1e9
+            lines.append(f"create_clock -name {start} -period {period:.6g} [get_ports {start}]")
+            lines.append(f"set_propagated_clock [get_clocks {start}]")
+        lines.append(f"set_input_transition {transitions[path.name] * 1e9:.6g} [get_ports {start}]")
+        lines.append(f"set_load {path.load * 1e12:.6g} [get_ports {end}]")
     return "\n".join(lines) + "\n"
 
 
@@ -200,18 +260,22 @@ STA_PROBLEM = re.compile(r"^(warning|error)\b", re.I)
 
 
 def sta_arrivals(liberty, netlist_text, sdc_text, paths, folder, hold=True):
-    """Arrival at each path output: {(path, kind, edge): seconds}, edge of the path input. With hold,
-    arcs disabled by constants are disabled again explicitly, so that their slews stay out."""
+    """Arrival at each path output: {(path, kind, edge): seconds}, edge of the path input, or of
+    the launch flop's output on a register path, whose arrival is taken at the capture flop's
+    data pin. With hold, arcs disabled by constants are disabled again explicitly, so that their
+    slews stay out."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "paths.v").write_text(netlist_text)
     (folder / "paths.sdc").write_text(sdc_text)
     for stale in folder.glob("*.json"):
         stale.unlink()
-    listed = " ".join(f"{path.name} {path.name}_in {path.name}_out" for path in paths)
+    listed = " ".join(f"{path.name} {' '.join(path.ports())}" for path in paths if not path.flop)
+    registers = " ".join(f"{path.name} {' '.join(timed_pins(path))}" for path in paths if path.flop)
     environment = dict(os.environ, GAPIN_LIBERTY=str(liberty), GAPIN_NETLIST=str(folder / "paths.v"),
                        GAPIN_SDC=str(folder / "paths.sdc"), GAPIN_TOP=TOP, GAPIN_PATHS=listed,
-                       GAPIN_OUT=str(folder), GAPIN_HOLD_CONSTANTS="1" if hold else "0")
+                       GAPIN_REGISTERS=registers, GAPIN_OUT=str(folder),
+                       GAPIN_HOLD_CONSTANTS="1" if hold else "0")
     try:
         result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(SCRIPT)], env=environment,
                                 capture_output=True, text=True)
@@ -226,10 +290,11 @@ def sta_arrivals(liberty, netlist_text, sdc_text, paths, folder, hold=True):
 
     arrivals = {}
     for path in paths:
+        endpoint = timed_pins(path)[2] if path.flop else path.ports()[1]
         for kind in ("max", "min"):
             for edge in ("rise", "fall"):
                 report = folder / f"{path.name}_{kind}_{edge}.json"
-                arrivals[(path.name, kind, edge)] = read_arrival(report, f"{path.name}_out")
+                arrivals[(path.name, kind, edge)] = read_arrival(report, endpoint)
     return arrivals
 
 
@@ -259,15 +324,82 @@ def _round_up(value):
     return math.ceil(value / scale * 10) / 10 * scale
 
 
-def spice_deck(kit, corner, paths, transitions, arrivals, outputs, root):
-    header = edge.corner_header(kit, corner)
+def _netlists(kit, paths, root):
+    cells = sorted({cell for path in paths for cell in path.cells()})
+    files = {cell: netlists.extracted_netlist(kit, cell, root) for cell in cells}
+    ports = {kit.cell_name(cell): netlists.subckt_ports(files[cell], kit.cell_name(cell)) for cell in cells}
+    return files, ports
+
+
+def _rendered(kit, path, outputs, ports, driven=False):
+    """Subcircuit calls of one path, {name, cell, nodes} each in the order of the cell's ports."""
+    instances, nets = _instances(kit, path, driven)
+    items = []
+    for name, cell, pins, output in instances:
+        nodes = []
+        for port in ports[cell]:
+            if port in pins:
+                value = pins[port]
+                nodes.append({1: "vpwr", 0: "vgnd"}.get(value, value) if isinstance(value, int) else value)
+            elif port in ("VPWR", "VPB"):
+                nodes.append("vpwr")
+            elif port in ("VGND", "VNB"):
+                nodes.append("vgnd")
+            elif port == outputs[cell]:
+                nodes.append(output)
+            else:
+                raise PathError(f"{cell}: port {port} has no connection")
+        items.append(dict(name=name, cell=cell, nodes=nodes))
+    return items, nets
+
+
+def _window(header, paths, transitions, arrivals):
+    """Time between the deck's edges, from the latest OpenSTA arrival of its paths."""
+    names = {path.name for path in paths}
+    longest = max(value for key, value in arrivals.items() if key[0] in names)
+    ramps = [edge.full_scale(header, transitions[path.name]) for path in paths]
+    return _round_up(SETTLE * longest + max(ramps))
+
+
+def _deck(kit, corner, header, title, files, rendered, transitions, times):
     vdd = corner.vdd
     low = header.slew_lower_threshold_pct_rise / 100
     high = header.slew_upper_threshold_pct_rise / 100
     middle = header.input_threshold_pct_rise / 100
-    longest = max(arrivals.values())
-    ramps = {path.name: edge.full_scale(header, transitions[path.name]) for path in paths}
-    window = _round_up(SETTLE * longest + max(ramps.values()))
+    text = spice.render("decks/paths.sp.j2", title=title, models=kit.models, netlists=list(files.values()),
+                        temp=corner.temp, vdd=vdd, paths=rendered, t1=times["t1"], t2=times["t2"],
+                        stop=times["stop"], step=times["stop"] / STEPS, middle=middle * vdd, low=low * vdd,
+                        high=high * vdd)
+    expect, applied = {"corner": ["a_temp", "a_vdd", "t2"]}, {}
+    applied[("corner", "a_temp")] = (corner.temp, 0.01)
+    applied[("corner", "a_vdd")] = (vdd, 1e-6)
+    for path in rendered:
+        keys = ["a_slew"] + [f"{net}_{edge}" for net in path["nets"] for edge in ("rise", "fall")]
+        if path["clocked"]:
+            keys += ["q_before_rise", "q_before_fall"]
+        expect[path["name"]] = keys
+        measured = transitions[path["name"]] * header.slew_derate_from_library
+        applied[(path["name"], "a_slew")] = (measured, 2e-3 * measured)
+    return spice.Deck(title=title, text=text, includes=[kit.models, *files.values()],
+                      expect=expect, applied=applied, spinit=kit.spinit)
+
+
+def _pwl(level, edges, vdd):
+    """Flattened PWL pairs of a source at the level given from time 0, with each of the edges
+    (start time, rising, corners of the rising edge) in turn."""
+    pairs = [(0.0, level)]
+    for time, rising, shape in edges:
+        pairs += [(time + offset, share * vdd if rising else vdd - share * vdd) for offset, share in shape]
+    return [value for pair in pairs for value in pair]
+
+
+def spice_deck(kit, corner, paths, transitions, arrivals, outputs, root):
+    """The deck of the paths without flops, each input rising at t1 and falling at t2."""
+    if any(path.flop for path in paths):
+        raise PathError("a register path needs the register deck")
+    header = edge.corner_header(kit, corner)
+    vdd = corner.vdd
+    window = _window(header, paths, transitions, arrivals)
     t1 = 0.1 * window
     t2 = t1 + window
     stop = t2 + window
@@ -276,67 +408,114 @@ def spice_deck(kit, corner, paths, transitions, arrivals, outputs, root):
     sources = {}
     for path in paths:
         rising = edge.rising(header, transitions[path.name])
-        pairs = [(0.0, 0.0)] + [(t1 + time, share * vdd) for time, share in rising]
-        pairs += [(t2 + time, vdd - share * vdd) for time, share in rising]
-        sources[path.name] = [value for pair in pairs for value in pair]
+        sources[path.name] = _pwl(0.0, [(t1, True, rising), (t2, False, rising)], vdd)
 
-    cells = sorted({cell for path in paths for cell in path.cells()})
-    files = {cell: netlists.extracted_netlist(kit, cell, root) for cell in cells}
-    ports = {kit.cell_name(cell): netlists.subckt_ports(files[cell], kit.cell_name(cell)) for cell in cells}
+    files, ports = _netlists(kit, paths, root)
     rendered = []
     for path in paths:
-        instances, nets = _instances(kit, path)
-        items = []
-        for name, cell, pins, output in instances:
-            nodes = []
-            for port in ports[cell]:
-                if port in pins:
-                    value = pins[port]
-                    nodes.append({1: "vpwr", 0: "vgnd"}.get(value, value) if isinstance(value, int) else value)
-                elif port in ("VPWR", "VPB"):
-                    nodes.append("vpwr")
-                elif port in ("VGND", "VNB"):
-                    nodes.append("vgnd")
-                elif port == outputs[cell]:
-                    nodes.append(output)
-                else:
-                    raise PathError(f"{cell}: port {port} has no connection")
-            items.append(dict(name=name, cell=cell, nodes=nodes))
-        rendered.append(dict(name=path.name, nets=nets, instances=items, load=path.load, source=sources[path.name]))
-
+        items, nets = _rendered(kit, path, outputs, ports)
+        rendered.append(dict(name=path.name, nets=nets, instances=items, load=path.load, load_net=nets[-1],
+                             source=sources[path.name], clocked=False))
     title = f"gapin paths kit={kit.name} corner={corner.name}"
-    text = spice.render("decks/paths.sp.j2", title=title, models=kit.models, netlists=list(files.values()),
-                        temp=corner.temp, vdd=vdd, paths=rendered, t1=t1, t2=t2, stop=stop,
-                        step=stop / STEPS, middle=middle * vdd, low=low * vdd, high=high * vdd)
-    expect, applied = {"corner": ["a_temp", "a_vdd", "t2"]}, {}
-    applied[("corner", "a_temp")] = (corner.temp, 0.01)
-    applied[("corner", "a_vdd")] = (vdd, 1e-6)
-    for path in rendered:
-        keys = ["a_slew"] + [f"{net}_{edge}" for net in path["nets"] for edge in ("rise", "fall")]
-        expect[path["name"]] = keys
-        measured = transitions[path["name"]] * header.slew_derate_from_library
-        applied[(path["name"], "a_slew")] = (measured, 2e-3 * measured)
-    return spice.Deck(title=title, text=text, includes=[kit.models, *files.values()],
-                      expect=expect, applied=applied, spinit=kit.spinit)
+    return _deck(kit, corner, header, title, files, rendered, transitions, dict(t1=t1, t2=t2, stop=stop))
+
+
+# Register paths run in a deck of their own, so that the deck of the other paths
+# and its cache entry stay as they are. Events lie half a window or more apart,
+# the window being ten times the latest OpenSTA arrival plus the edge, so that
+# recovery, hold, setup and pulse width are met many times over at any corner.
+# Both flops start cleared, the reset being low at the operating point.
+
+def register_deck(kit, corner, paths, transitions, arrivals, outputs, root):
+    """The deck of the register paths: the clock rises at t1 with the launch data input high and
+    at t2 with it low, so that the launch flop's output rises at t1 and falls at t2."""
+    if not all(path.flop for path in paths):
+        raise PathError("a path without flops needs the path deck")
+    header = edge.corner_header(kit, corner)
+    vdd = corner.vdd
+    window = _window(header, paths, transitions, arrivals)
+    release = 0.1 * window
+    t1 = release + window
+    t2 = t1 + 2 * window
+    stop = t2 + window
+
+    # reset released, D falling between the clock edges, and the clock low from t1 + window
+    files, ports = _netlists(kit, paths, root)
+    rendered = []
+    for path in paths:
+        rising = edge.rising(header, transitions[path.name])
+        items, nets = _rendered(kit, path, outputs, ports, driven=True)
+        sources = [dict(name=path.name, net=nets[0],
+                        points=_pwl(0.0, [(t1, True, rising), (t1 + window, False, rising), (t2, True, rising)],
+                                    vdd)),
+                   dict(name=f"{path.name}_d", net=f"{path.name}_d",
+                        points=_pwl(vdd, [(t1 + window / 2, False, rising)], vdd)),
+                   dict(name=f"{path.name}_reset", net=f"{path.name}_reset",
+                        points=_pwl(0.0, [(release, True, rising)], vdd))]
+        rendered.append(dict(name=path.name, nets=nets, instances=items, load=path.load,
+                             load_net=f"{path.name}_out", sources=sources, clocked=True))
+    title = f"gapin register paths kit={kit.name} corner={corner.name}"
+    return _deck(kit, corner, header, title, files, rendered, transitions, dict(t1=t1, t2=t2, stop=stop))
+
+
+def groups(paths):
+    """The paths of each deck: those without flops, then the register paths, each where any."""
+    found = [[path for path in paths if not path.flop], [path for path in paths if path.flop]]
+    return [group for group in found if group]
+
+
+def decks(kit, corner, paths, transitions, arrivals, outputs, root):
+    found = []
+    for group in groups(paths):
+        make = register_deck if group[0].flop else spice_deck
+        found.append(make(kit, corner, group, transitions, arrivals, outputs, root))
+    return found
+
+
+def deck_arrivals(values, paths):
+    """ngspice arrivals and net times of the paths from the values of each of their decks."""
+    found = groups(paths)
+    if len(values) != len(found):
+        raise PathError(f"{len(values)} deck results for {len(found)} decks")
+    arrivals, nets = {}, {}
+    for group, each in zip(found, values):
+        more, times = spice_arrivals(each, group)
+        arrivals.update(more)
+        nets.update(times)
+    return arrivals, nets
 
 
 def spice_arrivals(values, paths):
-    """Arrival at each path output after each input edge, and at every net for the report."""
+    """Arrival at each path output after each input edge, and at every net for the report. A
+    register path's edge is that of the launch flop's output, and its output the capture flop's
+    data pin."""
     arrivals, nets = {}, {}
     second_edge = values["corner"]["t2"]
     for path in paths:
         found = values[path.name]
-        last = len(path.stages)
+        last = len(path.stages) + bool(path.flop)
+        if path.flop:
+            held(path, found, values["corner"]["a_vdd"])
         for edge in ("rise", "fall"):
             crossings = [found[f"{path.name}_n{index}_{edge}"] for index in range(last + 1)]
             if edge == "rise" and max(crossings) >= second_edge:
-                raise PathError(f"{path.name}: a net had not crossed before the falling input edge")
+                second = "second clock edge" if path.flop else "falling input edge"
+                raise PathError(f"{path.name}: a net had not crossed before the {second}")
             times = [crossing - crossings[0] for crossing in crossings]
             if times[-1] <= 0:
                 raise PathError(f"{path.name}: output crossed {times[-1]:.4g} s after the {edge} input edge")
             arrivals[(path.name, edge)] = times[-1]
             nets[(path.name, edge)] = times
     return arrivals, nets
+
+
+def held(path, found, vdd):
+    """Fails unless the launch flop's output lies at the rail it leaves at each timed clock edge."""
+    for edge, rail in (("rise", 0.0), ("fall", vdd)):
+        level = found[f"q_before_{edge}"]
+        if abs(level - rail) > HELD_SHARE * vdd:
+            raise PathError(f"{path.name}: the launch flop's output lies at {level:.4g} V as the clock "
+                            f"rises for its {edge}, not within {HELD_SHARE * 100:g} % of {rail:g} V")
 
 
 # ---------------------------------------------------------------------------
@@ -349,7 +528,7 @@ class Row:
     corner: str
     path:   str
     kind:   str                    # max or min
-    edge:   str                    # edge of the path input
+    edge:   str                    # edge of the path input, or of a register path's launch output
     sta:    float                  # s
     spice:  float                  # s
     ties:   str = "constant"
@@ -414,18 +593,31 @@ def runnable(paths, written, kit, corner, rows_pending):
 
 def beyond_limits(kit, path, cells):
     """Lines naming each net of a path whose load exceeds its driver's max_capacitance."""
+    def capacitance(item):
+        pin = cells[kit.cell_name(item.cell)].inputs[item.pin]
+        return max(pin.rise_capacitance, pin.fall_capacitance)
+
+    # each stage takes the path net of its own index, the launch flop net 0, the clock
+    flop = path.flop
+    chain = list(path.stages)
+    if flop:
+        chain = [Stage(flop.cell, flop.clock)] + chain + [Stage(flop.cell, flop.data)]
+    last = len(chain) - 1 if flop else len(chain)
+    nets = []
+    for net in range(1, last + 1):
+        receivers = chain[net:net + 1] + [branch.stage for branch in path.branches if branch.net == net]
+        load = sum(capacitance(item) for item in receivers) * 1e-12
+        load += path.load if net == last and not flop else 0.0
+        nets.append((f"{path.name}_n{net}", chain[net - 1].cell, load))
+    if flop:
+        nets.append((f"{path.name}_out", flop.cell, path.load))
+
     found = []
-    for index, stage in enumerate(path.stages):
-        net = index + 1
-        receivers = [path.stages[net]] if net < len(path.stages) else []
-        receivers += [branch.stage for branch in path.branches if branch.net == net]
-        load = sum(max(cells[kit.cell_name(item.cell)].inputs[item.pin].rise_capacitance,
-                       cells[kit.cell_name(item.cell)].inputs[item.pin].fall_capacitance) for item in receivers)
-        load = load * 1e-12 + (path.load if net == len(path.stages) else 0.0)
-        limit = cells[kit.cell_name(stage.cell)].max_capacitance * 1e-12
+    for name, driver, load in nets:
+        limit = cells[kit.cell_name(driver)].max_capacitance * 1e-12
         if load > limit * (1 + 1e-6):
-            found.append(f"{path.name}_n{net} carries {load * 1e15:.4g} fF past the {limit * 1e15:.4g} fF "
-                         f"max_capacitance of {stage.cell}")
+            found.append(f"{name} carries {load * 1e15:.4g} fF past the {limit * 1e15:.4g} fF "
+                         f"max_capacitance of {driver}")
     return found
 
 
@@ -477,15 +669,10 @@ def reason(row):
 
 def without_cells(text, names):
     """Liberty text with the named cell groups removed, each with its own lines."""
-    for name in names:
-        try:
-            group = ordercheck.cell_group(text, name)
-        except ordercheck.OrderError as error:
-            raise PathError(str(error)) from error
-        start = text.index(group)
-        end = start + len(group)
-        text = text[:text.rfind("\n", 0, start) + 1] + text[end + (text[end:end + 1] == "\n"):]
-    return text
+    try:
+        return ordercheck.without_cells(text, names)
+    except ordercheck.OrderError as error:
+        raise PathError(str(error)) from error
 
 
 def characterised_path(kit_name, corner_name):
@@ -542,8 +729,8 @@ def transitions_for(paths, probe):
 
 def simulate(kit, corner, paths, transitions, sta, outputs, root):
     """ngspice arrivals; the window comes from OpenSTA's arrivals of the library under test."""
-    values = spice.run(spice_deck(kit, corner, paths, transitions, sta, outputs, root))
-    return spice_arrivals(values, paths)
+    found = decks(kit, corner, paths, transitions, sta, outputs, root)
+    return deck_arrivals([spice.run(deck) for deck in found], paths)
 
 
 def time_library(kit, liberty, paths, transitions, outputs, folder, hold=True):
@@ -565,7 +752,7 @@ class Plan:
     sta:      dict = None
     stock:    dict = None
     beyond:   dict = None
-    deck:     object = None
+    decks:    list = None
 
 
 def plan(kit_name, corner_name, root, paths=PATHS, liberty=None, pending_path=None, folder=None):
@@ -586,13 +773,14 @@ def plan(kit_name, corner_name, root, paths=PATHS, liberty=None, pending_path=No
     found.sta = time_library(kit, liberty, kept, transitions, written, folder)
     found.stock = time_library(kit, liberty, kept, transitions, written, folder, hold=False)
     longest = {key: max(arrivals[key] for arrivals in found.sta.values()) for key in found.sta["constant"]}
-    found.deck = spice_deck(kit, corner, kept, transitions, longest, written, root)
+    found.decks = decks(kit, corner, kept, transitions, longest, written, root)
     return found
 
 
 def rows_of(found, values):
-    """Rows of a plan once its deck has run, and the crossing times of every net."""
-    simulated, nets = spice_arrivals(values, found.kept)
+    """Rows of a plan once its decks have run, from the values of each deck in turn, and the
+    crossing times of every net."""
+    simulated, nets = deck_arrivals(values, found.kept)
     rows = []
     for ties, arrivals in found.sta.items():
         for row in judge(found.kit.name, found.corner.name, found.kept, arrivals, simulated, ties):
@@ -607,7 +795,7 @@ def check(kit_name, corner_name, root, paths=PATHS, liberty=None, pending_path=N
     found = plan(kit_name, corner_name, root, paths, liberty, pending_path, folder)
     if not found.kept:
         return [], found.notes, found.failures, None
-    rows, nets = rows_of(found, spice.run(found.deck))
+    rows, nets = rows_of(found, [spice.run(deck) for deck in found.decks])
     return rows, found.notes, found.failures, nets
 
 
@@ -654,8 +842,10 @@ def main(argv=None):
                 print(f"FAIL  {label}: cannot run: {error}")
                 report[label] = {"ran": False, "reason": str(error)}
                 status = 1
-    ready = [label for label, found in plans.items() if found.kept]
-    outcomes = dict(zip(ready, spice.run_all([plans[label].deck for label in ready])))
+    jobs = [(label, deck) for label, found in plans.items() if found.kept for deck in found.decks]
+    outcomes = {}
+    for (label, _), outcome in zip(jobs, spice.run_all([deck for _, deck in jobs])):
+        outcomes.setdefault(label, []).append(outcome)
 
     for kit_name in kit_names:
         for corner_name in corner_names:
@@ -664,11 +854,11 @@ def main(argv=None):
                 continue
             notes, failures, found = plans[label].notes, plans[label].failures, []
             if label in outcomes:
-                values, error = outcomes[label]
                 try:
-                    if error:
-                        raise PathError(error)
-                    found, _ = rows_of(plans[label], values)
+                    errors = [error for _, error in outcomes[label] if error]
+                    if errors:
+                        raise PathError("; ".join(errors))
+                    found, _ = rows_of(plans[label], [values for values, _ in outcomes[label]])
                 except (PathError, KeyError) as failure:
                     print(f"FAIL  {label}: cannot run: {failure}")
                     report[label] = {"ran": False, "reason": str(failure)}

@@ -6,9 +6,20 @@ read_liberty $::env(GAPIN_LIBERTY)
 read_verilog $::env(GAPIN_NETLIST)
 link_design  $::env(GAPIN_TOP)
 
-# virtual clock
-create_clock -name virtual -period $::env(GAPIN_PERIOD)
-set_input_delay  $::env(GAPIN_IO_DELAY) -clock virtual [all_inputs]
-set_output_delay $::env(GAPIN_IO_DELAY) -clock virtual [all_outputs]
+# the design's clock, or a virtual one for a design without flops
+set clock $::env(GAPIN_CLOCK)
+if {$clock ne ""} {
+  create_clock -name clock -period $::env(GAPIN_PERIOD) [get_ports $clock]
+} else {
+  create_clock -name clock -period $::env(GAPIN_PERIOD)
+}
+set_input_delay  $::env(GAPIN_IO_DELAY) -clock clock [all_inputs -no_clocks]
+set_output_delay $::env(GAPIN_IO_DELAY) -clock clock [all_outputs]
 
-report_checks -path_delay max -format json > $::env(GAPIN_REPORT)
+# OpenSTA warns here of an unclocked flop, an unconstrained endpoint or a port
+# without delay, and gapin.mapping fails on the warning
+check_setup -verbose
+
+# The reset paths run from the rst_n port straight to the flops' RESET_B pins, a
+# group of their own with nothing to time, so only the clock's group is reported.
+report_checks -path_delay max -path_group clock -format json > $::env(GAPIN_REPORT)

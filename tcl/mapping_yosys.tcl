@@ -30,6 +30,11 @@ if {$three_state ne ""} {
 }
 yosys select -assert-none {t:$_TBUF_}
 
+# registers onto the library's flops, before ABC maps the logic between them
+if {$::env(GAPIN_FLOPS)} {
+    yosys dfflibmap -liberty $liberty
+}
+
 # technology mapping
 yosys abc -liberty $liberty
 yosys opt_clean -purge

@@ -29,3 +29,14 @@ foreach {name from to} $::env(GAPIN_PATHS) {
     }
   }
 }
+
+# register paths from the launch clock pin to the capture data pin, one report
+# for each edge of the launch output
+foreach {name from through to} $::env(GAPIN_REGISTERS) {
+  foreach kind {max min} {
+    foreach edge {rise fall} {
+      report_checks -path_delay $kind -from [get_pins $from] -${edge}_through [get_pins $through] \
+        -to [get_pins $to] -format json > $out/${name}_${kind}_${edge}.json
+    }
+  }
+}

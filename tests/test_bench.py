@@ -40,3 +40,10 @@ def test_probe_time_counts_corner_edge_and_probe_decks():
              ("probe hd tt_025C_1v80 inv_8", {"wall_s": 5.0}, 0),
              ("gapin cell=x", {"wall_s": 100.0}, 12)]
     assert bench.probe_time(found) == (28.0, 3)
+
+
+def test_per_point_leaves_out_cells_outside_the_sample():
+    found = [("gapin cell=sky130_fd_sc_hd__inv_8 kit=hd part=first", {"wall_s": 30.0}, 30),
+             ("gapin cell=sky130_fd_sc_hd__dfrtp_1 kit=hd part=first", {"wall_s": 700.0}, 449)]
+    assert bench.per_point(found, ["inv_8"]) == (30.0, 30, 1.0)
+    assert bench.per_point(found)[1] == 479

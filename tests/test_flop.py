@@ -12,9 +12,9 @@ RULE = FlopRule(clock="CLK", data="D", clear="RESET_B")
 STEP = 1e-9
 
 
-def level_at(events, pin, time):
-    """Level of a pin after its prelude events up to a time, from the asserted start."""
-    level = 0
+def level_at(start, events, pin, time):
+    """Level of a pin after its prelude events up to a time."""
+    level = start[pin]
     for when, value in events[pin]:
         if when <= time:
             level = value
@@ -30,24 +30,32 @@ def level_at(events, pin, time):
 @pytest.mark.parametrize("stored", (0, 1))
 def test_prelude_reaches_every_released_state(clock, data, stored):
     before = {"CLK": clock, "D": data, "RESET_B": 1}
-    events, start = flop.prelude(RULE, before, stored, STEP)
-    assert all(level_at(events, pin, start) == level for pin, level in before.items())
+    levels, events, edge = flop.prelude(RULE, before, stored, STEP)
+    assert levels["RESET_B"] == 0
+    assert all(level_at(levels, events, pin, edge) == level for pin, level in before.items())
 
     # Q follows D at each rising clock edge once the clear is released
-    q, clock_level = 0, 0
+    q, clock_level = 0, levels["CLK"]
     for time in sorted({when for items in events.values() for when, _ in items}):
-        rising = level_at(events, "CLK", time) == 1 and clock_level == 0
-        if rising and level_at(events, "RESET_B", time):
-            q = level_at(events, "D", time - STEP / 2)
-        clock_level = level_at(events, "CLK", time)
+        rising = level_at(levels, events, "CLK", time) == 1 and clock_level == 0
+        if rising and level_at(levels, events, "RESET_B", time):
+            q = level_at(levels, events, "D", time - STEP / 2)
+        clock_level = level_at(levels, events, "CLK", time)
     assert q == stored
-    assert all(when < start for items in events.values() for when, _ in items)
+    assert all(when < edge for items in events.values() for when, _ in items)
+
+
+@pytest.mark.parametrize("clock", (0, 1))
+@pytest.mark.parametrize("data", (0, 1))
+def test_prelude_holds_d_from_the_operating_point_without_a_capture(clock, data):
+    levels, events, _ = flop.prelude(RULE, {"CLK": clock, "D": data, "RESET_B": 1}, 0, STEP)
+    assert levels["D"] == data and events["D"] == [] and events["CLK"] == []
 
 
 def test_prelude_keeps_the_clear_asserted():
-    events, start = flop.prelude(RULE, {"CLK": 1, "D": 1, "RESET_B": 0}, 0, STEP)
+    levels, events, edge = flop.prelude(RULE, {"CLK": 1, "D": 1, "RESET_B": 0}, 0, STEP)
     assert events["RESET_B"] == []
-    assert level_at(events, "CLK", start) == 1 and level_at(events, "D", start) == 1
+    assert level_at(levels, events, "CLK", edge) == 1 and level_at(levels, events, "D", edge) == 1
 
 
 def test_prelude_refuses_a_set_q_under_the_clear():
@@ -144,7 +152,7 @@ def test_judge_floors_the_width_at_one_picosecond():
 
 def test_every_kind_grows_towards_the_safe_side():
     listed = flop.kinds(RULE)
-    assert len(listed) == 9
+    assert len(listed) == 10
     assert {(kind.timing, kind.pin, kind.table) for kind in listed} == {
         ("setup_rising", "D", "rise_constraint"), ("setup_rising", "D", "fall_constraint"),
         ("hold_rising", "D", "rise_constraint"), ("hold_rising", "D", "fall_constraint"),
@@ -176,3 +184,22 @@ def test_kit_flop_loads_with_its_ff_group(name):
 def test_an_ff_group_unlike_the_cell_table_stops_the_build(garbled):
     with pytest.raises(CellError):
         cells._check_flop("dfrtp_1", RULE, garbled)
+
+
+def test_constraint_tables_are_written_in_ns_on_both_axes():
+    from gapin import liberty
+    slews = (10e-12, 100e-12, 1e-9)
+    values = {(x, y): flop.Constraint(value=1e-10 + x + 2 * y, failing=0.0, halvings=1) for x in slews for y in slews}
+    pulses = {(x, x): flop.Constraint(value=2e-10 + x, failing=0.0, halvings=1) for x in slews}
+    constraints = {(kind.timing, kind.pin, kind.table): (pulses if flop.pulse(kind) else values)
+                   for kind in flop.kinds(RULE)}
+    result = SimpleNamespace(cell=SimpleNamespace(spec=SimpleNamespace(flop=RULE)), constraints=constraints)
+    groups = {group["kind"]: group for group in liberty.constraint_checks(result, liberty.Templates(), "D")}
+    setup = groups["setup_rising"]["tables"]["rise_constraint"]
+    assert setup["index_1"] == ["0.01", "0.1", "1"] and setup["index_2"] == ["0.01", "0.1", "1"]
+    # rows follow the related pin, columns the constrained pin
+    assert float(setup["rows"][0][2]) == pytest.approx((1e-10 + 10e-12 + 2e-9) * 1e9)
+    assert float(setup["rows"][2][0]) == pytest.approx((1e-10 + 1e-9 + 20e-12) * 1e9)
+    pulse = {group["kind"]: group for group in liberty.constraint_checks(result, liberty.Templates(), "CLK")}
+    assert pulse["min_pulse_width"]["related"] == "CLK"
+    assert pulse["min_pulse_width"]["tables"]["rise_constraint"]["entries"][1] == liberty.number(0.3)

@@ -28,9 +28,9 @@ def test_cut_keeps_the_header_and_the_flop():
     assert text.count("{") == text.count("}")
 
 
-def test_cut_fails_without_the_flop():
-    with pytest.raises(flopsample.SampleError):
-        flopsample.cut(TEXT, "lib__dfrtp_2", ["lib__inv_8", "lib__dfrtp_1"])
+def test_cut_keeps_the_header_alone_without_the_flop():
+    text = flopsample.cut(TEXT, "lib__dfrtp_2", ["lib__inv_8", "lib__dfrtp_1"])
+    assert "cell (" not in text and 'time_unit : "1ns";' in text
 
 
 def test_cut_fails_on_a_named_cell_that_is_missing():

@@ -9,11 +9,14 @@ import pytest
 
 from gapin import paths
 from gapin.paths import PathError, Row, Stage, TimedPath
+from headers import ramp_header
 
-SMALL = Path(__file__).parent / "cases" / "readback_small.lib"
-KIT   = SimpleNamespace(name="small", cell_name=lambda short: f"small__{short}")
-INV   = Stage("inv_1", "A")
-NAND  = Stage("nand_1", "A", (("B", 1),))
+SMALL    = Path(__file__).parent / "cases" / "readback_small.lib"
+REGISTER = Path(__file__).parent / "cases" / "register_small.lib"
+KIT      = SimpleNamespace(name="small", cell_name=lambda short: f"small__{short}")
+INV      = Stage("inv_1", "A")
+NAND     = Stage("nand_1", "A", (("B", 1),))
+FLOP     = paths.Flop("dfrtp_1", "CLK", "D", "RESET_B", "Q")
 
 
 def report(tmp_path, checks):
@@ -121,8 +124,14 @@ def test_cell_selection(capsys, monkeypatch):
                          "other run  chain_o21ai_1: o21ai_1 outside this build's cells",
                          "other run  p10: buf_1, nand2_1 outside this build's cells",
                          "other run  chain_nand2_1: nand2_1 outside this build's cells"]
+    assert "other run  r1: dfrtp_1 outside this build's cells" in lines
     assert paths.main(["--kit", "hd", "--cell", "xor2_1"]) == 1
     assert capsys.readouterr().out.splitlines()[-1] == "FAIL  paths: no path runs on the cells xor2_1"
+
+    # the register path runs once the build holds dfrtp_1
+    called.clear()
+    paths.main(["--kit", "hd", "--cell", "inv_8", "--cell", "dfrtp_1"])
+    assert [path.name for path in called[0]] == ["chain_inv_8", "r1"]
 
 
 # ---------------------------------------------------------------------------
@@ -328,3 +337,254 @@ def test_transitions_in_s1_and_in_floors():
     found = paths.transitions_for([paths.TimedPath("a", (), 1.5, 0.0),
                                    paths.TimedPath("b", (), 2.0, 0.0, unit="floor")], probe)
     assert found == {"a": pytest.approx(4.5e-6), "b": pytest.approx(9.4e-8)}
+
+
+# ---------------------------------------------------------------------------
+# Register paths
+# ---------------------------------------------------------------------------
+
+RECEIVER = TimedPath("r1", (INV,), 1.0, 1e-15, flop=FLOP)
+FLOPPED  = {"small__inv_1": "Y", "small__dfrtp_1": "Q"}
+
+
+def test_register_verilog():
+    constant = paths.verilog(KIT, [RECEIVER], FLOPPED)
+    assert "module gapin_paths (r1_clk, r1_out);" in constant
+    assert "  wire r1_n1, r1_n2;" in constant
+    assert "small__dfrtp_1 r1_launch (.CLK(r1_clk), .D(1'b1), .RESET_B(1'b1), .Q(r1_n1));" in constant
+    assert "small__inv_1 r1_u1 (.A(r1_n1), .Y(r1_n2));" in constant
+    assert "small__dfrtp_1 r1_capture (.CLK(r1_clk), .D(r1_n2), .RESET_B(1'b1), .Q(r1_out));" in constant
+    case = paths.verilog(KIT, [RECEIVER], FLOPPED, "case")
+    assert ".D(tie_hi), .RESET_B(tie_hi)" in case and "1'b" not in case
+
+
+def test_register_sdc():
+    lines = paths.sdc([RECEIVER], {"r1": 0.11e-9}).splitlines()
+    assert lines == ["create_clock -name r1_clk -period 110 [get_ports r1_clk]",
+                     "set_propagated_clock [get_clocks r1_clk]",
+                     "set_input_transition 0.11 [get_ports r1_clk]",
+                     "set_load 0.001 [get_ports r1_out]"]
+
+
+@pytest.mark.parametrize("ties", ["constant", "case"])
+def test_register_arrival_against_hand_lookup(tmp_path, ties):
+    # The clock's 0.11 ns and Q's 6 fF lie in the middle of the flop's tables, which give the
+    # mean of each table's corners: clock to Q 0.45 ns rising with a 0.16 ns slew, 0.50 ns
+    # falling with 0.13 ns. The inverter into the 2 fF D pin adds 0.02 + 0.75 * 0.08 ns after
+    # the rising Q and 0.03 + 0.6 * 0.10 ns after the falling one.
+    sta = paths.sta_arrivals(REGISTER, paths.verilog(KIT, [RECEIVER], FLOPPED, ties),
+                             paths.sdc([RECEIVER], {"r1": 0.11e-9}, ties), [RECEIVER], tmp_path)
+    for kind in ("max", "min"):
+        assert sta[("r1", kind, "rise")] == pytest.approx(0.53e-9, rel=1e-3, abs=0)
+        assert sta[("r1", kind, "fall")] == pytest.approx(0.59e-9, rel=1e-3, abs=0)
+
+
+def test_register_clock_slew_reaches_the_flops(tmp_path):
+    # At 0.21 ns the clock to Q delay is the mean of the tables' last row, 0.50 ns with a 0.17 ns
+    # slew, and the inverter adds 0.02 + 0.8 * 0.08 ns; an ideal clock would give the first row's.
+    sta = paths.sta_arrivals(REGISTER, paths.verilog(KIT, [RECEIVER], FLOPPED),
+                             paths.sdc([RECEIVER], {"r1": 0.21e-9}), [RECEIVER], tmp_path)
+    assert sta[("r1", "max", "rise")] == pytest.approx(0.584e-9, rel=1e-3, abs=0)
+
+
+def test_register_launch_data_level(tmp_path):
+    # OpenSTA carries no constant through a flop's state, so the launch D that ngspice takes low
+    # before the second edge times alike at either level
+    netlist = paths.verilog(KIT, [RECEIVER], FLOPPED)
+    constraints = paths.sdc([RECEIVER], {"r1": 0.11e-9})
+    high = paths.sta_arrivals(REGISTER, netlist, constraints, [RECEIVER], tmp_path / "high")
+    low = paths.sta_arrivals(REGISTER, netlist.replace(".D(1'b1)", ".D(1'b0)"), constraints, [RECEIVER],
+                             tmp_path / "low")
+    assert ".D(1'b1)" in netlist and high == low
+
+
+def test_register_without_clock(tmp_path):
+    # with no clock the capture D pin is no endpoint of a timed path, and the report is refused
+    constraints = paths.sdc([RECEIVER], {"r1": 0.11e-9}).replace("create_clock", "# create_clock")
+    constraints = constraints.replace("set_propagated_clock", "# set_propagated_clock")
+    with pytest.raises(PathError, match="0 paths reported"):
+        paths.sta_arrivals(REGISTER, paths.verilog(KIT, [RECEIVER], FLOPPED), constraints, [RECEIVER], tmp_path)
+
+
+def register_values(before_rise=0.0, before_fall=1.8):
+    return {"corner": {"t2": 10.0, "a_vdd": 1.8},
+            "r1": {"q_before_rise": before_rise, "q_before_fall": before_fall,
+                   "r1_n0_rise": 1.0, "r1_n1_rise": 1.4, "r1_n2_rise": 1.5,
+                   "r1_n0_fall": 11.0, "r1_n1_fall": 11.5, "r1_n2_fall": 11.7}}
+
+
+def test_register_spice_arrivals():
+    arrivals, nets = paths.spice_arrivals(register_values(), [RECEIVER])
+    assert arrivals == {("r1", "rise"): pytest.approx(0.5), ("r1", "fall"): pytest.approx(0.7)}
+    assert nets[("r1", "fall")] == pytest.approx([0.0, 0.5, 0.7])
+
+
+@pytest.mark.parametrize("before_rise, before_fall, passed", [
+    (0.1799, 1.8, True), (0.1801, 1.8, False), (-0.1801, 1.8, False),
+    (0.0, 1.6201, True), (0.0, 1.6199, False),
+])
+def test_register_launch_state(before_rise, before_fall, passed):
+    # Q within 10 % of the supply from the rail that it leaves, at each timed clock edge
+    values = register_values(before_rise, before_fall)
+    if passed:
+        paths.spice_arrivals(values, [RECEIVER])
+        return
+    with pytest.raises(PathError, match="launch flop's output lies at"):
+        paths.spice_arrivals(values, [RECEIVER])
+
+
+def test_register_spice_arrivals_missing():
+    values = register_values()
+    del values["r1"]["q_before_fall"]
+    with pytest.raises(KeyError):
+        paths.spice_arrivals(values, [RECEIVER])
+
+
+def test_register_late_crossing():
+    values = register_values()
+    values["r1"]["r1_n2_rise"] = 10.5
+    with pytest.raises(PathError, match="had not crossed before the second clock edge"):
+        paths.spice_arrivals(values, [RECEIVER])
+
+
+def test_register_runnable():
+    written = {"small__inv_1": "Y"}
+    listed = [("small_cells:liberty:small__dfrtp_1/tt_000C_0v50/present", "setup search failed")]
+    kept, notes, failures = paths.runnable([RECEIVER], written, KIT, "tt_000C_0v50", listed)
+    assert not kept and not failures
+    assert notes == ["not run  small tt_000C_0v50 r1: dfrtp_1 is left out, pending row "
+                     "small_cells:liberty:small__dfrtp_1/tt_000C_0v50/present"]
+    kept, notes, failures = paths.runnable([RECEIVER], written, KIT, "tt_000C_0v50", [])
+    assert not kept and failures[0].startswith("FAIL  small tt_000C_0v50 r1: dfrtp_1 is not in the written")
+
+
+def register_cells(flop_limit, inverter_limit=0.05):
+    pin = lambda capacitance: SimpleNamespace(rise_capacitance=capacitance, fall_capacitance=capacitance)
+    return {"small__inv_1": SimpleNamespace(inputs={"A": pin(0.006)}, max_capacitance=inverter_limit),
+            "small__dfrtp_1": SimpleNamespace(inputs={"CLK": pin(0.0018), "D": pin(0.002)},
+                                              max_capacitance=flop_limit)}
+
+
+@pytest.mark.parametrize("limit, past", [(0.0059999, ["r1_n1"]), (0.0060001, [])])
+def test_register_beyond_limits(limit, past):
+    # the launch Q carries the inverter's 6 fF and the capture Q the path's 1 fF load
+    lines = paths.beyond_limits(KIT, RECEIVER, register_cells(limit))
+    assert [line.split()[0] for line in lines] == past
+
+
+@pytest.mark.parametrize("load, past", [(7.0001e-15, ["r1_out"]), (6.9999e-15, [])])
+def test_register_beyond_limits_at_the_capture_output(load, past):
+    path = TimedPath("r1", (INV,), 1.0, load, flop=FLOP)
+    lines = paths.beyond_limits(KIT, path, register_cells(0.007))
+    assert [line.split()[0] for line in lines] == past
+
+
+def test_register_beyond_limits_at_the_data_pin():
+    # the inverter drives the capture flop's 2 fF D pin alone
+    lines = paths.beyond_limits(KIT, RECEIVER, register_cells(0.04, inverter_limit=0.0019999))
+    assert lines == ["r1_n2 carries 2 fF past the 2 fF max_capacitance of inv_1"]
+
+
+def test_groups_keep_the_path_deck_apart():
+    plain = TimedPath("p1", (INV,), 1.0, 1e-15)
+    assert paths.groups([RECEIVER, plain]) == [[plain], [RECEIVER]]
+    assert paths.groups([plain]) == [[plain]]
+    assert paths.groups([RECEIVER]) == [[RECEIVER]]
+
+
+def test_deck_arrivals():
+    plain = TimedPath("p1", (INV,), 1.0, 1e-15)
+    first = {"corner": {"t2": 10.0}, "p1": {"p1_n0_rise": 1.0, "p1_n1_rise": 1.5, "p1_n0_fall": 11.0,
+                                            "p1_n1_fall": 11.2}}
+    arrivals, _ = paths.deck_arrivals([first, register_values()], [RECEIVER, plain])
+    assert arrivals == {("p1", "rise"): pytest.approx(0.5), ("p1", "fall"): pytest.approx(0.2),
+                        ("r1", "rise"): pytest.approx(0.5), ("r1", "fall"): pytest.approx(0.7)}
+    with pytest.raises(PathError, match="1 deck results for 2 decks"):
+        paths.deck_arrivals([first], [RECEIVER, plain])
+
+
+# ---------------------------------------------------------------------------
+# Register deck
+# ---------------------------------------------------------------------------
+
+PORTS = {"small__inv_1": "A VGND VNB VPB VPWR Y", "small__dfrtp_1": "CLK D RESET_B VGND VNB VPB VPWR Q"}
+
+
+@pytest.fixture
+def deck_kit(tmp_path, monkeypatch):
+    for cell, ports in PORTS.items():
+        (tmp_path / f"{cell}.spice").write_text(f".subckt {cell} {ports}\n.ends\n")
+    monkeypatch.setattr(paths.edge, "corner_header", lambda kit, corner: ramp_header())
+    monkeypatch.setattr(paths.netlists, "extracted_netlist",
+                        lambda kit, cell, root: tmp_path / f"{kit.cell_name(cell)}.spice")
+    return SimpleNamespace(name="small", cell_name=KIT.cell_name, models=tmp_path / "models.lib",
+                           spinit=tmp_path / "spinit")
+
+
+CORNER = SimpleNamespace(name="tt_025C_1v80", vdd=1.8, temp=25.0)
+
+
+def sources(text):
+    """{source name: [time, level, time, level, ...]} of the deck's PWL sources."""
+    found = {}
+    for line in text.splitlines():
+        if " pwl(" in line:
+            found[line.split()[0]] = [float(word) for word in line.split("pwl(")[1].rstrip(") ").split()]
+    return found
+
+
+def pairs(*points):
+    return [value for point in points for value in point]
+
+
+def test_register_deck_events(deck_kit):
+    # 1 ns of arrival and a 0.1 ns ramp of 0.1667 ns make a window of 11 ns: reset released at
+    # 1.1 ns, the clock rising at 12.1 ns and 34.1 ns and falling at 23.1 ns, D falling at 17.6 ns
+    arrivals = {("r1", "max", "rise"): 1e-9, ("r1", "min", "fall"): 0.6e-9}
+    deck = paths.register_deck(deck_kit, CORNER, [RECEIVER], {"r1": 0.1e-9}, arrivals, FLOPPED, Path("."))
+    found = sources(deck.text)
+    ramp = 0.1e-9 / 0.6
+    assert found["vr1"] == pytest.approx(pairs((0.0, 0.0), (12.1e-9, 0.0), (12.1e-9 + ramp, 1.8),
+                                               (23.1e-9, 1.8), (23.1e-9 + ramp, 0.0),
+                                               (34.1e-9, 0.0), (34.1e-9 + ramp, 1.8)), rel=1e-6, abs=1e-15)
+    assert found["vr1_d"] == pytest.approx(pairs((0.0, 1.8), (17.6e-9, 1.8), (17.6e-9 + ramp, 0.0)),
+                                           rel=1e-6, abs=1e-15)
+    assert found["vr1_reset"] == pytest.approx(pairs((0.0, 0.0), (1.1e-9, 0.0), (1.1e-9 + ramp, 1.8)),
+                                               rel=1e-6, abs=1e-15)
+    assert "xr1_launch r1_n0 r1_d r1_reset vgnd vgnd vpwr vpwr r1_n1 small__dfrtp_1" in deck.text
+    assert "xr1_capture r1_n0 r1_n2 r1_reset vgnd vgnd vpwr vpwr r1_out small__dfrtp_1" in deck.text
+    assert "cr1 r1_out 0 1.000000e-15" in deck.text
+    assert "meas tran q_before find v(r1_n1) at=1.210000e-08" in deck.text
+    assert "meas tran q_before find v(r1_n1) at=3.410000e-08" in deck.text
+    assert set(deck.expect["r1"]) >= {"q_before_rise", "q_before_fall", "r1_n2_rise", "r1_n2_fall"}
+
+
+def test_path_deck_ignores_register_arrivals(deck_kit):
+    # a register path's longer arrival leaves the other paths' deck, and its cache entry, as it was
+    plain = TimedPath("p1", (INV,), 1.0, 1e-15)
+    alone = {("p1", "max", "rise"): 1e-9}
+    beside = {**alone, ("r1", "max", "rise"): 5e-9}
+    first = paths.spice_deck(deck_kit, CORNER, [plain], {"p1": 0.1e-9, "r1": 0.1e-9}, alone, FLOPPED, Path("."))
+    second = paths.decks(deck_kit, CORNER, [plain, RECEIVER], {"p1": 0.1e-9, "r1": 0.1e-9}, beside, FLOPPED,
+                         Path("."))
+    assert len(second) == 2 and second[0].text == first.text and second[0].title == first.title
+    assert "q_before" not in first.text and second[1].title.startswith("gapin register paths")
+
+
+def test_decks_refuse_the_other_kind(deck_kit):
+    plain = TimedPath("p1", (INV,), 1.0, 1e-15)
+    arrivals = {("p1", "max", "rise"): 1e-9, ("r1", "max", "rise"): 1e-9}
+    transitions = {"p1": 0.1e-9, "r1": 0.1e-9}
+    with pytest.raises(PathError, match="register deck"):
+        paths.spice_deck(deck_kit, CORNER, [plain, RECEIVER], transitions, arrivals, FLOPPED, Path("."))
+    with pytest.raises(PathError, match="path deck"):
+        paths.register_deck(deck_kit, CORNER, [plain, RECEIVER], transitions, arrivals, FLOPPED, Path("."))
+
+
+# ---------------------------------------------------------------------------
+# A library with dfrtp_1
+# ---------------------------------------------------------------------------
+
+def test_register_library_reads():
+    # the clear arc of the kit's form has cell_fall and fall_transition only
+    assert paths.outputs_of(REGISTER) == FLOPPED

@@ -179,3 +179,32 @@ def test_released_output_keeps_edge_values(vdd):
     assert (found.rise_capacitance, found.fall_capacitance) == (4.5e-15, 4.8e-15)
     assert found.miller is None and found.holding_kind == "off"
     assert pincap.written_ranges(result, "Z", kinds=("off",)) == ((4.4e-15, 4.5e-15), (4.5e-15, 4.8e-15))
+
+
+def data_pin_result(vdd, kit="hd", classes=("holding",)):
+    """A flip-flop's D: two holding states and no switching one, as the cell table declares."""
+    states = [SimpleNamespace(name="D_open", kind="holding"), SimpleNamespace(name="D_closed", kind="holding")]
+    reference = {"D_open": figures(2.1e-15, 1.9e-15, 2.0e-15), "D_closed": figures(2.4e-15, 1.7e-15, 2.2e-15)}
+    cell_probe = SimpleNamespace(reference_load=lambda pin: 9e-15)
+    probe = SimpleNamespace(kit=kit, reference_slew=2e-10, cells={"cell": cell_probe})
+    spec = SimpleNamespace(pins={"D": SimpleNamespace(classes=classes)})
+    cell = SimpleNamespace(short="cell", states={"D": states}, spec=spec)
+    return SimpleNamespace(cell=cell, corner=SimpleNamespace(vdd=vdd), probe=probe, reference=reference)
+
+
+def test_data_pin_range_spans_its_own_classes():
+    rise, fall = pincap.written_ranges(data_pin_result(1.8), "D")
+    assert rise == (2.1e-15, 2.4e-15) and fall == (1.7e-15, 1.9e-15)
+    low_rise, low_fall = pincap.written_ranges(data_pin_result(0.5), "D")
+    assert low_rise == low_fall == (2.0e-15, 2.2e-15)
+
+
+def test_data_pin_has_no_miller_part():
+    found = pincap.pin_figures(data_pin_result(1.8), "D")
+    assert found.miller is None and found.settled_switching is None
+    assert (found.rise_capacitance, found.fall_capacitance) == (2.4e-15, 1.9e-15)
+
+
+def test_a_pin_declared_to_switch_still_needs_a_switching_figure():
+    with pytest.raises(pincap.PinCapError):
+        pincap.pin_figures(data_pin_result(1.8, classes=("switching", "holding")), "D")

@@ -6,11 +6,11 @@ datasheet. NLDM delay, slew, leakage and internal-energy tables are written besi
 that timing checks close. Every capacitance, delay, slew, leakage and energy value written comes from
 Gapin's own runs. The header facts (units, thresholds, slew derate and the hd driver waveform) are
 copied from the kit's Liberty, and cell areas from its LEF. The cells built now are inv_8, a21oi_1,
-o21ai_1, xor2_1, mux2_1 and the three-state buffer ebufn_2 of the specification, and buf_1 and
-nand2_1 beside them. The last two are not in the specification's list, but every written library
-holds them, because Yosys's ABC maps nothing without a buffer and a two-input gate. The library is
-to hold nine cells in each kit, at eleven corners. Every cell, corner and check still to come, the
-flip-flop dfrtp_1 among them, stands on signoff/pending.
+o21ai_1, xor2_1, mux2_1, the three-state buffer ebufn_2 and the flip-flop dfrtp_1 of the
+specification, and buf_1 and nand2_1 beside them. The last two are not in the specification's list,
+but every written library holds them, because Yosys's ABC maps nothing without a buffer and a
+two-input gate. The library is to hold nine cells in each kit, at eleven corners. Every cell,
+corner and check still to come stands on signoff/pending.
 
 ## 1. Setting up and running
 
@@ -64,6 +64,9 @@ The studies below write the committed reports in reports/, each naming its run.
 
 `make cells` builds every cell of the cell table at both CI corners, with the CI sample beside
 them, and runs the project's checks and the four signoff configurations named *_cells on them.
+dfrtp_1 is the longest of its decks and starts first. `make flop-samples` then cuts dfrtp_1 out of
+each written library into lib/samples/flop, whose constraints `make check-constraints` simulates
+again in CI.
 
 ## 2. Tools
 
