@@ -1583,7 +1583,7 @@ rising input at tt_025C_1v80), so the margins are those of the scalars and the i
 CI runs ``signoff run`` on four configurations, hd and hdll at tt_025C_1v80 and hd_lowv and
 hdll_lowv at tt_000C_0v50, each with the CI sample of inv_8, a21oi_1, buf_1 and nand2_1. Each CI
 configuration lists exactly the cells that CI writes, and every other configuration lists all
-eight cells that ``make cells`` builds (design review, case B4). ``tests/test_signoff_configs.py``,
+nine cells that ``make cells`` builds (design review, case B4). ``tests/test_signoff_configs.py``,
 ``test_cells_are_the_build``, compares each list with ``ci/sample.mk``. The limits files in signoff/ are copies of
 the locked ones and hold no ``lib`` path. Each configuration names the ``lib`` file of each of its
 corners in a ``[[corner]]`` table of its own, so that a corner the path gate leaves out can be
@@ -1608,11 +1608,16 @@ compares the median of delays and slews with the kit's tables at tt_025C_1v80 wi
 extracted netlists. The kit ships none of its cells at tt_000C_0v50, so the two low-voltage
 configurations have no reference check.
 
-o21ai_1, xor2_1, mux2_1 and ebufn_2 are built and judged outside CI by ``make cells``, with the CI
-sample beside them. Its four configurations, hd_cells, hdll_cells, hd_lowv_cells and
+o21ai_1, xor2_1, mux2_1, ebufn_2 and dfrtp_1 are built and judged outside CI by ``make cells``,
+with the CI sample beside them. Its four configurations, hd_cells, hdll_cells, hd_lowv_cells and
 hdll_lowv_cells, include the same locked limits files as CI's, and the low-voltage ones the same
-declared edge, and list all eight cells. The table below gives the verdicts and the project's own
-checks of the run 'make cells at commit d088dd7' on this project's machine.
+declared edge, and list all nine cells. dfrtp_1 stays out of CI, because its decks alone cost
+about 3,200 core-seconds over the two kits and corners (the first decks 693 s and 697 s at
+tt_025C_1v80 and 201 s at tt_000C_0v50 in each kit, each at a peak of 362 MB), which with the
+CI sample would come close to the 60 minutes of the budget on two cores. ``make cells`` is its
+named run. The table below gives the verdicts and the project's own checks of the run 'make
+cells' on the tree of commit b7ecc32, on this project's machine with GAPIN_JOBS=6, run before the
+commit from the same sources.
 
 .. list-table::
    :header-rows: 1
@@ -1621,33 +1626,41 @@ checks of the run 'make cells at commit d088dd7' on this project's machine.
    * - Check
      - Result
    * - signoff, hdll_cells
-     - SIGNOFF PASS, arcs 341 of 341, ebufn_2's among them
+     - SIGNOFF PASS, arcs 371 of 371, dfrtp_1's delays, slews, constraints, leakage and energy
+       among them
    * - signoff, hd_cells
-     - SIGNOFF OPEN, arcs 319 of 319. liberty fails on ebufn_2, which the path gate left out of
-       build/lib (section 13) and which stands on the pending list. ``signoff`` run on the
-       characterised hd library with ebufn_2 alone passed its arcs 22 of 22 and its logic (run
-       'make cells at commit 0ef4ad5').
+     - SIGNOFF OPEN, arcs 348 of 348, dfrtp_1's among them. liberty fails on ebufn_2 alone, which
+       the path gate left out of build/lib (section 13) and which stands on the pending list.
    * - signoff, hd_lowv_cells and hdll_lowv_cells
-     - SIGNOFF OPEN, arcs 318 of 318 (hd) and 317 of 317 (hdll), each re-simulated with the
-       declared gate edge. liberty fails on ebufn_2, which the build left out (below) and which
-       stands on the pending list.
+     - SIGNOFF OPEN, arcs 348 of 348 (hd) and 347 of 347 (hdll), dfrtp_1's among them, each
+       re-simulated with the declared gate edge. liberty fails on ebufn_2 alone, which the build
+       left out (below) and which stands on the pending list.
    * - receiver hold-out
-     - 960 of 960 (hd) and 948 of 948 (hdll) at tt_025C_1v80, 928 of 928 and 960 of 960 at
+     - 1040 of 1040 (hd) and 1024 of 1024 (hdll) at tt_025C_1v80, 1006 of 1006 and 1036 of 1036 at
        tt_000C_0v50. Worst -0.1186 fF against a bound of 0.2810 fF (hd xor2_1 B, tt_025C_1v80).
    * - per-pin second deck
-     - 71 of 71 in each kit at tt_025C_1v80, ebufn_2's A, TE_B and Z among them. Worst +0.0169 fF
-       (hdll ebufn_2 TE_B Miller part). At tt_000C_0v50 60 of 60 in each kit, and the run fails
-       on ebufn_2, which the build left out.
+     - 82 of 82 in each kit at tt_025C_1v80 and 71 of 71 at tt_000C_0v50, dfrtp_1's CLK, D and
+       RESET_B among them, and ebufn_2's at tt_025C_1v80. Worst +0.0169 fF (hdll ebufn_2 TE_B
+       Miller part). At tt_000C_0v50 the run fails on ebufn_2, which the build left out.
+   * - constraint cross-check
+     - At tt_025C_1v80 every kind passes in both kits, each planted value caught. At tt_000C_0v50
+       it fails on the relaxed runs of section 8.2 (``gapin:crosscheck:constraints_0v50``).
+   * - register path r1
+     - Within 10 % at all four kit corners. hd +0.26 % (max, Q rising) and +0.90 % (max, Q falling)
+       at tt_025C_1v80, +3.45 % and +0.45 % at tt_000C_0v50; hdll -0.94 % and +0.67 %, and +4.97 %
+       and +0.44 %.
    * - disable cross-check
      - 2 of 2 in each kit at tt_025C_1v80 (section 12 and below). At tt_000C_0v50 it fails, as the
        library holds no three-state cell.
    * - path gate
      - Section 13. ebufn_2 is left out in hd at tt_025C_1v80.
    * - kit median
-     - Extracted 2.77 % (hd) and 6.79 % (hdll). Plain 19.06 % (hd) and 14.64 % (hdll).
+     - Extracted 3.29 % (hd) and 7.33 % (hdll). Plain 20.22 % (hd) and 14.64 % (hdll), dfrtp_1
+       absent from the plain hdll figure (``gapin:plain:sky130_fd_sc_hdll__dfrtp_1/tt_025C_1v80``).
    * - mapping
-     - The library with ebufn_2 maps the adder with three-state outputs, 28 cells of 6 types in
-       hdll at tt_025C_1v80. The others map the adder to 32 cells of 5 types.
+     - Every library holds dfrtp_1 and maps the counter, 16 cells of 4 types, and hdll at
+       tt_025C_1v80, which also holds ebufn_2, the counter with three-state outputs, 24 cells of 5
+       types.
    * - build
      - Every cell written but ebufn_2 at tt_000C_0v50 in both kits. At the axis limit of 16 by 16
        TE_B's tables still miss the 5 % bound between grid points. The release with A = 1 misses
@@ -1658,6 +1671,41 @@ checks of the run 'make cells at commit d088dd7' on this project's machine.
        (section 8.1). Before the gate edge and the last-crossing rule, in the run 'make cells at
        commit 559f87f', the misses were 38.72 % (release) and 351.83 % (enable_slew, A = 0) in hd,
        and 20.55 %, 11.04 % and 360.91 % in hdll.
+
+The constraint cross-check reported the median signed error of each constraint kind against the
+kit's own tables of dfrtp_1 at tt_025C_1v80, over the kit's index points inside the written table
+(9 for setup, hold, recovery and removal, 3 for the pulse widths). It is a report, not a gate,
+because ``signoff`` itself notes that constraint definitions vary. The kit's Liberty writes
+``violation_delay_degrade_pct : 10`` for each kind, the bound this search uses, but not its
+testbench. The table below gives the figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Kind
+     - hd
+     - hdll
+   * - setup_rising, rise and fall
+     - +28.80 %, +13.26 %
+     - +28.09 %, +11.68 %
+   * - hold_rising, rise and fall
+     - -16.74 %, +4.68 %
+     - -14.31 %, +5.94 %
+   * - recovery_rising, removal_rising
+     - +40.62 %, -7.47 %
+     - +23.07 %, -4.75 %
+   * - min_pulse_width CLK high, CLK low, RESET_B low
+     - -34.84 %, -29.29 %, -16.91 %
+     - -29.13 %, -15.84 %, -0.93 %
+
+At one grid point the searched values and the kit's lie close. In hd at the first index (2.6 ps
+here, 10 ps in the kit) setup is 73.4 ps and 113.1 ps against the kit's 56.9 ps and 107.0 ps,
+hold -37.1 ps and -28.9 ps against -32.2 ps and -39.5 ps, recovery -206.3 ps against -228.7 ps,
+removal 275.6 ps against 301.1 ps, the CLK high and low pulses 162.7 ps and 195.8 ps against
+154.4 ps and 210.4 ps, and the RESET_B pulse 301.7 ps against 180.8 ps. The RESET_B pulse is the
+greater of its two searches; with CLK low alone it is 174.3 ps, and with CLK high ``signoff``
+found the cell still failing at 203.6 ps in hdll before that search was added.
 
 The disable cross-check gave the figures below, each at the grid point where the other edge
 differs most. A swap of the two edges or a factor of 2 would miss the bound at every one.
