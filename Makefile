@@ -22,7 +22,7 @@ ci_cell_flags = $(foreach c,$(CI_CELLS),--cell $(c))
 .PHONY: all lib characterise characterise-ci gate plain checks test unit sample signoff pending probes bench flight \
         check-second samples ranges scalars predriver stepcheck twins cells check-cold check-cells \
         check-limits check-order check-median check-cross check-predriver check-mapping check-disable \
-        check-edge edges edge-study flop-samples check-constraints
+        check-edge edges edge-study flop-samples check-constraints check-clear
 
 # ---------------------------------------------------------------------------
 # Main job
@@ -67,7 +67,7 @@ sample:
 
 # each check is its own target, so that make -k runs every one after a failure
 checks: check-cells check-edge check-limits check-order check-median check-cross check-predriver check-cold check-mapping \
-        check-constraints
+        check-constraints check-clear
 
 check-cells:
 	$(GAPIN) check holdout second $(kit_flags) $(foreach c,$(CI_CORNERS),--corner $(c))
@@ -106,6 +106,11 @@ check-predriver:
 check-constraints:
 	$(PYTHON) -m gapin.constraintcheck $(kit_flags) $(foreach c,$(CONSTRAINT_CORNERS),--corner $(c)) \
 	  --liberty-root $(FLOP_SAMPLES) --report build/reports/constraints.md
+
+# signoff simulates no clear arc, so dfrtp_1's RESET_B to Q delay and transition
+# run here at one grid point, on the same samples
+check-clear:
+	$(PYTHON) -m gapin.clearcheck $(kit_flags) $(foreach c,$(CI_CORNERS),--corner $(c)) --liberty-root $(FLOP_SAMPLES)
 
 # ABC needs a buffer and a two-input gate, which buf_1 and nand2_1 give every library
 check-mapping:
@@ -177,7 +182,9 @@ twins:
 
 # The cells outside the CI sample are built and judged here, with the CI
 # sample beside them, at both CI corners. The signoff configurations include
-# the same locked limits files as CI's.
+# the same locked limits files as CI's. The *_flop configurations are
+# dfrtp_1's named run, on the flip-flop alone, so that its verdict does not
+# wait on ebufn_2's rows.
 cells:
 	-$(GAPIN) build $(kit_flags) $(foreach c,$(CI_CORNERS),--corner $(c)) $(foreach c,$(ALL_CELLS),--cell $(c))
 	$(GAPIN) build --variant plain $(kit_flags) --corner tt_025C_1v80 $(foreach c,$(ALL_CELLS),--cell $(c))
@@ -188,7 +195,11 @@ cells:
 	-$(PYTHON) -m gapin.mapping $(kit_flags) $(foreach c,$(CI_CORNERS),--corner $(c))
 	-$(PYTHON) -m gapin.disable $(kit_flags) $(foreach c,$(CI_CORNERS),--corner $(c)) --report disable.json
 	-$(MAKE) --no-print-directory check-constraints FLOP_SAMPLES=build/lib CONSTRAINT_CORNERS="$(CI_CORNERS)"
-	-$(MAKE) --no-print-directory signoff SIGNOFF_CONFIGS="hd_cells hdll_cells hd_lowv_cells hdll_lowv_cells"
+	-$(MAKE) --no-print-directory check-clear FLOP_SAMPLES=build/lib
+	-$(PYTHON) -m gapin.flopsample $(kit_flags) $(foreach c,$(CI_CORNERS),--corner $(c)) --folder build/flop \
+	  --run "make cells at commit $$(git rev-parse --short HEAD)"
+	-$(MAKE) --no-print-directory signoff SIGNOFF_CONFIGS="hd_cells hdll_cells hd_lowv_cells hdll_lowv_cells \
+	  hd_flop hdll_flop hd_lowv_flop hdll_lowv_flop"
 
 # Every cell of the library is built at the flight corners and at tt_000C_0v50,
 # and both lowv_cells configurations are run beside the flight ones, so that no

@@ -1344,6 +1344,16 @@ project's machine (section 14).
        tt_025C_1v80.
      - the value passes at plus the margin and fails at minus it
      - Section 14.
+   * - clear arc (``gapin.clearcheck``, ``make check-clear``)
+     - ``signoff`` simulates no clear arc, so dfrtp_1's RESET_B to Q cell_fall and fall_transition
+       are run at the middle grid point of their tables by a deck of their own
+       (``templates/decks/clear_check.sp.j2``), which stores a 1 and clears it with RESET_B drawn at
+       the table's slew. Twice and half of each written value, the CLK to Q cell_fall in place of
+       the clear's delay and the delay in place of the transition must each miss the bound. CI
+       runs it on lib/samples/flop at both CI corners.
+     - 5 % or 2 ps
+     - Every row within 0.24 % in both kits at both corners, each planted value caught (CI run of
+       section 14).
    * - cold case (``gapin.coldcase``)
      - Every state of hd a21oi_1 A1 at tt_n40C_0v50, at the corner's reference point, settled against the output's operating point.
      - every state settles within the stretch limit
@@ -1625,6 +1635,12 @@ commit from the same sources.
 
    * - Check
      - Result
+   * - signoff, hd_flop, hdll_flop, hd_lowv_flop and hdll_lowv_flop
+     - SIGNOFF PASS in each, dfrtp_1's named run. Each reads dfrtp_1 alone, cut from the written
+       library into build/flop, so that its verdict does not wait on ebufn_2's rows. Arcs 29 of 29
+       (hd) and 30 of 30 (hdll) at tt_025C_1v80, 30 of 30 in each kit at tt_000C_0v50, and liberty
+       7 of 7 and logic 1 of 1 in each. ``signoff`` notes that it simulates no clear arc, which
+       ``make check-clear`` runs.
    * - signoff, hdll_cells
      - SIGNOFF PASS, arcs 371 of 371, dfrtp_1's delays, slews, constraints, leakage and energy
        among them
@@ -1645,6 +1661,9 @@ commit from the same sources.
    * - constraint cross-check
      - At tt_025C_1v80 every kind passes in both kits, each planted value caught. At tt_000C_0v50
        it fails on the relaxed runs of section 8.2 (``gapin:crosscheck:constraints_0v50``).
+   * - clear arc
+     - cell_fall within 0.02 % and fall_transition within 0.24 % in both kits at both corners, each
+       planted value caught.
    * - register path r1
      - Within 10 % at all four kit corners. hd +0.26 % (max, Q rising) and +0.90 % (max, Q falling)
        at tt_025C_1v80, +3.45 % and +0.45 % at tt_000C_0v50; hdll -0.94 % and +0.67 %, and +4.97 %

@@ -127,7 +127,7 @@ def moves_q(rule, state, name):
     return (state.pin == rule.clock and name == "rise") or (state.pin == rule.clear and name == "fall")
 
 
-def transient(cell, state, slew, load, group, ident, corner, header, units, edge_time, stretch=0, timing=True):
+def transient(cell, state, slew, load, group, ident, corner, header, units, edge_time, stretch=0):
     """One point of a flip-flop pin: a transient for each edge, each after its own prelude.
 
     units is the window unit at this load (unit()); each stretch doubles the settling window.
@@ -169,7 +169,7 @@ def transient(cell, state, slew, load, group, ident, corner, header, units, edge
             supply=(f"q_supply_{name}", t1, tend),
             after=t1 - 0.5 * PRELUDE_UNITS * units,
             stored=(f"q_stored_{name}", t1, stored * vdd))
-        if timing and group != "reference" and moves_q(rule, state, name):
+        if group != "reference" and moves_q(rule, state, name):
             out = "rise" if (after_rise if name == "rise" else after_fall) else "fall"
             edge.delay = (f"delay_in_{name}", name, out)
             edge.slew = (f"slew_in_{name}", out)
@@ -340,6 +340,7 @@ def search(cell, kind, related, constrained, corner, header, units, edge_time, i
     # The moving edge is drawn with its 50 % crossing on the fixed edge's and shifts by sign * value.
     # A pulse's second edge is a source of its own in series, from 0 V, so that the two may overlap.
     held = {pin: (events[pin][-1][1] if events[pin] else start[pin]) for pin in cell.inputs}
+    # a low pulse's fixed rising edge lifts its source to twice vdd, as the series source has taken vdd away
     fixed_level = held[fixed_pin]
     fixed_step = 1 - fixed_from if not pulse(kind) else fixed_level + (1 if fixed_edge == "rise" else -1)
     fixed_pairs, _, _ = _edge_pairs(shape, header, fixed_slew, fixed_start, fixed_level, fixed_step, vdd, stop)

@@ -43,12 +43,13 @@ def main(argv=None):
     parser.add_argument("--kit", action="append", required=True)
     parser.add_argument("--corner", action="append", required=True)
     parser.add_argument("--run", required=True, help="the run that wrote the libraries")
+    parser.add_argument("--folder", default=str(FOLDER), help="where KIT/CORNER.lib are written")
     arguments = parser.parse_args(argv)
     status = 0
     for kit_name in arguments.kit:
         for corner_name in arguments.corner:
             try:
-                print(f"wrote {write(kit_name, corner_name, arguments.run)}")
+                print(f"wrote {write(kit_name, corner_name, arguments.run, folder=arguments.folder)}")
             except (SampleError, readback.ReadbackError, OSError) as error:
                 print(f"FAIL  {kit_name} {corner_name}: {error}")
                 status = 1

@@ -87,12 +87,14 @@ def test_limits_hold_no_lib(limits):
 def test_every_corner_has_lib(configuration):
     libs = {corner["name"]: lib_list(corner["lib"]) for corner in read(configuration).get("corner", [])}
 
+    # the flip-flop's named runs read dfrtp_1 alone, cut from the written library into build/flop
+    folder = "build/flop" if configuration.stem.endswith("_flop") else "build/lib"
     expected = {}
     for path in included_limits(configuration):
         limits = read(path)
         kit    = KIT_FOLDER[limits["kit"]]
         for corner in limits["corner"]:
-            expected[corner["name"]] = [f"build/lib/{kit}/{corner['name']}.lib"]
+            expected[corner["name"]] = [f"{folder}/{kit}/{corner['name']}.lib"]
 
     assert libs == expected
 
@@ -110,12 +112,13 @@ def sample_list(name):
     raise AssertionError(f"ci/sample.mk sets no {name}")
 
 
-# CI configurations list the CI sample, every other one all the cells that make cells builds
+# CI configurations list the CI sample, the flip-flop's named runs dfrtp_1 alone, every other one
+# all the cells that make cells builds
 @pytest.mark.parametrize("configuration", CONFIGURATIONS, ids=lambda path: path.stem)
 def test_cells_are_the_build(configuration):
     kit = KIT_FOLDER[read(included_limits(configuration)[0])["kit"]]
     ci = configuration.stem in sample_list("SIGNOFF_CONFIGS")
-    shorts = sample_list("CI_CELLS" if ci else "ALL_CELLS")
+    shorts = ["dfrtp_1"] if configuration.stem.endswith("_flop") else sample_list("CI_CELLS" if ci else "ALL_CELLS")
     assert read(configuration)["library"]["cells"] == [f"sky130_fd_sc_{kit}__{short}" for short in shorts]
 
 

@@ -65,8 +65,9 @@ The studies below write the committed reports in reports/, each naming its run.
 `make cells` builds every cell of the cell table at both CI corners, with the CI sample beside
 them, and runs the project's checks and the four signoff configurations named *_cells on them.
 dfrtp_1 is the longest of its decks and starts first. `make flop-samples` then cuts dfrtp_1 out of
-each written library into lib/samples/flop, whose constraints `make check-constraints` simulates
-again in CI.
+each written library into lib/samples/flop, whose constraints and clear arc `make check-constraints`
+and `make check-clear` simulate again in CI. The configurations named *_flop are dfrtp_1's own
+signoff runs, on the flip-flop alone.
 
 ## 2. Tools
 
