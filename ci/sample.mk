@@ -1,23 +1,31 @@
 # ---------------------------------------------------------------------------
 # sample.mk: the CI cell and corner sample
 # ---------------------------------------------------------------------------
-# Set from reports/bench.md (run 'make bench at commit e7bf0f0'): this sample
-# builds in 576 s at GAPIN_JOBS=2 on 2 cores, within the 35 minutes that Gapin
+# Set from reports/bench.md (run 'make bench at commit 0136595'): this sample
+# builds in 524 s at GAPIN_JOBS=2 on 2 cores, within the 35 minutes that Gapin
 # architecture, section 12, gives the step. Summed over both kits, in ngspice seconds of one core, the
 # cell decks cost
 #
 #   cell       tt_025C_1v80   tt_000C_0v50
-#   inv_8           81 s           73 s
-#   a21oi_1        211 s          225 s
-#   buf_1           26 s           21 s
-#   nand2_1         55 s           49 s
+#   inv_8           76 s           68 s
+#   a21oi_1        185 s          199 s
+#   buf_1           24 s           20 s
+#   nand2_1         49 s           39 s
 #
-# beside 29 s and 99 s of corner decks, 4 s of edge decks at tt_000C_0v50 (2.0 s
-# in hd and 1.9 s in hdll) and 30 s and 44 s of cell probes. The 0.5 V decks run
-# with the corner's gate edge at their inputs and cost no more than the 1.8 V
-# ones. buf_1 and nand2_1 add about 150 core-seconds, so every written library
-# holds them and maps in CI without moving work to make cells. A new cell joins
-# the sample only while the whole CI run stays within 60 minutes on 2 cores.
+# beside 29 s and 87 s of corner decks, 4 s of edge decks at tt_000C_0v50 and
+# 29 s and 41 s of probe decks. The 0.5 V decks run with the corner's gate edge
+# at their inputs and cost no more than the 1.8 V ones. buf_1 and nand2_1 add
+# about 130 core-seconds, so every written library holds them and maps in CI
+# without moving work to make cells. A new cell joins the sample only while the
+# whole CI run stays within 60 minutes on 2 cores.
+#
+# dfrtp_1 stays outside the sample. The same bench built it alone after the
+# sample in 1721 s, its decks costing 2635 core-seconds at tt_025C_1v80 and 774
+# at tt_000C_0v50 over both kits, the first deck of each kit and corner 815 s at
+# 1.8 V and 290 s at 0.5 V at a peak of 160 MB. A clean-clone CI run at the same
+# commit took 1404 s on 2 cores, so the flip-flop would take the run to some
+# 50 minutes. make cells is its named run, and CI simulates again the
+# constraints and clear arc of its committed samples (lib/samples/flop).
 #
 # ebufn_2 would fit the budget. The same bench with ebufn_2 added to the sample
 # (python -m gapin.bench --jobs 2 with the four cells and ebufn_2, on the tree
