@@ -1352,8 +1352,8 @@ project's machine (section 14).
        the clear's delay and the delay in place of the transition must each miss the bound. CI
        runs it on lib/samples/flop at both CI corners.
      - 5 % or 2 ps
-     - Every row within 0.24 % in both kits at both corners, each planted value caught (CI run of
-       section 14).
+     - Every row within 0.24 % in both kits at both corners, each planted value caught
+       (``make check-clear`` on lib/samples/flop at commit 13b6780).
    * - cold case (``gapin.coldcase``)
      - Every state of hd a21oi_1 A1 at tt_n40C_0v50, at the corner's reference point, settled against the output's operating point.
      - every state settles within the stretch limit
@@ -1605,12 +1605,13 @@ left-out corner in a configuration that keeps other corners, fails. The flight c
 split by supply into hd_flight_1v80, hd_flight_0v50, hdll_flight_1v80 and hdll_flight_0v50, and
 ``make flight`` builds their corners, passes them through the path gate and runs them.
 
-CI on a clean clone at commit e7bf0f0, pinned to two cores by ``taskset -c 2,3`` with an empty
-HOME, took 1187 s, within the 60 minutes of the budget, while ``make bench`` ran on cores 0 and 1.
-Its build of the CI sample is the one that ``make bench`` times, 576 s at the same commit
-(``ci/sample.mk``). Every signoff configuration gave SIGNOFF PASS, with arcs 105 of 105 in hd and
-hdll, 104 of 104 in hd_lowv and 103 of 103 in hdll_lowv, each low-voltage one re-simulated with
-the declared gate edge, and faults 4 of 4 in hd.
+CI on a clean clone at commit 0136595, pinned to two cores by ``taskset -c 0,1`` with an empty
+HOME, took 1404 s, within the 60 minutes of the budget, while ``make bench`` ran on cores 2 and 3.
+Its build of the CI sample is the one that ``make bench`` times, 524 s at the same commit
+(``ci/sample.mk``), and it ran the constraint cross-check of lib/samples/flop at tt_025C_1v80,
+every kind passing in both kits. Every signoff configuration gave SIGNOFF PASS, with arcs 105 of
+105 in hd and hdll, 104 of 104 in hd_lowv and 103 of 103 in hdll_lowv, each low-voltage one
+re-simulated with the declared gate edge, and faults 4 of 4 in hd.
 
 Among other checks ``signoff`` re-simulates delays and slews within the arc bound of section 7,
 compares the written library with the committed sample in lib/samples, and its reference check
