@@ -1264,8 +1264,9 @@ hdll library.
 ----------------------------
 
 The project judges what ``signoff`` does not with the checks below, all run by ``make checks``
-in CI. The last column gives the result of each in the clean-clone CI run at commit e7bf0f0 on this
-project's machine (section 14).
+in CI. The last column gives the result of each in the clean-clone CI run at commit 0136595 on this
+project's machine (section 14), whose figures are those of the run at e7bf0f0 where both ran, unless
+a row names another run.
 
 .. list-table::
    :header-rows: 1
