@@ -200,20 +200,23 @@ class DeckBuilder:
             result.leakage[when] = -values[ident]["i_vpwr"] * result.corner.vdd
             result.static[when] = values[ident]["v_out"]
 
+    def context(self):
+        """What cell.sp.j2 renders the deck from, less its title."""
+        cell, corner = self.result.cell, self.result.corner
+        return dict(models=cell.kit.models, netlists=[self.netlist], temp=corner.temp, vdd=corner.vdd,
+                    inputs=cell.inputs, ports=port_nodes(cell, self.ports),
+                    integrators=[(f"v{pin.lower()}", pin.lower()) for pin in getattr(cell, "measured", cell.inputs)]
+                    + [("vvpwr", "vpwr")], three_state=bool(getattr(cell, "three_state", None)),
+                    cell=cell.full, transients=self.points, leakage=self.leakage,
+                    open_ohms=measure.OPEN_OHMS, integrator_farads=measure.INTEGRATOR_FARADS,
+                    integrator_ohms=measure.INTEGRATOR_OHMS, steps=measure.STEPS, trtol=measure.TRTOL,
+                    chgtol=measure.CHGTOL)
+
     def deck(self, part):
         cell, corner = self.result.cell, self.result.corner
-        nodes = port_nodes(cell, self.ports)
         title = (f"gapin cell={cell.full} kit={cell.kit.name} corner={corner.name} "
                  f"variant={self.result.variant} part={part}")
-        text = spice.render("decks/cell.sp.j2", title=title, models=cell.kit.models, netlists=[self.netlist],
-                            temp=corner.temp, vdd=corner.vdd, inputs=cell.inputs, ports=nodes,
-                            integrators=[(f"v{pin.lower()}", pin.lower())
-                                         for pin in getattr(cell, "measured", cell.inputs)]
-                            + [("vvpwr", "vpwr")], three_state=bool(getattr(cell, "three_state", None)),
-                            cell=cell.full, transients=self.points, leakage=self.leakage,
-                            open_ohms=measure.OPEN_OHMS, integrator_farads=measure.INTEGRATOR_FARADS,
-                            integrator_ohms=measure.INTEGRATOR_OHMS, steps=measure.STEPS, trtol=measure.TRTOL,
-                            chgtol=measure.CHGTOL)
+        text = spice.render("decks/cell.sp.j2", title=title, **self.context())
         expect, applied, bounds = {}, {}, {}
         for point in self.points:
             expect[point.id] = point.expected_keys()

@@ -102,13 +102,10 @@ def stimulus(header, vdd, slew, stage):
 def deck(kit, corner, header, netlist, slew, load, stage):
     vdd = corner.vdd
     sources, times, middle, (low, high) = stimulus(header, vdd, slew, stage)
-    ports = []
-    for port in netlists.subckt_ports(netlist, kit.cell_name(written.CELL)):
-        nodes = {"CLK": "nclk", "D": "nd", "RESET_B": "nreset", "Q": "nq", "VPWR": "vpwr", "VPB": "vpwr",
-                 "VGND": "vgnd", "VNB": "vgnd"}
-        if port not in nodes:
-            raise ClearError(f"port {port} has no connection")
-        ports.append(nodes[port])
+    try:
+        ports = written.flop_ports(netlist, kit.cell_name(written.CELL))
+    except written.ConstraintError as error:
+        raise ClearError(str(error)) from None
     title = f"gapin clear_check cell={kit.cell_name(written.CELL)} kit={kit.name} corner={corner.name}"
     text = spice.render("decks/clear_check.sp.j2", title=title, models=kit.models, netlists=[netlist],
                         temp=corner.temp, vdd=vdd, cell=kit.cell_name(written.CELL), ports=ports, load=load,

@@ -99,6 +99,20 @@ KINDS = (
 )
 
 
+NODES = {"CLK": "nclk", "D": "nd", "RESET_B": "nreset", "Q": "nq", "VPWR": "vpwr", "VPB": "vpwr",
+         "VGND": "vgnd", "VNB": "vgnd"}
+
+
+def flop_ports(netlist, full_name):
+    """Testbench nodes of the flip-flop's subcircuit ports, in their order."""
+    ports = []
+    for port in netlists.subckt_ports(netlist, full_name):
+        if port not in NODES:
+            raise ConstraintError(f"{full_name}: port {port} has no connection")
+        ports.append(NODES[port])
+    return ports
+
+
 def margin(value):
     """Twice the search's stopping bracket, so that a correct value passes above and fails below."""
     return max(MARGIN_SEC, MARGIN_PCT / 100 * abs(value))
@@ -449,12 +463,7 @@ def plan(kit_name, corner_name, kind, tables, header, netlist, kit, corner):
     if header.output_threshold_pct_rise != header.input_threshold_pct_rise:
         raise ConstraintError("the input and output thresholds differ; Q's crossing would be taken at the wrong level")
     full_name = kit.cell_name(CELL)
-    ports = []
-    for port in netlists.subckt_ports(netlist, full_name):
-        ports.append({"CLK": "nclk", "D": "nd", "RESET_B": "nreset", "Q": "nq", "VPWR": "vpwr", "VPB": "vpwr",
-                      "VGND": "vgnd", "VNB": "vgnd"}.get(port))
-        if ports[-1] is None:
-            raise ConstraintError(f"{full_name}: port {port} has no connection")
+    ports = flop_ports(netlist, full_name)
     title = f"gapin constraint_check cell={full_name} kit={kit_name} corner={corner_name} kind={kind.name}"
     # Half a step is left over at the stop time. With a whole number of steps, ngspice aborted
     # runs on a last step of 1e-24 s ("timestep too small").

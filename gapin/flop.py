@@ -518,20 +518,15 @@ class FlopBuilder(characterise.DeckBuilder):
             raise measure.MeasureError(f"{ident}: {reason}, after {stretch} stretches")
         self.result.retries.append((state, slew, load, group, owner, stretch + 1))
 
+    def context(self):
+        rule = self.result.cell.spec.flop
+        return dict(super().context(), trtol=TRTOL, quiet=self.quiet, searches=self.searches,
+                    moving=sorted({kind.pin for kind in kinds(rule) if pulse(kind)}), degrade=DEGRADE,
+                    halvings=SEARCH_HALVINGS, percent=SEARCH_PERCENT, seconds=SEARCH_SECONDS)
+
     def deck(self, part):
         deck = super().deck(part)
-        cell, corner = self.result.cell, self.result.corner
-        nodes = characterise.port_nodes(cell, self.ports)
-        deck.text = spice.render(
-            "decks/cell.sp.j2", title=deck.title, models=cell.kit.models, netlists=[self.netlist],
-            temp=corner.temp, vdd=corner.vdd, inputs=cell.inputs, ports=nodes,
-            integrators=[(f"v{pin.lower()}", pin.lower()) for pin in cell.inputs] + [("vvpwr", "vpwr")],
-            three_state=False, cell=cell.full, transients=self.points, leakage=[], quiet=self.quiet,
-            searches=self.searches, moving=sorted({kind.pin for kind in kinds(cell.spec.flop) if pulse(kind)}),
-            open_ohms=measure.OPEN_OHMS, integrator_farads=measure.INTEGRATOR_FARADS,
-            integrator_ohms=measure.INTEGRATOR_OHMS, steps=measure.STEPS, trtol=TRTOL,
-            chgtol=measure.CHGTOL, degrade=DEGRADE, halvings=SEARCH_HALVINGS, percent=SEARCH_PERCENT,
-            seconds=SEARCH_SECONDS)
+        corner = self.result.corner
         for item in self.quiet:
             deck.expect[item["id"]] = ["i_vpwr", "i_early", "v_out", "a_temp"]
             deck.applied[(item["id"], "a_temp")] = (corner.temp, 0.01)

@@ -91,6 +91,12 @@ def internal_energy(result, arc, edge):
     input_edge = characterise.input_edge(arc.state.sense, edge)
     levels = {**arc.state.levels, arc.state.pin: 1 if input_edge == "rise" else 0}
     leakage = result.leakage[logic.when({name: levels[name] for name in result.cell.inputs})]
+    return energy_rows(arc, input_edge, leakage, edge == "rise", vdd)
+
+
+def energy_rows(arc, input_edge, leakage, charged, vdd):
+    """Supply energy of an arc's input edge at every grid point, less the leakage over its window
+    and, where the output rises and charges it, the load's C*V^2."""
     rows = []
     for x in arc.index_1:
         row = []
@@ -98,7 +104,7 @@ def internal_energy(result, arc, edge):
             found = arc.points[(x, y)]
             energy = getattr(found, f"energy_{input_edge}")
             energy -= leakage * getattr(found, f"window_{input_edge}")
-            if edge == "rise":
+            if charged:
                 energy -= y * vdd * vdd
             row.append(energy)
         rows.append(row)
@@ -418,18 +424,7 @@ def flop_energy(result, arc, table_name):
     state it leaves and the load's C*V^2 where Q rises."""
     edge = arc.names[table_name].rsplit("_", 1)[1]
     leakage = result.leakage[flop.after_when(result.cell, arc.state, edge)]
-    vdd = result.corner.vdd
-    rows = []
-    for x in arc.index_1:
-        row = []
-        for y in arc.index_2:
-            found = arc.points[(x, y)]
-            energy = getattr(found, f"energy_{edge}") - leakage * getattr(found, f"window_{edge}")
-            if table_name.startswith("cell_rise"):
-                energy -= y * vdd * vdd
-            row.append(energy)
-        rows.append(row)
-    return np.array(rows)
+    return energy_rows(arc, edge, leakage, table_name.startswith("cell_rise"), result.corner.vdd)
 
 
 def flop_power(result, templates, pin):

@@ -90,31 +90,22 @@ def pin_figures(result, pin):
     holding = [(state.kind, result.reference[state.name]) for state in states if state.kind != "switching"]
     if not holding:
         raise PinCapError(f"pin {pin} lacks a holding figure")
-    if not switching:
-        if declared_classes(result, pin) != ("holding",):
-            raise PinCapError(f"pin {pin} lacks a switching figure")
-        # a flip-flop's data pin never moves Q, so it has no Miller part
-        return PinFigures(
-            pin=pin, rise_capacitance=rise, fall_capacitance=fall, capacitance=0.5 * (rise + fall),
-            rise_range=table.range_of(spread_rise), fall_range=table.range_of(spread_fall),
-            rise_state=rise_state, fall_state=fall_state,
-            settled_switching=None, settled_holding=max(settled(found) for _, found in holding), miller=None,
-            holding_kind="holding", edge_switching=(None, None),
-            edge_holding=(max(found.rise for _, found in holding), max(found.fall for _, found in holding)),
-            reference_slew=result.probe.reference_slew, reference_load=cell_probe.reference_load(pin),
-            states=dict(reference))
-    settled_switching = max(settled(found) for found in switching)
+    if not switching and declared_classes(result, pin) != ("holding",):
+        raise PinCapError(f"pin {pin} lacks a switching figure")
     settled_holding = max(settled(found) for _, found in holding)
     kinds = {kind for kind, _ in holding}
 
+    # a flip-flop's data pin never moves Q, so it has no switching figures and no Miller part
+    settled_switching = max(settled(found) for found in switching) if switching else None
     return PinFigures(
         pin=pin, rise_capacitance=rise, fall_capacitance=fall, capacitance=0.5 * (rise + fall),
         rise_range=table.range_of(spread_rise),
         fall_range=table.range_of(spread_fall),
         rise_state=rise_state, fall_state=fall_state,
         settled_switching=settled_switching, settled_holding=settled_holding,
-        miller=settled_switching - settled_holding, holding_kind="/".join(sorted(kinds)),
-        edge_switching=(max(found.rise for found in switching), max(found.fall for found in switching)),
+        miller=settled_switching - settled_holding if switching else None, holding_kind="/".join(sorted(kinds)),
+        edge_switching=((max(found.rise for found in switching), max(found.fall for found in switching))
+                        if switching else (None, None)),
         edge_holding=(max(found.rise for _, found in holding), max(found.fall for _, found in holding)),
         reference_slew=result.probe.reference_slew, reference_load=cell_probe.reference_load(pin),
         states=dict(reference))
