@@ -99,7 +99,9 @@ check-predriver:
 	$(PYTHON) -m gapin.predriver --report build/reports/predriver.md
 
 # dfrtp_1 is outside the CI sample, so CI simulates again the constraints of the
-# committed samples of make cells (lib/samples/flop), each side of the written value.
+# committed samples of make cells (lib/samples/flop), each side of the written value
+# at the first grid point and at points between grid points that no table was
+# built from.
 # At 0.5 V the clock-to-Q delay keeps falling the longer D has stood, so the
 # check's relaxed runs disagree there (gapin:crosscheck:constraints_0v50), and CI
 # runs it at tt_025C_1v80 alone; make cells runs both corners.

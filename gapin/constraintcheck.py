@@ -9,13 +9,17 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
 from liberty.parser import parse_liberty
 
-from gapin import corners, edge, flop, kits, measure, netlists, pending, spice
+from gapin import corners, edge, flop, kits, measure, netlists, pending, spice, table as grids
 
 CELL          = "dfrtp_1"
 MARGIN_SEC    = 2e-12
 MARGIN_PCT    = 2.0
+BOUND_SEC     = 2e-12             # between grid points, the specification's bound
+BOUND_PCT     = 5.0
+HOLDOUTS      = 2                 # points a table that no table was built from
 DELAY_RATIO   = 1.10
 SETTLED_SHARE = 0.10              # of vdd, Q's level at the end against its rail
 TIME_UNIT     = 1e-9              # s in the written library's time unit
@@ -99,6 +103,34 @@ KINDS = (
 )
 
 
+KIND_NAMED = {kind.name: kind for kind in KINDS}
+
+
+@dataclass(frozen=True)
+class Listed:
+    """A point between grid points, kept as a case of its own."""
+    kit:         str
+    corner:      str
+    kind:        str
+    related:     float            # ns
+    constrained: float            # ns
+
+
+# Points between the grid points of the 3 by 3 tables of make cells on the
+# tree of commit b7ecc32, where direct runs by the criterion below put the
+# written value past 5 % or 2 ps: setup and removal on the unsafe side,
+# recovery and hold on the safe side.
+LISTED = (
+    #      kit     corner          kind          CLK    constrained pin
+    Listed("hd",   "tt_025C_1v80", "setup_rise", 0.1,   0.3),
+    Listed("hdll", "tt_025C_1v80", "setup_rise", 0.1,   0.3),
+    Listed("hd",   "tt_025C_1v80", "removal",    0.307, 0.522),
+    Listed("hdll", "tt_025C_1v80", "removal",    0.307, 0.522),
+    Listed("hd",   "tt_025C_1v80", "recovery",   0.307, 0.522),
+    Listed("hdll", "tt_025C_1v80", "hold_rise",  0.1,   0.3),
+)
+
+
 NODES = {"CLK": "nclk", "D": "nd", "RESET_B": "nreset", "Q": "nq", "VPWR": "vpwr", "VPB": "vpwr",
          "VGND": "vgnd", "VNB": "vgnd"}
 
@@ -114,8 +146,33 @@ def flop_ports(netlist, full_name):
 
 
 def margin(value):
-    """Twice the search's stopping bracket, so that a correct value passes above and fails below."""
+    """At least twice the search's stopping bracket, so that a correct value passes above and fails below."""
     return max(MARGIN_SEC, MARGIN_PCT / 100 * abs(value))
+
+
+def bounds(written):
+    """The least and greatest direct value that the written value meets within 5 % of the direct value
+    or 2 ps, whichever is larger."""
+    share = BOUND_PCT / 100
+    low, high = sorted((written / (1 + share), written / (1 - share)))
+    return min(written - BOUND_SEC, low), max(written + BOUND_SEC, high)
+
+
+def between_points(kit_name, corner_name, kind, table):
+    """Listed cases of the kind's table, then hold-out points drawn on its grid, the first in the last
+    interval of both axes; each as (where, point in ns)."""
+    found = []
+    for case in LISTED:
+        named = KIND_NAMED[case.kind]
+        if (case.kit, case.corner) == (kit_name, corner_name) and (named.timing, named.pin, named.table) == (
+                kind.timing, kind.pin, kind.table):
+            found.append(("listed", (case.related,) if table.index_2 is None else (case.related, case.constrained)))
+    if len(table.index_1) < 2:
+        raise ConstraintError(f"{kind.timing} {kind.table} has one index point and no point between")
+    drawn = grids.holdout_points(table.index_1, table.index_2, HOLDOUTS)
+    for number, (first, second) in enumerate(drawn, 1):
+        found.append((f"hold-out {number}", (first,) if second is None else (first, second)))
+    return found
 
 
 # ---------------------------------------------------------------------------
@@ -329,28 +386,33 @@ class Setting:
 
 
 def waveform(setting, pin, level, crossings):
-    """PWL pairs of a pin that starts at level and makes an edge at each 50 % crossing in turn."""
+    """PWL pairs of a pin that starts at level and makes an edge at each 50 % crossing in turn. Edges
+    that overlap add, as a pulse narrower than its edges does, and stop short of the rail."""
     header, vdd = setting.header, setting.vdd
     slew = setting.slews[pin]
     shape = edge.of(header)
     measured = slew * header.slew_derate_from_library
     full = edge.full_scale(header, slew)
-    pairs = [(0.0, level * vdd)]
+    edges, times, after = [], {0.0}, level
     for when in crossings:
         start = setting.start(pin, when)
-        if start <= pairs[-1][0]:
-            raise ConstraintError(f"{pin}: the edge at {shown(when)} starts before the one before it ends")
-        after = 1 - level
-        drawn = measure.shaped(start, shape, measured, full, setting.stop, level * vdd, after * vdd,
+        if start <= 0.0:
+            raise ConstraintError(f"{pin}: the edge at {shown(when)} starts before the window")
+        sign = 1 if after == 0 else -1
+        drawn = measure.shaped(start, shape, measured, full, setting.stop, 0.0, sign * vdd,
                                measure.ramp_fractions(header))
-        pairs += list(zip(drawn[0::2], drawn[1::2]))[1:-1]
-        level = after
-    if pairs[-1][0] >= setting.stop:
+        edges.append((drawn[0::2], drawn[1::2]))
+        times.update(drawn[0::2][:-1])
+        after = 1 - after
+    if max(times) >= setting.stop:
         raise ConstraintError(f"{pin}: an edge ends past the window")
+    times = sorted(times)
+    volts = level * vdd + sum(np.interp(times, edge_times, edge_volts) for edge_times, edge_volts in edges)
+    pairs = list(zip(times, np.atleast_1d(volts).tolist()))
     # The last corner lies past the stop time, because one that rounds to a hair after it is a
     # breakpoint that ngspice cannot step onto.
-    pairs.append((2 * setting.stop, level * vdd))
-    return [value for pair in pairs for value in pair]
+    pairs.append((2 * setting.stop, after * vdd))
+    return [float(value) for pair in pairs for value in pair]
 
 
 def stimulus(kind, setting, value):
@@ -360,6 +422,10 @@ def stimulus(kind, setting, value):
     anchor = setting.anchor
     if kind.moved == kind.anchor and not value > 0:
         raise ConstraintError(f"{kind.name}: a pulse of {shown(value)} cannot be drawn")
+    # Overlapping edges add, so a pulse narrower than half an edge's full-scale time never reaches
+    # the delay threshold and has no width to measure.
+    if kind.moved == kind.anchor and value < 0.5 * edge.full_scale(setting.header, setting.slews[kind.moved]):
+        raise ConstraintError(f"{kind.name}: a pulse of {shown(value)} does not reach the delay threshold")
     moved = anchor - value if kind.before else anchor + value
     clock, data = [], []
     reset = [] if kind.reset_held else [RELEASE * stage]
@@ -404,6 +470,11 @@ class Plan:
     vdd:      float
     deck:     object = None
     force:    float = None        # s after the anchor, where a missing Q crossing is forced
+    where:    str = "first grid point"
+    bound:    tuple = None        # least and greatest direct value met, between grid points
+    runs:     list = field(default_factory=list)
+    between:  list = field(default_factory=list)     # (run id prefix, Plan) of each point between
+    error:    str = None          # why a point between could not be drawn
 
 
 def run_values(written, planted, relaxed):
@@ -416,6 +487,12 @@ def run_values(written, planted, relaxed):
     return values
 
 
+def bound_values(written, relaxed):
+    """Offsets of a point between grid points: the relaxed runs, then the bounds each side."""
+    low, high = bounds(written)
+    return {"relaxed": relaxed, "relaxed_near": NEAR * relaxed, "written_plus": high, "written_minus": low}
+
+
 def planted_values(kind, written, tables, point):
     planted = [("twice", 2 * written), ("half", 0.5 * written)]
     if kind.other:
@@ -424,37 +501,64 @@ def planted_values(kind, written, tables, point):
     return planted
 
 
-def plan(kit_name, corner_name, kind, tables, header, netlist, kit, corner):
-    # Point and values
+def trial(kit_name, corner_name, kind, tables, header, corner, point, where):
+    """The runs of one point and their timeline. The first grid point runs the written value each side of
+    the margin with the planted values, a point between grid points the bounds each side."""
     table = constraint_table(tables, kind)
-    related = table.index_1[0]
-    point = (related,) if table.index_2 is None else (related, table.index_2[0])
-    constrained = point[-1]
+    related, constrained = point[0], point[-1]
     written = interpolate(table, *point) * TIME_UNIT
-    planted = planted_values(kind, written, tables, point)
-    slews = {"CLK": related * TIME_UNIT, "D": related * TIME_UNIT, "RESET_B": related * TIME_UNIT}
-    slews[kind.moved] = constrained * TIME_UNIT
-    if kind.grid == "1x3":
-        slews = {pin: related * TIME_UNIT for pin in slews}
+    slews = {pin: related * TIME_UNIT for pin in ("CLK", "D", "RESET_B")}
+    if kind.grid == "3x3":
+        slews[kind.moved] = constrained * TIME_UNIT
 
     # Timeline
     delay, transition = clock_to_q(tables, related)
     full = max(edge.full_scale(header, slew) for slew in slews.values())
     stage = delay + transition + full
     relaxed = RELAXED * stage
-    values = run_values(written, planted, relaxed)
+    first = where == "first grid point"
+    planted = planted_values(kind, written, tables, point) if first else []
+    values = run_values(written, planted, relaxed) if first else bound_values(written, relaxed)
     span = max(relaxed, max(abs(value) for value in values.values())) + stage
     anchor = PRELUDE * stage + span
     setting = Setting(header, corner.vdd, slews, stage, span, anchor, anchor + span + SETTLE * stage)
+    # Half a step is left over at the stop time. With a whole number of steps, ngspice aborted
+    # runs on a last step of 1e-24 s ("timestep too small").
+    step = setting.stop / (STEPS + 0.5)
 
     # Runs
+    # A pulse narrower than its edges' full-scale time never reaches a slew threshold, so its runs
+    # measure no slew. The relaxed runs of the same point, wide pulses of the same edges, measure it.
     runs = []
+    pulse_full = edge.full_scale(header, slews[kind.moved]) if kind.moved == kind.anchor else 0.0
     for ident, value in values.items():
         sources, marked, anchor_key = stimulus(kind, setting, value)
-        runs.append(dict(id=ident, label=f"offset {shown(value)}", sources=sources, edges=marked,
+        runs.append(dict(id=ident, label=f"{where}, offset {shown(value)}", sources=sources, edges=marked,
                          anchor=anchor_key, before=PRELUDE * stage,
                          q_direction="rise" if kind.q_start == 0 else "fall",
-                         q_after=min(item["after"] for item in marked)))
+                         q_after=min(item["after"] for item in marked), step=step, stop=setting.stop,
+                         settled=setting.stop - END * stage, force=setting.stop - FORCE * stage,
+                         overlapped=value < pulse_full))
+    return Plan(kit_name, corner_name, kind, {"related": related * TIME_UNIT, "constrained": constrained * TIME_UNIT},
+                written, values, planted, corner.vdd, force=setting.stop - FORCE * stage - anchor, where=where,
+                bound=None if first else bounds(written), runs=runs)
+
+
+def plan(kit_name, corner_name, kind, tables, header, netlist, kit, corner, points=()):
+    """The deck of one kind: its first grid point, and each (where, point) between grid points."""
+    table = constraint_table(tables, kind)
+    first = (table.index_1[0],) if table.index_2 is None else (table.index_1[0], table.index_2[0])
+    found = trial(kit_name, corner_name, kind, tables, header, corner, first, "first grid point")
+    for number, (where, point) in enumerate(points):
+        try:
+            item = trial(kit_name, corner_name, kind, tables, header, corner, point, where)
+        except ConstraintError as error:
+            slews = {"related": point[0] * TIME_UNIT, "constrained": point[-1] * TIME_UNIT}
+            item = Plan(kit_name, corner_name, kind, slews, math.nan, {}, [], corner.vdd, where=where, error=str(error))
+        found.between.append((f"b{number}_", item))
+    runs = list(found.runs)
+    for prefix, item in found.between:
+        runs += [dict(run, id=prefix + run["id"]) for run in item.runs]
 
     # Deck
     low = header.slew_lower_threshold_pct_rise / 100 * corner.vdd
@@ -465,34 +569,31 @@ def plan(kit_name, corner_name, kind, tables, header, netlist, kit, corner):
     full_name = kit.cell_name(CELL)
     ports = flop_ports(netlist, full_name)
     title = f"gapin constraint_check cell={full_name} kit={kit_name} corner={corner_name} kind={kind.name}"
-    # Half a step is left over at the stop time. With a whole number of steps, ngspice aborted
-    # runs on a last step of 1e-24 s ("timestep too small").
-    step = setting.stop / (STEPS + 0.5)
     text = spice.render("decks/constraint_check.sp.j2", title=title, models=kit.models, netlists=[netlist],
                         temp=corner.temp, vdd=corner.vdd, cell=full_name, ports=ports, load=flop.CONSTRAINT_LOAD,
-                        runs=runs, step=step, stop=setting.stop, settled=setting.stop - END * stage,
-                        force=setting.stop - FORCE * stage,
-                        lower=low, upper=high, middle=middle)
-    keys = ["a_temp", "a_vdd", "a_slew_first", "a_slew_second", "a_offset", "q_before", "q_end", "q_high",
-            "q_low", "delay"]
+                        runs=runs, lower=low, upper=high, middle=middle)
+    keys = ["a_temp", "a_vdd", "a_offset", "q_before", "q_end", "q_high", "q_low", "delay"]
+    slew_keys = ["a_slew_first", "a_slew_second"]
     applied = {}
     derate = header.slew_derate_from_library
-    for run, value in zip(runs, values.values()):
-        applied[(run["id"], "a_temp")] = (corner.temp, 0.01)
-        applied[(run["id"], "a_vdd")] = (corner.vdd, 1e-6)
-        # ngspice places its time points near the corners of a long window, not on them, which
-        # moved a measured crossing by up to 0.6 ns in the hdll windows at 0.5 V. An offset within a
-        # tenth of the margin leaves both verdicts on their side of the value.
-        applied[(run["id"], "a_offset")] = (value, max(OFFSET_SHARE * margin(value), APPLIED_SHARE * setting.stop))
-        for item in run["edges"]:
-            pin = kind.anchor if item["role"] == "anchor" else kind.moved
-            measured = slews[pin] * derate
-            applied[(run["id"], f"a_slew_{item['key']}")] = (measured, 2e-3 * measured)
-    deck = spice.Deck(title=f"constraint_check {kit_name} {corner_name} {kind.name}", text=text,
-                      includes=[kit.models, netlist], expect={run["id"]: keys for run in runs}, applied=applied,
-                      spinit=kit.spinit)
-    return Plan(kit_name, corner_name, kind, {"related": related * TIME_UNIT, "constrained": constrained * TIME_UNIT},
-                written, values, planted, corner.vdd, deck, setting.stop - FORCE * stage - anchor)
+    for prefix, item in [("", found)] + found.between:
+        slews = {"anchor": item.slews["related"] if kind.anchor == kind.related else item.slews["constrained"],
+                 "moved": item.slews["constrained"] if kind.grid == "3x3" else item.slews["related"]}
+        for run in item.runs:
+            ident, value = prefix + run["id"], item.values[run["id"]]
+            applied[(ident, "a_temp")] = (corner.temp, 0.01)
+            applied[(ident, "a_vdd")] = (corner.vdd, 1e-6)
+            # ngspice places its time points near the corners of a long window, not on them, which
+            # moved a measured crossing by up to 0.6 ns in the hdll windows at 0.5 V. An offset within a
+            # tenth of the margin leaves both verdicts on their side of the value.
+            applied[(ident, "a_offset")] = (value, max(OFFSET_SHARE * margin(value), APPLIED_SHARE * run["stop"]))
+            for marked in [] if run["overlapped"] else run["edges"]:
+                measured = slews[marked["role"]] * derate
+                applied[(ident, f"a_slew_{marked['key']}")] = (measured, 2e-3 * measured)
+    expect = {run["id"]: keys + ([] if run["overlapped"] else slew_keys) for run in runs}
+    found.deck = spice.Deck(title=f"constraint_check {kit_name} {corner_name} {kind.name}", text=text,
+                            includes=[kit.models, netlist], expect=expect, applied=applied, spinit=kit.spinit)
+    return found
 
 
 # ---------------------------------------------------------------------------
@@ -545,8 +646,8 @@ def group_verdicts(results):
     and a planted value is caught when that does not hold for it."""
     groups = {}
     for result in results:
-        groups.setdefault((result.kit, result.corner, result.kind.timing, result.kind.pin, result.kind.table),
-                          []).append(result)
+        groups.setdefault((result.kit, result.corner, result.kind.timing, result.kind.pin, result.kind.table,
+                           result.where, tuple(sorted(result.slews.items()))), []).append(result)
     verdicts = {}
     for members in groups.values():
         if len(members) == 1 or any(member.error is not None or member.pending is not None for member in members):
@@ -583,6 +684,8 @@ class Result:
     error:    str = None
     pending:  str = None
     near:     Outcome = None      # the relaxed run at half its offset
+    where:    str = "first grid point"
+    bound:    tuple = None        # least and greatest direct value met, between grid points
 
     @property
     def stands(self):
@@ -610,12 +713,12 @@ class Result:
         if self.error is None and self.pending is not None:
             return f"not run  {self.kit} {self.corner}: {CELL} is not in the written library, pending row {self.pending}"
         label = f"{self.kit:4} {self.corner:12} {self.kind.name:10}"
+        if self.where != "first grid point":
+            label += f" {self.where}"
         if self.error is not None:
             return f"FAIL  {label}: cannot run: {self.error}"
         kind = self.kind
-        slews = f"{kind.related} {shown(self.slews['related'])}"
-        if kind.grid == "3x3":
-            slews += f", {kind.moved} {shown(self.slews['constrained'])}"
+        slews = self.slews_shown()
 
         def run(name):
             outcome = self.outcomes[name]
@@ -637,10 +740,20 @@ class Result:
         if kind.switches:
             relaxed += (f" ({shown(self.near.delay)} at half its offset, {self.drift * 100:+.2f} %"
                         + ("" if self.relaxed_holds else f", over {NEAR_AGREE * 100:g} %: NOT RELAXED") + ")")
-        return (f"{'PASS' if self.passed else 'FAIL'}  {label}: {kind.timing} {kind.table} on {kind.pin} against "
-                f"{kind.related}, slews {slews}; written {shown(self.written)}, margin {shown(margin(self.written))}; "
-                f"+margin {run('written_plus')}; -margin {run('written_minus')}; {relaxed}; planted "
-                + "; ".join(planted))
+        head = (f"{'PASS' if self.passed else 'FAIL'}  {label}: {kind.timing} {kind.table} on {kind.pin} against "
+                f"{kind.related}, slews {slews}; written {shown(self.written)}")
+        if self.bound is not None:
+            return (f"{head}, met by a direct value from {shown(self.bound[0])} to {shown(self.bound[1])}; "
+                    f"at {shown(self.bound[1])} {run('written_plus')}; at {shown(self.bound[0])} "
+                    f"{run('written_minus')}; {relaxed}")
+        return (f"{head}, margin {shown(margin(self.written))}; +margin {run('written_plus')}; -margin "
+                f"{run('written_minus')}; {relaxed}; planted " + "; ".join(planted))
+
+    def slews_shown(self):
+        slews = f"{self.kind.related} {shown(self.slews['related'])}"
+        if self.kind.grid == "3x3":
+            slews += f", {self.kind.moved} {shown(self.slews['constrained'])}"
+        return slews
 
 
 def shown(seconds):
@@ -653,7 +766,8 @@ def shown(seconds):
 def judge(planned, values, force_delay):
     """Result of one kind from the values of its deck."""
     kind = planned.kind
-    result = Result(planned.kit, planned.corner, kind, planned.slews, planned.written)
+    result = Result(planned.kit, planned.corner, kind, planned.slews, planned.written, where=planned.where,
+                    bound=planned.bound)
     result.relaxed = judge_run(kind, values["relaxed"], planned.vdd, None, force_delay)
     near = judge_run(kind, values["relaxed_near"], planned.vdd, None, force_delay)
     for name, outcome in (("relaxed", result.relaxed), ("nearer relaxed", near)):
@@ -740,7 +854,8 @@ def check(kit_name, corner_name, liberty_root, rows_pending, jobs):
     plans, results = [], []
     for kind, result in zip(KINDS, blank):
         try:
-            plans.append(plan(kit_name, corner_name, kind, tables, header, netlist, kit, corner))
+            points = between_points(kit_name, corner_name, kind, constraint_table(tables, kind))
+            plans.append(plan(kit_name, corner_name, kind, tables, header, netlist, kit, corner, points))
         except (ConstraintError, edge.EdgeError, kits.KitError) as error:
             result.error = str(error)
             plans.append(None)
@@ -751,15 +866,18 @@ def check(kit_name, corner_name, liberty_root, rows_pending, jobs):
             results.append(result)
             continue
         values, error = next(outcomes)
-        if error:
-            result.error = "; ".join(line.strip() for line in error.splitlines())
-            results.append(result)
-            continue
-        try:
-            results.append(judge(item, values, item.force))
-        except ConstraintError as failure:
-            result.error = str(failure)
-            results.append(result)
+        for prefix, planned in [("", item)] + item.between:
+            if error or planned.error:
+                reason = planned.error or "; ".join(line.strip() for line in error.splitlines())
+                results.append(Result(kit_name, corner_name, kind, planned.slews, planned.written, where=planned.where,
+                                      error=reason))
+                continue
+            try:
+                results.append(judge(planned, {ident: values[prefix + ident] for ident in planned.values},
+                                     planned.force))
+            except ConstraintError as failure:
+                results.append(Result(kit_name, corner_name, kind, planned.slews, planned.written,
+                                      where=planned.where, error=str(failure)))
     return results
 
 
@@ -771,6 +889,9 @@ def medians(kit_name, liberty_root):
 
 
 def markdown(results, found, failures):
+    verdicts = group_verdicts(results)
+    firsts = [result for result in results if result.where == "first grid point"]
+    betweens = [result for result in results if result.where != "first grid point"]
     lines = ["# dfrtp_1 constraint check", "",
              "## 1. Check at the fastest slews", "",
              f"Each written value is run {MARGIN_PCT:g} % or {MARGIN_SEC * PS:g} ps above and below, whichever is "
@@ -778,10 +899,24 @@ def markdown(results, found, failures):
              f"{SETTLED_SHARE * 100:g} % of vdd of its rail and, where Q switches on the clock edge, its CLK to Q "
              f"delay is within {DELAY_RATIO:.2f} times the relaxed one. Removal passes while Q stays below half of "
              "vdd, and the RESET_B pulse passes when Q ends low. A planted value is caught when it does not stand. "
-             "The table gives each run's verdict with its delay, or with Q's peak where Q must not switch.", "",
+             "The table gives each run's verdict with its delay, or with Q's peak where Q must not switch. A table "
+             "searched from two states stands when both pass above and one fails below.", "",
              "| kit | corner | kind | written | +margin | -margin | relaxed | planted | verdict |",
              "|-----|--------|------|---------|---------|---------|---------|---------|---------|"]
-    for result in results:
+
+    def cell(result, outcome):
+        said = "pass" if outcome.passed else "fail"
+        if result.kind.switches or result.kind.q_end != result.kind.q_start:
+            return f"{said} {shown(outcome.delay)}"
+        return f"{said}, Q peak {outcome.q_peak:.3g} V"
+
+    def relaxed(result):
+        kind = result.kind
+        said = (shown(result.relaxed.delay) if kind.switches or kind.q_end != kind.q_start
+                else f"Q peak {result.relaxed.q_peak:.3g} V")
+        return said + (f" ({result.drift * 100:+.2f} % at half its offset)" if kind.switches else "")
+
+    for result in firsts:
         if result.error is None and result.pending is not None:
             row = f"| {result.kit} | {result.corner} | all | | | | | | not run, pending row {result.pending} |"
             if row not in lines:
@@ -791,21 +926,33 @@ def markdown(results, found, failures):
             lines.append(f"| {result.kit} | {result.corner} | {result.kind.name} | | | | | | "
                          f"cannot run: {result.error} |")
             continue
-        kind = result.kind
-        timed = kind.switches or kind.q_end != kind.q_start
-
-        def cell(outcome):
-            said = "pass" if outcome.passed else "fail"
-            return f"{said} {shown(outcome.delay)}" if timed else f"{said}, Q peak {outcome.q_peak:.3g} V"
-        relaxed = shown(result.relaxed.delay) if timed else f"Q peak {result.relaxed.q_peak:.3g} V"
-        if kind.switches:
-            relaxed += f" ({result.drift * 100:+.2f} % at half its offset)"
         planted = ", ".join(f"{name} {shown(value)} {'caught' if caught else 'missed'}"
                             for name, value, caught, _ in result.planted)
-        lines.append(f"| {result.kit} | {result.corner} | {kind.name} | {shown(result.written)} | "
-                     f"{cell(result.outcomes['written_plus'])} | {cell(result.outcomes['written_minus'])} | "
-                     f"{relaxed} | {planted} | {'pass' if result.passed else 'FAIL'} |")
-    lines += ["", f"## 2. Kit median at {REFERENCE_CORNER}", "",
+        lines.append(f"| {result.kit} | {result.corner} | {result.kind.name} | {shown(result.written)} | "
+                     f"{cell(result, result.outcomes['written_plus'])} | "
+                     f"{cell(result, result.outcomes['written_minus'])} | {relaxed(result)} | {planted} | "
+                     f"{'pass' if verdicts[id(result)] else 'FAIL'} |")
+
+    lines += ["", "## 2. Points between grid points", "",
+              f"Each point lies between the grid points of its table, a listed case or a hold-out point drawn on "
+              f"the table's own grid, the first in its last interval in both axes. The written value there is "
+              f"the table's, interpolated as OpenSTA does. It stands when the direct runs place the boundary "
+              f"within {BOUND_PCT:g} % of the direct value or {BOUND_SEC * PS:g} ps, whichever is larger: the run "
+              f"at the greatest direct value that the written one meets must pass and the run at the least must "
+              f"fail, by the criterion of section 1.", "",
+              "| kit | corner | kind | point | slews | written | greatest | least | relaxed | verdict |",
+              "|-----|--------|------|-------|-------|---------|----------|-------|---------|---------|"]
+    for result in betweens:
+        label = f"| {result.kit} | {result.corner} | {result.kind.name} | {result.where} |"
+        if result.error is not None:
+            lines.append(f"{label} | | | | | cannot run: {result.error} |")
+            continue
+        lines.append(f"{label} {result.slews_shown()} | {shown(result.written)} | "
+                     f"{shown(result.bound[1])}, {cell(result, result.outcomes['written_plus'])} | "
+                     f"{shown(result.bound[0])}, {cell(result, result.outcomes['written_minus'])} | "
+                     f"{relaxed(result)} | {'pass' if verdicts[id(result)] else 'FAIL'} |")
+
+    lines += ["", f"## 3. Kit median at {REFERENCE_CORNER}", "",
               "The written table is interpolated at each index point of the kit's own table that lies within its "
               "range. The table gives the median of the signed error against the kit, in percent of the kit's "
               "value and in ps. It is a report and gates nothing.", "",

@@ -181,6 +181,56 @@ def test_margin_at_and_past_its_crossover():
     assert check.margin(0.0) == pytest.approx(2e-12)
 
 
+@pytest.mark.parametrize("written", [100e-12, -100e-12])
+def test_bounds_past_the_crossover_are_five_percent_of_the_direct_value(written):
+    low, high = check.bounds(written)
+    # the direct value at either bound lies 5 % of itself from the written value
+    for direct in (low, high):
+        assert abs(written - direct) == pytest.approx(0.05 * abs(direct))
+    assert low < written < high
+
+
+def test_bounds_below_the_crossover_are_two_picoseconds():
+    assert check.bounds(10e-12) == pytest.approx((8e-12, 12e-12))
+    assert check.bounds(-10e-12) == pytest.approx((-12e-12, -8e-12))
+    # 2 ps is 5 % of 40 ps, past which the share takes over on each side in turn
+    assert check.bounds(39.9e-12)[1] == pytest.approx(41.9e-12)
+    assert check.bounds(38.1e-12)[1] == pytest.approx(40.1e-12)
+    assert check.bounds(38.1e-12 * 1.05 / 0.95 + 1e-15)[1] > 38.1e-12 * 1.05 / 0.95 + 2e-12
+
+
+def test_hold_out_points_lie_between_grid_points_the_first_in_the_last_interval():
+    table = Table((0.02, 0.4, 1.2), (0.02, 0.4, 1.2), ((1, 2, 3), (4, 5, 6), (7, 8, 9)))
+    found = check.between_points("hd", "tt_000C_0v50", KINDS["setup_rise"], table)
+    assert [where for where, _ in found] == ["hold-out 1", "hold-out 2"]
+    first = found[0][1]
+    assert 0.4 < first[0] < 1.2 and 0.4 < first[1] < 1.2
+    for _, point in found:
+        assert point[0] not in table.index_1 and point[1] not in table.index_2
+    assert found == check.between_points("hd", "tt_000C_0v50", KINDS["setup_rise"], table)
+
+
+def test_listed_points_come_first_for_their_kit_corner_and_table():
+    table = Table((0.003, 0.06, 1.5), (0.003, 0.06, 1.5), ((1, 2, 3), (4, 5, 6), (7, 8, 9)))
+    found = check.between_points("hd", "tt_025C_1v80", KINDS["setup_rise"], table)
+    assert found[0] == ("listed", (0.1, 0.3)) and len(found) == 1 + check.HOLDOUTS
+    assert [where for where, _ in check.between_points("hd", "tt_025C_1v80", KINDS["setup_fall"], table)] == [
+        "hold-out 1", "hold-out 2"]
+    assert check.between_points("hdll", "tt_025C_1v80", KINDS["hold_rise"], table)[0] == ("listed", (0.1, 0.3))
+
+
+def test_a_pulse_width_takes_points_on_its_one_axis():
+    table = Table((0.02, 0.4, 1.2), None, ((0.161, 0.52, 1.13),))
+    found = check.between_points("hd", "tt_025C_1v80", KINDS["clock_high"], table)
+    assert all(len(point) == 1 for _, point in found) and 0.4 < found[0][1][0] < 1.2
+
+
+def test_the_listed_cases_name_known_kinds_and_kits():
+    for case in check.LISTED:
+        assert case.kind in KINDS and case.kit in kits.LAYOUT
+        corners.corner(case.corner)
+
+
 def outcome(passed):
     return Outcome(0.0, 0.0, 0.0, passed, "" if passed else "late")
 
@@ -296,6 +346,46 @@ def test_a_planted_value_within_the_margins_is_a_miss():
     assert "a miss of the check's power" in result.line()
 
 
+def between_judged(boundary, written):
+    """A point between grid points on a cell whose true setup is boundary."""
+    offsets = check.bound_values(written, 2e-9)
+    found = {ident: values(delay=300e-12 * (1.5 if offset < boundary else 1.02), offset=offset)
+             for ident, offset in offsets.items()}
+    found["relaxed"]["delay"] = found["relaxed_near"]["delay"] = 300e-12
+    plan = check.Plan("hd", "tt_025C_1v80", KINDS["setup_rise"], {"related": 1e-10, "constrained": 3e-10},
+                      written, offsets, [], VDD, force=5e-9, where="listed", bound=check.bounds(written))
+    return check.judge(plan, found, plan.force)
+
+
+@pytest.mark.parametrize("share, passed", [(0.999, True), (1.001, False)])
+def test_a_direct_value_just_past_the_greater_bound_fails(share, passed):
+    written = 98.5e-12
+    result = between_judged(share * check.bounds(written)[1], written)
+    assert result.passed is passed
+    assert result.line().startswith("PASS" if passed else "FAIL") and "listed" in result.line()
+
+
+@pytest.mark.parametrize("share, passed", [(1.001, True), (0.999, False)])
+def test_a_direct_value_just_past_the_lesser_bound_fails(share, passed):
+    written = 98.5e-12
+    assert between_judged(share * check.bounds(written)[0], written).passed is passed
+
+
+def test_the_case_of_the_fault_fails():
+    # hd setup_rising rise at 0.1 ns and 0.3 ns: 98.5 ps written, the cell still late at 120 ps
+    assert not between_judged(122e-12, 98.5e-12).passed
+
+
+def test_points_of_a_table_of_two_states_are_judged_apart_from_its_first_point():
+    first = [_member("reset_low", True, True), _member("reset_high", True, False)]
+    between = [_member("reset_low", True, True), _member("reset_high", False, False)]
+    for member in between:
+        member.where, member.slews = "hold-out 1", {"related": 1e-10}
+    verdicts = check.group_verdicts(first + between)
+    assert all(verdicts[id(member)] for member in first)
+    assert not any(verdicts[id(member)] for member in between)
+
+
 # ---------------------------------------------------------------------------
 # Stimulus
 # ---------------------------------------------------------------------------
@@ -359,9 +449,38 @@ def test_a_pulse_of_no_width_cannot_be_drawn():
         check.stimulus(KINDS["clock_high"], setting(), 0.0)
 
 
-def test_edges_that_overlap_cannot_be_drawn():
-    with pytest.raises(ConstraintError, match="starts before"):
-        check.stimulus(KINDS["reset_low"], setting(slew=200e-12), 50e-12)
+@pytest.mark.parametrize("name, width", [("reset_low", 340e-12), ("clock_high", 200e-12)])
+def test_a_pulse_narrower_than_its_edges_adds_them_and_stops_short_of_the_rail(name, width):
+    # RESET_B's edges take 2 x 200 ps / 0.6 = 667 ps at full scale, the CLK's 333 ps
+    found = setting(slew=200e-12)
+    sources, marked, _ = check.stimulus(KINDS[name], found, width)
+    pin = KINDS[name].moved
+    times, volts = np.array(sources[pin][0::2]), np.array(sources[pin][1::2])
+    assert np.all(np.diff(times) > 0)
+    window = (times > found.anchor - 2e-9) & (times < found.anchor + 2e-9)
+    inside = volts[window]
+    if name == "reset_low":
+        assert 0.0 < inside.min() < 0.5 * VDD
+    else:
+        assert 0.5 * VDD < inside.max() < VDD
+    crossed = [time for time, _ in crossings(sources[pin], VDD / 2) if abs(time - found.anchor) < 1e-9]
+    assert crossed[1] - crossed[0] == pytest.approx(width, abs=1e-15)
+
+
+@pytest.mark.parametrize("width, drawn", [(0.999 * 667e-12 / 2, False), (1.001 * 667e-12 / 2, True)])
+def test_a_pulse_below_half_its_edge_cannot_be_drawn(width, drawn):
+    found = setting(slew=200e-12)
+    if drawn:
+        check.stimulus(KINDS["reset_low"], found, width)
+        return
+    with pytest.raises(ConstraintError, match="does not reach the delay threshold"):
+        check.stimulus(KINDS["reset_low"], found, width)
+
+
+def test_an_edge_before_the_window_cannot_be_drawn():
+    found = setting()
+    with pytest.raises(ConstraintError, match="before the window"):
+        check.waveform(found, "CLK", 0, [1e-12])
 
 
 def test_deck_of_one_kind(tmp_path):
@@ -381,6 +500,47 @@ def test_deck_of_one_kind(tmp_path):
     assert text.count("alter @vd[pwl]") == len(found.values)
     assert found.deck.applied[("written_plus", "a_offset")][0] == pytest.approx(73e-12)
     assert found.deck.applied[("written_plus", "a_slew_first")][0] == pytest.approx(20e-12)
+
+
+def test_deck_with_points_between(tmp_path):
+    netlist = tmp_path / "sky130_fd_sc_hd__dfrtp_1.spice"
+    netlist.write_text(".subckt sky130_fd_sc_hd__dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR Q\n.ends\n")
+    kit = SimpleNamespace(models=tmp_path / "models.spice", spinit=tmp_path / "spinit",
+                          cell_name=lambda short: f"sky130_fd_sc_hd__{short}")
+    points = [("listed", (0.1, 0.3)), ("hold-out 1", (0.8, 1.0)), ("hold-out 2", (5.0, 1.0))]
+    found = check.plan("hd", "tt_025C_1v80", KINDS["setup_rise"], small_tables(), ramp_header(), netlist, kit,
+                       corners.corner("tt_025C_1v80"), points)
+    listed = found.between[0][1]
+    # between (0.02, 0.02) = 0.071, (0.02, 0.4) = 0.16, (0.4, 0.02) = 0.052 and (0.4, 0.4) = 0.133
+    u, v = (0.1 - 0.02) / 0.38, (0.3 - 0.02) / 0.38
+    expected = (0.071 + v * (0.16 - 0.071)) * (1 - u) + (0.052 + v * (0.133 - 0.052)) * u
+    assert listed.written == pytest.approx(expected * 1e-9)
+    assert listed.values["written_plus"] == pytest.approx(check.bounds(listed.written)[1])
+    assert listed.slews == pytest.approx({"related": 0.1e-9, "constrained": 0.3e-9})
+    text = found.deck.text
+    runs = len(found.values) + sum(len(item.values) for _, item in found.between)
+    assert text.count("\ntran ") == runs == len(found.deck.expect)
+    assert ("b0_written_plus", "a_offset") in found.deck.applied
+    assert found.deck.applied[("b1_written_minus", "a_slew_second")][0] == pytest.approx(0.8e-9)
+    assert found.deck.applied[("b1_written_minus", "a_slew_first")][0] == pytest.approx(1.0e-9)
+    assert len({line for line in text.splitlines() if line.startswith("tran ")}) == 3
+    # a point that cannot be drawn fails on its own and leaves the others in the deck
+    assert "outside the index" in found.between[2][1].error and not found.between[2][1].runs
+
+
+def test_a_pulse_narrower_than_its_edges_measures_no_slew(tmp_path):
+    netlist = tmp_path / "sky130_fd_sc_hd__dfrtp_1.spice"
+    netlist.write_text(".subckt sky130_fd_sc_hd__dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR Q\n.ends\n")
+    kit = SimpleNamespace(models=tmp_path / "models.spice", spinit=tmp_path / "spinit",
+                          cell_name=lambda short: f"sky130_fd_sc_hd__{short}")
+    # at 1.1 ns the table gives about 1.05 ns, against edges of 1.83 ns at full scale
+    found = check.plan("hd", "tt_025C_1v80", KINDS["clock_high"], small_tables(), ramp_header(), netlist, kit,
+                       corners.corner("tt_025C_1v80"), [("hold-out 1", (1.1,))])
+    expect = found.deck.expect
+    assert "a_slew_first" in expect["written_plus"] and "a_slew_first" in expect["b0_relaxed"]
+    assert "a_slew_first" not in expect["b0_written_plus"] and "a_offset" in expect["b0_written_plus"]
+    assert ("b0_written_minus", "a_slew_second") not in found.deck.applied
+    assert found.deck.applied[("b0_relaxed", "a_slew_second")][0] == pytest.approx(1.1e-9)
 
 
 # ---------------------------------------------------------------------------
@@ -461,7 +621,10 @@ def test_markdown_names_every_result():
     broken = check.Result("hd", "tt_000C_0v50", KINDS["hold_fall"], {}, float("nan"), error="no hold_rising")
     median = check.Median("hd", KINDS["setup_rise"], 9, -13.79, -11.72)
     twice = check.Result("hdll", "tt_000C_0v50", KINDS["recovery"], {}, float("nan"), pending="gapin:cells:dfrtp_1")
-    text = check.markdown([stood, absent, twice, broken], [median], [("hdll", "no written library")])
+    between = between_judged(122e-12, 98.5e-12)
+    text = check.markdown([stood, absent, twice, broken, between], [median], [("hdll", "no written library")])
+    assert "| hd | tt_025C_1v80 | setup_rise | listed | CLK 100 ps, D 300 ps | 98.5 ps | 103.68 ps, fail" in text
+    assert text.rstrip("\n").split("## 3.")[0].count("| FAIL |") == 1
     assert text.count("gapin:cells:dfrtp_1") == 1
     assert "| hd | tt_025C_1v80 | setup_rise | 73 ps | pass" in text
     assert "twice 146 ps caught | pass |" in text
