@@ -97,7 +97,8 @@ class CellResult:
     sweeps:     dict = field(default_factory=dict)           # state name -> Sweep
     reference:  dict = field(default_factory=dict)           # state name -> Figures
     leakage:    dict = field(default_factory=dict)           # when -> W
-    constraints: dict = field(default_factory=dict)          # (timing type, pin, table) -> {slews: value}
+    constraints: dict = field(default_factory=dict)          # (timing type, pin, table) -> flop.Grid
+    left_out:   dict = field(default_factory=dict)           # (timing type, pin) -> reason, not written
     static:     dict = field(default_factory=dict)           # when -> output operating point, V
     retries:    list = field(default_factory=list)
     refines:    int = 0
@@ -178,6 +179,9 @@ class DeckBuilder:
     def new_arc(self, state, slews, loads):
         return Arc(state, slews, loads)
 
+    def refine_rest(self, percent, seconds):
+        """Tables other than arcs and sweeps; a flip-flop refines its constraint tables here."""
+
     def finish_first(self, timing):
         cell = self.result.cell
         for levels in itertools.product((0, 1), repeat=len(cell.inputs)):
@@ -212,13 +216,18 @@ class DeckBuilder:
                     integrator_ohms=measure.INTEGRATOR_OHMS, steps=measure.STEPS, trtol=measure.TRTOL,
                     chgtol=measure.CHGTOL)
 
-    def deck(self, part):
+    def decks(self, part):
+        """The decks of one round, which run side by side."""
+        return [self.deck(part)]
+
+    def deck(self, part, **overrides):
         cell, corner = self.result.cell, self.result.corner
         title = (f"gapin cell={cell.full} kit={cell.kit.name} corner={corner.name} "
                  f"variant={self.result.variant} part={part}")
-        text = spice.render("decks/cell.sp.j2", title=title, **self.context())
+        context = dict(self.context(), **overrides)
+        text = spice.render("decks/cell.sp.j2", title=title, **context)
         expect, applied, bounds = {}, {}, {}
-        for point in self.points:
+        for point in context["transients"]:
             expect[point.id] = point.expected_keys()
             applied.update(measure.applied(point, corner, self.header))
             for edge in point.edges:
@@ -226,7 +235,7 @@ class DeckBuilder:
                     bounds[(point.id, edge.rest[0])] = (
                         measure.OFF_CURRENT, f"driver-off assertion failed, the source current at rest "
                                              f"with {point.pin} at {edge.low:g} V shows the driver on")
-        for item in self.leakage:
+        for item in context["leakage"]:
             expect[item["id"]] = ["i_vpwr", "v_out", "a_temp"]
             applied[(item["id"], "a_temp")] = (corner.temp, 0.01)
         return spice.Deck(title=title, text=text, includes=[cell.kit.models, self.netlist],
@@ -455,7 +464,8 @@ def next_deck(result, header, root):
         for x in table.midpoints(index_1):
             if x not in sweep.midpoints:
                 builder.add(sweep.state, x, sweep.load, "sweepmid", ("sweepmid", name, x))
-    if not builder.points:
+    builder.refine_rest(*bounds[:2])
+    if not builder.size:
         return None
     result.refines += 1
     return builder
@@ -477,6 +487,8 @@ def finish(result):
         fill(arc)
     for sweep in result.sweeps.values():
         fill_sweep(sweep)
+    for grid in result.constraints.values():
+        grid.fill()
 
 
 def fill_sweep(sweep):

@@ -159,13 +159,15 @@ def released_states(inputs, three_state):
 
 
 def left_out(kit_name, corner_name, variant="extracted"):
-    """Cells that the last build of this kit and corner left out, with their reasons."""
+    """Cells that the last build of this kit and corner left out, with their reasons. A left-out
+    constraint group leaves its cell written and is not among them."""
     path = spice.build_dir() / "reports" / f"left_out_{variant}.json"
     if not path.exists():
         raise CheckError(f"no build report {path} of the cells left out")
     try:
         items = json.loads(path.read_text())
-        return [item for item in items if item["kit"] == kit_name and item["corner"] == corner_name]
+        return [item for item in items if item["kit"] == kit_name and item["corner"] == corner_name
+                and "arc" not in item]
     except (ValueError, TypeError, KeyError) as error:
         raise CheckError(f"{path} cannot be read: {error}") from error
 

@@ -57,6 +57,12 @@ def build(arguments):
                                  cell=short, reason=reason))
         results = [outcome.results[short] for short in arguments.cell if short in outcome.results]
 
+        # a constraint group that misses is left out and the cell written without it
+        for result in results:
+            for (timing, pin), reason in getattr(result, "left_out", {}).items():
+                left_out.append(dict(kit=kit_name, corner=corner_name, variant=arguments.variant,
+                                     cell=result.cell.short, arc=f"{timing}/{pin}", reason=reason))
+
         # a cell whose tables cannot be written is left out, with its reason
         if arguments.variant == "extracted":
             writable = []
@@ -108,10 +114,12 @@ def build(arguments):
         for result in results:
             print(f"{kit_name} {corner_name} {result.cell.short}: {result.decks} decks, "
                   f"{result.transients} transients")
-            for arc in result.arcs.values():
-                for name, found in arc.misses.items():
+            misses = [(arc.state.name, arc.misses) for arc in result.arcs.values()]
+            misses += [(grid.name, grid.misses) for grid in result.constraints.values()]
+            for label, report in misses:
+                for name, found in report.items():
                     refinement.append(dict(kit=kit_name, corner=corner_name, cell=result.cell.short,
-                                           state=arc.state.name, table=name, **found))
+                                           state=label, table=name, **found))
 
     # rows of other kits and corners stay from earlier builds
     tag = f"{arguments.variant}"
@@ -136,10 +144,12 @@ def build(arguments):
     datasheet.write_rst(reports / f"datasheet_{tag}.rst", listed, run_name())
     (reports / f"left_out_{tag}.json").write_text(json.dumps(left_out, indent=1))
     (reports / f"refinement_{tag}.json").write_text(json.dumps(refinement, indent=1))
-    if refinement:
-        worst = max(refinement, key=lambda item: min(item["worst_pct"] / characterise.SIGNOFF_PCT,
-                                                     item["worst_ps"] / (characterise.SIGNOFF_SEC * 1e12)))
-        target = sum(item["target_misses"] for item in refinement)
+    # tables of a left-out constraint group are reported but not written
+    written = [item for item in refinement if not item["signoff_misses"]]
+    if written:
+        worst = max(written, key=lambda item: min(item["worst_pct"] / characterise.SIGNOFF_PCT,
+                                                  item["worst_ps"] / (characterise.SIGNOFF_SEC * 1e12)))
+        target = sum(item["target_misses"] for item in written)
         print(f"midpoints past the refinement target of {characterise.MIDPOINT_PCT:g} % and "
               f"{characterise.MIDPOINT_SEC * 1e12:g} ps: {target}, kept, as each lies within the signoff bound of "
               f"{characterise.SIGNOFF_PCT:g} % or {characterise.SIGNOFF_SEC * 1e12:g} ps; worst against that bound: "
@@ -147,9 +157,11 @@ def build(arguments):
               f"{worst['worst_pct']:.2f} % and {worst['worst_ps']:.4g} ps")
     for item in left_out:
         status = 1
-        print(f"left out: {item['kit']} {item['corner']} {item['cell']}: {item['reason']}", file=sys.stderr)
-    verdict = (f"{len(left_out)} cells left out, each with its reason in build/reports/left_out_{tag}.json"
-               if left_out else "every cell written")
+        part = f"{item['cell']} {item['arc']}" if "arc" in item else item["cell"]
+        print(f"left out: {item['kit']} {item['corner']} {part}: {item['reason']}", file=sys.stderr)
+    groups = sum("arc" in item for item in left_out)
+    verdict = (f"{len(left_out) - groups} cells and {groups} constraint groups left out, each with its reason in "
+               f"build/reports/left_out_{tag}.json" if left_out else "every cell written")
     print(f"build took {time.time() - started:.0f} s; {verdict}")
     return status if arguments.strict else 0
 

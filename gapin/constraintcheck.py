@@ -116,10 +116,8 @@ class Listed:
     constrained: float            # ns
 
 
-# Points between the grid points of the 3 by 3 tables of make cells on the
-# tree of commit b7ecc32, where direct runs by the criterion below put the
-# written value past 5 % or 2 ps: setup and removal on the unsafe side,
-# recovery and hold on the safe side.
+# Cases of their own, the points where the 3 by 3 tables of commit b7ecc32
+# missed the bound, setup and removal on the unsafe side
 LISTED = (
     #      kit     corner          kind          CLK    constrained pin
     Listed("hd",   "tt_025C_1v80", "setup_rise", 0.1,   0.3),
@@ -530,7 +528,8 @@ def trial(kit_name, corner_name, kind, tables, header, corner, point, where):
     # A pulse narrower than its edges' full-scale time never reaches a slew threshold, so its runs
     # measure no slew. The relaxed runs of the same point, wide pulses of the same edges, measure it.
     runs = []
-    pulse_full = edge.full_scale(header, slews[kind.moved]) if kind.moved == kind.anchor else 0.0
+    pulse = kind.moved == kind.anchor
+    pulse_full = edge.full_scale(header, slews[kind.moved]) if pulse else 0.0
     for ident, value in values.items():
         sources, marked, anchor_key = stimulus(kind, setting, value)
         runs.append(dict(id=ident, label=f"{where}, offset {shown(value)}", sources=sources, edges=marked,
@@ -538,7 +537,7 @@ def trial(kit_name, corner_name, kind, tables, header, corner, point, where):
                          q_direction="rise" if kind.q_start == 0 else "fall",
                          q_after=min(item["after"] for item in marked), step=step, stop=setting.stop,
                          settled=setting.stop - END * stage, force=setting.stop - FORCE * stage,
-                         overlapped=value < pulse_full))
+                         overlapped=pulse and value < pulse_full))
     return Plan(kit_name, corner_name, kind, {"related": related * TIME_UNIT, "constrained": constrained * TIME_UNIT},
                 written, values, planted, corner.vdd, force=setting.stop - FORCE * stage - anchor, where=where,
                 bound=None if first else bounds(written), runs=runs)

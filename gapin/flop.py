@@ -16,11 +16,12 @@ STORED_SHARE      = 0.1
 SETTLED_SHARE     = 0.1
 DEGRADE           = 1.10
 SEARCH_HALVINGS   = 16
-SEARCH_SECONDS    = 1e-12
-SEARCH_PERCENT    = 1.0
+SEARCH_SECONDS    = 0.5e-12
+SEARCH_PERCENT    = 0.5
 SEARCH_SPAN       = 2.0
 SEARCH_WINDOW     = 3.0
 SEARCH_STEPS      = 400
+SEARCHES_PER_DECK = 12
 LEAKAGE_UNITS     = 1e5
 LEAKAGE_SETTLED   = 0.05
 PROBE_UNIT_FO4    = 20.0
@@ -423,9 +424,107 @@ def arc_tables(rule, state):
 
 
 def constraint_axis(corner_probe):
-    """Slews of the constraint tables, spanning the corner's slew axis."""
+    """First slews of the constraint tables, spanning the corner's slew axis."""
     axis = corner_probe.slew_axis
     return table.geometric_axis(float(axis[0]), float(axis[-1]), CONSTRAINT_POINTS)
+
+
+def table_key(kind):
+    return kind.timing, kind.pin, kind.table
+
+
+# ---------------------------------------------------------------------------
+# Constraint grids
+# ---------------------------------------------------------------------------
+# A grid holds one written table and every kind searched for it. Its points
+# and midpoints are keyed by (related, constrained) slews, a pulse width's by
+# its one slew twice, and each holds the value of every kind there.
+
+@dataclass
+class Grid:
+    kinds:     list
+    index_1:   np.ndarray
+    index_2:   np.ndarray = None       # None for a pulse width
+    points:    dict = field(default_factory=dict)
+    midpoints: dict = field(default_factory=dict)
+    table:     object = None
+    misses:    dict = field(default_factory=dict)
+    inserted:  int = 0
+
+    @property
+    def name(self):
+        return f"{self.kinds[0].timing} on {self.kinds[0].pin}"
+
+    def keys(self):
+        if self.index_2 is None:
+            return [(x, x) for x in self.index_1]
+        return list(itertools.product(self.index_1, self.index_2))
+
+    def middle_keys(self):
+        middles_1 = table.midpoints(self.index_1)
+        if self.index_2 is None:
+            return [(x, x) for x in middles_1]
+        return list(itertools.product(middles_1, table.midpoints(self.index_2)))
+
+    def value(self, found, key):
+        """The greatest value of the table's kinds at a point, the safe one."""
+        values = found[key]
+        missing = [kind for kind in self.kinds if kind not in values]
+        if missing:
+            raise KeyError(f"{self.name} {self.kinds[0].table}: no value of {len(missing)} kinds at {key}")
+        return max(values[kind].value for kind in self.kinds)
+
+    def fill(self):
+        values = np.array([self.value(self.points, key) for key in self.keys()])
+        if self.index_2 is not None:
+            values = values.reshape(len(self.index_1), len(self.index_2))
+        self.table = table.Table(self.index_1, self.index_2, values)
+
+    def middle_values(self):
+        values = np.array([self.value(self.midpoints, key) for key in self.middle_keys()])
+        if self.index_2 is None:
+            return values
+        return values.reshape(len(self.index_1) - 1, len(self.index_2) - 1)
+
+    def missed(self, percent, seconds):
+        """Midpoints where interpolation misses the searched value by more than both bounds."""
+        _, missed = table.midpoint_errors(self.table, self.middle_values(), percent, seconds)
+        return missed
+
+    def refine(self, missed):
+        """Insert the midpoints of missed intervals; whether any axis took a point."""
+        index_1, index_2, added_1, added_2 = table.refine(self.index_1, self.index_2, missed, table.AXIS_LIMIT)
+        if not len(added_1) and not len(added_2):
+            return False
+        self.index_1, self.index_2 = index_1, index_2
+        self.inserted += len(added_1) + len(added_2)
+
+        # a midpoint that became a grid point keeps its searched values
+        for key in self.keys():
+            if key not in self.points and key in self.midpoints:
+                self.points[key] = dict(self.midpoints[key])
+        return True
+
+    def report(self):
+        """Midpoints past the refinement target and past the signoff bound, and the worst."""
+        simulated = self.middle_values()
+        middles_1 = table.midpoints(self.index_1)
+        if self.index_2 is None:
+            looked = np.array([self.table.lookup(x) for x in middles_1])
+        else:
+            looked = np.array([[self.table.lookup(x, y) for y in table.midpoints(self.index_2)] for x in middles_1])
+        absolute = np.abs(looked - simulated)
+        relative = absolute / np.maximum(np.abs(simulated), 1e-30) * 100
+        _, target = table.midpoint_errors(self.table, simulated, characterise.MIDPOINT_PCT,
+                                          characterise.MIDPOINT_SEC)
+        _, bound = table.midpoint_errors(self.table, simulated, characterise.SIGNOFF_PCT, characterise.SIGNOFF_SEC)
+        excess = np.minimum(relative / characterise.SIGNOFF_PCT, absolute / characterise.SIGNOFF_SEC)
+        worst = np.unravel_index(np.argmax(excess), excess.shape)
+        size = (len(self.index_1),) if self.index_2 is None else (len(self.index_1), len(self.index_2))
+        self.misses = {self.kinds[0].table: dict(
+            target_misses=int(target.sum()), signoff_misses=int(bound.sum()), midpoints=int(target.size),
+            worst_pct=float(relative[worst]), worst_ps=float(absolute[worst] * 1e12), size=size)}
+        return self.misses
 
 
 class FlopBuilder(characterise.DeckBuilder):
@@ -477,9 +576,28 @@ class FlopBuilder(characterise.DeckBuilder):
                                                                                       stored)))
         axis = constraint_axis(self.result.probe)
         for kind in kinds(rule):
-            pairs = [(x, x) for x in axis] if pulse(kind) else itertools.product(axis, axis)
-            for related, constrained in pairs:
-                self.add(kind, related, constrained, "search", ("search", kind, related, constrained))
+            grid = self.result.constraints.get(table_key(kind))
+            if grid is None:
+                grid = Grid([], axis.copy(), None if pulse(kind) else axis.copy())
+                self.result.constraints[table_key(kind)] = grid
+            grid.kinds.append(kind)
+        for grid in self.result.constraints.values():
+            self.search_grid(grid)
+
+    def search_grid(self, grid):
+        """A search for every kind at each grid point and midpoint that has no value of it."""
+        for role, keys, found in (("grid", grid.keys(), grid.points), ("midpoint", grid.middle_keys(), grid.midpoints)):
+            for related, constrained in keys:
+                for kind in grid.kinds:
+                    if kind not in found.get((related, constrained), {}):
+                        self.add(kind, related, constrained, "search", ("search", role, kind, related, constrained))
+
+    def refine_rest(self, percent, seconds):
+        """Constraint tables gain points where a midpoint misses, as the timing tables do."""
+        for grid in self.result.constraints.values():
+            missed = grid.missed(percent, seconds)
+            if missed.any() and grid.refine(missed):
+                self.search_grid(grid)
 
     def figures(self, point, raw, header):
         check_stored(point, raw, self.result.corner.vdd)
@@ -505,12 +623,10 @@ class FlopBuilder(characterise.DeckBuilder):
             except measure.MeasureError as failure:
                 self._retry(item.id, str(failure))
                 continue
-            # a table searched from more than one state keeps the greatest value
-            kind = item.kind
-            table_values = result.constraints.setdefault((kind.timing, kind.pin, kind.table), {})
-            key = (item.related, item.constrained)
-            if key not in table_values or value.value > table_values[key].value:
-                table_values[key] = value
+            _, role, kind, related, constrained = self.owners[item.id]
+            grid = result.constraints[table_key(kind)]
+            found = grid.points if role == "grid" else grid.midpoints
+            found.setdefault((related, constrained), {})[kind] = value
 
     def _retry(self, ident, reason):
         state, slew, load, group, owner, stretch = self.requests[ident]
@@ -524,13 +640,24 @@ class FlopBuilder(characterise.DeckBuilder):
                     moving=sorted({kind.pin for kind in kinds(rule) if pulse(kind)}), degrade=DEGRADE,
                     halvings=SEARCH_HALVINGS, percent=SEARCH_PERCENT, seconds=SEARCH_SECONDS)
 
-    def deck(self, part):
-        deck = super().deck(part)
+    def decks(self, part):
+        """The cell's deck with the first searches, and the rest of the searches in decks of their own,
+        so that a round of many searches runs on every core."""
+        chunks = [self.searches[start:start + SEARCHES_PER_DECK]
+                  for start in range(0, len(self.searches), SEARCHES_PER_DECK)] or [[]]
+        found = [self.deck(part, searches=chunks[0])]
+        for number, chunk in enumerate(chunks[1:], 2):
+            found.append(self.deck(f"{part}.{number}", transients=[], leakage=[], quiet=[], searches=chunk))
+        return found
+
+    def deck(self, part, **overrides):
+        deck = super().deck(part, **overrides)
+        context = dict(self.context(), **overrides)
         corner = self.result.corner
-        for item in self.quiet:
+        for item in context["quiet"]:
             deck.expect[item["id"]] = ["i_vpwr", "i_early", "v_out", "a_temp"]
             deck.applied[(item["id"], "a_temp")] = (corner.temp, 0.01)
-        for item in self.searches:
+        for item in context["searches"]:
             keys = ["a_temp", "pass_high", "pass_low", "value", "failing", "halvings"]
             if item.outcome in ("rise", "fall"):
                 keys.append("relaxed")
@@ -552,14 +679,14 @@ class Constraint:
 
     @property
     def resolved(self):
-        """Whether the bracket closed to 1 ps or 1 % within its halvings."""
+        """Whether the bracket closed to 0.5 ps or 0.5 % within its halvings."""
         return self.width < max(SEARCH_SECONDS, SEARCH_PERCENT / 100 * abs(self.value))
 
 
 def judge_search(item, found):
     """The searched value, from a bracket that failed at its low end and passed at its high end.
     At 0.5 V a value near zero lies far below the edges' time, and 16 halvings of a bracket that
-    spans them stop short of 1 ps or 1 %; such a value is kept with its bracket, which the
+    spans them stop short of 0.5 ps or 0.5 %; such a value is kept with its bracket, which the
     report lists, because the passing end is safe."""
     if found["pass_high"] != 1:
         raise measure.MeasureError(f"{item.id}: the relaxed end {item.high:.4g} s of {item.kind.timing} "

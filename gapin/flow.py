@@ -136,6 +136,24 @@ def _absorb(outcome, result, builder, values, error, header):
     return True
 
 
+def run_builders(builders, part, jobs):
+    """Every deck of each builder side by side, and each builder's values over its decks, or the
+    errors of those that failed."""
+    decks, owners = [], []
+    for number, builder in enumerate(builders):
+        for deck in builder.decks(part):
+            decks.append(deck)
+            owners.append(number)
+    values = [{} for _ in builders]
+    errors = [[] for _ in builders]
+    for number, (found, error) in zip(owners, spice.run_all(decks, jobs)):
+        if error:
+            errors[number].append(error)
+        else:
+            values[number].update(found)
+    return [(None, "\n".join(error)) if error else (value, None) for value, error in zip(values, errors)]
+
+
 def run(kit_names, corner_names, shorts, root, variant="extracted", timing=True, jobs=None):
     jobs = jobs or spice.default_jobs()
     pairs = [(k, c) for k in kit_names for c in corner_names]
@@ -172,7 +190,7 @@ def run(kit_names, corner_names, shorts, root, variant="extracted", timing=True,
     work.sort(key=lambda item: -item[2].size)
     live = []
     for (outcome, result, builder, header), (values, error) in zip(
-            work, spice.run_all([item[2].deck("first") for item in work], jobs)):
+            work, run_builders([item[2] for item in work], "first", jobs)):
         outcome.results[result.cell.short] = result
         if _absorb(outcome, result, builder, values, error, header):
             live.append((outcome, result, header))
@@ -193,7 +211,7 @@ def run(kit_names, corner_names, shorts, root, variant="extracted", timing=True,
                 work.append((outcome, result, builder, header))
         if not work:
             break
-        found = spice.run_all([item[2].deck(f"round{part}") for item in work], jobs)
+        found = run_builders([item[2] for item in work], f"round{part}", jobs)
         for (outcome, result, builder, header), (values, error) in zip(work, found):
             _absorb(outcome, result, builder, values, error, header)
 
@@ -207,16 +225,38 @@ def run(kit_names, corner_names, shorts, root, variant="extracted", timing=True,
             continue
         characterise.finish(result)
 
-        # a table that still misses the signoff bound between grid points, its axes at their
-        # limit, leaves the cell out
-        missed = []
-        for arc in result.arcs.values():
-            for name, found in characterise.midpoint_report(arc).items():
-                if found["signoff_misses"]:
-                    missed.append(f"{arc.state.name} {name} off by {found['worst_pct']:.2f} % and "
-                                  f"{found['worst_ps']:.2f} ps at a midpoint with {found['size'][0]} by "
-                                  f"{found['size'][1]} points, the axis limit being {table.AXIS_LIMIT}")
+        missed = signoff_misses(result)
         if missed:
             outcome.failed[short] = "; ".join(missed)
             outcome.results.pop(short, None)
+            continue
+        result.left_out = constraint_misses(result)
     return outcomes
+
+
+def signoff_misses(result):
+    """Each timing table that still misses the signoff bound at a midpoint, its axes at their limit,
+    which leaves the cell out. A constraint table that misses leaves its group out (constraint_misses)."""
+    missed = []
+    for arc in result.arcs.values():
+        for name, found in characterise.midpoint_report(arc).items():
+            if found["signoff_misses"]:
+                missed.append(f"{arc.state.name} {name} {miss_text(found)}")
+    return missed
+
+
+def constraint_misses(result):
+    """Constraint groups left out of the written library, each as (timing, pin) with its reason: a
+    table of the group still misses the signoff bound at a midpoint after its last refinement."""
+    missed = {}
+    for grid in result.constraints.values():
+        for name, found in grid.report().items():
+            if found["signoff_misses"]:
+                kind = grid.kinds[0]
+                missed.setdefault((kind.timing, kind.pin), []).append(f"{name} {miss_text(found)}")
+    return {key: "; ".join(reasons) for key, reasons in missed.items()}
+
+
+def miss_text(found):
+    return (f"off by {found['worst_pct']:.2f} % and {found['worst_ps']:.2f} ps at a midpoint with "
+            f"{' by '.join(str(size) for size in found['size'])} points, the axis limit being {table.AXIS_LIMIT}")

@@ -466,23 +466,19 @@ def constraint_checks(result, templates, pin):
     rule = result.cell.spec.flop
     groups = {}
     for kind in flop.kinds(rule):
-        if kind.pin != pin:
+        if kind.pin != pin or (kind.timing, kind.pin) in getattr(result, "left_out", {}):
             continue
-        found = result.constraints[(kind.timing, kind.pin, kind.table)]
-        slews_1 = sorted({related for related, _ in found})
+        item = result.constraints[flop.table_key(kind)].table
         related = pin if flop.pulse(kind) else kind.related
         group = groups.setdefault(kind.timing, dict(related=related, kind=kind.timing, tables={}, note=None))
         if flop.pulse(kind):
             group["tables"][kind.table] = dict(
-                index_1=_axis(slews_1, NS), entries=[number(found[(x, x)].value * NS) for x in slews_1],
-                template=templates.name("lu_table_template", "pulse", CONSTRAINT[:1], (len(slews_1),)))
+                index_1=_axis(item.index_1, NS), entries=[number(value * NS) for value in item.values],
+                template=templates.name("lu_table_template", "pulse", CONSTRAINT[:1], (len(item.index_1),)))
             continue
-        slews_2 = sorted({constrained for _, constrained in found})
-        values = [[found[(x, y)].value for y in slews_2] for x in slews_1]
-        item = table.Table(np.array(slews_1), np.array(slews_2), np.array(values))
         group["tables"][kind.table] = dict(_table2(item, item.values, scale_2=NS, scale=NS),
                                            template=templates.name("lu_table_template", "constraint", CONSTRAINT,
-                                                                   (len(slews_1), len(slews_2))))
+                                                                   (len(item.index_1), len(item.index_2))))
     for group in groups.values():
         group["note"] = (f"bisection to {flop.SEARCH_SECONDS * 1e12:g} ps or {flop.SEARCH_PERCENT:g} %, Q loaded "
                          f"with {flop.CONSTRAINT_LOAD * 1e15:g} fF; passes where Q settles and the clock to Q "

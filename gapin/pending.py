@@ -58,15 +58,20 @@ def accuracy_rows(rows):
 
 
 def needle(item):
-    """The part of a pending key that names a left-out cell, or a left-out corner."""
+    """The part of a pending key that names a left-out cell, constraint group or corner."""
     if item["cell"] is None:
         return f"liberty:{item['corner']}/present"
+    if "arc" in item:
+        return f"sky130_fd_sc_{item['kit']}__{item['cell']}/{item['corner']}/{item['arc']}"
     return f"sky130_fd_sc_{item['kit']}__{item['cell']}/{item['corner']}"
 
 
 def names(key, item):
-    """Whether a row's key names the left-out item; a corner row must be one of the item's kit."""
+    """Whether a row's key names the left-out item; a corner row must be one of the item's kit, and a
+    row of a left-out constraint group names no whole cell."""
     if needle(item) not in key:
+        return False
+    if "arc" not in item and key.split(":")[1] == "constraint":
         return False
     return item["cell"] is not None or key.split(":")[0].split("_")[0] == item["kit"]
 
@@ -141,7 +146,8 @@ def main(argv=None):
     for report in sorted((spice.build_dir() / "reports").glob("left_out_*.json")):
         left_out += json.loads(report.read_text())
     for item in unlisted(rows, left_out):
-        print(f"FAIL  {item['kit']} {item['cell'] or 'corner'} at {item['corner']} was left out with no pending row: "
+        part = f"{item['cell']} {item['arc']}" if "arc" in item else item["cell"] or "corner"
+        print(f"FAIL  {item['kit']} {part} at {item['corner']} was left out with no pending row: "
               f"{item['reason'][:200]}")
         status = 1
     return status

@@ -181,22 +181,35 @@ def test_margin_at_and_past_its_crossover():
     assert check.margin(0.0) == pytest.approx(2e-12)
 
 
+def ps(value):
+    return round(value * 1e12, 9)
+
+
 @pytest.mark.parametrize("written", [100e-12, -100e-12])
 def test_bounds_past_the_crossover_are_five_percent_of_the_direct_value(written):
     low, high = check.bounds(written)
     # the direct value at either bound lies 5 % of itself from the written value
     for direct in (low, high):
-        assert abs(written - direct) == pytest.approx(0.05 * abs(direct))
+        assert ps(abs(written - direct)) == pytest.approx(ps(0.05 * abs(direct)), abs=1e-6)
     assert low < written < high
 
 
-def test_bounds_below_the_crossover_are_two_picoseconds():
-    assert check.bounds(10e-12) == pytest.approx((8e-12, 12e-12))
-    assert check.bounds(-10e-12) == pytest.approx((-12e-12, -8e-12))
-    # 2 ps is 5 % of 40 ps, past which the share takes over on each side in turn
-    assert check.bounds(39.9e-12)[1] == pytest.approx(41.9e-12)
-    assert check.bounds(38.1e-12)[1] == pytest.approx(40.1e-12)
-    assert check.bounds(38.1e-12 * 1.05 / 0.95 + 1e-15)[1] > 38.1e-12 * 1.05 / 0.95 + 2e-12
+@pytest.mark.parametrize("sign", [1, -1])
+def test_bounds_below_the_crossover_are_two_picoseconds(sign):
+    low, high = sorted(sign * value for value in (8.0, 12.0))
+    assert tuple(map(ps, check.bounds(sign * 10e-12))) == pytest.approx((low, high), abs=1e-6)
+
+
+@pytest.mark.parametrize("written, high", [(37.9, 37.9 + 2), (38.1, 38.1 / 0.95)])
+def test_greater_bound_just_either_side_of_its_crossover(written, high):
+    # 2 ps above the written value is 5 % of the direct value there at 38 ps
+    assert ps(check.bounds(written * 1e-12)[1]) == pytest.approx(high, abs=1e-6)
+
+
+@pytest.mark.parametrize("written, low", [(41.9, 41.9 - 2), (42.1, 42.1 / 1.05)])
+def test_lesser_bound_just_either_side_of_its_crossover(written, low):
+    # 2 ps below the written value is 5 % of the direct value there at 42 ps
+    assert ps(check.bounds(written * 1e-12)[0]) == pytest.approx(low, abs=1e-6)
 
 
 def test_hold_out_points_lie_between_grid_points_the_first_in_the_last_interval():
@@ -514,7 +527,7 @@ def test_deck_with_points_between(tmp_path):
     # between (0.02, 0.02) = 0.071, (0.02, 0.4) = 0.16, (0.4, 0.02) = 0.052 and (0.4, 0.4) = 0.133
     u, v = (0.1 - 0.02) / 0.38, (0.3 - 0.02) / 0.38
     expected = (0.071 + v * (0.16 - 0.071)) * (1 - u) + (0.052 + v * (0.133 - 0.052)) * u
-    assert listed.written == pytest.approx(expected * 1e-9)
+    assert ps(listed.written) == pytest.approx(expected * 1e3, abs=1e-6)
     assert listed.values["written_plus"] == pytest.approx(check.bounds(listed.written)[1])
     assert listed.slews == pytest.approx({"related": 0.1e-9, "constrained": 0.3e-9})
     text = found.deck.text
@@ -526,6 +539,17 @@ def test_deck_with_points_between(tmp_path):
     assert len({line for line in text.splitlines() if line.startswith("tran ")}) == 3
     # a point that cannot be drawn fails on its own and leaves the others in the deck
     assert "outside the index" in found.between[2][1].error and not found.between[2][1].runs
+
+
+def test_every_run_of_a_negative_value_measures_its_slews(tmp_path):
+    netlist = tmp_path / "sky130_fd_sc_hd__dfrtp_1.spice"
+    netlist.write_text(".subckt sky130_fd_sc_hd__dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR Q\n.ends\n")
+    kit = SimpleNamespace(models=tmp_path / "models.spice", spinit=tmp_path / "spinit",
+                          cell_name=lambda short: f"sky130_fd_sc_hd__{short}")
+    found = check.plan("hd", "tt_025C_1v80", KINDS["hold_rise"], small_tables(), ramp_header(), netlist, kit,
+                       corners.corner("tt_025C_1v80"), [("hold-out 1", (0.1, 0.3))])
+    assert found.values["written_minus"] < 0 and found.between[0][1].values["written_minus"] < 0
+    assert all("a_slew_first" in keys and "a_slew_second" in keys for keys in found.deck.expect.values())
 
 
 def test_a_pulse_narrower_than_its_edges_measures_no_slew(tmp_path):

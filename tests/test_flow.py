@@ -19,7 +19,8 @@ def test_first_decks(monkeypatch):
     def first_deck(result, header, root, timing=True):
         points = [object()] * (2 if result.cell.short == "inv_8" else 5)
         title = f"{result.cell.full} {result.corner.name}"
-        return SimpleNamespace(points=points, size=2 * len(points), deck=lambda part: SimpleNamespace(title=f"{title} {part}"))
+        return SimpleNamespace(points=points, size=2 * len(points),
+                               decks=lambda part: [SimpleNamespace(title=f"{title} {part}")])
 
     def run_all(decks, jobs=None):
         calls.append([deck.title for deck in decks])
@@ -36,6 +37,22 @@ def test_first_decks(monkeypatch):
     assert len(set(calls[0])) == len(calls[0]) == 8 and all(title.endswith(" first") for title in calls[0])
     assert all("a21oi_1" in title for title in calls[0][:4])
     assert all(len(outcome.failed) == len(CELLS) for outcome in outcomes.values())
+
+
+def test_builder_values_over_its_decks(monkeypatch):
+    split = SimpleNamespace(decks=lambda part: [SimpleNamespace(title=f"split {part}"),
+                                                SimpleNamespace(title=f"split {part}.2")])
+    single = SimpleNamespace(decks=lambda part: [SimpleNamespace(title=f"single {part}")])
+    found = {"split round1": {"c0": 1}, "split round1.2": {"c1": 2}, "single round1": {"t0": 3}}
+    monkeypatch.setattr(flow.spice, "run_all", lambda decks, jobs=None: [(found[deck.title], None) for deck in decks])
+    assert flow.run_builders([split, single], "round1", 2) == [({"c0": 1, "c1": 2}, None), ({"t0": 3}, None)]
+
+    # one failed deck fails its builder alone
+    def run_all(decks, jobs=None):
+        return [(None, "ngspice exit code 1") if deck.title.endswith(".2") else (found[deck.title], None)
+                for deck in decks]
+    monkeypatch.setattr(flow.spice, "run_all", run_all)
+    assert flow.run_builders([split, single], "round1", 2) == [(None, "ngspice exit code 1"), ({"t0": 3}, None)]
 
 
 def test_corner_without_a_recorded_edge(monkeypatch, tmp_path):

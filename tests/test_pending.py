@@ -115,6 +115,20 @@ def test_unlisted_corner():
     assert pending.unlisted([("hdll_lowv:liberty:tt_000C_0v50/present", "left out")], [corner]) == [corner]
 
 
+def test_unlisted_constraint_group():
+    group = dict(left("hd", "dfrtp_1"), corner="tt_000C_0v50", arc="setup_rising/D")
+    other = dict(group, arc="hold_rising/D")
+    rows = [("gapin:constraint:sky130_fd_sc_hd__dfrtp_1/tt_000C_0v50/setup_rising/D", "off by 40 %")]
+    assert pending.unlisted(rows, [group, other]) == [other]
+
+    # a group's row leaves a whole cell left out unlisted, and a cell's row names none of its groups
+    cell = dict(left("hd", "dfrtp_1"), corner="tt_000C_0v50")
+    assert pending.unlisted(rows, [cell]) == [cell]
+    cell_rows = [("hd_lowv_cells:liberty:sky130_fd_sc_hd__dfrtp_1/tt_000C_0v50/present", "left out")]
+    assert pending.unlisted(cell_rows, [group]) == [group]
+    assert not pending.accuracy_rows(rows)
+
+
 # ---------------------------------------------------------------------------
 # Command
 # ---------------------------------------------------------------------------

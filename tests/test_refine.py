@@ -59,6 +59,13 @@ class Builder:
     def add(self, *request):
         self.points.append(request)
 
+    def refine_rest(self, percent, seconds):
+        pass
+
+    @property
+    def size(self):
+        return len(self.points)
+
 
 @pytest.fixture
 def deck_stubs(monkeypatch):
