@@ -521,9 +521,14 @@ class Grid:
         excess = np.minimum(relative / characterise.SIGNOFF_PCT, absolute / characterise.SIGNOFF_SEC)
         worst = np.unravel_index(np.argmax(excess), excess.shape)
         size = (len(self.index_1),) if self.index_2 is None else (len(self.index_1), len(self.index_2))
+        # brackets that 16 halvings left open, at 0.5 V near zero
+        searched = [value for found in (self.points, self.midpoints) for values in found.values()
+                    for kind, value in values.items() if kind in self.kinds]
+        opened = [value.width for value in searched if not value.resolved]
         self.misses = {self.kinds[0].table: dict(
             target_misses=int(target.sum()), signoff_misses=int(bound.sum()), midpoints=int(target.size),
-            worst_pct=float(relative[worst]), worst_ps=float(absolute[worst] * 1e12), size=size)}
+            worst_pct=float(relative[worst]), worst_ps=float(absolute[worst] * 1e12), size=size,
+            open_brackets=len(opened), widest_open_ps=float(max(opened, default=0.0) * 1e12))}
         return self.misses
 
 
@@ -686,8 +691,8 @@ class Constraint:
 def judge_search(item, found):
     """The searched value, from a bracket that failed at its low end and passed at its high end.
     At 0.5 V a value near zero lies far below the edges' time, and 16 halvings of a bracket that
-    spans them stop short of 0.5 ps or 0.5 %; such a value is kept with its bracket, which the
-    report lists, because the passing end is safe."""
+    spans them stop short of 0.5 ps or 0.5 %; such a value is kept, because the passing end is safe,
+    and the refinement report counts it with its table."""
     if found["pass_high"] != 1:
         raise measure.MeasureError(f"{item.id}: the relaxed end {item.high:.4g} s of {item.kind.timing} "
                                    f"{item.kind.table} does not pass")

@@ -376,6 +376,21 @@ def test_report_names_the_worst_midpoint():
     found = grid.report()["rise_constraint"]
     assert found["signoff_misses"] == 1 and found["target_misses"] == 1 and found["size"] == (3, 3)
     assert found["worst_pct"] == pytest.approx(10.0)
+    assert found["open_brackets"] == 0 and found["widest_open_ps"] == 0
+
+
+def test_report_counts_the_brackets_left_open():
+    grid = filled_grid([SETUP_RISE], AXIS, lambda x, y: 1e-10 + x + y)
+    point, middle = grid.keys()[4], grid.middle_keys()[1]
+    grid.points[point] = {SETUP_RISE: flop.Constraint(value=1e-9, failing=1e-9 - 6e-12, halvings=16)}
+    grid.midpoints[middle] = {SETUP_RISE: flop.Constraint(value=1e-9, failing=1e-9 - 5.1e-12, halvings=16)}
+    found = grid.report()["rise_constraint"]
+    assert found["open_brackets"] == 2 and found["widest_open_ps"] == pytest.approx(6.0)
+
+    # just inside 0.5 % of 1 ns the bracket is closed
+    grid.points[point] = {SETUP_RISE: flop.Constraint(value=1e-9, failing=1e-9 - 4.9e-12, halvings=16)}
+    grid.midpoints[middle] = {SETUP_RISE: constraint(grid.table.lookup(*middle))}
+    assert grid.report()["rise_constraint"]["open_brackets"] == 0
 
 
 def test_a_constraint_table_past_the_signoff_bound_leaves_its_group_out():
