@@ -464,7 +464,10 @@ def next_deck(result, header, root):
         for x in table.midpoints(index_1):
             if x not in sweep.midpoints:
                 builder.add(sweep.state, x, sweep.load, "sweepmid", ("sweepmid", name, x))
-    builder.refine_rest(*bounds[:2])
+    # Constraint tables refine to the target in every deck. Their own check judges points between
+    # grid points at the signoff bound, and a table refined only to that bound at its midpoints
+    # missed it elsewhere in the same interval.
+    builder.refine_rest(MIDPOINT_PCT, MIDPOINT_SEC)
     if not builder.size:
         return None
     result.refines += 1

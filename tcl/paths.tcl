@@ -31,11 +31,13 @@ foreach {name from to} $::env(GAPIN_PATHS) {
 }
 
 # register paths from the launch clock pin to the capture data pin, one report
-# for each edge of the launch output
+# for each edge of the launch output. The arrival is reported also where the
+# capture flop has no setup or hold group, which the build leaves out when its
+# table misses between grid points (dfrtp_1 at tt_000C_0v50).
 foreach {name from through to} $::env(GAPIN_REGISTERS) {
   foreach kind {max min} {
     foreach edge {rise fall} {
-      report_checks -path_delay $kind -from [get_pins $from] -${edge}_through [get_pins $through] \
+      report_checks -unconstrained -path_delay $kind -from [get_pins $from] -${edge}_through [get_pins $through] \
         -to [get_pins $to] -format json > $out/${name}_${kind}_${edge}.json
     }
   }

@@ -60,7 +60,7 @@ class Builder:
         self.points.append(request)
 
     def refine_rest(self, percent, seconds):
-        pass
+        self.rest = (percent, seconds)
 
     @property
     def size(self):
@@ -91,6 +91,13 @@ def test_refinement_after_target_decks(deck_stubs, refines, offset, refined):
     builder = characterise.next_deck(result, None, None)
     assert (builder is not None) is refined
     assert result.refines == refines + refined
+
+
+@pytest.mark.parametrize("refines", [0, 2, 5])
+def test_constraint_tables_refine_to_the_target_in_every_deck(deck_stubs, refines):
+    result = arc_result(arc(0.130e-15), refines)
+    builder = characterise.next_deck(result, None, None)
+    assert builder.rest == (characterise.MIDPOINT_PCT, characterise.MIDPOINT_SEC) == (2.5, 1e-12)
 
 
 def test_refinement_stops_at_axis_limit(deck_stubs, monkeypatch):
