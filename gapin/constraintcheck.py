@@ -351,6 +351,23 @@ def clock_to_q(tables, slew):
 # Pending rows
 # ---------------------------------------------------------------------------
 
+def group_row(kit_name, corner_name, kind, rows):
+    """The pending row of a constraint group that the build left out of the written library."""
+    key = f"gapin:constraint:{cell_name(kit_name)}/{corner_name}/{kind.timing}/{kind.pin}"
+    return key if key in {found for found, _ in rows} else None
+
+
+def written_table(tables, kind, kit_name, corner_name, rows):
+    """The kind's written table, or None where its group is absent and a pending row names it."""
+    try:
+        return constraint_table(tables, kind)
+    except ConstraintError:
+        if not any(key[:2] == (kind.pin, kind.timing) for key in tables) and group_row(
+                kit_name, corner_name, kind, rows):
+            return None
+        raise
+
+
 def pending_row(kit_name, corner_name, rows):
     """The pending row that names dfrtp_1 of this kit at this corner, or the cell at large."""
     needle = f"{cell_name(kit_name)}/{corner_name}"
@@ -710,6 +727,9 @@ class Result:
 
     def line(self):
         if self.error is None and self.pending is not None:
+            if ":constraint:" in self.pending:
+                return (f"not run  {self.kit} {self.corner} {self.kind.name}: {self.kind.timing} on {self.kind.pin} "
+                        f"is not in the written library, pending row {self.pending}")
             return f"not run  {self.kit} {self.corner}: {CELL} is not in the written library, pending row {self.pending}"
         label = f"{self.kit:4} {self.corner:12} {self.kind.name:10}"
         if self.where != "first grid point":
@@ -853,7 +873,12 @@ def check(kit_name, corner_name, liberty_root, rows_pending, jobs):
     plans, results = [], []
     for kind, result in zip(KINDS, blank):
         try:
-            points = between_points(kit_name, corner_name, kind, constraint_table(tables, kind))
+            found = written_table(tables, kind, kit_name, corner_name, rows_pending)
+            if found is None:
+                result.pending = group_row(kit_name, corner_name, kind, rows_pending)
+                plans.append(None)
+                continue
+            points = between_points(kit_name, corner_name, kind, found)
             plans.append(plan(kit_name, corner_name, kind, tables, header, netlist, kit, corner, points))
         except (ConstraintError, edge.EdgeError, kits.KitError) as error:
             result.error = str(error)
@@ -880,11 +905,17 @@ def check(kit_name, corner_name, liberty_root, rows_pending, jobs):
     return results
 
 
-def medians(kit_name, liberty_root):
+def medians(kit_name, liberty_root, rows=()):
     path = Path(liberty_root) / kit_name / f"{REFERENCE_CORNER}.lib"
     written = timing_tables(written_cell(path, kit_name))
     shipped = timing_tables(kit_cell(kit_name))
-    return [median_of(kit_name, kind, written, shipped) for kind in KINDS]
+    found = []
+    for kind in KINDS:
+        if written_table(written, kind, kit_name, REFERENCE_CORNER, rows) is None:
+            found.append(Median(kit_name, kind, 0, math.nan, math.nan, "left out of the written library"))
+            continue
+        found.append(median_of(kit_name, kind, written, shipped))
+    return found
 
 
 def markdown(results, found, failures):
@@ -917,7 +948,8 @@ def markdown(results, found, failures):
 
     for result in firsts:
         if result.error is None and result.pending is not None:
-            row = f"| {result.kit} | {result.corner} | all | | | | | | not run, pending row {result.pending} |"
+            named = result.kind.name if ":constraint:" in result.pending else "all"
+            row = f"| {result.kit} | {result.corner} | {named} | | | | | | not run, pending row {result.pending} |"
             if row not in lines:
                 lines.append(row)
             continue
@@ -1012,7 +1044,7 @@ def main(argv=None):
     reported, failures = [], []
     for kit_name in kit_names:
         try:
-            found = medians(kit_name, root)
+            found = medians(kit_name, root, rows_pending)
         except ConstraintError as error:
             print(f"not reported  {kit_name}: {error}")
             failures.append((kit_name, str(error)))

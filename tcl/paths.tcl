@@ -34,6 +34,10 @@ foreach {name from to} $::env(GAPIN_PATHS) {
 # for each edge of the launch output. The arrival is reported also where the
 # capture flop has no setup or hold group, which the build leaves out when its
 # table misses between grid points (dfrtp_1 at tt_000C_0v50).
+# Without a clock a register path times nothing, and the report is refused.
+if {[llength $::env(GAPIN_REGISTERS)] && ![llength [all_clocks]]} {
+  puts "error: the register paths have no clock"
+}
 foreach {name from through to} $::env(GAPIN_REGISTERS) {
   foreach kind {max min} {
     foreach edge {rise fall} {

@@ -696,3 +696,22 @@ def test_a_planted_value_that_both_states_accept_is_missed():
                _member("reset_high", True, False, planted=((True, False),))]
     verdicts = check.group_verdicts(members)
     assert not any(verdicts[id(member)] for member in members)
+
+
+def test_a_left_out_group_needs_its_own_row():
+    tables = {key: value for key, value in small_tables().items() if key[1] != "recovery_rising"}
+    kind = KINDS["recovery"]
+    row = "gapin:constraint:sky130_fd_sc_hd__dfrtp_1/tt_025C_1v80/recovery_rising/RESET_B"
+    assert check.written_table(tables, kind, "hd", "tt_025C_1v80", [(row, "left out")]) is None
+
+    # without the row, at another corner, or under the cell's row the absent table fails
+    for rows, corner in (([], "tt_025C_1v80"), ([(row, "left out")], "tt_000C_0v50"),
+                         ([("gapin:cells:dfrtp_1", "not yet")], "tt_025C_1v80")):
+        with pytest.raises(ConstraintError):
+            check.written_table(tables, kind, "hd", corner, rows)
+
+    # a written table runs whatever the list holds, and a row of one group covers no other
+    assert check.written_table(small_tables(), kind, "hd", "tt_025C_1v80", [(row, "left out")]) is not None
+    with pytest.raises(ConstraintError):
+        check.written_table({key: value for key, value in tables.items() if key[1] != "removal_rising"},
+                            KINDS["removal"], "hd", "tt_025C_1v80", [(row, "left out")])

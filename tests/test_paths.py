@@ -399,10 +399,10 @@ def test_register_launch_data_level(tmp_path):
 
 
 def test_register_without_clock(tmp_path):
-    # with no clock the capture D pin is no endpoint of a timed path, and the report is refused
+    # with no clock a register path times nothing, and the report is refused
     constraints = paths.sdc([RECEIVER], {"r1": 0.11e-9}).replace("create_clock", "# create_clock")
     constraints = constraints.replace("set_propagated_clock", "# set_propagated_clock")
-    with pytest.raises(PathError, match="0 paths reported"):
+    with pytest.raises(PathError, match="the register paths have no clock"):
         paths.sta_arrivals(REGISTER, paths.verilog(KIT, [RECEIVER], FLOPPED), constraints, [RECEIVER], tmp_path)
 
 
