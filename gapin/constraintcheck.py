@@ -508,15 +508,16 @@ def bound_values(written, relaxed):
     return {"relaxed": relaxed, "relaxed_near": NEAR * relaxed, "written_plus": high, "written_minus": low}
 
 
-def planted_values(kind, written, tables, point):
+def planted_values(kind, written, tables, point, left_out=()):
+    """Twice and half the value, and the other kind's value unless its group is left out and listed."""
     planted = [("twice", 2 * written), ("half", 0.5 * written)]
-    if kind.other:
+    if kind.other and kind.other not in left_out:
         other = interpolate(constraint_table(tables, kind, kind.other), *point) * TIME_UNIT
         planted.append(("other", other))
     return planted
 
 
-def trial(kit_name, corner_name, kind, tables, header, corner, point, where):
+def trial(kit_name, corner_name, kind, tables, header, corner, point, where, left_out=()):
     """The runs of one point and their timeline. The first grid point runs the written value each side of
     the margin with the planted values, a point between grid points the bounds each side."""
     table = constraint_table(tables, kind)
@@ -532,7 +533,7 @@ def trial(kit_name, corner_name, kind, tables, header, corner, point, where):
     stage = delay + transition + full
     relaxed = RELAXED * stage
     first = where == "first grid point"
-    planted = planted_values(kind, written, tables, point) if first else []
+    planted = planted_values(kind, written, tables, point, left_out) if first else []
     values = run_values(written, planted, relaxed) if first else bound_values(written, relaxed)
     span = max(relaxed, max(abs(value) for value in values.values())) + stage
     anchor = PRELUDE * stage + span
@@ -560,11 +561,11 @@ def trial(kit_name, corner_name, kind, tables, header, corner, point, where):
                 bound=None if first else bounds(written), runs=runs)
 
 
-def plan(kit_name, corner_name, kind, tables, header, netlist, kit, corner, points=()):
+def plan(kit_name, corner_name, kind, tables, header, netlist, kit, corner, points=(), left_out=()):
     """The deck of one kind: its first grid point, and each (where, point) between grid points."""
     table = constraint_table(tables, kind)
     first = (table.index_1[0],) if table.index_2 is None else (table.index_1[0], table.index_2[0])
-    found = trial(kit_name, corner_name, kind, tables, header, corner, first, "first grid point")
+    found = trial(kit_name, corner_name, kind, tables, header, corner, first, "first grid point", left_out)
     for number, (where, point) in enumerate(points):
         try:
             item = trial(kit_name, corner_name, kind, tables, header, corner, point, where)
@@ -871,6 +872,13 @@ def check(kit_name, corner_name, liberty_root, rows_pending, jobs):
     header = edge.corner_header(kit, corner)
     netlist = netlists.extracted_netlist(kit, CELL, spice.ROOT)
     plans, results = [], []
+    left_out = set()
+    for kind in KINDS:
+        try:
+            if written_table(tables, kind, kit_name, corner_name, rows_pending) is None:
+                left_out.add(kind.timing)
+        except ConstraintError:
+            pass
     for kind, result in zip(KINDS, blank):
         try:
             found = written_table(tables, kind, kit_name, corner_name, rows_pending)
@@ -879,7 +887,7 @@ def check(kit_name, corner_name, liberty_root, rows_pending, jobs):
                 plans.append(None)
                 continue
             points = between_points(kit_name, corner_name, kind, found)
-            plans.append(plan(kit_name, corner_name, kind, tables, header, netlist, kit, corner, points))
+            plans.append(plan(kit_name, corner_name, kind, tables, header, netlist, kit, corner, points, left_out))
         except (ConstraintError, edge.EdgeError, kits.KitError) as error:
             result.error = str(error)
             plans.append(None)

@@ -71,6 +71,14 @@ def test_planted_values_take_the_other_kind_at_the_same_point():
     assert set(dict(check.planted_values(KINDS["clock_low"], 207e-12, tables, (0.02,)))) == {"twice", "half"}
 
 
+def test_a_left_out_other_kind_plants_no_value():
+    tables = {key: value for key, value in small_tables().items() if key[1] != "recovery_rising"}
+    planted = dict(check.planted_values(KINDS["removal"], 112e-12, tables, (0.02, 0.02), {"recovery_rising"}))
+    assert set(planted) == {"twice", "half"}
+    with pytest.raises(ConstraintError):
+        check.planted_values(KINDS["removal"], 112e-12, tables, (0.02, 0.02))
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(ConstraintError, match="no written library"):
         check.written_cell(tmp_path / "hd" / "tt_025C_1v80.lib", "hd")
