@@ -25,7 +25,10 @@
 # 1.8 V and 290 s at 0.5 V at a peak of 160 MB. A clean-clone CI run at the same
 # commit took 1404 s on 2 cores, so the flip-flop would take the run to some
 # 50 minutes. make cells is its named run, and CI simulates again the
-# constraints and clear arc of its committed samples (lib/samples/flop).
+# constraints and clear arc of its committed samples (lib/samples/flop). Its
+# constraint tables are refined since (method description, section 8.2), and
+# in the steps of make cells at commit a7fe58a each kit and corner took 3,100
+# to 3,300 searches, about 7.5 s each at 1.8 V and 3 s at 0.5 V on one core.
 #
 # ebufn_2 would fit the budget. The same bench with ebufn_2 added to the sample
 # (python -m gapin.bench --jobs 2 with the four cells and ebufn_2, on the tree

@@ -155,11 +155,12 @@ the reason there is none, and the test or run that covers it.
    * - R11
      - The 63 constraint searches of dfrtp_1 take 19 minutes a corner on one thread.
      - high
-     - The searches run inside dfrtp_1's deck (``templates/decks/group_search.sp.j2``), from brackets
-       of two window units plus half of both edges either side of zero, and stop at 1 ps or 1 %
-       after 9 to 15 halvings. dfrtp_1 is the largest deck and starts first. Its first deck took
-       694 s at tt_025C_1v80 and about 200 s at tt_000C_0v50 in each kit in the run of the method
-       description, section 14, with 66 searches each.
+     - The searches run inside dfrtp_1's decks (``templates/decks/group_search.sp.j2``), from
+       brackets of two window units plus half of both edges either side of zero, and stop at 0.5 ps
+       or 0.5 % after at most 16 halvings. The first deck holds 98 searches, every table's 3 by 3
+       grid and its midpoints, and starts first. Refinement takes each kit and corner to 3,100 to 3,300 in
+       decks of 12 that run side by side (method description, sections 8.2 and 14). The first deck
+       took 532 s (hd) and 473 s (hdll) at tt_025C_1v80 and 188 s and 164 s at tt_000C_0v50.
      - ``tests/test_flop.py``. The deck times are those of the cache of that run.
    * - R12
      - A model load for each group breaks the rule of one load per cell and corner, at 6 s to 9 s
@@ -167,10 +168,14 @@ the reason there is none, and the test or run that covers it.
      - high
      - The batch deck of each cell, corner and variant loads the models once and holds every
        group, leakage included. A further deck runs only for unsettled points or missed
-       midpoints, within the limits of the method description, sections 5 and 7. Each kit and
+       midpoints, within the limits of the method description, sections 5 and 7. dfrtp_1 alone
+       splits its decks. A round's constraint searches past the first 12 run in decks of 12 of
+       their own, each loading the models once, because several hundred searches of a refinement
+       round in one process would run for hours (method description, section 8.2). Each kit and
        corner adds one corner deck, and each cell one probe deck.
      - ``tests/test_flow.py``, ``test_first_decks``: a clean build's first cell decks number one
-       for each cell, corner and variant. ``make bench``, which lists every deck of a clean build
+       for each cell, corner and variant. ``tests/test_flop.py``,
+       ``test_searches_past_one_deck_run_in_decks_of_their_own``. ``make bench``, which lists every deck of a clean build
        of the CI sample in reports/bench.md. The build prints the deck and transient count of
        every cell.
    * - R13
@@ -508,3 +513,24 @@ corners, which are not built.
        a charge over the whole swing and do not depend on the shape.
      - ``tests/test_edge.py``, ``test_transient_takes_the_shape``. ``tests/test_measure.py``,
        ``test_released_output_takes_the_corner_edge``. ``gapin check holdout second`` in CI.
+
+7. Case of issue 29
+-------------------
+
+The table below gives the case of issue 29 in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 37 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix in the code
+     - Covered by
+   * - I29
+     - dfrtp_1's 3 by 3 constraint tables missed 5 % or 2 ps between grid points, setup unsafe by
+       24 ps.
+     - high
+     - Grids refine as the timing tables do (``gapin/flop.py``, ``Grid``).
+     - ``make check-constraints`` between grid points, in CI.

@@ -911,9 +911,10 @@ greatest at the reference point. The clock's falling edge never moves Q and has 
 D's datasheet row has no Miller part, and its range spans its two holding states.
 
 The constraints are found by bisection inside the deck's control block, so that the models load
-once. The value always grows towards the safe side, so each search starts from a bracket that must
-fail at its low end and pass at its high end, and halves it until it is under 1 ps or under 1 % of
-the value, at most 16 times. The passing end is written. Q is loaded with 5 fF. The pass criterion
+once a deck. The value always grows towards the safe side, so each search starts from a bracket
+that must fail at its low end and pass at its high end, and halves it until it is under 0.5 ps or
+under 0.5 % of the value, at most 16 times. That is a quarter of the bound between grid points of
+section 12 or less, so that most of the bound is left to interpolation. The passing end is written. Q is loaded with 5 fF. The pass criterion
 is the plan's: Q settles within 10 % of vdd of the right rail by the end of the window, and where Q
 must switch on the clock edge, it has crossed 50 % by 1.10 times its relaxed clock-to-Q delay after
 the clock's 50 % crossing. The relaxed delay comes from the same testbench at the passing end of
@@ -945,16 +946,31 @@ the bracket. The table below lists the kinds.
      - the rising edge less the falling one
      - Q = 1, searched with CLK low and with CLK high, the greater written; Q ends low
 
-Setup, hold, recovery and removal tables are 3 by 3 over the related pin's slew (CLK) and the
-constrained pin's, at the first, geometric middle and last slew of the corner's axis.
-min_pulse_width tables are 1 by 3 over the pulsed pin's own slew. Each search spans two window
-units at 5 fF plus half of both edges' full-scale times on either side of zero. A pulse is drawn as
+Setup, hold, recovery and removal tables start 3 by 3 over the related pin's slew (CLK) and the
+constrained pin's, at the first, geometric middle and last slew of the corner's axis, and
+min_pulse_width tables 1 by 3 over the pulsed pin's own slew. The first deck also searches every
+midpoint, and each table is refined as the timing tables are (section 7), within the same limit of
+16 points an axis, on an index of its own. It refines to the target of 2.5 % or 1 ps in every
+deck, not only in the first two, because the cross-check of section 12 judges points between grid
+points at the bound itself, and a table whose midpoints only met the bound missed it elsewhere in
+the same interval. A table that meets the bound but not the target at the axis limit is kept and
+reported, as a timing table is. The RESET_B pulse
+takes the greater of its two searches at every point and midpoint. A group whose table still
+misses 5 % or 2 ps at a midpoint when refinement stops is left out of the written library, and the
+cell is written without it. The build names it, with its worst midpoint, in
+reports/left_out_extracted.json, and signoff/pending must hold a row
+NAME:constraint:CELL/CORNER/GROUP/PIN for it. A round's searches past its first 12 run in decks of
+12 of their own beside the cell's deck, because several hundred searches in one ngspice process
+would hold one kit and corner for hours (design review, R12).
+
+Each search spans two window units at 5 fF plus half of both edges' full-scale times on either
+side of zero. A pulse is drawn as
 the sum of its two edges, the second from a source in series with the first, so that a pulse
 narrower than its edges stops short of the rail; its bracket starts at half an edge's full-scale
 time, where the pulse just reaches the delay threshold. At 0.5 V the edges of the slowest slew take
-hundreds of microseconds, and 16 halvings of such a bracket can stop short of 1 ps or 1 % for a
-value near zero. Such a value keeps its passing end, which is safe, and the report of the build
-lists it with its bracket.
+hundreds of microseconds, and 16 halvings of such a bracket can stop short of 0.5 ps or 0.5 % for
+a value near zero. Such a value keeps its passing end, which is safe, and
+reports/refinement_extracted.json counts these values of each table with the widest bracket.
 
 Leakage is the mean supply current over the last quarter of a quiet window of 100,000 units after
 a prelude, in each of the 12 states of RESET_B, CLK, D and Q that can stand (Q = 1 needs
@@ -1332,18 +1348,26 @@ a row names another run.
      - the design maps and OpenSTA reports its worst path
      - The adder maps to 61 cells of 3 types with every library, both kits at both corners.
    * - constraint cross-check (``gapin.constraintcheck``, ``make check-constraints``)
-     - dfrtp_1's written setup, hold, recovery, removal and pulse widths at the first grid point of
-       each table, by a second deck with its own template (``templates/decks/constraint_check.sp.j2``)
-       and stimulus. Each value runs the cell plus and minus a margin of 2 ps or 2 %, the larger,
-       twice the search's stopping bracket, on the criterion of section 8.2, beside a relaxed run and
-       a second relaxed run at half its offset, whose clock-to-Q delays must agree within 0.1 %. The
-       same runs at twice the value, at half of it and at the other kind's value (setup for hold,
-       recovery for removal and the reverse) must each fail. The RESET_B pulse is run with CLK low and
-       with CLK high, and its value stands when both pass above it and one fails below it. CI runs it
-       on the committed samples of lib/samples/flop at tt_025C_1v80, ``make cells`` on build/lib.
-       It also reports, as a figure, the median signed error of each kind against the kit's tables at
-       tt_025C_1v80.
-     - the value passes at plus the margin and fails at minus it
+     - dfrtp_1's written setup, hold, recovery, removal and pulse widths, by a second deck with its
+       own template (``templates/decks/constraint_check.sp.j2``) and stimulus, on the criterion of
+       section 8.2, each run beside a relaxed run and a second relaxed run at half its offset, whose
+       clock-to-Q delays must agree within 0.1 %. At the first grid point of each table the value
+       runs plus and minus a margin of 2 ps or 2 %, the larger, and the same runs at twice the
+       value, at half of it and at the other kind's value (setup for hold, recovery for removal and
+       the reverse) must each fail. Between grid points it runs at points that no table was built
+       from, the six listed cases where the 3 by 3 tables of commit b7ecc32 missed (``LISTED``) and
+       two hold-out points of each table drawn on its own index as in section 4, the first in the
+       last interval of both axes. There the value that OpenSTA interpolates runs at the greatest and
+       the least direct value that it meets within the bound. The RESET_B pulse is run with CLK low
+       and with CLK high, and its value stands when both pass above it and one fails below it. A
+       kind whose group the build left out is not run where a pending row
+       ``gapin:constraint:...`` names that group, and fails where none does. Removal and recovery
+       then plant no value of the absent other. CI runs it on the committed samples of
+       lib/samples/flop at tt_025C_1v80, ``make cells`` on build/lib at both CI corners. It also reports, as a figure, the median signed error of each
+       kind against the kit's tables at tt_025C_1v80.
+     - at the first grid point, the value passes at plus the margin and fails at minus it. Between
+       grid points, it passes at the greatest and fails at the least, 5 % of the direct value or
+       2 ps, whichever is larger.
      - Section 14.
    * - clear arc (``gapin.clearcheck``, ``make check-clear``)
      - ``signoff`` simulates no clear arc, so dfrtp_1's RESET_B to Q cell_fall and fall_transition
@@ -1623,13 +1647,13 @@ configurations have no reference check.
 o21ai_1, xor2_1, mux2_1, ebufn_2 and dfrtp_1 are built and judged outside CI by ``make cells``,
 with the CI sample beside them. Its four configurations, hd_cells, hdll_cells, hd_lowv_cells and
 hdll_lowv_cells, include the same locked limits files as CI's, and the low-voltage ones the same
-declared edge, and list all nine cells. dfrtp_1 stays out of CI, because its decks alone cost
-about 3,200 core-seconds over the two kits and corners (the first decks 693 s and 697 s at
-tt_025C_1v80 and 201 s at tt_000C_0v50 in each kit, each at a peak of 362 MB), which with the
-CI sample would come close to the 60 minutes of the budget on two cores. ``make cells`` is its
-named run. The table below gives the verdicts and the project's own checks of the run 'make
-cells' on the tree of commit b7ecc32, on this project's machine with GAPIN_JOBS=6, run before the
-commit from the same sources.
+declared edge, and list all nine cells. dfrtp_1 stays out of CI, because its refined constraint tables take some 3,100 to 3,300 searches
+in each kit and corner, about 7.5 s each at tt_025C_1v80 and 3 s at tt_000C_0v50 on one core, many
+times the 60 minutes of the budget on two cores. Its first deck alone took 532 s (hd) and 473 s
+(hdll) at tt_025C_1v80 and 188 s and 164 s at tt_000C_0v50, at a peak of 165 MB. ``make cells`` is
+its named run. The table below gives the verdicts and the project's own checks of the steps of
+``make cells`` at commit a7fe58a, run side by side on this project's machine with GAPIN_JOBS=8,
+each deck read from the cache of this commit's builds.
 
 .. list-table::
    :header-rows: 1
@@ -1639,18 +1663,19 @@ commit from the same sources.
      - Result
    * - signoff, hd_flop, hdll_flop, hd_lowv_flop and hdll_lowv_flop
      - SIGNOFF PASS in each, dfrtp_1's named run. Each reads dfrtp_1 alone, cut from the written
-       library into build/flop, so that its verdict does not wait on ebufn_2's rows. Arcs 29 of 29
-       (hd) and 30 of 30 (hdll) at tt_025C_1v80, 30 of 30 in each kit at tt_000C_0v50, and liberty
-       7 of 7 and logic 1 of 1 in each. ``signoff`` notes that it simulates no clear arc, which
+       library into build/flop, so that its verdict does not wait on ebufn_2's rows. Arcs 28 of 28
+       (hd) and 29 of 29 (hdll) at tt_025C_1v80, 25 of 25 in each kit at tt_000C_0v50, and liberty
+       7 of 7 and logic 1 of 1 in each. At tt_000C_0v50 ``signoff`` notes that the library leaves
+       out setup and hold of D. It also notes that it simulates no clear arc, which
        ``make check-clear`` runs.
    * - signoff, hdll_cells
-     - SIGNOFF PASS, arcs 371 of 371, dfrtp_1's delays, slews, constraints, leakage and energy
+     - SIGNOFF PASS, arcs 370 of 370, dfrtp_1's delays, slews, constraints, leakage and energy
        among them
    * - signoff, hd_cells
-     - SIGNOFF OPEN, arcs 348 of 348, dfrtp_1's among them. liberty fails on ebufn_2 alone, which
+     - SIGNOFF OPEN, arcs 347 of 347, dfrtp_1's among them. liberty fails on ebufn_2 alone, which
        the path gate left out of build/lib (section 13) and which stands on the pending list.
    * - signoff, hd_lowv_cells and hdll_lowv_cells
-     - SIGNOFF OPEN, arcs 348 of 348 (hd) and 347 of 347 (hdll), dfrtp_1's among them, each
+     - SIGNOFF OPEN, arcs 343 of 343 (hd) and 342 of 342 (hdll), dfrtp_1's among them, each
        re-simulated with the declared gate edge. liberty fails on ebufn_2 alone, which the build
        left out (below) and which stands on the pending list.
    * - receiver hold-out
@@ -1661,8 +1686,14 @@ commit from the same sources.
        RESET_B among them, and ebufn_2's at tt_025C_1v80. Worst +0.0169 fF (hdll ebufn_2 TE_B
        Miller part). At tt_000C_0v50 the run fails on ebufn_2, which the build left out.
    * - constraint cross-check
-     - At tt_025C_1v80 every kind passes in both kits, each planted value caught. At tt_000C_0v50
-       it fails on the relaxed runs of section 8.2 (``gapin:crosscheck:constraints_0v50``).
+     - At tt_025C_1v80 every first grid point passes in both kits, each planted value caught, and
+       so do the listed cases of setup_rising rise in both kits and hold_rising rise in hdll, at
+       121.89 ps (hd) and 125.96 ps (hdll) for setup where the 3 by 3 tables wrote 98.5 ps and
+       107.0 ps. Every hold-out point passes but one, hdll hold_rising fall at CLK 1358 ps, D
+       902.52 ps, written -153.33 ps, where the cell still passes at -161.4 ps, 5 % below, on the
+       safe side. recovery_rising is left out in both kits, and removal could not run in that run,
+       as it planted the written recovery (mended since, section 12). At tt_000C_0v50 it fails on
+       the relaxed runs of section 8.2 (``gapin:crosscheck:constraints_0v50``).
    * - clear arc
      - cell_fall within 0.02 % and fall_transition within 0.24 % in both kits at both corners, each
        planted value caught.
@@ -1683,7 +1714,11 @@ commit from the same sources.
        tt_025C_1v80, which also holds ebufn_2, the counter with three-state outputs, 24 cells of 5
        types.
    * - build
-     - Every cell written but ebufn_2 at tt_000C_0v50 in both kits. At the axis limit of 16 by 16
+     - Every cell written but ebufn_2 at tt_000C_0v50 in both kits. dfrtp_1 is written without
+       recovery_rising in both kits at both corners, and without setup_rising and hold_rising at
+       tt_000C_0v50, each still missing 5 % or 2 ps at a midpoint at the axis limit of 16 by 16,
+       recovery by 2.25 ps (hd) and 2.85 ps (hdll) near zero at tt_025C_1v80. The groups and
+       their errors stand on signoff/pending. At the axis limit of 16 by 16
        TE_B's tables still miss the 5 % bound between grid points. The release with A = 1 misses
        by 60.14 % (hd) and 285.69 % (hdll) where the disable time crosses zero along the slew axis,
        so that no spacing of points meets a relative bound there. enable_slew misses by 5.22 % and
@@ -1693,8 +1728,9 @@ commit from the same sources.
        commit 559f87f', the misses were 38.72 % (release) and 351.83 % (enable_slew, A = 0) in hd,
        and 20.55 %, 11.04 % and 360.91 % in hdll.
 
-The constraint cross-check reported the median signed error of each constraint kind against the
-kit's own tables of dfrtp_1 at tt_025C_1v80, over the kit's index points inside the written table
+In make cells on the tree of commit b7ecc32, with 3 by 3 tables, the constraint cross-check
+reported the median signed error of each constraint kind against the kit's own tables of dfrtp_1 at
+tt_025C_1v80, over the kit's index points inside the written table
 (9 for setup, hold, recovery and removal, 3 for the pulse widths). It is a report, not a gate,
 because ``signoff`` itself notes that constraint definitions vary. The kit's Liberty writes
 ``violation_delay_degrade_pct : 10`` for each kind, the bound this search uses, but not its
@@ -1821,6 +1857,11 @@ under its key.
    * - ``gapin:crosscheck:constraints_0v50``
      - the constraint cross-check at tt_000C_0v50, whose relaxed runs disagree with the search's
        because the clock-to-Q delay keeps falling the longer D has stood (section 8.2)
+   * - ``gapin:constraint:sky130_fd_sc_KIT__dfrtp_1/CORNER/GROUP/PIN``
+     - dfrtp_1's recovery_rising group on RESET_B in both kits at both CI corners, and its
+       setup_rising and hold_rising groups on D in both kits at tt_000C_0v50, left out by the
+       build because a table of each still misses 5 % or 2 ps at a midpoint at the axis limit
+       (section 14)
    * - ``gapin:probe:report/dfrtp_1``
      - dfrtp_1 in reports/probe.md and probe.csv, which ``make probes`` has not written again since
    * - ``gapin:power:ebufn_2_enable``

@@ -64,7 +64,8 @@ The studies below write the committed reports in reports/, each naming its run.
 
 `make cells` builds every cell of the cell table at both CI corners, with the CI sample beside
 them, and runs the project's checks and the four signoff configurations named *_cells on them.
-dfrtp_1 is the longest of its decks and starts first. `make flop-samples` then cuts dfrtp_1 out of
+dfrtp_1's first deck is the longest and starts first, and the constraint searches of its
+refinement run in decks of 12 side by side. `make flop-samples` then cuts dfrtp_1 out of
 each written library into lib/samples/flop, whose constraints and clear arc `make check-constraints`
 and `make check-clear` simulate again in CI. The configurations named *_flop are dfrtp_1's own
 signoff runs, on the flip-flop alone.
