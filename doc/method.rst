@@ -878,10 +878,21 @@ measured edge wherever no clock edge is needed first. A node of the master follo
 while RESET_B is low: in hd at tt_025C_1v80, with D raised 0.6 ns into the clear rather than at
 the operating point, the removal boundary moved from 275 ps to 235 ps. A prelude then releases
 RESET_B, clocks in a stored 1 and sets the levels that stand before the measured edge, one event a
-step of 1.5 window units plus one prelude edge at the corner's slew floor. The window unit is the greatest clock-to-Q or
+step of 1.5 window units plus one prelude edge. A prelude edge is a straight ramp at the first slew
+of the corner's axis, where every constraint table starts, the slew floor at each corner built
+here. The window unit is the greatest clock-to-Q or
 clear delay plus Q's slew at the point's load, from a probe of the cell's own three arcs at the two
 sizing loads (section 3.2). The deck reads Q just before the measured edge and fails the point when
 Q is not within 10 % of vdd of the level that the prelude set.
+
+The constraints hold for this prelude. The master's pull-up node between the pfets gated by RESET_B
+and by the latch's other side (net144 in the hdll extraction) floats once RESET_B is released with
+D = 1, and it keeps the charge that the release coupled into it far longer than any window. When
+CLK rises, the node shares that charge with the master, so the hold of a falling D at a slow clock
+depends on how RESET_B was released. A slower release leaves the node lower and the hold smaller.
+With RESET_B released at the clock's slew, hdll's written hold_rising fall of -153.33 ps at CLK
+1358 ps and D 902.52 ps was still met at -161.4 ps, 5 % lower, in the clean-clone CI run at commit
+6ab2c41. The cross-check of section 12 draws the same prelude as the build.
 
 The states of each pin are those of the plan, declared in gapin/cells.py before any run. The table
 below lists them.
@@ -1349,8 +1360,8 @@ a row names another run.
      - The adder maps to 61 cells of 3 types with every library, both kits at both corners.
    * - constraint cross-check (``gapin.constraintcheck``, ``make check-constraints``)
      - dfrtp_1's written setup, hold, recovery, removal and pulse widths, by a second deck with its
-       own template (``templates/decks/constraint_check.sp.j2``) and stimulus, on the criterion of
-       section 8.2, each run beside a relaxed run and a second relaxed run at half its offset, whose
+       own template (``templates/decks/constraint_check.sp.j2``) and stimulus, after the same
+       prelude and on the criterion of section 8.2, each run beside a relaxed run and a second relaxed run at half its offset, whose
        clock-to-Q delays must agree within 0.1 %. At the first grid point of each table the value
        runs plus and minus a margin of 2 ps or 2 %, the larger, and the same runs at twice the
        value, at half of it and at the other kind's value (setup for hold, recovery for removal and

@@ -391,6 +391,7 @@ class Setting:
     span:     float               # s, each side of the anchor
     anchor:   float               # s, 50 % crossing of the anchor edge
     stop:     float               # s
+    prelude:  float               # s, full-scale time of the prelude's straight ramps
 
     def start(self, pin, when):
         """Start of a pin's edge whose 50 % crossing is at when."""
@@ -401,21 +402,25 @@ class Setting:
 
 
 def waveform(setting, pin, level, crossings):
-    """PWL pairs of a pin that starts at level and makes an edge at each 50 % crossing in turn. Edges
-    that overlap add, as a pulse narrower than its edges does, and stop short of the rail."""
+    """PWL pairs of a pin that starts at level and makes an edge at each (50 % crossing, marked) in turn.
+    A marked edge is drawn at the pin's slew, any other as the prelude's straight ramp. Edges that
+    overlap add, as a pulse narrower than its edges does, and stop short of the rail."""
     header, vdd = setting.header, setting.vdd
     slew = setting.slews[pin]
     shape = edge.of(header)
     measured = slew * header.slew_derate_from_library
     full = edge.full_scale(header, slew)
     edges, times, after = [], {0.0}, level
-    for when in crossings:
-        start = setting.start(pin, when)
+    for when, marked in crossings:
+        start = setting.start(pin, when) if marked else when - 0.5 * setting.prelude
         if start <= 0.0:
             raise ConstraintError(f"{pin}: the edge at {shown(when)} starts before the window")
         sign = 1 if after == 0 else -1
-        drawn = measure.shaped(start, shape, measured, full, setting.stop, 0.0, sign * vdd,
-                               measure.ramp_fractions(header))
+        if marked:
+            drawn = measure.shaped(start, shape, measured, full, setting.stop, 0.0, sign * vdd,
+                                   measure.ramp_fractions(header))
+        else:
+            drawn = [0.0, 0.0, start, 0.0, start + setting.prelude, sign * vdd, setting.stop, sign * vdd]
         edges.append((drawn[0::2], drawn[1::2]))
         times.update(drawn[0::2][:-1])
         after = 1 - after
@@ -442,16 +447,20 @@ def stimulus(kind, setting, value):
     if kind.moved == kind.anchor and value < 0.5 * edge.full_scale(setting.header, setting.slews[kind.moved]):
         raise ConstraintError(f"{kind.name}: a pulse of {shown(value)} does not reach the delay threshold")
     moved = anchor - value if kind.before else anchor + value
+
+    # Prelude edges
     clock, data = [], []
-    reset = [] if kind.reset_held else [RELEASE * stage]
+    reset = [] if kind.reset_held else [(RELEASE * stage, False)]
     data_start = 1 if kind.prepare else kind.data
     if kind.prepare:
-        clock += [PREPARE_RISE * stage] + ([] if kind.hold_clock else [PREPARE_FALL * stage])
+        clock += [(PREPARE_RISE * stage, False)] + ([] if kind.hold_clock else [(PREPARE_FALL * stage, False)])
     if data_start != kind.data:
-        data.append(PRELUDE * stage)
+        data.append((PRELUDE * stage, False))
+
+    # Marked edges
     edges = {"CLK": clock, "D": data, "RESET_B": reset}
-    edges[kind.anchor].append(anchor)
-    edges[kind.moved].append(moved)
+    edges[kind.anchor].append((anchor, True))
+    edges[kind.moved].append((moved, True))
     for pin in edges:
         edges[pin].sort()
     sources = {"CLK": waveform(setting, "CLK", kind.clock, edges["CLK"]),
@@ -537,7 +546,12 @@ def trial(kit_name, corner_name, kind, tables, header, corner, point, where, lef
     values = run_values(written, planted, relaxed) if first else bound_values(written, relaxed)
     span = max(relaxed, max(abs(value) for value in values.values())) + stage
     anchor = PRELUDE * stage + span
-    setting = Setting(header, corner.vdd, slews, stage, span, anchor, anchor + span + SETTLE * stage)
+    # The prelude's edges are drawn as the build draws its own, straight ramps at the table's first slew,
+    # the corner's slew floor. A node of the master's pull-up floats once the clear is released and keeps
+    # the charge that the release coupled in, so in hdll the hold of a falling D at a 1.3 ns clock moves by
+    # some 5 % when the clear is released at the clock's slew instead.
+    prelude = header.ramp_full_scale(table.index_1[0]) * TIME_UNIT
+    setting = Setting(header, corner.vdd, slews, stage, span, anchor, anchor + span + SETTLE * stage, prelude)
     # Half a step is left over at the stop time. With a whole number of steps, ngspice aborted
     # runs on a last step of 1e-24 s ("timestep too small").
     step = setting.stop / (STEPS + 0.5)
@@ -871,21 +885,22 @@ def check(kit_name, corner_name, liberty_root, rows_pending, jobs):
     kit = kits.kit(kit_name)
     header = edge.corner_header(kit, corner)
     netlist = netlists.extracted_netlist(kit, CELL, spice.ROOT)
-    plans, results = [], []
-    left_out = set()
+    plans, results, written = [], [], {}
     for kind in KINDS:
         try:
-            if written_table(tables, kind, kit_name, corner_name, rows_pending) is None:
-                left_out.add(kind.timing)
-        except ConstraintError:
-            pass
+            written[kind.name] = written_table(tables, kind, kit_name, corner_name, rows_pending)
+        except ConstraintError as error:
+            written[kind.name] = error
+    left_out = {kind.timing for kind in KINDS if written[kind.name] is None}
     for kind, result in zip(KINDS, blank):
+        found = written[kind.name]
+        if found is None:
+            result.pending = group_row(kit_name, corner_name, kind, rows_pending)
+            plans.append(None)
+            continue
         try:
-            found = written_table(tables, kind, kit_name, corner_name, rows_pending)
-            if found is None:
-                result.pending = group_row(kit_name, corner_name, kind, rows_pending)
-                plans.append(None)
-                continue
+            if isinstance(found, ConstraintError):
+                raise found
             points = between_points(kit_name, corner_name, kind, found)
             plans.append(plan(kit_name, corner_name, kind, tables, header, netlist, kit, corner, points, left_out))
         except (ConstraintError, edge.EdgeError, kits.KitError) as error:

@@ -106,8 +106,9 @@ def unit(fits, load):
 
 
 def prelude_edge(header, corner_probe):
-    """Full-scale time of the prelude's edges, a ramp at the corner's slew floor."""
-    return header.ramp_full_scale(corner_probe.floor * 1e9) * 1e-9
+    """Full-scale time of the prelude's edges, a ramp at the first slew of the corner's axis, where
+    every constraint table starts, so that the constraint check draws the same edges."""
+    return header.ramp_full_scale(float(corner_probe.slew_axis[0]) * 1e9) * 1e-9
 
 
 # ---------------------------------------------------------------------------

@@ -424,10 +424,10 @@ def crossings(pairs, level):
     return found
 
 
-def setting(slew=20e-12, stage=400e-12, span=2.4e-9):
+def setting(slew=20e-12, stage=400e-12, span=2.4e-9, prelude=7e-12):
     anchor = check.PRELUDE * stage + span
     return check.Setting(ramp_header(), VDD, {"CLK": slew, "D": 1.5 * slew, "RESET_B": 2 * slew}, stage, span,
-                         anchor, anchor + span + check.SETTLE * stage)
+                         anchor, anchor + span + check.SETTLE * stage, prelude)
 
 
 @pytest.mark.parametrize("name", list(KINDS))
@@ -501,7 +501,52 @@ def test_a_pulse_below_half_its_edge_cannot_be_drawn(width, drawn):
 def test_an_edge_before_the_window_cannot_be_drawn():
     found = setting()
     with pytest.raises(ConstraintError, match="before the window"):
-        check.waveform(found, "CLK", 0, [1e-12])
+        check.waveform(found, "CLK", 0, [(1e-12, True)])
+
+
+def edge_times(pairs, level):
+    """Start and end of each edge of a PWL source that steps between rails, and its 50 % crossing."""
+    times, volts = np.array(pairs[0::2]), np.array(pairs[1::2])
+    found = []
+    for middle, _ in crossings(pairs, level):
+        k = np.searchsorted(times, middle)
+        start, end = k - 1, k
+        while start > 0 and volts[start - 1] != volts[start]:
+            start -= 1
+        while end < len(times) - 1 and volts[end + 1] != volts[end]:
+            end += 1
+        found.append((times[start], times[end], middle))
+    return found
+
+
+@pytest.mark.parametrize("name, pin, prelude_edges", [
+    ("hold_fall", "RESET_B", 1),
+    ("setup_fall", "CLK", 2),
+    ("setup_fall", "RESET_B", 1),
+    ("reset_high", "CLK", 1),
+])
+def test_prelude_edges_are_straight_ramps_of_the_prelude_time(name, pin, prelude_edges):
+    found = setting()
+    sources, marked, _ = check.stimulus(KINDS[name], found, 73e-12)
+    edges = edge_times(sources[pin], VDD / 2)
+    before = [item for item in edges if item[2] < check.PRELUDE * found.stage * 1.01]
+    assert len(before) == prelude_edges
+    for start, end, middle in before:
+        assert end - start == pytest.approx(found.prelude, abs=1e-18)
+        assert middle - start == pytest.approx(0.5 * found.prelude, abs=1e-18)
+
+
+@pytest.mark.parametrize("name", ["hold_fall", "setup_fall", "recovery", "clock_high"])
+def test_marked_edges_keep_their_pins_slews(name):
+    kind = KINDS[name]
+    found = setting()
+    sources, marked, _ = check.stimulus(kind, found, 160e-12)
+    node = {"nclk": "CLK", "nd": "D", "nreset": "RESET_B"}
+    for item in marked:
+        pin = node[item["node"]]
+        edges = [edge for edge in edge_times(sources[pin], VDD / 2) if edge[2] > item["after"]]
+        start, end, _ = edges[0]
+        assert end - start == pytest.approx(found.slews[pin] / 0.6, rel=1e-9)
 
 
 def test_deck_of_one_kind(tmp_path):
@@ -521,6 +566,22 @@ def test_deck_of_one_kind(tmp_path):
     assert text.count("alter @vd[pwl]") == len(found.values)
     assert found.deck.applied[("written_plus", "a_offset")][0] == pytest.approx(73e-12)
     assert found.deck.applied[("written_plus", "a_slew_first")][0] == pytest.approx(20e-12)
+
+
+def test_deck_releases_the_clear_at_the_first_slew_of_the_table(tmp_path):
+    netlist = tmp_path / "sky130_fd_sc_hd__dfrtp_1.spice"
+    netlist.write_text(".subckt sky130_fd_sc_hd__dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR Q\n.ends\n")
+    kit = SimpleNamespace(models=tmp_path / "models.spice", spinit=tmp_path / "spinit",
+                          cell_name=lambda short: f"sky130_fd_sc_hd__{short}")
+    found = check.plan("hd", "tt_025C_1v80", KINDS["hold_fall"], small_tables(), ramp_header(), netlist, kit,
+                       corners.corner("tt_025C_1v80"), [("hold-out 1", (0.8, 1.0))])
+
+    # 0.02 ns, the first slew, over the 20 % to 80 % span of the header
+    for line in [line for line in found.deck.text.splitlines() if line.startswith("alter @vreset[pwl]")]:
+        pairs = [float(value) for value in line.split("= [")[1].split("]")[0].split()]
+        times, volts = pairs[0::2], pairs[1::2]
+        assert volts[:3] == [0.0, 0.0, VDD]
+        assert times[2] - times[1] == pytest.approx(0.02e-9 / 0.6, rel=1e-9)
 
 
 def test_deck_with_points_between(tmp_path):
