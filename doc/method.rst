@@ -1292,8 +1292,9 @@ hdll library.
 
 The project judges what ``signoff`` does not with the checks below, all run by ``make checks``
 in CI. The last column gives the result of each in the clean-clone CI run at commit 0136595 on this
-project's machine (section 14), whose figures are those of the run at e7bf0f0 where both ran, unless
-a row names another run.
+project's machine, whose figures are those of the run at e7bf0f0 where both ran, unless a row names
+another run. The clean-clone CI run at commit 67b92e0 (section 14) printed the same figure in every
+row whose figure its log holds. It does not print the limits row's simulated slews.
 
 .. list-table::
    :header-rows: 1
@@ -1641,13 +1642,14 @@ left-out corner in a configuration that keeps other corners, fails. The flight c
 split by supply into hd_flight_1v80, hd_flight_0v50, hdll_flight_1v80 and hdll_flight_0v50, and
 ``make flight`` builds their corners, passes them through the path gate and runs them.
 
-CI on a clean clone at commit 0136595, pinned to two cores by ``taskset -c 0,1`` with an empty
-HOME, took 1404 s, within the 60 minutes of the budget, while ``make bench`` ran on cores 2 and 3.
-Its build of the CI sample is the one that ``make bench`` times, 524 s at the same commit
-(``ci/sample.mk``), and it ran the constraint cross-check of lib/samples/flop at tt_025C_1v80,
-every kind passing in both kits. Every signoff configuration gave SIGNOFF PASS, with arcs 105 of
-105 in hd and hdll, 104 of 104 in hd_lowv and 103 of 103 in hdll_lowv, each low-voltage one
-re-simulated with the declared gate edge, and faults 4 of 4 in hd.
+CI on a clean clone at commit 67b92e0, pinned to two cores by ``taskset -c 0,1`` with an empty
+HOME, took 1955 s, within the 60 minutes of the budget, while the constraint cross-check at
+tt_000C_0v50 ran on other cores. Its build of the CI sample is the one that ``make bench`` timed,
+524 s at commit 0136595 (``ci/sample.mk``). It ran the constraint cross-check of lib/samples/flop at
+tt_025C_1v80, every first grid point, listed case and hold-out point passing in both kits, with
+recovery_rising not run on its pending rows. Every signoff configuration gave SIGNOFF PASS, with
+arcs 105 of 105 in hd and hdll, 104 of 104 in hd_lowv and 103 of 103 in hdll_lowv, each
+low-voltage one re-simulated with the declared gate edge, and faults 4 of 4 in hd.
 
 Among other checks ``signoff`` re-simulates delays and slews within the arc bound of section 7,
 compares the written library with the committed sample in lib/samples, and its reference check
@@ -1697,14 +1699,12 @@ each deck read from the cache of this commit's builds.
        RESET_B among them, and ebufn_2's at tt_025C_1v80. Worst +0.0169 fF (hdll ebufn_2 TE_B
        Miller part). At tt_000C_0v50 the run fails on ebufn_2, which the build left out.
    * - constraint cross-check
-     - At tt_025C_1v80 every first grid point passes in both kits, each planted value caught, and
-       so do the listed cases of setup_rising rise in both kits and hold_rising rise in hdll, at
-       121.89 ps (hd) and 125.96 ps (hdll) for setup where the 3 by 3 tables wrote 98.5 ps and
-       107.0 ps. Every hold-out point passes but one, hdll hold_rising fall at CLK 1358 ps, D
-       902.52 ps, written -153.33 ps, where the cell still passes at -161.4 ps, 5 % below, on the
-       safe side. recovery_rising is left out in both kits, and removal could not run in that run,
-       as it planted the written recovery (mended since, section 12). At tt_000C_0v50 it fails on
-       the relaxed runs of section 8.2 (``gapin:crosscheck:constraints_0v50``).
+     - Run at commit 67b92e0 on lib/samples/flop, which these steps wrote. At tt_025C_1v80 every
+       first grid point, listed case and hold-out point passes in both kits, each planted value
+       caught. The listed case of setup_rising rise passes at 121.89 ps (hd) and 125.96 ps (hdll),
+       where the 3 by 3 tables wrote 98.5 ps and 107.0 ps. recovery_rising is left out in both kits
+       and not run. At tt_000C_0v50 removal and the RESET_B pulse pass at every point in both kits,
+       and the check fails on the relaxed runs of section 8.2 (``gapin:crosscheck:constraints_0v50``).
    * - clear arc
      - cell_fall within 0.02 % and fall_transition within 0.24 % in both kits at both corners, each
        planted value caught.
@@ -1873,6 +1873,9 @@ under its key.
        setup_rising and hold_rising groups on D in both kits at tt_000C_0v50, left out by the
        build because a table of each still misses 5 % or 2 ps at a midpoint at the axis limit
        (section 14)
+   * - ``gapin:constraint:dfrtp_1/release_history``
+     - dfrtp_1's constraints after any other release of RESET_B than the prelude's, which leaves the
+       master's floating pull-up node at another level (section 8.2)
    * - ``gapin:probe:report/dfrtp_1``
      - dfrtp_1 in reports/probe.md and probe.csv, which ``make probes`` has not written again since
    * - ``gapin:power:ebufn_2_enable``

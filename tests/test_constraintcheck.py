@@ -549,11 +549,17 @@ def test_marked_edges_keep_their_pins_slews(name):
         assert end - start == pytest.approx(found.slews[pin] / 0.6, rel=1e-9)
 
 
-def test_deck_of_one_kind(tmp_path):
+def deck_inputs(tmp_path):
+    """An empty dfrtp_1 subcircuit and a kit that names it."""
     netlist = tmp_path / "sky130_fd_sc_hd__dfrtp_1.spice"
     netlist.write_text(".subckt sky130_fd_sc_hd__dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR Q\n.ends\n")
     kit = SimpleNamespace(models=tmp_path / "models.spice", spinit=tmp_path / "spinit",
                           cell_name=lambda short: f"sky130_fd_sc_hd__{short}")
+    return netlist, kit
+
+
+def test_deck_of_one_kind(tmp_path):
+    netlist, kit = deck_inputs(tmp_path)
     found = check.plan("hd", "tt_025C_1v80", KINDS["setup_rise"], small_tables(), ramp_header(), netlist, kit,
                        corners.corner("tt_025C_1v80"))
     assert found.written == pytest.approx(71e-12)
@@ -569,10 +575,7 @@ def test_deck_of_one_kind(tmp_path):
 
 
 def test_deck_releases_the_clear_at_the_first_slew_of_the_table(tmp_path):
-    netlist = tmp_path / "sky130_fd_sc_hd__dfrtp_1.spice"
-    netlist.write_text(".subckt sky130_fd_sc_hd__dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR Q\n.ends\n")
-    kit = SimpleNamespace(models=tmp_path / "models.spice", spinit=tmp_path / "spinit",
-                          cell_name=lambda short: f"sky130_fd_sc_hd__{short}")
+    netlist, kit = deck_inputs(tmp_path)
     found = check.plan("hd", "tt_025C_1v80", KINDS["hold_fall"], small_tables(), ramp_header(), netlist, kit,
                        corners.corner("tt_025C_1v80"), [("hold-out 1", (0.8, 1.0))])
 
@@ -585,10 +588,7 @@ def test_deck_releases_the_clear_at_the_first_slew_of_the_table(tmp_path):
 
 
 def test_deck_with_points_between(tmp_path):
-    netlist = tmp_path / "sky130_fd_sc_hd__dfrtp_1.spice"
-    netlist.write_text(".subckt sky130_fd_sc_hd__dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR Q\n.ends\n")
-    kit = SimpleNamespace(models=tmp_path / "models.spice", spinit=tmp_path / "spinit",
-                          cell_name=lambda short: f"sky130_fd_sc_hd__{short}")
+    netlist, kit = deck_inputs(tmp_path)
     points = [("listed", (0.1, 0.3)), ("hold-out 1", (0.8, 1.0)), ("hold-out 2", (5.0, 1.0))]
     found = check.plan("hd", "tt_025C_1v80", KINDS["setup_rise"], small_tables(), ramp_header(), netlist, kit,
                        corners.corner("tt_025C_1v80"), points)
@@ -611,10 +611,7 @@ def test_deck_with_points_between(tmp_path):
 
 
 def test_every_run_of_a_negative_value_measures_its_slews(tmp_path):
-    netlist = tmp_path / "sky130_fd_sc_hd__dfrtp_1.spice"
-    netlist.write_text(".subckt sky130_fd_sc_hd__dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR Q\n.ends\n")
-    kit = SimpleNamespace(models=tmp_path / "models.spice", spinit=tmp_path / "spinit",
-                          cell_name=lambda short: f"sky130_fd_sc_hd__{short}")
+    netlist, kit = deck_inputs(tmp_path)
     found = check.plan("hd", "tt_025C_1v80", KINDS["hold_rise"], small_tables(), ramp_header(), netlist, kit,
                        corners.corner("tt_025C_1v80"), [("hold-out 1", (0.1, 0.3))])
     assert found.values["written_minus"] < 0 and found.between[0][1].values["written_minus"] < 0
@@ -622,10 +619,7 @@ def test_every_run_of_a_negative_value_measures_its_slews(tmp_path):
 
 
 def test_a_pulse_narrower_than_its_edges_measures_no_slew(tmp_path):
-    netlist = tmp_path / "sky130_fd_sc_hd__dfrtp_1.spice"
-    netlist.write_text(".subckt sky130_fd_sc_hd__dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR Q\n.ends\n")
-    kit = SimpleNamespace(models=tmp_path / "models.spice", spinit=tmp_path / "spinit",
-                          cell_name=lambda short: f"sky130_fd_sc_hd__{short}")
+    netlist, kit = deck_inputs(tmp_path)
     # at 1.1 ns the table gives about 1.05 ns, against edges of 1.83 ns at full scale
     found = check.plan("hd", "tt_025C_1v80", KINDS["clock_high"], small_tables(), ramp_header(), netlist, kit,
                        corners.corner("tt_025C_1v80"), [("hold-out 1", (1.1,))])
