@@ -548,8 +548,8 @@ def trial(kit_name, corner_name, kind, tables, header, corner, point, where, lef
     anchor = PRELUDE * stage + span
     # The prelude's edges are drawn as the build draws its own, straight ramps at the table's first slew,
     # the corner's slew floor. A node of the master's pull-up floats once the clear is released and keeps
-    # the charge that the release coupled in, so in hdll the hold of a falling D at a 1.3 ns clock moves by
-    # some 5 % when the clear is released at the clock's slew instead.
+    # the charge that the release coupled in, so the hold at a slow clock depends on how the clear was
+    # released (method description, section 8.2).
     prelude = header.ramp_full_scale(table.index_1[0]) * TIME_UNIT
     setting = Setting(header, corner.vdd, slews, stage, span, anchor, anchor + span + SETTLE * stage, prelude)
     # Half a step is left over at the stop time. With a whole number of steps, ngspice aborted

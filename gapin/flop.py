@@ -528,8 +528,9 @@ class Grid:
         opened = [value.width for value in searched if not value.resolved]
         self.misses = {self.kinds[0].table: dict(
             target_misses=int(target.sum()), signoff_misses=int(bound.sum()), midpoints=int(target.size),
-            worst_pct=float(relative[worst]), worst_ps=float(absolute[worst] * 1e12), size=size,
-            open_brackets=len(opened), widest_open_ps=float(max(opened, default=0.0) * 1e12))}
+            worst_pct=float(relative[worst]), worst_ps=float(absolute[worst] * 1e12),
+            worst_value_ps=float(simulated[worst] * 1e12), size=size, open_brackets=len(opened),
+            widest_open_ps=float(max(opened, default=0.0) * 1e12))}
         return self.misses
 
 

@@ -258,5 +258,10 @@ def constraint_misses(result):
 
 
 def miss_text(found):
-    return (f"off by {found['worst_pct']:.2f} % and {found['worst_ps']:.2f} ps at a midpoint with "
-            f"{' by '.join(str(size) for size in found['size'])} points, the axis limit being {table.AXIS_LIMIT}")
+    # A constraint searched at zero has no relative error to give.
+    if found.get("worst_value_ps") == 0.0:
+        off = f"off by {found['worst_ps']:.2f} ps at a midpoint whose searched value is 0"
+    else:
+        off = f"off by {found['worst_pct']:.2f} % and {found['worst_ps']:.2f} ps at a midpoint"
+    size = " by ".join(str(points) for points in found["size"])
+    return f"{off}, with {size} points, the axis limit being {table.AXIS_LIMIT}"

@@ -409,6 +409,18 @@ def test_a_constraint_table_past_the_signoff_bound_leaves_its_group_out():
         ("setup_rising", "D")]
 
 
+@pytest.mark.parametrize("searched, text", [
+    (0.0, "off by 3.00 ps at a midpoint whose searched value is 0, with 3 by 3 points"),
+    (-1e-15, "off by 300000.00 % and 3.00 ps at a midpoint, with 3 by 3 points"),
+])
+def test_a_miss_at_a_zero_midpoint_gives_no_percentage(searched, text):
+    from gapin import flow
+    grid = filled_grid([SETUP_RISE], AXIS, lambda x, y: 3e-12 + searched)
+    grid.midpoints[grid.middle_keys()[0]] = {SETUP_RISE: constraint(searched)}
+    result = SimpleNamespace(arcs={}, constraints={flop.table_key(SETUP_RISE): grid})
+    assert text in flow.constraint_misses(result)[("setup_rising", "D")]
+
+
 def test_a_left_out_group_is_not_written():
     from gapin import liberty
     result = every_grid((10e-12, 100e-12, 1e-9))
