@@ -420,7 +420,7 @@ def waveform(setting, pin, level, crossings):
             drawn = measure.shaped(start, shape, measured, full, setting.stop, 0.0, sign * vdd,
                                    measure.ramp_fractions(header))
         else:
-            drawn = [0.0, 0.0, start, 0.0, start + setting.prelude, sign * vdd, setting.stop, sign * vdd]
+            drawn = measure.ramp(start, setting.prelude, setting.stop, 0.0, sign * vdd, ())
         edges.append((drawn[0::2], drawn[1::2]))
         times.update(drawn[0::2][:-1])
         after = 1 - after
